@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop clean
+.PHONY: all netlists check loop blocks clean
 
 all: netlists
 
@@ -18,3 +18,12 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 clean:
 	rm -rf build
+
+check: netlists
+	python3 -m pytest -q tests
+
+loop: netlists
+	signoff sim signoff/pll.toml loop --corner tt_027C_1v80
+
+blocks: netlists
+	signoff sim signoff/pll.toml blocks --corner tt_027C_1v80

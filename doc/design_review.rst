@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and
+the plan and worked concrete cases through it. A second reading of the plan later added the cases
+R1 to R5. Each finding below is a failing case that could be shown, with its fix and the bench or
+run that covers it. The last column says whether that test exists now.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and whether it exists
+   * - 1
+     - Two ranks of reference-clocked latches can't hold two samples at once. With opposite
+       phases the monitor hits in every locked cycle; with equal phases it never hits.
+     - Monitor useless
+     - Three ranks, open on low, high and low. XOR network 2 compares ranks 2 and 3, which hold
+       s(k) and s(k-1) through the high phase. A fourth latch holds the result through the low
+       phase for the falling-edge capture.
+     - Bench blocks: the reference drifts across the sampled count, so each run has locked cycles
+       (no hit) followed by a one-count slip (hits), early and late (``mon_slip_hits_*``). Loop
+       row ``monitor_quiet``. Exists.
+   * - 2
+     - The bank covered one corner's 2.6:1, but ss and ff differ by about 1.75 in ring speed and
+       1.25 in MIM, so the lowest band at ff started near 670 MHz.
+     - Range missed
+     - Heaviest band loads a stage 4.3 times the lightest; steps of 5 to 22 %, bands at least
+       35 % wide, range near 5.8.
+     - Rows ``range_low``, ``range_high``, ``band_overlap`` at every corner (bench blocks).
+       Exists on the schematic. The crossing sweep is not run yet.
+   * - 3
+     - A schematic target of 1.3 GHz at ss assumed the good end of the extraction factor. At
+       0.45 the drawn ring would run near 585 MHz.
+     - Range missed on the layout
+     - Wire loads from a floorplan of the bank on every ring node; the schematic must reach
+       1.15 GHz at ss and 435 MHz at ff.
+     - Bench blocks on the schematic now. The layout and ``signoff/vco.toml`` are not built yet.
+   * - 4
+     - The loop was sized for a 1.3 MHz crossover, but the row reads the closed-loop -3 dB
+       bandwidth, about 1.5 times higher. One pump step high at ss gave 3.1 to 3.7 MHz and 49.9°.
+     - Bandwidth and margin
+     - R1 10 kΩ, C1 80 pF, C2 4 pF, pump 20 to 40 µA in four steps.
+     - Rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` from the model. Not built yet.
+   * - 5
+     - One input pair can't follow vctrl over 0.45 to 1.25 V at 1.71 V. A PMOS pair tops out
+       near 1.06 V at ss, which costs 190 ps of static phase error at 40 µA.
+     - Static phase error
+     - Replica amplifier with complementary input pairs.
+     - Bench blocks prints ``cp_dump_mv``, the dump node against vctrl at 0.45 and 1.25 V, at
+       every corner. Exists. Row ``static_phase_error`` needs the bench pfdcp, not built yet.
+   * - 6
+     - The search judged the count at vmid against a fixed ±3, which failed a band that locks at
+       1.22 V and passed one that can't reach 1000 MHz.
+     - Lock time, false cal_fail
+     - When the best count misses 32 by more than 1, the preset moves to the window's end and
+       the band is counted again.
+     - Logic bench cases. Not built yet.
+   * - 7
+     - In the forced 3 % test the closed loop drives vctrl out of the window before the second
+       sign is tried.
+     - Monitor row unmeasurable
+     - The pump is held off while the error is forced; the loop relocks from reset between signs.
+     - Row ``monitor_detect`` from the model. Not built yet.
+   * - 8
+     - A stopped reference stops the logic; lol rises but lock and mon_en stay high.
+     - Wrong flags
+     - The watchdog clears lock and mon_en asynchronously; release through the reset
+       synchroniser.
+     - Logic bench case. Not built yet.
+   * - 9
+     - A divider that drops counts at the oscillator's top speed makes the loop pump further up,
+       for good.
+     - Lock lost for good
+     - The divider counts correctly up to the top of the lightest band with vctrl at the supply.
+     - Bench blocks prints ``div_fmax_mhz``, ``vco_top_mhz``, ``div_headroom_pct`` and
+       ``div_ratio_at_top`` at every corner. Exists.
+   * - 10
+     - The retimer's clock-to-output delay moves the monitor's sample toward the next count.
+     - Margin
+     - TSPC retimers.
+     - Bench blocks prints ``mon_margin_early_ps_*`` and ``mon_margin_late_ps_*`` at both
+       reference ends and every corner. Exists.
+   * - 11
+     - One transistor loop point was estimated at 8 to 32 minutes.
+     - CI time
+     - Settle from presets in about 2 µs; the step response is cut at 3/BW.
+     - Bench loop prints ``loop_cpu_s``. Exists.
+   * - 12
+     - Arithmetic slips in the budgets.
+     - Cosmetic
+     - Corrected in the plan.
+     - None needed.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and whether it exists
+   * - R1
+     - A stopped ring or divider freezes the count handshake and the watchdog, and the frozen
+       Gray word keeps mon_hit low, so lock stays high with no clock.
+     - Wrong flags
+     - Time the count handshake out in the reference domain after 64 cycles and treat a timeout
+       as a count of zero in the search and the lock detector.
+     - Logic bench case with a dead div_clk. Not built yet.
+   * - R2
+     - mon_hit falls on the very falling edge of ref_clk that the logic captures it with.
+     - Monitor blind
+     - A fourth latch, open while ref_clk is high, holds mon_hit through the low phase.
+     - Bench blocks and bench loop read the held mon_hit in the low phase. Exists. The flow's
+       input delay from the falling edge is not built yet.
+   * - R3
+     - The preset can't reach the window's ends, and with R1·C1 at 800 ns vctrl doesn't settle
+       in 8 reference cycles.
+     - Lock time, false cal_fail
+     - The pump buffers vmid onto vctrl. A preset select through logic, bias and pump and waits
+       set from the measured settling are still to come.
+     - Not built yet.
+   * - R4
+     - A band chosen cold at high supply can't reach 1 GHz hot at low supply.
+     - Lock lost with temperature
+     - Size the band span and steps for the drift; add a case that calibrates at one extreme and
+       runs at the other.
+     - Not built yet.
+   * - R5
+     - With the reference stopped the pump pulls vctrl to ground, where a degenerated V-to-I cuts
+       off and the ring stops, so the watchdog freezes too.
+     - Wrong flags
+     - A fixed minimum ring current keeps the ring running with vctrl at ground.
+     - Bench blocks prints ``vco_floor_mhz`` (heaviest band, vctrl at ground) at every corner.
+       Exists.

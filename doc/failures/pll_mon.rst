@@ -1,0 +1,25 @@
+pll_mon design notes
+====================
+
+The monitor samples the Gray-coded divider count on the rising edge of
+``ref_clk`` and compares each sample with the one before. It is built from
+static transmission-gate latches and complementary XOR gates, and every latch
+is clocked from ``ref_clk`` gated by ``mon_en``.
+
+No design failure was met on this block. Its sample margin, slip response and
+gating were met with the first schematic at tt, ss and ff.
+
+Sample margin in a noiseless simulation
+---------------------------------------
+
+A reference held at a fixed offset from ``fb`` samples the same count in every
+cycle, even when the offset lands on a count transition, because a transient
+simulation has no jitter. A fixed-offset run therefore shows no hit at any
+offset and says nothing about the margin. The margin testbench moves the
+reference edge outward from the centre in 20 ps to 50 ps steps, one step per
+reference cycle. The first cycle with a hit marks the edge of the window, which
+is where jitter would start to give hits in silicon.
+
+Note that the late edge of the window is set by the first stage alone. The
+count after the ``fb`` edge ripples, and its first intermediate state already
+changes ``g0``, so the sample must close before ``q0`` moves.

@@ -1,0 +1,54 @@
+Oscillator design failures
+==========================
+
+These are the problems met while sizing ``pll_vco`` on the schematic, each with its cause and
+the change that fixed it.
+
+Weak PMOS at twice the minimum length
+-------------------------------------
+
+The first ring used pfet_01v8 at L = 0.3 um for the starving devices and their diode. The bias
+diode then sat 1.32 V below VDDA and the ring ran slowly. At this length pfet_01v8 carries only
+about 2 uA/um at Vsg = 1.0 V, against 30 uA/um at L = 0.15 um. The starving PMOS, the bias
+diodes and the ibias mirror now use pfet_01v8_lvt at L = 0.35 um (its minimum), which gives
+42 uA/um at the same Vsg.
+
+Ring too slow with long inverters
+---------------------------------
+
+With 2x minimum length in the inverters (pfet_01v8_lvt L = 0.35 um, nfet_01v8 L = 0.3 um) the
+lightest band stopped at 1.14 GHz at ss and 1.25 V, below the 1.15 GHz target before any
+margin. The PMOS gate area was the largest part of the fixed load. The inverter devices now use
+L = 0.15 um, which raised the same point to 2.07 GHz before rescaling. Only the starving devices
+keep the long length, since they set the current and so most of the flicker. A later check with
+the NMOS inverter alone at L = 0.3 um dropped the ss top from 1.44 to 1.10 GHz, so it stays at
+0.15 um as well.
+
+Gain squeezed into the top of the window
+----------------------------------------
+
+The first V-to-I device (W = 20 um, L = 1 um) conducted only above about 0.6 V, so the whole
+tuning happened in the upper part of the control window. Reaching 35 % span that way took a 4:1
+current range and gave 0.96 f per volt at 0.85 V. The device is now W = 60 um, L = 0.5 um,
+which conducts from about 0.45 V, and the floor current from ibias was raised to 120 uA. The
+gain at the lock points is now 0.5 to 0.6 f per volt.
+
+Model bins that fail or misbehave
+---------------------------------
+
+Some kit sizes abort ngspice with a fatal parameter check at one corner only, for example
+pfet_01v8 W = 4 um nf = 2 L = 2 um (negative Vsat), nfet_01v8 W = 6 um nf = 3 L = 2 um
+(negative Pclm) and nfet_01v8 W = 4 um nf = 4 L = 0.15 um at ss. A neighbouring size,
+W = 4.8 um nf = 4, passes every check, but as the weight-4 band switch it behaved at ss as if
+it barely conducted. The band step from code 3 to code 4 fell to 9 % while its neighbours were
+16 and 19 %. The band switches now use a 1.3 um unit, with the weight-4 switch as a single
+5.2 um finger, and the ss step is back to 14 %. Every distinct device size is checked at all
+five corners before a sweep.
+
+Bench artefacts
+---------------
+
+The first frequency step after vco_en rises reads high, because the ring takes about 15 ns to
+settle after start-up. The staircase therefore starts 20 ns after the enable. One band code
+stopped with a "timestep too small" error at a corner of the vctrl staircase with trap
+integration. That code is rerun with a finer maximum step.

@@ -1,0 +1,988 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -900 0 0 {name=p1 lab=vctrl}
+C {ipin.sym} -600 -860 0 0 {name=p2 lab=band0}
+C {ipin.sym} -600 -820 0 0 {name=p3 lab=band1}
+C {ipin.sym} -600 -780 0 0 {name=p4 lab=band2}
+C {ipin.sym} -600 -740 0 0 {name=p5 lab=band3}
+C {ipin.sym} -600 -700 0 0 {name=p6 lab=vco_en}
+C {iopin.sym} -600 -660 0 0 {name=p7 lab=ibias}
+C {opin.sym} -600 -620 0 0 {name=p8 lab=ck}
+C {iopin.sym} -600 -580 0 0 {name=p9 lab=VDDA}
+C {iopin.sym} -600 -540 0 0 {name=p10 lab=VSS}
+T {ports in interface order} -640 -960 0 0 0.2 0.2 {}
+T {enable} -40 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -930 0 0 {name=MEP
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -930 0 0 {name=l1 lab=vco_en}
+C {lab_pin.sym} 20 -900 0 1 {name=l2 lab=en_b}
+C {lab_pin.sym} 20 -960 0 1 {name=l3 lab=VDDA}
+C {lab_pin.sym} 20 -930 0 1 {name=l4 lab=VDDA}
+T {minimum, static control} 70 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -850 0 0 {name=MEN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -850 0 0 {name=l5 lab=vco_en}
+C {lab_pin.sym} 20 -880 0 1 {name=l6 lab=en_b}
+C {lab_pin.sym} 20 -820 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 -850 0 1 {name=l8 lab=VSS}
+T {minimum, static control} 70 -860 0 0 0.2 0.2 {}
+T {minimum ring current} 460 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -900 0 0 {name=MPB
+L=1
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -900 0 0 {name=l9 lab=ibias}
+C {lab_pin.sym} 520 -870 0 1 {name=l10 lab=ibias}
+C {lab_pin.sym} 520 -930 0 1 {name=l11 lab=VDDA}
+C {lab_pin.sym} 520 -900 0 1 {name=l12 lab=VDDA}
+T {diode for the 10 uA sink, long L to match} 570 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -780 0 0 {name=MPM
+L=1
+W=24
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -780 0 0 {name=l13 lab=ibias}
+C {lab_pin.sym} 520 -750 0 1 {name=l14 lab=pm}
+C {lab_pin.sym} 520 -810 0 1 {name=l15 lab=VDDA}
+C {lab_pin.sym} 520 -780 0 1 {name=l16 lab=VDDA}
+T {x6 copy of the ibias diode} 570 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -660 0 0 {name=MPMS
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -660 0 0 {name=l17 lab=en_b}
+C {lab_pin.sym} 520 -630 0 1 {name=l18 lab=nmin}
+C {lab_pin.sym} 520 -690 0 1 {name=l19 lab=pm}
+C {lab_pin.sym} 520 -660 0 1 {name=l20 lab=VDDA}
+T {enable switch, wide for low drop} 570 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -900 0 0 {name=MNMD
+L=2
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -900 0 0 {name=l21 lab=nmin}
+C {lab_pin.sym} 1020 -930 0 1 {name=l22 lab=nmin}
+C {lab_pin.sym} 1020 -870 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1020 -900 0 1 {name=l24 lab=VSS}
+T {diode, long L to match} 1070 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -780 0 0 {name=MNM
+L=2
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -780 0 0 {name=l25 lab=nmin}
+C {lab_pin.sym} 1020 -810 0 1 {name=l26 lab=pbias}
+C {lab_pin.sym} 1020 -750 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1020 -780 0 1 {name=l28 lab=VSS}
+T {x2, sets the floor with vctrl at ground} 1070 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -660 0 0 {name=MNMO
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 980 -660 0 0 {name=l29 lab=en_b}
+C {lab_pin.sym} 1020 -690 0 1 {name=l30 lab=nmin}
+C {lab_pin.sym} 1020 -630 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1020 -660 0 1 {name=l32 lab=VSS}
+T {off clamp, minimum} 1070 -670 0 0 0.2 0.2 {}
+T {control current} 1460 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -900 0 0 {name=MPD
+L=0.35
+W=11
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -900 0 0 {name=l33 lab=pbias}
+C {lab_pin.sym} 1520 -870 0 1 {name=l34 lab=pbias}
+C {lab_pin.sym} 1520 -930 0 1 {name=l35 lab=VDDA}
+C {lab_pin.sym} 1520 -900 0 1 {name=l36 lab=VDDA}
+T {reference diode for the starving PMOS} 1570 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -780 0 0 {name=MPDO
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -780 0 0 {name=l37 lab=vco_en}
+C {lab_pin.sym} 1520 -750 0 1 {name=l38 lab=pbias}
+C {lab_pin.sym} 1520 -810 0 1 {name=l39 lab=VDDA}
+C {lab_pin.sym} 1520 -780 0 1 {name=l40 lab=VDDA}
+T {off pull-up, minimum} 1570 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -660 0 0 {name=MNVS
+L=0.15
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -660 0 0 {name=l41 lab=vco_en}
+C {lab_pin.sym} 1520 -690 0 1 {name=l42 lab=vd}
+C {lab_pin.sym} 1520 -630 0 1 {name=l43 lab=pbias}
+C {lab_pin.sym} 1520 -660 0 1 {name=l44 lab=VSS}
+T {enable switch, wide for low drop} 1570 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -540 0 0 {name=MNV
+L=0.5
+W=60
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1480 -540 0 0 {name=l45 lab=vctrl}
+C {lab_pin.sym} 1520 -570 0 1 {name=l46 lab=vd}
+C {lab_pin.sym} 1520 -510 0 1 {name=l47 lab=vs}
+C {lab_pin.sym} 1520 -540 0 1 {name=l48 lab=VSS}
+T {wide so it conducts from 0.45 V} 1570 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1520 -420 0 0 {name=RV
+W=1
+L=19
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1520 -450 0 1 {name=l49 lab=vs}
+C {lab_pin.sym} 1520 -390 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 1500 -420 0 0 {name=l51 lab=VSS}
+T {degeneration, sets the control gain} 1590 -430 0 0 0.2 0.2 {}
+T {NMOS starving bias} 2260 -1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -900 0 0 {name=MPN
+L=0.35
+W=11
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2280 -900 0 0 {name=l52 lab=pbias}
+C {lab_pin.sym} 2320 -870 0 1 {name=l53 lab=nbias}
+C {lab_pin.sym} 2320 -930 0 1 {name=l54 lab=VDDA}
+C {lab_pin.sym} 2320 -900 0 1 {name=l55 lab=VDDA}
+T {same density as MPD} 2370 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -780 0 0 {name=MND
+L=0.3
+W=8.8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2280 -780 0 0 {name=l56 lab=nbias}
+C {lab_pin.sym} 2320 -810 0 1 {name=l57 lab=nbias}
+C {lab_pin.sym} 2320 -750 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 2320 -780 0 1 {name=l59 lab=VSS}
+T {reference diode for the starving NMOS} 2370 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -660 0 0 {name=MNDO
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2280 -660 0 0 {name=l60 lab=en_b}
+C {lab_pin.sym} 2320 -690 0 1 {name=l61 lab=nbias}
+C {lab_pin.sym} 2320 -630 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 2320 -660 0 1 {name=l63 lab=VSS}
+T {off clamp, minimum} 2370 -670 0 0 0.2 0.2 {}
+T {stage 1} -40 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS1
+L=0.35
+W=70
+nf=35
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -20 0 0 0 {name=l64 lab=pbias}
+C {lab_pin.sym} 20 30 0 1 {name=l65 lab=p1}
+C {lab_pin.sym} 20 -30 0 1 {name=l66 lab=VDDA}
+C {lab_pin.sym} 20 0 0 1 {name=l67 lab=VDDA}
+T {x6.4 of MPD, L 0.35 for flicker} 70 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MPI1
+L=0.15
+W=32
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 120 0 0 {name=l68 lab=r3}
+C {lab_pin.sym} 20 150 0 1 {name=l69 lab=r1}
+C {lab_pin.sym} 20 90 0 1 {name=l70 lab=p1}
+C {lab_pin.sym} 20 120 0 1 {name=l71 lab=VDDA}
+T {min L, needed for 1.15 GHz at ss} 70 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MNI1
+L=0.15
+W=10
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 240 0 0 {name=l72 lab=r3}
+C {lab_pin.sym} 20 210 0 1 {name=l73 lab=r1}
+C {lab_pin.sym} 20 270 0 1 {name=l74 lab=n1}
+C {lab_pin.sym} 20 240 0 1 {name=l75 lab=VSS}
+T {min L, needed for 1.15 GHz at ss} 70 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 360 0 0 {name=MNS1
+L=0.3
+W=56
+nf=28
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 360 0 0 {name=l76 lab=nbias}
+C {lab_pin.sym} 20 330 0 1 {name=l77 lab=n1}
+C {lab_pin.sym} 20 390 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 20 360 0 1 {name=l79 lab=VSS}
+T {x6.4 of MND, 2x min L for flicker} 70 350 0 0 0.2 0.2 {}
+C {capa.sym} 500 120 0 0 {name=Cw1 m=1 value=24f footprint=1206 device="wire load"}
+C {lab_pin.sym} 500 90 0 0 {name=l80 lab=r1}
+C {lab_pin.sym} 500 150 0 0 {name=l81 lab=VSS}
+T {r1 route, bank strap, MIM bottom plates} 540 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 560 0 0 {name=C10 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 530 0 0 {name=l82 lab=r1}
+C {lab_pin.sym} 0 590 0 0 {name=l83 lab=b10}
+T {1 unit} 70 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 710 0 0 {name=MB10
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 710 0 0 {name=l84 lab=band0}
+C {lab_pin.sym} 20 680 0 1 {name=l85 lab=b10}
+C {lab_pin.sym} 20 740 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 20 710 0 1 {name=l87 lab=VSS}
+T {1 unit, Ron*C kept constant} 70 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 560 0 0 {name=C11 model=cap_mim_m3_1 W=3.2 L=6.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 530 0 0 {name=l88 lab=r1}
+C {lab_pin.sym} 300 590 0 0 {name=l89 lab=b11}
+T {2 units} 370 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 710 0 0 {name=MB11
+L=0.15
+W=2.6
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 280 710 0 0 {name=l90 lab=band1}
+C {lab_pin.sym} 320 680 0 1 {name=l91 lab=b11}
+C {lab_pin.sym} 320 740 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 320 710 0 1 {name=l93 lab=VSS}
+T {2 units, Ron*C kept constant} 370 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 560 0 0 {name=C12 model=cap_mim_m3_1 W=3.2 L=12.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 530 0 0 {name=l94 lab=r1}
+C {lab_pin.sym} 600 590 0 0 {name=l95 lab=b12}
+T {4 units} 670 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 710 0 0 {name=MB12
+L=0.15
+W=5.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 710 0 0 {name=l96 lab=band2}
+C {lab_pin.sym} 620 680 0 1 {name=l97 lab=b12}
+C {lab_pin.sym} 620 740 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 620 710 0 1 {name=l99 lab=VSS}
+T {4 units, Ron*C kept constant} 670 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 560 0 0 {name=C13 model=cap_mim_m3_1 W=3.2 L=25.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 530 0 0 {name=l100 lab=r1}
+C {lab_pin.sym} 900 590 0 0 {name=l101 lab=b13}
+T {8 units} 970 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 710 0 0 {name=MB13
+L=0.15
+W=10.4
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 880 710 0 0 {name=l102 lab=band3}
+C {lab_pin.sym} 920 680 0 1 {name=l103 lab=b13}
+C {lab_pin.sym} 920 740 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 920 710 0 1 {name=l105 lab=VSS}
+T {8 units, Ron*C kept constant} 970 700 0 0 0.2 0.2 {}
+T {stage 2} 1360 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=MPS2
+L=0.35
+W=70
+nf=35
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 0 0 0 {name=l106 lab=pbias}
+C {lab_pin.sym} 1420 30 0 1 {name=l107 lab=p2}
+C {lab_pin.sym} 1420 -30 0 1 {name=l108 lab=VDDA}
+C {lab_pin.sym} 1420 0 0 1 {name=l109 lab=VDDA}
+T {x6.4 of MPD, L 0.35 for flicker} 1470 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 120 0 0 {name=MPI2
+L=0.15
+W=32
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 120 0 0 {name=l110 lab=r1}
+C {lab_pin.sym} 1420 150 0 1 {name=l111 lab=r2}
+C {lab_pin.sym} 1420 90 0 1 {name=l112 lab=p2}
+C {lab_pin.sym} 1420 120 0 1 {name=l113 lab=VDDA}
+T {min L, needed for 1.15 GHz at ss} 1470 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 240 0 0 {name=MNI2
+L=0.15
+W=10
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 240 0 0 {name=l114 lab=r1}
+C {lab_pin.sym} 1420 210 0 1 {name=l115 lab=r2}
+C {lab_pin.sym} 1420 270 0 1 {name=l116 lab=n2}
+C {lab_pin.sym} 1420 240 0 1 {name=l117 lab=VSS}
+T {min L, needed for 1.15 GHz at ss} 1470 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 360 0 0 {name=MNS2
+L=0.3
+W=56
+nf=28
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 360 0 0 {name=l118 lab=nbias}
+C {lab_pin.sym} 1420 330 0 1 {name=l119 lab=n2}
+C {lab_pin.sym} 1420 390 0 1 {name=l120 lab=VSS}
+C {lab_pin.sym} 1420 360 0 1 {name=l121 lab=VSS}
+T {x6.4 of MND, 2x min L for flicker} 1470 350 0 0 0.2 0.2 {}
+C {capa.sym} 1900 120 0 0 {name=Cw2 m=1 value=24f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1900 90 0 0 {name=l122 lab=r2}
+C {lab_pin.sym} 1900 150 0 0 {name=l123 lab=VSS}
+T {r2 route, bank strap, MIM bottom plates} 1940 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 560 0 0 {name=C20 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 530 0 0 {name=l124 lab=r2}
+C {lab_pin.sym} 1400 590 0 0 {name=l125 lab=b20}
+T {1 unit} 1470 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 710 0 0 {name=MB20
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 710 0 0 {name=l126 lab=band0}
+C {lab_pin.sym} 1420 680 0 1 {name=l127 lab=b20}
+C {lab_pin.sym} 1420 740 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 1420 710 0 1 {name=l129 lab=VSS}
+T {1 unit, Ron*C kept constant} 1470 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 560 0 0 {name=C21 model=cap_mim_m3_1 W=3.2 L=6.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 530 0 0 {name=l130 lab=r2}
+C {lab_pin.sym} 1700 590 0 0 {name=l131 lab=b21}
+T {2 units} 1770 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 710 0 0 {name=MB21
+L=0.15
+W=2.6
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 710 0 0 {name=l132 lab=band1}
+C {lab_pin.sym} 1720 680 0 1 {name=l133 lab=b21}
+C {lab_pin.sym} 1720 740 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 1720 710 0 1 {name=l135 lab=VSS}
+T {2 units, Ron*C kept constant} 1770 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 560 0 0 {name=C22 model=cap_mim_m3_1 W=3.2 L=12.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 530 0 0 {name=l136 lab=r2}
+C {lab_pin.sym} 2000 590 0 0 {name=l137 lab=b22}
+T {4 units} 2070 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 710 0 0 {name=MB22
+L=0.15
+W=5.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 710 0 0 {name=l138 lab=band2}
+C {lab_pin.sym} 2020 680 0 1 {name=l139 lab=b22}
+C {lab_pin.sym} 2020 740 0 1 {name=l140 lab=VSS}
+C {lab_pin.sym} 2020 710 0 1 {name=l141 lab=VSS}
+T {4 units, Ron*C kept constant} 2070 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 560 0 0 {name=C23 model=cap_mim_m3_1 W=3.2 L=25.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 530 0 0 {name=l142 lab=r2}
+C {lab_pin.sym} 2300 590 0 0 {name=l143 lab=b23}
+T {8 units} 2370 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 710 0 0 {name=MB23
+L=0.15
+W=10.4
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2280 710 0 0 {name=l144 lab=band3}
+C {lab_pin.sym} 2320 680 0 1 {name=l145 lab=b23}
+C {lab_pin.sym} 2320 740 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 2320 710 0 1 {name=l147 lab=VSS}
+T {8 units, Ron*C kept constant} 2370 700 0 0 0.2 0.2 {}
+T {stage 3} 2760 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MPS3
+L=0.35
+W=70
+nf=35
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 0 0 0 {name=l148 lab=pbias}
+C {lab_pin.sym} 2820 30 0 1 {name=l149 lab=p3}
+C {lab_pin.sym} 2820 -30 0 1 {name=l150 lab=VDDA}
+C {lab_pin.sym} 2820 0 0 1 {name=l151 lab=VDDA}
+T {x6.4 of MPD, L 0.35 for flicker} 2870 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 120 0 0 {name=MPI3
+L=0.15
+W=32
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 120 0 0 {name=l152 lab=r2}
+C {lab_pin.sym} 2820 150 0 1 {name=l153 lab=r3}
+C {lab_pin.sym} 2820 90 0 1 {name=l154 lab=p3}
+C {lab_pin.sym} 2820 120 0 1 {name=l155 lab=VDDA}
+T {min L, needed for 1.15 GHz at ss} 2870 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 240 0 0 {name=MNI3
+L=0.15
+W=10
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 240 0 0 {name=l156 lab=r2}
+C {lab_pin.sym} 2820 210 0 1 {name=l157 lab=r3}
+C {lab_pin.sym} 2820 270 0 1 {name=l158 lab=n3}
+C {lab_pin.sym} 2820 240 0 1 {name=l159 lab=VSS}
+T {min L, needed for 1.15 GHz at ss} 2870 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 360 0 0 {name=MNS3
+L=0.3
+W=56
+nf=28
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 360 0 0 {name=l160 lab=nbias}
+C {lab_pin.sym} 2820 330 0 1 {name=l161 lab=n3}
+C {lab_pin.sym} 2820 390 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 2820 360 0 1 {name=l163 lab=VSS}
+T {x6.4 of MND, 2x min L for flicker} 2870 350 0 0 0.2 0.2 {}
+C {capa.sym} 3300 120 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3300 90 0 0 {name=l164 lab=r3}
+C {lab_pin.sym} 3300 150 0 0 {name=l165 lab=VSS}
+T {r3 return route, restorer tap, MIM plates} 3340 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 560 0 0 {name=C30 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 530 0 0 {name=l166 lab=r3}
+C {lab_pin.sym} 2800 590 0 0 {name=l167 lab=b30}
+T {1 unit} 2870 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 710 0 0 {name=MB30
+L=0.15
+W=1.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 710 0 0 {name=l168 lab=band0}
+C {lab_pin.sym} 2820 680 0 1 {name=l169 lab=b30}
+C {lab_pin.sym} 2820 740 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 2820 710 0 1 {name=l171 lab=VSS}
+T {1 unit, Ron*C kept constant} 2870 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 560 0 0 {name=C31 model=cap_mim_m3_1 W=3.2 L=6.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3100 530 0 0 {name=l172 lab=r3}
+C {lab_pin.sym} 3100 590 0 0 {name=l173 lab=b31}
+T {2 units} 3170 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 710 0 0 {name=MB31
+L=0.15
+W=2.6
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3080 710 0 0 {name=l174 lab=band1}
+C {lab_pin.sym} 3120 680 0 1 {name=l175 lab=b31}
+C {lab_pin.sym} 3120 740 0 1 {name=l176 lab=VSS}
+C {lab_pin.sym} 3120 710 0 1 {name=l177 lab=VSS}
+T {2 units, Ron*C kept constant} 3170 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 560 0 0 {name=C32 model=cap_mim_m3_1 W=3.2 L=12.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 530 0 0 {name=l178 lab=r3}
+C {lab_pin.sym} 3400 590 0 0 {name=l179 lab=b32}
+T {4 units} 3470 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 710 0 0 {name=MB32
+L=0.15
+W=5.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3380 710 0 0 {name=l180 lab=band2}
+C {lab_pin.sym} 3420 680 0 1 {name=l181 lab=b32}
+C {lab_pin.sym} 3420 740 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} 3420 710 0 1 {name=l183 lab=VSS}
+T {4 units, Ron*C kept constant} 3470 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 560 0 0 {name=C33 model=cap_mim_m3_1 W=3.2 L=25.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 530 0 0 {name=l184 lab=r3}
+C {lab_pin.sym} 3700 590 0 0 {name=l185 lab=b33}
+T {8 units} 3770 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 710 0 0 {name=MB33
+L=0.15
+W=10.4
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3680 710 0 0 {name=l186 lab=band3}
+C {lab_pin.sym} 3720 680 0 1 {name=l187 lab=b33}
+C {lab_pin.sym} 3720 740 0 1 {name=l188 lab=VSS}
+C {lab_pin.sym} 3720 710 0 1 {name=l189 lab=VSS}
+T {8 units, Ron*C kept constant} 3770 700 0 0 0.2 0.2 {}
+T {restorer, gated by vco_en} -40 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MRA
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1000 0 0 {name=l190 lab=r3}
+C {lab_pin.sym} 20 1030 0 1 {name=l191 lab=x1}
+C {lab_pin.sym} 20 970 0 1 {name=l192 lab=VDDA}
+C {lab_pin.sym} 20 1000 0 1 {name=l193 lab=VDDA}
+T {small tap on r3} 70 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=MRB
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1120 0 0 {name=l194 lab=vco_en}
+C {lab_pin.sym} 20 1150 0 1 {name=l195 lab=x1}
+C {lab_pin.sym} 20 1090 0 1 {name=l196 lab=VDDA}
+C {lab_pin.sym} 20 1120 0 1 {name=l197 lab=VDDA}
+T {holds ck high when off} 70 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1240 0 0 {name=MRC
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1240 0 0 {name=l198 lab=r3}
+C {lab_pin.sym} 20 1210 0 1 {name=l199 lab=x1}
+C {lab_pin.sym} 20 1270 0 1 {name=l200 lab=xm}
+C {lab_pin.sym} 20 1240 0 1 {name=l201 lab=VSS}
+T {small tap on r3} 70 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1360 0 0 {name=MRD
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1360 0 0 {name=l202 lab=vco_en}
+C {lab_pin.sym} 20 1330 0 1 {name=l203 lab=xm}
+C {lab_pin.sym} 20 1390 0 1 {name=l204 lab=VSS}
+C {lab_pin.sym} 20 1360 0 1 {name=l205 lab=VSS}
+T {stacked with MRC} 70 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=MRE
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 680 1000 0 0 {name=l206 lab=x1}
+C {lab_pin.sym} 720 1030 0 1 {name=l207 lab=x2}
+C {lab_pin.sym} 720 970 0 1 {name=l208 lab=VDDA}
+C {lab_pin.sym} 720 1000 0 1 {name=l209 lab=VDDA}
+T {taper x3} 770 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1120 0 0 {name=MRF
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 680 1120 0 0 {name=l210 lab=x1}
+C {lab_pin.sym} 720 1090 0 1 {name=l211 lab=x2}
+C {lab_pin.sym} 720 1150 0 1 {name=l212 lab=VSS}
+C {lab_pin.sym} 720 1120 0 1 {name=l213 lab=VSS}
+T {taper x3} 770 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MRG
+L=0.15
+W=6
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1000 0 0 {name=l214 lab=x2}
+C {lab_pin.sym} 1420 1030 0 1 {name=l215 lab=ck}
+C {lab_pin.sym} 1420 970 0 1 {name=l216 lab=VDDA}
+C {lab_pin.sym} 1420 1000 0 1 {name=l217 lab=VDDA}
+T {drives 25 fF in about 40 ps} 1470 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1120 0 0 {name=MRH
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 1120 0 0 {name=l218 lab=x2}
+C {lab_pin.sym} 1420 1090 0 1 {name=l219 lab=ck}
+C {lab_pin.sym} 1420 1150 0 1 {name=l220 lab=VSS}
+C {lab_pin.sym} 1420 1120 0 1 {name=l221 lab=VSS}
+T {drives 25 fF in about 40 ps} 1470 1110 0 0 0.2 0.2 {}
