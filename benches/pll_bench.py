@@ -133,6 +133,7 @@ def logic(name, level, vdd):
 # Oscillator over codes and control voltages
 
 SETTLE_NS = 6.0
+WARMUP_NS = 20.0
 
 
 def count_ns(volts):
@@ -143,7 +144,8 @@ def count_ns(volts):
 def oscillator_sweep(setup, name, points):
     """Frequency of ck at each (code, vctrl), in one transient that steps through them."""
     vdd, edge = setup.vdd, 50e-12
-    starts, time_ = [], 0.0
+    # the ring reads fast for a few cycles after it starts, so the first point waits longer
+    starts, time_ = [], WARMUP_NS * 1e-9
     for _, volts in points:
         starts.append(time_)
         time_ += (SETTLE_NS + count_ns(volts)) * 1e-9
@@ -209,8 +211,8 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
 
 def divider_fmax(setup):
     vdd = setup.vdd
-    frequencies = [1.0e9 + 0.25e9 * step for step in range(13)]
-    cycles = 48
+    frequencies = [1.5e9 + 0.25e9 * step for step in range(19)]
+    cycles = 96
     times, level, pwl = 0.0, 0, ["0 0"]
     windows = []
     for frequency in frequencies:
@@ -242,6 +244,8 @@ def divider_fmax(setup):
         if abs(ratio - N) > 0.01:
             break
         best = frequency
+    if best == frequencies[-1]:
+        raise BenchError(f"the divider still counts at {best / 1e9:g} GHz, the top of the sweep, so its limit is not found")
     return best
 
 
@@ -279,11 +283,12 @@ def dump_offset(setup, fref=62.5e6):
 # Monitor sample window and slips
 
 def monitor_window(setup, fref, direction, receiver):
-    """(offset, hit) a reference cycle, while the reference drifts across the sampled count by 1/40 of an oscillator period a cycle."""
+    """(offset, hit) a reference cycle, while the reference drifts across the sampled count by 1/25 of an oscillator period a cycle."""
     vdd = setup.vdd
     f_ck = N * fref
-    period = 1 / fref + direction / (40 * f_ck)
-    cycles = 28
+    period = 1 / fref + direction / (25 * f_ck)
+    cycles = 18
+    step = 1 / (50 * f_ck)
     ck_half = 0.5 / f_ck
     body = [
         supplies(vdd),
@@ -304,11 +309,11 @@ def monitor_window(setup, fref, direction, receiver):
 
     # the divider runs alone first, so that the reference can be put on its feedback edge
     quiet = body + ["vref ref_in 0 0"]
-    waves = simulate(setup, "monitor_phase", "\n".join(quiet), ["v(fb)"], stop=6 / fref, step=20e-12)
+    waves = simulate(setup, "monitor_phase", "\n".join(quiet), ["v(fb)"], stop=3.5 / fref, step=step)
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
-    if len(fb[fb > 3 / fref]) < 1:
+    if len(fb[fb > 2 / fref]) < 1:
         raise BenchError("the monitor bench's divider gave no feedback edge")
-    first = fb[fb > 3 / fref][0] - receiver
+    first = fb[fb > 2 / fref][0] - receiver
 
     points = ["0 0"]
     for cycle in range(cycles):
@@ -318,7 +323,7 @@ def monitor_window(setup, fref, direction, receiver):
     drifting = body + [f"vref ref_src 0 pwl({' '.join(points)})", "rref ref_src ref_in 50"]
     label = "late" if direction > 0 else "early"
     waves = simulate(setup, f"monitor_{label}_{fref / 1e6:.2f}", "\n".join(drifting),
-                     ["v(fb)", "v(ref_clk)", "v(mon_hit)"], stop=first + cycles * period, step=20e-12)
+                     ["v(fb)", "v(ref_clk)", "v(mon_hit)"], stop=first + cycles * period, step=step)
     t = waves["time"]
     fb = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
     ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
@@ -337,8 +342,8 @@ def monitor_figures(setup, fref):
     receiver = reference_delay(setup)
     for direction, label in ((+1, "late"), (-1, "early")):
         trace = monitor_window(setup, fref, direction, receiver)
-        # the first three captures hold words from before the pipeline filled
-        trace = trace[3:]
+        # rank 3 holds a power-up word at the first capture
+        trace = trace[2:]
         clean = []
         for offset, hit in trace:
             if hit:

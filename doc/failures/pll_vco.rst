@@ -2,7 +2,7 @@ Oscillator design failures
 ==========================
 
 These are the problems met while sizing ``pll_vco`` on the schematic, each with its cause and
-the change that fixed it.
+the change that fixed it where there is one.
 
 Weak PMOS at twice the minimum length
 -------------------------------------
@@ -52,3 +52,21 @@ The first frequency step after vco_en rises reads high, because the ring takes a
 settle after start-up. The staircase therefore starts 20 ns after the enable. One band code
 stopped with a "timestep too small" error at a corner of the vctrl staircase with trap
 integration. That code is rerun with a finer maximum step.
+
+Temperature drift at ss (open)
+------------------------------
+
+At the ss process and 1.71 V the ring runs about 31 % faster at 125 C than at -40 C for the same
+code and control voltage (code 0 at 0.85 V: 1223 MHz hot, 936 MHz cold). The bias currents
+differ by only about 6 % between the two, so the drift comes from the ring itself. The minimum
+length pfet_01v8 inverters work with little overdrive at 1.71 V, and their threshold rises in
+the cold. A band chosen cold at 0.85 V cannot come down far enough once the die is hot: the
+band's floor is still 8 to 9 % above the target. A band chosen hot needs about 1.31 V in the
+cold, 2 to 3 % beyond the window. At ff the two temperatures agree within 6 % and every case
+stays inside the window.
+
+A trial with pfet_01v8_lvt inverters (L = 0.35 um) cut the drift at code 0 to 2 %, but the
+lightest band then reached only 1.03 GHz at ss, short of the 1.15 GHz target. With narrower lvt
+inverters (24 um) and 40 % more starving current the lightest band reached 1.46 GHz at ss and
+stayed within 1 % between the two temperatures. Code 15 still drifted by 16 %, though, and the
+span of code 0 at ss fell to 30 %. This is not fixed yet.

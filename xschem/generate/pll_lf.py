@@ -1,0 +1,19 @@
+"""Loop filter: R1 and C1 in series, C2 across vctrl."""
+
+from schgen import Sheet, main
+
+
+def build():
+    sheet = Sheet("pll_lf")
+    sheet.pin("iopin", "vctrl")
+    sheet.pin("iopin", "VSS")
+
+    sheet.res("R1A", "vctrl", "vr", "VSS", 1.41, 20.5, "R1 half, 5 kohm, wide strip for low spread")
+    sheet.res("R1B", "vr", "vc1", "VSS", 1.41, 20.5, "R1 half, 5 kohm")
+    sheet.mim("C1", "vc1", "VSS", 30, 30, 44, "C1 80 pF, 44 x 1.82 pF")
+    sheet.mim("C2", "vctrl", "VSS", 31.5, 31.5, 2, "C2 4 pF, 2 x 2.0 pF")
+    return sheet
+
+
+if __name__ == "__main__":
+    main(build)
