@@ -21,7 +21,7 @@ BEHAVIOURAL = ROOT / "spice" / "behavioural" / "blocks.spice"
 
 WINDOW = (0.45, 1.25)
 VMID = 0.85
-LEVELS = [0.0, 0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
+LEVELS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
 N = 16
 SAMPLER_LOAD = "xload clk_out VSS sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1"
 
@@ -137,8 +137,8 @@ WARMUP_NS = 20.0
 
 
 def count_ns(volts):
-    """Counting time at one point: near 100 MHz at vctrl = 0, and the divided clock is slow at the top."""
-    return 40.0 if volts < 0.4 or volts > 1.5 else 10.0
+    """Counting time at one point: three edges of the slowest band, and more at the extremes."""
+    return 40.0 if volts < 0.4 or volts > 1.5 else 16.0
 
 
 def oscillator_sweep(setup, name, points):
@@ -186,7 +186,9 @@ def oscillator_sweep(setup, name, points):
 
 
 def tuning_curves(setup):
-    points = [(code, volts) for code in range(16) for volts in LEVELS + [setup.vdd]]
+    """Every band at the window's ends and middle, and the extremes of the lightest and heaviest bands."""
+    points = [(code, volts) for code in range(16) for volts in (WINDOW[0], VMID, WINDOW[1])]
+    points += [(0, setup.vdd), (15, 0.0)]
     sweep = oscillator_sweep(setup, "oscillator", points)
     curves = {code: [] for code in range(16)}
     for code, volts, frequency, *_ in sweep:
@@ -212,7 +214,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
 def divider_fmax(setup):
     vdd = setup.vdd
     frequencies = [1.5e9 + 0.25e9 * step for step in range(19)]
-    cycles = 96
+    cycles = 64
     times, level, pwl = 0.0, 0, ["0 0"]
     windows = []
     for frequency in frequencies:
@@ -222,7 +224,7 @@ def divider_fmax(setup):
             times += half
             level ^= 1
             pwl += [f"{times:.6g} {vdd * (1 - level):.4g}", f"{times + 0.15 * half:.6g} {vdd * level:.4g}"]
-        windows.append((frequency, start + 16 / frequency, times))
+        windows.append((frequency, start + 8 / frequency, times))
     body = [
         supplies(vdd),
         f"vclock clock_src 0 pwl({' '.join(pwl)})",
@@ -283,11 +285,11 @@ def dump_offset(setup, fref=62.5e6):
 # Monitor sample window and slips
 
 def monitor_window(setup, fref, direction, receiver):
-    """(offset, hit) a reference cycle, while the reference drifts across the sampled count by 1/25 of an oscillator period a cycle."""
+    """(offset, hit) a reference cycle, while the reference drifts across the sampled count by 1/20 of an oscillator period a cycle."""
     vdd = setup.vdd
     f_ck = N * fref
-    period = 1 / fref + direction / (25 * f_ck)
-    cycles = 18
+    period = 1 / fref + direction / (20 * f_ck)
+    cycles = 14
     step = 1 / (50 * f_ck)
     ck_half = 0.5 / f_ck
     body = [
@@ -365,7 +367,7 @@ def choose_presets(setup, fref):
     scan = oscillator_sweep(setup, "band_scan", [(code, VMID) for code in range(16)])
     at_mid = {code: frequency for code, _, frequency, *_ in scan}
     code = min(at_mid, key=lambda one: abs(at_mid[one] - target))
-    curve = oscillator_sweep(setup, "band_curve", [(code, volts) for volts in LEVELS[1:]])
+    curve = oscillator_sweep(setup, "band_curve", [(code, volts) for volts in LEVELS])
     points = [(volts, frequency) for _, volts, frequency, *_ in curve]
     try:
         vctrl = measure.vctrl_for(points, target)
@@ -390,7 +392,7 @@ def loop_deck(setup, fref, code, vctrl, icp, ref_start, mon_off, stop):
         reference = (f"vref ref_src 0 pulse(0 {vdd} {ref_start:.6g} 200p 200p "
                      f"{period / 2 - 200e-12:.6g} {period:.6g})")
     ring_start = 2e-9 + period / N
-    mon = f"vmon_en mon_en_src 0 pwl(0 {vdd} {mon_off:.6g} {vdd} {mon_off + 100e-12:.6g} 0)"
+    mon = f"vmon_en mon_en_src 0 pwl(0 {vdd} {mon_off:.9g} {vdd} {mon_off + 100e-12:.9g} 0)"
     lines = [
         supplies(vdd),
         reference,
@@ -410,7 +412,9 @@ def loop_deck(setup, fref, code, vctrl, icp, ref_start, mon_off, stop):
         SAMPLER_LOAD,
         "cw_div_clk div_clk VSS 10f",
         "cw_mon_hit mon_hit VSS 5f",
-        f".ic v(xcore.vctrl)={vctrl:.5g} v(xcore.xlf.vc1)={vctrl:.5g} v(xcore.up)=0 v(xcore.dn)=0",
+        # Detector idle and feedback high at the start, so the first rising feedback edge is a
+        # whole count after the ring starts and the reference can be placed just ahead of it.
+        f".ic v(xcore.vctrl)={vctrl:.5g} v(xcore.xlf.vc1)={vctrl:.5g} v(xcore.up)=0 v(xcore.dn)=0 v(xcore.fb)={vdd}",
     ]
     signals = ["v(ref_clk)", "v(xcore.fb)", "v(clk_out)", "v(mon_hit)", "v(xcore.vctrl)",
                "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
@@ -424,7 +428,7 @@ def run_loop(setup, fref):
     figures = {"loop_band": code, "loop_icp_code": icp, "preset_vctrl_v": vctrl, "kvco_mhz_per_v": gain / 1e6}
 
     # dry run without the reference finds the first feedback edge
-    body, signals = loop_deck(setup, fref, code, vctrl, icp, None, 1.0, 0)
+    body, signals = loop_deck(setup, fref, code, vctrl, icp, None, 1e-3, 0)
     dry_stop = 2e-9 + period / N + 40 / target + 12e-9
     waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=20e-12, core=True)
     fb = measure.crossings(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, "rise")
@@ -432,10 +436,10 @@ def run_loop(setup, fref):
         raise BenchError("no feedback edge in the dry run: the ring or divider did not start")
     receiver = reference_delay(setup)
     ref_edge = fb[0] - period / N
-    settle = max(2e-6, 24 * period)
+    settle = max(1e-6, 24 * period)
     window = 64 * period
     mon_off = ref_edge + settle + window
-    gated = 32 * period
+    gated = 16 * period
     stop = mon_off + 4 * period + gated
     body, signals = loop_deck(setup, fref, code, vctrl, icp, ref_edge - receiver, mon_off, stop)
     step = 1 / (50 * target)
@@ -503,7 +507,8 @@ def reference_delay(setup):
 
 def run_blocks(setup):
     curves, sweep = tuning_curves(setup)
-    f_min, f_max = measure.band_edges(curves)
+    inside = {code: [(volts, frequency) for volts, frequency in curve if WINDOW[0] <= volts <= WINDOW[1]] for code, curve in curves.items()}
+    f_min, f_max = measure.band_edges(inside)
     figures = {
         "f_low_mhz": measure.worst_min(f_min) / 1e6,
         "f_high_mhz": measure.worst_max(f_max) / 1e6,
