@@ -133,7 +133,7 @@ def logic(name, level, vdd):
 # Oscillator over codes and control voltages
 
 SETTLE_NS = 6.0
-WARMUP_NS = 20.0
+WARMUP_NS = 400.0
 
 
 def count_ns(volts):
@@ -144,7 +144,7 @@ def count_ns(volts):
 def oscillator_sweep(setup, name, points):
     """Frequency of ck at each (code, vctrl), in one transient that steps through them."""
     vdd, edge = setup.vdd, 50e-12
-    # the ring reads fast for a few cycles after it starts, so the first point waits longer
+    # The oscillator's bias mirrors take about 300 ns to settle after power-up, so the first point waits.
     starts, time_ = [], WARMUP_NS * 1e-9
     for _, volts in points:
         starts.append(time_)
@@ -205,15 +205,15 @@ def divider_ratio(waves, start, stop, vdd):
 
 # Divider top speed, driven from a clock source
 
-# two inverters stand for the oscillator's level restorer
+# two inverters about as strong as the oscillator's level restorer
 CLOCK_DRIVER = """.subckt clock_driver a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
-xn y a vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15
 .ends"""
 
 def divider_fmax(setup):
     vdd = setup.vdd
-    frequencies = [1.5e9 + 0.25e9 * step for step in range(19)]
+    frequencies = [1.0e9 + 0.25e9 * step for step in range(15)]
     cycles = 64
     times, level, pwl = 0.0, 0, ["0 0"]
     windows = []
@@ -289,7 +289,7 @@ def monitor_window(setup, fref, direction, receiver):
     vdd = setup.vdd
     f_ck = N * fref
     period = 1 / fref + direction / (20 * f_ck)
-    cycles = 14
+    cycles = 12
     step = 1 / (50 * f_ck)
     ck_half = 0.5 / f_ck
     body = [
@@ -311,11 +311,11 @@ def monitor_window(setup, fref, direction, receiver):
 
     # the divider runs alone first, so that the reference can be put on its feedback edge
     quiet = body + ["vref ref_in 0 0"]
-    waves = simulate(setup, "monitor_phase", "\n".join(quiet), ["v(fb)"], stop=3.5 / fref, step=step)
+    waves = simulate(setup, "monitor_phase", "\n".join(quiet), ["v(fb)"], stop=2.6 / fref, step=step)
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
-    if len(fb[fb > 2 / fref]) < 1:
+    if len(fb[fb > 1.5 / fref]) < 1:
         raise BenchError("the monitor bench's divider gave no feedback edge")
-    first = fb[fb > 2 / fref][0] - receiver
+    first = fb[fb > 1.5 / fref][0] - receiver
 
     points = ["0 0"]
     for cycle in range(cycles):
@@ -339,9 +339,8 @@ def monitor_window(setup, fref, direction, receiver):
     return list(zip(offsets[: len(hits)], hits))
 
 
-def monitor_figures(setup, fref):
+def monitor_figures(setup, fref, receiver):
     figures = {}
-    receiver = reference_delay(setup)
     for direction, label in ((+1, "late"), (-1, "early")):
         trace = monitor_window(setup, fref, direction, receiver)
         # rank 3 holds a power-up word at the first capture
@@ -379,19 +378,30 @@ def choose_presets(setup, fref):
     return code, vctrl, gain
 
 
+RING_START = 3e-9
+
+
 def pump_code(target):
     """Pump step from the output frequency, so that current times oscillator gain stays about constant."""
     return min(3, max(0, int(round((1.0e9 - target) / 500e6 * 3))))
 
 
-def loop_deck(setup, fref, code, vctrl, icp, ref_start, mon_off, stop):
+def reference_wave(vdd, period, early, start, stop):
+    """The reference source: a short pulse at each time in early, then the train from start."""
+    edge, points = 200e-12, ["0 0"]
+    for time_ in early:
+        points += [f"{time_:.9g} 0", f"{time_ + edge:.9g} {vdd}", f"{time_ + 0.6e-9:.9g} {vdd}", f"{time_ + 0.6e-9 + edge:.9g} 0"]
+    rise = start
+    while rise < stop:
+        points += [f"{rise:.9g} 0", f"{rise + edge:.9g} {vdd}",
+                   f"{rise + period / 2:.9g} {vdd}", f"{rise + period / 2 + edge:.9g} 0"]
+        rise += period
+    return f"vref ref_src 0 pwl({' '.join(points)})"
+
+
+def loop_deck(setup, fref, code, vctrl, icp, reference, pump_on, mon_off, stop):
     vdd, period = setup.vdd, 1 / fref
-    if ref_start is None:
-        reference = "vref ref_src 0 0"
-    else:
-        reference = (f"vref ref_src 0 pulse(0 {vdd} {ref_start:.6g} 200p 200p "
-                     f"{period / 2 - 200e-12:.6g} {period:.6g})")
-    ring_start = 2e-9 + period / N
+    ring_start = RING_START
     mon = f"vmon_en mon_en_src 0 pwl(0 {vdd} {mon_off:.9g} {vdd} {mon_off + 100e-12:.9g} 0)"
     lines = [
         supplies(vdd),
@@ -400,7 +410,8 @@ def loop_deck(setup, fref, code, vctrl, icp, ref_start, mon_off, stop):
         *(logic(f"band{bit}", code >> bit & 1, vdd) for bit in range(4)),
         logic("icp0", icp & 1, vdd),
         logic("icp1", icp >> 1 & 1, vdd),
-        logic("cp_en", 1, vdd),
+        f"vcp_en cp_en_src 0 pwl(0 0 {pump_on:.9g} 0 {pump_on + 100e-12:.9g} {vdd})",
+        "rcp_en cp_en_src cp_en 100",
         logic("preset", 0, vdd),
         logic("bias_en", 1, vdd),
         f"vvco_en vco_en_src 0 pwl(0 0 {ring_start:.6g} 0 {ring_start + 100e-12:.6g} {vdd})",
@@ -427,21 +438,29 @@ def run_loop(setup, fref):
     icp = pump_code(target)
     figures = {"loop_band": code, "loop_icp_code": icp, "preset_vctrl_v": vctrl, "kvco_mhz_per_v": gain / 1e6}
 
-    # dry run without the reference finds the first feedback edge
-    body, signals = loop_deck(setup, fref, code, vctrl, icp, None, 1e-3, 0)
-    dry_stop = 2e-9 + period / N + 40 / target + 12e-9
-    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=20e-12, core=True)
+    # Dry run without the reference, pump off, finds the feedback edges after the ring starts.
+    # The loop run keeps the pump off until just before the reference train, so it repeats them.
+    body, signals = loop_deck(setup, fref, code, vctrl, icp, "vref ref_src 0 0", 1e-3, 1e-3, 0)
+    whole = N / target
+    settled = RING_START + WARMUP_NS * 1e-9
+    dry_stop = settled + 3.5 * whole + 5e-9
+    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=1 / (50 * target), core=True)
     fb = measure.crossings(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, "rise")
-    if len(fb) == 0:
-        raise BenchError("no feedback edge in the dry run: the ring or divider did not start")
+    first = first_regular_edge(fb, whole, settled)
     receiver = reference_delay(setup)
-    ref_edge = fb[0] - period / N
+
+    # The feedback edges before the train leave the detector's DN set. A short reference pulse
+    # after the last of them returns the detector to idle, so the train's first edge, a sixteenth
+    # of a period ahead of the next feedback edge, is read as early.
+    ref_edge = fb[first] - period / N
     settle = max(1e-6, 24 * period)
     window = 64 * period
     mon_off = ref_edge + settle + window
     gated = 16 * period
     stop = mon_off + 4 * period + gated
-    body, signals = loop_deck(setup, fref, code, vctrl, icp, ref_edge - receiver, mon_off, stop)
+    early = [fb[first - 1] + 0.3e-9 - receiver]
+    reference = reference_wave(setup.vdd, period, early, ref_edge - receiver, stop)
+    body, signals = loop_deck(setup, fref, code, vctrl, icp, reference, ref_edge - 1e-9, mon_off, stop)
     step = 1 / (50 * target)
     waves = simulate(setup, "loop", body, signals, stop=stop, step=step, core=True)
     figures["loop_cpu_s"] = setup.cpu_s["loop"]
@@ -474,6 +493,14 @@ def run_loop(setup, fref):
     figures["spur_dbc"] = measure.spur_dbc(t, waves["v(clk_out)"], fref, target, *on)
     figures["vctrl_final_v"] = float(np.interp(mon_off, t, waves["v(xcore.vctrl)"]))
     return figures
+
+
+def first_regular_edge(fb, whole, settled):
+    """Index of the first feedback edge after the oscillator has settled that sits a whole count after the one before."""
+    for index in range(1, len(fb)):
+        if fb[index - 1] > settled and abs(fb[index] - fb[index - 1] - whole) < 0.05 * whole:
+            return index
+    raise BenchError(f"the dry run gave {len(fb)} feedback edges, none a whole count after the one before once settled")
 
 
 def supply_power(waves, start, stop):
@@ -522,8 +549,9 @@ def run_blocks(setup):
     figures["div_fmax_mhz"] = divider_fmax(setup) / 1e6
     figures["div_headroom_pct"] = 100 * (figures["div_fmax_mhz"] / figures["vco_top_mhz"] - 1)
     figures["cp_dump_mv"] = dump_offset(setup) * 1e3
+    receiver = reference_delay(setup)
     for fref in (62.5e6, 31.25e6):
-        for name, value in monitor_figures(setup, fref).items():
+        for name, value in monitor_figures(setup, fref, receiver).items():
             figures[f"{name}_{int(fref / 1e6)}"] = value
     for code in (0, 15):
         span = 100 * (f_max[code] / f_min[code] - 1)
