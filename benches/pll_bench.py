@@ -46,11 +46,13 @@ class Setup:
             self.stand_ins = self.folder / "behavioural.spice"
             self.stand_ins.write_text(_subcircuits(BEHAVIOURAL.read_text(), behavioural))
 
-    def includes(self, core=False):
+    def includes(self, core=False, ahead=""):
         lines = [f'.include "{self.header}"']
         # ngspice keeps the first definition of a subcircuit, so stand-ins go ahead of the netlist
         if self.stand_ins:
             lines.append(f'.include "{self.stand_ins}"')
+        if ahead:
+            lines.append(ahead)
         lines.append(f'.include "{self.netlist}"')
         if core:
             lines.append(f'.include "{CORE}"')
@@ -81,7 +83,7 @@ ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timeste
                     r"could not find a valid modelname|unable to open|no such vector")
 
 
-def simulate(setup, name, body, signals, stop, step, core=False):
+def simulate(setup, name, body, signals, stop, step, core=False, ahead=""):
     """Run one transient and return its waveforms."""
     raw = setup.folder / f"{name}.raw"
     deck = setup.folder / f"{name}.spice"
@@ -89,7 +91,7 @@ def simulate(setup, name, body, signals, stop, step, core=False):
     raw.unlink(missing_ok=True)
     deck.write_text("\n".join([
         f"* {name}",
-        setup.includes(core),
+        setup.includes(core, ahead),
         body,
         ".control",
         "set num_threads=1",
@@ -133,7 +135,7 @@ def logic(name, level, vdd):
 # Oscillator over codes and control voltages
 
 SETTLE_NS = 6.0
-WARMUP_NS = 400.0
+WARMUP_NS = 300.0
 
 
 def count_ns(volts):
@@ -366,7 +368,7 @@ def choose_presets(setup, fref):
     scan = oscillator_sweep(setup, "band_scan", [(code, VMID) for code in range(16)])
     at_mid = {code: frequency for code, _, frequency, *_ in scan}
     code = min(at_mid, key=lambda one: abs(at_mid[one] - target))
-    curve = oscillator_sweep(setup, "band_curve", [(code, volts) for volts in LEVELS])
+    curve = oscillator_sweep(setup, "band_curve", [(code, volts) for volts in LEVELS[::2]])
     points = [(volts, frequency) for _, volts, frequency, *_ in curve]
     try:
         vctrl = measure.vctrl_for(points, target)
@@ -379,6 +381,21 @@ def choose_presets(setup, fref):
 
 
 RING_START = 3e-9
+
+# The dry run only times the feedback edges, so the monitor, which takes most of the device
+# evaluation, is replaced there by its input loads.
+MONITOR_LOADS = """.subckt pll_mon q0 q1 q2 q3 ref_clk mon_en mon_hit mon_word0 mon_word1 mon_word2 mon_word3 VDDD VSS
+cq0 q0 VSS 2f
+cq1 q1 VSS 2f
+cq2 q2 VSS 2f
+cq3 q3 VSS 2f
+cref ref_clk VSS 8f
+rhit mon_hit VSS 1meg
+rword0 mon_word0 VSS 1meg
+rword1 mon_word1 VSS 1meg
+rword2 mon_word2 VSS 1meg
+rword3 mon_word3 VSS 1meg
+.ends"""
 
 
 def pump_code(target):
@@ -423,9 +440,7 @@ def loop_deck(setup, fref, code, vctrl, icp, reference, pump_on, mon_off, stop):
         SAMPLER_LOAD,
         "cw_div_clk div_clk VSS 10f",
         "cw_mon_hit mon_hit VSS 5f",
-        # Detector idle and feedback high at the start, so the first rising feedback edge is a
-        # whole count after the ring starts and the reference can be placed just ahead of it.
-        f".ic v(xcore.vctrl)={vctrl:.5g} v(xcore.xlf.vc1)={vctrl:.5g} v(xcore.up)=0 v(xcore.dn)=0 v(xcore.fb)={vdd}",
+        f".ic v(xcore.vctrl)={vctrl:.5g} v(xcore.xlf.vc1)={vctrl:.5g} v(xcore.up)=0 v(xcore.dn)=0",
     ]
     signals = ["v(ref_clk)", "v(xcore.fb)", "v(clk_out)", "v(mon_hit)", "v(xcore.vctrl)",
                "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
@@ -444,7 +459,8 @@ def run_loop(setup, fref):
     whole = N / target
     settled = RING_START + WARMUP_NS * 1e-9
     dry_stop = settled + 3.5 * whole + 5e-9
-    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=1 / (50 * target), core=True)
+    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=1 / (50 * target), core=True,
+                     ahead=MONITOR_LOADS)
     fb = measure.crossings(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, "rise")
     first = first_regular_edge(fb, whole, settled)
     receiver = reference_delay(setup)

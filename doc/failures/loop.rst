@@ -39,12 +39,27 @@ A start-up edge from the retimer
 --------------------------------
 
 The retimer can give a rising feedback edge on the first oscillator cycles, before the count
-itself has rolled over. That edge set the detector's DN, so a reference placed a sixteenth of a
-period ahead of the next feedback edge was read as 15/16 of a period late, and the loop started
-on the wrong side. Forcing the feedback net high at the operating point did not hold, because
-the retimer's own state decides it. The bench now finds the feedback edges in a dry run, puts a
-short reference pulse just after each start-up edge to return the detector to idle, and starts
-the reference train a sixteenth of a period ahead of the first edge that follows the count.
+itself has rolled over, and every feedback edge before the reference arrives sets the detector's
+DN. A reference placed a sixteenth of a period ahead of the next feedback edge was then read as
+15/16 of a period late, and the loop started on the wrong side. Forcing the feedback net high at
+the operating point did not hold, because the retimer's own state decides it. The bench now finds
+the feedback edges in a dry run with the pump off, keeps the pump off in the loop run until just
+before the reference train (so the loop run repeats those edges), puts one short reference pulse
+after the last edge before the train to return the detector to idle, and starts the train a
+sixteenth of a period ahead of the next edge.
+
+Oscillator bias settles slowly
+------------------------------
+
+In the first dry runs the feedback edges came 25 ns apart at the 1 GHz preset, and a closer look
+showed the oscillator at 615 MHz just after power-up, reaching 1000 MHz only after about 300 ns.
+The ibias pin of ``pll_vco`` settles from 1.19 V to 1.07 V as the bias's 10 µA charges the gates of
+the oscillator's mirrors, which are large because they copy the 120 µA floor and the starving
+currents. The operating point does not find this settled state either. The band sweeps had read
+most codes during this transient, so the preset band and voltage were wrong. Both sweeps and the
+loop's reference train now start 300 ns after power-up. The settling counts against the
+specification's lock time (1 µs is budgeted for the bias), and a faster start-up of the
+oscillator's bias is left for the logic's sequencing work.
 
 Loop run time
 -------------
@@ -54,4 +69,5 @@ have taken over an hour for 3.6 µs. Device evaluation dominates (about 70 % of 
 monitor's 248 transistors take two thirds of that, although they are a little under half of the
 devices. The loop now settles for 1 µs instead of 2 µs, reads the gated power over 16 cycles,
 and runs with ngspice's device bypass (``bypass=1``), which cut the device evaluation by about a
-quarter.
+quarter. The dry run, which only times the feedback edges, puts the monitor's input loads in place
+of the monitor.
