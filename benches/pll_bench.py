@@ -469,7 +469,7 @@ def run_loop(setup, fref):
     # after the last of them returns the detector to idle, so the train's first edge, a sixteenth
     # of a period ahead of the next feedback edge, is read as early.
     ref_edge = fb[first] - period / N
-    settle = max(1e-6, 24 * period)
+    settle = max(0.6e-6, 24 * period)
     window = 64 * period
     mon_off = ref_edge + settle + window
     gated = 16 * period

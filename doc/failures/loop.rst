@@ -67,7 +67,15 @@ Loop run time
 The first transistor loop point at 62.5 MHz ran at about 20 ms of CPU a time step, which would
 have taken over an hour for 3.6 µs. Device evaluation dominates (about 70 % of the time), and the
 monitor's 248 transistors take two thirds of that, although they are a little under half of the
-devices. The loop now settles for 1 µs instead of 2 µs, reads the gated power over 16 cycles,
-and runs with ngspice's device bypass (``bypass=1``), which cut the device evaluation by about a
-quarter. The dry run, which only times the feedback edges, puts the monitor's input loads in place
-of the monitor.
+devices. The loop now settles for 0.6 µs (or 24 reference cycles) before its 64-cycle window
+instead of 2 µs, reads the gated power over 16 cycles, and the dry run, which only times the
+feedback edges, puts the monitor's input loads in place of the monitor.
+
+Device bypass broke the pump
+----------------------------
+
+ngspice's device bypass (``bypass=1``) cut the device evaluation by about a quarter, but with it
+the pump's dump node sat 276 mV from vctrl at tt and 426 mV at ss, where the same bench without
+bypass gives 6.4 mV. Bypass skips a device whose terminal voltages moved less than the
+tolerances, which the replica amplifier's high gain turns into a large error. Bypass is off
+again, and the loop runs are slower by that quarter.

@@ -47,6 +47,7 @@ are open, the last line is SIGNOFF OPEN.
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one block to a schematic |
+| `xschem/generate/` | The scripts that write those schematics (`make schematics`); a test checks that they match |
 | `spice/pll_core.spice` | Analog top with wire loads between blocks and supply decoupling |
 | `spice/behavioural/` | Behavioural stand-ins used to close the loop before the transistors |
 | `benches/pll_bench.py` | Benches blocks and loop |
