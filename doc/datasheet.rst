@@ -72,7 +72,7 @@ Ports of the analog top
 Results
 -------
 
-RESULTS_TABLE
+The results are tabulated in the project README, with the run that made each figure.
 
 Each figure comes from the schematic, that is the xschem netlists with junction areas and
 estimated wire loads, simulated in ngspice by the benches of ``benches/pll_bench.py`` as signoff
@@ -87,7 +87,31 @@ period each cycle, starting on the feedback edge, once later and once earlier. T
 the first hit are locked cycles and give no hit, the crossing of the count boundary gives a hit,
 and the last clean offset is the sample margin on that side.
 
-MONITOR_TABLE
+.. list-table:: Monitor bench at tt, schematic (bench blocks, the run by hand that gave the README's oscillator rows)
+   :header-rows: 1
+
+   * - Reference
+     - Oscillator
+     - Early margin
+     - Late margin
+     - Hits at the slip, early and late
+   * - 62.5 MHz
+     - 1000 MHz
+     - 396 ps
+     - 354 ps
+     - 1 and 1
+   * - 31.25 MHz
+     - 500 MHz
+     - 898 ps
+     - 803 ps
+     - 1 and 1
+
+The margin must be at least 150 ps on each side at every corner. The locked cycles before each
+slip gave no hit. The same run gave 6.4 mV between the pump's dump node and vctrl (worst of 0.45
+and 1.25 V), a divider that counts at the top of the lightest band with vctrl at the supply, and
+a highest correct divider input of 3.0 GHz from a two-inverter driver against 1.95 GHz at the
+top of the lightest band, and a floor of 249 MHz for the heaviest band with vctrl at ground, so the ring keeps running when a
+stopped reference pulls vctrl down.
 
 Frequency errors that the monitor missed: none is known yet. The forced 3 % errors of the
 specification are run on the model, which is not built yet, so no list of misses exists.

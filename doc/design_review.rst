@@ -26,8 +26,8 @@ Findings on the plan
        s(k) and s(k-1) through the high phase. A fourth latch holds the result through the low
        phase for the falling-edge capture.
      - Bench blocks: the reference drifts across the sampled count, so each run has locked cycles
-       (no hit) followed by a one-count slip (hits), early and late (``mon_slip_hits_*``). Loop
-       row ``monitor_quiet``. Exists.
+       (no hit) followed by a one-count slip (hits), early and late (``mon_slip_hits_*``, 1 hit
+       each at tt). Loop row ``monitor_quiet``. Exists.
    * - 2
      - The bank covered one corner's 2.6:1, but ss and ff differ by about 1.75 in ring speed and
        1.25 in MIM, so the lowest band at ff started near 670 MHz.
@@ -55,7 +55,8 @@ Findings on the plan
      - Static phase error
      - Replica amplifier with complementary input pairs.
      - Bench blocks prints ``cp_dump_mv``, the dump node against vctrl at 0.45 and 1.25 V, at
-       every corner. Exists. Row ``static_phase_error`` needs the bench pfdcp, not built yet.
+       every corner (6.4 mV at tt). Exists. Row ``static_phase_error`` needs the bench pfdcp, not
+       built yet.
    * - 6
      - The search judged the count at vmid against a fixed ±3, which failed a band that locks at
        1.22 V and passed one that can't reach 1000 MHz.
@@ -81,18 +82,19 @@ Findings on the plan
      - Lock lost for good
      - The divider counts correctly up to the top of the lightest band with vctrl at the supply.
      - Bench blocks prints ``div_fmax_mhz``, ``vco_top_mhz``, ``div_headroom_pct`` and
-       ``div_ratio_at_top`` at every corner. Exists.
+       ``div_ratio_at_top`` at every corner (3000 MHz against 1951 MHz at tt). Exists.
    * - 10
      - The retimer's clock-to-output delay moves the monitor's sample toward the next count.
      - Margin
      - TSPC retimers.
      - Bench blocks prints ``mon_margin_early_ps_*`` and ``mon_margin_late_ps_*`` at both
-       reference ends and every corner. Exists.
+       reference ends and every corner (397 and 352 ps at tt and 1 GHz). Exists.
    * - 11
      - One transistor loop point was estimated at 8 to 32 minutes.
      - CI time
      - Settle from presets in about 2 µs; the step response is cut at 3/BW.
-     - Bench loop prints ``loop_cpu_s``. Exists.
+     - Bench loop prints ``loop_cpu_s``. Exists. A point takes 40 to 50 minutes on a loaded core,
+       over the 20 minutes planned, and is listed as open.
    * - 12
      - Arithmetic slips in the budgets.
      - Cosmetic
@@ -136,11 +138,12 @@ Cases from the second reading
      - Lock lost with temperature
      - Size the band span and steps for the drift; add a case that calibrates at one extreme and
        runs at the other.
-     - Not built yet.
+     - Holds on the oscillator's scratch decks at ss (−40 to 125 °C, both ways by 2 to 9 %), so
+       the case stands. Not built as a bench yet.
    * - R5
      - With the reference stopped the pump pulls vctrl to ground, where a degenerated V-to-I cuts
        off and the ring stops, so the watchdog freezes too.
      - Wrong flags
      - A fixed minimum ring current keeps the ring running with vctrl at ground.
-     - Bench blocks prints ``vco_floor_mhz`` (heaviest band, vctrl at ground) at every corner.
-       Exists.
+     - Bench blocks prints ``vco_floor_mhz`` (heaviest band, vctrl at ground) at every corner
+       (249 MHz at tt). Exists.

@@ -20,7 +20,30 @@ a static word and a slipping oscillator shows up as a forbidden word within a fe
 
 ## Results
 
-RESULTS_TABLE
+| Row of the specification | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| range_low: lowest frequency of the lowest band | ≤ 500 MHz | 250 MHz | tt | schematic | bench blocks at tt, run by hand on 2026-12-20 (see note) |
+| range_high: highest frequency of the highest band | ≥ 1000 MHz | 1669 MHz | tt | schematic | same run |
+| band_overlap: least overlap of adjacent bands | ≥ 8 % | 23.5 % | tt | schematic | same run |
+| bandwidth_low, bandwidth_high, phase_margin | 0.6 to 3.0 MHz, ≥ 50° | not computed | all | model | the model is not built yet |
+| lock_time | ≤ 40 µs | not computed | all | model | the logic and the model are not built yet |
+| monitor_detect, monitor_quiet_model | ≤ 2 µs, 0 flags | not computed | all | model | the logic and the model are not built yet |
+| lock_typical, lock: worst phase error, last 32 cycles | ≤ 150 ps | LOCK_FIGURE | tt | schematic | LOCK_RUN |
+| monitor_quiet: monitor hits in lock, last 64 cycles | 0 | MON_FIGURE | tt | schematic | LOCK_RUN |
+| spur at 1 GHz | ≤ −32 dBc | SPUR_FIGURE | tt | schematic | LOCK_RUN |
+| power at 1 GHz, monitor running | ≤ 12 mW | POWER_FIGURE | tt | schematic | LOCK_RUN |
+| monitor_power | ≤ 0.6 mW | MONPOWER_FIGURE | tt | schematic | LOCK_RUN |
+| model_agreement | ≤ 20 % | not computed | all | model and schematic | the model is not built yet |
+| static_phase_error, with mismatch | ≤ 150 ps | not computed | all | schematic | the bench pfdcp is not built yet |
+| jitter, 10 kHz to 15 MHz (estimate) | ≤ 15 ps (12 ps stretch) | not computed | tt | estimate | the bench noise is not built yet |
+| logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not computed | — | RTL | the logic is not built yet |
+
+The oscillator rows come from `benches/pll_bench.py blocks` as committed, run by hand at tt with
+the header and netlist that signoff gives it, outside CI. The same run gave the block figures of
+the datasheet. CI's `signoff run` repeats every row at tt, ss and ff, and its table
+(`build/signoff/pll/spec/table.md`) is the reference. The slow and fast corners were run on the
+oscillator's own scratch decks while it was sized (about 210 and 391 MHz at the bottom, 1444 and
+2290 MHz at the top, at least 18 % overlap), not yet by the bench in its final form.
 
 Every figure is from the schematic (xschem netlists with junction areas and estimated wire
 loads); nothing is extracted from a layout yet. Rows that are not met, and every part of the
