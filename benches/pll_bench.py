@@ -459,7 +459,7 @@ def run_loop(setup, fref):
     whole = N / target
     settled = RING_START + WARMUP_NS * 1e-9
     dry_stop = settled + 3.5 * whole + 5e-9
-    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=1 / (25 * target), core=True,
+    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=1 / (40 * target), core=True,
                      ahead=MONITOR_LOADS)
     fb = measure.crossings(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, "rise")
     first = first_regular_edge(fb, whole, settled)

@@ -70,7 +70,8 @@ monitor's 248 transistors take two thirds of that, although they are a little un
 devices. The loop now settles for 0.6 µs (or 24 reference cycles) before its 64-cycle window
 instead of 2 µs, reads the gated power over 8 cycles, takes at most 25 ps a step (40 an
 oscillator cycle at 1 GHz), and the dry run, which only times the feedback edges, puts the
-monitor's input loads in place of the monitor and takes 25 steps a cycle.
+monitor's input loads in place of the monitor. The dry run keeps the loop run's time step, since
+a different step moves the ring's phase by a few hundred picoseconds over the warm-up.
 
 Device bypass broke the pump
 ----------------------------
