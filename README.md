@@ -28,15 +28,20 @@ a static word and a slipping oscillator shows up as a forbidden word within a fe
 | bandwidth_low, bandwidth_high, phase_margin | 0.6 to 3.0 MHz, ≥ 50° | not computed | all | model | the model is not built yet |
 | lock_time | ≤ 40 µs | not computed | all | model | the logic and the model are not built yet |
 | monitor_detect, monitor_quiet_model | ≤ 2 µs, 0 flags | not computed | all | model | the logic and the model are not built yet |
-| lock_typical, lock: worst phase error, last 32 cycles | ≤ 150 ps | LOCK_FIGURE | tt | schematic | LOCK_RUN |
-| monitor_quiet: monitor hits in lock, last 64 cycles | 0 | MON_FIGURE | tt | schematic | LOCK_RUN |
-| spur at 1 GHz | ≤ −32 dBc | SPUR_FIGURE | tt | schematic | LOCK_RUN |
-| power at 1 GHz, monitor running | ≤ 12 mW | POWER_FIGURE | tt | schematic | LOCK_RUN |
-| monitor_power | ≤ 0.6 mW | MONPOWER_FIGURE | tt | schematic | LOCK_RUN |
+| lock_typical, lock: worst phase error, last 32 cycles | ≤ 150 ps | not measured yet | all | schematic | bench loop, run only by CI so far (see note) |
+| monitor_quiet: monitor hits in lock, last 64 cycles | 0 | not measured yet | all | schematic | bench loop, run only by CI so far (see note) |
+| spur at 1 GHz | ≤ −32 dBc | not measured yet | all | schematic | bench loop, run only by CI so far (see note) |
+| power at 1 GHz, monitor running | ≤ 12 mW | not measured yet | tt | schematic | bench loop, run only by CI so far (see note) |
+| monitor_power | ≤ 0.6 mW | not measured yet | tt | schematic | bench loop, run only by CI so far (see note) |
 | model_agreement | ≤ 20 % | not computed | all | model and schematic | the model is not built yet |
 | static_phase_error, with mismatch | ≤ 150 ps | not computed | all | schematic | the bench pfdcp is not built yet |
 | jitter, 10 kHz to 15 MHz (estimate) | ≤ 15 ps (12 ps stretch) | not computed | tt | estimate | the bench noise is not built yet |
 | logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not computed | — | RTL | the logic is not built yet |
+
+No transistor loop point has finished outside CI yet: a point takes 40 to 60 minutes on a loaded
+core, and the first full run was made with ngspice's device bypass, which turned out to break the
+pump's replica amplifier, so its figures were discarded. The loop's figures will come from CI's
+`signoff run`.
 
 The oscillator rows come from `benches/pll_bench.py blocks` as committed, run by hand at tt with
 the header and netlist that signoff gives it, outside CI. The same run gave the block figures of
