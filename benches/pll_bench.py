@@ -215,7 +215,7 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15
 
 def divider_fmax(setup):
     vdd = setup.vdd
-    frequencies = [1.0e9 + 0.25e9 * step for step in range(15)]
+    frequencies = [1.0e9 + 0.25e9 * step for step in range(19)]
     cycles = 64
     times, level, pwl = 0.0, 0, ["0 0"]
     windows = []
