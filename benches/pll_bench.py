@@ -459,7 +459,7 @@ def run_loop(setup, fref):
     whole = N / target
     settled = RING_START + WARMUP_NS * 1e-9
     dry_stop = settled + 3.5 * whole + 5e-9
-    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=1 / (40 * target), core=True,
+    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=1 / (30 * target), core=True,
                      ahead=MONITOR_LOADS)
     fb = measure.crossings(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, "rise")
     first = first_regular_edge(fb, whole, settled)
@@ -477,8 +477,9 @@ def run_loop(setup, fref):
     early = [fb[first - 1] + 0.3e-9 - receiver]
     reference = reference_wave(setup.vdd, period, early, ref_edge - receiver, stop)
     body, signals = loop_deck(setup, fref, code, vctrl, icp, reference, ref_edge - 1e-9, mon_off, stop)
-    # 40 steps an oscillator cycle; edges are read by interpolation, and 50 would not fit the run time
-    step = 1 / (40 * target)
+    # 30 steps an oscillator cycle at most; ngspice shortens them on the edges, which are read by
+    # interpolation, and 50 would not fit CI's time
+    step = 1 / (30 * target)
     waves = simulate(setup, "loop", body, signals, stop=stop, step=step, core=True)
     figures["loop_cpu_s"] = setup.cpu_s["loop"]
     t, vdd = waves["time"], setup.vdd

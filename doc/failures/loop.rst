@@ -68,7 +68,7 @@ The first transistor loop point at 62.5 MHz ran at about 20 ms of CPU a time ste
 have taken over an hour for 3.6 µs. Device evaluation dominates (about 70 % of the time), and the
 monitor's 248 transistors take two thirds of that, although they are a little under half of the
 devices. The loop now settles for 0.6 µs (or 24 reference cycles) before its 64-cycle window
-instead of 2 µs, reads the gated power over 8 cycles, takes at most 25 ps a step (40 an
+instead of 2 µs, reads the gated power over 8 cycles, takes at most 33 ps a step (30 an
 oscillator cycle at 1 GHz), and the dry run, which only times the feedback edges, puts the
 monitor's input loads in place of the monitor. The dry run keeps the loop run's time step, since
 a different step moves the ring's phase by a few hundred picoseconds over the warm-up.
