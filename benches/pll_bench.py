@@ -97,7 +97,7 @@ def simulate(setup, name, body, signals, stop, step, core=False, ahead=""):
         "set num_threads=1",
         "set filetype=binary",
         f"save time {' '.join(signals)}",
-        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        f"tran {step:.4g} {stop:.9g} 0 {step:.4g}",
         f"write {raw.name} {' '.join(signals)}",
         ".endc",
         ".end",
@@ -106,6 +106,7 @@ def simulate(setup, name, body, signals, stop, step, core=False, ahead=""):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     setup.cpu_s[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"info: {name} took {setup.cpu_s[name]:.0f} s of CPU", file=sys.stderr)
     log.write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
     if done.returncode != 0 or ERRORS.search(text):
@@ -113,7 +114,10 @@ def simulate(setup, name, body, signals, stop, step, core=False, ahead=""):
         raise BenchError(f"ngspice failed in {name} ({cause[0].strip() if cause else f'exit {done.returncode}'}); see {log}")
     if not raw.is_file():
         raise BenchError(f"ngspice wrote no waveforms for {name}; see {log}")
-    return measure.read_raw(raw)
+    waves = measure.read_raw(raw)
+    if waves["time"][-1] < stop - 1e-12:
+        raise BenchError(f"{name} stopped at {waves['time'][-1]:.6g} s, before {stop:.6g} s; see {log}")
+    return waves
 
 
 def supplies(vdd):
@@ -135,19 +139,33 @@ def logic(name, level, vdd):
 # Oscillator over codes and control voltages
 
 SETTLE_NS = 6.0
-WARMUP_NS = 300.0
 
 
 def count_ns(volts):
-    """Counting time at one point: three edges of the slowest band, and more at the extremes."""
-    return 40.0 if volts < 0.4 or volts > 1.5 else 16.0
+    """Counting time at one point: three rising edges of the slowest band (about 4.9 ns a cycle at ss)
+    at any phase, and at the top, where the divider's ratio is read, three feedback edges (about 11 ns apart at ss)."""
+    return 36.0 if volts > WINDOW[1] else 15.0
+
+
+# The ring is enabled after the operating point, which does not converge at ff with the ring
+# running. It runs within 0.3 % of its final frequency from its second feedback cycle after the
+# enable (dry run at tt, 62.5 MHz preset), so 50 ns covers the start.
+RING_START = 1e-9
+WARMUP_NS = 50.0
+
+
+def ring_enable(vdd):
+    return (f"vvco_en vco_en_src 0 pwl(0 0 {RING_START:.6g} 0 {RING_START + 100e-12:.6g} {vdd})\n"
+            "rvco_en vco_en_src vco_en 100")
+
+
 
 
 def oscillator_sweep(setup, name, points):
     """Frequency of ck at each (code, vctrl), in one transient that steps through them."""
     vdd, edge = setup.vdd, 50e-12
-    # The oscillator's bias mirrors take about 300 ns to settle after power-up, so the first point waits.
-    starts, time_ = [], WARMUP_NS * 1e-9
+    # The first point waits for the ring to start and settle after the enable.
+    starts, time_ = [], RING_START + WARMUP_NS * 1e-9
     for _, volts in points:
         starts.append(time_)
         time_ += (SETTLE_NS + count_ns(volts)) * 1e-9
@@ -163,12 +181,11 @@ def oscillator_sweep(setup, name, points):
         f"vctrl vctrl 0 pwl({' '.join(vctrl)})",
         *(f"vband{bit} band{bit}_src 0 pwl({' '.join(bits[bit])})\nrband{bit} band{bit}_src band{bit} 100" for bit in range(4)),
         logic("bias_en", 1, vdd),
-        logic("vco_en", 1, vdd),
-        logic("off", 0, vdd),
-        logic("off_b", 1, vdd),
-        # the pump is there as the bias's other load, switched off
+        ring_enable(vdd),
+        # the pump's input, a diode to VDDA, stands as a resistor on the bias's other output,
+        # which shares no node with the oscillator's mirror but the gate line
         "xbias bias_en ibias_cp ibias_vco vmid VDDA VSS pll_bias",
-        "xcp off off_b off off_b off off off off vmid ibias_cp vctrl VDDA VSS pll_cp",
+        "rcp ibias_cp VDDA 60k",
         "xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco",
         "xdiv ck q0 q1 q2 q3 fb div_clk VDDD VSS pll_div",
         "xobuf ck clk_out VDDD VSS pll_obuf",
@@ -188,8 +205,8 @@ def oscillator_sweep(setup, name, points):
 
 
 def tuning_curves(setup):
-    """Every band at the window's ends and middle, and the extremes of the lightest and heaviest bands."""
-    points = [(code, volts) for code in range(16) for volts in (WINDOW[0], VMID, WINDOW[1])]
+    """Every band at the window's ends, and the extremes of the lightest and heaviest bands."""
+    points = [(code, volts) for code in range(16) for volts in WINDOW]
     points += [(0, setup.vdd), (15, 0.0)]
     sweep = oscillator_sweep(setup, "oscillator", points)
     curves = {code: [] for code in range(16)}
@@ -214,9 +231,11 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 W=0.75 L=0.15
 .ends"""
 
 def divider_fmax(setup):
+    # from below the lowest oscillator top (1.44 GHz at ss) to past the divider's limit at ff
     vdd = setup.vdd
-    frequencies = [1.0e9 + 0.25e9 * step for step in range(19)]
-    cycles = 64
+    frequencies = [1.5e9 + 0.25e9 * step for step in range(17)]
+    # 8 cycles to settle, then 40, two and a half feedback periods
+    cycles = 48
     times, level, pwl = 0.0, 0, ["0 0"]
     windows = []
     for frequency in frequencies:
@@ -248,6 +267,8 @@ def divider_fmax(setup):
         if abs(ratio - N) > 0.01:
             break
         best = frequency
+    if best == 0.0:
+        raise BenchError(f"the divider does not count at {frequencies[0] / 1e9:g} GHz, the bottom of the sweep")
     if best == frequencies[-1]:
         raise BenchError(f"the divider still counts at {best / 1e9:g} GHz, the top of the sweep, so its limit is not found")
     return best
@@ -286,15 +307,14 @@ def dump_offset(setup, fref=62.5e6):
 
 # Monitor sample window and slips
 
-def monitor_window(setup, fref, direction, receiver):
-    """(offset, hit) a reference cycle, while the reference drifts across the sampled count by 1/20 of an oscillator period a cycle."""
+# the loop's time step, 30 an oscillator cycle, under which the loop counts the monitor's hits
+MONITOR_STEP = 1 / 30
+
+def monitor_deck(setup, fref):
+    """The divider, receiver, detector and monitor, clocked at N times fref from a clock source."""
     vdd = setup.vdd
-    f_ck = N * fref
-    period = 1 / fref + direction / (20 * f_ck)
-    cycles = 12
-    step = 1 / (50 * f_ck)
-    ck_half = 0.5 / f_ck
-    body = [
+    ck_half = 0.5 / (N * fref)
+    return [
         supplies(vdd),
         f"vck clock_src 0 pulse(0 {vdd} 0 30p 30p {ck_half - 30e-12:.6g} {2 * ck_half:.6g})",
         "rck clock_src clock 50",
@@ -311,13 +331,26 @@ def monitor_window(setup, fref, direction, receiver):
         CLOCK_DRIVER,
     ]
 
-    # the divider runs alone first, so that the reference can be put on its feedback edge
-    quiet = body + ["vref ref_in 0 0"]
-    waves = simulate(setup, "monitor_phase", "\n".join(quiet), ["v(fb)"], stop=2.6 / fref, step=step)
+
+def monitor_phase(setup, fref, receiver):
+    """Source time of the first reference edge that lands on a feedback edge, from the divider alone."""
+    vdd = setup.vdd
+    # the same nets as the drift run, so that the operating point leaves the divider in the same state
+    quiet = monitor_deck(setup, fref) + ["vref ref_src 0 0", "rref ref_src ref_in 50"]
+    waves = simulate(setup, f"monitor_phase_{fref / 1e6:.2f}", "\n".join(quiet), ["v(fb)"], stop=2.2 / fref,
+                     step=MONITOR_STEP / (N * fref))
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
-    if len(fb[fb > 1.5 / fref]) < 1:
-        raise BenchError("the monitor bench's divider gave no feedback edge")
-    first = fb[fb > 1.5 / fref][0] - receiver
+    return fb[first_regular_edge(fb, 1 / fref, 0.0)] - receiver
+
+
+def monitor_window(setup, fref, direction, first):
+    """(offset, hit) a reference cycle, while the reference drifts across the sampled count by 1/20 of an oscillator period a cycle."""
+    vdd = setup.vdd
+    f_ck = N * fref
+    period = 1 / fref + direction / (20 * f_ck)
+    cycles = 12
+    step = MONITOR_STEP / f_ck
+    body = monitor_deck(setup, fref)
 
     points = ["0 0"]
     for cycle in range(cycles):
@@ -343,8 +376,9 @@ def monitor_window(setup, fref, direction, receiver):
 
 def monitor_figures(setup, fref, receiver):
     figures = {}
+    first = monitor_phase(setup, fref, receiver)
     for direction, label in ((+1, "late"), (-1, "early")):
-        trace = monitor_window(setup, fref, direction, receiver)
+        trace = monitor_window(setup, fref, direction, first)
         # rank 3 holds a power-up word at the first capture
         trace = trace[2:]
         clean = []
@@ -379,8 +413,6 @@ def choose_presets(setup, fref):
     gain = float(slopes[index])
     return code, vctrl, gain
 
-
-RING_START = 3e-9
 
 # The dry run only times the feedback edges, so the monitor, which takes most of the device
 # evaluation, is replaced there by its input loads.
@@ -418,7 +450,6 @@ def reference_wave(vdd, period, early, start, stop):
 
 def loop_deck(setup, fref, code, vctrl, icp, reference, pump_on, mon_off, stop):
     vdd, period = setup.vdd, 1 / fref
-    ring_start = RING_START
     mon = f"vmon_en mon_en_src 0 pwl(0 {vdd} {mon_off:.9g} {vdd} {mon_off + 100e-12:.9g} 0)"
     lines = [
         supplies(vdd),
@@ -431,8 +462,7 @@ def loop_deck(setup, fref, code, vctrl, icp, reference, pump_on, mon_off, stop):
         "rcp_en cp_en_src cp_en 100",
         logic("preset", 0, vdd),
         logic("bias_en", 1, vdd),
-        f"vvco_en vco_en_src 0 pwl(0 0 {ring_start:.6g} 0 {ring_start + 100e-12:.6g} {vdd})",
-        "rvco_en vco_en_src vco_en 100",
+        ring_enable(vdd),
         mon,
         "rmon_en mon_en_src mon_en 100",
         "xcore ref_in clk_out band0 band1 band2 band3 icp0 icp1 cp_en preset vco_en bias_en mon_en",
@@ -440,7 +470,7 @@ def loop_deck(setup, fref, code, vctrl, icp, reference, pump_on, mon_off, stop):
         SAMPLER_LOAD,
         "cw_div_clk div_clk VSS 10f",
         "cw_mon_hit mon_hit VSS 5f",
-        f".ic v(xcore.vctrl)={vctrl:.5g} v(xcore.xlf.vc1)={vctrl:.5g} v(xcore.up)=0 v(xcore.dn)=0",
+        f".ic v(xcore.vctrl)={vctrl:.6g} v(xcore.xlf.vc1)={vctrl:.6g} v(xcore.up)=0 v(xcore.dn)=0",
     ]
     signals = ["v(ref_clk)", "v(xcore.fb)", "v(clk_out)", "v(mon_hit)", "v(xcore.vctrl)",
                "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
@@ -453,34 +483,50 @@ def run_loop(setup, fref):
     icp = pump_code(target)
     figures = {"loop_band": code, "loop_icp_code": icp, "preset_vctrl_v": vctrl, "kvco_mhz_per_v": gain / 1e6}
 
-    # Dry run without the reference, pump off, finds the feedback edges after the ring starts.
-    # The loop run keeps the pump off until just before the reference train, so it repeats them.
-    body, signals = loop_deck(setup, fref, code, vctrl, icp, "vref ref_src 0 0", 1e-3, 1e-3, 0)
+    # Dry runs without the reference, pump off. The ring's enable edge kicks vctrl up by about
+    # 17 mV through the V-to-I device's gate, which spreads over the filter with R1 C2 (about
+    # 40 ns) and leaves C1 about 1 mV up. The first dry run reads the whole deck's frequency after
+    # that has spread and corrects the preset by the band's gain: C1 gives up an error only
+    # through the loop's slow pole, and the first loop run, with a few millivolts there, ended
+    # 145 ps off. The second finds the feedback edges; the loop run keeps the pump off until
+    # just before the reference train, so it repeats them.
     whole = N / target
     settled = RING_START + WARMUP_NS * 1e-9
-    dry_stop = settled + 3.5 * whole + 5e-9
-    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=dry_stop, step=1 / (30 * target), core=True,
-                     ahead=MONITOR_LOADS)
+    step = 1 / (30 * target)
+    spread = RING_START + 150e-9
+    body, signals = loop_deck(setup, fref, code, vctrl, icp, "vref ref_src 0 0", 1e-3, 1e-3, 0)
+    waves = simulate(setup, "loop_dry_frequency", body, ["v(xcore.fb)"], stop=spread + 3.5 * whole + 1e-9, step=step,
+                     core=True, ahead=MONITOR_LOADS)
+    found = N * measure.frequency(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, spread, spread + 3.5 * whole)
+    figures["preset_error_mhz"] = (found - target) / 1e6
+    vctrl += (target - found) / gain
+    body, signals = loop_deck(setup, fref, code, vctrl, icp, "vref ref_src 0 0", 1e-3, 1e-3, 0)
+    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=settled + 3.5 * whole + 5e-9, step=step,
+                     core=True, ahead=MONITOR_LOADS)
     fb = measure.crossings(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, "rise")
     first = first_regular_edge(fb, whole, settled)
+    figures["preset_vctrl_v"] = vctrl
     receiver = reference_delay(setup)
 
     # The feedback edges before the train leave the detector's DN set. A short reference pulse
     # after the last of them returns the detector to idle, so the train's first edge, a sixteenth
     # of a period ahead of the next feedback edge, is read as early.
     ref_edge = fb[first] - period / N
-    settle = max(0.6e-6, 24 * period)
+    # The phase step leaves a tail of about a quarter of the step through the loop's slow pole
+    # (0.9 us at tt, 62.5 MHz); 0.8 us brings it under 130 ps by the last 32 cycles there.
+    settle = max(0.8e-6, 24 * period)
     window = 64 * period
     mon_off = ref_edge + settle + window
-    gated = 8 * period
-    stop = mon_off + 4 * period + gated
+    # The gated window is whole reference cycles, one cycle after mon_en falls; the pump and
+    # receiver draw once a reference cycle, so four cycles give the same mean as more.
+    gated = 4 * period
+    stop = mon_off + period + gated
     early = [fb[first - 1] + 0.3e-9 - receiver]
     reference = reference_wave(setup.vdd, period, early, ref_edge - receiver, stop)
     body, signals = loop_deck(setup, fref, code, vctrl, icp, reference, ref_edge - 1e-9, mon_off, stop)
     # 30 steps an oscillator cycle at most; ngspice shortens them on the edges, which are read by
     # interpolation, and 50 would not fit CI's time
-    step = 1 / (30 * target)
-    waves = simulate(setup, "loop", body, signals, stop=stop, step=step, core=True)
+    waves = simulate(setup, "loop", body, signals, stop=stop + 1e-9, step=step, core=True)
     figures["loop_cpu_s"] = setup.cpu_s["loop"]
     t, vdd = waves["time"], setup.vdd
 
@@ -493,8 +539,9 @@ def run_loop(setup, fref):
     figures["lock_window_ps"] = measure.worst_abs(errors) * 1e12
     figures["phase_error_mean_ps"] = float(np.mean(errors)) * 1e12
 
-    first = measure.pair_edges(ref[:1], fb)[0]
-    figures["start_phase_error_ps"] = first * 1e12
+    # the first edge of the train, after the short pulse that returns the detector to idle
+    train = ref[ref > ref_edge - 0.5 * period]
+    figures["start_phase_error_ps"] = measure.pair_edges(train[:1], fb)[0] * 1e12
 
     falls = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "fall")
     captures = [fall + 0.5e-9 for fall in falls if mon_off - window <= fall < mon_off]
@@ -518,7 +565,7 @@ def first_regular_edge(fb, whole, settled):
     for index in range(1, len(fb)):
         if fb[index - 1] > settled and abs(fb[index] - fb[index - 1] - whole) < 0.05 * whole:
             return index
-    raise BenchError(f"the dry run gave {len(fb)} feedback edges, none a whole count after the one before once settled")
+    raise BenchError(f"{len(fb)} feedback edges, none a whole count after the one before once settled: the ring or divider did not run")
 
 
 def supply_power(waves, start, stop):

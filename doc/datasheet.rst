@@ -79,39 +79,77 @@ estimated wire loads, simulated in ngspice by the benches of ``benches/pll_bench
 runs them. None is extracted from a layout yet. The model column stays empty until the
 real-number model exists, and the jitter row, which will be an estimate, is not computed yet.
 
+Blocks
+------
+
+.. list-table:: Block figures, schematic (bench blocks, run by hand at each corner on 2026-12-20, the runs of the README's oscillator rows)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Lowest band, bottom of the window (0.45 V)
+     - 250 MHz
+     - 226 MHz
+     - 296 MHz
+   * - Highest band, top of the window (1.25 V)
+     - 1685 MHz
+     - 1496 MHz
+     - 2033 MHz
+   * - Least overlap of adjacent bands
+     - 23.2 %
+     - 13.6 %
+     - 35.0 %
+   * - Lightest band with vctrl at the supply
+     - 1955 MHz
+     - 1623 MHz
+     - 2558 MHz
+   * - Heaviest band with vctrl at ground (ring floor)
+     - 249 MHz
+     - 221 MHz
+     - 296 MHz
+   * - Highest correct divider input (0.25 GHz steps, two-inverter driver)
+     - 3.00 GHz
+     - 2.75 GHz
+     - 3.75 GHz
+   * - Pump dump node against vctrl, worst of 0.45 and 1.25 V
+     - 6.4 mV
+     - 7.6 mV
+     - 6.5 mV
+
+The divider counts by 16 at the top of the lightest band with vctrl at the supply at every
+corner, and its highest correct input is 47 % to 69 % above that top. The ring floor keeps the
+oscillator running when a stopped reference pulls vctrl down.
+
 Monitor
 -------
 
 The monitor bench lets the reference drift across the sampled count by 1/20 of an oscillator
 period each cycle, starting on the feedback edge, once later and once earlier. The cycles before
 the first hit are locked cycles and give no hit, the crossing of the count boundary gives a hit,
-and the last clean offset is the sample margin on that side.
+and the last clean offset is the sample margin on that side. The margins are therefore read in
+steps of 1/20 of an oscillator period (50 ps at 1 GHz, 100 ps at 500 MHz): the window's edge lies
+between the margin and one step beyond it.
 
-.. list-table:: Monitor bench at tt, schematic (bench blocks, the run by hand that gave the README's oscillator rows)
+.. list-table:: Monitor bench, schematic (the same runs); early and late margin, with one hit at each slip
    :header-rows: 1
 
    * - Reference
-     - Oscillator
-     - Early margin
-     - Late margin
-     - Hits at the slip, early and late
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
    * - 62.5 MHz
-     - 1000 MHz
-     - 396 ps
-     - 354 ps
-     - 1 and 1
+     - 408 / 350 ps
+     - 397 / 352 ps
+     - 398 / 356 ps
    * - 31.25 MHz
-     - 500 MHz
-     - 898 ps
-     - 803 ps
-     - 1 and 1
+     - 900 / 800 ps
+     - 901 / 800 ps
+     - 899 / 802 ps
 
 The margin must be at least 150 ps on each side at every corner. The locked cycles before each
-slip gave no hit. The same run gave 6.4 mV between the pump's dump node and vctrl (worst of 0.45
-and 1.25 V), a divider that counts at the top of the lightest band with vctrl at the supply, and
-a highest correct divider input of 3.0 GHz from a two-inverter driver against 1.95 GHz at the
-top of the lightest band, and a floor of 249 MHz for the heaviest band with vctrl at ground, so the ring keeps running when a
-stopped reference pulls vctrl down.
+slip gave no hit, and each one-count slip gave one hit.
 
 Frequency errors that the monitor missed: none is known yet. The forced 3 % errors of the
 specification are run on the model, which is not built yet, so no list of misses exists.

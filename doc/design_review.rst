@@ -147,3 +147,28 @@ Cases from the second reading
      - A fixed minimum ring current keeps the ring running with vctrl at ground.
      - Bench blocks prints ``vco_floor_mhz`` (heaviest band, vctrl at ground) at every corner
        (249 MHz at tt). Exists.
+
+Found in the transistor loop
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and whether it exists
+   * - L1
+     - The plan's zero at 0.2 MHz leaves a tail of about a quarter of a phase step that decays
+       with about 0.9 µs (tt, 62.5 MHz, transistors). From the sixteenth-of-a-period start the
+       error peaks at −273 ps after 0.5 µs and was still −146 ps at the last 32 cycles when the
+       loop settled 0.6 µs, against the 150 ps limit. Any error left on C1 at the start adds to
+       the same tail.
+     - Lock row met by a few picoseconds
+     - The loop bench corrects the preset from a dry run of the whole deck, read after the
+       ring's enable kick has spread over the filter, and settles 0.8 µs. By a hand estimate, moving the zero up (fc/4
+       instead of fc/6) would shorten the tail at about the same phase margin; that waits on
+       the model, which gives the bandwidth and margin over the corners.
+     - Bench loop, rows ``lock_typical`` and ``lock``. Exists; the filter change is not made.

@@ -23,3 +23,16 @@ is where jitter would start to give hits in silicon.
 Note that the late edge of the window is set by the first stage alone. The
 count after the ``fb`` edge ripples, and its first intermediate state already
 changes ``g0``, so the sample must close before ``q0`` moves.
+
+A leaner monitor, tried and not kept
+------------------------------------
+
+The monitor's 248 devices are about half of the closed loop's, and with the monitor replaced by
+its input loads a 30 ns loop deck ran in 11.9 s against 30.7 s (tt, 62.5 MHz, the same machine at
+rest). A version with six-device ratioed latches (a weak feedback inverter in place of the clocked
+keeper and output inverter), pass-gate Gray XORs and the word read straight from rank 2 had 172
+devices. It cut the same deck by only 7 % (34.9 s against 37.6 s, run side by side), so device
+count is not what makes the monitor costly in the loop. Its Gray path was also slower, which moved
+the sample window late: at tt and ff the reference drifted to 450 ps after the count without a hit
+at 62.5 MHz, so the bench's 12 drift cycles no longer found the late edge. The 248-device monitor
+stays.

@@ -22,37 +22,35 @@ a static word and a slipping oscillator shows up as a forbidden word within a fe
 
 | Row of the specification | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of the lowest band | ≤ 500 MHz | 250 MHz | tt | schematic | bench blocks at tt, run by hand on 2026-12-20 (see note) |
-| range_high: highest frequency of the highest band | ≥ 1000 MHz | 1669 MHz | tt | schematic | same run |
-| band_overlap: least overlap of adjacent bands | ≥ 8 % | 23.5 % | tt | schematic | same run |
+| range_low: lowest frequency of the lowest band | ≤ 500 MHz | 250 / 226 / 296 MHz | tt / ss / ff | schematic | bench blocks, run by hand (note 1) |
+| range_high: highest frequency of the highest band | ≥ 1000 MHz | 1685 / 1496 / 2033 MHz | tt / ss / ff | schematic | same runs |
+| band_overlap: least overlap of adjacent bands | ≥ 8 % | 23.2 / 13.6 / 35.0 % | tt / ss / ff | schematic | same runs |
 | bandwidth_low, bandwidth_high, phase_margin | 0.6 to 3.0 MHz, ≥ 50° | not computed | all | model | the model is not built yet |
 | lock_time | ≤ 40 µs | not computed | all | model | the logic and the model are not built yet |
 | monitor_detect, monitor_quiet_model | ≤ 2 µs, 0 flags | not computed | all | model | the logic and the model are not built yet |
-| lock_typical, lock: worst phase error, last 32 cycles | ≤ 150 ps | not measured yet | all | schematic | bench loop, run only by CI so far (see note) |
-| monitor_quiet: monitor hits in lock, last 64 cycles | 0 | not measured yet | all | schematic | bench loop, run only by CI so far (see note) |
-| spur at 1 GHz | ≤ −32 dBc | not measured yet | all | schematic | bench loop, run only by CI so far (see note) |
-| power at 1 GHz, monitor running | ≤ 12 mW | not measured yet | tt | schematic | bench loop, run only by CI so far (see note) |
-| monitor_power | ≤ 0.6 mW | not measured yet | tt | schematic | bench loop, run only by CI so far (see note) |
+| lock_typical, lock: worst phase error, last 32 cycles, at 62.5 / 31.25 MHz | ≤ 150 ps | LOOP_LOCK | tt / ss / ff | schematic | bench loop, run by hand (note 2) |
+| monitor_quiet: monitor hits in lock, last 64 cycles | 0 | LOOP_HITS | tt / ss / ff, both references | schematic | same runs |
+| spur at 1 GHz | ≤ −32 dBc | LOOP_SPUR | tt / ss / ff | schematic | same runs |
+| power at 1 GHz, monitor running | ≤ 12 mW | LOOP_POWER | tt | schematic | same run |
+| monitor_power | ≤ 0.6 mW | LOOP_MON | tt | schematic | same run |
 | model_agreement | ≤ 20 % | not computed | all | model and schematic | the model is not built yet |
 | static_phase_error, with mismatch | ≤ 150 ps | not computed | all | schematic | the bench pfdcp is not built yet |
 | jitter, 10 kHz to 15 MHz (estimate) | ≤ 15 ps (12 ps stretch) | not computed | tt | estimate | the bench noise is not built yet |
 | logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not computed | — | RTL | the logic is not built yet |
 
-No transistor loop point has finished outside CI yet: a point takes 40 to 60 minutes on a loaded
-core, and the first full run was made with ngspice's device bypass, which turned out to break the
-pump's replica amplifier, so its figures were discarded. The loop's figures will come from CI's
-`signoff run`.
+Note 1. `benches/pll_bench.py blocks` run by hand on 2026-12-20 at tt_027C_1v80, ss_125C_1v71 and
+ff_n40C_1v89, with the corner headers and cell netlists that signoff gives it, outside CI. The
+same runs gave the block figures of the datasheet.
 
-The oscillator rows come from `benches/pll_bench.py blocks` as committed, run by hand at tt with
-the header and netlist that signoff gives it, outside CI. The same run gave the block figures of
-the datasheet. CI's `signoff run` repeats every row at tt, ss and ff, and its table
-(`build/signoff/pll/spec/table.md`) is the reference. The slow and fast corners were run on the
-oscillator's own scratch decks while it was sized (about 210 and 391 MHz at the bottom, 1444 and
-2290 MHz at the top, at least 18 % overlap), not yet by the bench in its final form.
+Note 2. `benches/pll_bench.py loop` run by hand on 2026-12-20 at each corner and reference end,
+in the same way. NOTE2_TAIL
 
-Every figure is from the schematic (xschem netlists with junction areas and estimated wire
-loads); nothing is extracted from a layout yet. Rows that are not met, and every part of the
-specification not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+CI's `signoff run` repeats every row at tt, ss and ff, and its table
+(`build/signoff/pll/spec/table.md`) is the reference; where it and this table differ, CI's run is
+the later one. Every figure is from the schematic (xschem netlists with junction areas and
+estimated wire loads); nothing is extracted from a layout yet. Rows that are not met, and every
+part of the specification not built yet, are listed with their reasons in `signoff/pending`,
+which CI prints.
 
 ## Running it
 
