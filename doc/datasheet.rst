@@ -82,7 +82,7 @@ real-number model exists, and the jitter row, which will be an estimate, is not 
 Blocks
 ------
 
-.. list-table:: Block figures, schematic (bench blocks, run by hand at each corner on 2026-12-20, the runs of the README's oscillator rows)
+.. list-table:: Block figures, schematic (bench blocks in CI's ``signoff run``, run in a clean clone on 2026-12-20 with .ci/run)
    :header-rows: 1
 
    * - Figure
@@ -90,37 +90,41 @@ Blocks
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Lowest band, bottom of the window (0.45 V)
-     - 250 MHz
-     - 226 MHz
-     - 296 MHz
+     - 290 MHz
+     - 234 MHz
+     - 349 MHz
    * - Highest band, top of the window (1.25 V)
-     - 1685 MHz
-     - 1496 MHz
-     - 2033 MHz
+     - 1743 MHz
+     - 1474 MHz
+     - 2036 MHz
    * - Least overlap of adjacent bands
-     - 23.2 %
-     - 13.6 %
-     - 35.0 %
+     - 15.4 %
+     - 11.4 %
+     - 22.7 %
    * - Lightest band with vctrl at the supply
-     - 1955 MHz
-     - 1623 MHz
-     - 2558 MHz
+     - 1995 MHz
+     - 1605 MHz
+     - 2483 MHz
    * - Heaviest band with vctrl at ground (ring floor)
-     - 249 MHz
-     - 221 MHz
-     - 296 MHz
+     - 288 MHz
+     - 230 MHz
+     - 348 MHz
    * - Highest correct divider input (0.25 GHz steps, two-inverter driver)
      - 3.00 GHz
      - 2.75 GHz
-     - 3.75 GHz
+     - 4.00 GHz
    * - Pump dump node against vctrl, worst of 0.45 and 1.25 V
      - 6.4 mV
      - 7.6 mV
      - 6.5 mV
 
 The divider counts by 16 at the top of the lightest band with vctrl at the supply at every
-corner, and its highest correct input is 47 % to 69 % above that top. The ring floor keeps the
+corner, and its highest correct input is 50 % to 71 % above that top. The ring floor keeps the
 oscillator running when a stopped reference pulls vctrl down.
+
+The oscillator's figures depend on the state that the off bands' floating MIM plates start
+from: the same bench with the ring started at the operating point instead of by its enable gave
+250 MHz, 1685 MHz and 23.2 % at tt. This is open (see the design review, L2).
 
 Monitor
 -------
@@ -132,7 +136,7 @@ and the last clean offset is the sample margin on that side. The margins are the
 steps of 1/20 of an oscillator period (50 ps at 1 GHz, 100 ps at 500 MHz): the window's edge lies
 between the margin and one step beyond it.
 
-.. list-table:: Monitor bench, schematic (the same runs); early and late margin, with one hit at each slip
+.. list-table:: Monitor bench, schematic (the same run); early and late margin, with one hit at each slip
    :header-rows: 1
 
    * - Reference
@@ -140,16 +144,56 @@ between the margin and one step beyond it.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - 62.5 MHz
-     - 408 / 350 ps
+     - 409 / 351 ps
      - 397 / 352 ps
-     - 398 / 356 ps
+     - 397 / 355 ps
    * - 31.25 MHz
-     - 900 / 800 ps
+     - 902 / 800 ps
      - 901 / 800 ps
-     - 899 / 802 ps
+     - 898 / 806 ps
 
 The margin must be at least 150 ps on each side at every corner. The locked cycles before each
 slip gave no hit, and each one-count slip gave one hit.
+
+Closed loop
+-----------
+
+The transistor loop starts from the band and control voltage that its own sweeps and dry runs
+predict, with the reference a sixteenth of a period early, settles 0.8 µs (24 cycles at
+31.25 MHz), and is then read over 64 cycles with the monitor running.
+
+.. list-table:: Transistor loop, schematic (bench loop in the same .ci/run)
+   :header-rows: 1
+
+   * - Figure
+     - tt 62.5 / 31.25 MHz
+     - ss 62.5 / 31.25 MHz
+     - ff 62.5 / 31.25 MHz
+   * - Worst phase error, last 32 cycles (limit 150 ps)
+     - 146 / 36 ps
+     - 306 / 89 ps
+     - 42 / 35 ps
+   * - Monitor hits, last 64 cycles (limit 0)
+     - 0 / 0
+     - 1 / 0
+     - 0 / 0
+   * - Reference spur at 1 GHz (limit −32 dBc)
+     - −52.5 dBc
+     - −46.6 dBc
+     - −55.4 dBc
+   * - Power, monitor running
+     - 3.84 / 3.10 mW
+     - 3.44 / 2.80 mW
+     - 4.21 / 3.50 mW
+   * - Power that the monitor adds
+     - 0.083 / 0.040 mW
+     - 0.078 / 0.039 mW
+     - 0.088 / 0.043 mW
+
+The row ``lock`` is not met at ss and 62.5 MHz, and one monitor hit falls there, because the
+oscillator drifts while the off bands' floating MIM plates settle: the loop settles 10.5 mV
+below the preset that its dry run read, and the loop filter clears that error on C1 too slowly
+for the window (design review, L1 and L2). The power and monitor-power rows are stated at tt.
 
 Frequency errors that the monitor missed: none is known yet. The forced 3 % errors of the
 specification are run on the model, which is not built yet, so no list of misses exists.

@@ -47,7 +47,9 @@ Findings on the plan
      - The loop was sized for a 1.3 MHz crossover, but the row reads the closed-loop -3 dB
        bandwidth, about 1.5 times higher. One pump step high at ss gave 3.1 to 3.7 MHz and 49.9°.
      - Bandwidth and margin
-     - R1 10 kΩ, C1 80 pF, C2 4 pF, pump 20 to 40 µA in four steps.
+     - R1 10 kΩ, C1 80 pF, C2 4 pF, pump 20 to 40 µA in four steps. C1 is now 51 pF (see L1),
+       which by hand costs about 4° of margin and raises the closed-loop bandwidth; the
+       model has to show that this case still holds.
      - Rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` from the model. Not built yet.
    * - 5
      - One input pair can't follow vctrl over 0.45 to 1.25 V at 1.71 V. A PMOS pair tops out
@@ -55,7 +57,7 @@ Findings on the plan
      - Static phase error
      - Replica amplifier with complementary input pairs.
      - Bench blocks prints ``cp_dump_mv``, the dump node against vctrl at 0.45 and 1.25 V, at
-       every corner (6.4 mV at tt). Exists. Row ``static_phase_error`` needs the bench pfdcp, not
+       every corner (6.4, 7.6 and 6.5 mV at tt, ss and ff in .ci/run). Exists. Row ``static_phase_error`` needs the bench pfdcp, not
        built yet.
    * - 6
      - The search judged the count at vmid against a fixed ±3, which failed a band that locks at
@@ -82,19 +84,22 @@ Findings on the plan
      - Lock lost for good
      - The divider counts correctly up to the top of the lightest band with vctrl at the supply.
      - Bench blocks prints ``div_fmax_mhz``, ``vco_top_mhz``, ``div_headroom_pct`` and
-       ``div_ratio_at_top`` at every corner (3000 MHz against 1951 MHz at tt). Exists.
+       ``div_ratio_at_top`` at every corner (3.00, 2.75 and 4.00 GHz against tops of 1995, 1605
+       and 2483 MHz at tt, ss and ff in .ci/run). Exists.
    * - 10
      - The retimer's clock-to-output delay moves the monitor's sample toward the next count.
      - Margin
      - TSPC retimers.
      - Bench blocks prints ``mon_margin_early_ps_*`` and ``mon_margin_late_ps_*`` at both
-       reference ends and every corner (397 and 352 ps at tt and 1 GHz). Exists.
+       reference ends and every corner, in steps of 1/20 of an oscillator period (at ss, early
+       and late: 397 and 352 ps at 1 GHz, 901 and 800 ps at 500 MHz, in .ci/run). Exists.
    * - 11
      - One transistor loop point was estimated at 8 to 32 minutes.
      - CI time
      - Settle from presets in about 2 µs; the step response is cut at 3/BW.
-     - Bench loop prints ``loop_cpu_s``. Exists. A point takes 40 to 50 minutes on a loaded core,
-       over the 20 minutes planned, and is listed as open.
+     - Bench loop prints ``loop_cpu_s``. Exists. The loop settles 0.8 µs, not 2 µs, and a point
+       still takes 29 to 44 minutes of CPU for its loop run on a busy machine, over the 20 minutes
+       planned; listed as open (``loop-cpu``).
    * - 12
      - Arithmetic slips in the budgets.
      - Cosmetic
@@ -167,8 +172,18 @@ Found in the transistor loop
        loop settled 0.6 µs, against the 150 ps limit. Any error left on C1 at the start adds to
        the same tail.
      - Lock row met by a few picoseconds
-     - The loop bench corrects the preset from a dry run of the whole deck, read after the
-       ring's enable kick has spread over the filter, and settles 0.8 µs. By a hand estimate, moving the zero up (fc/4
-       instead of fc/6) would shorten the tail at about the same phase margin; that waits on
-       the model, which gives the bandwidth and margin over the corners.
-     - Bench loop, rows ``lock_typical`` and ``lock``. Exists; the filter change is not made.
+     - C1 is now 51 pF, which puts the zero at about a quarter of the crossover (by hand, about
+       58° of margin with C2). The loop bench also corrects the preset from a dry run of the
+       whole deck, read after the ring's enable kick has spread over the filter, and settles
+       0.8 µs. The model, not built yet, is to confirm bandwidth and margin over the corners.
+     - Bench loop, rows ``lock_typical`` and ``lock``. Exists.
+   * - L2
+     - A band switch that is off leaves its MIM's bottom plate floating. The ring's frequency
+       then depends on the plates' history: it drifts by 0.1 % to 0.3 % over the first
+       microsecond (tt, ss), and at ff and 31.25 MHz two runs from slightly different operating
+       points ran at 499 and 395 MHz. The loop then settles millivolts away from any short
+       measurement, and C1 carries the difference into the lock window.
+     - Lock row at ss, and any calibration that counts a band right after a switch
+     - Give the plates a defined DC level that does not load the ring. A long pull-down was tried
+       and slowed the ring by 11 % to 15 %, so it was not kept. Not fixed yet.
+     - Bench loop at each corner shows it; a bench case for the plates' settling is not built.

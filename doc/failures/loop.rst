@@ -119,6 +119,14 @@ run, after an operating point with the ring off, which converges at every corner
 kick stays, so the frequency dry run now reads the deck's frequency 150 ns after the enable,
 when the kick has spread over the filter, and the correction takes it out of C1 with the rest.
 
+With the enable back and the preset read 150 ns after it, the loop at tt and 62.5 MHz ended
+3.2 mV below its preset and its worst error over the last 32 cycles was 224 ps, and at ss 9.3 mV
+below and 357 ps with one monitor hit: the oscillator keeps drifting for microseconds as the off
+bands' floating plates settle (see the notes on ``pll_vco``). C1 was then cut to 51 pF (see the
+notes on ``pll_lf``). In .ci/run in a clean clone that gave 146 and 36 ps at tt, 42 and 35 ps at
+ff, and 89 ps at ss and 31.25 MHz, with no monitor hit; at ss and 62.5 MHz the loop still ended
+10.5 mV below its preset, with 306 ps and one hit. That row stays open with the plates.
+
 Device bypass broke the pump
 ----------------------------
 

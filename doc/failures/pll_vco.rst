@@ -70,3 +70,20 @@ lightest band then reached only 1.03 GHz at ss, short of the 1.15 GHz target. Wi
 inverters (24 um) and 40 % more starving current the lightest band reached 1.46 GHz at ss and
 stayed within 1 % between the two temperatures. Code 15 still drifted by 16 %, though, and the
 span of code 0 at ss fell to 30 %. This is not fixed yet.
+
+Floating bottom plates of the bands that are off (open)
+-------------------------------------------------------
+
+A band switch that is off leaves its MIM's bottom plate floating, held only by the switch's
+junction and leakage. In the loop's dry runs the ring's frequency at a fixed vctrl kept rising
+for microseconds, and the loop then settled 3 to 9 mV below the voltage that a dry run had read
+(tt and ss, 62.5 MHz). With the bias and ring alone and vctrl from a source, the ring ran 0.28 %
+faster after 0.5 µs than after 0.1 µs at ss (0.1 % at tt), while a floating plate moved from
+1.17 V to 0.15 V over 1.8 µs. At ff and 31.25 MHz two dry runs whose presets differed by 3 mV
+ran at 499 MHz and 395 MHz, so the plates' state from the operating point can move the ring by
+a fifth there. Setting the plates to 0.15 V at the start did not stop the drift, because the
+plates then shift with the ring nodes' mean when the ring starts. A long pull-down on each
+plate (W = 0.42 um, L = 8 um) made the ring 11 % to 15 % slower, since the plates are then pumped
+by the swing against the pull-down, and was not kept. One recorded attempt; the plates need a
+defined DC level that does not load the ring, for example a pull to a mid-level reference
+through a high resistance.

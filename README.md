@@ -22,28 +22,34 @@ a static word and a slipping oscillator shows up as a forbidden word within a fe
 
 | Row of the specification | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of the lowest band | ≤ 500 MHz | 250 / 226 / 296 MHz | tt / ss / ff | schematic | bench blocks, run by hand (note 1) |
-| range_high: highest frequency of the highest band | ≥ 1000 MHz | 1685 / 1496 / 2033 MHz | tt / ss / ff | schematic | same runs |
-| band_overlap: least overlap of adjacent bands | ≥ 8 % | 23.2 / 13.6 / 35.0 % | tt / ss / ff | schematic | same runs |
+| range_low: lowest frequency of the lowest band | ≤ 500 MHz | 290 / 234 / 349 MHz | tt / ss / ff | schematic | bench blocks in `.ci/run` (note 1) |
+| range_high: highest frequency of the highest band | ≥ 1000 MHz | 1743 / 1474 / 2036 MHz | tt / ss / ff | schematic | same run |
+| band_overlap: least overlap of adjacent bands | ≥ 8 % | 15.4 / 11.4 / 22.7 % | tt / ss / ff | schematic | same run |
 | bandwidth_low, bandwidth_high, phase_margin | 0.6 to 3.0 MHz, ≥ 50° | not computed | all | model | the model is not built yet |
 | lock_time | ≤ 40 µs | not computed | all | model | the logic and the model are not built yet |
 | monitor_detect, monitor_quiet_model | ≤ 2 µs, 0 flags | not computed | all | model | the logic and the model are not built yet |
-| lock_typical, lock: worst phase error, last 32 cycles, at 62.5 / 31.25 MHz | ≤ 150 ps | LOOP_LOCK | tt / ss / ff | schematic | bench loop, run by hand (note 2) |
-| monitor_quiet: monitor hits in lock, last 64 cycles | 0 | LOOP_HITS | tt / ss / ff, both references | schematic | same runs |
-| spur at 1 GHz | ≤ −32 dBc | LOOP_SPUR | tt / ss / ff | schematic | same runs |
-| power at 1 GHz, monitor running | ≤ 12 mW | LOOP_POWER | tt | schematic | same run |
-| monitor_power | ≤ 0.6 mW | LOOP_MON | tt | schematic | same run |
+| lock_typical, lock: worst phase error, last 32 cycles, at 62.5 / 31.25 MHz | ≤ 150 ps | 146 / 36 ps at tt, 306 / 89 ps at ss (not met at 62.5 MHz), 42 / 35 ps at ff | tt / ss / ff | schematic | bench loop in `.ci/run` (note 1) |
+| monitor_quiet: monitor hits in lock, last 64 cycles | 0 | 0 at tt and ff; 0 at ss and 31.25 MHz, 1 at ss and 62.5 MHz (not met) | tt / ss / ff, both references | schematic | same run |
+| spur at 1 GHz | ≤ −32 dBc | −52.5 / −46.6 / −55.4 dBc | tt / ss / ff | schematic | same run |
+| power at 1 GHz, monitor running | ≤ 12 mW | 3.84 mW | tt | schematic | same run |
+| monitor_power | ≤ 0.6 mW | 0.083 mW | tt | schematic | same run |
 | model_agreement | ≤ 20 % | not computed | all | model and schematic | the model is not built yet |
 | static_phase_error, with mismatch | ≤ 150 ps | not computed | all | schematic | the bench pfdcp is not built yet |
 | jitter, 10 kHz to 15 MHz (estimate) | ≤ 15 ps (12 ps stretch) | not computed | tt | estimate | the bench noise is not built yet |
 | logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not computed | — | RTL | the logic is not built yet |
 
-Note 1. `benches/pll_bench.py blocks` run by hand on 2026-12-20 at tt_027C_1v80, ss_125C_1v71 and
-ff_n40C_1v89, with the corner headers and cell netlists that signoff gives it, outside CI. The
-same runs gave the block figures of the datasheet.
+Note 1. `.ci/run` in a clean clone of this repository with an empty HOME, on 2026-12-20, which
+ran `signoff run signoff/pll.toml` (benches blocks and loop at tt_027C_1v80, ss_125C_1v71 and
+ff_n40C_1v89, both reference ends); the figures are from that run's bench logs. The same run gave
+the block figures of the datasheet. Its sign-off verdict was SIGNOFF FAIL only because the
+monitor row at ss and 62.5 MHz was not yet on the pending list; it is now, and the run was not
+repeated. The run took 56 minutes on 8 cores, with each loop point using 1720 to 2640 s of CPU
+for its loop run.
 
-Note 2. `benches/pll_bench.py loop` run by hand on 2026-12-20 at each corner and reference end,
-in the same way. NOTE2_TAIL
+The loop at ss and 62.5 MHz misses its lock and monitor rows because the oscillator keeps
+drifting while the off bands' floating MIM plates settle, so the loop settles 10.5 mV from the
+preset its dry run read and the error on C1 decays too slowly for the window; see the design
+review (L1, L2) and `signoff/pending`.
 
 CI's `signoff run` repeats every row at tt, ss and ff, and its table
 (`build/signoff/pll/spec/table.md`) is the reference; where it and this table differ, CI's run is
