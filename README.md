@@ -42,9 +42,9 @@ Note 1. `.ci/run` in a clean clone of this repository with an empty HOME, on 202
 ran `signoff run signoff/pll.toml` (benches blocks and loop at tt_027C_1v80, ss_125C_1v71 and
 ff_n40C_1v89, both reference ends); the figures are from that run's bench logs. The same run gave
 the block figures of the datasheet. Its sign-off verdict was SIGNOFF FAIL only because the
-monitor row at ss and 62.5 MHz was not yet on the pending list; it is now, and the run was not
-repeated. The run took 56 minutes on 8 cores, with each loop point using 1720 to 2640 s of CPU
-for its loop run.
+monitor row at ss and 62.5 MHz was not yet on the pending list. A second clean-clone `.ci/run`
+with that row listed gave the same figures and ended with SIGNOFF OPEN. Each run took about 50 to
+56 minutes on 8 cores, with each loop point using 1720 to 2640 s of CPU for its loop run.
 
 The loop at ss and 62.5 MHz misses its lock and monitor rows because the oscillator keeps
 drifting while the off bands' floating MIM plates settle, so the loop settles 10.5 mV from the
