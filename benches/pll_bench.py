@@ -23,6 +23,10 @@ WINDOW = (0.45, 1.25)
 VMID = 0.85
 LEVELS = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
 N = 16
+# Largest time step of the loop and monitor runs, as a fraction of an oscillator cycle. ngspice
+# shortens steps on the edges, which are read by interpolation, and 1/50 would not fit CI's time;
+# the monitor bench uses the same step, under which the loop counts the monitor's hits.
+STEP_PER_CYCLE = 1 / 30
 SAMPLER_LOAD = "xload clk_out VSS sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1"
 
 
@@ -157,8 +161,6 @@ WARMUP_NS = 50.0
 def ring_enable(vdd):
     return (f"vvco_en vco_en_src 0 pwl(0 0 {RING_START:.6g} 0 {RING_START + 100e-12:.6g} {vdd})\n"
             "rvco_en vco_en_src vco_en 100")
-
-
 
 
 def oscillator_sweep(setup, name, points):
@@ -307,8 +309,6 @@ def dump_offset(setup, fref=62.5e6):
 
 # Monitor sample window and slips
 
-# the loop's time step, 30 an oscillator cycle, under which the loop counts the monitor's hits
-MONITOR_STEP = 1 / 30
 
 def monitor_deck(setup, fref):
     """The divider, receiver, detector and monitor, clocked at N times fref from a clock source."""
@@ -338,7 +338,7 @@ def monitor_phase(setup, fref, receiver):
     # the same nets as the drift run, so that the operating point leaves the divider in the same state
     quiet = monitor_deck(setup, fref) + ["vref ref_src 0 0", "rref ref_src ref_in 50"]
     waves = simulate(setup, f"monitor_phase_{fref / 1e6:.2f}", "\n".join(quiet), ["v(fb)"], stop=2.2 / fref,
-                     step=MONITOR_STEP / (N * fref))
+                     step=STEP_PER_CYCLE / (N * fref))
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
     return fb[first_regular_edge(fb, 1 / fref, 0.0)] - receiver
 
@@ -349,7 +349,7 @@ def monitor_window(setup, fref, direction, first):
     f_ck = N * fref
     period = 1 / fref + direction / (20 * f_ck)
     cycles = 12
-    step = MONITOR_STEP / f_ck
+    step = STEP_PER_CYCLE / f_ck
     body = monitor_deck(setup, fref)
 
     points = ["0 0"]
@@ -414,7 +414,7 @@ def choose_presets(setup, fref):
     return code, vctrl, gain
 
 
-# The dry run only times the feedback edges, so the monitor, which takes most of the device
+# The dry runs only time the feedback edges, so the monitor, which takes most of the device
 # evaluation, is replaced there by its input loads.
 MONITOR_LOADS = """.subckt pll_mon q0 q1 q2 q3 ref_clk mon_en mon_hit mon_word0 mon_word1 mon_word2 mon_word3 VDDD VSS
 cq0 q0 VSS 2f
@@ -481,7 +481,7 @@ def run_loop(setup, fref):
     target, period = N * fref, 1 / fref
     code, vctrl, gain = choose_presets(setup, fref)
     icp = pump_code(target)
-    figures = {"loop_band": code, "loop_icp_code": icp, "preset_vctrl_v": vctrl, "kvco_mhz_per_v": gain / 1e6}
+    figures = {"loop_band": code, "loop_icp_code": icp, "kvco_mhz_per_v": gain / 1e6}
 
     # Dry runs without the reference, pump off. The ring's enable edge kicks vctrl up by about
     # 17 mV through the V-to-I device's gate, which spreads over the filter with R1 C2 (about
@@ -492,7 +492,7 @@ def run_loop(setup, fref):
     # just before the reference train, so it repeats them.
     whole = N / target
     settled = RING_START + WARMUP_NS * 1e-9
-    step = 1 / (30 * target)
+    step = STEP_PER_CYCLE / target
     spread = RING_START + 150e-9
     body, signals = loop_deck(setup, fref, code, vctrl, icp, "vref ref_src 0 0", 1e-3, 1e-3, 0)
     waves = simulate(setup, "loop_dry_frequency", body, ["v(xcore.fb)"], stop=spread + 3.5 * whole + 1e-9, step=step,
@@ -524,8 +524,6 @@ def run_loop(setup, fref):
     early = [fb[first - 1] + 0.3e-9 - receiver]
     reference = reference_wave(setup.vdd, period, early, ref_edge - receiver, stop)
     body, signals = loop_deck(setup, fref, code, vctrl, icp, reference, ref_edge - 1e-9, mon_off, stop)
-    # 30 steps an oscillator cycle at most; ngspice shortens them on the edges, which are read by
-    # interpolation, and 50 would not fit CI's time
     waves = simulate(setup, "loop", body, signals, stop=stop + 1e-9, step=step, core=True)
     figures["loop_cpu_s"] = setup.cpu_s["loop"]
     t, vdd = waves["time"], setup.vdd

@@ -123,8 +123,8 @@ corner, and its highest correct input is 50 % to 71 % above that top. The ring f
 oscillator running when a stopped reference pulls vctrl down.
 
 The oscillator's figures depend on the state that the off bands' floating MIM plates start
-from: the same bench with the ring started at the operating point instead of by its enable gave
-250 MHz, 1685 MHz and 23.2 % at tt. This is open (see the design review, L2).
+from: the same bench with the ring started at the operating point instead of by its enable, run
+by hand at tt on 2026-12-20 (schematic), gave 250 MHz, 1685 MHz and 23.2 %. This is open (see the design review, L2).
 
 Monitor
 -------

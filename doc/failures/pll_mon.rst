@@ -36,3 +36,13 @@ count is not what makes the monitor costly in the loop. Its Gray path was also s
 the sample window late: at tt and ff the reference drifted to 450 ps after the count without a hit
 at 62.5 MHz, so the bench's 12 drift cycles no longer found the late edge. The 248-device monitor
 stays.
+
+Monitor bench placed the reference 2 ns off at ff
+-------------------------------------------------
+
+The monitor bench finds the feedback edge in a short run of the divider alone and then places the
+drifting reference on it. At ff the drift run's feedback edges came 2 ns later than the short
+run's, so the drift started 2.1 ns before the edge and never reached the window's edges (no hit
+in 12 cycles). The short run tied ref_in straight to a 0 V source while the drift run drove it
+through 50 Ω, and the two operating points left the divider in different states. The short run
+now has the same nets as the drift run, and the edges agree.
