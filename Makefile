@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics check loop blocks clean
+.PHONY: all netlists check loop blocks clean
 
 all: netlists
 
@@ -16,14 +16,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# rewrite the generated leaf-cell schematics
-schematics:
-	for cell in $(CELLS); do python3 xschem/generate/$$cell.py || exit 1; done
-
 clean:
 	rm -rf build
 
 check: netlists
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 
 loop: netlists

@@ -48,3 +48,13 @@ def test_core_instances_match_ports():
         words = line.split()
         if words and words[0].startswith("x") and words[-1] in PORTS:
             assert len(words) - 2 == len(PORTS[words[-1]].split()), line
+
+
+# the specification allows low-threshold NMOS only where the top band needs the speed
+@pytest.mark.parametrize("cell", sorted(set(PORTS) - {"pll_vco"}))
+def test_no_low_threshold_nmos_outside_the_ring(cell):
+    path = ROOT / "build" / "xschem" / f"{cell}.spice"
+    assert path.is_file(), f"{path} is missing: run make netlists"
+    devices = [line.split()[0] for line in path.read_text().split("\n")
+               if re.search(r"\bsky130_fd_pr__nfet_01v8_lvt\b", line) and not line.startswith("*")]
+    assert not devices, f"{cell} uses nfet_01v8_lvt in {', '.join(devices)}"
