@@ -36,53 +36,63 @@ def monitor_phase(setup, fref, receiver):
     return fb[first_regular_edge(fb, 1 / fref, 0.0)] - receiver
 
 
-def monitor_window(setup, fref, direction, first):
-    """(offset, hit) a reference cycle, while the reference drifts across the sampled count by 1/20 of an oscillator period a cycle."""
+# Reference offsets from the feedback edge, in oscillator periods, one a cycle. Two cycles on the
+# edge let rank 3 drop its power-up word. The late and early sweeps start in coarse steps and cross
+# the window's edge in steps of 1/20 of a period; between them two cycles back on the edge take
+# the slip back, so one run reads both sides.
+WARMUP = [0.0, 0.0]
+SWEEP = [0.15, 0.30, 0.35, 0.40, 0.45, 0.50, 0.55]
+SCHEDULE = WARMUP + SWEEP + WARMUP + [-offset for offset in SWEEP]
+SEGMENTS = {"late": (len(WARMUP), len(WARMUP) + len(SWEEP)),
+            "early": (2 * len(WARMUP) + len(SWEEP), len(SCHEDULE))}
+
+
+def monitor_window(setup, fref, first):
+    """(offset, hit) for each reference cycle of SCHEDULE, the offset measured at the detector."""
     vdd = setup.vdd
     f_ck = N * fref
-    period = 1 / fref + direction / (20 * f_ck)
-    cycles = 12
     step = STEP_PER_CYCLE / f_ck
     body = monitor_deck(setup, fref)
 
     points = ["0 0"]
-    for cycle in range(cycles):
-        rise = first + cycle * period
-        points += [f"{rise - 100e-12:.6g} 0", f"{rise + 100e-12:.6g} {vdd}",
-                   f"{rise + period / 2 - 100e-12:.6g} {vdd}", f"{rise + period / 2 + 100e-12:.6g} 0"]
+    rises = [first + cycle / fref + offset / f_ck for cycle, offset in enumerate(SCHEDULE)]
+    for rise in rises:
+        points += [f"{rise:.9g} 0", f"{rise + 200e-12:.9g} {vdd}",
+                   f"{rise + 0.5 / fref:.9g} {vdd}", f"{rise + 0.5 / fref + 200e-12:.9g} 0"]
     drifting = body + [f"vref ref_src 0 pwl({' '.join(points)})", "rref ref_src ref_in 50"]
-    label = "late" if direction > 0 else "early"
-    waves = simulate(setup, f"monitor_{label}_{fref / 1e6:.2f}", "\n".join(drifting),
-                     ["v(fb)", "v(ref_clk)", "v(mon_hit)"], stop=first + cycles * period, step=step)
+    stop = rises[-1] + 1 / fref
+    waves = simulate(setup, f"monitor_{fref / 1e6:.2f}", "\n".join(drifting),
+                     ["v(fb)", "v(ref_clk)", "v(mon_hit)"], stop=stop, step=step)
     t = waves["time"]
     fb = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
     ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
-    ref = ref[ref > first - 1e-9]
+    ref = ref[ref > first]
+    if len(ref) != len(SCHEDULE):
+        raise BenchError(f"{len(ref)} reference edges at the detector in the monitor run, {len(SCHEDULE)} expected")
     offsets = -measure.pair_edges(ref, fb)
 
     # the held hit is read in the low phase after each rising edge, as the logic captures it
-    captures = ref + 0.5 * period + 0.5e-9
-    captures = captures[captures < t[-1]]
+    captures = ref + 0.5 / fref + 0.5e-9
     hits = [measure.count_high(t, waves["v(mon_hit)"], [capture], vdd / 2) for capture in captures]
-    return list(zip(offsets[: len(hits)], hits))
+    return list(zip(offsets, hits))
 
 
 def monitor_figures(setup, fref, receiver):
     figures = {}
     first = monitor_phase(setup, fref, receiver)
-    for direction, label in ((+1, "late"), (-1, "early")):
-        trace = monitor_window(setup, fref, direction, first)
-        # rank 3 holds a power-up word at the first capture
-        trace = trace[2:]
+    trace = monitor_window(setup, fref, first)
+    for label, (start, stop) in SEGMENTS.items():
+        sweep = trace[start:stop]
         clean = []
-        for offset, hit in trace:
+        for offset, hit in sweep:
             if hit:
                 break
             clean.append(abs(offset))
-        slips = sum(hit for _, hit in trace)
-        if not clean or len(clean) == len(trace):
-            raise BenchError(f"the monitor gave no clean cycle or no hit while drifting {label} at {fref / 1e6:g} MHz")
+        if not clean or len(clean) == len(sweep):
+            raise BenchError(f"the monitor gave no clean cycle or no hit in the {label} sweep at {fref / 1e6:g} MHz")
         figures[f"mon_margin_{label}_ps"] = max(clean) * 1e12
-        figures[f"mon_slip_hits_{label}"] = slips
+        figures[f"mon_slip_hits_{label}"] = sum(hit for _, hit in sweep)
         figures[f"mon_clean_cycles_{label}"] = len(clean)
+    # the second cycle of each warm-up sits on the edge with both ranks settled
+    figures["mon_locked_hits"] = trace[1][1] + trace[len(WARMUP) + len(SWEEP) + 1][1]
     return figures
