@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The PLL's benches, one per signoff bench name: blocks, loop, pfdcp and osc."""
+"""The PLL's benches, one per signoff bench name."""
 
 import argparse
 import importlib
@@ -19,6 +19,7 @@ BENCHES = {
     "loop": ("loop", "run_loop", True),
     "pfdcp": ("pump", "run_pfdcp", False),
     "osc": ("oscillator", "run_osc", False),
+    "temperature": ("crossings", "run_temperature_case", False),
 }
 
 

@@ -46,3 +46,14 @@ run's, so the drift started 2.1 ns before the edge and never reached the window'
 in 12 cycles). The short run tied ref_in straight to a 0 V source while the drift run drove it
 through 50 Ω, and the two operating points left the divider in different states. The short run
 now has the same nets as the drift run, and the edges agree.
+
+Monitor bench's reference 100 ps early
+--------------------------------------
+
+The reference edges of the monitor bench were written as ramps that started 100 ps before the
+time meant as their start, while the receiver's delay was measured from the start of its ramp.
+Every reference edge therefore reached the detector 100 ps before the offset that the sweep
+meant, so the sweep started 100 ps early on its late side. The margins were not wrong, since they
+are read from the edges at the detector, but the late sweep came within one step of running out
+of cycles. The ramps now start at the edge's time, the first cycles sit within 4 ps of the
+feedback edge (tt, 62.5 MHz), and both sides are read in one run per reference.
