@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop blocks clean
+.PHONY: all netlists check loop blocks crossings clean
 
 all: netlists
 
@@ -28,3 +28,12 @@ loop: netlists
 
 blocks: netlists
 	signoff sim signoff/pll.toml blocks --corner tt_027C_1v80
+
+CROSSING_JOBS ?= 4
+
+# The recipe carries on past failed runs, so that the summary shows each of them as a failure.
+crossings: netlists
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	python3 benches/crossings.py commands build/crossings | xargs -d '\n' -n 1 -P $(CROSSING_JOBS) sh -c || true
+	python3 benches/crossings.py summary build/crossings > build/crossings/summary.txt; status=$$?; cat build/crossings/summary.txt; exit $$status
