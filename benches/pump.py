@@ -1,34 +1,257 @@
-"""Charge pump: the replica amplifier's dump node against vctrl."""
+"""Charge pump: the replica amplifier's dump node, and the static phase error of detector and pump."""
+
+import math
 
 import numpy as np
 
 import measure
-from common import WINDOW, logic, simulate, supplies
+from common import BenchError, logic, simulate, supplies
 
-def dump_offset(setup, fref=62.5e6):
-    vdd, period = setup.vdd, 1 / fref
-    worst = 0.0
-    for hold in WINDOW:
-        body = [
-            supplies(vdd),
-            f"vref ref_src 0 pulse(0 {vdd} 2n 200p 200p {period / 2 - 200e-12:.6g} {period:.6g})",
-            "rref ref_src ref 50",
-            f"vfb fb_src 0 pulse(0 {vdd} 2n 200p 200p {period / 2 - 200e-12:.6g} {period:.6g})",
-            "rfb fb_src fb 50",
-            "xpfd ref fb up upb dn dnb VDDD VSS pll_pfd",
-            logic("bias_en", 1, vdd),
-            logic("cp_en", 1, vdd),
-            logic("icp0", 1, vdd),
-            logic("icp1", 1, vdd),
-            logic("preset", 0, vdd),
-            "xbias bias_en ibias_cp ibias_vco vmid VDDA VSS pll_bias",
-            "xcp up upb dn dnb icp0 icp1 cp_en preset vmid ibias_cp vctrl VDDA VSS pll_cp",
-            "xlf vctrl VSS pll_lf",
-            "rvco ibias_vco VDDA 60k",
-            f".ic v(vctrl)={hold} v(xlf.vc1)={hold}",
+# points of the control window where the dump node is read
+DUMP_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
+
+# the hold voltages of the static phase error, the first one seeds the search of the others
+HOLDS = (0.85, 0.45, 1.25)
+
+# At 62.5 MHz the loop runs at 1 GHz, where it picks the smallest pump step (20 uA). Fixed
+# charge errors weigh most there. 31.25 MHz with its 40 uA step gave 23 ps against 30 ps at tt,
+# and the longer cycle alone moved the figure by under 0.2 ps at ff, 125 C.
+FREF = 62.5e6
+PUMP_CODE = 0
+PUMP_CURRENT = 20e-6
+
+# Each run repeats one skew for three reference cycles and reads the last. The first cycle
+# starts from the operating point, and the replica amplifier needs a cycle to reach its
+# periodic state after a pulse.
+CYCLES = 3
+START = 2e-9
+EDGE = 200e-12
+RUNS_PER_HOLD = 4
+FIRST_STEP = (10e-12, 100e-12)
+CLOSE_ENOUGH = 5e-12
+
+# ngspice puts a time point on every corner of a PWL source. This one is connected to nothing
+# but a resistor and gives 10 ps steps from just before each rising edge until the pulses are
+# over, so the quiet rest of the cycle can run on 200 ps steps.
+GRID_STEP = 10e-12
+GRID_SPAN = (-0.2e-9, 1.0e-9)
+MAX_STEP = 200e-12
+
+# the retimer's output inverter in pll_div, and one more of the same ahead of it
+FEEDBACK_DRIVER = """.subckt feedback_driver a y vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+xna mid a vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+xpb y mid vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+xnb y mid vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+.ends"""
+
+# the oscillator's V-to-I device with its source resistor, as pll_vco loads vctrl
+OSCILLATOR_INPUT = """xvin VDDA vctrl vin_s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=12
+xrvin VSS vin_s VSS sky130_fd_pr__res_high_po W=1 L=19"""
+
+
+# Dump node
+
+def dump_offset(setup, code=3):
+    """Worst |dump - vctrl| over the control window, at the largest pump step, detector idle."""
+    # Between pulses the dump node sits at its DC offset. In the detector-and-pump runs at ss, ff
+    # and both crossings it matched this operating point within 0.2 mV.
+    vdd = setup.vdd
+    body = [
+        supplies(vdd),
+        logic("bias_en", 1, vdd),
+        logic("cp_en", 1, vdd),
+        logic("icp0", code & 1, vdd),
+        logic("icp1", code >> 1 & 1, vdd),
+        logic("preset", 0, vdd),
+        logic("up", 0, vdd),
+        logic("upb", 1, vdd),
+        logic("dn", 0, vdd),
+        logic("dnb", 1, vdd),
+    ]
+    for index, hold in enumerate(DUMP_POINTS):
+        body += [
+            f"xbias{index} bias_en ibias_cp{index} ibias_vco{index} vmid{index} VDDA VSS pll_bias",
+            f"rvco{index} ibias_vco{index} VDDA 60k",
+            f"xcp{index} up upb dn dnb icp0 icp1 cp_en preset vmid{index} ibias_cp{index} vctrl{index} VDDA VSS pll_cp",
+            f"vhold{index} vctrl{index} 0 {hold}",
+            f".nodeset v(xcp{index}.dump)={hold}",
         ]
-        waves = simulate(setup, f"dump_{hold:.2f}", "\n".join(body), ["v(vctrl)", "v(xcp.dump)"], stop=2e-9 + 10 * period, step=20e-12)
-        start, stop = 2e-9 + 6 * period, 2e-9 + 10 * period
-        offset = float(np.mean(measure.resample(waves["time"], waves["v(xcp.dump)"] - waves["v(vctrl)"], start, stop, 4000)[1]))
-        worst = measure.worst_abs([worst, offset])
-    return worst
+    signals = [f"v(xcp{index}.dump)" for index in range(len(DUMP_POINTS))]
+    waves = simulate(setup, "dump", "\n".join(body), signals, stop=2e-9, step=0.5e-9)
+    return measure.worst_abs([waves[name][-1] - hold for name, hold in zip(signals, DUMP_POINTS)])
+
+
+# Static phase error
+
+def run_pfdcp(setup):
+    figures = {}
+    zeros = []
+    source_skew, slope = 0.0, PUMP_CURRENT
+    for hold in HOLDS:
+        zero, source_skew, slope = balance(setup, hold, source_skew, slope)
+        zeros.append(zero)
+        figures[f"spe_{hold:.2f}_ps".replace(".", "v")] = zero * 1e12
+    figures["spe_ps"] = measure.worst_abs(zeros) * 1e12
+    return figures
+
+
+def balance(setup, hold, source_skew, slope):
+    """Skew at the detector's pins that gives zero net pump charge per cycle with vctrl at hold.
+
+    Returns that skew, the source skew that gives it, and the charge's slope in amperes."""
+    points = []
+    for attempt in range(RUNS_PER_HOLD):
+        skew, charge, path = pump_cycle(setup, hold, source_skew, f"pfdcp_{hold:.2f}_{attempt}")
+        points.append((skew, charge))
+        if len(points) == 1:
+            # Newton step on the slope that the last hold voltage measured
+            step = -charge / slope
+            if abs(step) < 2e-12:
+                return skew + step, source_skew + step, slope
+            target = skew + math.copysign(min(max(abs(step), FIRST_STEP[0]), FIRST_STEP[1]), step)
+        else:
+            target, slope = zero_skew(points[-2:])
+            if not 0.3 * PUMP_CURRENT < slope < 3 * PUMP_CURRENT:
+                raise BenchError(f"pump charge moves {slope * 1e6:.2f} uA per unit skew at vctrl {hold} V, "
+                                 f"not near the {PUMP_CURRENT * 1e6:.0f} uA step: the detector or pump is not switching")
+            if min(abs(target - point[0]) for point in points) < CLOSE_ENOUGH:
+                return target, target + path, slope
+        source_skew = target + path
+    raise BenchError(f"no zero of the pump charge within {RUNS_PER_HOLD} runs at vctrl {hold} V: "
+                     + ", ".join(f"{skew * 1e12:.1f} ps gives {charge * 1e15:.3f} fC" for skew, charge in points))
+
+
+def pump_cycle(setup, hold, source_skew, name):
+    """One run at a fixed skew. Returns the skew at the detector's pins, the charge into vctrl over
+    the last cycle, and the difference between the source skew and the pin skew."""
+    vdd, period = setup.vdd, 1 / FREF
+    edges = [START + index * period for index in range(CYCLES)]
+    last = edges[-1]
+    stop = last + 0.75 * period
+    grid = []
+    for edge in edges:
+        count = int(round((GRID_SPAN[1] - GRID_SPAN[0]) / GRID_STEP))
+        grid += [f"{edge + GRID_SPAN[0] + index * GRID_STEP:.12g} {index % 2 * 1e-3}" for index in range(count + 1)]
+    body = [
+        FEEDBACK_DRIVER,
+        supplies(vdd),
+
+        # reference through the receiver, feedback through the retimer's drive
+        f"vref ref_src 0 {pulse_train(edges, vdd, period)}",
+        "rref ref_src ref_in 50",
+        "xrefbuf ref_in ref_clk VDDD VSS pll_refbuf",
+        "cw_ref ref_clk VSS 12f",
+        "cmon_ref ref_clk VSS 8f",
+        f"vfb fb_src 0 {pulse_train([edge + source_skew for edge in edges], vdd, period)}",
+        "rfb fb_src fb_in 50",
+        "xfb fb_in fb VDDD VSS feedback_driver",
+        "cw_fb fb VSS 6f",
+
+        # detector and pump
+        "xpfd ref_clk fb up upb dn dnb VDDD VSS pll_pfd",
+        "cw_up up VSS 3f",
+        "cw_upb upb VSS 3f",
+        "cw_dn dn VSS 3f",
+        "cw_dnb dnb VSS 3f",
+        logic("bias_en", 1, vdd),
+        logic("cp_en", 1, vdd),
+        logic("icp0", PUMP_CODE & 1, vdd),
+        logic("icp1", PUMP_CODE >> 1 & 1, vdd),
+        logic("preset", 0, vdd),
+        "xbias bias_en ibias_cp ibias_vco vmid VDDA VSS pll_bias",
+        "cw_ibcp ibias_cp VSS 8f",
+        "cw_ibvco ibias_vco VSS 8f",
+        "cw_vmid vmid VSS 8f",
+        "rvco ibias_vco VDDA 60k",
+        "xcp up upb dn dnb icp0 icp1 cp_en preset vmid ibias_cp cp_out VDDA VSS pll_cp",
+
+        # filter and oscillator input on vctrl, the pump's charge read between them
+        "vam cp_out vctrl 0",
+        "xlf vctrl VSS pll_lf",
+        "cw_vctrl vctrl VSS 10f",
+        OSCILLATOR_INPUT,
+        f".ic v(vctrl)={hold} v(xlf.vc1)={hold}",
+        # Without a guess for the amplifier's nodes the operating point failed at 0.45 V in one
+        # mismatch sample, and ngspice's fallback let vctrl fall to ground.
+        f".nodeset v(xcp.dump)={hold} v(xcp.inp)={hold}",
+
+        f"vgrid grid 0 pwl(0 0 {' '.join(grid)})",
+        "rgrid grid 0 1k",
+    ]
+    waves = simulate(setup, name, "\n".join(body), ["v(ref_clk)", "v(fb)", "i(vam)", "v(vctrl)"], stop=stop + 50e-12, step=MAX_STEP)
+    start, end = last - 0.25 * period, last + 0.75 * period
+    time = waves["time"]
+    skew = rising_edge(time, waves["v(fb)"], vdd / 2, start, end) - rising_edge(time, waves["v(ref_clk)"], vdd / 2, start, end)
+    held = float(np.interp(end, time, waves["v(vctrl)"]))
+    if abs(held - hold) > 2e-3:
+        raise BenchError(f"vctrl ended at {held:.4f} V in {name}, not held at {hold} V")
+    return skew, window_charge(time, waves["i(vam)"], start, end), source_skew - skew
+
+
+def pulse_train(rises, vdd, period):
+    """A PWL clock with 200 ps edges, high for half a period from each rise."""
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.12g} 0", f"{rise + EDGE:.12g} {vdd}",
+                   f"{rise + period / 2:.12g} {vdd}", f"{rise + period / 2 + EDGE:.12g} 0"]
+    return f"pwl({' '.join(points)})"
+
+
+# Measurements
+
+def _checked(t, y):
+    try:
+        time, values = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise measure.MeasureError(f"waveform is not numeric: {error}") from None
+    if time.ndim != 1 or values.shape != time.shape or time.size < 2:
+        raise measure.MeasureError(f"waveform needs two matching series of at least 2 points, got {time.shape} and {values.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise measure.MeasureError("waveform holds non-finite values")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time must rise")
+    return time, values
+
+
+def _inside(time, start, stop):
+    if not (math.isfinite(start) and math.isfinite(stop)) or start >= stop:
+        raise measure.MeasureError(f"window {start:g} s to {stop:g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise measure.MeasureError(f"window {start:g} s to {stop:g} s leaves the data ({time[0]:g} s to {time[-1]:g} s)")
+
+
+def rising_edge(t, v, level, start, stop):
+    """Time of the one rising crossing of level inside [start, stop]."""
+    time, values = _checked(t, v)
+    _inside(time, start, stop)
+    edges = measure.crossings(time, values, level, "rise")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size != 1:
+        raise measure.MeasureError(f"{inside.size} rising crossings of {level:g} in {start:g} s to {stop:g} s, exactly one expected")
+    return float(inside[0])
+
+
+def window_charge(t, i, start, stop):
+    """Integral of i over [start, stop], trapezoids on the simulator's points with the ends interpolated."""
+    time, current = _checked(t, i)
+    _inside(time, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)))
+
+
+def zero_skew(points):
+    """Skew where the line through two (skew, charge) points crosses zero charge, and its slope."""
+    if len(points) != 2:
+        raise measure.MeasureError(f"two (skew, charge) points needed, got {len(points)}")
+    (skew0, charge0), (skew1, charge1) = [(float(skew), float(charge)) for skew, charge in points]
+    if not all(map(math.isfinite, (skew0, charge0, skew1, charge1))):
+        raise measure.MeasureError("a skew or charge is not finite")
+    if skew0 == skew1:
+        raise measure.MeasureError(f"both points sit at {skew0:g} s, so they give no slope")
+    slope = (charge1 - charge0) / (skew1 - skew0)
+    if not slope > 0:
+        raise measure.MeasureError(f"charge falls with a later feedback edge (slope {slope:g} A), so UP and DN are swapped")
+    return skew0 - charge0 / slope, slope

@@ -401,8 +401,8 @@ C {lab_pin.sym} 1060 450 0 1 {name=l80 lab=VSS}
 T {control inverter} 1150 445 0 0 0.2 0.2 {}
 T {reference from ibias} 1580 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 0 0 0 {name=M21
-L=1
-W=24
+L=2
+W=48
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -418,7 +418,7 @@ C {lab_pin.sym} 1620 0 0 0 {name=l81 lab=pgate}
 C {lab_pin.sym} 1660 30 0 1 {name=l82 lab=pref}
 C {lab_pin.sym} 1660 -30 0 1 {name=l83 lab=VDDA}
 C {lab_pin.sym} 1660 0 0 1 {name=l84 lab=VDDA}
-T {3 units, same density as the sources} 1750 -5 0 0 0.2 0.2 {}
+T {3 units, L = 2 um for UP and DN matching, lvt for 0.45 V less Vsg at ss cold} 1750 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 150 0 0 {name=M22
 L=0.5
 W=30
@@ -437,7 +437,7 @@ C {lab_pin.sym} 1620 150 0 0 {name=l85 lab=ibias}
 C {lab_pin.sym} 1660 180 0 1 {name=l86 lab=pgate}
 C {lab_pin.sym} 1660 120 0 1 {name=l87 lab=pref}
 C {lab_pin.sym} 1660 150 0 1 {name=l88 lab=VDDA}
-T {3 units, matches the cascodes} 1750 145 0 0 0.2 0.2 {}
+T {3 units, lvt like the cascodes it matches} 1750 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1640 300 0 0 {name=R1
 W=0.35
 L=15
@@ -450,8 +450,8 @@ C {lab_pin.sym} 1620 300 0 0 {name=l91 lab=VSS}
 T {150 mV keeps the source device saturated} 1750 295 0 0 0.2 0.2 {}
 T {NMOS reference} 2180 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 0 0 0 {name=M23
-L=1
-W=24
+L=2
+W=48
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -467,7 +467,7 @@ C {lab_pin.sym} 2220 0 0 0 {name=l92 lab=pgate}
 C {lab_pin.sym} 2260 30 0 1 {name=l93 lab=pnr}
 C {lab_pin.sym} 2260 -30 0 1 {name=l94 lab=VDDA}
 C {lab_pin.sym} 2260 0 0 1 {name=l95 lab=VDDA}
-T {3 units, nf matched to the reference} 2350 -5 0 0 0.2 0.2 {}
+T {3 units, nf and lvt matched to the reference} 2350 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 150 0 0 {name=M24
 L=0.5
 W=30
@@ -486,7 +486,7 @@ C {lab_pin.sym} 2220 150 0 0 {name=l96 lab=ibias}
 C {lab_pin.sym} 2260 180 0 1 {name=l97 lab=ncas}
 C {lab_pin.sym} 2260 120 0 1 {name=l98 lab=pnr}
 C {lab_pin.sym} 2260 150 0 1 {name=l99 lab=VDDA}
-T {3 units} 2350 145 0 0 0.2 0.2 {}
+T {3 units, lvt like the reference cascode} 2350 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2240 300 0 0 {name=R2
 W=0.35
 L=24
@@ -517,8 +517,8 @@ C {lab_pin.sym} 2260 480 0 1 {name=l105 lab=nnr}
 C {lab_pin.sym} 2260 450 0 1 {name=l106 lab=VSS}
 T {3 units} 2350 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 600 0 0 {name=M26
-L=1
-W=18
+L=2
+W=36
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -534,7 +534,7 @@ C {lab_pin.sym} 2220 600 0 0 {name=l107 lab=ngate}
 C {lab_pin.sym} 2260 570 0 1 {name=l108 lab=nnr}
 C {lab_pin.sym} 2260 630 0 1 {name=l109 lab=VSS}
 C {lab_pin.sym} 2260 600 0 1 {name=l110 lab=VSS}
-T {3 units} 2350 595 0 0 0.2 0.2 {}
+T {3 units, L = 2 um like the PMOS reference} 2350 595 0 0 0.2 0.2 {}
 T {UP and DN branches} 2780 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2840 0 0 0 {name=M27
 L=0.15
@@ -613,8 +613,8 @@ C {lab_pin.sym} 2860 480 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 2860 450 0 1 {name=l126 lab=VSS}
 T {cascode gate off, minimum size} 2950 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 600 0 0 {name=M31
-L=1
-W=48
+L=2
+W=96
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -630,7 +630,7 @@ C {lab_pin.sym} 2820 600 0 0 {name=l127 lab=pgate}
 C {lab_pin.sym} 2860 630 0 1 {name=l128 lab=psb}
 C {lab_pin.sym} 2860 570 0 1 {name=l129 lab=VDDA}
 C {lab_pin.sym} 2860 600 0 1 {name=l130 lab=VDDA}
-T {6 units} 2950 595 0 0 0.2 0.2 {}
+T {6 units, lvt like the reference} 2950 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 750 0 0 {name=M32
 L=0.5
 W=60
@@ -649,10 +649,10 @@ C {lab_pin.sym} 2820 750 0 0 {name=l131 lab=pcgb}
 C {lab_pin.sym} 2860 780 0 1 {name=l132 lab=pu}
 C {lab_pin.sym} 2860 720 0 1 {name=l133 lab=psb}
 C {lab_pin.sym} 2860 750 0 1 {name=l134 lab=VDDA}
-T {6 units} 2950 745 0 0 0.2 0.2 {}
+T {6 units, lvt like the reference cascode} 2950 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2840 900 0 0 {name=M33
-L=1
-W=36
+L=2
+W=72
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -841,8 +841,8 @@ C {lab_pin.sym} 3380 1080 0 1 {name=l173 lab=VSS}
 C {lab_pin.sym} 3380 1050 0 1 {name=l174 lab=VSS}
 T {source gate off, minimum size} 3470 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3880 0 0 0 {name=M43
-L=1
-W=16
+L=2
+W=32
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -858,7 +858,7 @@ C {lab_pin.sym} 3860 0 0 0 {name=l175 lab=psg0}
 C {lab_pin.sym} 3900 30 0 1 {name=l176 lab=ps0}
 C {lab_pin.sym} 3900 -30 0 1 {name=l177 lab=VDDA}
 C {lab_pin.sym} 3900 0 0 1 {name=l178 lab=VDDA}
-T {2 units} 3990 -5 0 0 0.2 0.2 {}
+T {2 units, lvt like the reference} 3990 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3880 150 0 0 {name=M44
 L=0.5
 W=20
@@ -877,10 +877,10 @@ C {lab_pin.sym} 3860 150 0 0 {name=l179 lab=pcg0}
 C {lab_pin.sym} 3900 180 0 1 {name=l180 lab=pu}
 C {lab_pin.sym} 3900 120 0 1 {name=l181 lab=ps0}
 C {lab_pin.sym} 3900 150 0 1 {name=l182 lab=VDDA}
-T {2 units} 3990 145 0 0 0.2 0.2 {}
+T {2 units, lvt like the reference cascode} 3990 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3880 300 0 0 {name=M45
-L=1
-W=12
+L=2
+W=24
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1069,8 +1069,8 @@ C {lab_pin.sym} 4420 480 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 4420 450 0 1 {name=l222 lab=VSS}
 T {source gate off, minimum size} 4510 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 600 0 0 {name=M55
-L=1
-W=32
+L=2
+W=64
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1086,7 +1086,7 @@ C {lab_pin.sym} 4380 600 0 0 {name=l223 lab=psg1}
 C {lab_pin.sym} 4420 630 0 1 {name=l224 lab=ps1}
 C {lab_pin.sym} 4420 570 0 1 {name=l225 lab=VDDA}
 C {lab_pin.sym} 4420 600 0 1 {name=l226 lab=VDDA}
-T {4 units} 4510 595 0 0 0.2 0.2 {}
+T {4 units, lvt like the reference} 4510 595 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 750 0 0 {name=M56
 L=0.5
 W=40
@@ -1105,10 +1105,10 @@ C {lab_pin.sym} 4380 750 0 0 {name=l227 lab=pcg1}
 C {lab_pin.sym} 4420 780 0 1 {name=l228 lab=pu}
 C {lab_pin.sym} 4420 720 0 1 {name=l229 lab=ps1}
 C {lab_pin.sym} 4420 750 0 1 {name=l230 lab=VDDA}
-T {4 units} 4510 745 0 0 0.2 0.2 {}
+T {4 units, lvt like the reference cascode} 4510 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 900 0 0 {name=M57
-L=1
-W=24
+L=2
+W=48
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1163,7 +1163,7 @@ C {lab_pin.sym} 4980 0 0 0 {name=l239 lab=upb}
 C {lab_pin.sym} 5020 30 0 1 {name=l240 lab=vctrl}
 C {lab_pin.sym} 5020 -30 0 1 {name=l241 lab=pu}
 C {lab_pin.sym} 5020 0 0 1 {name=l242 lab=VDDA}
-T {40 uA with 30 mV drop} 5110 -5 0 0 0.2 0.2 {}
+T {40 uA with 30 mV drop, lvt because standard Vt drops 110 mV at ss cold} 5110 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 150 0 0 {name=M60
 L=0.35
 W=8
@@ -1183,7 +1183,7 @@ C {lab_pin.sym} 5020 180 0 1 {name=l244 lab=dump}
 C {lab_pin.sym} 5020 120 0 1 {name=l245 lab=pu}
 C {lab_pin.sym} 5020 150 0 1 {name=l246 lab=VDDA}
 T {matches the vctrl side} 5110 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5000 300 0 0 {name=M61
+C {sky130_fd_pr/nfet_01v8.sym} 5000 300 0 0 {name=M61
 L=0.15
 W=2
 nf=1
@@ -1194,15 +1194,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 4980 300 0 0 {name=l247 lab=dn}
 C {lab_pin.sym} 5020 270 0 1 {name=l248 lab=vctrl}
 C {lab_pin.sym} 5020 330 0 1 {name=l249 lab=nd}
 C {lab_pin.sym} 5020 300 0 1 {name=l250 lab=VSS}
-T {40 uA at vctrl 1.25 V} 5110 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5000 450 0 0 {name=M62
+T {small gate for fast dn edges, nd stays near 0.7 V at vctrl 1.25 V} 5110 295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 450 0 0 {name=M62
 L=0.15
 W=2
 nf=1
@@ -1213,7 +1213,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 4980 450 0 0 {name=l251 lab=dnb}
@@ -1300,8 +1300,8 @@ C {lab_pin.sym} 5620 450 0 1 {name=l270 lab=VDDA}
 T {input select} 5710 445 0 0 0.2 0.2 {}
 T {replica amplifier, NMOS half} 6140 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6200 0 0 0 {name=M67
-L=1
-W=18
+L=2
+W=36
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1318,7 +1318,7 @@ C {lab_pin.sym} 6220 -30 0 1 {name=l272 lab=ntail}
 C {lab_pin.sym} 6220 30 0 1 {name=l273 lab=VSS}
 C {lab_pin.sym} 6220 0 0 1 {name=l274 lab=VSS}
 T {10 uA tail} 6310 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6200 150 0 0 {name=M68
+C {sky130_fd_pr/nfet_01v8.sym} 6200 150 0 0 {name=M68
 L=2
 W=40
 nf=1
@@ -1329,7 +1329,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 6180 150 0 0 {name=l275 lab=inp}
@@ -1337,7 +1337,7 @@ C {lab_pin.sym} 6220 120 0 1 {name=l276 lab=xn}
 C {lab_pin.sym} 6220 180 0 1 {name=l277 lab=ntail}
 C {lab_pin.sym} 6220 150 0 1 {name=l278 lab=VSS}
 T {weak inversion for gm} 6310 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6200 300 0 0 {name=M69
+C {sky130_fd_pr/nfet_01v8.sym} 6200 300 0 0 {name=M69
 L=2
 W=40
 nf=1
@@ -1348,7 +1348,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 6180 300 0 0 {name=l279 lab=dump}
@@ -1374,7 +1374,7 @@ C {lab_pin.sym} 6180 450 0 0 {name=l283 lab=xn}
 C {lab_pin.sym} 6220 480 0 1 {name=l284 lab=xn}
 C {lab_pin.sym} 6220 420 0 1 {name=l285 lab=VDDA}
 C {lab_pin.sym} 6220 450 0 1 {name=l286 lab=VDDA}
-T {long L for gain} 6310 445 0 0 0.2 0.2 {}
+T {long L for gain, lvt keeps xn high for the NMOS pair at 1.25 V} 6310 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6200 600 0 0 {name=M71
 L=2
 W=8
@@ -1393,11 +1393,11 @@ C {lab_pin.sym} 6180 600 0 0 {name=l287 lab=xn}
 C {lab_pin.sym} 6220 630 0 1 {name=l288 lab=dump}
 C {lab_pin.sym} 6220 570 0 1 {name=l289 lab=VDDA}
 C {lab_pin.sym} 6220 600 0 1 {name=l290 lab=VDDA}
-T {long L for gain} 6310 595 0 0 0.2 0.2 {}
+T {long L for gain, lvt like its diode} 6310 595 0 0 0.2 0.2 {}
 T {replica amplifier, PMOS half} 6740 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6800 0 0 0 {name=M72
-L=1
-W=24
+L=2
+W=48
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1413,7 +1413,7 @@ C {lab_pin.sym} 6780 0 0 0 {name=l291 lab=pgate}
 C {lab_pin.sym} 6820 30 0 1 {name=l292 lab=ptail}
 C {lab_pin.sym} 6820 -30 0 1 {name=l293 lab=VDDA}
 C {lab_pin.sym} 6820 0 0 1 {name=l294 lab=VDDA}
-T {10 uA tail} 6910 -5 0 0 0.2 0.2 {}
+T {10 uA tail, lvt to mirror pgate} 6910 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6800 150 0 0 {name=M73
 L=2
 W=80
@@ -1432,7 +1432,7 @@ C {lab_pin.sym} 6780 150 0 0 {name=l295 lab=inp}
 C {lab_pin.sym} 6820 180 0 1 {name=l296 lab=xp}
 C {lab_pin.sym} 6820 120 0 1 {name=l297 lab=ptail}
 C {lab_pin.sym} 6820 150 0 1 {name=l298 lab=VDDA}
-T {weak inversion for gm} 6910 145 0 0 0.2 0.2 {}
+T {weak inversion for gm, lvt so the pair works up to 1 V at ss cold} 6910 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 6800 300 0 0 {name=M74
 L=2
 W=80
@@ -1451,7 +1451,7 @@ C {lab_pin.sym} 6780 300 0 0 {name=l299 lab=dump}
 C {lab_pin.sym} 6820 330 0 1 {name=l300 lab=dump}
 C {lab_pin.sym} 6820 270 0 1 {name=l301 lab=ptail}
 C {lab_pin.sym} 6820 300 0 1 {name=l302 lab=VDDA}
-T {weak inversion for gm} 6910 295 0 0 0.2 0.2 {}
+T {weak inversion for gm, matches its pair} 6910 295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6800 450 0 0 {name=M75
 L=2
 W=4

@@ -40,3 +40,116 @@ which then leaked from VDDA into the shared ``pgate`` and ``ibias`` nodes and
 pulled every current 8 % low. The pass devices for the PMOS gates are now
 standard-Vt ``pfet_01v8`` at L = 0.15 um, which still conduct at the 0.9 to
 1.2 V those nodes sit at.
+
+Low-threshold NMOS outside the ring
+-----------------------------------
+
+The two DN steering switches (W = 2 um, L = 0.15 um) and the NMOS input pair of the replica
+amplifier (W = 40 um, L = 2 um) were nfet_01v8_lvt, which the specification allows only in the
+ring. Both are now nfet_01v8 at the same sizes. At vctrl 1.25 V the standard-threshold switch no
+longer works in triode. With its body effect it needs about 1 V of Vgs, so nd settles between
+0.72 V (ss, -40 C) and 0.98 V (ff) and the switch acts as a second cascode. The DN cascodes
+below it keep over 0.4 V of Vds, so the DN current stays flat over the window. The standard NMOS
+pair conducts from about 0.6 V, and the lvt PMOS pair still carries the amplifier up to about
+1.0 V at ss, -40 C, so the two halves overlap at every corner.
+
+The change also showed that UP/DN matching under mismatch was poor. With the mirror devices at
+L = 1 um one sample gave 9 % less DN than UP current (a run outside the benches), mostly from
+the pfet_01v8_lvt devices, whose Vth mismatch is 10.9 mV um against 3.4 mV um for nfet_01v8.
+The reference, source and tail devices of both polarities now use L = 2 um at twice the width,
+so every unit has four times the area at the same overdrive. The longer channel also raised the
+output resistance of the sources, which took the nominal mismatch at ss, -40 C from 1.7 % to
+1.1 % and the dump offset down by 0.5 to 1.6 mV.
+
+Every pfet_01v8_lvt in the cell carries its reason. The sources and cascodes need it because a
+standard PMOS of the reference's size takes 1.21 V of Vsg at ss, -40 C against 0.76 V, which
+would leave the bias cell's sink on ibias about 0.35 V instead of 0.85 V. A standard UP switch
+drops 113 mV at vctrl 1.25 V (ss, -40 C) and pushed the UP/DN mismatch to 2.3 %. Standard PMOS
+loads in the amplifier's NMOS half left the dump node 122 mV low at 1.25 V.
+
+The figures below are for the largest step (40 uA). The dump offset is the largest
+|dump - vctrl| at five points from 0.45 to 1.25 V with the detector idle. It comes from
+``dump_offset`` in ``benches/pump.py`` (the figure cp_dump_mv of bench blocks, which was not
+rerun as a whole), run on the corner headers that ``signoff sim signoff/pll.toml pfdcp`` wrote
+(schematic, 2026-12-21). The match is (UP - DN) over their mean, over the window and every step,
+from a DC sweep of pump and bias outside the benches (schematic, 2026-12-21). The old column is
+the lvt cell, from the earlier transient figure at the three corners and from the same DC sweep
+at the crossings.
+
+============================  ===========  ===========  ==================
+Corner                        Dump offset  Old (lvt)    UP/DN match
+============================  ===========  ===========  ==================
+tt, 27 C, 1.80 V              4.9 mV       6.4 mV       -0.7 to +0.2 %
+ss, 125 C, 1.71 V             6.1 mV       7.6 mV       -0.8 to +0.2 %
+ff, -40 C, 1.89 V             4.4 mV       6.5 mV       -0.7 to +0.3 %
+ss, -40 C, 1.71 V             6.5 mV       10.0 mV      -1.1 to +0.1 %
+ff, 125 C, 1.71 V             7.2 mV       8.4 mV       -1.2 to +1.5 %
+============================  ===========  ===========  ==================
+
+Operating point lost at 0.45 V
+------------------------------
+
+In one mismatch sample of bench pfdcp the operating point with vctrl held at 0.45 V failed after
+gmin and source stepping. ngspice then fell back to a transient operating point, which released
+vctrl to ground, and the bench stopped on its own check of the hold voltage. A first guess of
+the hold voltage on the amplifier's dump and input nodes lets the operating point converge
+directly in that sample and in the others.
+
+Static phase error over the window
+----------------------------------
+
+Bench pfdcp finds, at each hold voltage, the skew at the detector's pins that gives zero net
+pump charge per 62.5 MHz cycle, at the 20 uA step that the loop uses there. A first version
+stepped the skew between the cycles of one run. After a cycle with 1.6 fC of imbalance the
+amplifier was still recovering in the next one, which then read 10 % of its charge wrong. Each
+run now repeats one skew for three cycles, and the search stays within a few picoseconds of the
+zero.
+
+The results below are from ``signoff sim signoff/pll.toml pfdcp`` (schematic, 2026-12-21), the
+crossings with ``--at temp=-40`` and ``--at temp=125 --at vdd=1.71``. A positive figure means
+that the feedback edge arrives late.
+
+============================  ===========  ===========  ===========  =======
+Corner                        0.45 V       0.85 V       1.25 V       Worst
+============================  ===========  ===========  ===========  =======
+tt, 27 C, 1.80 V              +9.6 ps      -18.6 ps     -29.5 ps     29.5 ps
+ss, 125 C, 1.71 V             +13.0 ps     -21.4 ps     -37.3 ps     37.3 ps
+ff, -40 C, 1.89 V             +7.2 ps      -16.6 ps     -20.4 ps     20.4 ps
+ss, -40 C, 1.71 V             +7.4 ps      +5.6 ps      +9.7 ps      9.7 ps
+ff, 125 C, 1.71 V             -6.5 ps      -28.5 ps     -24.7 ps     28.5 ps
+tt, 8 mismatch samples        -18 to +14   -33 to -14   -63 to -20   63.0 ps
+============================  ===========  ===========  ===========  =======
+
+The specification's 150 ps holds everywhere, but the split in the Budgets section of the plan
+does not. The
+mid-window figure is mostly the detector and the paths. The up and upb outputs drive the 8 um
+lvt UP switches while dn and dnb drive 2 um NMOS, so at tt the UP pulse starts 23 ps later
+after ref than the DN pulse after fb. The pump adds +24 to +34 ps at 0.45 V, which is over the
+30 ps it was given at ss. There the UP switch pair sits in saturation with pu near 0.7 V, both
+switches are off for part of each gate edge, and the UP current of that gap goes to the dump
+node when UP ends. At 1.25 V the DN pair does the same with the opposite sign. The mismatch
+sigma is 6.8, 10.4 and 15.1 ps at 0.85, 0.45 and 1.25 V, so about 45 ps at 3 sigma at the top
+of the window against 30 ps. Runs outside the benches at tt with mismatch turned off in one half
+of the bench gave about 10 ps of sigma from the receiver and detector. Most of the pump's share
+at 1.25 V comes from the saturated DN switch pair, since larger switches halved it.
+
+Attempts, each at tt with the 20 uA step:
+
+* An ideal follower on the dump node (a scratch deck with the first standard-threshold cell)
+  gave +17.1 and -35.7 ps at the window ends against +9.4 and -27.7 ps, so the real dump offset
+  takes about 8 ps off the error.
+* The L = 2 um mirrors (kept) cut the mismatch sigma from 12.5, 16.1 and 18.0 ps to 6.8, 10.4
+  and 15.1 ps at 0.85, 0.45 and 1.25 V over the same eight samples, and moved the nominal
+  figures by up to 2.3 ps.
+* DN switches at W = 6 um, L = 0.3 um halved the sigma at 1.25 V over eight scratch samples, but
+  their mean there went from -25 to -45 ps, because the larger gate slows dn. Not kept.
+* Detector output inverters with a low crossing for up and upb (PMOS 1 um, NMOS 2 um) gave
+  -2.8, -14.9 and +17.8 ps at 0.45, 0.85 and 1.25 V. With a high crossing for dn and dnb as well
+  (PMOS 3 um, NMOS 0.5 um) they gave +0.9, -1.7 and +24.1 ps, and -0.7, -3.7 and +33.5 ps at
+  ss (scratch runs). The spread over the window shrank from 39 to 26 ps, but the detector's pair
+  skew and overlap would have to be checked again, so the detector is unchanged.
+
+The reference frequency itself hardly matters. At ff, 125 C and 1.71 V the 20 uA figures at
+31.25 and 62.5 MHz agree within 0.2 ps, so leakage over the longer cycle is negligible. At tt,
+31.25 MHz with the 40 uA step that the loop uses there gave 23.3 ps against 29.5 ps (runs
+outside the benches).
