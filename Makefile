@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop blocks crossings clean
+.PHONY: all netlists check loop loop-full blocks crossings clean
 
 all: netlists
 
@@ -23,8 +23,24 @@ check: netlists
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	python3 -m pytest -q tests
 
+# The whole transistor loop takes over an hour of CPU, so it stays outside CI. signoff sim keeps the
+# bench's output until the end, so the bench's progress is followed from a file as it runs.
+CORNER ?= tt_027C_1v80
+FREF ?= 62.5e6
+define whole_loop
+	@mkdir -p build && : > build/whole_loop.progress
+	@tail -n 0 -f build/whole_loop.progress & follow=$$!; trap 'kill $$follow' EXIT; \
+	LOOP_PROGRESS=$(CURDIR)/build/whole_loop.progress signoff sim benches/whole_loop.toml whole \
+	  --corner $(1) --at fref=$(2) --at monitor=$(3) --out build/signoff/whole_loop_$(1)_$(2)_$(3)
+endef
+
+# at the typical corner and 62.5 MHz with the monitor gated
 loop: netlists
-	signoff sim signoff/pll.toml loop --corner tt_027C_1v80
+	$(call whole_loop,tt_027C_1v80,62.5e6,0)
+
+# at CORNER and FREF with the monitor running
+loop-full: netlists
+	$(call whole_loop,$(CORNER),$(FREF),1)
 
 blocks: netlists
 	signoff sim signoff/pll.toml blocks --corner tt_027C_1v80

@@ -1,28 +1,348 @@
-"""Closed transistor loop at one reference frequency."""
+"""Bench loop: a settling run on a fitted phase integrator, then a short run on transistors started in lock."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 
 import measure
-from common import (LEVELS, N, RING_START, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, BenchError,
-                    first_regular_edge, logic, reference_delay, ring_enable, simulate, supplies)
+from common import (CLOCK_DRIVER, LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
+                    ERRORS, BenchError, Setup, first_regular_edge, logic, reference_delay, ring_enable, simulate,
+                    supplies)
 from oscillator import oscillator_sweep
 
-def choose_presets(setup, fref):
-    target = N * fref
-    scan = oscillator_sweep(setup, "band_scan", [(code, VMID) for code in range(16)])
-    at_mid = {code: frequency for code, _, frequency, *_ in scan}
-    code = min(at_mid, key=lambda one: abs(at_mid[one] - target))
-    curve = oscillator_sweep(setup, "band_curve", [(code, volts) for volts in LEVELS[::2]])
-    points = [(volts, frequency) for _, volts, frequency, *_ in curve]
-    try:
-        vctrl = measure.vctrl_for(points, target)
-    except measure.MeasureError as error:
-        raise BenchError(f"band {code} chosen at {VMID} V does not reach {target / 1e6:g} MHz in the window: {error}") from None
-    slopes = np.diff([f for _, f in points]) / np.diff([v for v, _ in points])
-    index = min(range(len(points) - 1), key=lambda one: abs(points[one][0] - vctrl))
-    gain = float(slopes[index])
-    return code, vctrl, gain
+INTEGRATOR = ROOT / "spice" / "behavioural" / "phase_integrator.spice"
 
+# ring runs of the fit
+SCAN_SETTLE_NS = 6.0
+SCAN_COUNT_NS = 15.0
+GAIN_STEP = 0.2
+DRIFT_S = 2.0e-6
+# the band change itself moves the ring for a few nanoseconds, hence the close early points
+DRIFT_TIMES_NS = [0, 2, 5, 10, 15, 20, 30, 40, 60, 80, 100, 130, 160, 200, 250, 300, 400, 600, 800, 1000, 1300,
+                  1600, 2000]
+CURVE_OFFSETS = [-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
+# code before the band change: the bits that change were on before, or off before
+PLATE_STATES = {"bits_on_before": 15, "bits_off_before": 0}
+
+# settling run
+SETTLE_STEPS = 100
+SETTLE_ORIGIN = 10e-9
+WINDOW_CYCLES = 32
+
+# Transistor run: ten cycles with the monitor running, the reference stepped early at cycle 4 and
+# late at cycle 7, then one whole cycle with mon_en low, a cycle after it falls. vctrl is read a
+# quarter period before each edge, and the reading before cycle 0 is left out of the slopes,
+# since the pump's enable edge just after it kicks vctrl.
+MONITORED = 10
+STEPS = [(4, 1), (7, -1)]
+SLOPE_SPAN = 3
+STEP_OF_PERIOD = 1 / 8
+GATED = (11, 12)
+
+
+def settle_time(fref):
+    """Settling run length: 3 us at 62.5 MHz and 4 us at 31.25 MHz, where the reference samples half as often."""
+    return 3e-6 + (62.5e6 / fref - 1) * 1e-6
+
+
+def pump_code(target):
+    """Pump step from the output frequency, so that current times oscillator gain stays about constant."""
+    return min(3, max(0, int(round((1.0e9 - target) / 500e6 * 3))))
+
+
+def figure(name, value, run):
+    """Print one row's figure with the run that gave it."""
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not finite")
+    print(f"{name} = {value:.6g} ({run})", flush=True)
+
+
+# Ring runs
+
+def plates(setup):
+    """(plate, ring node) of every MIM inside pll_vco, the plate being the node that only one MIM touches."""
+    text = setup.netlist.read_text().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+pll_vco\b(.*?)$(.*?)^\.ends\b", text)
+    if not body:
+        raise BenchError(f"no pll_vco in {setup.netlist}")
+    ports = {port.lower() for port in body[1].split()}
+    pairs = []
+    for line in body[2].split("\n"):
+        if re.search(r"\bsky130_fd_pr__cap_mim_m3_1\b", line) and not line.startswith("*"):
+            pair = [node.lower() for node in line.split()[1:3]]
+            if not ports & set(pair):
+                pairs.append(pair)
+    seen = {}
+    for pair in pairs:
+        for node in pair:
+            seen[node] = seen.get(node, 0) + 1
+    found = [(b, a) if seen[a] > 1 else (a, b) for a, b in pairs]
+    if not found or any(seen[plate] != 1 for plate, _ in found):
+        raise BenchError("the band bank's MIM plates are not found in pll_vco")
+    return found
+
+
+def ring_deck(setup, schedule):
+    """Bias, oscillator and output buffer on the core's supplies, vctrl and the band set by (time, code, vctrl)."""
+    vdd, edge = setup.vdd, 50e-12
+    vctrl = [f"0 {schedule[0][2]:.6g}"]
+    bits = {bit: [f"0 {vdd * (schedule[0][1] >> bit & 1):.4g}"] for bit in range(4)}
+    for (_, before_code, before), (time_, code, volts) in zip(schedule, schedule[1:]):
+        vctrl += [f"{time_:.9g} {before:.6g}", f"{time_ + edge:.9g} {volts:.6g}"]
+        for bit in range(4):
+            bits[bit] += [f"{time_:.9g} {vdd * (before_code >> bit & 1):.4g}",
+                          f"{time_ + edge:.9g} {vdd * (code >> bit & 1):.4g}"]
+    return "\n".join([
+        supplies(vdd),
+        "xdecap_a VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=24 m=24",
+        "xdecap_d VDDD VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=24 m=24",
+        f"vctrl vctrl 0 pwl({' '.join(vctrl)})",
+        *(f"vband{bit} band{bit}_src 0 pwl({' '.join(bits[bit])})\nrband{bit} band{bit}_src band{bit} 100"
+          for bit in range(4)),
+        logic("bias_en", 1, vdd),
+        ring_enable(vdd),
+        "xbias bias_en ibias_cp ibias_vco vmid VDDA VSS pll_bias",
+        "rcp ibias_cp VDDA 60k",
+        "xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco",
+        "xobuf ck clk_out VDDD VSS pll_obuf",
+        SAMPLER_LOAD,
+        # The divider's clock inputs stand as their gate capacitance, since the divider would triple
+        # the cost of the 2 us runs. The transistor run measures what that leaves of the frequency.
+        "cdiv ck VSS 12f",
+        "cw_ck ck VSS 6f",
+    ])
+
+
+def band_scan(setup, target):
+    """Every band at vmid, and the slowest also 0.2 V higher for the ring's gain as a share of its frequency."""
+    points = [(code, VMID) for code in range(16)] + [(15, VMID + GAIN_STEP)]
+    start = RING_START + WARMUP_NS * 1e-9
+    schedule, windows = [], []
+    for code, volts in points:
+        schedule.append((start, code, volts))
+        windows.append((start + SCAN_SETTLE_NS * 1e-9, start + (SCAN_SETTLE_NS + SCAN_COUNT_NS) * 1e-9))
+        start = windows[-1][1]
+    schedule[0] = (0.0, *schedule[0][1:])
+    waves = simulate(setup, "band_scan", ring_deck(setup, schedule), ["v(ck)"], stop=start + 1e-9,
+                     step=STEP_PER_CYCLE / target)
+    found = [measure.frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, *window) for window in windows]
+    share = (found[-1] / found[-2] - 1) / GAIN_STEP
+    at_mid = dict(enumerate(found[:16]))
+    return at_mid, share
+
+
+def divider_delay(setup, target):
+    """Delay from the oscillator's rising edge to the feedback edge, and the feedback edge's 10 to 90 % time."""
+    vdd, whole = setup.vdd, N / target
+    half = 0.5 / target
+    body = "\n".join([
+        supplies(vdd),
+        f"vck clock_src 0 pulse(0 {vdd} 0 30p 30p {half - 30e-12:.6g} {2 * half:.6g})",
+        "rck clock_src clock 50",
+        "xdrive1 clock clock_b VDDD VSS clock_driver",
+        "xdrive2 clock_b ck VDDD VSS clock_driver",
+        "xdiv ck q0 q1 q2 q3 fb div_clk VDDD VSS pll_div",
+        "xpfd ref_clk fb up upb dn dnb VDDD VSS pll_pfd",
+        "rref ref_clk VSS 1k",
+        *(f"cq{bit} q{bit} VSS 7f" for bit in range(4)),
+        "cw_fb fb VSS 6f",
+        "cw_div_clk div_clk VSS 10f",
+        CLOCK_DRIVER,
+    ])
+    stop = 8 / target + 3.2 * whole
+    waves = simulate(setup, "divider_delay", body, ["v(ck)", "v(fb)"], stop=stop, step=STEP_PER_CYCLE / target)
+    t = waves["time"]
+    ck = measure.crossings(t, waves["v(ck)"], vdd / 2, "rise")
+    fb = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
+    fb = fb[first_regular_edge(fb, whole, 8 / target) - 1:]
+    late = t > fb[0] - 0.5 / target
+    return float(np.median(measure.lag_after(ck, fb))), measure.edge_time(t[late], waves["v(fb)"][late], 0.0, vdd)
+
+
+def drift_run(setup, target, code, before, vctrl, pairs, label):
+    """The chosen band for 2 us after its change from code before, then its curve around vctrl."""
+    change = RING_START + WARMUP_NS * 1e-9
+    schedule = [(0.0, before, vctrl), (change, code, vctrl)]
+    start, windows = change + DRIFT_S, []
+    for offset in CURVE_OFFSETS:
+        schedule.append((start, code, vctrl + offset))
+        windows.append((vctrl + offset, start + SCAN_SETTLE_NS * 1e-9, start + (SCAN_SETTLE_NS + SCAN_COUNT_NS) * 1e-9))
+        start = windows[-1][2]
+    nodes = sorted({node for pair in pairs for node in pair})
+    signals = ["v(ck)"] + [f"v(xvco.{node})" for node in nodes]
+    waves = simulate(setup, f"drift_{label}", ring_deck(setup, schedule), signals, stop=start + 1e-9,
+                     step=STEP_PER_CYCLE / target)
+    t, vdd = waves["time"], setup.vdd
+
+    ck = measure.crossings(t, waves["v(ck)"], vdd / 2, "rise")
+    tail = (change + DRIFT_S - 0.2e-6, change + DRIFT_S)
+    final, advance = measure.time_advance(ck, change, tail, np.array(DRIFT_TIMES_NS) * 1e-9)
+    before_tail = measure.frequency(t, waves["v(ck)"], vdd / 2, tail[0] - 0.2e-6, tail[0])
+    curve = [(volts, measure.frequency(t, waves["v(ck)"], vdd / 2, start_, stop_)) for volts, start_, stop_ in windows]
+
+    # Each plate starts the transistor run at its ring node's operating point plus the mean
+    # difference that it held over the last 20 ns here, so that it keeps its charge.
+    last = (tail[1] - 20e-9, tail[1])
+    held = {}
+    for plate, ring in pairs:
+        _, difference = measure.resample(t, waves[f"v(xvco.{plate})"] - waves[f"v(xvco.{ring})"], *last, 2001)
+        held[plate] = float(waves[f"v(xvco.{ring})"][0] + np.mean(difference))
+    return {
+        "final": final,
+        "advance": advance,
+        "rate_ppm_per_us": (final / before_tail - 1) * 1e6 / 0.2,
+        "curve": curve,
+        "plates": held,
+    }
+
+
+def fit_oscillator(setup, fref):
+    target = N * fref
+    at_mid, share = band_scan(setup, target)
+    code = min(at_mid, key=lambda one: abs(at_mid[one] - target))
+    guess = VMID + (target / at_mid[code] - 1) / share
+    if not WINDOW[0] <= guess <= WINDOW[1]:
+        raise BenchError(f"band {code} runs {at_mid[code] / 1e6:.1f} MHz at {VMID} V and would need about "
+                         f"{guess:.2f} V for {target / 1e6:g} MHz, outside the control window")
+    delay, edge = divider_delay(setup, target)
+    pairs = plates(setup)
+    states = {}
+    for label, before in PLATE_STATES.items():
+        state = drift_run(setup, target, code, before, guess, pairs, label)
+        try:
+            state["lock_vctrl"] = measure.vctrl_for(state["curve"], target)
+        except measure.MeasureError as error:
+            raise BenchError(f"band {code} after the change from {before}: {error}") from None
+        if not WINDOW[0] <= state["lock_vctrl"] <= WINDOW[1]:
+            raise BenchError(f"band {code} locks at {state['lock_vctrl']:.3f} V, outside the control window")
+        states[label] = state
+    return {"code": code, "share": share, "guess": guess, "delay": delay, "edge": edge, "states": states}
+
+
+# Settling run
+
+def integrator_parameters(fit, state, fref):
+    text = INTEGRATOR.read_text()
+    curve_size = len(set(re.findall(r"\bfit_v(\d+)\b", text)))
+    drift_size = len(set(re.findall(r"\bfit_t(\d+)\b", text)))
+    if curve_size != len(CURVE_OFFSETS) or drift_size != len(DRIFT_TIMES_NS):
+        raise BenchError(f"{INTEGRATOR.name} holds {curve_size} curve and {drift_size} drift points, "
+                         f"the bench gives {len(CURVE_OFFSETS)} and {len(DRIFT_TIMES_NS)}")
+    values = {"fit_nominal": N * fref, "fit_fref": fref, "fit_delay": fit["delay"],
+              "fit_sharp": 2 * math.atanh(0.8) / (2 * math.pi * fref * fit["edge"]),
+              "fit_origin": SETTLE_ORIGIN - fit["delay"]}
+    for index, (volts, frequency) in enumerate(sorted(state["curve"])):
+        values[f"fit_v{index}"], values[f"fit_f{index}"] = volts, frequency
+    for index, (time_, advance) in enumerate(zip(DRIFT_TIMES_NS, state["advance"])):
+        values[f"fit_t{index}"], values[f"fit_a{index}"] = time_ * 1e-9, advance
+    return "\n".join(f".param {name}={value:.12g}" for name, value in values.items())
+
+
+def reference_train(vdd, edges, receiver, pulses=()):
+    """The reference source: a short pulse at each of pulses, then a rising edge at each of edges, as seen at ref_clk."""
+    edge, points = 200e-12, ["0 0"]
+    for time_ in pulses:
+        start = time_ - receiver
+        points += [f"{start:.9g} 0", f"{start + edge:.9g} {vdd}", f"{start + 0.6e-9:.9g} {vdd}",
+                   f"{start + 0.6e-9 + edge:.9g} 0"]
+    for rise, following in zip(edges, edges[1:]):
+        start, high = rise - receiver, (following - rise) / 2
+        points += [f"{start:.9g} 0", f"{start + edge:.9g} {vdd}", f"{start + high:.9g} {vdd}",
+                   f"{start + high + edge:.9g} 0"]
+    return f"vref ref_src 0 pwl({' '.join(points)})"
+
+
+def core_deck(setup, code, icp, reference, vctrl, vc1, pump_on, monitor, ring=True, extra_ic=""):
+    """The analog top. cp_en rises at pump_on, 0 for always on, and mon_en is high from monitor[0] to monitor[1]."""
+    vdd = setup.vdd
+    pump = (f"vcp_en cp_en_src 0 pwl(0 0 {pump_on:.9g} 0 {pump_on + 100e-12:.9g} {vdd})\nrcp_en cp_en_src cp_en 100"
+            if pump_on > 0 else logic("cp_en", 1, vdd))
+    rise, fall = monitor
+    levels = [(0.0, vdd if rise <= 0 else 0)]
+    if rise > 0:
+        levels += [(rise, 0), (rise + 100e-12, vdd)]
+    levels += [(fall, vdd), (fall + 100e-12, 0)]
+    monitor = (f"vmon_en mon_en_src 0 pwl({' '.join(f'{time_:.9g} {level:.4g}' for time_, level in levels)})\n"
+               "rmon_en mon_en_src mon_en 100" if fall > 0 else logic("mon_en", 0, vdd))
+    return "\n".join([
+        supplies(vdd),
+        reference,
+        "rref ref_src ref_in 50",
+        *(logic(f"band{bit}", code >> bit & 1, vdd) for bit in range(4)),
+        logic("icp0", icp & 1, vdd),
+        logic("icp1", icp >> 1 & 1, vdd),
+        pump,
+        logic("preset", 0, vdd),
+        logic("bias_en", 1, vdd),
+        ring_enable(vdd) if ring else logic("vco_en", 1, vdd),
+        monitor,
+        "xcore ref_in clk_out band0 band1 band2 band3 icp0 icp1 cp_en preset vco_en bias_en mon_en",
+        "+ ref_clk div_clk mon_hit mon_word0 mon_word1 mon_word2 mon_word3 VDDA VDDD VSS pll_core",
+        SAMPLER_LOAD,
+        "cw_div_clk div_clk VSS 10f",
+        "cw_mon_hit mon_hit VSS 5f",
+        f".ic v(xcore.vctrl)={vctrl:.6g} v(xcore.xlf.vc1)={vc1:.6g} v(xcore.up)=0 v(xcore.dn)=0 {extra_ic}",
+    ])
+
+
+def settling_run(setup, fref, fit, label, receiver):
+    state = fit["states"][label]
+    period, vdd = 1 / fref, setup.vdd
+    # the first feedback edge comes early by the drift's advance at that time
+    first = SETTLE_ORIGIN - np.interp(SETTLE_ORIGIN, np.array(DRIFT_TIMES_NS) * 1e-9, state["advance"]) - period / N
+    stop = first + settle_time(fref)
+    edges = list(first + period * np.arange(int((stop - first) / period) + 2))
+    reference = reference_train(vdd, edges, receiver)
+    body = core_deck(setup, fit["code"], pump_code(N * fref), reference, state["lock_vctrl"], state["lock_vctrl"],
+                     0, (0, 0), ring=False, extra_ic="v(xcore.xvco.advance)=0")
+    ahead = f'.include "{INTEGRATOR}"\n' + integrator_parameters(fit, state, fref)
+    name = f"settling_{label}"
+    waves = simulate(setup, name, body, ["v(ref_clk)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.xlf.vc1)"],
+                     stop=stop, step=period / SETTLE_STEPS, core=True, ahead=ahead)
+    t = waves["time"]
+
+    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+    fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
+    train = ref[(ref > first - period / 4) & (ref < stop - period / 4)]
+    if len(train) < (stop - first) * fref - 2:
+        raise BenchError(f"{name}: only {len(train)} reference edges in {settle_time(fref) * 1e6:g} us")
+    errors = measure.pair_edges(train, fb)
+    low, high = min(v for v, _ in state["curve"]), max(v for v, _ in state["curve"])
+    inside = t > train[0]
+    swing = (float(waves["v(xcore.vctrl)"][inside].min()), float(waves["v(xcore.vctrl)"][inside].max()))
+    if swing[0] < low or swing[1] > high:
+        raise BenchError(f"{name}: vctrl moved over {swing[0]:.3f} to {swing[1]:.3f} V, past the fitted curve "
+                         f"({low:.3f} to {high:.3f} V)")
+    sample = train[-1] - period / 4
+    last = errors[-WINDOW_CYCLES:]
+    return {
+        "train": train,
+        "errors": errors,
+        "window_ps": measure.worst_abs(last) * 1e12,
+        "static_ps": float(np.mean(last)) * 1e12,
+        "trend_ps": float(np.mean(last[16:]) - np.mean(last[:16])) * 1e12,
+        "start_ps": float(errors[0]) * 1e12,
+        "vctrl": float(np.interp(sample, t, waves["v(xcore.vctrl)"])),
+        "vc1": float(np.interp(sample, t, waves["v(xcore.xlf.vc1)"])),
+        "cpu_s": setup.cpu_s[name],
+    }
+
+
+def save_phase_errors(setup, runs):
+    lines = ["state,cycle,t_ref_s,phase_error_s"]
+    for label, run in runs.items():
+        lines += [f"{label},{cycle},{time_:.12g},{error:.6g}" for cycle, (time_, error)
+                  in enumerate(zip(run["train"], run["errors"]))]
+    (setup.folder / "settling_phase_error.csv").write_text("\n".join(lines) + "\n")
+
+
+# Transistor run
 
 # The dry runs only time the feedback edges, so the monitor, which takes most of the device
 # evaluation, is replaced there by its input loads.
@@ -40,136 +360,304 @@ rword3 mon_word3 VSS 1meg
 .ends"""
 
 
-def pump_code(target):
-    """Pump step from the output frequency, so that current times oscillator gain stays about constant."""
-    return min(3, max(0, int(round((1.0e9 - target) / 500e6 * 3))))
-
-
-def reference_wave(vdd, period, early, start, stop):
-    """The reference source: a short pulse at each time in early, then the train from start."""
-    edge, points = 200e-12, ["0 0"]
-    for time_ in early:
-        points += [f"{time_:.9g} 0", f"{time_ + edge:.9g} {vdd}", f"{time_ + 0.6e-9:.9g} {vdd}", f"{time_ + 0.6e-9 + edge:.9g} 0"]
-    rise = start
-    while rise < stop:
-        points += [f"{rise:.9g} 0", f"{rise + edge:.9g} {vdd}",
-                   f"{rise + period / 2:.9g} {vdd}", f"{rise + period / 2 + edge:.9g} 0"]
-        rise += period
-    return f"vref ref_src 0 pwl({' '.join(points)})"
-
-
-def loop_deck(setup, fref, code, vctrl, icp, reference, pump_on, mon_off, stop):
-    vdd, period = setup.vdd, 1 / fref
-    mon = f"vmon_en mon_en_src 0 pwl(0 {vdd} {mon_off:.9g} {vdd} {mon_off + 100e-12:.9g} 0)"
-    lines = [
-        supplies(vdd),
-        reference,
-        "rref ref_src ref_in 50",
-        *(logic(f"band{bit}", code >> bit & 1, vdd) for bit in range(4)),
-        logic("icp0", icp & 1, vdd),
-        logic("icp1", icp >> 1 & 1, vdd),
-        f"vcp_en cp_en_src 0 pwl(0 0 {pump_on:.9g} 0 {pump_on + 100e-12:.9g} {vdd})",
-        "rcp_en cp_en_src cp_en 100",
-        logic("preset", 0, vdd),
-        logic("bias_en", 1, vdd),
-        ring_enable(vdd),
-        mon,
-        "rmon_en mon_en_src mon_en 100",
-        "xcore ref_in clk_out band0 band1 band2 band3 icp0 icp1 cp_en preset vco_en bias_en mon_en",
-        "+ ref_clk div_clk mon_hit mon_word0 mon_word1 mon_word2 mon_word3 VDDA VDDD VSS pll_core",
-        SAMPLER_LOAD,
-        "cw_div_clk div_clk VSS 10f",
-        "cw_mon_hit mon_hit VSS 5f",
-        f".ic v(xcore.vctrl)={vctrl:.6g} v(xcore.xlf.vc1)={vctrl:.6g} v(xcore.up)=0 v(xcore.dn)=0",
-    ]
-    signals = ["v(ref_clk)", "v(xcore.fb)", "v(clk_out)", "v(mon_hit)", "v(xcore.vctrl)",
-               "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
-    return "\n".join(lines), signals
-
-
-def run_loop(setup, fref):
-    target, period = N * fref, 1 / fref
-    code, vctrl, gain = choose_presets(setup, fref)
-    icp = pump_code(target)
-    figures = {"loop_band": code, "loop_icp_code": icp, "kvco_mhz_per_v": gain / 1e6}
-
-    # Dry runs without the reference, pump off. The ring's enable edge kicks vctrl up by about
-    # 17 mV through the V-to-I device's gate, which spreads over the filter with R1 C2 (about
-    # 40 ns) and leaves C1 about 1 mV up. The first dry run reads the whole deck's frequency after
-    # that has spread and corrects the preset by the band's gain: C1 gives up an error only
-    # through the loop's slow pole, and the first loop run, with a few millivolts there, ended
-    # 145 ps off. The second finds the feedback edges; the loop run keeps the pump off until
-    # just before the reference train, so it repeats them.
-    whole = N / target
-    settled = RING_START + WARMUP_NS * 1e-9
-    step = STEP_PER_CYCLE / target
-    spread = RING_START + 150e-9
-    body, signals = loop_deck(setup, fref, code, vctrl, icp, "vref ref_src 0 0", 1e-3, 1e-3, 0)
-    waves = simulate(setup, "loop_dry_frequency", body, ["v(xcore.fb)"], stop=spread + 3.5 * whole + 1e-9, step=step,
-                     core=True, ahead=MONITOR_LOADS)
-    found = N * measure.frequency(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, spread, spread + 3.5 * whole)
-    figures["preset_error_mhz"] = (found - target) / 1e6
-    vctrl += (target - found) / gain
-    body, signals = loop_deck(setup, fref, code, vctrl, icp, "vref ref_src 0 0", 1e-3, 1e-3, 0)
-    waves = simulate(setup, "loop_dry", body, ["v(xcore.fb)"], stop=settled + 3.5 * whole + 5e-9, step=step,
-                     core=True, ahead=MONITOR_LOADS)
-    fb = measure.crossings(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, "rise")
-    first = first_regular_edge(fb, whole, settled)
-    figures["preset_vctrl_v"] = vctrl
-    receiver = reference_delay(setup)
-
-    # The feedback edges before the train leave the detector's DN set. A short reference pulse
-    # after the last of them returns the detector to idle, so the train's first edge, a sixteenth
-    # of a period ahead of the next feedback edge, is read as early.
-    ref_edge = fb[first] - period / N
-    # The phase step leaves a tail of about a quarter of the step through the loop's slow pole
-    # (0.9 us at tt, 62.5 MHz); 0.8 us brings it under 130 ps by the last 32 cycles there.
-    settle = max(0.8e-6, 24 * period)
-    window = 64 * period
-    mon_off = ref_edge + settle + window
-    # The gated window is whole reference cycles, one cycle after mon_en falls; the pump and
-    # receiver draw once a reference cycle, so four cycles give the same mean as more.
-    gated = 4 * period
-    stop = mon_off + period + gated
-    early = [fb[first - 1] + 0.3e-9 - receiver]
-    reference = reference_wave(setup.vdd, period, early, ref_edge - receiver, stop)
-    body, signals = loop_deck(setup, fref, code, vctrl, icp, reference, ref_edge - 1e-9, mon_off, stop)
-    waves = simulate(setup, "loop", body, signals, stop=stop + 1e-9, step=step, core=True)
-    figures["loop_cpu_s"] = setup.cpu_s["loop"]
-    t, vdd = waves["time"], setup.vdd
-
-    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
-    fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
-    last = ref[(ref > mon_off - 32 * period - 0.25 * period) & (ref < mon_off - 0.25 * period)]
-    if len(last) < 30:
-        raise BenchError(f"only {len(last)} reference edges in the lock window")
-    errors = measure.pair_edges(last, fb)
-    figures["lock_window_ps"] = measure.worst_abs(errors) * 1e12
-    figures["phase_error_mean_ps"] = float(np.mean(errors)) * 1e12
-
-    # the first edge of the train, after the short pulse that returns the detector to idle
-    train = ref[ref > ref_edge - 0.5 * period]
-    figures["start_phase_error_ps"] = measure.pair_edges(train[:1], fb)[0] * 1e12
-
-    falls = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "fall")
-    captures = [fall + 0.5e-9 for fall in falls if mon_off - window <= fall < mon_off]
-    if len(captures) < 60:
-        raise BenchError(f"only {len(captures)} monitor captures in the window")
-    figures["mon_hits"] = measure.count_high(t, waves["v(mon_hit)"], captures, vdd / 2)
-
-    on = (mon_off - 32 * period, mon_off)
-    off = (stop - gated, stop)
-    power_on = supply_power(waves, *on)
-    power_off = supply_power(waves, *off)
-    figures["power_mw"] = power_on * 1e3
-    figures["mon_power_mw"] = (power_on - power_off) * 1e3
-    figures["spur_dbc"] = measure.spur_dbc(t, waves["v(clk_out)"], fref, target, *on)
-    figures["vctrl_final_v"] = float(np.interp(mon_off, t, waves["v(xcore.vctrl)"]))
-    return figures
-
-
 def supply_power(waves, start, stop):
     t = waves["time"]
     analog = measure.mean_power(t, waves["v(vdda)"], -waves["i(vsupa)"], start, stop)
     digital = measure.mean_power(t, waves["v(vddd)"], -waves["i(vsupd)"], start, stop)
     return analog + digital
+
+
+def local_gain(curve, vctrl):
+    volts, frequency = zip(*sorted(curve))
+    slopes = np.diff(frequency) / np.diff(volts)
+    index = int(np.clip(np.searchsorted(volts, vctrl) - 1, 0, len(slopes) - 1))
+    return float(slopes[index])
+
+
+def transistor_run(setup, fref, fit, label, settled, receiver):
+    target, period, vdd = N * fref, 1 / fref, setup.vdd
+    whole, step = N / target, STEP_PER_CYCLE / target
+    code, icp = fit["code"], pump_code(target)
+    state = fit["states"][label]
+    plate_ic = " ".join(f"v(xcore.xvco.{plate})={volts:.6g}" for plate, volts in state["plates"].items())
+    ready = RING_START + WARMUP_NS * 1e-9
+
+    # Dry run with the pump off. The ring's enable edge kicks vctrl through the V-to-I device's
+    # gate and leaves part of it on C1, and the fit's ring has no divider on ck. The dry run reads
+    # the frequency that both leave, and the loop run starts with vctrl and C1 moved by that over
+    # the band's gain. Its feedback edges are those of the dry run, rescaled to the new frequency.
+    body = core_deck(setup, code, icp, "vref ref_src 0 0", settled["vctrl"], settled["vc1"], 1e-3, (0, 1e-3),
+                     extra_ic=plate_ic)
+    waves = simulate(setup, "transistor_dry", body, ["v(xcore.fb)", "v(xcore.ck)", "v(xcore.xlf.vc1)"],
+                     stop=ready + 3.1 * whole + 2e-9, step=step, core=True, ahead=MONITOR_LOADS)
+    t = waves["time"]
+    fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
+    first = first_regular_edge(fb, whole, ready)
+    if first + 1 >= len(fb):
+        raise BenchError(f"the dry run gave {len(fb)} feedback edges, too few after the ring settled")
+    found = measure.frequency(t, waves["v(xcore.ck)"], vdd / 2, fb[first], fb[first + 1])
+    kick = float(np.interp(fb[first], t, waves["v(xcore.xlf.vc1)"])) - settled["vc1"]
+    shift = (target - found) / local_gain(state["curve"], settled["vctrl"])
+    fb = RING_START + (fb - RING_START) * found / target
+
+    # Reference edges at ref_clk, on the feedback edges less the settling run's static error, with
+    # the steps. One short pulse after the last feedback edge before the train returns the
+    # detector to idle, since those edges set its DN.
+    offset = STEP_OF_PERIOD / target
+    nominal = fb[first] - settled["static_ps"] * 1e-12 + period * np.arange(GATED[1] + 2)
+    edges = nominal.copy()
+    for cycle, sign in STEPS:
+        edges[cycle:] = nominal[cycle:] - sign * offset
+    reference = reference_train(vdd, list(edges), receiver, [fb[first - 1] + 0.3e-9])
+    stop = edges[GATED[1]] + 1e-9
+    # the monitor starts a cycle before the train, which saves its share of the warm-up
+    monitor = (fb[first - 1] - 1e-9, edges[MONITORED])
+    body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift,
+                     edges[0] - 1e-9, monitor, extra_ic=plate_ic)
+    signals = ["v(ref_clk)", "v(xcore.fb)", "v(xcore.ck)", "v(clk_out)", "v(mon_hit)", "v(xcore.vctrl)",
+               "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
+    waves = simulate(setup, "transistor", body, signals, stop=stop, step=step, core=True)
+    t = waves["time"]
+
+    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+    train = ref[ref > edges[0] - period / 2]
+    if len(train) < GATED[1] + 1:
+        raise BenchError(f"only {len(train)} reference edges in the transistor run")
+    fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
+    ck = measure.crossings(t, waves["v(xcore.ck)"], vdd / 2, "rise")
+    errors = measure.pair_edges(train[:MONITORED], fb)
+    counted = fb[fb > train[0] - period / 2]
+
+    samples = np.interp(train[:MONITORED + 1] - period / 4, t, waves["v(xcore.vctrl)"])
+    changes = measure.slope_changes(samples, STEPS, SLOPE_SPAN)
+
+    start = train[0]
+    on = (start, start + MONITORED * period)
+    off = (start + GATED[0] * period, start + GATED[1] * period)
+    falls = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "fall")
+    captures = [fall + 0.5e-9 for fall in falls if on[0] < fall < train[MONITORED]][2:]
+    if len(captures) < MONITORED - 2:
+        raise BenchError(f"only {len(captures)} monitor captures in the transistor run")
+    out = measure.crossings(t, waves["v(clk_out)"], vdd / 2, "rise")
+    power_on, power_off = supply_power(waves, *on), supply_power(waves, *off)
+    return {
+        "count_errors": measure.count_errors(ck, counted, N),
+        "correction_errors": sum(change <= 0 for change in changes),
+        "mon_hits": measure.count_high(t, waves["v(mon_hit)"], captures, vdd / 2),
+        "spur_dbc": measure.edge_spur_dbc(out, fref, *on),
+        "power_mw": power_on * 1e3,
+        "mon_power_mw": (power_on - power_off) * 1e3,
+        "extras": {
+            "dry_error_ppm": (found / target - 1) * 1e6,
+            "enable_kick_mv": kick * 1e3,
+            "start_shift_mv": shift * 1e3,
+            "transistor_start_error_ps": float(errors[0]) * 1e12,
+            "transistor_worst_error_ps": measure.worst_abs(errors) * 1e12,
+            "slope_change_early_uv": changes[0] * 1e6,
+            "slope_change_late_uv": changes[1] * 1e6,
+            "dry_cpu_s": setup.cpu_s["transistor_dry"],
+            "transistor_cpu_s": setup.cpu_s["transistor"],
+        },
+    }
+
+
+def run_loop(setup, fref):
+    target = N * fref
+    fit = fit_oscillator(setup, fref)
+    fit_cpu = sum(setup.cpu_s.values())
+    extras = {"band": fit["code"], "pump_code": pump_code(target), "gain_share_per_v": fit["share"],
+              "div_delay_ps": fit["delay"] * 1e12, "fb_edge_ps": fit["edge"] * 1e12, "fit_cpu_s": fit_cpu}
+    for label, state in fit["states"].items():
+        extras[f"drift_end_{label}_ppm_per_us"] = state["rate_ppm_per_us"]
+        extras[f"drift_total_{label}_ps"] = state["advance"][-1] * 1e12
+
+    receiver = reference_delay(setup)
+    runs = {label: settling_run(setup, fref, fit, label, receiver) for label in fit["states"]}
+    save_phase_errors(setup, runs)
+    worst = max(runs, key=lambda label: runs[label]["window_ps"])
+    for label, run in runs.items():
+        extras[f"preset_vctrl_{label}_v"] = fit["states"][label]["lock_vctrl"]
+        extras[f"lock_window_{label}_ps"] = run["window_ps"]
+        extras[f"start_error_{label}_ps"] = run["start_ps"]
+        extras[f"static_error_{label}_ps"] = run["static_ps"]
+        extras[f"trend_{label}_ps"] = run["trend_ps"]
+        extras[f"final_vctrl_{label}_v"] = run["vctrl"]
+        extras[f"settling_cpu_{label}_s"] = run["cpu_s"]
+    print(f"note: the transistor run starts from the settling run and plates of the change with {worst.replace('_', ' ')}")
+    figure("lock_window_ps", runs[worst]["window_ps"], "settling run")
+
+    found = transistor_run(setup, fref, fit, worst, runs[worst], receiver)
+    for name in ("count_errors", "correction_errors", "mon_hits", "spur_dbc", "power_mw", "mon_power_mw"):
+        figure(name, found[name], "transistor run")
+    extras.update(found["extras"])
+    return extras
+
+
+# Whole transistor loop, kept out of CI for its run time (make loop, make loop-full)
+
+MONITOR_WINDOW = 64
+
+def choose_presets(setup, fref):
+    target = N * fref
+    scan = oscillator_sweep(setup, "band_scan", [(code, VMID) for code in range(16)])
+    at_mid = {code: frequency for code, _, frequency, *_ in scan}
+    code = min(at_mid, key=lambda one: abs(at_mid[one] - target))
+    curve = oscillator_sweep(setup, "band_curve", [(code, volts) for volts in LEVELS[::2]])
+    points = [(volts, frequency) for _, volts, frequency, *_ in curve]
+    try:
+        vctrl = measure.vctrl_for(points, target)
+    except measure.MeasureError as error:
+        raise BenchError(f"band {code} chosen at {VMID} V does not reach {target / 1e6:g} MHz in the window: {error}") from None
+    return code, vctrl, local_gain(points, vctrl)
+
+
+def simulate_watched(setup, name, body, signals, stop, step, core=False, ahead=""):
+    """As common.simulate, printing ngspice's progress every 2 % of the run, also to $LOOP_PROGRESS if set."""
+    raw, deck, log = (setup.folder / f"{name}{suffix}" for suffix in (".raw", ".spice", ".log"))
+    raw.unlink(missing_ok=True)
+    deck.write_text("\n".join([
+        f"* {name}", setup.includes(core, ahead), body, ".control", "set num_threads=1", "set filetype=binary",
+        f"save time {' '.join(signals)}", f"tran {step:.4g} {stop:.9g} 0 {step:.4g}",
+        f"write {raw.name} {' '.join(signals)}", ".endc", ".end",
+    ]) + "\n")
+
+    # signoff's start-up file sets norefvalue, which ngspice reads once at start and which hides
+    # the progress lines, so this run gets a copy of it without that line
+    given = Path(os.environ.get("SPICE_USERINIT_DIR", ".")) / ".spiceinit"
+    startup = setup.folder / f"{name}_startup"
+    startup.mkdir(exist_ok=True)
+    lines = given.read_text().split("\n") if given.is_file() else []
+    (startup / ".spiceinit").write_text("\n".join(line for line in lines if "norefvalue" not in line) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(startup)}
+
+    progress = os.environ.get("LOOP_PROGRESS", "")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setup.folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        told, rest = 0.0, b""
+        for chunk in iter(lambda: process.stdout.read1(4096), b""):
+            pieces = re.split(rb"[\r\n]", rest + chunk)
+            rest = pieces.pop()
+            for piece in pieces:
+                reached = re.search(rb"Reference value\s*:\s*([-+0-9.eE]+)", piece)
+                if not reached:
+                    output.write(piece.decode(errors="replace") + "\n")
+                    continue
+                share = float(reached[1]) / stop
+                if share >= told + 0.02:
+                    told = share
+                    line = f"progress: {name} at {100 * share:.0f} % ({float(reached[1]) * 1e6:.3f} of {stop * 1e6:.3f} us)"
+                    print(line, file=sys.stderr, flush=True)
+                    if progress:
+                        with open(progress, "a") as stream:
+                            stream.write(line + "\n")
+        output.write(rest.decode(errors="replace"))
+        code = process.wait()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup.cpu_s[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"info: {name} took {setup.cpu_s[name]:.0f} s of CPU", file=sys.stderr)
+    text = log.read_text(errors="replace")
+    if code != 0 or ERRORS.search(text):
+        cause = ERRORS.search(text)
+        raise BenchError(f"ngspice failed in {name} ({cause[0].strip() if cause else f'exit {code}'}); see {log}")
+    if not raw.is_file():
+        raise BenchError(f"ngspice wrote no waveforms for {name}; see {log}")
+    waves = measure.read_raw(raw)
+    if waves["time"][-1] < stop - 1e-12:
+        raise BenchError(f"{name} stopped at {waves['time'][-1]:.6g} s, before {stop:.6g} s; see {log}")
+    return waves
+
+
+def run_whole_loop(setup, fref, monitor):
+    target, period = N * fref, 1 / fref
+    code, vctrl, gain = choose_presets(setup, fref)
+    icp = pump_code(target)
+    extras = {"band": code, "pump_code": icp, "kvco_mhz_per_v": gain / 1e6}
+    label = "whole transistor loop, monitor " + ("running" if monitor else "gated")
+
+    # Dry runs without the reference, pump off, as in the transistor run of bench loop: the first
+    # reads the frequency that the enable kick leaves and corrects the preset by the band's gain,
+    # the second finds the feedback edges that the loop run repeats.
+    whole = N / target
+    ready = RING_START + WARMUP_NS * 1e-9
+    step = STEP_PER_CYCLE / target
+    spread = RING_START + 150e-9
+    body = core_deck(setup, code, icp, "vref ref_src 0 0", vctrl, vctrl, 1e-3, (0, 1e-3))
+    waves = simulate(setup, "whole_dry_frequency", body, ["v(xcore.fb)"], stop=spread + 3.5 * whole + 1e-9, step=step,
+                     core=True, ahead=MONITOR_LOADS)
+    found = N * measure.frequency(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, spread, spread + 3.5 * whole)
+    extras["preset_error_mhz"] = (found - target) / 1e6
+    vctrl += (target - found) / gain
+    body = core_deck(setup, code, icp, "vref ref_src 0 0", vctrl, vctrl, 1e-3, (0, 1e-3))
+    waves = simulate(setup, "whole_dry", body, ["v(xcore.fb)"], stop=ready + 3.5 * whole + 5e-9, step=step,
+                     core=True, ahead=MONITOR_LOADS)
+    fb = measure.crossings(waves["time"], waves["v(xcore.fb)"], setup.vdd / 2, "rise")
+    first = first_regular_edge(fb, whole, ready)
+    extras["preset_vctrl_v"] = vctrl
+    receiver = reference_delay(setup)
+
+    # the train starts a sixteenth of a period ahead of the next feedback edge and runs until the
+    # error has settled, then for the window that the figures read
+    window = (MONITOR_WINDOW if monitor else WINDOW_CYCLES) * period
+    ref_edge = fb[first] - period / N
+    mon_off = ref_edge + settle_time(fref) + window
+    gated = 4 * period
+    stop = mon_off + period + gated
+    edges = list(ref_edge + period * np.arange(int((stop - ref_edge) / period) + 2))
+    reference = reference_train(setup.vdd, edges, receiver, [fb[first - 1] + 0.3e-9])
+    body = core_deck(setup, code, icp, reference, vctrl, vctrl, ref_edge - 1e-9, (0, mon_off if monitor else 0))
+    signals = ["v(ref_clk)", "v(xcore.fb)", "v(clk_out)", "v(mon_hit)", "v(xcore.vctrl)", "v(VDDA)", "v(VDDD)",
+               "i(vsupa)", "i(vsupd)"]
+    waves = simulate_watched(setup, "whole_loop", body, signals, stop=stop + 1e-9, step=step, core=True)
+    extras["whole_loop_cpu_s"] = setup.cpu_s["whole_loop"]
+    t, vdd = waves["time"], setup.vdd
+
+    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+    fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
+    last = ref[(ref > mon_off - WINDOW_CYCLES * period - 0.25 * period) & (ref < mon_off - 0.25 * period)]
+    if len(last) < WINDOW_CYCLES - 2:
+        raise BenchError(f"only {len(last)} reference edges in the lock window")
+    errors = measure.pair_edges(last, fb)
+    train = ref[ref > ref_edge - 0.5 * period]
+    extras["start_phase_error_ps"] = measure.pair_edges(train[:1], fb)[0] * 1e12
+    extras["phase_error_mean_ps"] = float(np.mean(errors)) * 1e12
+    extras["vctrl_final_v"] = float(np.interp(mon_off, t, waves["v(xcore.vctrl)"]))
+    figure("lock_window_ps", measure.worst_abs(errors) * 1e12, label)
+
+    on = (mon_off - WINDOW_CYCLES * period, mon_off)
+    out = measure.crossings(t, waves["v(clk_out)"], vdd / 2, "rise")
+    figure("spur_dbc", measure.edge_spur_dbc(out, fref, *on), label)
+    power_on = supply_power(waves, *on)
+    figure("power_mw", power_on * 1e3, label)
+    if monitor:
+        falls = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "fall")
+        captures = [fall + 0.5e-9 for fall in falls if mon_off - window <= fall < mon_off]
+        if len(captures) < MONITOR_WINDOW - 4:
+            raise BenchError(f"only {len(captures)} monitor captures in the window")
+        figure("mon_hits", measure.count_high(t, waves["v(mon_hit)"], captures, vdd / 2), label)
+        figure("mon_power_mw", (power_on - supply_power(waves, stop - gated, stop)) * 1e3, label)
+    return extras
+
+
+def main():
+    """The whole transistor loop at SIGNOFF_FREF, the monitor running where SIGNOFF_MONITOR is 1."""
+    try:
+        setup = Setup()
+        fref = float(os.environ.get("SIGNOFF_FREF", "nan"))
+        monitor = os.environ.get("SIGNOFF_MONITOR", "")
+        if not math.isfinite(fref) or monitor not in ("0", "1", "0.0", "1.0"):
+            raise BenchError("the whole loop needs SIGNOFF_FREF and SIGNOFF_MONITOR (0 or 1); run it with make loop")
+        extras = run_whole_loop(setup, fref, float(monitor) > 0)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in extras.items():
+        print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -496,3 +496,156 @@ def hamming(a, b):
     if len(first) != len(second):
         raise MeasureError(f"a has {len(first)} bits but b has {len(second)}")
     return sum(x != y for x, y in zip(first, second))
+
+
+# Loop measurements from edge times
+
+def _edges(name, edges, minimum=1):
+    times = _series(name, edges, minimum=minimum)
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError(f"{name} are not in time order")
+    return times
+
+
+def edge_spur_dbc(edges, f_ref, start, stop):
+    """Reference sideband of a clock from its rising edges, in dB relative to the carrier.
+
+    The edge phases are taken against a straight line fitted through them, which removes the mean
+    frequency, and weighted by a Hann window over whole reference periods. Edge times carry phase
+    modulation alone, whose sidebands at +-f_ref are equal, so the figure is either of them.
+    """
+    times = _edges("edges", edges, minimum=2)
+    f_ref = _positive("f_ref", f_ref)
+    start, stop = _scalar("start", start), _scalar("stop", stop)
+    if stop <= start:
+        raise MeasureError(f"window is empty: start {start:g} s, stop {stop:g} s")
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"window {start:g} s to {stop:g} s leaves the edges, {times[0]:g} s to {times[-1]:g} s")
+    periods = (stop - start) * f_ref
+    whole = round(periods)
+    if abs(periods - whole) > 1e-6 * periods:
+        raise MeasureError(f"window holds {periods:.9g} reference periods, not a whole number")
+    if whole < 4:
+        raise MeasureError("a Hann window needs at least 4 reference periods to keep the sidebands off the carrier")
+
+    inside = times[(times >= start) & (times < stop)]
+    if inside.size < 8 * whole:
+        raise MeasureError(f"{inside.size} edges in {whole} reference periods, at least 8 a period needed")
+    gaps = np.diff(inside)
+    typical = float(np.median(gaps))
+    if np.any(np.abs(gaps - typical) > 0.5 * typical):
+        raise MeasureError("an edge is missing or extra in the window")
+
+    count = np.arange(inside.size)
+    period, offset = np.polyfit(count, inside, 1)
+    phase = 2 * np.pi * (inside - offset - period * count) / period
+    weight = 0.5 - 0.5 * np.cos(2 * np.pi * (inside - start) / (stop - start))
+    tone = np.sum(weight * phase * np.exp(-2j * np.pi * f_ref * (inside - start))) * 2 / np.sum(weight)
+    # small-index phase modulation: each sideband is half the index
+    return float(20 * np.log10(max(abs(tone) / 2, 1e-12)))
+
+
+def count_errors(ck_edges, fb_edges, ratio):
+    """Feedback cycles that do not hold exactly ratio rising edges of the oscillator."""
+    ck = _edges("ck_edges", ck_edges)
+    fb = _edges("fb_edges", fb_edges, minimum=2)
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, np.integer)) or ratio < 1:
+        raise MeasureError(f"ratio must be a positive integer, got {ratio!r}")
+    if ck[0] > fb[0] or ck[-1] < fb[-1]:
+        raise MeasureError("ck_edges do not cover the feedback edges")
+    held = np.diff(np.searchsorted(ck, fb))
+    return int(np.count_nonzero(held != ratio))
+
+
+def slope_changes(samples, steps, span):
+    """Change of slope at each step, positive where it went the right way.
+
+    samples holds the control voltage once a reference cycle. Each step is (cycle, sign): sign +1
+    for the reference stepped early at that cycle, after which the slope must rise, and -1 for a
+    step late. Each slope is taken over span cycles before and after the step.
+    """
+    values = _series("samples", samples, minimum=3)
+    if isinstance(span, bool) or not isinstance(span, (int, np.integer)) or span < 1:
+        raise MeasureError(f"span must be a positive integer, got {span!r}")
+    if not steps:
+        raise MeasureError("steps are missing or empty")
+    changes = []
+    for step in steps:
+        try:
+            cycle, sign = step
+        except (TypeError, ValueError):
+            raise MeasureError(f"a step must be (cycle, sign), got {step!r}") from None
+        if isinstance(cycle, bool) or not isinstance(cycle, (int, np.integer)):
+            raise MeasureError(f"step cycle must be an integer, got {cycle!r}")
+        if sign not in (1, -1):
+            raise MeasureError(f"step sign must be +1 or -1, got {sign!r}")
+        if cycle - span < 0 or cycle + span >= values.size:
+            raise MeasureError(f"a step at cycle {cycle} needs samples {cycle - span} to {cycle + span}, "
+                               f"there are {values.size}")
+        before = (values[cycle] - values[cycle - span]) / span
+        after = (values[cycle + span] - values[cycle]) / span
+        changes.append(float(sign * (after - before)))
+    return changes
+
+
+def correction_errors(samples, steps, span):
+    """Steps after which the slope did not move the right way; see slope_changes."""
+    return sum(change <= 0 for change in slope_changes(samples, steps, span))
+
+
+def time_advance(edges, change, tail, times):
+    """Final frequency of a clock after a change, and its time advance against that frequency.
+
+    edges are rising edges, tail is the (start, stop) window at the end over which the final
+    frequency is fitted, and the advance is read at each of times after the change, counted from
+    the first of them. A clock that ran fast after the change has a positive advance.
+    """
+    all_edges = _edges("edges", edges, minimum=2)
+    change = _scalar("change", change)
+    try:
+        tail_start, tail_stop = (_scalar("tail", value) for value in tail)
+    except TypeError:
+        raise MeasureError(f"tail must be (start, stop), got {tail!r}") from None
+    after = _series("times", times)
+    if np.any(np.diff(after) <= 0) or after[0] < 0:
+        raise MeasureError("times must rise from zero or later")
+    kept = all_edges[all_edges > change]
+    if kept.size < 2 or not change < tail_start < tail_stop <= kept[-1]:
+        raise MeasureError(f"the tail {tail_start:g} s to {tail_stop:g} s is not inside the edges after the change")
+    if change + after[-1] > kept[-1]:
+        raise MeasureError(f"times reach {after[-1]:g} s after the change, past the last edge")
+
+    count = np.arange(kept.size)
+    last = (kept >= tail_start) & (kept <= tail_stop)
+    if np.count_nonzero(last) < 3:
+        raise MeasureError("fewer than 3 edges in the tail")
+    period, offset = np.polyfit(count[last], kept[last], 1)
+    advance = np.interp(change + after, kept, offset + period * count - kept)
+    return float(1 / period), advance - advance[0]
+
+
+def lag_after(leading, following):
+    """For each following edge, the time since the latest leading edge before it."""
+    first = _edges("leading", leading)
+    second = _edges("following", following)
+    index = np.searchsorted(first, second, side="left") - 1
+    if np.any(index < 0):
+        raise MeasureError("a following edge comes before every leading edge")
+    return second - first[index]
+
+
+def edge_time(t, v, low, high):
+    """Median 10 to 90 % rise time between levels low and high."""
+    time, values = _trace(t, v)
+    low, high = _scalar("low", low), _scalar("high", high)
+    if high <= low:
+        raise MeasureError(f"high {high:g} is not above low {low:g}")
+    lower = crossings(time, values, low + 0.1 * (high - low), "rise")
+    upper = crossings(time, values, low + 0.9 * (high - low), "rise")
+    if lower.size == 0:
+        raise MeasureError("no rising edge")
+    index = np.searchsorted(upper, lower)
+    paired = index < upper.size
+    if not np.any(paired):
+        raise MeasureError("no rising edge reaches 90 %")
+    return float(np.median(upper[index[paired]] - lower[paired]))

@@ -14,16 +14,23 @@ from benches.measure import (  # noqa: E402
     band_edges,
     band_overlap,
     choose_band,
+    correction_errors,
+    count_errors,
     count_high,
     crossings,
+    edge_spur_dbc,
+    edge_time,
     frequency,
     gray,
     hamming,
+    lag_after,
     mean_power,
     pair_edges,
     read_raw,
     resample,
+    slope_changes,
     spur_dbc,
+    time_advance,
     vctrl_for,
     worst_abs,
     worst_max,
@@ -542,3 +549,193 @@ def test_gray_and_hamming_bad_input():
         hamming((1, 0, 1, 1), (1, 0, 1))
     with pytest.raises(MeasureError, match="empty"):
         hamming((), ())
+
+
+# Loop measurements from edge times
+
+def clock_edges(t, v):
+    return crossings(t, v, 0.0, "rise")
+
+
+def test_edge_spur_clock_off_frequency_reads_no_spur():
+    span = 10 / F_REF
+    carrier = 1.0015 * F_CARRIER
+    t = jittered_grid(span + 2e-9, 5e-12)
+    edges = clock_edges(t, np.sin(2 * np.pi * carrier * t))
+    assert edge_spur_dbc(edges, F_REF, 1e-9, 1e-9 + span) < -60
+
+    # a plain FFT over the same ten cycles reads that clock as a spur
+    assert spur_dbc(t, np.sin(2 * np.pi * carrier * t), F_REF, F_CARRIER, 1e-9, 1e-9 + span) > -40
+
+
+def test_edge_spur_known_sideband():
+    span = 10 / F_REF
+    t = jittered_grid(span + 2e-9, 5e-12)
+    for beta in (0.02, 0.005):
+        for carrier in (F_CARRIER, 1.0015 * F_CARRIER):
+            edges = clock_edges(t, np.sin(pm_signal(t, carrier, F_REF, beta)))
+            assert abs(edge_spur_dbc(edges, F_REF, 1e-9, 1e-9 + span) - 20 * math.log10(beta / 2)) < 1
+
+
+def test_edge_spur_ignores_slow_phase_and_other_tones():
+    span = 10 / F_REF
+    t = jittered_grid(span + 2e-9, 5e-12)
+    # a loop correcting a phase step moves the clock by half a radian over the window
+    slow = 0.5 * (1 - np.exp(-t / 100e-9))
+    edges = clock_edges(t, np.sin(pm_signal(t, F_CARRIER, F_REF, 0.02) + slow))
+    assert abs(edge_spur_dbc(edges, F_REF, 1e-9, 1e-9 + span) - 20 * math.log10(0.01)) < 1
+
+    twice = clock_edges(t, np.sin(pm_signal(t, F_CARRIER, 2 * F_REF, 0.02)))
+    assert edge_spur_dbc(twice, F_REF, 1e-9, 1e-9 + span) < -60
+
+
+def test_edge_spur_bad_input():
+    span = 10 / F_REF
+    edges = np.arange(0, 200e-9, 1 / F_CARRIER)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        edge_spur_dbc(edges, F_REF, 0.0, 9.5 / F_REF)
+    with pytest.raises(MeasureError, match="Hann"):
+        edge_spur_dbc(edges, F_REF, 0.0, 3 / F_REF)
+    with pytest.raises(MeasureError, match="leaves the edges"):
+        edge_spur_dbc(edges, F_REF, 0.0, 20 / F_REF)
+    with pytest.raises(MeasureError, match="missing or extra"):
+        edge_spur_dbc(np.delete(edges, 40), F_REF, 0.0, span)
+    with pytest.raises(MeasureError, match="at least 8"):
+        edge_spur_dbc(edges[::4], F_REF, 0.0, span)
+    with pytest.raises(MeasureError, match="time order"):
+        edge_spur_dbc(edges[::-1], F_REF, 0.0, span)
+    with pytest.raises(MeasureError, match="missing"):
+        edge_spur_dbc(None, F_REF, 0.0, span)
+    with pytest.raises(MeasureError, match="not numeric"):
+        edge_spur_dbc(["a", "b"], F_REF, 0.0, span)
+
+
+def divided_edges(counts, period=1e-9):
+    """Oscillator edges and feedback edges that hold the given counts, the feedback half a cycle late."""
+    ck = np.arange(sum(counts) + 4) * period
+    fb = np.cumsum([0] + list(counts)) * period + 0.5 * period
+    return ck, fb
+
+
+def test_count_errors_catches_short_and_long_cycles():
+    assert count_errors(*divided_edges([16] * 6), 16) == 0
+    assert count_errors(*divided_edges([16, 16, 15, 16, 16]), 16) == 1
+    assert count_errors(*divided_edges([16, 17, 16, 15, 16]), 16) == 2
+    assert count_errors(*divided_edges([17, 16, 16]), 16) == 1
+
+
+def test_count_errors_bad_input():
+    ck, fb = divided_edges([16] * 4)
+    with pytest.raises(MeasureError, match="cover"):
+        count_errors(ck[:40], fb, 16)
+    with pytest.raises(MeasureError, match="cover"):
+        count_errors(ck[10:], fb, 16)
+    with pytest.raises(MeasureError, match="at least 2"):
+        count_errors(ck, fb[:1], 16)
+    with pytest.raises(MeasureError, match="time order"):
+        count_errors(ck[::-1], fb, 16)
+    with pytest.raises(MeasureError, match="positive integer"):
+        count_errors(ck, fb, 16.0)
+    with pytest.raises(MeasureError, match="missing"):
+        count_errors(None, fb, 16)
+
+
+def stepped_control(steps, cycles=12, trend=0.1e-3, kick=0.4e-3):
+    """vctrl once a cycle: a steady trend, and a kick that builds over two cycles after each step."""
+    values = trend * np.arange(cycles)
+    for cycle, sign in steps:
+        ramp = np.clip(np.arange(cycles) - cycle, 0, 2) / 2
+        values = values + sign * kick * ramp
+    return values
+
+
+def test_correction_errors_follow_the_sign():
+    steps = [(3, 1), (7, -1)]
+    right = stepped_control(steps)
+    assert correction_errors(right, steps, 3) == 0
+    assert all(change > 0 for change in slope_changes(right, steps, 3))
+
+    # the pump answering a step with the wrong sign
+    wrong = stepped_control([(3, -1), (7, 1)])
+    assert correction_errors(wrong, steps, 3) == 2
+    assert correction_errors(stepped_control([(3, 1), (7, 1)]), steps, 3) == 1
+    assert correction_errors(stepped_control([(3, -1), (7, -1)]), steps, 3) == 1
+
+    # judged against the slope before the step, not against zero
+    falling = stepped_control(steps, trend=-1e-3)
+    assert correction_errors(falling, steps, 3) == 0
+    assert correction_errors(-stepped_control(steps, trend=1e-3), steps, 3) == 2
+
+
+def test_correction_errors_bad_input():
+    values = stepped_control([(3, 1)])
+    with pytest.raises(MeasureError, match="needs samples"):
+        correction_errors(values, [(10, 1)], 3)
+    with pytest.raises(MeasureError, match="needs samples"):
+        correction_errors(values, [(2, 1)], 3)
+    with pytest.raises(MeasureError, match="sign"):
+        correction_errors(values, [(3, 0)], 3)
+    with pytest.raises(MeasureError, match="empty"):
+        correction_errors(values, [], 3)
+    with pytest.raises(MeasureError, match="cycle, sign"):
+        correction_errors(values, [3], 3)
+    with pytest.raises(MeasureError, match="span"):
+        correction_errors(values, [(3, 1)], 0)
+    with pytest.raises(MeasureError, match="non-finite"):
+        correction_errors(np.append(values, np.nan), [(3, 1)], 3)
+
+
+def stepped_clock(first, second, change_at, stop=2e-6):
+    early = np.arange(1, int(change_at * first) + 1) / first
+    late = early[-1] + np.arange(1, int((stop - early[-1]) * second)) / second
+    return np.concatenate((early, late))
+
+
+def test_time_advance_of_a_drifting_clock():
+    times = [0.0, 20e-9, 50e-9, 100e-9, 400e-9]
+    fast = stepped_clock(1.002e9, 1.0e9, 100e-9)
+    final, advance = time_advance(fast, 0.0, (1.5e-6, 1.9e-6), times)
+    assert abs(final - 1.0e9) < 1e3
+    # two per mille fast for 100 ns leads by 200 ps, less the wait for the first edge
+    assert np.allclose(advance, [0, 38e-12, 98e-12, 198e-12, 198e-12], rtol=0, atol=2e-12)
+
+    slow = stepped_clock(0.998e9, 1.0e9, 100e-9)
+    _, behind = time_advance(slow, 0.0, (1.5e-6, 1.9e-6), times)
+    assert np.allclose(behind, -advance, rtol=0, atol=3e-12)
+
+
+def test_time_advance_bad_input():
+    edges = stepped_clock(1.002e9, 1.0e9, 100e-9)
+    with pytest.raises(MeasureError, match="tail"):
+        time_advance(edges, 0.0, (1.5e-6, 2.5e-6), [0.0, 1e-6])
+    with pytest.raises(MeasureError, match="past the last edge"):
+        time_advance(edges, 0.0, (1.5e-6, 1.9e-6), [0.0, 3e-6])
+    with pytest.raises(MeasureError, match="rise from zero"):
+        time_advance(edges, 0.0, (1.5e-6, 1.9e-6), [1e-6, 0.0])
+    with pytest.raises(MeasureError, match="fewer than 3"):
+        time_advance(edges, 0.0, (1.5e-6, 1.5001e-6), [0.0, 1e-6])
+    with pytest.raises(MeasureError, match="tail must be"):
+        time_advance(edges, 0.0, 1.5e-6, [0.0])
+    with pytest.raises(MeasureError, match="missing"):
+        time_advance(None, 0.0, (1.5e-6, 1.9e-6), [0.0])
+
+
+def test_lag_after_picks_the_latest_leading_edge():
+    leading = np.arange(10) * 1e-9
+    assert np.allclose(lag_after(leading, [3.2e-9, 7.9e-9]), [0.2e-9, 0.9e-9], rtol=0, atol=1e-18)
+    assert np.allclose(lag_after(leading, [5.0e-9 + 1e-15]), [1e-15], rtol=0, atol=1e-18)
+    with pytest.raises(MeasureError, match="before every leading edge"):
+        lag_after(leading, [-1e-9])
+    with pytest.raises(MeasureError, match="time order"):
+        lag_after(leading[::-1], [3e-9])
+
+
+def test_edge_time_of_a_trapezoid():
+    t = np.linspace(0, 20e-9, 200001)
+    for edge in (50e-12, 100e-12):
+        v = trapezoid_clock(t, 4e-9, 2e-9, edge, high_value=1.8)
+        assert abs(edge_time(t, v, 0.0, 1.8) - 0.8 * edge) < 1e-12
+    with pytest.raises(MeasureError, match="not above"):
+        edge_time(t, v, 1.8, 0.0)
+    with pytest.raises(MeasureError, match="no rising edge"):
+        edge_time(t, np.zeros_like(t), 0.0, 1.8)
