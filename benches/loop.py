@@ -37,8 +37,7 @@ WINDOW_CYCLES = 32
 
 # Transistor run: ten cycles with the monitor running, the reference stepped early at cycle 4 and
 # late at cycle 7, then one whole cycle with mon_en low, a cycle after it falls. vctrl is read a
-# quarter period before each edge, and the reading before cycle 0 is left out of the slopes,
-# since the pump's enable edge just after it kicks vctrl.
+# quarter period before each edge, and each step's slopes take three cycles either side.
 MONITORED = 10
 STEPS = [(4, 1), (7, -1)]
 SLOPE_SPAN = 3
@@ -367,6 +366,23 @@ def supply_power(waves, start, stop):
     return analog + digital
 
 
+def filter_share(setup):
+    """C2 / (C1 + C2) of the loop filter, from the MIM areas in pll_lf."""
+    text = setup.netlist.read_text().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+pll_lf\b.*?^\.ends\b", text)
+    if not body:
+        raise BenchError(f"no pll_lf in {setup.netlist}")
+    areas = {}
+    for line in body[0].split("\n"):
+        if re.search(r"\bsky130_fd_pr__cap_mim_m3_1\b", line) and not line.startswith("*"):
+            size = dict((key.lower(), float(value)) for key, value in re.findall(r"\b(W|L|MF)=([0-9.eE+-]+)", line, re.I))
+            node = "vctrl" if "vctrl" in [word.lower() for word in line.split()[1:3]] else "c1"
+            areas[node] = areas.get(node, 0.0) + size["w"] * size["l"] * size.get("mf", 1.0)
+    if set(areas) != {"vctrl", "c1"}:
+        raise BenchError("the loop filter's C1 and C2 are not found in pll_lf")
+    return areas["vctrl"] / (areas["vctrl"] + areas["c1"])
+
+
 def local_gain(curve, vctrl):
     volts, frequency = zip(*sorted(curve))
     slopes = np.diff(frequency) / np.diff(volts)
@@ -400,27 +416,34 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
     shift = (target - found) / local_gain(state["curve"], settled["vctrl"])
     fb = RING_START + (fb - RING_START) * found / target
 
-    # Reference edges at ref_clk, on the feedback edges less the settling run's static error, with
-    # the steps. One short pulse after the last feedback edge before the train returns the
-    # detector to idle, since those edges set its DN.
+    # Reference edges at ref_clk on the feedback edges, less the settling run's static error, with
+    # the steps. The reference follows every feedback edge from the ring's start, so the pump can be
+    # enabled at the operating point: enabled just before the train, it settled for over 60 ns and
+    # moved vctrl by as much as a step did.
     offset = STEP_OF_PERIOD / target
-    nominal = fb[first] - settled["static_ps"] * 1e-12 + period * np.arange(GATED[1] + 2)
-    edges = nominal.copy()
+    static = settled["static_ps"] * 1e-12
+    nominal = fb[first] - static + period * np.arange(GATED[1] + 2)
+    planned = nominal.copy()
     for cycle, sign in STEPS:
-        edges[cycle:] = nominal[cycle:] - sign * offset
-    reference = reference_train(vdd, list(edges), receiver, [fb[first - 1] + 0.3e-9])
-    stop = edges[GATED[1]] + 1e-9
+        planned[cycle:] = nominal[cycle:] - sign * offset
+    edges = np.concatenate((fb[:first] - static, planned))
+    if edges[0] - receiver < 0.3e-9 or np.any(np.diff(edges) < 2e-9):
+        raise BenchError(f"the dry run's feedback edges ({', '.join(f'{time_ * 1e9:.2f}' for time_ in fb[:first + 1])} ns) "
+                         "leave no room for a reference edge on each")
+    reference = reference_train(vdd, list(edges), receiver)
+    stop = planned[GATED[1]] + 1e-9
+
     # the monitor starts a cycle before the train, which saves its share of the warm-up
-    monitor = (fb[first - 1] - 1e-9, edges[MONITORED])
-    body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift,
-                     edges[0] - 1e-9, monitor, extra_ic=plate_ic)
+    monitor = (fb[first - 1] - 1e-9, planned[MONITORED])
+    body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift, 0, monitor,
+                     extra_ic=plate_ic)
     signals = ["v(ref_clk)", "v(xcore.fb)", "v(xcore.ck)", "v(clk_out)", "v(mon_hit)", "v(xcore.vctrl)",
-               "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
+               "v(xcore.xlf.vc1)", "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
     waves = simulate(setup, "transistor", body, signals, stop=stop, step=step, core=True)
     t = waves["time"]
 
     ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
-    train = ref[ref > edges[0] - period / 2]
+    train = ref[ref > planned[0] - period / 2]
     if len(train) < GATED[1] + 1:
         raise BenchError(f"only {len(train)} reference edges in the transistor run")
     fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
@@ -428,7 +451,11 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
     errors = measure.pair_edges(train[:MONITORED], fb)
     counted = fb[fb > train[0] - period / 2]
 
-    samples = np.interp(train[:MONITORED + 1] - period / 4, t, waves["v(xcore.vctrl)"])
+    # vctrl once C2 has shared its charge with C1, which moves with the pump's charge alone, so that
+    # the R1 C2 relaxation of a kick does not enter the slopes
+    share = filter_share(setup)
+    shared = share * waves["v(xcore.vctrl)"] + (1 - share) * waves["v(xcore.xlf.vc1)"]
+    samples = np.interp(train[:MONITORED + 1] - period / 4, t, shared)
     changes = measure.slope_changes(samples, STEPS, SLOPE_SPAN)
 
     start = train[0]

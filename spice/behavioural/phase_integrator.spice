@@ -1,5 +1,5 @@
 * Phase integrator in place of the oscillator and divider, for the settling run of bench loop
-* ck carries the oscillator's time advance in ns; the bench sets the fit_ parameters from its ring runs.
+* Its ck carries the oscillator's time advance in ns. Bench loop sets the fit_ parameters from its ring runs.
 
 .subckt pll_vco vctrl band0 band1 band2 band3 vco_en ibias ck VDDA VSS
 * V-to-I branch as drawn in pll_vco, so that vctrl keeps its gate load
