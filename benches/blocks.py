@@ -1,28 +1,28 @@
 """Block figures at one corner: oscillator, divider, pump and monitor."""
 
 import measure
-from common import WINDOW, reference_delay
+from common import reference_delay
 from monitor import monitor_figures
-from oscillator import divider_fmax, divider_ratio, tuning_curves
+from oscillator import divider_fmax, drift_figures, top_with_divider, tuning_curves
 from pump import dump_offset
 
 
 def run_blocks(setup):
-    curves, sweep = tuning_curves(setup)
-    inside = {code: [(volts, frequency) for volts, frequency in curve if WINDOW[0] <= volts <= WINDOW[1]] for code, curve in curves.items()}
-    f_min, f_max = measure.band_edges(inside)
+    curves, floor = tuning_curves(setup)
+    f_min, f_max = measure.band_edges(curves)
     figures = {
         "f_low_mhz": measure.worst_min(f_min) / 1e6,
         "f_high_mhz": measure.worst_max(f_max) / 1e6,
         "overlap_min_pct": measure.band_overlap(f_min, f_max),
+        "band_step_min_pct": min(100 * (f_min[code] / f_min[code + 1] - 1) for code in range(15)),
     }
-    top = [entry for entry in sweep if entry[0] == 0 and entry[1] == setup.vdd][0]
-    floor = [entry for entry in sweep if entry[0] == 15 and entry[1] == 0.0][0]
-    figures["vco_top_mhz"] = top[2] / 1e6
-    figures["vco_floor_mhz"] = floor[2] / 1e6
-    figures["div_ratio_at_top"] = divider_ratio(top[3], top[4], top[5], setup.vdd)
-    figures["div_fmax_mhz"] = divider_fmax(setup) / 1e6
+    top, ratio = top_with_divider(setup)
+    figures["vco_top_mhz"] = top / 1e6
+    figures["vco_floor_mhz"] = floor / 1e6
+    figures["div_ratio_at_top"] = ratio
+    figures["div_fmax_mhz"] = divider_fmax(setup, top) / 1e6
     figures["div_headroom_pct"] = 100 * (figures["div_fmax_mhz"] / figures["vco_top_mhz"] - 1)
+    figures.update(drift_figures(setup, curves))
     figures["cp_dump_mv"] = dump_offset(setup) * 1e3
     receiver = reference_delay(setup)
     for fref in (62.5e6, 31.25e6):

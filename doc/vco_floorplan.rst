@@ -72,6 +72,17 @@ switch side and reaches the ring node through the MIM only while its switch is o
 on the ring node is therefore exact for band code 0, the fastest, and slightly pessimistic for
 the heavy codes.
 
+Plate holds
+-----------
+
+The resistors that hold the off plates at ``vhold`` run in a strip under each switch row, one
+0.35 um wide res_xhigh_po for each plate (54.3, 19.0, 7.9 and 3.15 um long). The LSB's resistor is
+longer than the 35 um column, so it folds once. Each resistor's plate end takes about 3 um of li1
+from its switch's drain (0.3 fF, on the ``b`` node and not on the ring node), and its other end
+meets its gating PMOS at the bottom of the strip, where the ``vhold`` rail runs along all three
+columns. The follower that drives ``vhold`` and its replica sit beside the bias and V-to-I devices.
+None of this adds to Cw1 to Cw3.
+
 Extracted rings in this process usually run at 0.45 to 0.8 of the bare schematic. With these
 loads in place the schematic should land much closer to the drawn oscillator, and the two will be
 compared once the layout exists.

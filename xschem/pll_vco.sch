@@ -133,7 +133,7 @@ C {lab_pin.sym} 1020 -900 0 1 {name=l24 lab=VSS}
 T {diode, long L to match} 1110 -905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -780 0 0 {name=MNM
 L=2
-W=4
+W=3.2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,7 +149,7 @@ C {lab_pin.sym} 980 -780 0 0 {name=l25 lab=nmin}
 C {lab_pin.sym} 1020 -810 0 1 {name=l26 lab=pbias}
 C {lab_pin.sym} 1020 -750 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1020 -780 0 1 {name=l28 lab=VSS}
-T {x2, sets the floor with vctrl at ground} 1110 -785 0 0 0.2 0.2 {}
+T {x1.6, sets the floor with vctrl at ground, and so each band span} 1110 -785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -660 0 0 {name=MNMO
 L=0.15
 W=0.42
@@ -986,3 +986,461 @@ C {lab_pin.sym} 1420 1090 0 1 {name=l219 lab=ck}
 C {lab_pin.sym} 1420 1150 0 1 {name=l220 lab=VSS}
 C {lab_pin.sym} 1420 1120 0 1 {name=l221 lab=VSS}
 T {drives 25 fF in 40 to 50 ps} 1510 1115 0 0 0.2 0.2 {}
+T {stage 1 plate holds} -40 1600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1700 0 0 {name=RH10
+W=0.35
+L=54.3
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 1670 0 0 {name=l222 lab=b10}
+C {lab_pin.sym} 0 1730 0 0 {name=l223 lab=h10}
+C {lab_pin.sym} -20 1700 0 0 {name=l224 lab=VSS}
+T {400 kOhm, 13x 1/(2 pi f C) at 240 MHz, RC 10 ns, 0.9 fF on the plate} 110 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1850 0 0 {name=MH10
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1850 0 0 {name=l225 lab=band0}
+C {lab_pin.sym} 20 1880 0 1 {name=l226 lab=h10}
+C {lab_pin.sym} 20 1820 0 1 {name=l227 lab=vhold}
+C {lab_pin.sym} 20 1850 0 1 {name=l228 lab=VDDA}
+T {minimum, lvt to conduct at mid-supply, opens while its bit is on} 110 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 460 1700 0 0 {name=RH11
+W=0.35
+L=19.0
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 460 1670 0 0 {name=l229 lab=b11}
+C {lab_pin.sym} 460 1730 0 0 {name=l230 lab=h11}
+C {lab_pin.sym} 440 1700 0 0 {name=l231 lab=VSS}
+T {140 kOhm for 2 units, 10x 1/(2 pi f C) at 255 MHz, RC 7 ns} 570 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1850 0 0 {name=MH11
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 440 1850 0 0 {name=l232 lab=band1}
+C {lab_pin.sym} 480 1880 0 1 {name=l233 lab=h11}
+C {lab_pin.sym} 480 1820 0 1 {name=l234 lab=vhold}
+C {lab_pin.sym} 480 1850 0 1 {name=l235 lab=VDDA}
+T {2x, a tenth of its resistor} 570 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 920 1700 0 0 {name=RH12
+W=0.35
+L=7.9
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 1670 0 0 {name=l236 lab=b12}
+C {lab_pin.sym} 920 1730 0 0 {name=l237 lab=h12}
+C {lab_pin.sym} 900 1700 0 0 {name=l238 lab=VSS}
+T {58 kOhm for 4 units, 10x 1/(2 pi f C) at 290 MHz, RC 6 ns} 1030 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 1850 0 0 {name=MH12
+L=0.35
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 900 1850 0 0 {name=l239 lab=band2}
+C {lab_pin.sym} 940 1880 0 1 {name=l240 lab=h12}
+C {lab_pin.sym} 940 1820 0 1 {name=l241 lab=vhold}
+C {lab_pin.sym} 940 1850 0 1 {name=l242 lab=VDDA}
+T {4x, a tenth of its resistor} 1030 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1380 1700 0 0 {name=RH13
+W=0.35
+L=3.15
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1380 1670 0 0 {name=l243 lab=b13}
+C {lab_pin.sym} 1380 1730 0 0 {name=l244 lab=h13}
+C {lab_pin.sym} 1360 1700 0 0 {name=l245 lab=VSS}
+T {23 kOhm for 8 units, 10x 1/(2 pi f C) at 410 MHz, RC 5 ns} 1490 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 1850 0 0 {name=MH13
+L=0.35
+W=3.36
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1360 1850 0 0 {name=l246 lab=band3}
+C {lab_pin.sym} 1400 1880 0 1 {name=l247 lab=h13}
+C {lab_pin.sym} 1400 1820 0 1 {name=l248 lab=vhold}
+C {lab_pin.sym} 1400 1850 0 1 {name=l249 lab=VDDA}
+T {8x, a tenth of its resistor} 1490 1845 0 0 0.2 0.2 {}
+T {stage 2 plate holds} 1960 1600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2000 1700 0 0 {name=RH20
+W=0.35
+L=54.3
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 1670 0 0 {name=l250 lab=b20}
+C {lab_pin.sym} 2000 1730 0 0 {name=l251 lab=h20}
+C {lab_pin.sym} 1980 1700 0 0 {name=l252 lab=VSS}
+T {400 kOhm, 13x 1/(2 pi f C) at 240 MHz, RC 10 ns, 0.9 fF on the plate} 2110 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1850 0 0 {name=MH20
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 1850 0 0 {name=l253 lab=band0}
+C {lab_pin.sym} 2020 1880 0 1 {name=l254 lab=h20}
+C {lab_pin.sym} 2020 1820 0 1 {name=l255 lab=vhold}
+C {lab_pin.sym} 2020 1850 0 1 {name=l256 lab=VDDA}
+T {minimum, lvt to conduct at mid-supply, opens while its bit is on} 2110 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2460 1700 0 0 {name=RH21
+W=0.35
+L=19.0
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2460 1670 0 0 {name=l257 lab=b21}
+C {lab_pin.sym} 2460 1730 0 0 {name=l258 lab=h21}
+C {lab_pin.sym} 2440 1700 0 0 {name=l259 lab=VSS}
+T {140 kOhm for 2 units, 10x 1/(2 pi f C) at 255 MHz, RC 7 ns} 2570 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 1850 0 0 {name=MH21
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2440 1850 0 0 {name=l260 lab=band1}
+C {lab_pin.sym} 2480 1880 0 1 {name=l261 lab=h21}
+C {lab_pin.sym} 2480 1820 0 1 {name=l262 lab=vhold}
+C {lab_pin.sym} 2480 1850 0 1 {name=l263 lab=VDDA}
+T {2x, a tenth of its resistor} 2570 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 2920 1700 0 0 {name=RH22
+W=0.35
+L=7.9
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2920 1670 0 0 {name=l264 lab=b22}
+C {lab_pin.sym} 2920 1730 0 0 {name=l265 lab=h22}
+C {lab_pin.sym} 2900 1700 0 0 {name=l266 lab=VSS}
+T {58 kOhm for 4 units, 10x 1/(2 pi f C) at 290 MHz, RC 6 ns} 3030 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 1850 0 0 {name=MH22
+L=0.35
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2900 1850 0 0 {name=l267 lab=band2}
+C {lab_pin.sym} 2940 1880 0 1 {name=l268 lab=h22}
+C {lab_pin.sym} 2940 1820 0 1 {name=l269 lab=vhold}
+C {lab_pin.sym} 2940 1850 0 1 {name=l270 lab=VDDA}
+T {4x, a tenth of its resistor} 3030 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 3380 1700 0 0 {name=RH23
+W=0.35
+L=3.15
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 3380 1670 0 0 {name=l271 lab=b23}
+C {lab_pin.sym} 3380 1730 0 0 {name=l272 lab=h23}
+C {lab_pin.sym} 3360 1700 0 0 {name=l273 lab=VSS}
+T {23 kOhm for 8 units, 10x 1/(2 pi f C) at 410 MHz, RC 5 ns} 3490 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 1850 0 0 {name=MH23
+L=0.35
+W=3.36
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3360 1850 0 0 {name=l274 lab=band3}
+C {lab_pin.sym} 3400 1880 0 1 {name=l275 lab=h23}
+C {lab_pin.sym} 3400 1820 0 1 {name=l276 lab=vhold}
+C {lab_pin.sym} 3400 1850 0 1 {name=l277 lab=VDDA}
+T {8x, a tenth of its resistor} 3490 1845 0 0 0.2 0.2 {}
+T {stage 3 plate holds} 3960 1600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4000 1700 0 0 {name=RH30
+W=0.35
+L=54.3
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4000 1670 0 0 {name=l278 lab=b30}
+C {lab_pin.sym} 4000 1730 0 0 {name=l279 lab=h30}
+C {lab_pin.sym} 3980 1700 0 0 {name=l280 lab=VSS}
+T {400 kOhm, 13x 1/(2 pi f C) at 240 MHz, RC 10 ns, 0.9 fF on the plate} 4110 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 1850 0 0 {name=MH30
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3980 1850 0 0 {name=l281 lab=band0}
+C {lab_pin.sym} 4020 1880 0 1 {name=l282 lab=h30}
+C {lab_pin.sym} 4020 1820 0 1 {name=l283 lab=vhold}
+C {lab_pin.sym} 4020 1850 0 1 {name=l284 lab=VDDA}
+T {minimum, lvt to conduct at mid-supply, opens while its bit is on} 4110 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4460 1700 0 0 {name=RH31
+W=0.35
+L=19.0
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4460 1670 0 0 {name=l285 lab=b31}
+C {lab_pin.sym} 4460 1730 0 0 {name=l286 lab=h31}
+C {lab_pin.sym} 4440 1700 0 0 {name=l287 lab=VSS}
+T {140 kOhm for 2 units, 10x 1/(2 pi f C) at 255 MHz, RC 7 ns} 4570 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4460 1850 0 0 {name=MH31
+L=0.35
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4440 1850 0 0 {name=l288 lab=band1}
+C {lab_pin.sym} 4480 1880 0 1 {name=l289 lab=h31}
+C {lab_pin.sym} 4480 1820 0 1 {name=l290 lab=vhold}
+C {lab_pin.sym} 4480 1850 0 1 {name=l291 lab=VDDA}
+T {2x, a tenth of its resistor} 4570 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4920 1700 0 0 {name=RH32
+W=0.35
+L=7.9
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4920 1670 0 0 {name=l292 lab=b32}
+C {lab_pin.sym} 4920 1730 0 0 {name=l293 lab=h32}
+C {lab_pin.sym} 4900 1700 0 0 {name=l294 lab=VSS}
+T {58 kOhm for 4 units, 10x 1/(2 pi f C) at 290 MHz, RC 6 ns} 5030 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4920 1850 0 0 {name=MH32
+L=0.35
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4900 1850 0 0 {name=l295 lab=band2}
+C {lab_pin.sym} 4940 1880 0 1 {name=l296 lab=h32}
+C {lab_pin.sym} 4940 1820 0 1 {name=l297 lab=vhold}
+C {lab_pin.sym} 4940 1850 0 1 {name=l298 lab=VDDA}
+T {4x, a tenth of its resistor} 5030 1845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 5380 1700 0 0 {name=RH33
+W=0.35
+L=3.15
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 5380 1670 0 0 {name=l299 lab=b33}
+C {lab_pin.sym} 5380 1730 0 0 {name=l300 lab=h33}
+C {lab_pin.sym} 5360 1700 0 0 {name=l301 lab=VSS}
+T {23 kOhm for 8 units, 10x 1/(2 pi f C) at 410 MHz, RC 5 ns} 5490 1695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5380 1850 0 0 {name=MH33
+L=0.35
+W=3.36
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 5360 1850 0 0 {name=l302 lab=band3}
+C {lab_pin.sym} 5400 1880 0 1 {name=l303 lab=h33}
+C {lab_pin.sym} 5400 1820 0 1 {name=l304 lab=vhold}
+C {lab_pin.sym} 5400 1850 0 1 {name=l305 lab=VDDA}
+T {8x, a tenth of its resistor} 5490 1845 0 0 0.2 0.2 {}
+T {plate hold level, off with vco_en} -40 2000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MHE
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 2100 0 0 {name=l306 lab=en_b}
+C {lab_pin.sym} 20 2130 0 1 {name=l307 lab=ht}
+C {lab_pin.sym} 20 2070 0 1 {name=l308 lab=VDDA}
+C {lab_pin.sym} 20 2100 0 1 {name=l309 lab=VDDA}
+T {minimum, no current while the ring is off} 110 2095 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 2250 0 0 {name=RHT
+W=0.35
+L=2.88
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 2220 0 0 {name=l310 lab=ht}
+C {lab_pin.sym} 0 2280 0 0 {name=l311 lab=hg}
+C {lab_pin.sym} -20 2250 0 0 {name=l312 lab=VSS}
+T {21 kOhm, with MHR's drop puts hr at mid-supply} 110 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MHR
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 2400 0 0 {name=l313 lab=hg}
+C {lab_pin.sym} 20 2370 0 1 {name=l314 lab=hg}
+C {lab_pin.sym} 20 2430 0 1 {name=l315 lab=hr}
+C {lab_pin.sym} 20 2400 0 1 {name=l316 lab=VSS}
+T {replica of MHF at 1/8 of its current} 110 2395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 2550 0 0 {name=RHB
+W=0.35
+L=30.54
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 2520 0 0 {name=l317 lab=hr}
+C {lab_pin.sym} 0 2580 0 0 {name=l318 lab=VSS}
+C {lab_pin.sym} -20 2550 0 0 {name=l319 lab=VSS}
+T {225 kOhm, 4 uA in the replica} 110 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2400 0 0 {name=MHF
+L=0.5
+W=32
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 680 2400 0 0 {name=l320 lab=hg}
+C {lab_pin.sym} 720 2370 0 1 {name=l321 lab=VDDA}
+C {lab_pin.sym} 720 2430 0 1 {name=l322 lab=vhold}
+C {lab_pin.sym} 720 2400 0 1 {name=l323 lab=VSS}
+T {follower, charges the plates of bits that turn off} 810 2395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 700 2550 0 0 {name=RHF
+W=0.35
+L=3.84
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 700 2520 0 0 {name=l324 lab=vhold}
+C {lab_pin.sym} 700 2580 0 0 {name=l325 lab=VSS}
+C {lab_pin.sym} 680 2550 0 0 {name=l326 lab=VSS}
+T {1/8 of RHB, 30 uA keeps vhold within 1 mV 50 ns after a band change} 810 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2400 0 0 {name=MHC
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 2400 0 0 {name=l327 lab=en_b}
+C {lab_pin.sym} 1420 2370 0 1 {name=l328 lab=hg}
+C {lab_pin.sym} 1420 2430 0 1 {name=l329 lab=VSS}
+C {lab_pin.sym} 1420 2400 0 1 {name=l330 lab=VSS}
+T {minimum, holds the follower off while the ring is off} 1510 2395 0 0 0.2 0.2 {}
