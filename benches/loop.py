@@ -14,7 +14,8 @@ import measure
 from common import (CLOCK_DRIVER, LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
                     ERRORS, BenchError, Setup, first_regular_edge, logic, reference_delay, ring_enable, simulate,
                     supplies)
-from oscillator import oscillator_sweep
+from oscillator import (CK_INPUT, HEAVY_CHAINS, LIGHT_CHAINS, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off,
+                        oscillator_sweep)
 
 INTEGRATOR = ROOT / "spice" / "behavioural" / "phase_integrator.spice"
 
@@ -88,12 +89,12 @@ def plates(setup):
 
 
 def ring_deck(setup, schedule):
-    """Bias, oscillator and output buffer on the core's supplies, vctrl and the band set by (time, code, vctrl)."""
+    """Bias and oscillator on the core's supplies, ck loaded by its gates, vctrl and the band set by (time, code, vctrl)."""
     vdd, edge = setup.vdd, 50e-12
     vctrl = [f"0 {schedule[0][2]:.6g}"]
     bits = {bit: [f"0 {vdd * (schedule[0][1] >> bit & 1):.4g}"] for bit in range(4)}
     for (_, before_code, before), (time_, code, volts) in zip(schedule, schedule[1:]):
-        vctrl += [f"{time_:.9g} {before:.6g}", f"{time_ + edge:.9g} {volts:.6g}"]
+        vctrl += [f"{time_:.9g} {before:.6g}", f"{time_ + VCTRL_EDGE:.9g} {volts:.6g}"]
         for bit in range(4):
             bits[bit] += [f"{time_:.9g} {vdd * (before_code >> bit & 1):.4g}",
                           f"{time_ + edge:.9g} {vdd * (code >> bit & 1):.4g}"]
@@ -109,31 +110,36 @@ def ring_deck(setup, schedule):
         "xbias bias_en ibias_cp ibias_vco vmid VDDA VSS pll_bias",
         "rcp ibias_cp VDDA 60k",
         "xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco",
-        "xobuf ck clk_out VDDD VSS pll_obuf",
-        SAMPLER_LOAD,
-        # The divider's clock inputs stand as their gate capacitance, since the divider would triple
+        # The divider and buffer stand as the gates that ck drives, since the divider would triple
         # the cost of the 2 us runs. The transistor run measures what that leaves of the frequency.
-        "cdiv ck VSS 12f",
+        "xckin ck VDDD VSS ck_input",
+        "cw_divin ck VSS 2f",
         "cw_ck ck VSS 6f",
+        CK_INPUT,
     ])
 
 
 def band_scan(setup, target):
     """Every band at vmid, and the slowest also 0.2 V higher for the ring's gain as a share of its frequency."""
-    points = [(code, VMID) for code in range(16)] + [(15, VMID + GAIN_STEP)]
-    start = RING_START + WARMUP_NS * 1e-9
+    # Chains in which each step only turns bits on. A bit that turns off waits for its plate to
+    # reach the hold level.
+    order = [code for chain in LIGHT_CHAINS + HEAVY_CHAINS for code in chain]
+    points = [(code, VMID) for code in order] + [(15, VMID + GAIN_STEP)]
+    start, previous = RING_START + WARMUP_NS * 1e-9, points[0][0]
     schedule, windows = [], []
     for code, volts in points:
         schedule.append((start, code, volts))
-        windows.append((start + SCAN_SETTLE_NS * 1e-9, start + (SCAN_SETTLE_NS + SCAN_COUNT_NS) * 1e-9))
-        start = windows[-1][1]
+        settle = PLATE_SETTLE_NS if bits_off(previous, code) else SCAN_SETTLE_NS
+        windows.append((start + settle * 1e-9, start + (settle + SCAN_COUNT_NS) * 1e-9))
+        start, previous = windows[-1][1], code
     schedule[0] = (0.0, *schedule[0][1:])
     waves = simulate(setup, "band_scan", ring_deck(setup, schedule), ["v(ck)"], stop=start + 1e-9,
                      step=STEP_PER_CYCLE / target)
     found = [measure.frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, *window) for window in windows]
-    share = (found[-1] / found[-2] - 1) / GAIN_STEP
-    at_mid = dict(enumerate(found[:16]))
-    return at_mid, share
+    at_mid = dict(zip(order, found[:-1]))
+    if sorted(at_mid) != list(range(16)):
+        raise BenchError(f"the band scan's chains hold codes {sorted(at_mid)}, not 0 to 15")
+    return at_mid, (found[-1] / at_mid[15] - 1) / GAIN_STEP
 
 
 def divider_delay(setup, target):
