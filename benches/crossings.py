@@ -155,23 +155,14 @@ def grid(vdd):
     return [0.0, *inside, *above, vdd]
 
 
-BENCH_COUNT_NS = oscillator.count_ns
-
-
-def count_ns(volts):
-    """Counting time at one point: three rising edges of a heavy band in the cold at ss (about 6 ns a cycle) at any phase."""
-    return max(24.0, BENCH_COUNT_NS(volts))
+# Counting time inside the window, in ns: three rising edges of the heaviest band at ss and -40 C
+# (about 8 ns a cycle) at any phase.
+COUNT_NS = 30.0
 
 
 def sweep_at(setup, name, temp, points):
     """Frequencies at each (code, vctrl), from the oscillator bench's sweep at one temperature."""
-    # The oscillator bench counts 15 ns a point inside the window, which holds only two edges of
-    # the heavy bands at ss and -40 C, so its counting time is lengthened for this sweep.
-    oscillator.count_ns = count_ns
-    try:
-        found = oscillator.oscillator_sweep(setup, name, points)
-    finally:
-        oscillator.count_ns = BENCH_COUNT_NS
+    found = oscillator.oscillator_sweep(setup, name, points, load="input", count=COUNT_NS)
     check_temperature((setup.folder / f"{name}.log").read_text(), temp, name)
     return [(code, volts, frequency) for code, volts, frequency, *_ in found]
 

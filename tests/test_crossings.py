@@ -191,8 +191,3 @@ def test_summary_of_blocks_needs_every_figure_but_the_drift(tmp_path):
     text, failed = summary(tmp_path, ["blocks"])
     assert failed and "FAIL (not printed)" in text
 
-
-def test_counting_time_holds_three_slow_cycles():
-    import oscillator
-    from crossings import count_ns
-    assert count_ns(0.45) >= 3 * 6.0 and count_ns(1.71) >= oscillator.count_ns(1.71)
