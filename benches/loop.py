@@ -428,25 +428,41 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
     # moved vctrl by as much as a step did.
     offset = STEP_OF_PERIOD / target
     static = settled["static_ps"] * 1e-12
-    nominal = fb[first] - static + period * np.arange(GATED[1] + 2)
-    planned = nominal.copy()
-    for cycle, sign in STEPS:
-        planned[cycle:] = nominal[cycle:] - sign * offset
-    edges = np.concatenate((fb[:first] - static, planned))
-    if edges[0] - receiver < 0.3e-9 or np.any(np.diff(edges) < 2e-9):
-        raise BenchError(f"the dry run's feedback edges ({', '.join(f'{time_ * 1e9:.2f}' for time_ in fb[:first + 1])} ns) "
-                         "leave no room for a reference edge on each")
-    reference = reference_train(vdd, list(edges), receiver)
-    stop = planned[GATED[1]] + 1e-9
-
-    # the monitor starts a cycle before the train, which saves its share of the warm-up
-    monitor = (fb[first - 1] - 1e-9, planned[MONITORED])
-    body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift, 0, monitor,
-                     extra_ic=plate_ic)
+    expected = fb[:first + 1].copy()
     signals = ["v(ref_clk)", "v(xcore.fb)", "v(xcore.ck)", "v(clk_out)", "v(mon_hit)", "v(xcore.vctrl)",
                "v(xcore.xlf.vc1)", "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
-    waves = simulate(setup, "transistor", body, signals, stop=stop, step=step, core=True)
-    t = waves["time"]
+    for name in ("transistor", "transistor_again"):
+        nominal = expected[first] - static + period * np.arange(GATED[1] + 2)
+        planned = nominal.copy()
+        for cycle, sign in STEPS:
+            planned[cycle:] = nominal[cycle:] - sign * offset
+        edges = np.concatenate((expected[:first] - static, planned))
+        if edges[0] - receiver < 0.3e-9 or np.any(np.diff(edges) < 2e-9):
+            raise BenchError(f"the feedback edges ({', '.join(f'{time_ * 1e9:.2f}' for time_ in expected)} ns) leave no "
+                             "room for a reference edge on each")
+        reference = reference_train(vdd, list(edges), receiver)
+        stop = planned[GATED[1]] + 1e-9
+
+        # the monitor starts a cycle before the train, which saves its share of the warm-up
+        monitor = (expected[first - 1] - 1e-9, planned[MONITORED])
+        body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift, 0, monitor,
+                         extra_ic=plate_ic)
+        waves = simulate(setup, name, body, signals, stop=stop, step=step, core=True)
+        t = waves["time"]
+
+        # The divider may count the ring's first short pulse in one run and not in the other (ff,
+        # 31.25 MHz), which moves every later feedback edge by an oscillator cycle. The run is then
+        # repeated with the reference moved by what the first edge that missed was off.
+        missed = measure.pair_edges(expected, measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise"))
+        late = np.flatnonzero(np.abs(missed) > 0.25 / target)
+        if not late.size:
+            break
+        if name == "transistor_again":
+            raise BenchError(f"the transistor run's feedback edges missed the expected ones by up to "
+                             f"{measure.worst_abs(missed) * 1e12:.0f} ps twice")
+        print(f"note: the transistor run's feedback edge {late[0]} came {missed[late[0]] * 1e12:.0f} ps from the dry run's, "
+              "so the run is repeated with the reference moved by that", flush=True)
+        expected[late[0]:] += missed[late[0]]
 
     ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
     train = ref[ref > planned[0] - period / 2]
@@ -489,7 +505,7 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
             "slope_change_early_uv": changes[0] * 1e6,
             "slope_change_late_uv": changes[1] * 1e6,
             "dry_cpu_s": setup.cpu_s["transistor_dry"],
-            "transistor_cpu_s": setup.cpu_s["transistor"],
+            "transistor_cpu_s": setup.cpu_s["transistor"] + setup.cpu_s.get("transistor_again", 0.0),
         },
     }
 
