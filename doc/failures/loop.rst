@@ -135,3 +135,122 @@ the pump's dump node sat 276 mV from vctrl at tt and 426 mV at ss, where the sam
 bypass gives 6.4 mV. Bypass skips a device whose terminal voltages moved less than the
 tolerances, which the replica amplifier's high gain turns into a large error. Bypass is off
 again, and the loop runs are slower by that quarter.
+
+Bench loop as two runs
+----------------------
+
+The whole transistor loop took 29 to 44 minutes of CPU a point, so bench loop now follows the
+specification's two runs, and the whole loop stays behind ``make loop`` and ``make loop-full``.
+The settling run has the oscillator and divider as one phase integrator
+(``spice/behavioural/phase_integrator.spice``) fitted to ring runs of the chosen band, and the
+transistor run has every block as transistors for ten reference cycles started in lock. The
+problems below were met while building them.
+
+The six points below are ``signoff sim signoff/pll.toml loop --corner C --at fref=F`` on
+2026-12-21, schematic, with the oscillator's plates held at mid-supply and the standard-threshold
+pump, on a machine running six to eight other simulations, so the CPU seconds run high. The
+lock window is the settling run's, the worse of the two plate states, and the rest are the
+transistor run's.
+
+======  ==========  ====  ===========  =====  ==========  =======  ==========  ==========  ============  =====================================
+Corner  fref (MHz)  Band  Window (ps)  Count  Correction  Monitor  Spur (dBc)  Power (mW)  Monitor (mW)  CPU s: fit, settling, transistor, all
+======  ==========  ====  ===========  =====  ==========  =======  ==========  ==========  ============  =====================================
+tt      62.5        2     27.1         0      0           0        -68.0       3.85        0.087         416, 143, 408, 969
+tt      31.25       8     37.7         0      0           0        -50.2       3.00        0.047         271, 79, 425, 777
+ss      62.5        1     23.8         0      0           0        -64.1       3.42        0.080         436, 148, 344, 930
+ss      31.25       6     52.5         0      0           0        -53.9       2.66        0.043         187, 105, 463, 757
+ff      62.5        3     28.2         0      0           0        -59.0       4.21        0.095         509, 200, 439, 1151
+ff      31.25       10    32.7         0      0           0        -56.5       3.30        0.044         287, 106, 947, 1342
+======  ==========  ====  ===========  =====  ==========  =======  ==========  ==========  ============  =====================================
+
+The transistor column holds the dry run. At ff and 31.25 MHz it holds two transistor runs (see
+the divider's count below). The fit's two 2 us ring runs are most of its share.
+
+Hand-run decks read the ring 9 % slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit decks, run by hand with ngspice alone, put band 2 at 951 MHz at 0.85 V and tt,
+while the same deck (the bench's ``band_scan.spice``) read 1043 MHz under signoff. signoff's
+start-up file sets ``ngbehavior=hsa``, and that setting alone makes the whole difference. A deck
+run by hand must use the same start-up file (``SPICE_USERINIT_DIR`` set to
+``build/signoff/NAME/spice``), otherwise its ring figures are not the benches'.
+
+Early feedback edges in the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first settling deck let the integrator give feedback edges from the start of the run. The
+edge before the first reference edge set the detector's DN, the loop slipped cycles and vctrl
+fell from 0.91 to 0.75 V within 100 ns (hand-run deck at tt, 62.5 MHz). The integrator's feedback
+output now stays low until a quarter period before its first edge, and the reference is placed a
+sixteenth of a period ahead of that edge, less the drift's advance up to it. Without that last
+correction the change from code 0 at 31.25 MHz, where the ring runs fast for the first few
+nanoseconds after the change, started 1364 ps early instead of 2000 ps.
+
+Drift read with too long a time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A drift run with at most 1/15 of the ring's period a step read the frequency in 50 ns windows
+with about 0.1 % of noise, as much as the drift itself, and about 0.8 % below the same ring at
+1/30 (hand-run deck at tt without the start-up file). The drift runs now take the loop runs'
+step, 1/30 of the target period, and read the drift as the time advance of the ring's edges
+against a line fitted over the last 200 ns, which needs no differencing.
+
+The fit's ring runs slow against the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fit's ring runs load ck with the gates that it drives (``ck_input`` of the oscillator bench)
+in place of the divider and buffer, because the divider's 79 devices tripled the cost of a step.
+At the settling run's final vctrl the core still runs 0.18 to 0.29 % faster than the integrator
+(``dry_error_ppm`` of the runs above), of which the ring's enable kick, 0.4 to 0.7 mV left on C1,
+makes a quarter or less. The first fit runs, with 12 fF on ck, were off as much. Started there, the
+transistor run drifted about 17 ps a cycle. Its vctrl and C1 are therefore moved by the frequency
+error that its dry run reads, over the band's gain, and the reference follows the dry run's
+feedback edges rescaled to the target frequency. The first edge then lands within 25 ps of the
+settling run's static error at every point above.
+
+The pump's enable transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cp_en first rose 1 ns before the transistor run's first reference edge. Its edge moved vctrl by
+0.7 to 1 mV, which relaxes into C1 over R1 C2 (about 42 ns), and with the standard-threshold
+pump about 1 uA kept flowing into the filter for over 60 ns after the enable (tt, 31.25 MHz), as
+much charge a cycle as the reference step gave. Read straight from vctrl, the slope in the cycles
+before the first step was bent by more than the step's own effect, so a pump of the wrong sign
+could have passed. The pump is now enabled at the operating point, and the reference follows
+every feedback edge of the dry run from the ring's start, so that the detector never holds DN.
+The slopes are taken from vctrl once C2 has shared its charge with C1 (``C2/(C1 + C2)`` of vctrl
+plus the rest from C1's node), which moves with the pump's charge alone.
+
+The divider's count at the ring's start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff and 31.25 MHz the transistor run's second feedback edge came 2.05 ns, one oscillator cycle,
+after the dry run's, although the ring's edges in the two runs were within 40 ps of each other.
+The ring's first pulse after the enable is 0.53 ns short, and the divider counted it in one run
+and not in the other, which start with vctrl 3.8 mV apart and with the pump off in one and on in
+the other. The reference then led by 2 ns, the train started 1.26 ns off, and the early step was
+read with the wrong sign (``correction_errors = 1``). The transistor run now compares its
+feedback edges before the train with the ones that it expected, and when one is off by more than
+a quarter of an oscillator cycle the run is repeated with the reference moved by that edge's
+offset, which the same start reproduces.
+
+Feedback edge between time steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice does not shorten its step for a behavioural source, so in the settling run's first cycles,
+with the feedback edge 1 ns from the reference edge, the integrator's 93 ps edge falls on two or
+three time points, up to 160 ps apart. Near lock the detector's own edges shorten the steps and
+the edge holds six to eight points. A 1 pF node behind the integrator's output did not change
+this. With 50 steps a reference period in place of 100 the lock window at tt and 62.5 MHz moved by
+3 ps (hand runs of the bench's settling deck), so the run keeps 100.
+
+Drift at the end of the fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While the off bands' plates floated, the chosen band still drifted by up to 1070 ppm/us 2 us after
+its change (ss, 62.5 MHz, bits off before), the integrator held the frequency that it reached there
+for the rest of the settling run, and the lock window at ss and 62.5 MHz was 79 ps, most of it a
+static error of -74 ps. With the plates held at mid-supply the drift at the end of the fit runs is
+under 440 ppm/us, the whole advance that the drift gives over 2 us is under 650 ps, and the same
+point reads 24 ps. The drift rate at the end of each fit run is printed with the bench's figures,
+so a drift that has not ended is seen.
