@@ -27,10 +27,11 @@ check: netlists
 # bench's output until the end, so the bench's progress is followed from a file as it runs.
 CORNER ?= tt_027C_1v80
 FREF ?= 62.5e6
+# Each run follows its own progress file, so that two runs can go at once.
 define whole_loop
-	@mkdir -p build && : > build/whole_loop.progress
-	@tail -n 0 -f build/whole_loop.progress & follow=$$!; trap 'kill $$follow' EXIT; \
-	LOOP_PROGRESS=$(CURDIR)/build/whole_loop.progress signoff sim benches/whole_loop.toml whole \
+	@mkdir -p build && : > build/whole_loop_$(1)_$(2)_$(3).progress
+	@tail -n 0 -f build/whole_loop_$(1)_$(2)_$(3).progress & follow=$$!; trap 'kill $$follow' EXIT; \
+	LOOP_PROGRESS=$(CURDIR)/build/whole_loop_$(1)_$(2)_$(3).progress signoff sim benches/whole_loop.toml whole \
 	  --corner $(1) --at fref=$(2) --at monitor=$(3) --out build/signoff/whole_loop_$(1)_$(2)_$(3)
 endef
 
