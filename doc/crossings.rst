@@ -174,10 +174,9 @@ Two results of that run need attention. The highest band reaches 1062 MHz, which
 range_high by only 6 % and falls short of the 1.15 GHz that the plan asks of the schematic at ss
 to leave room for the layout, so ss cold and not ss hot is the oscillator's slowest case. The
 drift after a band change reaches 1264 ppm at code 0 and 0.45 V (704 ppm at 1.25 V, 289 ppm at
-code 8), against the 300 ppm aim that every other crossing meets, so the held plates settle much
-more slowly in the cold at ss. The hold resistors' value barely moves with temperature, while the
-gating PMOS in series with each has about 121 kΩ on at −40 °C against 59 kΩ at 125 °C. That
-alone does not explain a factor of ten, and the cause is not found yet.
+code 8), against the 300 ppm aim that every other crossing meets. The held plates may settle more
+slowly in the cold, or the drift trace's fixed time step may beat against the cycle there, and
+which of the two it is has not been shown yet.
 
 Temperature case
 ----------------
