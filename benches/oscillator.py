@@ -1,5 +1,7 @@
 """Oscillator tuning curves, drift after a band change, and the divider's top speed."""
 
+import math
+
 import measure
 from common import (CLOCK_DRIVER, N, RING_START, SAMPLER_LOAD, WARMUP_NS, WINDOW, BenchError, logic, ring_enable,
                     simulate, supplies)
@@ -26,10 +28,11 @@ HEAVY_CHAINS = ((8, 9, 11, 15), (10, 14), (12, 13))
 DRIFT_CHANGES = ((15, 0), (8, 7), (7, 8), (14, 15))
 DRIFT_NS = (50.0, 2000.0)
 DRIFT_WINDOW_NS = 50.0
-# a twentieth of a cycle, and no more than 65 ps: at ff longer steps are cut on ck's edges, which
-# costs more and scatters the heavy bands' windows by 100 ppm
+# At least 20 steps a cycle and no step over 40 ps, and always a whole number of steps and a half:
+# the windows beat against steps that fit a cycle a whole number of times (ss, code 0, 0.45 V,
+# with 24.0 steps a cycle), and against long steps on the heavy bands.
 DRIFT_STEPS_PER_CYCLE = 20
-DRIFT_STEP_MAX = 65e-12
+DRIFT_STEP_MAX = 40e-12
 
 # ck's load where the divider and buffer are left out: the gates that ck drives, as the same devices
 # with their drains held at the other rail (the divider's TSPC input stage and retimer clock
@@ -165,12 +168,13 @@ def divider_ratio(waves, start, stop, vdd):
 
 
 def divider_fmax(setup, top):
-    """Highest clock the divider counts by 16, from just under the oscillator's top in steps of 7 %.
+    """Highest clock the divider counts by 16, from just under the oscillator's top in steps of 8 %.
 
     Near its limit the divider passes some frequencies above one that it fails (at tt it drops a
     count at 3.2 and 3.4 GHz and not at 3.3 GHz), so the first failure ends the sweep."""
     vdd = setup.vdd
-    frequencies = [0.9 * top * 1.07 ** step for step in range(11)]
+    # up to 2.45 times the top: at ss the divider still counts at 1.8 times
+    frequencies = [0.9 * top * 1.08 ** step for step in range(14)]
     # 8 cycles to settle, then 32, which always hold one whole feedback period
     settle, cycles = 8, 40
     times, level, points = 0.0, 0, ["0 0"]
@@ -214,6 +218,11 @@ def divider_fmax(setup, top):
     return best
 
 
+def drift_step(frequency):
+    steps = max(DRIFT_STEPS_PER_CYCLE, math.ceil(1 / (frequency * DRIFT_STEP_MAX))) + 0.5
+    return 1 / (steps * frequency)
+
+
 def drift_trace(setup, before, code, volts, frequency):
     """Spread of the ring's frequency from 50 ns to 2 us after the band changes from before to code."""
     change = RING_START + (WARMUP_NS + (PLATE_SETTLE_NS if bits_off(15, before) else 0.0)) * 1e-9
@@ -222,9 +231,8 @@ def drift_trace(setup, before, code, volts, frequency):
     # Fixed steps: with ngspice's own step control at this size the steps wander and the window
     # frequencies scatter by about 100 ppm. Checked against 20 ps steps by hand.
     body.append(".option trtol=1000")
-    step = min(1 / (DRIFT_STEPS_PER_CYCLE * frequency), DRIFT_STEP_MAX)
     name = f"drift_{code}_{volts:.2f}"
-    waves = simulate(setup, name, "\n".join(body), ["v(xvco.r1)"], stop=last + 1e-9, step=step)
+    waves = simulate(setup, name, "\n".join(body), ["v(xvco.r1)"], stop=last + 1e-9, step=drift_step(frequency))
     # ck's edges fall between these steps, so the edges are read on a ring node
     edges = measure.crossings(waves["time"], waves["v(xvco.r1)"], setup.vdd / 2, "rise")
     return drift_ppm(window_frequencies(edges, first, last, DRIFT_WINDOW_NS * 1e-9))
@@ -236,7 +244,7 @@ def drift_figures(setup, curves):
     for volts in WINDOW:
         speed = {code: dict(curve)[volts] for code, curve in curves.items()}
         for before, code in DRIFT_CHANGES:
-            spread = drift_trace(setup, before, code, volts, max(speed[before], speed[code]))
+            spread = drift_trace(setup, before, code, volts, speed[code])
             figures[f"vco_drift_code{code}_{volts:.2f}".replace(".", "v") + "_ppm"] = spread
     figures["vco_drift_ppm"] = max(figures.values())
     return figures

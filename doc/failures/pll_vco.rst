@@ -49,9 +49,30 @@ Bench artefacts
 ---------------
 
 The first frequency step after vco_en rises reads high, because the ring takes about 15 ns to
-settle after start-up. The staircase therefore starts 20 ns after the enable. One band code
-stopped with a "timestep too small" error at a corner of the vctrl staircase with trap
-integration. That code is rerun with a finer maximum step.
+settle after start-up, and the held plates charge from the enable. The staircase therefore starts
+56 ns after the enable, and a point that follows a band change turning a bit off waits 40 ns for
+its plate. A 50 ps step of vctrl from its ideal source stopped two sweeps with "timestep too
+small" at tt and ss, so vctrl ramps over 1 ns.
+
+The drift traces run 2 us each with fixed steps. Read on ``ck``, whose edges last about 50 ps, a
+steady heavy band scattered by 2000 ppm from window to window with 190 ps steps (tt, code 15,
+0.45 V), because each edge fell between two steps. The traces are read on the ring node ``r1``
+instead. The windows also beat against the steps: at ff, code 7 at 0.45 V read 576 ppm with
+65 ps steps, in a pattern that repeats every three windows, and at ss, code 0 at 0.45 V read
+645 ppm with 40 ps steps, 24.0 to a cycle, in a swing that repeats every 650 ns. The steps are now
+at least 20 a cycle and no longer than 40 ps, and a cycle always holds a whole number of them and a
+half. The trace at ss then reads 70 ppm, all of it in the first window after the change, against
+74 ppm with 20 ps steps under ngspice's own step control, and the one at ff reads 2 ppm.
+
+At ff the divider's input stage and the buffer, drawn as whole inverters, switched so fast that
+ngspice cut its steps on every edge and a drift trace cost four times as much. Where the divider
+is not needed, ``ck`` now drives the same gates with their drains on the other rail, which moves
+the top of the lightest band by under 0.1 % against the real divider and buffer.
+
+Scratch decks must start ngspice with signoff's settings (``set ngbehavior=hsa``). Without them
+the instance's ``m=1`` that the kit's xschem symbol writes on res_xhigh_po overrides the model's
+``m=0.5`` on its two end capacitors, each end carries the whole body's poly capacitance, and the
+ring with held plates runs 2 % to 5 % slower than under signoff.
 
 Temperature drift at ss (open)
 ------------------------------
@@ -71,19 +92,93 @@ inverters (24 um) and 40 % more starving current the lightest band reached 1.46 
 stayed within 1 % between the two temperatures. Code 15 still drifted by 16 %, though, and the
 span of code 0 at ss fell to 30 %. This is not fixed yet.
 
-Floating bottom plates of the bands that are off (open)
--------------------------------------------------------
+Floating bottom plates of the bands that are off
+------------------------------------------------
 
-A band switch that is off leaves its MIM's bottom plate floating, held only by the switch's
-junction and leakage. In the loop's dry runs the ring's frequency at a fixed vctrl kept rising
-for microseconds, and the loop then settled 3 to 9 mV below the voltage that a dry run had read
-(tt and ss, 62.5 MHz). With the bias and ring alone and vctrl from a source, the ring ran 0.28 %
-faster after 0.5 µs than after 0.1 µs at ss (0.1 % at tt), while a floating plate moved from
-1.17 V to 0.15 V over 1.8 µs. At ff and 31.25 MHz two dry runs whose presets differed by 3 mV
-ran at 499 MHz and 395 MHz, so the plates' state from the operating point can move the ring by
-a fifth there. Setting the plates to 0.15 V at the start did not stop the drift, because the
-plates then shift with the ring nodes' mean when the ring starts. A long pull-down on each
-plate (W = 0.42 um, L = 8 um) made the ring 11 % to 15 % slower, since the plates are then pumped
-by the swing against the pull-down, and was not kept. One recorded attempt; the plates need a
-defined DC level that does not load the ring, for example a pull to a mid-level reference
-through a high resistance.
+A band switch that is off used to leave its MIM's bottom plate floating, held only by the
+switch's junction and leakage. In the loop's dry runs the ring's frequency at a fixed vctrl kept
+rising for microseconds, and the loop then settled 3 to 9 mV below the voltage that a dry run had
+read (tt and ss, 62.5 MHz). With the bias and ring alone and vctrl from a source, the ring ran
+0.28 % faster after 0.5 µs than after 0.1 µs at ss (0.1 % at tt), while a floating plate moved
+from 1.17 V to 0.15 V over 1.8 µs. At ff and 31.25 MHz two dry runs whose presets differed by
+3 mV ran at 499 MHz and 395 MHz. Setting the plates to 0.15 V at the start did not stop the drift,
+because the plates then shift with the ring nodes' mean when the ring starts. A long pull-down on
+each plate (W = 0.42 um, L = 8 um) made the ring 11 % to 15 % slower and was not kept: the plate
+then swings below ground with the ring node, and the off switch conducts in reverse.
+
+Each off plate is now held at ``vhold``, about half of VDDA, through a res_xhigh_po 0.35 um wide
+(400 kOhm for the LSB, then 140, 58 and 23 kOhm). A PMOS at the resistor's ``vhold`` end, driven
+by the band bit itself, opens while the bit is on, so the on plates draw nothing from ``vhold``.
+A held plate follows its ring node through the MIM and swings about 0.8 V either side of
+``vhold``, and it stays above 0.08 V at every corner, so the switch's junction never conducts.
+Each resistor is about ten times 1/(2 pi f C) at the lowest frequency at which its bit is off,
+and with its switch it settles its plate in 5 to 10 ns. ``vhold`` comes from an NMOS follower
+inside the cell, biased by a replica and a resistor divider, and vco_en turns both off. It sits
+at 0.89, 0.85 and 0.94 V at tt, ss and ff.
+
+Holding the plates makes the top band faster, not slower, because a floating plate sits low,
+where the switch's junction has more capacitance. The table gives code 0 with the holds, with the
+hold resistors, switches and follower removed from the same cell, and in the cell as it was
+before (floating plates, floor current twice the diode's). It comes from the oscillator bench's
+sweep run by hand with signoff's ngspice settings on 2026-12-21 (schematic), the ring enabled
+1 ns into the run and read from 56 ns.
+
+======  ======  ==========  ===================  ==================
+Corner  vctrl   Held (MHz)  Holds removed (MHz)  Cell before (MHz)
+======  ======  ==========  ===================  ==================
+tt      1.25 V  1704.7      1617.5               1742.9
+tt      1.80 V  1972.3      1893.0               1988.0
+ss      1.25 V  1450.6      1380.9               1474.5
+ss      1.71 V  1594.9      1530.9               1603.5
+ff      1.25 V  2001.8      1884.1               2034.3
+ff      1.89 V  2474.0      2370.3               2478.9
+======  ======  ==========  ===================  ==================
+
+The oscillator's figures no longer depend on how the ring starts. The tuning sweep of bench
+blocks was run by hand at each corner on 2026-12-21 (schematic), once with vco_en rising 1 ns into
+the run, as the benches do, and once with the ring already enabled at the operating point. The
+two agree within 0.1 % at every point, against 16 % for the lowest band at tt before. The
+operating point with the ring enabled now converges at ff, through ngspice's dynamic gmin
+stepping.
+
+======  ==================  ===================  ================  ==================
+Corner  f_low (MHz)         f_high (MHz)         Overlap (%)       Largest difference
+======  ==================  ===================  ================  ==================
+tt      242.85 / 242.71     1704.72 / 1704.75    19.98 / 19.96     0.075 %
+ss      198.16 / 197.97     1450.40 / 1450.49    16.04 / 15.99     0.098 %
+ff      291.08 / 290.97     2002.74 / 2001.87    26.25 / 26.22     0.044 %
+======  ==================  ===================  ================  ==================
+
+Each pair is the enable edge first, then the ring running from the operating point. The largest
+difference is over the 32 points at the window's ends and the floor.
+
+Weak follower for the hold level
+--------------------------------
+
+On a scratch deck, the first follower (W = 2 um, L = 1 um at 3.7 uA, with 70 and 180 kOhm in the
+replica's divider) put ``vhold`` at only 0.68 V, because its body effect raised its Vgs to
+0.85 V. When every bit turned off at once (code 15 to 0 at tt and 1.25 V) the plates drew about
+50 uA, ``vhold`` fell by 70 mV and took 100 ns to recover, the plates swung down to -0.25 V, and
+the ring was still 2900 ppm slow 50 ns after the change. The replica and the follower are now 4
+and 32 um wide at L = 0.5 um, the follower carries 30 uA, eight times the replica, and the
+divider's top resistor is 21 kOhm. A follower at 16 uA still left 189 ppm at ss (code 0 at
+0.45 V, 50 ns after the change), and 0.8 pF of MIM on ``vhold`` made that 213 ppm, since the
+follower must then recharge it too. At 30 uA without the capacitor it is 77 ppm.
+
+Equal time constants too slow at ss
+-----------------------------------
+
+On a scratch deck with the resistors scaled as 1/C (400, 200, 100 and 50 kOhm, about 10 ns each
+with their switch), the plates at ss started from -0.65 V after a change from code 15 to 0,
+because the switch's reverse conduction is weak when hot, and the ring was still 342 ppm slow
+50 ns after the change (code 0 at 1.25 V). The heavier bits, whose switch junctions carry most of
+the off load, now settle in 5 to 7 ns (140, 58 and 23 kOhm), and only the LSB keeps 400 kOhm.
+
+Band 0 narrowed by the held plates
+----------------------------------
+
+The held plates speed up the bottom of the window more than the top, and with the floor current
+at twice the diode's, band 0 spanned only 29.4 % at ss (1191 to 1541 MHz). The floor current
+(MNM) is now 1.6 times the diode's, which widens band 0 at ss to 38.4 % (1048 to 1451 MHz). The
+cell with floating plates spanned 32.6 % there.
+
