@@ -1,8 +1,8 @@
 pll_lf design notes
 ===================
 
-The filter is R1 (two 5 kΩ strips of res_high_po) in series with C1, and C2 (4 pF) across
-vctrl, as the plan gives them.
+The filter is R1 (two strips of res_high_po, 1.41 µm by 22.75 µm, 11.0 kΩ in all) in series with
+C1 (44 MIM units of 30 µm by 30 µm, 80 pF), and C2 (4 pF) across vctrl.
 
 Slow tail after a phase step
 ----------------------------
@@ -20,3 +20,18 @@ model, which is not built yet, is to confirm the bandwidth and margin over the c
 With 51 pF, .ci/run in a clean clone gave a worst error over the last 32 cycles of 146 ps at tt
 and 62.5 MHz (the preset was 4.1 mV off there) and 36 to 89 ps at the other points but one; at ss
 and 62.5 MHz, with 10.5 mV left on C1 by the oscillator's drift, it gave 306 ps.
+
+C1 back at 80 pF
+----------------
+
+The cut to 51 pF bought the lock row at tt with the zero moved to about 0.4 of the crossover,
+which by hand costs the phase margin about 6° (55.7° at 62.5 MHz and 53.4° at 31.25 MHz
+nominally, 48.7° at ff with low passives), and left too little room for the bias's spread of the
+pump current. The tail it was meant to shorten came from the run, not the filter: the loop was
+read 0.8 µs after a phase step, inside its own slow tail, while the oscillator's floating band
+plates kept moving the lock voltage. C1 is 80 pF again and R1 11.0 kΩ, and the loop bench's
+settling run now lasts until the error has settled (at least 3 µs, 4 µs at 31.25 MHz) before its
+32-cycle window. With the held band plates that run gave 24 to 53 ps at every corner and both
+reference ends (bench loop by signoff sim, 2026-12-21, schematic), so the slow tail no longer
+decides the lock row. Whether finer pump steps are needed for the bandwidth rows over the bias
+spread is for the model to show.
