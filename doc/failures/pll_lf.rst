@@ -24,10 +24,10 @@ and 62.5 MHz, with 10.5 mV left on C1 by the oscillator's drift, it gave 306 ps.
 C1 back at 80 pF
 ----------------
 
-The cut to 51 pF bought the lock row at tt with the zero moved to about 0.4 of the crossover,
-which by hand costs the phase margin about 6° (55.7° at 62.5 MHz and 53.4° at 31.25 MHz
-nominally, 48.7° at ff with low passives), and left too little room for the bias's spread of the
-pump current. The tail it was meant to shorten came from the run, not the filter: the loop was
+The cut to 51 pF bought the lock row at tt with the zero moved to about 0.4 of the crossover.
+The design review (finding F) puts the phase margin that leaves at 55.7° at 62.5 MHz and 53.4° at
+31.25 MHz nominally, and 48.7° at ff with low passives, with too little room left for the bias's
+spread of the pump current. The tail it was meant to shorten came from the run, not the filter: the loop was
 read 0.8 µs after a phase step, inside its own slow tail, while the oscillator's floating band
 plates kept moving the lock voltage. C1 is 80 pF again and R1 11.0 kΩ, and the loop bench's
 settling run now lasts until the error has settled (at least 3 µs, 4 µs at 31.25 MHz) before its
