@@ -16,9 +16,10 @@ A reference held at a fixed offset from ``fb`` samples the same count in every
 cycle, even when the offset lands on a count transition, because a transient
 simulation has no jitter. A fixed-offset run therefore shows no hit at any
 offset and says nothing about the margin. The margin testbench moves the
-reference edge outward from the centre in 20 ps to 50 ps steps, one step per
-reference cycle. The first cycle with a hit marks the edge of the window, which
-is where jitter would start to give hits in silicon.
+reference edge outward from the centre in steps of 1/20 of an oscillator
+period, one step per reference cycle. The first cycle that samples another word
+marks the edge of the window, which is where jitter would start to give hits in
+silicon, and that cycle must also give a hit.
 
 Note that the late edge of the window is set by the first stage alone. The
 count after the ``fb`` edge ripples, and its first intermediate state already
@@ -57,3 +58,67 @@ meant, so the sweep started 100 ps early on its late side. The margins were not 
 are read from the edges at the detector, but the late sweep came within one step of running out
 of cycles. The ramps now start at the edge's time, the first cycles sit within 4 ps of the
 feedback edge (tt, 62.5 MHz), and both sides are read in one run per reference.
+
+Monitor bench over its share of bench blocks
+--------------------------------------------
+
+Bench blocks must stay under five CPU minutes a corner, and the monitor's four runs alone took
+332 s at tt, 351 s at ss and 517 s at ff (``signoff sim signoff/pll.toml blocks`` at each corner,
+2026-12-21, schematic). Every reference cycle costs about the same, a run held 18 of
+them, and two thirds of each time step is the monitor itself, so the number of cycles had to come
+down. At ff every run also spent about 20 s on an operating point that failed gmin and source
+stepping before ngspice's transient operating point found it.
+
+We changed the bench as follows.
+
+- A cycle is clean when rank 2 holds the same word as in the first cycle, which sits on the
+  feedback edge. The word is read from ``mon_word`` at each capture, so a sweep no longer needs two
+  cycles back on the edge in front of it. Slip hits are the hits from the first cycle that leaves
+  the word, and locked hits are the hits of clean cycles that follow a clean cycle.
+- Each sweep holds only its points around the window's edge, 1/20 of a period apart. A hand run of
+  the bench in steps of 1/100 of a period at tt and ff (2026-12-21, schematic) put the late edge at
+  362 to 373 ps and the early edge at 408 to 438 ps at 62.5 MHz, and the late edge at 839 to 862 ps
+  and the early edge at 918 to 964 ps at 31.25 MHz. The early edge at 62.5 MHz lies at 408 to
+  415 ps at tt and 427 to 438 ps at ff, and no two points 50 ps apart bracket both with room to
+  spare, so that sweep keeps three points. A run now holds six cycles at 62.5 MHz and five at
+  31.25 MHz, and a sweep that leaves the word at once or never fails.
+- The detector is replaced by its input gates with their drains on the other rail, which moved
+  ``fb`` by under 1 ps (ff, 62.5 MHz).
+- The phase run has the monitor's input gates in place of the monitor and stops after the first
+  feedback edge. The monitor run checks that its feedback edges are one reference period apart
+  and that its first reference edge lands within 1/20 of a period of one.
+- Both decks use KLU, which gave the same waveforms in about two thirds of the CPU time, and skip
+  gmin and source stepping.
+
+The time step stays at 1/30 of an oscillator period. At ff and 62.5 MHz, 1/20 and 1/15 moved
+``fb`` by 14 and 20 ps against 1/30, which is too much for a window read in 50 ps steps.
+
+.. list-table:: Monitor part of bench blocks, CPU seconds and margins late / early (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+     - Margins before, 62.5 and 31.25 MHz
+     - Margins after, 62.5 and 31.25 MHz
+   * - tt_027C_1v80
+     - 332
+     - 71
+     - 351 / 408, 799 / 902 ps
+     - 350 / 408, 801 / 902 ps
+   * - ss_125C_1v71
+     - 351
+     - 66
+     - 352 / 397, 797 / 901 ps
+     - 352 / 397, 800 / 905 ps
+   * - ff_n40C_1v89
+     - 517
+     - 89
+     - 355 / 398, 804 / 898 ps
+     - 355 / 398, 803 / 899 ps
+
+The figures after are from ``signoff sim signoff/pll.toml blocks`` at each corner on 2026-12-21,
+one run at a time. With a second bench run alongside, the same parts took 102 s at tt and 119 s
+at ff, so the CPU time depends on what else the machine runs. The clean cycles per sweep fell from
+3 to 5 to 1 or 2 because the sweeps now start near the edge. Every run gave one slip hit on each
+side and no locked hit.

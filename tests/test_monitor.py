@@ -1,0 +1,134 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from common import BenchError  # noqa: E402
+from monitor import schedule, window_figures  # noqa: E402
+
+PERIOD = 1e-9
+LOCKED = 0b0110
+# on the edge, late 0.35 and 0.40, early 0.35, 0.40 and 0.45
+HITS_62 = [1, 0, 1, 1, 0, 1]
+WORDS_62 = [LOCKED, LOCKED, 0b0111, LOCKED, LOCKED, 0b0010]
+
+
+def trace_for(fref=62.5e6, hits=HITS_62, words=WORDS_62, error=2e-12):
+    """(offset, hit, word) per cycle of the schedule, each offset a little past its planned value."""
+    offsets, segments = schedule(fref)
+    if not len(hits) == len(words) == len(offsets):
+        raise ValueError("one hit and one word a cycle")
+    period = 1 / (16 * fref)
+    trace = [(offset * period + (error if offset >= 0 else -error), hit, word)
+             for offset, hit, word in zip(offsets, hits, words)]
+    return trace, segments, period
+
+
+# schedule
+
+def test_schedule_starts_on_the_edge_and_sweeps_late_then_early():
+    offsets, segments = schedule(62.5e6)
+    assert offsets == [0.0, 0.35, 0.40, -0.35, -0.40, -0.45]
+    assert segments == {"late": (1, 3), "early": (3, 6)}
+    offsets, segments = schedule(31.25e6)
+    assert offsets == [0.0, 0.40, 0.45, -0.45, -0.50]
+
+
+def test_schedule_refuses_a_reference_without_a_sweep():
+    with pytest.raises(BenchError):
+        schedule(40e6)
+
+
+# window_figures
+
+def test_margins_are_the_last_clean_offsets_on_each_side():
+    figures = window_figures(*trace_for())
+    assert figures["mon_margin_late_ps"] == pytest.approx(352, abs=0.01)
+    assert figures["mon_margin_early_ps"] == pytest.approx(402, abs=0.01)
+    assert figures["mon_slip_hits_late"] == 1
+    assert figures["mon_slip_hits_early"] == 1
+    assert figures["mon_clean_cycles_late"] == 1
+    assert figures["mon_clean_cycles_early"] == 2
+    assert figures["mon_locked_hits"] == 0
+
+
+def test_margins_scale_with_the_oscillator_period():
+    words = [LOCKED, LOCKED, 0b0111, LOCKED, 0b0010]
+    figures = window_figures(*trace_for(31.25e6, hits=[1, 0, 1, 1, 1], words=words, error=0.0))
+    assert figures["mon_margin_late_ps"] == pytest.approx(800, abs=0.01)
+    assert figures["mon_margin_early_ps"] == pytest.approx(900, abs=0.01)
+
+
+@pytest.mark.parametrize("clean", [[0.30e-9, 0.35e-9], [0.35e-9, 0.30e-9]])
+def test_margin_is_the_largest_clean_offset_in_either_order(clean):
+    trace = [(0.0, 1, LOCKED)] + [(offset, 0, LOCKED) for offset in clean] + [(0.40e-9, 1, 1)]
+    trace += [(-0.40e-9, 1, LOCKED), (-0.45e-9, 1, 2)]
+    figures = window_figures(trace, {"late": (1, 4), "early": (4, 6)}, PERIOD)
+    assert figures["mon_margin_late_ps"] == pytest.approx(350)
+    assert figures["mon_clean_cycles_late"] == 2
+    assert figures["mon_locked_hits"] == 0
+
+
+def test_hits_in_locked_cycles_and_after_the_slip_are_counted():
+    figures = window_figures(*trace_for(hits=[1, 1, 1, 1, 1, 1]))
+    assert figures["mon_locked_hits"] == 2
+    assert figures["mon_slip_hits_late"] == 1
+    assert figures["mon_slip_hits_early"] == 1
+
+
+def test_a_missed_slip_shows_in_the_slip_hits():
+    figures = window_figures(*trace_for(hits=[1, 0, 0, 1, 0, 1]))
+    assert figures["mon_slip_hits_late"] == 0
+    assert figures["mon_slip_hits_early"] == 1
+
+
+def test_an_early_sweep_that_leaves_the_word_sooner_gives_the_smaller_margin():
+    words = [LOCKED, LOCKED, 0b0111, LOCKED, 0b0010, 0b0010]
+    figures = window_figures(*trace_for(hits=[1, 0, 1, 1, 1, 0], words=words))
+    assert figures["mon_margin_early_ps"] == pytest.approx(352, abs=0.01)
+    assert figures["mon_clean_cycles_early"] == 1
+    assert figures["mon_slip_hits_early"] == 1
+
+
+@pytest.mark.parametrize("words", [
+    [LOCKED, LOCKED, LOCKED, LOCKED, LOCKED, 2],  # late never leaves
+    [LOCKED, 7, 7, LOCKED, LOCKED, 2],  # late leaves at once
+    [LOCKED, LOCKED, 7, 2, 2, 2],  # early leaves at once
+    [LOCKED, LOCKED, 7, LOCKED, LOCKED, LOCKED],  # early never leaves
+])
+def test_a_sweep_without_a_clean_cycle_and_a_slip_fails(words):
+    with pytest.raises(BenchError, match="locked word"):
+        window_figures(*trace_for(words=words))
+
+
+def test_a_slip_more_than_a_twentieth_past_the_last_clean_cycle_fails():
+    trace, segments, period = trace_for()
+    trace[1] = (0.30e-9, 0, LOCKED)
+    with pytest.raises(BenchError, match="1/20"):
+        window_figures(trace, segments, period)
+
+
+def test_a_first_reference_off_the_feedback_edge_fails():
+    trace, segments, period = trace_for()
+    trace[0] = (0.2e-9, 1, LOCKED)
+    with pytest.raises(BenchError, match="feedback edge"):
+        window_figures(trace, segments, period)
+
+
+@pytest.mark.parametrize("cycle", [(float("nan"), 0, LOCKED), (0.35e-9, 2, LOCKED), (0.35e-9, None, LOCKED),
+                                   (0.35e-9, 0, 16), (0.35e-9, 0, None)])
+def test_a_garbled_cycle_fails(cycle):
+    trace, segments, period = trace_for()
+    trace[1] = cycle
+    with pytest.raises(BenchError):
+        window_figures(trace, segments, period)
+
+
+def test_a_short_trace_fails():
+    trace, segments, period = trace_for()
+    with pytest.raises(BenchError):
+        window_figures(trace[:-1], segments, period)
+    with pytest.raises(BenchError):
+        window_figures([], segments, period)
