@@ -1,5 +1,6 @@
 """Bench loop: a settling run on a fitted phase integrator, then a short run on transistors started in lock."""
 
+import itertools
 import math
 import os
 import re
@@ -14,8 +15,7 @@ import measure
 from common import (CLOCK_DRIVER, LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
                     ERRORS, BenchError, Setup, first_regular_edge, logic, reference_delay, ring_enable, simulate,
                     supplies)
-from oscillator import (CK_INPUT, HEAVY_CHAINS, LIGHT_CHAINS, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off,
-                        oscillator_sweep)
+from oscillator import CK_INPUT, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off, oscillator_sweep
 
 INTEGRATOR = ROOT / "spice" / "behavioural" / "phase_integrator.spice"
 
@@ -24,6 +24,10 @@ SCAN_SETTLE_NS = 6.0
 SCAN_COUNT_NS = 15.0
 GAIN_STEP = 0.2
 DRIFT_S = 2.0e-6
+# No step over 61 ps, since at ff ngspice cuts longer steps and the windows scatter
+# (3700 ppm at 1 GHz with 95 ps steps), and a whole number of steps and a half to a cycle, so that
+# the edges do not beat against the steps
+DRIFT_STEP_MAX = 61e-12
 # the band change itself moves the ring for a few nanoseconds, hence the close early points
 DRIFT_TIMES_NS = [0, 2, 5, 10, 15, 20, 30, 40, 60, 80, 100, 130, 160, 200, 250, 300, 400, 600, 800, 1000, 1300,
                   1600, 2000]
@@ -119,12 +123,8 @@ def ring_deck(setup, schedule):
     ])
 
 
-def band_scan(setup, target):
-    """Every band at vmid, and the slowest also 0.2 V higher for the ring's gain as a share of its frequency."""
-    # Chains in which each step only turns bits on. A bit that turns off waits for its plate to
-    # reach the hold level.
-    order = [code for chain in LIGHT_CHAINS + HEAVY_CHAINS for code in chain]
-    points = [(code, VMID) for code in order] + [(15, VMID + GAIN_STEP)]
+def scan_points(setup, name, points, target):
+    """Frequency at each (code, vctrl) of points, in one ring run that steps through them."""
     start, previous = RING_START + WARMUP_NS * 1e-9, points[0][0]
     schedule, windows = [], []
     for code, volts in points:
@@ -133,13 +133,29 @@ def band_scan(setup, target):
         windows.append((start + settle * 1e-9, start + (settle + SCAN_COUNT_NS) * 1e-9))
         start, previous = windows[-1][1], code
     schedule[0] = (0.0, *schedule[0][1:])
-    waves = simulate(setup, "band_scan", ring_deck(setup, schedule), ["v(ck)"], stop=start + 1e-9,
+    waves = simulate(setup, name, ring_deck(setup, schedule), ["v(ck)"], stop=start + 1e-9,
                      step=STEP_PER_CYCLE / target)
-    found = [measure.frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, *window) for window in windows]
-    at_mid = dict(zip(order, found[:-1]))
-    if sorted(at_mid) != list(range(16)):
-        raise BenchError(f"the band scan's chains hold codes {sorted(at_mid)}, not 0 to 15")
-    return at_mid, (found[-1] / at_mid[15] - 1) / GAIN_STEP
+    return [measure.frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, *window) for window in windows]
+
+
+def band_scan(setup, target):
+    """The fastest and slowest bands at vmid, then the bands around the one that they point to, the middle
+    one also 0.2 V higher for the ring's gain as a share of its frequency."""
+    fast, slow = scan_points(setup, "band_ends", [(0, VMID), (15, VMID)], target)
+    # the ring's period grows about linearly with the code, as the bank's capacitance does
+    middle = int(np.clip(round(15 * (1 / target - 1 / fast) / (1 / slow - 1 / fast)), 1, 14))
+    near = [code for code in (middle - 1, middle, middle + 1) if 0 < code < 15]
+    # A bit that turns off waits for its plate to reach the hold level, so the order with the
+    # fewest such changes is taken.
+    order = min(itertools.permutations(near),
+                key=lambda codes: sum(bits_off(a, b) != 0 for a, b in zip(codes, codes[1:])))
+    points = [(code, VMID) for code in order]
+    points.insert(order.index(middle) + 1, (middle, VMID + GAIN_STEP))
+    found = scan_points(setup, "band_near", points, target)
+    at_mid = {0: fast, 15: slow}
+    at_mid.update((code, frequency) for (code, volts), frequency in zip(points, found) if volts == VMID)
+    raised = found[order.index(middle) + 1]
+    return at_mid, (raised / at_mid[middle] - 1) / GAIN_STEP
 
 
 def divider_delay(setup, target):
@@ -170,47 +186,80 @@ def divider_delay(setup, target):
     return float(np.median(measure.lag_after(ck, fb))), measure.edge_time(t[late], waves["v(fb)"][late], 0.0, vdd)
 
 
+def held_plates(waves, pairs, start, stop):
+    """Each plate as its ring node's operating point plus the mean difference that it held from start to
+    stop, so that a run started there keeps the plate's charge."""
+    held = {}
+    for plate, ring in pairs:
+        _, difference = measure.resample(waves["time"], waves[f"v(xvco.{plate})"] - waves[f"v(xvco.{ring})"],
+                                         start, stop, 2001)
+        held[plate] = float(waves[f"v(xvco.{ring})"][0] + np.mean(difference))
+    return held
+
+
+def drift_step(target):
+    steps = math.ceil(1 / (target * DRIFT_STEP_MAX) - 0.5) + 0.5
+    return 1 / (steps * target)
+
+
 def drift_run(setup, target, code, before, vctrl, pairs, label):
-    """The chosen band for 2 us after its change from code before, then its curve around vctrl."""
+    """The chosen band for 2 us after its change from code before: the drift's time advance and the plates it leaves."""
     change = RING_START + WARMUP_NS * 1e-9
+    stop = change + DRIFT_S
     schedule = [(0.0, before, vctrl), (change, code, vctrl)]
-    start, windows = change + DRIFT_S, []
+    # Fixed coarse steps, since only the drift's shape is read here. They read the ring up to about
+    # 1 % off, which the advance, taken against the run's own final frequency, does not see, and
+    # the curve comes from a fine run of its own.
+    body = ring_deck(setup, schedule) + "\n.option trtol=1000"
+    nodes = sorted({node for pair in pairs for node in pair} | {"r1"})
+    # a few cycles past the tail, so that the tail's last edges are in the run
+    waves = simulate(setup, f"drift_{label}", body, [f"v(xvco.{node})" for node in nodes], stop=stop + 4 / target,
+                     step=drift_step(target))
+    t, vdd = waves["time"], setup.vdd
+
+    # ck's edges fall between these steps, so the edges are read on a ring node
+    ring = waves["v(xvco.r1)"]
+    edges = measure.crossings(t, ring, vdd / 2, "rise")
+    tail = (stop - 0.2e-6, stop)
+    final, advance = measure.time_advance(edges, change, tail, np.array(DRIFT_TIMES_NS) * 1e-9)
+    before_tail = measure.frequency(t, ring, vdd / 2, tail[0] - 0.2e-6, tail[0])
+    return {
+        "coarse": final,
+        "advance": advance,
+        "rate_ppm_per_us": (final / before_tail - 1) * 1e6 / 0.2,
+        "coarse_plates": held_plates(waves, pairs, stop - 20e-9, stop),
+    }
+
+
+def curve_run(setup, target, code, vctrl, pairs, state, label):
+    """The chosen band around vctrl, started with the plates where the drift run left them."""
+    start = RING_START + WARMUP_NS * 1e-9
+    held_from = start - 20e-9
+    schedule, windows = [(0.0, code, vctrl)], []
     for offset in CURVE_OFFSETS:
         schedule.append((start, code, vctrl + offset))
         windows.append((vctrl + offset, start + SCAN_SETTLE_NS * 1e-9, start + (SCAN_SETTLE_NS + SCAN_COUNT_NS) * 1e-9))
         start = windows[-1][2]
+    plates = " ".join(f"v(xvco.{plate})={volts:.6g}" for plate, volts in state["coarse_plates"].items())
+    body = ring_deck(setup, schedule) + f"\n.ic {plates}"
     nodes = sorted({node for pair in pairs for node in pair})
-    signals = ["v(ck)"] + [f"v(xvco.{node})" for node in nodes]
-    waves = simulate(setup, f"drift_{label}", ring_deck(setup, schedule), signals, stop=start + 1e-9,
-                     step=STEP_PER_CYCLE / target)
+    waves = simulate(setup, f"curve_{label}", body, ["v(ck)"] + [f"v(xvco.{node})" for node in nodes],
+                     stop=start + 1e-9, step=STEP_PER_CYCLE / target)
     t, vdd = waves["time"], setup.vdd
-
-    ck = measure.crossings(t, waves["v(ck)"], vdd / 2, "rise")
-    tail = (change + DRIFT_S - 0.2e-6, change + DRIFT_S)
-    final, advance = measure.time_advance(ck, change, tail, np.array(DRIFT_TIMES_NS) * 1e-9)
-    before_tail = measure.frequency(t, waves["v(ck)"], vdd / 2, tail[0] - 0.2e-6, tail[0])
-    curve = [(volts, measure.frequency(t, waves["v(ck)"], vdd / 2, start_, stop_)) for volts, start_, stop_ in windows]
-
-    # Each plate starts the transistor run at its ring node's operating point plus the mean
-    # difference that it held over the last 20 ns here, so that it keeps its charge.
-    last = (tail[1] - 20e-9, tail[1])
-    held = {}
-    for plate, ring in pairs:
-        _, difference = measure.resample(t, waves[f"v(xvco.{plate})"] - waves[f"v(xvco.{ring})"], *last, 2001)
-        held[plate] = float(waves[f"v(xvco.{ring})"][0] + np.mean(difference))
-    return {
-        "final": final,
-        "advance": advance,
-        "rate_ppm_per_us": (final / before_tail - 1) * 1e6 / 0.2,
-        "curve": curve,
-        "plates": held,
-    }
+    state["curve"] = [(volts, measure.frequency(t, waves["v(ck)"], vdd / 2, start_, stop_))
+                      for volts, start_, stop_ in windows]
+    # The coarse steps leave the plates 2 to 8 mV from where this ring holds them after its
+    # warm-up, so the transistor run starts from the plates read here.
+    state["plates"] = held_plates(waves, pairs, held_from, held_from + 20e-9)
+    state["plate_move_mv"] = max(abs(state["plates"][plate] - volts)
+                                 for plate, volts in state["coarse_plates"].items()) * 1e3
+    state["coarse_error_ppm"] = (state["coarse"] / dict(state["curve"])[vctrl] - 1) * 1e6
 
 
 def fit_oscillator(setup, fref):
     target = N * fref
     at_mid, share = band_scan(setup, target)
-    code = min(at_mid, key=lambda one: abs(at_mid[one] - target))
+    code = measure.nearest_band(at_mid, target)
     guess = VMID + (target / at_mid[code] - 1) / share
     if not WINDOW[0] <= guess <= WINDOW[1]:
         raise BenchError(f"band {code} runs {at_mid[code] / 1e6:.1f} MHz at {VMID} V and would need about "
@@ -220,6 +269,7 @@ def fit_oscillator(setup, fref):
     states = {}
     for label, before in PLATE_STATES.items():
         state = drift_run(setup, target, code, before, guess, pairs, label)
+        curve_run(setup, target, code, guess, pairs, state, label)
         try:
             state["lock_vctrl"] = measure.vctrl_for(state["curve"], target)
         except measure.MeasureError as error:
@@ -519,6 +569,8 @@ def run_loop(setup, fref):
     for label, state in fit["states"].items():
         extras[f"drift_end_{label}_ppm_per_us"] = state["rate_ppm_per_us"]
         extras[f"drift_total_{label}_ps"] = state["advance"][-1] * 1e12
+        extras[f"drift_coarse_error_{label}_ppm"] = state["coarse_error_ppm"]
+        extras[f"plate_move_{label}_mv"] = state["plate_move_mv"]
 
     receiver = reference_delay(setup)
     runs = {label: settling_run(setup, fref, fit, label, receiver) for label in fit["states"]}

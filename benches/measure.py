@@ -421,6 +421,40 @@ def choose_band(curves, f_target, v_mid=0.85):
     raise MeasureError(f"neither code {best} nor its neighbours reach {f_target:g} Hz")
 
 
+def nearest_band(at_mid, f_target, last=15):
+    """Code nearest f_target from a partial band scan, code -> frequency at one vctrl, faster at lower codes.
+
+    Only codes that were read are compared, so the answer stands only where the target lies between
+    two adjacent codes that were both read, or beyond code 0 or code last when that end was read.
+    """
+    if not at_mid:
+        raise MeasureError("band frequencies are missing or empty")
+    if not all(isinstance(code, (int, np.integer)) and not isinstance(code, bool) and 0 <= code <= last
+               for code in at_mid):
+        raise MeasureError(f"band codes must be integers 0 to {last}, got {sorted(at_mid, key=str)}")
+    codes = sorted(at_mid)
+    f = _series("band frequencies", [at_mid[code] for code in codes])
+    f_target = _positive("f_target", f_target)
+    if np.any(f <= 0):
+        raise MeasureError("a band frequency is not positive")
+    if np.any(np.diff(f) >= 0):
+        raise MeasureError("band frequencies do not fall as the code rises")
+
+    if f_target >= f[0]:
+        if codes[0] != 0:
+            raise MeasureError(f"{f_target:g} Hz is above code {codes[0]}, and the faster codes were not read")
+        return 0
+    if f_target <= f[-1]:
+        if codes[-1] != last:
+            raise MeasureError(f"{f_target:g} Hz is below code {codes[-1]}, and the slower codes were not read")
+        return last
+    index = int(np.flatnonzero(f > f_target)[-1])
+    if codes[index + 1] != codes[index] + 1:
+        raise MeasureError(f"{f_target:g} Hz lies between codes {codes[index]} and {codes[index + 1]}, "
+                           "and the codes between them were not read")
+    return codes[index] if f[index] - f_target <= f_target - f[index + 1] else codes[index + 1]
+
+
 def _codes(curves):
     if not curves:
         raise MeasureError("curves are missing or empty")

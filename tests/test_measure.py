@@ -25,6 +25,7 @@ from benches.measure import (  # noqa: E402
     hamming,
     lag_after,
     mean_power,
+    nearest_band,
     pair_edges,
     read_raw,
     resample,
@@ -488,6 +489,44 @@ def test_choose_band_falls_back_to_neighbour():
     bands[2] = linear_curve(0.85e9, slope=0.05)
     with pytest.raises(MeasureError, match="neither code 1"):
         choose_band(bands, 1.07e9)
+
+
+SCAN = {0: 1410e6, 1: 1169e6, 2: 979e6, 3: 846e6, 15: 303e6}
+
+
+def test_nearest_band_between_read_codes():
+    assert nearest_band(SCAN, 1000e6) == 2
+    assert nearest_band(SCAN, 1100e6) == 1
+    assert nearest_band(SCAN, 880e6) == 3
+    assert nearest_band({2: 979e6, 1: 1169e6, 3: 846e6, 0: 1410e6, 15: 303e6}, 1000e6) == 2
+
+
+def test_nearest_band_at_the_ends():
+    assert nearest_band(SCAN, 2000e6) == 0
+    assert nearest_band(SCAN, 250e6) == 15
+    assert nearest_band({14: 320e6, 15: 303e6}, 250e6) == 15
+
+
+def test_nearest_band_refuses_a_gap():
+    with pytest.raises(MeasureError, match="between codes 3 and 15"):
+        nearest_band(SCAN, 500e6)
+    with pytest.raises(MeasureError, match="faster codes"):
+        nearest_band({2: 979e6, 3: 846e6}, 1000e6)
+    with pytest.raises(MeasureError, match="slower codes"):
+        nearest_band({2: 979e6, 3: 846e6}, 800e6)
+
+
+def test_nearest_band_bad_input():
+    with pytest.raises(MeasureError, match="missing or empty"):
+        nearest_band({}, 1e9)
+    with pytest.raises(MeasureError, match="do not fall"):
+        nearest_band({1: 979e6, 2: 1169e6}, 1e9)
+    with pytest.raises(MeasureError, match="integers 0 to 15"):
+        nearest_band({16: 1e9, 1: 2e9}, 1e9)
+    with pytest.raises(MeasureError, match="non-finite"):
+        nearest_band({1: float("nan"), 2: 1e9}, 1e9)
+    with pytest.raises(MeasureError, match="positive"):
+        nearest_band(SCAN, 0.0)
 
 
 def test_choose_band_bad_input():

@@ -254,3 +254,67 @@ static error of -74 ps. With the plates held at mid-supply the drift at the end 
 under 440 ppm/us, the whole advance that the drift gives over 2 us is under 650 ps, and the same
 point reads 24 ps. The drift rate at the end of each fit run is printed with the bench's figures,
 so a drift that has not ended is seen.
+
+Fit runs over CI's time
+~~~~~~~~~~~~~~~~~~~~~~~
+
+CI has 150 CPU minutes in all, and the six points in the table above took 757 to 1342 s of CPU
+each, the fit's share of it mostly in its two 2 us ring runs. These ran the ring at the loop's
+step, at most 1/30 of a cycle under ngspice's own step control. Hand runs of the bench's own
+decks with signoff's start-up file (schematic, 62.5 MHz, on a machine running four to five other
+simulations) took 220 s for one of them at tt and 192 s at ss, and the band scan of all 16 bands
+took 52 to 56 s.
+
+Each ring run is now two runs:
+
+* The 2 us run after the band change takes fixed steps (``trtol=1000``) of at most 61 ps, a
+  whole number of them and a half to a target cycle (16.5 at 62.5 MHz, 33.5 at 31.25 MHz). It
+  gives only the drift's time advance and the plates' charge. At this step the ring runs up to
+  1.2 % slow at 62.5 MHz and up to 0.17 % fast at 31.25 MHz (``drift_coarse_error_*_ppm``). The
+  advance does not see that, because it is taken against the same run's final frequency.
+* A run of the chosen band at the loop's step starts with the plates where the first run left
+  them and reads the curve around the preset after a 50 ns warm-up. The plates move by 2 to
+  8 mV in that warm-up (``plate_move_*_mv``), so the transistor run takes its plates from this
+  run.
+
+At ss and 62.5 MHz (band 1, change from code 15) a hand run of the former 2 us deck advanced by
+-103.2 ps from 10 ns after the change, the settling run's origin, to 2 us, and the bench's run
+with 61 ps steps, at a preset 6 mV lower, by -102.5 ps, most of it in the first 60 ns in both. The preset that the bench reads moved
+from 0.81309 to 0.81364 V, and the lock window stayed at 23.7 ps.
+
+The step was first 1/10.5 of a cycle, which at tt and ss cost less than 61 ps steps and read
+that advance as -91 ps. At ff, though, ngspice cut many of the 95 ps steps and took 13
+Newton iterations a point, so the run cost 250 s, and the ring's frequency in 50 ns windows
+scattered by 3700 ppm (3 ppm with 60.6 ps steps). The bench at ff and 62.5 MHz then read a drift
+of 1196 ppm/us at the end of the run and a lock window of 46 ps, against 28 ps before. At ff and
+31.25 MHz the scatter was 1417 ppm with 190 ps steps, 703 ppm with 121 ps, 57 ppm with 81 ps and
+22 ppm with 60 ps, and the 60 ps run was also the cheapest of the four (hand runs of 450 ns,
+schematic, 2026-12-21).
+
+The band scan now reads codes 0 and 15 at vmid, then the three codes around the one that they
+point to, since the ring's period grows about linearly with the code. The middle one of these
+also gives the gain. ``measure.nearest_band`` refuses a choice that the codes read cannot
+settle. The two scans took 23 s at ss and 62.5 MHz, against 52 s for the whole scan.
+
+The settling run was also tried at 50 steps a reference period. At ss and 62.5 MHz it saved 5 s
+of 64 and moved the static error from -23 to -44 ps, so it keeps 100.
+
+With these changes the six points read as below (``signoff sim signoff/pll.toml loop --corner C
+--at fref=F``, 2026-12-21, schematic, on a machine running three to five other simulations).
+Every row is met, and the first edge of the transistor run lands within 16 ps of the settling
+run's static error at every point. The transistor column holds the dry run. With the
+transistor run it is now 42 to 50 % of a point at 62.5 MHz and 57 to 64 % at 31.25 MHz, and no
+point meets the 600 s that CI's budget leaves a loop point. In all the six points took 4741 s,
+against 5926 s in the first table, which ran beside more simulations. At 31.25 MHz the fit
+hardly gained, since the drift runs' 61 ps cap gives 33.5 steps to a cycle there.
+
+======  ==========  ====  ===========  =====  ==========  =======  ==========  ==========  ============  =====================================
+Corner  fref (MHz)  Band  Window (ps)  Count  Correction  Monitor  Spur (dBc)  Power (mW)  Monitor (mW)  CPU s: fit, settling, transistor, all
+======  ==========  ====  ===========  =====  ==========  =======  ==========  ==========  ============  =====================================
+tt      62.5        2     31.5         0      0           0        -63.1       3.85        0.085         295, 131, 328, 755
+tt      31.25       8     39.2         0      0           0        -55.6       2.99        0.044         217, 92, 476, 789
+ss      62.5        1     23.7         0      0           0        -60.9       3.42        0.080         262, 112, 275, 652
+ss      31.25       6     52.6         0      0           0        -63.7       2.66        0.042         193, 69, 354, 617
+ff      62.5        3     26.9         0      0           0        -52.3       4.21        0.092         278, 142, 417, 838
+ff      31.25       10    32.1         0      0           0        -49.6       3.30        0.050         265, 124, 696, 1090
+======  ==========  ====  ===========  =====  ==========  =======  ==========  ==========  ============  =====================================
