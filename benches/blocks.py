@@ -3,7 +3,7 @@
 import measure
 from common import reference_delay
 from monitor import monitor_figures
-from oscillator import divider_fmax, drift_figures, top_with_divider, tuning_curves
+from oscillator import divider_fmax, top_with_divider, tuning_curves
 from pump import dump_offset
 
 
@@ -16,13 +16,12 @@ def run_blocks(setup):
         "overlap_min_pct": measure.band_overlap(f_min, f_max),
         "band_step_min_pct": min(100 * (f_min[code] / f_min[code + 1] - 1) for code in range(15)),
     }
-    top, ratio = top_with_divider(setup)
+    top, ratio = top_with_divider(setup, curves)
     figures["vco_top_mhz"] = top / 1e6
     figures["vco_floor_mhz"] = floor / 1e6
     figures["div_ratio_at_top"] = ratio
     figures["div_fmax_mhz"] = divider_fmax(setup, top) / 1e6
     figures["div_headroom_pct"] = 100 * (figures["div_fmax_mhz"] / figures["vco_top_mhz"] - 1)
-    figures.update(drift_figures(setup, curves))
     figures["cp_dump_mv"] = dump_offset(setup) * 1e3
     receiver = reference_delay(setup)
     for fref in (62.5e6, 31.25e6):

@@ -1,6 +1,9 @@
 """Oscillator tuning curves, drift after a band change, and the divider's top speed."""
 
 import math
+import sys
+
+import numpy as np
 
 import measure
 from common import (CLOCK_DRIVER, N, RING_START, SAMPLER_LOAD, WARMUP_NS, WINDOW, BenchError, logic, ring_enable,
@@ -9,8 +12,10 @@ from drift import cycles_per_feedback, drift_ppm, window_frequencies
 
 SETTLE_NS = 6.0
 # A bit that turns off leaves its plate to charge to the hold level through its resistor (up to
-# 13 ns at ss), so the first point after such a change waits longer.
+# 13 ns at ss for the LSB's 400 kOhm, 5 to 7 ns for the others), so the first point after such a
+# change waits longer.
 PLATE_SETTLE_NS = 40.0
+UPPER_PLATE_SETTLE_NS = 20.0
 STEP = 20e-12
 EDGE = 50e-12
 # vctrl ramps rather than steps: a 50 ps step of the ideal source stopped ngspice with "timestep too
@@ -18,9 +23,9 @@ EDGE = 50e-12
 VCTRL_EDGE = 1e-9
 
 # Chains of codes in which each step only turns bits on, so that only the first point of a chain
-# waits for plates.
-LIGHT_CHAINS = ((0, 1, 3, 7), (2, 6), (4, 5))
-HEAVY_CHAINS = ((8, 9, 11, 15), (10, 14), (12, 13))
+# waits for plates. No chain starts by turning the LSB off, whose plate is the slowest.
+LIGHT_CHAINS = ((0, 2, 6), (4, 5, 7), (1, 3))
+HEAVY_CHAINS = ((8, 10, 14), (12, 13, 15), (9, 11))
 
 # Drift after the band changes that move the most plates, from the code on the left. Code 15 is
 # entered from 14, as the search enters it: a change into 15 only turns bits on, and the switches
@@ -28,11 +33,36 @@ HEAVY_CHAINS = ((8, 9, 11, 15), (10, 14), (12, 13))
 DRIFT_CHANGES = ((15, 0), (8, 7), (7, 8), (14, 15))
 DRIFT_NS = (50.0, 2000.0)
 DRIFT_WINDOW_NS = 50.0
-# At least 20 steps a cycle and no step over 40 ps, and always a whole number of steps and a half:
-# the windows beat against steps that fit a cycle a whole number of times (ss, code 0, 0.45 V,
-# with 24.0 steps a cycle), and against long steps on the heavy bands.
+# Fixed trap steps, at least 20 a cycle and none over 80 ps, with a whole number of them and the
+# golden fraction to the ring's cycle as it runs under them. A fraction near a simple ratio leaves
+# the edges' phase against the steps drifting slowly, and the windows beat: 199 ppm at tt, code 15,
+# 0.45 V, with 29.9 steps a cycle, and 36 ppm at ss, code 7, 0.45 V, with 35.50, where 35.62 gave
+# 12 ppm. These steps lengthen the cycle by about 2.5 % at 10.5 steps a cycle, falling with the
+# square of the steps. A trace whose fraction lands near a whole or half step stops the bench.
 DRIFT_STEPS_PER_CYCLE = 20
-DRIFT_STEP_MAX = 40e-12
+DRIFT_STEP_MAX = 80e-12
+DRIFT_FRACTION = (math.sqrt(5) - 1) / 2
+DRIFT_STRETCH = 0.025 * 10.5 ** 2
+DRIFT_BEAT_MARGIN = 0.2
+DRIFT_HALF_MARGIN = 0.04
+
+# Counting time of a point, in cycles of its expected frequency. Three cycles hold three rising edges
+# at any phase, and the heavy bands' expected frequency, from the light bands, was up to 4 % high.
+COUNT_CYCLES = 4
+# the floor runs below code 15's speed at the window's bottom
+FLOOR_COUNT_CYCLES = 5
+# two feedback cycles, so that one whole feedback cycle falls inside at any phase
+TOP_COUNT_CYCLES = 2 * N + 2
+# The top runs with the divider, whose steps cost three times the ring's, so it starts counting
+# earlier. Its frequency read 0.02 % low against the full warm-up at tt.
+TOP_WARMUP_NS = 30.0
+# Code 7 at the window's bottom, the slowest light band, is counted for 10 ns, and the others for
+# less. Their periods grow by about a quarter of band 0's per code, and 0.2 keeps the counts long.
+LIGHT_COUNT_NS = 10.0
+LIGHT_PERIOD_SLOPE = 0.2
+# three cycles down to 150 MHz
+HEAVY_COUNT_NS = 20.0
+MIN_COUNT_NS = 6.0
 
 # ck's load where the divider and buffer are left out: the gates that ck drives, as the same devices
 # with their drains held at the other rail (the divider's TSPC input stage and retimer clock
@@ -50,6 +80,14 @@ xn3 vdd ck vss vss sky130_fd_pr__nfet_01v8 W=0.7 L=0.15
 
 def bits_off(before, after):
     return before & ~after & 15
+
+
+def settle_ns(before, after):
+    """Wait after a band change before counting."""
+    off = bits_off(before, after)
+    if off & 1:
+        return PLATE_SETTLE_NS
+    return UPPER_PLATE_SETTLE_NS if off else SETTLE_NS
 
 
 def count_ns(volts):
@@ -98,30 +136,88 @@ def ring_deck(setup, vctrl, codes, load):
     return lines
 
 
-def oscillator_sweep(setup, name, points, load="divider", step=STEP, count=None):
-    """Frequency of ck at each (code, vctrl), in one transient that steps through them; count, if
-    given, is the counting time in ns of the points inside the window."""
-    signals = ["v(ck)", "v(fb)"] if load == "divider" else ["v(ck)"]
+def sweep_schedule(points, counts, warmup=WARMUP_NS):
+    """vctrl and band steps and the counting window of each point, for counts in ns."""
     # the plates charge from the enable, within the warm-up
-    windows, previous, time_ = [], points[0][0], RING_START + WARMUP_NS * 1e-9
+    windows, previous, time_ = [], points[0][0], RING_START + warmup * 1e-9
     vctrl, codes = [(0.0, points[0][1])], [(0.0, points[0][0])]
-    for code, volts in points:
+    for (code, volts), count in zip(points, counts):
         if windows:
             vctrl.append((time_, volts))
             codes.append((time_, code))
-        settle = PLATE_SETTLE_NS if bits_off(previous, code) else SETTLE_NS
+        settle = settle_ns(previous, code)
         start = time_ + settle * 1e-9
-        inside = WINDOW[0] <= volts <= WINDOW[1]
-        time_ = start + (count if count is not None and inside else count_ns(volts)) * 1e-9
-        windows.append((start, time_))
+        time_ = start + count * 1e-9
+        windows.append((start - settle * 1e-9, start, time_))
         previous = code
+    return vctrl, codes, windows
+
+
+def sweep_waves(setup, name, points, counts, load, step, warmup=WARMUP_NS):
+    signals = ["v(ck)", "v(fb)"] if load == "divider" else ["v(ck)"]
+    vctrl, codes, windows = sweep_schedule(points, counts, warmup)
     body = ring_deck(setup, vctrl, codes, load)
-    waves = simulate(setup, name, "\n".join(body), signals, stop=time_ + 1e-9, step=step)
+    waves = simulate(setup, name, "\n".join(body), signals, stop=windows[-1][2] + 1e-9, step=step)
+    return waves, windows
+
+
+def oscillator_sweep(setup, name, points, load="divider", step=STEP, count=None):
+    """Frequency of ck at each (code, vctrl), in one transient that steps through them; count, if
+    given, is the counting time in ns of the points inside the window."""
+    counts = [count if count is not None and WINDOW[0] <= volts <= WINDOW[1] else count_ns(volts) for _, volts in points]
+    waves, windows = sweep_waves(setup, name, points, counts, load, step)
     found = []
-    for (code, volts), (start, stop) in zip(points, windows):
+    for (code, volts), (_, start, stop) in zip(points, windows):
         frequency = measure.frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, start, stop)
         found.append((code, volts, frequency, waves, start, stop))
     return found
+
+
+def paced_sweep(setup, name, points, counts, load="input", step=STEP, warmup=WARMUP_NS):
+    """As oscillator_sweep with a counting time for each point, run again once with longer counts
+    where a point held too few edges: a slow corner then costs a second run, and the others nothing."""
+    waves, windows = sweep_waves(setup, name, points, counts, load, step, warmup)
+    edges = measure.crossings(waves["time"], waves["v(ck)"], setup.vdd / 2, "rise")
+    short, periods = 0, []
+    for changed, start, stop in windows:
+        short += ((edges >= start) & (edges <= stop)).sum() < 3
+        # the settling time before the window shows the cycle too
+        seen = edges[(edges >= changed) & (edges <= stop)]
+        periods.append((seen[-1] - seen[0]) / (seen.size - 1) if seen.size >= 2 else stop - changed)
+    if short:
+        # every window moves in the second run, so every count is set from its point's cycle
+        print(f"info: {name}: {short} points held under 3 cycles, run again with longer counts", file=sys.stderr)
+        counts = [max(count, COUNT_CYCLES * period * 1e9) for count, period in zip(counts, periods)]
+        waves, windows = sweep_waves(setup, f"{name}_slow", points, counts, load, step, warmup)
+    found = []
+    for (code, volts), (_, start, stop) in zip(points, windows):
+        frequency = measure.frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, start, stop)
+        found.append((code, volts, frequency, waves, start, stop))
+    return found
+
+
+def cycles_count(frequency, cycles):
+    """Counting time in ns for a number of cycles at an expected frequency."""
+    if not frequency > 0:
+        raise BenchError(f"no expected frequency to set a counting time from: {frequency!r}")
+    return max(MIN_COUNT_NS, cycles / frequency * 1e9)
+
+
+def light_count_ns(code):
+    return max(MIN_COUNT_NS, LIGHT_COUNT_NS * (1 + LIGHT_PERIOD_SLOPE * code) / (1 + LIGHT_PERIOD_SLOPE * 7))
+
+
+def expected_speed(curves, code, volts):
+    """A band's frequency from the light bands' at the same vctrl, with the period taken as linear in
+    the code (the bank's load is binary)."""
+    known = [(light, dict(curves[light])[volts]) for light in curves if volts in dict(curves[light])]
+    if len(known) < 2:
+        raise BenchError(f"fewer than two bands measured at {volts} V to extrapolate code {code} from")
+    slope, offset = np.polyfit([light for light, _ in known], [1 / frequency for _, frequency in known], 1)
+    period = offset + slope * code
+    if not period > 0:
+        raise BenchError(f"code {code} at {volts} V extrapolates to a period of {period:g} s")
+    return 1 / period
 
 
 def serpentine(chains):
@@ -137,15 +233,25 @@ def serpentine(chains):
 def tuning_curves(setup):
     """Every band at the window's ends and the floor (heaviest band, vctrl at ground), without the divider."""
     light = serpentine(LIGHT_CHAINS)
+    # the light bands run over 400 MHz
+    counts = [light_count_ns(code) for code, _ in light]
+    sweep = paced_sweep(setup, "oscillator_light", light, counts)
+    curves = {code: [] for code in range(16)}
+    for code, volts, frequency, *_ in sweep:
+        curves[code].append((volts, frequency))
+
+    # the heavy bands run at under half the light bands' speed, so they take longer steps
     heavy = serpentine(HEAVY_CHAINS)
     last_of_15 = max(index for index, (code, _) in enumerate(heavy) if code == 15)
     heavy.insert(last_of_15 + 1, (15, 0.0))
-    # the light bands run over 400 MHz, and the heavy bands at under half their speed
-    sweep = oscillator_sweep(setup, "oscillator_light", light, load="input", count=10.0)
-    sweep += oscillator_sweep(setup, "oscillator_heavy", heavy, load="input", step=2 * STEP)
-    curves = {code: [] for code in range(16)}
+    counts = []
+    for code, volts in heavy:
+        if volts == 0.0:
+            counts.append(cycles_count(expected_speed(curves, code, WINDOW[0]), FLOOR_COUNT_CYCLES))
+        else:
+            counts.append(cycles_count(expected_speed(curves, code, volts), COUNT_CYCLES))
     floor = None
-    for code, volts, frequency, *_ in sweep:
+    for code, volts, frequency, *_ in paced_sweep(setup, "oscillator_heavy", heavy, counts, step=2 * STEP):
         if volts == 0.0:
             floor = frequency
         else:
@@ -153,9 +259,12 @@ def tuning_curves(setup):
     return curves, floor
 
 
-def top_with_divider(setup):
-    """Lightest band with vctrl at the supply, driving the divider: ring frequency and divider ratio."""
-    _, _, frequency, waves, start, stop = oscillator_sweep(setup, "top", [(0, setup.vdd)])[0]
+def top_with_divider(setup, curves):
+    """Lightest band with vctrl at the supply, driving the divider: ring frequency and divider ratio.
+    The counting time follows band 0's speed at the window's top, which the supply only raises."""
+    count = cycles_count(dict(curves[0])[WINDOW[1]], TOP_COUNT_CYCLES)
+    _, _, frequency, waves, start, stop = paced_sweep(setup, "top", [(0, setup.vdd)], [count], load="divider",
+                                                      warmup=TOP_WARMUP_NS)[0]
     return frequency, divider_ratio(waves, start, stop, setup.vdd)
 
 
@@ -167,14 +276,9 @@ def divider_ratio(waves, start, stop, vdd):
     return sum(counts) / len(counts)
 
 
-def divider_fmax(setup, top):
-    """Highest clock the divider counts by 16, from just under the oscillator's top in steps of 8 %.
-
-    Near its limit the divider passes some frequencies above one that it fails (at tt it drops a
-    count at 3.2 and 3.4 GHz and not at 3.3 GHz), so the first failure ends the sweep."""
+def divider_counts(setup, name, frequencies, step):
+    """Whether the divider counts by 16 at each clock frequency, in one transient that steps up through them."""
     vdd = setup.vdd
-    # up to 2.45 times the top: at ss the divider still counts at 1.8 times
-    frequencies = [0.9 * top * 1.08 ** step for step in range(14)]
     # 8 cycles to settle, then 32, which always hold one whole feedback period
     settle, cycles = 8, 40
     times, level, points = 0.0, 0, ["0 0"]
@@ -186,7 +290,7 @@ def divider_fmax(setup, top):
             times += half
             level ^= 1
             points += [f"{times:.6g} {vdd * (1 - level):.4g}", f"{times + 0.15 * half:.6g} {vdd * level:.4g}"]
-        windows.append((frequency, start + settle / frequency, times))
+        windows.append((start + settle / frequency, times))
     body = [
         supplies(vdd),
         f"vclock clock_src 0 pwl({' '.join(points)})",
@@ -198,19 +302,39 @@ def divider_fmax(setup, top):
         "cw_fb fb VSS 6f",
         CLOCK_DRIVER,
     ]
-    step = 1 / (30 * frequencies[-1])
-    waves = simulate(setup, "divider", "\n".join(body), ["v(ck)", "v(fb)"], stop=times + 2e-9, step=step)
+    waves = simulate(setup, name, "\n".join(body), ["v(ck)", "v(fb)"], stop=times + 2e-9, step=step)
     ck = measure.crossings(waves["time"], waves["v(ck)"], vdd / 2, "rise")
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
-    best = 0.0
-    for frequency, start, stop in windows:
+    passed = []
+    for start, stop in windows:
         try:
             counts = cycles_per_feedback(ck, fb, start, stop)
         except measure.MeasureError:
+            counts = []
+        passed.append(bool(counts) and all(count == N for count in counts))
+    return passed
+
+
+def divider_fmax(setup, top):
+    """Highest clock the divider counts by 16, from just under the oscillator's top in steps of 8 %.
+
+    Near its limit the divider passes some frequencies above one that it fails (at tt it drops a
+    count at 3.2 and 3.4 GHz and not at 3.3 GHz), so the first failure ends the sweep."""
+    # up to 2.45 times the top: at ss the divider counts up to 1.67 times
+    frequencies = [0.9 * top * 1.08 ** step for step in range(14)]
+    # The divider fails on its gate delays, so both parts keep the step that suits the top of the
+    # sweep. A step set by each part's own top let it count at tt one step above where it fails. The
+    # upper part runs only where the lower one passes throughout (at ss).
+    step = 1 / (30 * frequencies[-1])
+    best = 0.0
+    for name, part in (("divider", frequencies[:9]), ("divider_high", frequencies[9:])):
+        passed = divider_counts(setup, name, part, step)
+        for frequency, counted in zip(part, passed):
+            if not counted:
+                break
+            best = frequency
+        if not all(passed):
             break
-        if any(count != N for count in counts):
-            break
-        best = frequency
     if best == 0.0:
         raise BenchError(f"the divider does not count at {frequencies[0] / 1e9:.3g} GHz, the bottom of its sweep")
     if best == frequencies[-1]:
@@ -219,8 +343,19 @@ def divider_fmax(setup, top):
 
 
 def drift_step(frequency):
-    steps = max(DRIFT_STEPS_PER_CYCLE, math.ceil(1 / (frequency * DRIFT_STEP_MAX))) + 0.5
-    return 1 / (steps * frequency)
+    steps = max(DRIFT_STEPS_PER_CYCLE, math.ceil(1 / (frequency * DRIFT_STEP_MAX))) + DRIFT_FRACTION
+    return (1 + DRIFT_STRETCH / steps ** 2) / (steps * frequency)
+
+
+def beat_fraction(frequency, step):
+    """Fraction of a step by which the ring's cycle exceeds a whole number of steps."""
+    steps = 1 / (frequency * step)
+    return steps - math.floor(steps)
+
+
+def beat_free(fraction):
+    """Whether a cycle's fraction of a step stays clear of the whole and half numbers."""
+    return DRIFT_BEAT_MARGIN <= fraction <= 1 - DRIFT_BEAT_MARGIN and abs(fraction - 0.5) >= DRIFT_HALF_MARGIN
 
 
 def drift_trace(setup, before, code, volts, frequency):
@@ -229,25 +364,46 @@ def drift_trace(setup, before, code, volts, frequency):
     first, last = (change + ns * 1e-9 for ns in DRIFT_NS)
     body = ring_deck(setup, [(0.0, volts)], [(0.0, before), (change, code)], "input")
     # Fixed steps: with ngspice's own step control at this size the steps wander and the window
-    # frequencies scatter by about 100 ppm. Checked against 20 ps steps by hand.
+    # frequencies scatter by about 100 ppm.
     body.append(".option trtol=1000")
     name = f"drift_{code}_{volts:.2f}"
-    waves = simulate(setup, name, "\n".join(body), ["v(xvco.r1)"], stop=last + 1e-9, step=drift_step(frequency))
+    step = drift_step(frequency)
+    waves = simulate(setup, name, "\n".join(body), ["v(xvco.r1)"], stop=last + 1e-9, step=step)
     # ck's edges fall between these steps, so the edges are read on a ring node
     edges = measure.crossings(waves["time"], waves["v(xvco.r1)"], setup.vdd / 2, "rise")
-    return drift_ppm(window_frequencies(edges, first, last, DRIFT_WINDOW_NS * 1e-9))
+    frequencies = window_frequencies(edges, first, last, DRIFT_WINDOW_NS * 1e-9)
+    fraction = beat_fraction(frequencies.mean(), step)
+    print(f"info: {name}: {frequencies.mean() / 1e6:.2f} MHz under {step * 1e12:.1f} ps steps, "
+          f"{1 / (frequencies.mean() * step):.2f} steps a cycle", file=sys.stderr)
+    if not beat_free(fraction):
+        raise BenchError(f"{name}: the ring's cycle held {1 / (frequencies.mean() * step):.2f} steps, too close to a whole "
+                         "or half number, so its windows beat against the steps")
+    return drift_ppm(frequencies)
 
 
-def drift_figures(setup, curves):
+def drift_speeds(setup):
+    """Frequencies of the drift traces' bands at the window's ends, to set their steps."""
+    points = [(8, WINDOW[0]), (8, WINDOW[1]), (0, WINDOW[1]), (0, WINDOW[0]),
+              (7, WINDOW[0]), (7, WINDOW[1]), (15, WINDOW[1]), (15, WINDOW[0])]
+    counts = [LIGHT_COUNT_NS if code < 8 else HEAVY_COUNT_NS for code, _ in points]
+    # with 40 ps steps band 0 read 0.8 % slow, which put its trace at tt on a half step
+    sweep = paced_sweep(setup, "drift_speeds", points, counts)
+    return {(code, volts): frequency for code, volts, frequency, *_ in sweep}
+
+
+def drift_figures(setup, speed):
     """Drift of codes 0, 7, 8 and 15 at both window ends after the changes that move the most plates."""
     figures = {}
     for volts in WINDOW:
-        speed = {code: dict(curve)[volts] for code, curve in curves.items()}
         for before, code in DRIFT_CHANGES:
-            spread = drift_trace(setup, before, code, volts, speed[code])
+            spread = drift_trace(setup, before, code, volts, speed[(code, volts)])
             figures[f"vco_drift_code{code}_{volts:.2f}".replace(".", "v") + "_ppm"] = spread
     figures["vco_drift_ppm"] = max(figures.values())
     return figures
+
+
+def run_drift(setup):
+    return drift_figures(setup, drift_speeds(setup))
 
 
 def run_osc(setup):

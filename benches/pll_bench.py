@@ -19,6 +19,7 @@ BENCHES = {
     "loop": ("loop", "run_loop", True),
     "pfdcp": ("pump", "run_pfdcp", False),
     "osc": ("oscillator", "run_osc", False),
+    "drift": ("oscillator", "run_drift", False),
     "temperature": ("crossings", "run_temperature_case", False),
 }
 

@@ -143,3 +143,88 @@ def test_one_lost_count_is_seen():
 def test_divider_count_of_garbled_input_fails(ck, fb, start, stop):
     with pytest.raises(MeasureError):
         cycles_per_feedback(ck, fb, start, stop)
+
+
+# drift steps and counting times
+
+from common import BenchError  # noqa: E402
+from oscillator import (beat_free, beat_fraction, cycles_count, drift_step, expected_speed, light_count_ns,  # noqa: E402
+                        settle_ns)
+
+
+def test_drift_step_follows_the_band():
+    # 20.6 steps a cycle for the fast bands, no step over 80 ps for the slow ones
+    assert drift_step(1e9) == pytest.approx(1 / 20.618e9, rel=0.01)
+    assert drift_step(2e9) == pytest.approx(drift_step(1e9) / 2, rel=1e-9)
+    assert drift_step(250e6) == pytest.approx(1 / (50.618 * 250e6), rel=0.01)
+    assert drift_step(250e6) <= 80e-12
+
+
+def test_ring_stretched_by_the_step_lands_on_the_golden_fraction():
+    for frequency in (1.7e9, 1e9, 600e6, 250e6):
+        steps = 1 / (frequency * drift_step(frequency))
+        stretch = 0.025 * (10.5 / steps) ** 2
+        assert beat_fraction(frequency / (1 + stretch), drift_step(frequency)) == pytest.approx(0.618, abs=0.01)
+
+
+@pytest.mark.parametrize("steps, fraction", [(10.5, 0.5), (10.25, 0.25), (10.75, 0.75), (9.9, 0.9), (11.1, 0.1)])
+def test_beat_fraction_of_known_steps(steps, fraction):
+    assert beat_fraction(1e9, 1 / (steps * 1e9)) == pytest.approx(fraction, abs=1e-6)
+
+
+def test_counting_time_in_cycles():
+    assert cycles_count(400e6, 4) == pytest.approx(10.0)
+    assert cycles_count(200e6, 4) == pytest.approx(20.0)
+    assert cycles_count(2e9, 4) == 6.0
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1e9, None, float("nan")])
+def test_counting_time_without_a_frequency_fails(frequency):
+    with pytest.raises((BenchError, TypeError)):
+        cycles_count(frequency, 4)
+
+
+def bands(offset, slope, codes, volts=(0.45, 1.25)):
+    return {code: [(v, 1 / (offset * v + slope * code)) for v in volts] for code in codes}
+
+
+def test_heavy_band_from_the_light_bands():
+    curves = {**bands(1e-9, 0.2e-9, range(8)), **{code: [] for code in range(8, 16)}}
+    assert expected_speed(curves, 15, 0.45) == pytest.approx(1 / (0.45e-9 + 3e-9), rel=1e-6)
+    assert expected_speed(curves, 8, 1.25) == pytest.approx(1 / (1.25e-9 + 1.6e-9), rel=1e-6)
+    assert expected_speed(curves, 15, 0.45) < expected_speed(curves, 8, 0.45)
+
+
+def test_heavy_band_needs_two_light_bands():
+    with pytest.raises(BenchError):
+        expected_speed({0: [(0.45, 1e9)], 1: [], 15: []}, 15, 0.45)
+    with pytest.raises(BenchError):
+        expected_speed(bands(1e-9, 0.2e-9, range(8)), 15, 0.85)
+
+
+def test_heavy_band_that_extrapolates_to_no_period_fails():
+    # light bands that get faster with code
+    with pytest.raises(BenchError):
+        expected_speed(bands(1e-9, -0.2e-9, range(4)), 15, 0.45)
+
+
+def test_light_counts_shrink_with_the_band_down_to_the_floor():
+    assert light_count_ns(7) == pytest.approx(10.0)
+    assert light_count_ns(5) == pytest.approx(10.0 * 2.0 / 2.4)
+    assert light_count_ns(0) == 6.0
+    assert [light_count_ns(code) for code in range(8)] == sorted(light_count_ns(code) for code in range(8))
+
+
+@pytest.mark.parametrize("before, after, wait", [
+    (7, 2, 40.0), (1, 0, 40.0), (6, 4, 20.0), (15, 9, 20.0), (4, 6, 6.0), (0, 15, 6.0), (5, 5, 6.0),
+])
+def test_wait_after_a_band_change_follows_the_slowest_plate_turned_off(before, after, wait):
+    assert settle_ns(before, after) == wait
+
+
+@pytest.mark.parametrize("fraction, free", [
+    (0.618, True), (0.382, True), (0.25, True), (0.75, True),
+    (0.5, False), (0.52, False), (0.47, False), (0.05, False), (0.95, False), (0.0, False),
+])
+def test_beat_free_fractions(fraction, free):
+    assert beat_free(fraction) is free
