@@ -44,7 +44,7 @@ DRIFT_STEP_MAX = 80e-12
 DRIFT_FRACTION = (math.sqrt(5) - 1) / 2
 DRIFT_STRETCH = 0.025 * 10.5 ** 2
 DRIFT_BEAT_MARGIN = 0.2
-DRIFT_HALF_MARGIN = 0.04
+DRIFT_HALF_MARGIN = 0.02
 
 # Counting time of a point, in cycles of its expected frequency. Three cycles hold three rising edges
 # at any phase, and the heavy bands' expected frequency, from the light bands, was up to 4 % high.
@@ -342,8 +342,8 @@ def divider_fmax(setup, top):
     return best
 
 
-def drift_step(frequency):
-    steps = max(DRIFT_STEPS_PER_CYCLE, math.ceil(1 / (frequency * DRIFT_STEP_MAX))) + DRIFT_FRACTION
+def drift_step(frequency, limit=DRIFT_STEP_MAX):
+    steps = max(DRIFT_STEPS_PER_CYCLE, math.ceil(1 / (frequency * limit))) + DRIFT_FRACTION
     return (1 + DRIFT_STRETCH / steps ** 2) / (steps * frequency)
 
 
@@ -358,17 +358,28 @@ def beat_free(fraction):
     return DRIFT_BEAT_MARGIN <= fraction <= 1 - DRIFT_BEAT_MARGIN and abs(fraction - 0.5) >= DRIFT_HALF_MARGIN
 
 
-def drift_trace(setup, before, code, volts, frequency):
-    """Spread of the ring's frequency from 50 ns to 2 us after the band changes from before to code."""
+def cut_steps(times, start, stop, step):
+    """Steps between start and stop that ngspice took shorter than half the fixed step."""
+    inside = times[(times >= start) & (times <= stop)]
+    return int(np.count_nonzero(np.diff(inside) < 0.5 * step))
+
+
+def drift_trace(setup, before, code, volts, frequency, limit=DRIFT_STEP_MAX):
+    """Spread of the ring's frequency from 50 ns to 2 us after the band changes from before to code,
+    and whether ngspice cut the trace's steps."""
     change = RING_START + (WARMUP_NS + (PLATE_SETTLE_NS if bits_off(15, before) else 0.0)) * 1e-9
     first, last = (change + ns * 1e-9 for ns in DRIFT_NS)
     body = ring_deck(setup, [(0.0, volts)], [(0.0, before), (change, code)], "input")
     # Fixed steps: with ngspice's own step control at this size the steps wander and the window
     # frequencies scatter by about 100 ppm.
     body.append(".option trtol=1000")
-    name = f"drift_{code}_{volts:.2f}"
-    step = drift_step(frequency)
+    name = f"drift_{code}_{volts:.2f}" + ("" if limit == DRIFT_STEP_MAX else "_short")
+    step = drift_step(frequency, limit)
     waves = simulate(setup, name, "\n".join(body), ["v(xvco.r1)"], stop=last + 1e-9, step=step)
+    cut = cut_steps(waves["time"], change + 1e-9, last, step)
+    if cut:
+        print(f"info: {name}: ngspice cut {cut} steps", file=sys.stderr)
+        return None, cut
     # ck's edges fall between these steps, so the edges are read on a ring node
     edges = measure.crossings(waves["time"], waves["v(xvco.r1)"], setup.vdd / 2, "rise")
     frequencies = window_frequencies(edges, first, last, DRIFT_WINDOW_NS * 1e-9)
@@ -378,7 +389,7 @@ def drift_trace(setup, before, code, volts, frequency):
     if not beat_free(fraction):
         raise BenchError(f"{name}: the ring's cycle held {1 / (frequencies.mean() * step):.2f} steps, too close to a whole "
                          "or half number, so its windows beat against the steps")
-    return drift_ppm(frequencies)
+    return drift_ppm(frequencies), 0
 
 
 def drift_speeds(setup):
@@ -393,10 +404,18 @@ def drift_speeds(setup):
 
 def drift_figures(setup, speed):
     """Drift of codes 0, 7, 8 and 15 at both window ends after the changes that move the most plates."""
-    figures = {}
+    # At ff ngspice cut hundreds of 76 ps steps on the edges, and the irregular steps scattered
+    # code 7 at 0.45 V by 243 ppm against 5 ppm with 40 ps. Such a trace runs again with half the
+    # limit, and so do the traces after it.
+    figures, limit = {}, DRIFT_STEP_MAX
     for volts in WINDOW:
         for before, code in DRIFT_CHANGES:
-            spread = drift_trace(setup, before, code, volts, speed[(code, volts)])
+            spread, cut = drift_trace(setup, before, code, volts, speed[(code, volts)], limit)
+            if cut:
+                limit = DRIFT_STEP_MAX / 2
+                spread, cut = drift_trace(setup, before, code, volts, speed[(code, volts)], limit)
+            if cut:
+                raise BenchError(f"ngspice cut {cut} steps of code {code} at {volts} V under steps of {limit * 1e12:.0f} ps at most")
             figures[f"vco_drift_code{code}_{volts:.2f}".replace(".", "v") + "_ppm"] = spread
     figures["vco_drift_ppm"] = max(figures.values())
     return figures

@@ -148,7 +148,7 @@ def test_divider_count_of_garbled_input_fails(ck, fb, start, stop):
 # drift steps and counting times
 
 from common import BenchError  # noqa: E402
-from oscillator import (beat_free, beat_fraction, cycles_count, drift_step, expected_speed, light_count_ns,  # noqa: E402
+from oscillator import (beat_free, beat_fraction, cut_steps, cycles_count, drift_step, expected_speed, light_count_ns,  # noqa: E402
                         settle_ns)
 
 
@@ -224,7 +224,17 @@ def test_wait_after_a_band_change_follows_the_slowest_plate_turned_off(before, a
 
 @pytest.mark.parametrize("fraction, free", [
     (0.618, True), (0.382, True), (0.25, True), (0.75, True),
-    (0.5, False), (0.52, False), (0.47, False), (0.05, False), (0.95, False), (0.0, False),
+    (0.5, False), (0.51, False), (0.49, False), (0.53, True), (0.05, False), (0.95, False), (0.0, False),
 ])
 def test_beat_free_fractions(fraction, free):
     assert beat_free(fraction) is free
+
+
+def test_cut_steps_are_counted_inside_the_trace_only():
+    step = 80e-12
+    times = step * np.arange(1250)
+    assert cut_steps(times, 1e-9, 90e-9, step) == 0
+    # two extra points make two short steps and shorten a third to 0.6 of a step
+    cut = np.sort(np.concatenate([times, step * np.array([625.2, 625.4, 1200.2])]))
+    assert cut_steps(cut, 1e-9, 90e-9, step) == 2
+    assert cut_steps(cut, 1e-9, 40e-9, step) == 0
