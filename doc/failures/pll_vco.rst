@@ -59,15 +59,28 @@ steady heavy band scattered by 2000 ppm from window to window with 190 ps steps 
 0.45 V), because each edge fell between two steps. The traces are read on the ring node ``r1``
 instead. The windows also beat against the steps: at ff, code 7 at 0.45 V read 576 ppm with
 65 ps steps, in a pattern that repeats every three windows, and at ss, code 0 at 0.45 V read
-645 ppm with 40 ps steps, 24.0 to a cycle, in a swing that repeats every 650 ns. The steps are now
-at least 20 a cycle and no longer than 40 ps, and a cycle always holds a whole number of them and a
-half. The trace at ss then reads 70 ppm, all of it in the first window after the change, against
-74 ppm with 20 ps steps under ngspice's own step control, and the one at ff reads 2 ppm.
+645 ppm with 40 ps steps, 24.0 to a cycle, in a swing that repeats every 650 ns. The steps were then
+set to at least 20 a cycle and no longer than 40 ps, with a whole number of them and a half in a
+cycle. The trace at ss then read 70 ppm, all of it in the first window after the change, against
+74 ppm with 20 ps steps under ngspice's own step control, and the one at ff read 2 ppm. The steps
+that the bench ``drift`` takes now are given under "Drift after a band change" below.
 
 At ff the divider's input stage and the buffer, drawn as whole inverters, switched so fast that
 ngspice cut its steps on every edge and a drift trace cost four times as much. Where the divider
 is not needed, ``ck`` now drives the same gates with their drains on the other rail, which moves
 the top of the lightest band by under 0.1 % against the real divider and buffer.
+
+At ss and -40 C code 15 runs at 127 MHz at 0.45 V (7.9 ns a cycle), and the sweep of the heavy
+bands, which counted 15 ns a point, found only two rising edges in a window there. The counts now
+follow the bands' speed. Each heavy point is counted for four cycles of the frequency that the light
+bands predict, with the period taken as linear in the code (4 % fast at most at tt), and the top
+with the divider for 34 cycles of band 0 at 1.25 V, so that a whole feedback cycle always falls
+inside. The light bands have no such prediction. Their counts fall with the code from 10 ns at code
+7, and a sweep in which some point holds fewer than three cycles runs once more with every count set
+to four of that point's cycles. At ss and -40 C the light sweep needs that second run. The
+oscillator's part of bench blocks then takes 187 s of CPU, against 117, 133 and 139 s at tt, ss and
+ff (``signoff sim signoff/pll.toml blocks`` at each corner, and at ss with ``--at temp=-40 --at
+vdd=1.71``, 2026-12-21, schematic).
 
 Scratch decks must start ngspice with signoff's settings (``set ngbehavior=hsa``). Without them
 the instance's ``m=1`` that the kit's xschem symbol writes on res_xhigh_po overrides the model's
@@ -182,3 +195,76 @@ at twice the diode's, band 0 spanned only 29.4 % at ss (1191 to 1541 MHz). The f
 (MNM) is now 1.6 times the diode's, which widens band 0 at ss to 38.4 % (1048 to 1451 MHz). The
 cell with floating plates spanned 32.6 % there.
 
+
+Drift after a band change
+-------------------------
+
+The bench ``drift`` gives the spread of the ring's frequency over 50 ns windows from 50 ns to 2 us
+after a band change (``vco_drift_ppm``). It runs the four changes that move the most plates (15 to
+0, 8 to 7, 7 to 8 and 14 to 15) at both ends of the control window, with the bias and the gate
+stand-ins on ``ck``, and prints each trace's spread as well. A short sweep of its own gives each
+band's frequency, from which the trace's step is set. The figures below come from ``signoff sim
+signoff/pll.toml drift`` at each corner on 2026-12-21 (schematic), on a machine shared with other
+runs, where the CPU time of one deck varied by up to 30 % between repeats.
+
+=========================  =======  =======  =======
+Spread (ppm)               tt       ss       ff
+=========================  =======  =======  =======
+Code 0, 0.45 V (from 15)   17.5     75.2     8.0
+Code 7, 0.45 V (from 8)    13.0     7.9      3.8
+Code 8, 0.45 V (from 7)    16.1     19.3     4.3
+Code 15, 0.45 V (from 14)  5.8      4.8      3.9
+Code 0, 1.25 V (from 15)   9.4      52.4     3.1
+Code 7, 1.25 V (from 8)    8.0      6.2      1.2
+Code 8, 1.25 V (from 7)    6.1      14.6     1.0
+Code 15, 1.25 V (from 14)  6.2      5.5      4.4
+vco_drift_ppm              17.5     75.2     8.0
+CPU of the bench           910 s    828 s    1576 s
+=========================  =======  =======  =======
+
+At ss nearly all of the drift of code 0 falls in the first window after the change.
+
+Each trace runs with fixed trap steps, at least 20 a cycle and none over 80 ps, with a whole number
+of them and the golden fraction (0.618) to the ring's cycle as it runs under them. Long steps
+stretch the cycle (by about 2.5 % at 10.5 steps a cycle, falling with the square of the steps), so
+the step is set from the expected frequency less that stretch. The short sweep runs with 20 ps
+steps, because with 40 ps it read band 0 0.8 % slow, which put that trace at tt on a half step
+(20.50 a cycle). A trace whose cycle lands within 0.2 of a step of a whole number, or within 0.02
+of a half, stops the bench with an error.
+
+The traces of code 0 run at 20.6 steps a cycle, close to the earlier rule, and take 35 % to 40 % of
+the bench's CPU at tt and ss. The others reach the 80 ps limit there, which takes 40 % to 50 % off
+their cost against the earlier 40 ps. At ff, though, ngspice cut hundreds of those steps on the
+edges (none at tt and ss), and the irregular steps scattered code 7 at 0.45 V by 243 ppm. A trace
+whose steps were cut therefore runs again with 40 ps at most, and so do the traces after it, which
+makes the bench dearer at ff than the eight traces of the earlier rule were. The table compares code 7 at 0.45 V with the
+40 ps steps and half-step fraction of the earlier rule, both runs from the same deck on the same
+day. At ff the bench's trace is the second run, after 129 s on the cut 76 ps steps.
+
+======  =======================  ======  =====  ======================  ======  =====
+Corner  Bench steps              Spread  CPU    Earlier rule            Spread  CPU
+======  =======================  ======  =====  ======================  ======  =====
+tt      78.0 ps, 29.65 a cycle   13.0    65 s   39.5 ps, 58.3 a cycle   7.4     106 s
+ss      78.4 ps, 35.64 a cycle   7.9     64 s   39.7 ps, 70.3 a cycle   11.6    125 s
+ff      39.2 ps, 49.63 a cycle   3.8     186 s  39.5 ps, 49.3 a cycle   5.2     180 s
+======  =======================  ======  =====  ======================  ======  =====
+
+Spreads are in ppm. A half step, as in the earlier rule, gives a phase pattern that repeats every
+two cycles, and any error in the expected stretch makes that pattern drift slowly. With it, code 7
+at 0.45 V read 28.8 ppm at tt (29.51 steps a cycle, 78.4 ps) and 36.0 ppm at ss (35.50 steps a
+cycle), in swings that repeat every 100 to 500 ns. At ss the same deck read 11.8 ppm with 35.62
+steps a cycle. Scatter only adds to a trace's spread, so what remains makes the figure err high.
+
+Longer steps were tried first, to fit the bench into 360 s of CPU a corner, and failed. With 10.5
+steps a cycle the traces at tt read up to 483 ppm (code 15 at 0.45 V, against 4 ppm with 40 ps
+steps) in swings that repeat every 300 ns for the heavy bands and every 1.7 us for code 0 at 1.25 V
+(94 ppm). The ring's simulated cycle depends on where its edges fall between the steps, and with a
+cycle close to a whole number and a half of steps that phase pattern drifts slowly, so the error
+changes from window to window. Traces of 800 ns hide the slow swings. Crossings read with cubic
+rather than linear interpolation gave the same swings, so they come from the simulated ring and
+not from the reading. On code 15 at 0.45 V a fraction of 0.618 instead of 0.5 turned the swing
+into 209 ppm of scatter, 29.9 steps a cycle (nearly whole) gave a swing of 199 ppm, and 49.3 steps
+a cycle at 84 ps gave 5.6 ppm, which set the 80 ps limit. Gear integration at 8.5 steps a cycle
+read code 0 at 1.25 V as well as trap at 20.5 over 400 ns, but it took only 11 % fewer Newton
+iterations than trap at 10.5, and at 6.5 steps a cycle it pulled the ring onto the step grid
+(exactly 6.000 steps a cycle). Device bypass scattered the windows by 3300 ppm.
