@@ -237,9 +237,9 @@ the bench's CPU at tt and ss. The others reach the 80 ps limit there, which take
 their cost against the earlier 40 ps. At ff, though, ngspice cut hundreds of those steps on the
 edges (none at tt and ss), and the irregular steps scattered code 7 at 0.45 V by 243 ppm. A trace
 whose steps were cut therefore runs again with 40 ps at most, and so do the traces after it, which
-makes the bench dearer at ff than the eight traces of the earlier rule were. The table compares code 7 at 0.45 V with the
-40 ps steps and half-step fraction of the earlier rule, both runs from the same deck on the same
-day. At ff the bench's trace is the second run, after 129 s on the cut 76 ps steps.
+makes the bench dearer at ff than the eight traces of the earlier rule were. The table compares code
+7 at 0.45 V with the 40 ps steps and half-step fraction of the earlier rule, both runs from the same
+deck on the same day. At ff the bench's trace is the second run, after 129 s on the cut 76 ps steps.
 
 ======  =======================  ======  =====  ======================  ======  =====
 Corner  Bench steps              Spread  CPU    Earlier rule            Spread  CPU
