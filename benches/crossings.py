@@ -272,7 +272,10 @@ FIGURES = {
         ("mon_margin_late_ps_62", "min", 150, "plan"),
         ("mon_margin_early_ps_31", "min", 150, "plan"),
         ("mon_margin_late_ps_31", "min", 150, "plan"),
-        ("vco_drift_ppm", "magnitude", 300, "aim, where printed"),
+        ("bench_cpu_s", "info", None, ""),
+    ],
+    "drift": [
+        ("vco_drift_ppm", "magnitude", 300, "aim"),
         ("bench_cpu_s", "info", None, ""),
     ],
     "pfdcp": [
@@ -289,7 +292,7 @@ FIGURES = {
         ("bench_cpu_s", "info", None, ""),
     ],
 }
-OPTIONAL = {"vco_drift_ppm"} | {f"temp_{target}_{chosen}_vctrl_v" for target in (500, 1000) for chosen in ("cold_to_hot", "hot_to_cold")}
+OPTIONAL = {f"temp_{target}_{chosen}_vctrl_v" for target in (500, 1000) for chosen in ("cold_to_hot", "hot_to_cold")}
 DIVIDER_TOLERANCE = 0.1
 
 

@@ -16,20 +16,6 @@ xp2 vss fb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 xn2 vdd fb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 .ends"""
 
-# the monitor's input gates, for the phase run only
-MONITOR_INPUT = """.subckt monitor_input q0 q1 q2 q3 ref vdd vss
-xpr vss ref vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-xnr vdd ref vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
-xp0 vss q0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15
-xn0 vdd q0 vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
-xp1 vss q1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15
-xn1 vdd q1 vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
-xp2 vss q2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15
-xn2 vdd q2 vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
-xp3 vss q3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=0.15
-xn3 vdd q3 vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
-.ends"""
-
 # KLU gives the same waveforms as the default solver in two thirds of the CPU time. At ff the
 # operating point fails gmin and source stepping and ends in ngspice's transient operating point
 # anyway, so we go there at once, which saves about 20 s a run.
@@ -38,11 +24,12 @@ OPTIONS = ".options klu gminsteps=0 srcsteps=0"
 # Reference offsets from the feedback edge, in oscillator periods, one a reference cycle. The
 # first cycle sits on the edge and gives the locked word. Each sweep crosses the window's edge in
 # steps of 1/20, with the points placed where that edge falls at tt, ss, ff and their crossings.
-# The early edge at 62.5 MHz lies 410 ps out at tt and 430 ps at ff, so that sweep has a third
-# point. A sweep that leaves the locked word at once or never fails, and then these need moving.
+# At ss, -40 C and 1.71 V both edges come about 50 ps nearer (100 ps at 31.25 MHz), and the early
+# edge at 62.5 MHz lies 410 ps out at tt and 430 ps at ff. A sweep that leaves the locked word at
+# once or never fails, and then these need moving.
 SWEEPS = {
-    62.5e6: {"late": [0.35, 0.40], "early": [0.35, 0.40, 0.45]},
-    31.25e6: {"late": [0.40, 0.45], "early": [0.45, 0.50]},
+    62.5e6: {"late": [0.30, 0.35, 0.40], "early": [0.30, 0.35, 0.40, 0.45]},
+    31.25e6: {"late": [0.35, 0.40, 0.45], "early": [0.40, 0.45, 0.50]},
 }
 STEP_TOLERANCE = 1.2
 
@@ -59,9 +46,8 @@ def schedule(fref):
     return offsets, segments
 
 
-def monitor_deck(setup, fref, full=True):
-    """The divider, receiver and monitor clocked at N times fref from a clock source, or with the
-    monitor's input gates in place of the monitor."""
+def monitor_deck(setup, fref):
+    """The divider, receiver and monitor clocked at N times fref from a clock source."""
     vdd = setup.vdd
     ck_half = 0.5 / (N * fref)
     deck = [
@@ -80,22 +66,19 @@ def monitor_deck(setup, fref, full=True):
         CLOCK_DRIVER,
         DETECTOR_INPUT,
         OPTIONS,
+        logic("mon_en", 1, vdd),
+        "xmon q0 q1 q2 q3 ref_clk mon_en mon_hit w0 w1 w2 w3 VDDD VSS pll_mon",
     ]
-    if full:
-        deck += [
-            logic("mon_en", 1, vdd),
-            "xmon q0 q1 q2 q3 ref_clk mon_en mon_hit w0 w1 w2 w3 VDDD VSS pll_mon",
-        ]
-    else:
-        deck += ["xmon q0 q1 q2 q3 ref_clk VDDD VSS monitor_input", MONITOR_INPUT]
     return deck
 
 
 def monitor_phase(setup, fref, receiver):
-    """Source time of the reference edge that lands on the first feedback edge, from the divider with
-    the monitor's input gates. The monitor run checks that its feedback edges are regular and that
-    its first reference edge lands on one."""
-    quiet = monitor_deck(setup, fref, full=False) + ["vref ref_src 0 0"]
+    """Source time of the reference edge that lands on the first feedback edge. The monitor run checks
+    that its feedback edges are regular and that its first reference edge lands on one.
+
+    The deck is the monitor run's own with the reference held low. With the monitor's input gates in
+    its place, the operating point at ss, -40 C and 1.71 V left the divider half a count apart."""
+    quiet = monitor_deck(setup, fref) + ["vref ref_src 0 0"]
     waves = simulate(setup, f"monitor_phase_{fref / 1e6:.2f}", "\n".join(quiet), ["v(fb)"], stop=1.1 / fref,
                      step=STEP_PER_CYCLE / (N * fref))
     fb = measure.crossings(waves["time"], waves["v(fb)"], setup.vdd / 2, "rise")

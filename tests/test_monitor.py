@@ -10,9 +10,9 @@ from monitor import schedule, window_figures  # noqa: E402
 
 PERIOD = 1e-9
 LOCKED = 0b0110
-# on the edge, late 0.35 and 0.40, early 0.35, 0.40 and 0.45
-HITS_62 = [1, 0, 1, 1, 0, 1]
-WORDS_62 = [LOCKED, LOCKED, 0b0111, LOCKED, LOCKED, 0b0010]
+# on the edge, late 0.30, 0.35 and 0.40, early 0.30, 0.35, 0.40 and 0.45
+HITS_62 = [1, 0, 0, 1, 1, 0, 0, 1]
+WORDS_62 = [LOCKED, LOCKED, LOCKED, 0b0111, LOCKED, LOCKED, LOCKED, 0b0010]
 
 
 def trace_for(fref=62.5e6, hits=HITS_62, words=WORDS_62, error=2e-12):
@@ -30,10 +30,10 @@ def trace_for(fref=62.5e6, hits=HITS_62, words=WORDS_62, error=2e-12):
 
 def test_schedule_starts_on_the_edge_and_sweeps_late_then_early():
     offsets, segments = schedule(62.5e6)
-    assert offsets == [0.0, 0.35, 0.40, -0.35, -0.40, -0.45]
-    assert segments == {"late": (1, 3), "early": (3, 6)}
+    assert offsets == [0.0, 0.30, 0.35, 0.40, -0.30, -0.35, -0.40, -0.45]
+    assert segments == {"late": (1, 4), "early": (4, 8)}
     offsets, segments = schedule(31.25e6)
-    assert offsets == [0.0, 0.40, 0.45, -0.45, -0.50]
+    assert offsets == [0.0, 0.35, 0.40, 0.45, -0.40, -0.45, -0.50]
 
 
 def test_schedule_refuses_a_reference_without_a_sweep():
@@ -49,14 +49,14 @@ def test_margins_are_the_last_clean_offsets_on_each_side():
     assert figures["mon_margin_early_ps"] == pytest.approx(402, abs=0.01)
     assert figures["mon_slip_hits_late"] == 1
     assert figures["mon_slip_hits_early"] == 1
-    assert figures["mon_clean_cycles_late"] == 1
-    assert figures["mon_clean_cycles_early"] == 2
+    assert figures["mon_clean_cycles_late"] == 2
+    assert figures["mon_clean_cycles_early"] == 3
     assert figures["mon_locked_hits"] == 0
 
 
 def test_margins_scale_with_the_oscillator_period():
-    words = [LOCKED, LOCKED, 0b0111, LOCKED, 0b0010]
-    figures = window_figures(*trace_for(31.25e6, hits=[1, 0, 1, 1, 1], words=words, error=0.0))
+    words = [LOCKED, LOCKED, LOCKED, 0b0111, LOCKED, LOCKED, 0b0010]
+    figures = window_figures(*trace_for(31.25e6, hits=[1, 0, 0, 1, 1, 0, 1], words=words, error=0.0))
     assert figures["mon_margin_late_ps"] == pytest.approx(800, abs=0.01)
     assert figures["mon_margin_early_ps"] == pytest.approx(900, abs=0.01)
 
@@ -72,31 +72,31 @@ def test_margin_is_the_largest_clean_offset_in_either_order(clean):
 
 
 def test_hits_in_locked_cycles_and_after_the_slip_are_counted():
-    figures = window_figures(*trace_for(hits=[1, 1, 1, 1, 1, 1]))
-    assert figures["mon_locked_hits"] == 2
+    figures = window_figures(*trace_for(hits=[1] * 8))
+    assert figures["mon_locked_hits"] == 4
     assert figures["mon_slip_hits_late"] == 1
     assert figures["mon_slip_hits_early"] == 1
 
 
 def test_a_missed_slip_shows_in_the_slip_hits():
-    figures = window_figures(*trace_for(hits=[1, 0, 0, 1, 0, 1]))
+    figures = window_figures(*trace_for(hits=[1, 0, 0, 0, 1, 0, 0, 1]))
     assert figures["mon_slip_hits_late"] == 0
     assert figures["mon_slip_hits_early"] == 1
 
 
 def test_an_early_sweep_that_leaves_the_word_sooner_gives_the_smaller_margin():
-    words = [LOCKED, LOCKED, 0b0111, LOCKED, 0b0010, 0b0010]
-    figures = window_figures(*trace_for(hits=[1, 0, 1, 1, 1, 0], words=words))
+    words = [LOCKED, LOCKED, LOCKED, 0b0111, LOCKED, LOCKED, 0b0010, 0b0010]
+    figures = window_figures(*trace_for(hits=[1, 0, 0, 1, 1, 0, 1, 0], words=words))
     assert figures["mon_margin_early_ps"] == pytest.approx(352, abs=0.01)
-    assert figures["mon_clean_cycles_early"] == 1
+    assert figures["mon_clean_cycles_early"] == 2
     assert figures["mon_slip_hits_early"] == 1
 
 
 @pytest.mark.parametrize("words", [
-    [LOCKED, LOCKED, LOCKED, LOCKED, LOCKED, 2],  # late never leaves
-    [LOCKED, 7, 7, LOCKED, LOCKED, 2],  # late leaves at once
-    [LOCKED, LOCKED, 7, 2, 2, 2],  # early leaves at once
-    [LOCKED, LOCKED, 7, LOCKED, LOCKED, LOCKED],  # early never leaves
+    [LOCKED, LOCKED, LOCKED, LOCKED, LOCKED, LOCKED, LOCKED, 2],  # late never leaves
+    [LOCKED, 7, 7, 7, LOCKED, LOCKED, LOCKED, 2],  # late leaves at once
+    [LOCKED, LOCKED, LOCKED, 7, 2, 2, 2, 2],  # early leaves at once
+    [LOCKED, LOCKED, LOCKED, 7, LOCKED, LOCKED, LOCKED, LOCKED],  # early never leaves
 ])
 def test_a_sweep_without_a_clean_cycle_and_a_slip_fails(words):
     with pytest.raises(BenchError, match="locked word"):
@@ -105,7 +105,7 @@ def test_a_sweep_without_a_clean_cycle_and_a_slip_fails(words):
 
 def test_a_slip_more_than_a_twentieth_past_the_last_clean_cycle_fails():
     trace, segments, period = trace_for()
-    trace[1] = (0.30e-9, 0, LOCKED)
+    trace[2] = (0.30e-9, 0, LOCKED)
     with pytest.raises(BenchError, match="1/20"):
         window_figures(trace, segments, period)
 

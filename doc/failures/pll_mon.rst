@@ -122,3 +122,19 @@ one run at a time. With a second bench run alongside, the same parts took 102 s 
 at ff, so the CPU time depends on what else the machine runs. The clean cycles per sweep fell from
 3 to 5 to 1 or 2 because the sweeps now start near the edge. Every run gave one slip hit on each
 side and no locked hit.
+
+Phase run on a lighter deck
+---------------------------
+
+For a while the phase run had the monitor's input gates in place of the monitor, to save a few
+seconds. At ss, −40 °C and 1.71 V the operating point of that deck left the divider half a count
+away from the state it reached in the monitor run, so the first reference edge of the monitor
+run fell 7990 ps from the feedback edge and the bench stopped (bench blocks at that crossing,
+2026-12-21). Both runs must start from the same operating point, so the phase run is the monitor
+run's own deck again, with the reference held low and stopped after the first feedback edge.
+
+The sweeps were first placed from tt and ff alone. At ss, −40 °C and 1.71 V the window's edges lie
+about 50 ps nearer at 62.5 MHz (303 ps late, 299 ps early in the crossing run) and 100 ps nearer at
+31.25 MHz, so the late sweep there left the locked word at its first point and the bench stopped.
+Each sweep now starts one step further in (0.30 of a period at 62.5 MHz, 0.35 late and 0.40 early
+at 31.25 MHz), which adds three reference cycles to the two runs.
