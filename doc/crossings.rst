@@ -54,8 +54,8 @@ Crossings
 
 The passives need corners of their own, so ``crossings/pll_crossings.toml`` includes the
 sign-off configuration and adds two corners and the bench ``temperature``. It is kept outside
-``signoff/`` because CI runs every configuration there. The benches ``blocks`` and ``pfdcp`` run
-at each crossing, and ``temperature`` runs at tt, ss, ff, ff at 1.71 V and both passive
+``signoff/`` because CI runs every configuration there. The benches ``blocks``, ``drift`` and
+``pfdcp`` run at each crossing, and ``temperature`` runs at tt, ss, ff, ff at 1.71 V and both passive
 crossings. The mismatch samples of ``pfdcp`` are left to CI (``--samples 0``).
 
 Results
@@ -163,20 +163,25 @@ crossings, 2026-12-21. Rows are the specification's, the other bounds are the pl
 Each pfdcp run took 32 to 41 s of CPU. At ff_hot, ss_low_rc and ff_high_rc every block works and
 meets every row and aim.
 
-The bench ``blocks`` stops at ss_cold in its sweep of the heavy bands, which counts 15 ns a
-point: code 15 there runs at 127 MHz at 0.45 V (7.9 ns a cycle), so a window can hold two rising
-edges, and the bench fails rather than guess. The sweep needs about 24 ns a point to reach this
-crossing. The column "ss_cold, longer counts" comes from a copy of the bench run by hand on the
-same day with 30 ns a point (20 ns for the light bands), and is not part of ``make crossings``.
-The bench ``temperature`` gives the same range from its own band table at ss and −40 °C.
+The bench ``blocks`` first stopped at ss_cold in its sweep of the heavy bands, which counted 15 ns
+a point: code 15 there runs at 127 MHz at 0.45 V (7.9 ns a cycle), so a window could hold two
+rising edges, and the bench fails rather than guess. The column "ss_cold, longer counts" comes
+from a copy of the bench run by hand on the same day with 30 ns a point. The sweeps now count for
+the bands' own speed, and the monitor's sweeps start one step further in, so the bench runs at
+ss_cold. Run there alone afterwards (``signoff sim signoff/pll.toml blocks --corner ss_125C_1v71
+--at temp=-40 --at vdd=1.71``, 2026-12-21, schematic, 286 s of CPU), it gave the same oscillator
+figures as the longer counts (127.2 and 1060.2 MHz, overlap 35.5 %, divider by 16 up to
+2097 MHz, 67 % over the top), a dump offset of 6.4 mV, and monitor margins late / early of
+302 / 299 ps at 62.5 MHz and 700 / 798 ps at 31.25 MHz.
 
-Two results of that run need attention. The highest band reaches 1062 MHz, which meets
+Two results at ss_cold need attention. The highest band reaches 1060 MHz, which meets
 range_high by only 6 % and falls short of the 1.15 GHz that the plan asks of the schematic at ss
 to leave room for the layout, so ss cold and not ss hot is the oscillator's slowest case. The
-drift after a band change reaches 1264 ppm at code 0 and 0.45 V (704 ppm at 1.25 V, 289 ppm at
-code 8), against the 300 ppm aim that every other crossing meets. The held plates may settle more
-slowly in the cold, or the drift trace's fixed time step may beat against the cycle there, and
-which of the two it is has not been shown yet.
+drift after a band change read 1264 ppm at code 0 and 0.45 V (704 ppm at 1.25 V, 289 ppm at
+code 8) in the hand run, against the 300 ppm aim that every other crossing meets. Those traces
+ran with the first drift rule of 40 ps steps and half a step to a cycle, which the oscillator's
+notes show can beat against the cycle, so whether the plates settle more slowly in the cold is
+not shown yet. The bench ``drift`` now belongs to ``make crossings`` as well.
 
 Temperature case
 ----------------

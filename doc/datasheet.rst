@@ -72,17 +72,21 @@ Ports of the analog top
 Results
 -------
 
-The results are tabulated in the project README, with the run that made each figure.
+The rows of the specification are tabulated in the project README, with the run that made each
+figure. Every figure here comes from the schematic, that is the xschem netlists with junction
+areas and estimated wire loads, simulated in ngspice by the benches of ``benches/pll_bench.py``
+as signoff runs them. None is extracted from a layout yet. The real-number model, the logic and
+the jitter estimate are not built yet, so no figure here comes from them.
 
-Each figure comes from the schematic, that is the xschem netlists with junction areas and
-estimated wire loads, simulated in ngspice by the benches of ``benches/pll_bench.py`` as signoff
-runs them. None is extracted from a layout yet. The model column stays empty until the
-real-number model exists, and the jitter row, which will be an estimate, is not computed yet.
+Unless a table says otherwise, its figures come from ``signoff sim signoff/pll.toml BENCH
+--corner C`` run once for each bench, corner and reference on 2026-12-21, one bench at a time
+beside three to five other simulations. CI's clean-clone run of the same benches is summed up in
+the README.
 
-Blocks
-------
+Oscillator and divider
+----------------------
 
-.. list-table:: Block figures, schematic (bench blocks in CI's ``signoff run``, run in a clean clone on 2026-12-20 with .ci/run)
+.. list-table:: Bench blocks, schematic
    :header-rows: 1
 
    * - Figure
@@ -90,53 +94,164 @@ Blocks
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Lowest band, bottom of the window (0.45 V)
-     - 290 MHz
-     - 234 MHz
-     - 349 MHz
+     - 242.8 MHz
+     - 198.2 MHz
+     - 291.1 MHz
    * - Highest band, top of the window (1.25 V)
-     - 1743 MHz
-     - 1474 MHz
-     - 2036 MHz
+     - 1704.7 MHz
+     - 1450.1 MHz
+     - 2002.9 MHz
    * - Least overlap of adjacent bands
-     - 15.4 %
-     - 11.4 %
-     - 22.7 %
+     - 20.0 %
+     - 15.9 %
+     - 26.3 %
+   * - Least step between adjacent bands
+     - 5.7 %
+     - 5.9 %
+     - 5.4 %
+   * - Span of the lightest and heaviest band over the window
+     - 42.8 %, 58.2 %
+     - 38.3 %, 53.7 %
+     - 48.5 %, 66.2 %
    * - Lightest band with vctrl at the supply
-     - 1995 MHz
-     - 1605 MHz
-     - 2483 MHz
+     - 1973 MHz
+     - 1594 MHz
+     - 2476 MHz
    * - Heaviest band with vctrl at ground (ring floor)
-     - 288 MHz
-     - 230 MHz
-     - 348 MHz
-   * - Highest correct divider input (0.25 GHz steps, two-inverter driver)
-     - 3.00 GHz
-     - 2.75 GHz
-     - 4.00 GHz
-   * - Pump dump node against vctrl, worst of 0.45 and 1.25 V
-     - 6.4 mV
-     - 7.6 mV
-     - 6.5 mV
+     - 241 MHz
+     - 193 MHz
+     - 291 MHz
+   * - Highest input that the divider counts by 16
+     - 3.04 GHz
+     - 2.66 GHz
+     - 3.82 GHz
 
 The divider counts by 16 at the top of the lightest band with vctrl at the supply at every
-corner, and its highest correct input is 50 % to 71 % above that top. The ring floor keeps the
-oscillator running when a stopped reference pulls vctrl down.
+corner, with 54 to 67 % to spare. The ring floor keeps the oscillator running when a stopped
+reference pulls vctrl down. The plan asks the schematic for 1.15 GHz at ss, so that the drawn
+oscillator still reaches 1 GHz, and the schematic gives 1.45 GHz there.
 
-The oscillator's figures depend on the state that the off bands' floating MIM plates start
-from: the same bench with the ring started at the operating point instead of by its enable, run
-by hand at tt on 2026-12-20 (schematic), gave 250 MHz, 1685 MHz and 23.2 %. This is open (see the design review, L2).
+A band switch that is off holds its MIM bottom plate at about half of VDDA through a
+res_xhigh_po, gated off while the bit is on. The ring's frequency then no longer depends on how
+it starts: the tuning sweep with the ring started by its enable and with the ring already
+running at the operating point agree within 0.1 % at every point of every corner (the sweep run
+by hand on 2026-12-21). Taking the holds out of the cell slows the top band by 4.8 to 5.9 %.
+
+.. list-table:: Top band (code 0) with the holds and with them taken out, schematic (the tuning sweep run by hand, 2026-12-21)
+   :header-rows: 1
+
+   * - Corner
+     - vctrl
+     - Held plates
+     - Holds taken out
+   * - tt_027C_1v80
+     - 1.25 V
+     - 1704.7 MHz
+     - 1617.5 MHz
+   * - ss_125C_1v71
+     - 1.25 V
+     - 1450.6 MHz
+     - 1380.9 MHz
+   * - ff_n40C_1v89
+     - 1.25 V
+     - 2001.8 MHz
+     - 1884.1 MHz
+
+The bench ``drift`` reads the ring's frequency in 50 ns windows from 50 ns to 2 µs after a band
+change, for the four codes that move the most plates at both ends of the window. The largest
+spread is under a third of the 300 ppm aim.
+
+.. list-table:: Drift after a band change, ppm (bench drift, schematic)
+   :header-rows: 1
+
+   * - Code entered (from)
+     - vctrl
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - 0 (15)
+     - 0.45 V
+     - 17.5
+     - 75.2
+     - 8.0
+   * - 7 (8)
+     - 0.45 V
+     - 13.0
+     - 7.9
+     - 3.8
+   * - 8 (7)
+     - 0.45 V
+     - 16.1
+     - 19.3
+     - 4.3
+   * - 15 (14)
+     - 0.45 V
+     - 5.8
+     - 4.8
+     - 3.9
+   * - 0 (15)
+     - 1.25 V
+     - 9.4
+     - 52.4
+     - 3.1
+   * - 7 (8)
+     - 1.25 V
+     - 8.0
+     - 6.2
+     - 1.2
+   * - 8 (7)
+     - 1.25 V
+     - 6.1
+     - 14.6
+     - 1.0
+   * - 15 (14)
+     - 1.25 V
+     - 6.2
+     - 5.5
+     - 4.4
+
+Pump and detector
+-----------------
+
+The pump steers its current with standard-threshold NMOS, and a replica amplifier holds the dump
+node on vctrl. The static phase error is the skew at the detector's inputs that gives no net pump
+charge in a reference cycle, with vctrl held at 0.45, 0.85 and 1.25 V (bench pfdcp, which holds
+the receiver, detector, pump and filter with their neighbours' loads).
+
+.. list-table:: Pump and detector, schematic (bench blocks and bench pfdcp)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Dump node against vctrl, worse of 0.45 and 1.25 V
+     - 4.9 mV
+     - 6.1 mV
+     - 4.4 mV
+   * - Static phase error at 0.45 / 0.85 / 1.25 V
+     - +9.6 / −18.6 / −29.5 ps
+     - +13.0 / −21.4 / −37.3 ps
+     - +7.2 / −16.6 / −20.4 ps
+   * - Static phase error, worst (limit 150 ps)
+     - 29.5 ps
+     - 37.3 ps
+     - 20.4 ps
+
+The eight seeded mismatch samples of the row ``static_phase_error_mismatch`` (bench pfdcp with
+its samples at tt, 2026-12-21) gave 20.9 to 63.0 ps against the same 150 ps.
 
 Monitor
 -------
 
-The monitor bench lets the reference drift across the sampled count by 1/20 of an oscillator
-period each cycle, starting on the feedback edge, once later and once earlier. The cycles before
-the first hit are locked cycles and give no hit, the crossing of the count boundary gives a hit,
-and the last clean offset is the sample margin on that side. The margins are therefore read in
-steps of 1/20 of an oscillator period (50 ps at 1 GHz, 100 ps at 500 MHz): the window's edge lies
-between the margin and one step beyond it.
+The monitor bench clocks the divider from a source at 16 times the reference and places the
+first reference edge on the feedback edge, which gives the locked word. The reference then steps
+outward, late and then early, in steps of 1/20 of an oscillator period around the window's edge.
+The last cycle that samples the locked word gives the margin on that side, and the first cycle
+that samples another word must give a hit. The window's edge therefore lies between the margin
+and one step beyond it.
 
-.. list-table:: Monitor bench, schematic (the same run); early and late margin, with one hit at each slip
+.. list-table:: Monitor sample margin, late / early, schematic (bench blocks)
    :header-rows: 1
 
    * - Reference
@@ -144,56 +259,142 @@ between the margin and one step beyond it.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - 62.5 MHz
-     - 409 / 351 ps
-     - 397 / 352 ps
-     - 397 / 355 ps
+     - 350 / 408 ps
+     - 352 / 397 ps
+     - 355 / 398 ps
    * - 31.25 MHz
-     - 902 / 800 ps
-     - 901 / 800 ps
-     - 898 / 806 ps
+     - 801 / 902 ps
+     - 800 / 905 ps
+     - 803 / 899 ps
 
-The margin must be at least 150 ps on each side at every corner. The locked cycles before each
-slip gave no hit, and each one-count slip gave one hit.
+The plan asks for 150 ps on each side. At every corner and reference the locked cycle gave no hit
+and each one-count slip gave one.
 
 Closed loop
 -----------
 
-The transistor loop starts from the band and control voltage that its own sweeps and dry runs
-predict, with the reference a sixteenth of a period early, settles 0.8 µs (24 cycles at
-31.25 MHz), and is then read over 64 cycles with the monitor running.
+Bench loop runs the specification's two runs at each corner and reference end. The settling run
+has every block on transistors except the oscillator and divider, which are one phase integrator
+fitted at that corner to 2 µs of the chosen band after its band change (from both plate states,
+with the drift carried) and to the divider's delay. It starts from the predicted band and control
+voltage with the reference a sixteenth of a period early and runs 3 µs (4 µs at 31.25 MHz), and
+its last 32 cycles give the lock window. The transistor run has every block on transistors with
+the monitor running, starts in lock from the settling run's voltages, and steps the reference
+early and then late before the monitor is gated for the last cycles.
 
-.. list-table:: Transistor loop, schematic (bench loop in the same .ci/run)
+.. list-table:: Bench loop, schematic (the six points run one at a time on 2026-12-21)
    :header-rows: 1
 
-   * - Figure
-     - tt 62.5 / 31.25 MHz
-     - ss 62.5 / 31.25 MHz
-     - ff 62.5 / 31.25 MHz
-   * - Worst phase error, last 32 cycles (limit 150 ps)
-     - 146 / 36 ps
-     - 306 / 89 ps
-     - 42 / 35 ps
-   * - Monitor hits, last 64 cycles (limit 0)
-     - 0 / 0
-     - 1 / 0
-     - 0 / 0
-   * - Reference spur at 1 GHz (limit −32 dBc)
-     - −52.5 dBc
-     - −46.6 dBc
-     - −55.4 dBc
-   * - Power, monitor running
-     - 3.84 / 3.10 mW
-     - 3.44 / 2.80 mW
-     - 4.21 / 3.50 mW
-   * - Power that the monitor adds
-     - 0.083 / 0.040 mW
-     - 0.078 / 0.039 mW
-     - 0.088 / 0.043 mW
+   * - Point
+     - Band
+     - Lock window (settling run, limit 150 ps)
+     - Count, correction and monitor errors (transistor run)
+     - Spur at ±fref (transistor run, limit −32 dBc)
+     - Power, monitor running (transistor run)
+     - Monitor power (transistor run)
+   * - tt, 62.5 MHz
+     - 2
+     - 31.5 ps
+     - 0, 0, 0
+     - −63.1 dBc
+     - 3.85 mW
+     - 0.085 mW
+   * - tt, 31.25 MHz
+     - 8
+     - 39.2 ps
+     - 0, 0, 0
+     - −55.6 dBc
+     - 2.99 mW
+     - 0.044 mW
+   * - ss, 62.5 MHz
+     - 1
+     - 23.7 ps
+     - 0, 0, 0
+     - −60.9 dBc
+     - 3.42 mW
+     - 0.080 mW
+   * - ss, 31.25 MHz
+     - 6
+     - 52.6 ps
+     - 0, 0, 0
+     - −63.7 dBc
+     - 2.66 mW
+     - 0.042 mW
+   * - ff, 62.5 MHz
+     - 3
+     - 26.9 ps
+     - 0, 0, 0
+     - −52.3 dBc
+     - 4.21 mW
+     - 0.092 mW
+   * - ff, 31.25 MHz
+     - 10
+     - 32.1 ps
+     - 0, 0, 0
+     - −49.6 dBc
+     - 3.30 mW
+     - 0.050 mW
 
-The row ``lock`` is not met at ss and 62.5 MHz, and one monitor hit falls there, because the
-oscillator drifts while the off bands' floating MIM plates settle: the loop settles 10.5 mV
-below the preset that its dry run read, and the loop filter clears that error on C1 too slowly
-for the window (design review, L1 and L2). The power and monitor-power rows are stated at tt.
+The power and monitor-power rows are stated at tt and 62.5 MHz, where the specification's limits
+are 12 mW and 0.6 mW.
 
-Frequency errors that the monitor missed: none is known yet. The forced 3 % errors of the
-specification are run on the model, which is not built yet, so no list of misses exists.
+The whole transistor loop, with every block on transistors from the same kind of start and
+settled until its error has settled, stays as ``make loop`` (tt, 62.5 MHz, monitor gated) and
+``make loop-full`` (any corner and reference, monitor running). It was run once at each of two
+points, and its lock window is within 6 ps of the two runs' at the same points.
+
+.. list-table:: Whole transistor loop against the two runs, schematic (2026-12-21)
+   :header-rows: 1
+
+   * - Point
+     - Run
+     - Band
+     - Lock window
+     - Monitor hits
+     - Spur
+     - Power
+     - CPU
+   * - tt, 62.5 MHz, monitor gated
+     - ``make loop``
+     - 2
+     - 33.2 ps
+     - gated
+     - −62.1 dBc
+     - 3.77 mW
+     - 3994 s
+   * - ss, 62.5 MHz, monitor running
+     - ``make loop-full CORNER=ss_125C_1v71 FREF=62.5e6``
+     - 1
+     - 29.5 ps
+     - 0
+     - −65.8 dBc
+     - 3.42 mW (monitor 0.077 mW)
+     - 3823 s
+
+The same two points in bench loop gave 31.5 and 23.7 ps. The whole loop's mean phase error over
+its last 32 cycles, −26.5 ps at tt and −28.2 ps at ss, is within 8 ps of the static phase error
+that bench pfdcp gives at 0.85 V (−18.6 and −21.4 ps).
+
+Crossings of the corners
+------------------------
+
+The block benches also run at the crossings of the corners (``make crossings``, outside CI; the
+design notes on the crossings give every figure and the method). At ff with 125 °C and 1.71 V,
+and with the passives against the transistors (ss with low resistance and capacitance, ff with
+high), every block works and every row and aim holds: the lowest band reaches 169 to 352 MHz,
+the highest 1600 to 2075 MHz, the bands overlap by at least 20 %, the dump node stays within
+7.6 mV and the static phase error within 28.5 ps. At ss with −40 °C and 1.71 V the lowest band
+starts at 127 MHz and the highest reaches 1060 MHz, which meets the range row but not the plan's
+1.15 GHz for the schematic, and the drift after a band change read 1264 ppm against the 300 ppm
+aim in the first run there. Both are open.
+
+The band that the search picks at one temperature extreme misses its target inside the control
+window at the other in three or four of the four cases at every corner, because the oscillator
+runs 63 to 67 % faster at 125 °C than at −40 °C at ss. That is open as well, with its cause
+worked out in the crossing notes.
+
+Frequency errors that the monitor missed
+----------------------------------------
+
+None is known yet. The forced 3 % errors of the specification are run on the model, which is not
+built yet, so no list of misses exists.
