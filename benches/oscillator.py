@@ -1,6 +1,7 @@
 """Oscillator tuning curves, drift after a band change, and the divider's top speed."""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -392,23 +393,24 @@ def drift_trace(setup, before, code, volts, frequency, limit=DRIFT_STEP_MAX):
     return drift_ppm(frequencies), 0
 
 
-def drift_speeds(setup):
-    """Frequencies of the drift traces' bands at the window's ends, to set their steps."""
-    points = [(8, WINDOW[0]), (8, WINDOW[1]), (0, WINDOW[1]), (0, WINDOW[0]),
-              (7, WINDOW[0]), (7, WINDOW[1]), (15, WINDOW[1]), (15, WINDOW[0])]
+def drift_speeds(setup, ends):
+    """Frequencies of the drift traces' bands at the given window ends, to set their steps."""
+    order = [(8, WINDOW[0]), (8, WINDOW[1]), (0, WINDOW[1]), (0, WINDOW[0]),
+             (7, WINDOW[0]), (7, WINDOW[1]), (15, WINDOW[1]), (15, WINDOW[0])]
+    points = [point for point in order if point[1] in ends]
     counts = [LIGHT_COUNT_NS if code < 8 else HEAVY_COUNT_NS for code, _ in points]
     # with 40 ps steps band 0 read 0.8 % slow, which put its trace at tt on a half step
     sweep = paced_sweep(setup, "drift_speeds", points, counts)
     return {(code, volts): frequency for code, volts, frequency, *_ in sweep}
 
 
-def drift_figures(setup, speed):
-    """Drift of codes 0, 7, 8 and 15 at both window ends after the changes that move the most plates."""
+def drift_figures(setup, speed, ends):
+    """Drift of codes 0, 7, 8 and 15 at the given window ends after the changes that move the most plates."""
     # At ff ngspice cut hundreds of 76 ps steps on the edges, and the irregular steps scattered
     # code 7 at 0.45 V by 243 ppm against 5 ppm with 40 ps. Such a trace runs again with half the
     # limit, and so do the traces after it.
     figures, limit = {}, DRIFT_STEP_MAX
-    for volts in WINDOW:
+    for volts in ends:
         for before, code in DRIFT_CHANGES:
             spread, cut = drift_trace(setup, before, code, volts, speed[(code, volts)], limit)
             if cut:
@@ -421,8 +423,25 @@ def drift_figures(setup, speed):
     return figures
 
 
+def drift_ends():
+    """The window ends that this run covers: both, or the one that signoff passes as SIGNOFF_WINDOW_END,
+    so that the two ends run side by side."""
+    chosen = os.environ.get("SIGNOFF_WINDOW_END", "")
+    if not chosen:
+        return WINDOW
+    try:
+        volts = float(chosen)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_WINDOW_END is {chosen!r}, not a voltage") from None
+    ends = [end for end in WINDOW if abs(end - volts) < 1e-6]
+    if not ends:
+        raise BenchError(f"SIGNOFF_WINDOW_END is {volts:g} V, not an end of the control window {WINDOW}")
+    return tuple(ends)
+
+
 def run_drift(setup):
-    return drift_figures(setup, drift_speeds(setup))
+    ends = drift_ends()
+    return drift_figures(setup, drift_speeds(setup, ends), ends)
 
 
 def run_osc(setup):

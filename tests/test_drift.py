@@ -238,3 +238,20 @@ def test_cut_steps_are_counted_inside_the_trace_only():
     cut = np.sort(np.concatenate([times, step * np.array([625.2, 625.4, 1200.2])]))
     assert cut_steps(cut, 1e-9, 90e-9, step) == 2
     assert cut_steps(cut, 1e-9, 40e-9, step) == 0
+
+
+# window ends of a drift run
+
+@pytest.mark.parametrize("chosen, ends", [("", (0.45, 1.25)), ("0.45", (0.45,)), ("1.25", (1.25,))])
+def test_drift_ends_follow_signoff(monkeypatch, chosen, ends):
+    import oscillator
+    monkeypatch.setenv("SIGNOFF_WINDOW_END", chosen)
+    assert oscillator.drift_ends() == ends
+
+
+@pytest.mark.parametrize("chosen", ["0.85", "abc"])
+def test_drift_ends_refuse_other_voltages(monkeypatch, chosen):
+    import oscillator
+    monkeypatch.setenv("SIGNOFF_WINDOW_END", chosen)
+    with pytest.raises(BenchError):
+        oscillator.drift_ends()
