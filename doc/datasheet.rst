@@ -78,10 +78,9 @@ areas and estimated wire loads, simulated in ngspice by the benches of ``benches
 as signoff runs them. None is extracted from a layout yet. The real-number model, the logic and
 the jitter estimate are not built yet, so no figure here comes from them.
 
-Unless a table says otherwise, its figures come from ``signoff sim signoff/pll.toml BENCH
---corner C`` run once for each bench, corner and reference on 2026-12-21, one bench at a time
-beside three to five other simulations. CI's clean-clone run of the same benches is summed up in
-the README.
+Unless a table says otherwise, its figures come from CI's run (``.ci/run`` in a clean clone with
+an empty HOME, 2026-12-21), which ran every bench below through ``signoff run`` at each corner
+and reference.
 
 Oscillator and divider
 ----------------------
@@ -96,7 +95,7 @@ Oscillator and divider
    * - Lowest band, bottom of the window (0.45 V)
      - 242.8 MHz
      - 198.2 MHz
-     - 291.1 MHz
+     - 291.0 MHz
    * - Highest band, top of the window (1.25 V)
      - 1704.7 MHz
      - 1450.1 MHz
@@ -108,11 +107,11 @@ Oscillator and divider
    * - Least step between adjacent bands
      - 5.7 %
      - 5.9 %
-     - 5.4 %
+     - 5.5 %
    * - Span of the lightest and heaviest band over the window
-     - 42.8 %, 58.2 %
+     - 42.7 %, 58.1 %
      - 38.3 %, 53.7 %
-     - 48.5 %, 66.2 %
+     - 48.5 %, 66.3 %
    * - Lightest band with vctrl at the supply
      - 1973 MHz
      - 1594 MHz
@@ -159,9 +158,13 @@ by hand on 2026-12-21). Taking the holds out of the cell slows the top band by 4
 
 The bench ``drift`` reads the ring's frequency in 50 ns windows from 50 ns to 2 µs after a band
 change, for the four codes that move the most plates at both ends of the window. The largest
-spread is under a third of the 300 ppm aim.
+spread is under a third of the 300 ppm aim. The row ``band_drift`` of ``signoff/pll.toml`` holds
+that aim at tt and ss in CI; the figures below come from a clean-clone run that still held the
+row at ff, which cost 1427 CPU s there. CI's final run, with each end of the window in a run of
+its own and its own short speed sweep, read 18.1 and 12.5 ppm at tt and 70.1 and 52.4 ppm at ss
+(0.45 and 1.25 V), because each run's sweep sets slightly different steps.
 
-.. list-table:: Drift after a band change, ppm (bench drift, schematic)
+.. list-table:: Drift after a band change, ppm (bench drift, schematic, CI's run with the drift row at all three corners, 2026-12-21)
    :header-rows: 1
 
    * - Code entered (from)
@@ -178,17 +181,17 @@ spread is under a third of the 300 ppm aim.
      - 0.45 V
      - 13.0
      - 7.9
-     - 3.8
+     - 3.9
    * - 8 (7)
      - 0.45 V
-     - 16.1
+     - 16.2
      - 19.3
      - 4.3
    * - 15 (14)
      - 0.45 V
-     - 5.8
+     - 7.1
      - 4.8
-     - 3.9
+     - 3.2
    * - 0 (15)
      - 1.25 V
      - 9.4
@@ -198,7 +201,7 @@ spread is under a third of the 300 ppm aim.
      - 1.25 V
      - 8.0
      - 6.2
-     - 1.2
+     - 0.9
    * - 8 (7)
      - 1.25 V
      - 6.1
@@ -208,7 +211,7 @@ spread is under a third of the 300 ppm aim.
      - 1.25 V
      - 6.2
      - 5.5
-     - 4.4
+     - 4.7
 
 Pump and detector
 -----------------
@@ -230,16 +233,16 @@ the receiver, detector, pump and filter with their neighbours' loads).
      - 6.1 mV
      - 4.4 mV
    * - Static phase error at 0.45 / 0.85 / 1.25 V
-     - +9.6 / −18.6 / −29.5 ps
-     - +13.0 / −21.4 / −37.3 ps
-     - +7.2 / −16.6 / −20.4 ps
+     - +9.7 / −18.6 / −29.3 ps
+     - +13.0 / −21.4 / −37.4 ps
+     - +7.2 / −16.7 / −20.7 ps
    * - Static phase error, worst (limit 150 ps)
-     - 29.5 ps
-     - 37.3 ps
-     - 20.4 ps
+     - 29.3 ps
+     - 37.4 ps
+     - 20.7 ps
 
-The eight seeded mismatch samples of the row ``static_phase_error_mismatch`` (bench pfdcp with
-its samples at tt, 2026-12-21) gave 20.9 to 63.0 ps against the same 150 ps.
+The eight seeded mismatch samples of the row ``static_phase_error_mismatch`` (bench pfdcp at tt)
+gave 20.9 to 63.0 ps against the same 150 ps, the worst of them at 1.25 V.
 
 Monitor
 -------
@@ -263,8 +266,8 @@ and one step beyond it.
      - 352 / 397 ps
      - 355 / 398 ps
    * - 31.25 MHz
-     - 801 / 902 ps
-     - 800 / 905 ps
+     - 800 / 902 ps
+     - 799 / 904 ps
      - 803 / 899 ps
 
 The plan asks for 150 ps on each side. At every corner and reference the locked cycle gave no hit
@@ -282,7 +285,7 @@ its last 32 cycles give the lock window. The transistor run has every block on t
 the monitor running, starts in lock from the settling run's voltages, and steps the reference
 early and then late before the monitor is gated for the last cycles.
 
-.. list-table:: Bench loop, schematic (the six points run one at a time on 2026-12-21)
+.. list-table:: Bench loop, schematic
    :header-rows: 1
 
    * - Point
@@ -294,46 +297,46 @@ early and then late before the monitor is gated for the last cycles.
      - Monitor power (transistor run)
    * - tt, 62.5 MHz
      - 2
-     - 31.5 ps
+     - 31.2 ps
      - 0, 0, 0
-     - −63.1 dBc
+     - −60.5 dBc
      - 3.85 mW
-     - 0.085 mW
+     - 0.084 mW
    * - tt, 31.25 MHz
      - 8
-     - 39.2 ps
+     - 42.5 ps
      - 0, 0, 0
-     - −55.6 dBc
+     - −51.1 dBc
      - 2.99 mW
      - 0.044 mW
    * - ss, 62.5 MHz
      - 1
      - 23.7 ps
      - 0, 0, 0
-     - −60.9 dBc
+     - −62.0 dBc
      - 3.42 mW
      - 0.080 mW
    * - ss, 31.25 MHz
      - 6
      - 52.6 ps
      - 0, 0, 0
-     - −63.7 dBc
+     - −68.9 dBc
      - 2.66 mW
      - 0.042 mW
    * - ff, 62.5 MHz
      - 3
-     - 26.9 ps
+     - 27.3 ps
      - 0, 0, 0
-     - −52.3 dBc
+     - −54.9 dBc
      - 4.21 mW
-     - 0.092 mW
+     - 0.091 mW
    * - ff, 31.25 MHz
      - 10
-     - 32.1 ps
+     - 31.8 ps
      - 0, 0, 0
-     - −49.6 dBc
+     - −58.0 dBc
      - 3.30 mW
-     - 0.050 mW
+     - 0.047 mW
 
 The power and monitor-power rows are stated at tt and 62.5 MHz, where the specification's limits
 are 12 mW and 0.6 mW.
@@ -371,7 +374,7 @@ points, and its lock window is within 6 ps of the two runs' at the same points.
      - 3.42 mW (monitor 0.077 mW)
      - 3823 s
 
-The same two points in bench loop gave 31.5 and 23.7 ps. The whole loop's mean phase error over
+The same two points in bench loop gave 31.2 and 23.7 ps. The whole loop's mean phase error over
 its last 32 cycles, −26.5 ps at tt and −28.2 ps at ss, is within 8 ps of the static phase error
 that bench pfdcp gives at 0.85 V (−18.6 and −21.4 ps).
 

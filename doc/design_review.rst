@@ -25,9 +25,10 @@ Findings on the plan
      - Three ranks, open on low, high and low. XOR network 2 compares ranks 2 and 3, which hold
        s(k) and s(k-1) through the high phase. A fourth latch holds the result through the low
        phase for the falling-edge capture.
-     - Bench blocks: the reference drifts across the sampled count, so each run has locked cycles
-       (no hit) followed by a one-count slip (hits), early and late (``mon_slip_hits_*``, 1 hit
-       each at tt). Loop row ``monitor_quiet``. Exists.
+     - Bench blocks: the reference starts on the feedback edge and then steps across the window's
+       edge, late and then early, so each run has a locked cycle (no hit) followed by a one-count
+       slip (``mon_slip_hits_*``, one hit each side at every corner). Loop row
+       ``monitor_quiet``. Exists.
    * - 2
      - The bank covered one corner's 2.6:1, but ss and ff differ by about 1.75 in ring speed and
        1.25 in MIM, so the lowest band at ff started near 670 MHz.
@@ -35,7 +36,9 @@ Findings on the plan
      - Heaviest band loads a stage 4.3 times the lightest; steps of 5 to 22 %, bands at least
        35 % wide, range near 5.8.
      - Rows ``range_low``, ``range_high``, ``band_overlap`` at every corner (bench blocks).
-       Exists on the schematic. The crossing sweep is not run yet.
+       Exists on the schematic. ``make crossings`` runs the block benches at the crossings of
+       the corners; at ss, −40 °C and 1.71 V the top band reaches 1062 MHz (listed as open,
+       ``crossings``).
    * - 3
      - A schematic target of 1.3 GHz at ss assumed the good end of the extraction factor. At
        0.45 the drawn ring would run near 585 MHz.
@@ -47,9 +50,8 @@ Findings on the plan
      - The loop was sized for a 1.3 MHz crossover, but the row reads the closed-loop -3 dB
        bandwidth, about 1.5 times higher. One pump step high at ss gave 3.1 to 3.7 MHz and 49.9°.
      - Bandwidth and margin
-     - R1 10 kΩ, C1 80 pF, C2 4 pF, pump 20 to 40 µA in four steps. C1 is now 51 pF (see L1),
-       which by hand costs about 4° of margin and raises the closed-loop bandwidth; the
-       model has to show that this case still holds.
+     - R1 11 kΩ, C1 80 pF, C2 4 pF, pump 20 to 40 µA in four steps. C1 was cut to 51 pF for a
+       while (L1) and is back at 80 pF (F).
      - Rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` from the model. Not built yet.
    * - 5
      - One input pair can't follow vctrl over 0.45 to 1.25 V at 1.71 V. A PMOS pair tops out
@@ -57,8 +59,9 @@ Findings on the plan
      - Static phase error
      - Replica amplifier with complementary input pairs.
      - Bench blocks prints ``cp_dump_mv``, the dump node against vctrl at 0.45 and 1.25 V, at
-       every corner (6.4, 7.6 and 6.5 mV at tt, ss and ff in .ci/run). Exists. Row ``static_phase_error`` needs the bench pfdcp, not
-       built yet.
+       every corner (4.9, 6.1 and 4.4 mV at tt, ss and ff with the standard-threshold pump).
+       Bench pfdcp gives row ``static_phase_error`` (29.5, 37.3 and 20.4 ps) and its 8 seeded
+       mismatch samples (20.9 to 63.0 ps). Both exist.
    * - 6
      - The search judged the count at vmid against a fixed ±3, which failed a band that locks at
        1.22 V and passed one that can't reach 1000 MHz.
@@ -84,22 +87,20 @@ Findings on the plan
      - Lock lost for good
      - The divider counts correctly up to the top of the lightest band with vctrl at the supply.
      - Bench blocks prints ``div_fmax_mhz``, ``vco_top_mhz``, ``div_headroom_pct`` and
-       ``div_ratio_at_top`` at every corner (3.00, 2.75 and 4.00 GHz against tops of 1995, 1605
-       and 2483 MHz at tt, ss and ff in .ci/run). Exists.
+       ``div_ratio_at_top`` at every corner (3.04 GHz against a top of 1974 MHz at tt). Exists.
    * - 10
      - The retimer's clock-to-output delay moves the monitor's sample toward the next count.
      - Margin
      - TSPC retimers.
      - Bench blocks prints ``mon_margin_early_ps_*`` and ``mon_margin_late_ps_*`` at both
-       reference ends and every corner, in steps of 1/20 of an oscillator period (at ss, early
-       and late: 397 and 352 ps at 1 GHz, 901 and 800 ps at 500 MHz, in .ci/run). Exists.
+       reference ends and every corner, in steps of 1/20 of an oscillator period (at tt, early
+       and late: 408 and 351 ps at 1 GHz, 902 and 799 ps at 500 MHz). Exists.
    * - 11
      - One transistor loop point was estimated at 8 to 32 minutes.
      - CI time
      - Settle from presets in about 2 µs; the step response is cut at 3/BW.
-     - Bench loop prints ``loop_cpu_s``. Exists. The loop settles 0.8 µs, not 2 µs, and a point
-       still takes 29 to 44 minutes of CPU for its loop run on a busy machine, over the 20 minutes
-       planned; listed as open (``loop-cpu``).
+     - Superseded by D and I: the whole loop is a make target, and bench loop runs the
+       specification's two runs. Every bench prints ``bench_cpu_s``. Exists.
    * - 12
      - Arithmetic slips in the budgets.
      - Cosmetic
@@ -143,8 +144,10 @@ Cases from the second reading
      - Lock lost with temperature
      - Size the band span and steps for the drift; add a case that calibrates at one extreme and
        runs at the other.
-     - Holds on the oscillator's scratch decks at ss (−40 to 125 °C, both ways by 2 to 9 %), so
-       the case stands. Not built as a bench yet.
+     - Bench ``temperature`` of ``make crossings`` picks the band at −40 °C and at 125 °C as the
+       search would and sweeps it at the other. Exists, and fails: 3 or 4 of the 4 cases miss
+       the window at every corner, because the oscillator runs 63 to 67 % faster hot at ss.
+       Open (``drift-case``).
    * - R5
      - With the reference stopped the pump pulls vctrl to ground, where a degenerated V-to-I cuts
        off and the ring stops, so the watchdog freezes too.
@@ -172,11 +175,10 @@ Found in the transistor loop
        loop settled 0.6 µs, against the 150 ps limit. Any error left on C1 at the start adds to
        the same tail.
      - Lock row met by a few picoseconds
-     - C1 is now 51 pF, which puts the zero at about a quarter of the crossover (by hand, about
-       58° of margin with C2). The loop bench also corrects the preset from a dry run of the
-       whole deck, read after the ring's enable kick has spread over the filter, and settles
-       0.8 µs. The model, not built yet, is to confirm bandwidth and margin over the corners.
-     - Bench loop, rows ``lock_typical`` and ``lock``. Exists.
+     - First C1 was cut to 51 pF. That traded margin for the window (F), and C1 is back at
+       80 pF. The settling run now runs until the error has settled (E), and the plates are
+       held (L2).
+     - Bench loop's settling run, rows ``lock_typical`` and ``lock``. Exists.
    * - L2
      - A band switch that is off leaves its MIM's bottom plate floating. The ring's frequency
        then depends on the plates' history: it drifts by 0.1 % to 0.3 % over the first
@@ -184,6 +186,113 @@ Found in the transistor loop
        points ran at 499 and 395 MHz. The loop then settles millivolts away from any short
        measurement, and C1 carries the difference into the lock window.
      - Lock row at ss, and any calibration that counts a band right after a switch
-     - Give the plates a defined DC level that does not load the ring. A long pull-down was tried
-       and slowed the ring by 11 % to 15 %, so it was not kept. Not fixed yet.
-     - Bench loop at each corner shows it; a bench case for the plates' settling is not built.
+     - A long pull-down was tried and slowed the ring by 11 % to 15 %. The plates are now held
+       at mid-supply through res_xhigh_po (C, J).
+     - ``vco_drift_ppm`` at every corner, and bench loop's fit runs from both plate states.
+       Exists.
+
+Review of the first loop and of the revised plan
+------------------------------------------------
+
+The first transistor loop was read as netlists, benches and waveform figures (findings A to E),
+and the plan revised after it was read again by working cases through the changes (F to J).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and whether it exists
+   * - A
+     - The leaf schematics were written by a Python schematic writer. A size changed in xschem
+       was overwritten by the next regeneration, and a reader had to read the writer to see the
+       cell.
+     - Design source
+     - The ``.sch`` files are the source and are edited as schematics. The writer, its match
+       test and ``make schematics`` are gone.
+     - No writer in the tree. Exists (the tree itself).
+   * - B
+     - The pump used nfet_01v8_lvt in its steering switches and in the replica amplifier's NMOS
+       input pair. The specification allows it only where the top band needs the speed.
+     - Requirement
+     - Standard-threshold NMOS in the pump, with the dump node held at the window's ends at
+       every corner and at the crossings.
+     - ``make check`` reads every leaf netlist and fails on nfet_01v8_lvt outside pll_vco.
+       Bench blocks prints ``cp_dump_mv``. Both exist. The dump node stays within 4.4 to 6.1 mV of vctrl at tt, ss and ff, and within 7.6 mV at the crossings (make crossings, 2026-12-21).
+   * - C
+     - The off bands' MIM bottom plates floated, so the ring's frequency depended on their
+       history (0.1 to 0.3 % of drift in the first microsecond, f_low 290 against 250 MHz at tt
+       depending on how the ring started). At ss and 62.5 MHz the loop ended 10.5 mV from its
+       preset, 306 ps off, with one monitor hit.
+     - lock and monitor_quiet at ss
+     - Each off plate is held at mid-supply through a high-ohmic path that stays reverse biased
+       over the plate's swing (see J).
+     - Bench drift prints ``vco_drift_ppm`` at every corner: 17.5, 75.2 and 8.0 ppm at tt, ss
+       and ff against the 300 ppm aim (a clean-clone CI run, 2026-12-21, schematic). Exists. The
+       eight 2 µs traces moved out of bench blocks into a bench of their own, because they alone
+       cost 790 to 1430 CPU s a corner, and the row ``band_drift`` holds the aim in CI at tt and
+       ss only (ff is read by ``signoff sim`` and the crossings). At ss, −40 °C and 1.71 V the drift read 1264 ppm in the
+       crossing run, which is open (``crossings``).
+   * - D
+     - The whole transistor loop took 29 to 44 CPU minutes at each reference end, and CI took
+       56 minutes on 8 cores, so a 2-core CI machine would pass its 120-minute limit.
+     - CI time
+     - The specification's two runs at every corner (a settling run with the oscillator and
+       divider as one fitted phase integrator, and ten or more reference cycles on transistors
+       started in lock), with the rows lock_count and lock_correction. The whole loop stays a
+       make target.
+     - Bench loop and rows lock, lock_count, lock_correction, monitor_quiet. Exists. Every row met at the six points, with no count, correction or monitor error (bench loop, 2026-12-21, schematic).
+   * - E
+     - The tt lock row was met by 4 ps (146 against 150 ps) because the run stopped 0.8 µs after
+       a one-oscillator-cycle phase step, inside the loop's slow tail.
+     - Lock row met by chance
+     - The settling run runs until the error has settled, at least 3 µs (4 µs at 31.25 MHz).
+     - Row lock_typical and lock. Exists. The settling run gives 24 to 53 ps over the six points.
+   * - F
+     - C1 cut to 51 pF moved the zero to 0.4 of the crossover. The margin fell to 55.7° at
+       62.5 MHz and 53.4° at 31.25 MHz nominally, and 48.7° at ff with low passives, and the
+       loop gain window that meets the bandwidth and margin rows no longer held the bias spread.
+     - phase_margin
+     - C1 back to 80 pF with R1 11 kΩ. The settling run waits out the slow tail. Finer pump
+       steps wait on the model's spread.
+     - Rows bandwidth_low, bandwidth_high and phase_margin from the model. The model is not
+       built yet.
+   * - G
+     - A settling run whose integrator is fitted to a static band curve leaves out a slow drift
+       of the real ring, and a 160 ns transistor run sees only about 40 ps of it, so the two
+       runs could pass the netlist that failed at ss.
+     - Sign-off passes a loop that fails
+     - The fit comes from a run of the chosen band for 2 µs after its band change, from both
+       plate states, and the integrator carries the measured drift. The transistor run starts
+       from the node voltages that run reached. The whole loop at ss is run and recorded.
+     - Bench loop, and the whole loop at ss (``make loop-full``). The whole loop at ss and 62.5 MHz with the monitor running gave 29.5 ps and no monitor hit, against 23.7 ps from the settling run at the same point (``make loop-full``, 2026-12-21, schematic). Exists.
+   * - H
+     - Ten cycles started at the integrator's lock voltage carry the fit's error. With
+       rectangular 6.25 MHz bins a clock 0.15 % off reads −32 dBc at ±fref with no spur, and the
+       same offset moves the edge and sets the vctrl slope that the sign check reads.
+     - False spur and false correction sign
+     - The spur is taken from clk_out's edge phases with the mean frequency removed. Each step
+       is judged against the vctrl slope of the cycles before it.
+     - Measurement tests (an offset clock reads below −60 dBc, an injected sideband within
+       1 dB, a swapped step flips the sign count). Exist.
+   * - I
+     - The loop bench re-measured every block at each reference end, so the benches added up to
+       about 180 CPU minutes against CI's 150.
+     - CI time
+     - The loop bench measures only what its fit uses. Bench blocks is kept small, because a
+       fault on a model row reruns it at every corner.
+     - Every bench prints ``bench_cpu_s``, and the README sums them from CI's run. Exists. The
+       clean-clone CI run took 18.9 minutes on 8 cores and 117 CPU minutes, with bench blocks at
+       230 to 273 CPU s a corner and a loop point at 603 to 854 s. The loop's fit takes 223 to
+       320 s a point against the plan's minute (open, ``loop-cpu``).
+   * - J
+     - A res_high_po that gives the plate 30 ns puts about 21 fF on a plate that had 3 fF, which
+       slows the top band by about 15 %. Hung on vmid, the on plates would draw up to 34 µA at
+       band 15 and move the preset.
+     - range_high, range_high_drawn
+     - The narrowest res_xhigh_po near 400 kΩ for the LSB, gated at its mid-supply end by a
+       minimum switch that opens while its bit is on.
+     - Bench blocks range rows and bench osc. With the holds, code 0 reaches 1450.6 MHz at 1.25 V at ss, and 1380.9 MHz with the hold resistors, switches and follower taken out (the oscillator sweep run by hand, 2026-12-21, schematic).

@@ -268,3 +268,14 @@ a cycle at 84 ps gave 5.6 ppm, which set the 80 ps limit. Gear integration at 8.
 read code 0 at 1.25 V as well as trap at 20.5 over 400 ns, but it took only 11 % fewer Newton
 iterations than trap at 10.5, and at 6.5 steps a cycle it pulled the ring onto the step grid
 (exactly 6.000 steps a cycle). Device bypass scattered the windows by 3300 ppm.
+
+Drift in CI's time
+------------------
+
+In a clean-clone CI run with the drift row at every corner (2026-12-21) the bench took 854, 786
+and 1427 CPU s at tt, ss and ff. CI then used 155 CPU minutes and 36 minutes on 8 cores, over
+its 150 and 30, and the ff run, the last to start, set the wall time alone. Each end of the
+control window is now a run of its own (``SIGNOFF_WINDOW_END`` from the row's ``at``), so the two
+halves run side by side, and the row holds at tt and ss in CI. At ff the figure is the smallest
+of the three (8.0 ppm), and ``signoff sim signoff/pll.toml drift --corner ff_n40C_1v89`` and the
+ff crossings of ``make crossings`` read it.

@@ -20,54 +20,65 @@ a static word and a slipping oscillator shows up as a forbidden word within a fe
 
 ## Results
 
-| Row of the specification | Limit | Figure | Corner | Source | Run |
+Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
+loads); nothing is extracted from a layout yet. They come from CI's run, `.ci/run` in a clean clone
+with an empty HOME on 2026-12-21, whose `signoff run` repeats every row at tt, ss and ff (its table
+is `build/signoff/pll/spec/table.md`). The datasheet (`doc/datasheet.rst`) gives the block figures
+behind them.
+
+| Row of the specification | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of the lowest band | ≤ 500 MHz | 290 / 234 / 349 MHz | tt / ss / ff | schematic | bench blocks in `.ci/run` (note 1) |
-| range_high: highest frequency of the highest band | ≥ 1000 MHz | 1743 / 1474 / 2036 MHz | tt / ss / ff | schematic | same run |
-| band_overlap: least overlap of adjacent bands | ≥ 8 % | 15.4 / 11.4 / 22.7 % | tt / ss / ff | schematic | same run |
-| bandwidth_low, bandwidth_high, phase_margin | 0.6 to 3.0 MHz, ≥ 50° | not computed | all | model | the model is not built yet |
-| lock_time | ≤ 40 µs | not computed | all | model | the logic and the model are not built yet |
-| monitor_detect, monitor_quiet_model | ≤ 2 µs, 0 flags | not computed | all | model | the logic and the model are not built yet |
-| lock_typical, lock: worst phase error, last 32 cycles, at 62.5 / 31.25 MHz | ≤ 150 ps | 146 / 36 ps at tt, 306 / 89 ps at ss (not met at 62.5 MHz), 42 / 35 ps at ff | tt / ss / ff | schematic | bench loop in `.ci/run` (note 1) |
-| monitor_quiet: monitor hits in lock, last 64 cycles | 0 | 0 at tt and ff; 0 at ss and 31.25 MHz, 1 at ss and 62.5 MHz (not met) | tt / ss / ff, both references | schematic | same run |
-| spur at 1 GHz | ≤ −32 dBc | −52.5 / −46.6 / −55.4 dBc | tt / ss / ff | schematic | same run |
-| power at 1 GHz, monitor running | ≤ 12 mW | 3.84 mW | tt | schematic | same run |
-| monitor_power | ≤ 0.6 mW | 0.083 mW | tt | schematic | same run |
-| model_agreement | ≤ 20 % | not computed | all | model and schematic | the model is not built yet |
-| static_phase_error, with mismatch | ≤ 150 ps | not computed | all | schematic | the bench pfdcp is not built yet |
-| jitter, 10 kHz to 15 MHz (estimate) | ≤ 15 ps (12 ps stretch) | not computed | tt | estimate | the bench noise is not built yet |
-| logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not computed | — | RTL | the logic is not built yet |
+| range_low: lowest band at 0.45 V | ≤ 500 MHz | 242.8 MHz | 198.2 MHz | 291.0 MHz | blocks |
+| range_high: highest band at 1.25 V | ≥ 1000 MHz | 1704.7 MHz | 1450.1 MHz | 2002.9 MHz | blocks |
+| band_overlap: least overlap of adjacent bands | ≥ 8 % | 20.0 % | 15.9 % | 26.3 % | blocks |
+| range_high_drawn (`signoff/vco.toml`) | ≥ 1000 MHz, drawn | 1704.7 MHz | 1450.6 MHz | 2001.8 MHz | osc, on the schematic until the oscillator is drawn (open) |
+| band_drift: drift after a band change, 50 ns to 2 µs (the plan's aim, a row of `signoff/pll.toml` only) | ≤ 300 ppm | 18.1 ppm | 70.1 ppm | 8.0 ppm (not in CI's rows) | drift |
+| lock_typical, lock: worst phase error, last 32 cycles, 62.5 / 31.25 MHz | ≤ 150 ps | 31.2 / 42.5 ps | 23.7 / 52.6 ps | 27.3 / 31.8 ps | loop, settling run |
+| lock_count, lock_correction, monitor_quiet | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | loop, transistor run, both references |
+| spur at 1 GHz | ≤ −32 dBc | −60.5 dBc | −62.0 dBc | −54.9 dBc | loop, transistor run |
+| power at 1 GHz, monitor running | ≤ 12 mW | 3.85 mW | | | loop, transistor run |
+| monitor_power | ≤ 0.6 mW | 0.084 mW | | | loop, transistor run |
+| static_phase_error | ≤ 150 ps | 29.3 ps | 37.4 ps | 20.7 ps | pfdcp |
+| static_phase_error_mismatch, 8 samples | ≤ 150 ps | 20.9 to 63.0 ps | | | pfdcp |
+| bandwidth_low, bandwidth_high, phase_margin | 0.6 to 3.0 MHz, ≥ 50° | not computed | | | the model is not built yet |
+| lock_time | ≤ 40 µs | not computed | | | the logic and the model are not built yet |
+| monitor_detect, monitor_quiet_model | ≤ 2 µs, 0 flags | not computed | | | the logic and the model are not built yet |
+| model_agreement | ≤ 20 % | not computed | | | the model is not built yet |
+| jitter, 10 kHz to 15 MHz (estimate) | ≤ 15 ps (12 ps stretch) | not computed | | | the bench noise is not built yet |
+| logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, slack ≥ 0, 0 violations | not computed | | | the logic is not built yet |
 
-Note 1. `.ci/run` in a clean clone of this repository with an empty HOME, on 2026-12-20, which
-ran `signoff run signoff/pll.toml` (benches blocks and loop at tt_027C_1v80, ss_125C_1v71 and
-ff_n40C_1v89, both reference ends); the figures are from that run's bench logs. The same run gave
-the block figures of the datasheet. Its sign-off verdict was SIGNOFF FAIL only because the
-monitor row at ss and 62.5 MHz was not yet on the pending list. A second clean-clone `.ci/run`
-with that row listed gave the same figures and ended with SIGNOFF OPEN. Each run took about 50 to
-56 minutes on 8 cores, with each loop point using 1720 to 2640 s of CPU for its loop run.
+Rows that are not met, and every part of the specification not built yet, are listed with their
+reasons in `signoff/pending`, which CI prints. The open items that concern the circuit as it
+stands are the temperature case (a band chosen at one temperature extreme misses its target at
+the other) and the oscillator's range and drift at ss, −40 °C and 1.71 V, both from
+`make crossings` (see the notes on the crossings), and the loop bench's CPU time, whose fit takes
+four to six minutes a point against the plan's one.
 
-The loop at ss and 62.5 MHz misses its lock and monitor rows because the oscillator keeps
-drifting while the off bands' floating MIM plates settle, so the loop settles 10.5 mV from the
-preset its dry run read and the error on C1 decays too slowly for the window; see the design
-review (L1, L2) and `signoff/pending`.
-
-CI's `signoff run` repeats every row at tt, ss and ff, and its table
-(`build/signoff/pll/spec/table.md`) is the reference; where it and this table differ, CI's run is
-the later one. Every figure is from the schematic (xschem netlists with junction areas and
-estimated wire loads); nothing is extracted from a layout yet. Rows that are not met, and every
-part of the specification not built yet, are listed with their reasons in `signoff/pending`,
-which CI prints.
+CI's run above (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-21) took 18.9 minutes
+from start to end and 117 CPU minutes in all (bash's `times` for all that it ran, printed at its
+end). Its benches took, in CPU seconds: blocks 230 to 273 a corner, drift 361 to 457 for each
+end of the control window at tt and ss, loop 603 to 854 a point, pfdcp 24 to 29 a run (eleven
+runs with the mismatch samples), and osc 19 to 21 a corner. Both configurations end SIGNOFF
+OPEN, with only the items of `signoff/pending` failing. The ff figure of the drift row comes from
+an earlier clean-clone run of the same day that still held the row at ff. That run took 36 minutes
+and 155 CPU minutes, over CI's budget, so the row now holds at tt and ss in CI.
 
 ## Running it
 
 ```
-make loop     # the transistor loop at the typical corner, both reference ends
-make check    # netlists from the schematics, then the tests
+make check                                             # netlists from the schematics, then the tests
+make loop                                              # the whole transistor loop, tt, 62.5 MHz, monitor gated
+make loop-full CORNER=ss_125C_1v71 FREF=62.5e6         # the same with the monitor running, any corner
+make crossings                                         # block benches at the crossings of the corners
+make blocks                                            # bench blocks at tt
 ```
 
-`make blocks` runs the block benches at the typical corner. CI (`.ci/run`) installs the Python
-packages of `requirements.txt`, runs `make check`, and then `signoff run` on every configuration
-in `signoff/`.
+The whole loop takes about an hour of CPU a point and prints its progress, in simulated time
+against the run's end, while it runs. `make crossings` takes a few CPU hours and four cores.
+
+CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs `make check`, and then
+`signoff run` on every configuration in `signoff/`. It prints each bench's CPU seconds, its wall
+time, and the CPU time of everything it ran.
 
 The project needs these tools on the machine: ngspice, xschem, the SKY130 PDK under `$PDK_ROOT`,
 and `signoff`, the sign-off command, which runs the benches at the corners and holds each figure
@@ -78,11 +89,11 @@ are open, the last line is SIGNOFF OPEN.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf cells, one block to a schematic |
-| `xschem/generate/` | The scripts that write those schematics (`make schematics`); a test checks that they match |
+| `xschem/` | Leaf cells, one block to a schematic, edited as schematics |
 | `spice/pll_core.spice` | Analog top with wire loads between blocks and supply decoupling |
-| `spice/behavioural/` | Behavioural stand-ins used to close the loop before the transistors |
-| `benches/pll_bench.py` | Benches blocks and loop |
-| `benches/measure.py` | Waveform measurements, tested in `tests/` |
-| `signoff/` | Sign-off configuration, the locked rows and the open items |
-| `doc/` | Datasheet, design review and design notes |
+| `spice/behavioural/` | The settling run's phase integrator, and the stand-ins used to close the first loop |
+| `benches/pll_bench.py` | The benches blocks, drift, loop, pfdcp and osc, and the crossings' temperature case |
+| `benches/measure.py`, `benches/drift.py` | Waveform measurements, tested in `tests/` |
+| `benches/whole_loop.toml`, `crossings/` | Configurations for the whole loop and the crossings, kept outside `signoff/` |
+| `signoff/` | Sign-off configurations (`pll.toml`, `vco.toml`), the locked rows and the open items |
+| `doc/` | Datasheet, design review, crossings, floorplan and design notes (`doc/failures/`) |
