@@ -23,8 +23,7 @@ a static word and a slipping oscillator shows up as a forbidden word within a fe
 Every figure below is from the schematic (xschem netlists with junction areas and estimated wire
 loads); nothing is extracted from a layout yet. They come from CI's run, `.ci/run` in a clean clone
 with an empty HOME on 2026-12-21, whose `signoff run` repeats every row at tt, ss and ff (its table
-is `build/signoff/pll/spec/table.md`). The datasheet (`doc/datasheet.rst`) gives the block figures
-behind them.
+is `build/signoff/pll/spec/table.md`). The datasheet gives the block figures behind them.
 
 | Row of the specification | Limit | tt | ss | ff | Bench and run |
 |---|---|---|---|---|---|
@@ -52,7 +51,7 @@ reasons in `signoff/pending`, which CI prints. The open items that concern the c
 stands are the temperature case (a band chosen at one temperature extreme misses its target at
 the other) and the oscillator's range and drift at ss, −40 °C and 1.71 V, both from
 `make crossings` (see the notes on the crossings), and the loop bench's CPU time, whose fit takes
-four to six minutes a point against the plan's one.
+four to five minutes a point against the plan's one.
 
 CI's run above (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-21) took 18.9 minutes
 from start to end and 117 CPU minutes in all (bash's `times` for all that it ran, printed at its
