@@ -179,9 +179,14 @@ range_high by only 6 % and falls short of the 1.15 GHz that the plan asks of the
 to leave room for the layout, so ss cold and not ss hot is the oscillator's slowest case. The
 drift after a band change read 1264 ppm at code 0 and 0.45 V (704 ppm at 1.25 V, 289 ppm at
 code 8) in the hand run, against the 300 ppm aim that every other crossing meets. Those traces
-ran with the first drift rule of 40 ps steps and half a step to a cycle, which the oscillator's
-notes show can beat against the cycle, so whether the plates settle more slowly in the cold is
-not shown yet. The bench ``drift`` now belongs to ``make crossings`` as well.
+ran with the first drift rule of 40 ps steps and half a step to a cycle, which can beat against
+the cycle. The bench ``drift``, whose steps avoid that, was then run at ss_cold for the 0.45 V end
+(``--at window_end=0.45``, 2026-12-21, schematic, 391 s of CPU) and read 1285 ppm for code 0,
+293 ppm for code 8, 55 ppm for code 7 and 6 ppm for code 15. The slow settling in the cold is
+therefore real, and its cause (the hold resistors, the follower or the plates' junctions in the
+cold) is not found yet. Its run of the 1.25 V end stopped, because code 0's cycle there held
+20.50 steps, which the bench refuses as a beat. The bench ``drift`` now belongs to
+``make crossings`` as well.
 
 Temperature case
 ----------------

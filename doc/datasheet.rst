@@ -388,8 +388,8 @@ high), every block works and every row and aim holds: the lowest band reaches 16
 the highest 1600 to 2075 MHz, the bands overlap by at least 20 %, the dump node stays within
 7.6 mV and the static phase error within 28.5 ps. At ss with −40 °C and 1.71 V the lowest band
 starts at 127 MHz and the highest reaches 1060 MHz, which meets the range row but not the plan's
-1.15 GHz for the schematic, and the drift after a band change read 1264 ppm against the 300 ppm
-aim in the first run there. Both are open.
+1.15 GHz for the schematic, and the drift after a band change reads 1285 ppm (code 0 at 0.45 V)
+against the 300 ppm aim. Both are open.
 
 The band that the search picks at one temperature extreme misses its target inside the control
 window at the other in three or four of the four cases at every corner, because the oscillator

@@ -234,8 +234,8 @@ and the plan revised after it was read again by working cases through the change
        and ff against the 300 ppm aim (a clean-clone CI run, 2026-12-21, schematic). Exists. The
        eight 2 µs traces moved out of bench blocks into a bench of their own, because they alone
        cost 790 to 1430 CPU s a corner, and the row ``band_drift`` holds the aim in CI at tt and
-       ss only (ff is read by ``signoff sim`` and the crossings). At ss, −40 °C and 1.71 V the drift read 1264 ppm in the
-       crossing run, which is open (``crossings``).
+       ss only (ff is read by ``signoff sim`` and the crossings). At ss, −40 °C and 1.71 V the drift reads 1285 ppm at
+       code 0 and 0.45 V, which is open (``crossings``).
    * - D
      - The whole transistor loop took 29 to 44 CPU minutes at each reference end, and CI took
        56 minutes on 8 cores, so a 2-core CI machine would pass its 120-minute limit.

@@ -279,3 +279,15 @@ control window is now a run of its own (``SIGNOFF_WINDOW_END`` from the row's ``
 halves run side by side, and the row holds at tt and ss in CI. At ff the figure is the smallest
 of the three (8.0 ppm), and ``signoff sim signoff/pll.toml drift --corner ff_n40C_1v89`` and the
 ff crossings of ``make crossings`` read it.
+
+Slow plate settling in the cold (open)
+--------------------------------------
+
+At ss, −40 °C and 1.71 V the bench ``drift`` reads 1285 ppm for code 0 and 293 ppm for code 8
+after their band changes at 0.45 V, against 70 ppm at ss and 125 °C (``signoff sim
+signoff/pll.toml drift --corner ss_125C_1v71 --at temp=-40 --at vdd=1.71 --at window_end=0.45``,
+2026-12-21, schematic). The first drift rule had read 1264 ppm there, so the figure is not a beat
+of the steps. Both codes turn bits off in their change, so a plate that charges slowly to the hold
+level is the likely source, through a hold resistor that is higher in the cold or a follower with
+less headroom at 1.71 V. Neither has been checked yet. The run of the 1.25 V end stopped at this
+crossing, because code 0's cycle held 20.50 steps, which the bench refuses.
