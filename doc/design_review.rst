@@ -286,7 +286,8 @@ and the plan revised after it was read again by working cases through the change
        fault on a model row reruns it at every corner.
      - Every bench prints ``bench_cpu_s``, and the README sums them from CI's run. Exists. The
        clean-clone CI run took 18.9 minutes on 8 cores and 117 CPU minutes, with bench blocks at
-       230 to 273 CPU s a corner and a loop point at 603 to 854 s. The loop's fit takes 223 to
+       230 to 273 CPU s a corner and a loop point at 603 to 854 s. A second run on a busier host
+       took 24.3 minutes and 146 CPU minutes, so the margin under 150 is thin. The loop's fit takes 223 to
        320 s a point against the plan's minute (open, ``loop-cpu``).
    * - J
      - A res_high_po that gives the plate 30 ns puts about 21 fF on a plate that had 3 fF, which

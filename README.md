@@ -57,10 +57,13 @@ CI's run above (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-
 from start to end and 117 CPU minutes in all (bash's `times` for all that it ran, printed at its
 end). Its benches took, in CPU seconds: blocks 230 to 273 a corner, drift 361 to 457 for each
 end of the control window at tt and ss, loop 603 to 854 a point, pfdcp 24 to 29 a run (eleven
-runs with the mismatch samples), and osc 19 to 21 a corner. Both configurations end SIGNOFF
-OPEN, with only the items of `signoff/pending` failing. The ff figure of the drift row comes from
-an earlier clean-clone run of the same day that still held the row at ff. That run took 36 minutes
-and 155 CPU minutes, over CI's budget, so the row now holds at tt and ss in CI.
+runs with the mismatch samples), and osc 19 to 21 a corner. A second clean-clone run of this
+release the same afternoon gave the same figures in 24.3 minutes and 146 CPU minutes, every bench
+25 to 35 % slower on a busier host, so CI's 150 CPU minutes hold with little margin. Both
+configurations end SIGNOFF OPEN, with only the items of `signoff/pending` failing. The ff figure
+of the drift row comes from an earlier clean-clone run of the same day that still held the row at
+ff. That run took 36 minutes and 155 CPU minutes, over CI's budget, so the row now holds at tt and
+ss in CI.
 
 ## Running it
 
