@@ -16,10 +16,9 @@ xp2 vss fb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 xn2 vdd fb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 .ends"""
 
-# KLU gives the same waveforms as the default solver in two thirds of the CPU time. At ff the
-# operating point fails gmin and source stepping and ends in ngspice's transient operating point
-# anyway, so we go there at once, which saves about 20 s a run.
-OPTIONS = ".options klu gminsteps=0 srcsteps=0"
+# At ff the operating point fails gmin and source stepping and ends in ngspice's transient
+# operating point anyway, so we go there at once, which saves about 20 s a run.
+OPTIONS = ".options gminsteps=0 srcsteps=0"
 
 # Reference offsets from the feedback edge, in oscillator periods, one a reference cycle. The
 # first cycle sits on the edge and gives the locked word. Each sweep crosses the window's edge in

@@ -272,6 +272,11 @@ iterations than trap at 10.5, and at 6.5 steps a cycle it pulled the ring onto t
 Drift in CI's time
 ------------------
 
+The first clean-clone CI run after the bench moved out of bench blocks did not run it at all,
+because signoff runs a bench only for a row that reads its figures, and no row read
+``vco_drift_ppm``. The row ``band_drift`` of ``signoff/pll.toml`` now reads it and holds the
+plan's aim.
+
 In a clean-clone CI run with the drift row at every corner (2026-12-21) the bench took 854, 786
 and 1427 CPU s at tt, ss and ff. CI then used 155 CPU minutes and 36 minutes on 8 cores, over
 its 150 and 30, and the ff run, the last to start, set the wall time alone. Each end of the
