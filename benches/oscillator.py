@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 import measure
-from common import (CLOCK_DRIVER, N, RING_START, SAMPLER_LOAD, WARMUP_NS, WINDOW, BenchError, logic, ring_enable,
+from common import (CLOCK_DRIVER, N, RING_START, SAMPLER_LOAD, VMID, WARMUP_NS, WINDOW, BenchError, logic, ring_enable,
                     simulate, supplies)
 from drift import cycles_per_feedback, drift_ppm, window_frequencies
 
@@ -122,7 +122,7 @@ def ring_deck(setup, vctrl, codes, load):
         ring_enable(vdd),
         # the pump's input, a diode to VDDA, stands as a resistor on the bias's other output,
         # which shares no node with the oscillator's mirror but the gate line
-        "xbias bias_en ibias_cp ibias_vco vmid VDDA VSS pll_bias",
+        "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
         "rcp ibias_cp VDDA 60k",
         "xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco",
         "cw_ck ck VSS 6f",
@@ -221,19 +221,22 @@ def expected_speed(curves, code, volts):
     return 1 / period
 
 
-def serpentine(chains):
-    """Both window ends of every code, turning at each code so that vctrl moves once a code."""
+def serpentine(chains, middle=()):
+    """Both window ends of every code, turning at each code so that vctrl moves once a code, with vmid
+    between the ends for the codes in middle."""
     points, ends = [], WINDOW
     for chain in chains:
         for code in chain:
-            points += [(code, volts) for volts in ends]
+            volts = (ends[0], VMID, ends[1]) if code in middle else ends
+            points += [(code, level) for level in volts]
             ends = ends[::-1]
     return points
 
 
-def tuning_curves(setup):
-    """Every band at the window's ends and the floor (heaviest band, vctrl at ground), without the divider."""
-    light = serpentine(LIGHT_CHAINS)
+def tuning_curves(setup, middle=()):
+    """Every band at the window's ends and the floor (heaviest band, vctrl at ground), without the divider,
+    and the codes in middle at vmid as well."""
+    light = serpentine(LIGHT_CHAINS, middle)
     # the light bands run over 400 MHz
     counts = [light_count_ns(code) for code, _ in light]
     sweep = paced_sweep(setup, "oscillator_light", light, counts)
@@ -242,13 +245,16 @@ def tuning_curves(setup):
         curves[code].append((volts, frequency))
 
     # the heavy bands run at under half the light bands' speed, so they take longer steps
-    heavy = serpentine(HEAVY_CHAINS)
+    heavy = serpentine(HEAVY_CHAINS, middle)
     last_of_15 = max(index for index, (code, _) in enumerate(heavy) if code == 15)
     heavy.insert(last_of_15 + 1, (15, 0.0))
     counts = []
     for code, volts in heavy:
         if volts == 0.0:
             counts.append(cycles_count(expected_speed(curves, code, WINDOW[0]), FLOOR_COUNT_CYCLES))
+        elif volts == VMID:
+            # counted as long as at the window's bottom, where the band is slowest
+            counts.append(cycles_count(expected_speed(curves, code, WINDOW[0]), COUNT_CYCLES))
         else:
             counts.append(cycles_count(expected_speed(curves, code, volts), COUNT_CYCLES))
     floor = None

@@ -64,6 +64,8 @@ def dump_offset(setup, code=3):
         logic("icp0", code & 1, vdd),
         logic("icp1", code >> 1 & 1, vdd),
         logic("preset", 0, vdd),
+        logic("preset_lo", 0, vdd),
+        logic("preset_hi", 0, vdd),
         logic("up", 0, vdd),
         logic("upb", 1, vdd),
         logic("dn", 0, vdd),
@@ -71,9 +73,9 @@ def dump_offset(setup, code=3):
     ]
     for index, hold in enumerate(DUMP_POINTS):
         body += [
-            f"xbias{index} bias_en ibias_cp{index} ibias_vco{index} vmid{index} VDDA VSS pll_bias",
+            f"xbias{index} bias_en ibias_cp{index} ibias_vco{index} vmid{index} vlo{index} vhi{index} VDDA VSS pll_bias",
             f"rvco{index} ibias_vco{index} VDDA 60k",
-            f"xcp{index} up upb dn dnb icp0 icp1 cp_en preset vmid{index} ibias_cp{index} vctrl{index} VDDA VSS pll_cp",
+            f"xcp{index} up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid{index} vlo{index} vhi{index} ibias_cp{index} vctrl{index} VDDA VSS pll_cp",
             f"vhold{index} vctrl{index} 0 {hold}",
             f".nodeset v(xcp{index}.dump)={hold}",
         ]
@@ -159,12 +161,16 @@ def pump_cycle(setup, hold, source_skew, name):
         logic("icp0", PUMP_CODE & 1, vdd),
         logic("icp1", PUMP_CODE >> 1 & 1, vdd),
         logic("preset", 0, vdd),
-        "xbias bias_en ibias_cp ibias_vco vmid VDDA VSS pll_bias",
+        logic("preset_lo", 0, vdd),
+        logic("preset_hi", 0, vdd),
+        "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
         "cw_ibcp ibias_cp VSS 8f",
         "cw_ibvco ibias_vco VSS 8f",
         "cw_vmid vmid VSS 8f",
+        "cw_vlo vlo VSS 8f",
+        "cw_vhi vhi VSS 8f",
         "rvco ibias_vco VDDA 60k",
-        "xcp up upb dn dnb icp0 icp1 cp_en preset vmid ibias_cp cp_out VDDA VSS pll_cp",
+        "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp cp_out VDDA VSS pll_cp",
 
         # filter and oscillator input on vctrl, the pump's charge read between them
         "vam cp_out vctrl 0",

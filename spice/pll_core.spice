@@ -1,7 +1,8 @@
 * PLL analog top: leaf cells, wire loads between them, supply decoupling
 * Logic-side ports are full-swing VDDD signals; vctrl is reached as xcore.vctrl.
 
-.subckt pll_core ref_in clk_out band0 band1 band2 band3 icp0 icp1 cp_en preset vco_en bias_en mon_en
+.subckt pll_core ref_in clk_out band0 band1 band2 band3 icp0 icp1 cp_en preset preset_lo preset_hi
++ vco_en bias_en mon_en
 + ref_clk div_clk mon_hit mon_word0 mon_word1 mon_word2 mon_word3 VDDA VDDD VSS
 
 * reference and detector
@@ -9,9 +10,9 @@ xrefbuf ref_in ref_clk VDDD VSS pll_refbuf
 xpfd ref_clk fb up upb dn dnb VDDD VSS pll_pfd
 
 * pump, filter, bias
-xcp up upb dn dnb icp0 icp1 cp_en preset vmid ibias_cp vctrl VDDA VSS pll_cp
+xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp
 xlf vctrl VSS pll_lf
-xbias bias_en ibias_cp ibias_vco vmid VDDA VSS pll_bias
+xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias
 
 * oscillator, divider, output
 xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco
@@ -37,6 +38,8 @@ cw_q3 q3 VSS 5f
 cw_ibcp ibias_cp VSS 8f
 cw_ibvco ibias_vco VSS 8f
 cw_vmid vmid VSS 8f
+cw_vlo vlo VSS 8f
+cw_vhi vhi VSS 8f
 
 * supply decoupling, 24 MIM units of 30 um x 30 um (about 45 pF) on each supply
 xdecap_a VDDA VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=24 m=24

@@ -10,12 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 PORTS = {
     "pll_refbuf": "ref_in ref_clk VDDD VSS",
     "pll_pfd": "ref fb up upb dn dnb VDDD VSS",
-    "pll_cp": "up upb dn dnb icp0 icp1 cp_en preset vmid ibias vctrl VDDA VSS",
+    "pll_cp": "up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias vctrl VDDA VSS",
     "pll_lf": "vctrl VSS",
     "pll_vco": "vctrl band0 band1 band2 band3 vco_en ibias ck VDDA VSS",
     "pll_div": "ck q0 q1 q2 q3 fb div_clk VDDD VSS",
     "pll_mon": "q0 q1 q2 q3 ref_clk mon_en mon_hit mon_word0 mon_word1 mon_word2 mon_word3 VDDD VSS",
-    "pll_bias": "bias_en ibias_cp ibias_vco vmid VDDA VSS",
+    "pll_bias": "bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS",
     "pll_obuf": "ck clk_out VDDD VSS",
 }
 
@@ -40,6 +40,17 @@ def test_no_multiplier_on_own_cells(cell):
         words = line.split()
         if words and words[0][0] in "xX" and any(word.startswith("pll_") for word in words):
             assert not re.search(r"\bm\s*=", line), f"{cell}: {line}"
+
+
+CORE_PORTS = ("ref_in clk_out band0 band1 band2 band3 icp0 icp1 cp_en preset preset_lo preset_hi vco_en bias_en "
+              "mon_en ref_clk div_clk mon_hit mon_word0 mon_word1 mon_word2 mon_word3 VDDA VDDD VSS")
+
+
+def test_core_ports():
+    text = (ROOT / "spice" / "pll_core.spice").read_text().replace("\n+", " ")
+    match = re.search(r"(?m)^\.subckt pll_core (.*)$", text)
+    assert match, "no subcircuit pll_core in spice/pll_core.spice"
+    assert match[1].split() == CORE_PORTS.split()
 
 
 def test_core_instances_match_ports():

@@ -9,8 +9,10 @@ C {ipin.sym} -460 -30 0 0 {name=p1 lab=bias_en}
 C {iopin.sym} -460 10 0 0 {name=p2 lab=ibias_cp}
 C {iopin.sym} -460 50 0 0 {name=p3 lab=ibias_vco}
 C {opin.sym} -460 90 0 0 {name=p4 lab=vmid}
-C {iopin.sym} -460 130 0 0 {name=p5 lab=VDDA}
-C {iopin.sym} -460 170 0 0 {name=p6 lab=VSS}
+C {opin.sym} -460 130 0 0 {name=p5 lab=vlo}
+C {opin.sym} -460 170 0 0 {name=p6 lab=vhi}
+C {iopin.sym} -460 210 0 0 {name=p7 lab=VDDA}
+C {iopin.sym} -460 250 0 0 {name=p8 lab=VSS}
 T {enable inverter} -60 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
@@ -292,7 +294,7 @@ C {lab_pin.sym} 2420 120 0 1 {name=l57 lab=ibias_vco}
 C {lab_pin.sym} 2420 180 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 2420 150 0 1 {name=l59 lab=VSS}
 T {1:1 with M3, L=4 for high rout} 2510 145 0 0 0.2 0.2 {}
-T {vmid divider} 2940 -110 0 0 0.3 0.3 {}
+T {preset divider} 2940 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=M15
 L=0.15
 W=4
@@ -314,14 +316,14 @@ C {lab_pin.sym} 3020 0 0 1 {name=l63 lab=VDDA}
 T {divider switch, 0.2 % of the string} 3110 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 150 0 0 {name=R2
 W=0.35
-L=30.8
+L=28.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3000 120 0 0 {name=l64 lab=dtop}
 C {lab_pin.sym} 3000 180 0 0 {name=l65 lab=d1}
 C {lab_pin.sym} 2980 150 0 0 {name=l66 lab=VSS}
-T {unit 31.6 kohm, 3 uA string} 3110 145 0 0 0.2 0.2 {}
+T {short unit, lifts vlo to 0.45 V at 1.71 V and keeps vhi under 1.25 V at 1.89 V} 3110 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=R3
 W=0.35
 L=30.8
@@ -374,14 +376,14 @@ C {lab_pin.sym} 2980 900 0 0 {name=l81 lab=VSS}
 T {unit} 3110 895 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 1050 0 0 {name=R8
 W=0.35
-L=30.8
+L=15.4
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3000 1020 0 0 {name=l82 lab=d6}
-C {lab_pin.sym} 3000 1080 0 0 {name=l83 lab=d7}
+C {lab_pin.sym} 3000 1080 0 0 {name=l83 lab=vhi}
 C {lab_pin.sym} 2980 1050 0 0 {name=l84 lab=VSS}
-T {unit} 3110 1045 0 0 0.2 0.2 {}
+T {half unit, vhi tap between the halves} 3110 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3520 0 0 0 {name=R9
 W=0.35
 L=30.8
@@ -449,7 +451,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3520 870 0 0 {name=l103 lab=d13}
-C {lab_pin.sym} 3520 930 0 0 {name=l104 lab=d14}
+C {lab_pin.sym} 3520 930 0 0 {name=l104 lab=vlo}
 C {lab_pin.sym} 3500 900 0 0 {name=l105 lab=VSS}
 T {unit} 3630 895 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3520 1050 0 0 {name=R16
@@ -458,7 +460,7 @@ L=30.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3520 1020 0 0 {name=l106 lab=d14}
+C {lab_pin.sym} 3520 1020 0 0 {name=l106 lab=vlo}
 C {lab_pin.sym} 3520 1080 0 0 {name=l107 lab=d15}
 C {lab_pin.sym} 3500 1050 0 0 {name=l108 lab=VSS}
 T {unit} 3630 1045 0 0 0.2 0.2 {}
@@ -502,3 +504,13 @@ C {lab_pin.sym} 4040 420 0 0 {name=l118 lab=d18}
 C {lab_pin.sym} 4040 480 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 4020 450 0 0 {name=l120 lab=VSS}
 T {unit} 4150 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4040 600 0 0 {name=R21
+W=0.35
+L=15.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 4040 570 0 0 {name=l121 lab=vhi}
+C {lab_pin.sym} 4040 630 0 0 {name=l122 lab=d7}
+C {lab_pin.sym} 4020 600 0 0 {name=l123 lab=VSS}
+T {half unit} 4150 595 0 0 0.2 0.2 {}

@@ -13,11 +13,15 @@ C {ipin.sym} -460 130 0 0 {name=p5 lab=icp0}
 C {ipin.sym} -460 170 0 0 {name=p6 lab=icp1}
 C {ipin.sym} -460 210 0 0 {name=p7 lab=cp_en}
 C {ipin.sym} -460 250 0 0 {name=p8 lab=preset}
-C {ipin.sym} -460 290 0 0 {name=p9 lab=vmid}
-C {iopin.sym} -460 330 0 0 {name=p10 lab=ibias}
-C {iopin.sym} -460 370 0 0 {name=p11 lab=vctrl}
-C {iopin.sym} -460 410 0 0 {name=p12 lab=VDDA}
-C {iopin.sym} -460 450 0 0 {name=p13 lab=VSS}
+C {ipin.sym} -460 290 0 0 {name=p9 lab=preset_lo}
+C {ipin.sym} -460 330 0 0 {name=p10 lab=preset_hi}
+C {ipin.sym} -460 370 0 0 {name=p11 lab=vmid}
+C {ipin.sym} -460 410 0 0 {name=p12 lab=vlo}
+C {ipin.sym} -460 450 0 0 {name=p13 lab=vhi}
+C {iopin.sym} -460 490 0 0 {name=p14 lab=ibias}
+C {iopin.sym} -460 530 0 0 {name=p15 lab=vctrl}
+C {iopin.sym} -460 570 0 0 {name=p16 lab=VDDA}
+C {iopin.sym} -460 610 0 0 {name=p17 lab=VSS}
 T {control logic} -60 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15

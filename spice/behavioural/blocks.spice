@@ -18,11 +18,13 @@ aout [dup dupb ddn ddnb] [up upb dn dnb] drive
 .model drive dac_bridge(out_low=0 out_high=1.8 t_rise=30p t_fall=30p)
 .ends
 
-.subckt pll_cp up upb dn dnb icp0 icp1 cp_en preset vmid ibias vctrl VDDA VSS
+.subckt pll_cp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias vctrl VDDA VSS
 * 20 to 40 uA in four steps
 bpump VSS vctrl i = (20u + 6.667u*(v(icp0,VSS) > 0.9) + 13.333u*(v(icp1,VSS) > 0.9))
-+ * (v(cp_en,VSS) > 0.9) * ((v(up,VSS) > 0.9) - (v(dn,VSS) > 0.9))
-gpreset vctrl vmid cur='(v(preset,VSS) > 0.9) * 1m * v(vctrl,vmid)'
++ * (v(cp_en,VSS) > 0.9) * (v(preset,VSS) < 0.9) * ((v(up,VSS) > 0.9) - (v(dn,VSS) > 0.9))
+* preset_hi wins over preset_lo, as in the cell
+btarget target VSS v = (v(preset_hi,VSS) > 0.9) ? v(vhi,VSS) : ((v(preset_lo,VSS) > 0.9) ? v(vlo,VSS) : v(vmid,VSS))
+bpreset vctrl VSS i = (v(preset,VSS) > 0.9) * 1m * (v(vctrl,VSS) - v(target,VSS))
 rload ibias VDDA 80k
 .ends
 
@@ -68,10 +70,12 @@ rw2 mon_word2 VSS 1k
 rw3 mon_word3 VSS 1k
 .ends
 
-.subckt pll_bias bias_en ibias_cp ibias_vco vmid VDDA VSS
+.subckt pll_bias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS
 icp ibias_cp VSS 10u
 ivco ibias_vco VSS 10u
 evmid vmid VSS vol='0.85*(v(bias_en,VSS) > 0.9)'
+evlo vlo VSS vol='0.45*(v(bias_en,VSS) > 0.9)'
+evhi vhi VSS vol='1.25*(v(bias_en,VSS) > 0.9)'
 .ends
 
 .subckt pll_obuf ck clk_out VDDD VSS
