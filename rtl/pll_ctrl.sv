@@ -1,0 +1,111 @@
+// Control logic of the PLL: start-up, band search, lock detection, monitor filter and registers.
+// Everything runs on ref_clk except the div_clk side of the frequency counter and the reference
+// watchdog. The lock detector sits on a reset of its own, asserted by the watchdog, so that lock
+// and mon_en fall without a reference clock and are released by it when it returns.
+module pll_ctrl (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       div_clk,
+  input  logic       mon_hit,
+  output logic       bias_en,
+  output logic       vco_en,
+  output logic [3:0] band,
+  output logic [1:0] icp,
+  output logic       cp_en,
+  output logic       preset,
+  output logic       preset_lo,
+  output logic       preset_hi,
+  output logic       mon_en,
+  output logic       lock,
+  output logic       lol,
+  output logic       mon_flag,
+  output logic       cal_fail,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata
+);
+
+  logic       ref_rst_n;
+  logic       div_rst_n;
+  logic       lock_rst_n;
+  logic       ref_lost;
+
+  logic       enable;
+  logic       restart;
+  logic       monitor_enable;
+  logic       auto_restart;
+  logic       band_override;
+  logic       pump_override;
+  logic [3:0] band_set;
+  logic [1:0] icp_set;
+  logic [1:0] hits_less_one;
+  logic [5:0] hit_window;
+  logic       clear_hits;
+  logic [7:0] hit_count;
+
+  logic       count_start;
+  logic       count_busy;
+  logic       count_done;
+  logic [7:0] count;
+  logic [2:0] state_code;
+  logic       tracking;
+  logic       startup;
+  logic       lol_held;
+  logic       lol_armed;
+
+  // resets
+  reset_sync ref_reset (.clk(ref_clk), .arst_n(rst_n), .rst_n(ref_rst_n));
+  reset_sync div_reset (.clk(div_clk), .arst_n(rst_n), .rst_n(div_rst_n));
+  reset_sync lock_reset (.clk(ref_clk), .arst_n(rst_n && !ref_lost), .rst_n(lock_rst_n));
+
+  ref_watchdog watchdog (
+    .ref_clk, .ref_rst_n, .div_clk, .div_rst_n, .ref_lost
+  );
+
+  freq_counter counter (
+    .ref_clk, .ref_rst_n, .div_clk, .div_rst_n,
+    .start(count_start), .busy(count_busy), .done(count_done), .count
+  );
+
+  pll_seq sequencer (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .enable, .restart, .auto_restart, .band_override, .pump_override, .band_set, .icp_set,
+    .lol,
+    .count_start, .count_busy, .count_done, .count,
+    .state_code, .tracking, .startup,
+    .bias_en, .vco_en, .band, .icp, .cp_en, .preset, .preset_lo, .preset_hi, .cal_fail
+  );
+
+  lock_detect detector (
+    .clk(ref_clk), .rst_n(lock_rst_n),
+    .enable(tracking), .startup, .monitor_enable,
+    .done(count_done), .count,
+    .lock, .lol(lol_held), .mon_en
+  );
+
+  // The held flag comes out of reset set, so it is shown only once it has been cleared by the
+  // first start-up. A watchdog reset after that shows at once.
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)
+      lol_armed <= 1'b0;
+    else if (!lol_held)
+      lol_armed <= 1'b1;
+
+  assign lol = lol_held && lol_armed;
+
+  mon_filter filter (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .mon_hit, .mon_en, .hits_less_one, .window(hit_window), .clear_hits,
+    .mon_flag, .hit_count
+  );
+
+  pll_regs registers (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+    .enable, .restart, .monitor_enable, .auto_restart, .band_override, .pump_override,
+    .band_set, .icp_set, .hits_less_one, .hit_window(hit_window), .clear_hits,
+    .lock, .lol, .mon_flag, .cal_fail, .state(state_code), .band, .icp, .count, .hit_count
+  );
+
+endmodule
