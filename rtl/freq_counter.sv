@@ -55,7 +55,7 @@ module freq_counter #(
       if (!request_ref)
         ack <= 1'b0;
 
-      unique case (phase)
+      case (phase)
         IDLE:
           if (start) begin
             phase           <= WINDOW;

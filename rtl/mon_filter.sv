@@ -42,7 +42,7 @@ module mon_filter #(
 
   // ages of the three hits before this cycle, saturating at 63 (never within a window)
   always_comb
-    unique case (hits_less_one)
+    case (hits_less_one)
       2'd0: oldest = '0;
       2'd1: oldest = age_first;
       2'd2: oldest = age_second;

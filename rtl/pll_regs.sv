@@ -55,7 +55,7 @@ module pll_regs (
       restart    <= reg_we && reg_addr == CTRL && reg_wdata[1];
       clear_hits <= reg_we && reg_addr == MONHITS;
       if (reg_we)
-        unique case (reg_addr)
+        case (reg_addr)
           CTRL: begin
             enable         <= reg_wdata[0];
             monitor_enable <= reg_wdata[2];
@@ -76,7 +76,7 @@ module pll_regs (
     end
 
   always_comb
-    unique case (reg_addr)
+    case (reg_addr)
       CTRL:    reg_rdata = {2'b00, pump_override, band_override, auto_restart, monitor_enable, 1'b0, enable};
       BAND:    reg_rdata = {2'b00, icp_set, band_set};
       STATUS:  reg_rdata = {1'b0, state, cal_fail, mon_flag, lol, lock};

@@ -8,7 +8,8 @@ module pll_seq #(
   parameter int TARGET        = 32,
   parameter int BIAS_CYCLES   = 16,
   parameter int PRESET_CYCLES = 32,
-  parameter int SETTLE_CYCLES = 8
+  parameter int SETTLE_CYCLES = 8,
+  parameter int RECOUNT_SETTLE_CYCLES = 8
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -52,7 +53,7 @@ module pll_seq #(
 
   // pump step for each band, to be set from the model's loop gain
   function automatic logic [1:0] pump_step(input logic [3:0] code);
-    unique case (code)
+    case (code)
       4'd0, 4'd1, 4'd2, 4'd3:     return 2'd0;
       4'd4, 4'd5, 4'd6, 4'd7:     return 2'd1;
       4'd8, 4'd9, 4'd10, 4'd11:   return 2'd2;
@@ -65,7 +66,7 @@ module pll_seq #(
   endfunction
 
   state_t     state;
-  logic [5:0] timer;
+  logic [7:0] timer;
   logic [3:0] code;
   logic [3:0] trial_bit;
   logic [3:0] best_code;
@@ -79,7 +80,7 @@ module pll_seq #(
   logic [7:0] next_best_count;
   logic [3:0] band_next;
 
-  assign settled = timer == 6'(SETTLE_CYCLES);
+  assign settled = timer == 8'((state == RECOUNT) ? RECOUNT_SETTLE_CYCLES : SETTLE_CYCLES);
 
   // the first trial always counts as nearest, and a tie keeps the code counted first
   assign nearer          = trial_bit == 4'b1000 || distance(count) < distance(best_count);
@@ -110,22 +111,22 @@ module pll_seq #(
         timer     <= '0;
         measuring <= 1'b0;
       end else begin
-        unique case (state)
+        case (state)
           IDLE: begin
             state <= BIAS;
             timer <= '0;
           end
 
           BIAS:
-            if (timer == 6'(BIAS_CYCLES - 1)) begin
+            if (timer == 8'(BIAS_CYCLES - 1)) begin
               state <= PRESET;
               timer <= '0;
             end else begin
-              timer <= timer + 6'd1;
+              timer <= timer + 8'd1;
             end
 
           PRESET:
-            if (timer == 6'(PRESET_CYCLES - 1)) begin
+            if (timer == 8'(PRESET_CYCLES - 1)) begin
               timer      <= '0;
               code       <= 4'b1000;
               trial_bit  <= 4'b1000;
@@ -136,12 +137,12 @@ module pll_seq #(
               else
                 state <= SEARCH;
             end else begin
-              timer <= timer + 6'd1;
+              timer <= timer + 8'd1;
             end
 
           SEARCH, RECOUNT:
             if (!settled) begin
-              timer <= timer + 6'd1;
+              timer <= timer + 8'd1;
             end else if (!measuring) begin
               if (!count_busy) begin
                 count_start <= 1'b1;

@@ -1,0 +1,363 @@
+Control logic
+=============
+
+The control logic ``pll_ctrl`` brings the PLL up, picks the oscillator's band, watches for lock
+and filters the monitor's hits. It is synthesisable SystemVerilog for sky130_fd_sc_hd and runs on
+``ref_clk``, apart from two small blocks on ``div_clk``. Every clock domain has its own reset
+synchroniser, so ``rst_n`` is asserted asynchronously and released on the second clock edge. Note
+that register writes made before that edge are lost, so a bench should wait three ``ref_clk``
+edges after raising ``rst_n`` before it writes.
+
+The sources are in ``rtl/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``pll_ctrl.sv``
+     - Top level, the resets and the loss-of-lock output
+   * - ``pll_seq.sv``
+     - Start-up sequencer, band search and the pump step table
+   * - ``freq_counter.sv``
+     - Window, divided-clock counter and the count handshake
+   * - ``lock_detect.sv``
+     - Counting lock detector, ``mon_en`` and the held loss-of-lock flag
+   * - ``ref_watchdog.sv``
+     - Reference watchdog in the divided-clock domain
+   * - ``mon_filter.sv``
+     - Falling-edge capture of ``mon_hit``, the hit filter and the hit counter
+   * - ``pll_regs.sv``
+     - Register file
+   * - ``sync_2ff.sv``, ``reset_sync.sv``
+     - Two-flop synchroniser and reset synchroniser
+
+Start-up
+--------
+
+After reset the PLL starts by itself, because CTRL comes out of reset with enable set. The
+sequencer steps through the states below, and its state can be read in STATUS. The outputs
+follow the state one ``ref_clk`` cycle later, since every control output is taken from a flop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Outputs
+     - Leaves when
+   * - 0
+     - IDLE
+     - all low
+     - enable is set
+   * - 1
+     - BIAS
+     - ``bias_en``
+     - 16 cycles have passed
+   * - 2
+     - PRESET
+     - ``bias_en``, ``vco_en``, ``preset`` (vctrl at vmid)
+     - 32 cycles have passed
+   * - 3
+     - SEARCH
+     - as PRESET, ``band`` is the trial code
+     - the search has ended
+   * - 4
+     - RECOUNT
+     - as PRESET, with ``preset_hi`` or ``preset_lo``
+     - the recount has ended
+   * - 5
+     - TRACK
+     - ``bias_en``, ``vco_en``, ``cp_en``, ``icp`` from the band, preset released
+     - restart, or loss of lock with auto restart
+   * - 6
+     - FAIL
+     - ``cal_fail``, pump off, vctrl held at vmid
+     - restart or reset
+
+Clearing enable sends the sequencer to IDLE from any state. A restart (CTRL bit 1) reruns the
+sequence from BIAS, with ``vco_en`` dropped for the 16 bias cycles. With the band override set the
+sequencer goes from PRESET straight to TRACK with the band from the BAND register. The waits
+(16 bias, 32 preset and 8 settling cycles, and 8 cycles before the recount) are parameters of
+``pll_seq`` with those defaults.
+
+Band search
+-----------
+
+A higher band code adds capacitance, so it is slower. The search is binary from the MSB down with
+vctrl held at vmid. Each trial sets its bit, waits 8 cycles for the ring to settle and counts
+``div_clk`` cycles in a window of 32 reference cycles. A count above 32 means the oscillator is
+still too fast, so the bit stays set. Otherwise it is cleared. The code whose count lies nearest
+32 over all trials is kept, and a tie keeps the code counted first. When every bit has been
+cleared, code 0 has not been counted yet, so it is counted as a fifth trial.
+
+When the kept count lies within 32 ± 1, the sequencer goes to TRACK. Otherwise that code is
+counted once more after 8 cycles with vctrl at the end of the control window on the target's
+side (``preset_hi`` for a count below 32, ``preset_lo`` above). The sequencer goes to FAIL only if
+the recount is still below 32 with ``preset_hi`` or still above 32 with ``preset_lo``. A recount
+of exactly 32 passes.
+
+For example, take a reference at 62.5 MHz and an oscillator whose bands read as follows at vmid:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Code
+     - Count
+     - Decision
+   * - 1
+     - 1000
+     - 23
+     - slow, bit 3 cleared
+   * - 2
+     - 0100
+     - 36
+     - fast, bit 2 kept
+   * - 3
+     - 0110
+     - 29
+     - slow, bit 1 cleared
+   * - 4
+     - 0101
+     - 34
+     - fast, bit 0 kept
+
+The nearest count is 34 at code 5, which misses 32 by 2. Code 5 is therefore counted again with
+``preset_lo``. If that reads 31 or 32, the band reaches the target inside the window and the
+sequencer goes to TRACK with band 5. If it still reads 33 or more, the band cannot come down to
+the target and the sequencer goes to FAIL. Had trial 4 read 32 instead, band 5 would have been
+taken at once.
+
+In TRACK the pump step comes from the band through the table ``pump_step`` in ``pll_seq.sv``,
+unless the pump override is set. The table starts as below and is to be set from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - 0 to 3
+     - 4 to 7
+     - 8 to 11
+     - 12 to 15
+   * - ``icp``
+     - 0
+     - 1
+     - 2
+     - 3
+
+Frequency counter
+-----------------
+
+The reference side raises a window for 32 reference cycles. The window reaches the divided-clock
+domain through a two-flop synchroniser, and the counter there counts the ``div_clk`` cycles while
+it is high (saturating at 255). When the window falls, the divided side raises a request and
+holds the count. The reference side takes the count when the synchronised request arrives, and
+answers with an acknowledge that is held until the request drops. The count bus needs no
+synchroniser of its own because it is stable from before the request until after the
+acknowledge.
+
+If no request has arrived 64 reference cycles after the window closed, the measurement ends with
+a count of zero. A dead ``div_clk`` therefore reads as a band far too slow. The search then ends in
+FAIL, and in TRACK the lock detector sees bad windows, so nothing waits on the divided clock. A
+new window clears a request left from an earlier one, and the reference side accepts a request
+only after it has seen the request low during the current measurement.
+
+One count takes about 47 reference cycles with the settling time, and a window in TRACK about 40.
+From reset to lock this comes to about 400 reference cycles, 6.4 µs at 62.5 MHz, plus whatever the
+loop needs to settle beyond the first of the four lock windows.
+
+Lock detector
+-------------
+
+In TRACK the windows run back to back. Lock rises after four windows in a row with a count of
+31 to 33, and ``mon_en`` rises with it when the monitor is enabled in CTRL. Once locked, two
+windows in a row outside 30 to 34 drop lock and ``mon_en`` and set ``lol``. A count of 30 or 34 in
+lock is neither good nor bad and only breaks a run of bad windows. The lock detector keeps
+running after a loss, so lock returns by itself after four good windows unless auto restart is
+set, in which case the sequencer reruns the start-up.
+
+``lol`` stays set until lock is regained or a start-up begins (IDLE or BIAS), so it tells a lock
+that was lost from one that has not been reached yet.
+
+Reference watchdog
+------------------
+
+A stopped reference also stops this logic, so the watchdog runs on ``div_clk``. It samples a 4-bit
+Gray count of reference cycles and raises ``ref_lost`` when the sampled word has not moved for 64
+divided cycles (1 µs in lock at 62.5 MHz). A single toggle would be simpler, but it would stand
+still whenever ``div_clk`` runs at exactly half the reference, which the search can produce. The
+Gray word stands still only when ``div_clk`` runs at exactly a sixteenth of the reference or a
+fraction of that, which is far below any band.
+
+``ref_lost`` joins ``rst_n`` at the asynchronous input of the lock detector's own reset
+synchroniser, so
+lock and ``mon_en`` fall at once and ``lol`` is set at once. When the reference returns, the
+watchdog sees the word move and drops ``ref_lost``, the synchroniser releases on the second
+reference edge, and lock has to be earned again by four good windows. ``mon_flag`` is not cleared
+by the watchdog itself. It clears on the first reference edge after the reference returns,
+because ``mon_en`` is low by then.
+
+Monitor filter
+--------------
+
+``mon_hit`` is captured on the falling edge of ``ref_clk``, the one negative-edge flop of the
+design. With ``mon_en`` high, ``mon_flag`` rises when the number of hits set in MONCFG (2 after
+reset) falls within the window set there (16 cycles after reset), and it clears after 64
+consecutive cycles without a hit. Within 16 cycles means that the hits lie at most 15 cycles
+apart, so hits in cycles 10 and 25 raise the flag and hits in cycles 10 and 26 do not. The filter
+keeps the ages of the last three hits, so it is exact for up to four hits.
+
+The hits captured in the two cycles after ``mon_en`` rises are ignored, because the monitor's
+third latch rank still holds an old word then. With ``mon_en`` low the filter is held clear and
+``mon_flag`` stays low, which leaves the counting lock detector alone. MONHITS counts the
+accepted hits and saturates at 255.
+
+Registers
+---------
+
+The register port is synchronous to ``ref_clk``. A write takes effect at the ``ref_clk`` edge
+that samples ``reg_we``, and ``reg_rdata`` is a combinational function of ``reg_addr``. An unused
+address reads 0, and writes to read-only registers are ignored (apart from MONHITS, where any
+write clears the count).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Reset
+     - Access
+   * - 0x0
+     - CTRL
+     - 0
+     - enable
+     - 1
+     - read, write
+   * -
+     -
+     - 1
+     - restart, reads 0 and clears itself
+     - 0
+     - write
+   * -
+     -
+     - 2
+     - monitor enable
+     - 1
+     - read, write
+   * -
+     -
+     - 3
+     - auto restart on loss of lock
+     - 0
+     - read, write
+   * -
+     -
+     - 4
+     - band override
+     - 0
+     - read, write
+   * -
+     -
+     - 5
+     - pump override
+     - 0
+     - read, write
+   * - 0x1
+     - BAND
+     - 3:0
+     - band used with the band override
+     - 0
+     - read, write
+   * -
+     -
+     - 5:4
+     - pump step used with the pump override
+     - 0
+     - read, write
+   * - 0x2
+     - STATUS
+     - 0
+     - lock
+     - 0
+     - read
+   * -
+     -
+     - 1
+     - lol
+     - 0
+     - read
+   * -
+     -
+     - 2
+     - mon_flag
+     - 0
+     - read
+   * -
+     -
+     - 3
+     - cal_fail
+     - 0
+     - read
+   * -
+     -
+     - 6:4
+     - sequencer state
+     - 0
+     - read
+   * - 0x3
+     - RESULT
+     - 3:0
+     - band in use (the search's result from TRACK on)
+     - 8
+     - read
+   * -
+     -
+     - 5:4
+     - pump step in use (0 outside TRACK)
+     - 0
+     - read
+   * - 0x4
+     - COUNT
+     - 7:0
+     - last window's count (0 after a timeout)
+     - 0
+     - read
+   * - 0x5
+     - MONCFG
+     - 1:0
+     - hits for a flag, less one
+     - 1
+     - read, write
+   * -
+     -
+     - 7:2
+     - window in cycles
+     - 16
+     - read, write
+   * - 0x6
+     - MONHITS
+     - 7:0
+     - accepted hits, saturating; a write clears it
+     - 0
+     - read, clear
+
+CTRL reads 0x05 after reset and MONCFG 0x41. With a MONCFG hit count of 1 every accepted hit
+raises the flag, and a window of 0 with two or more hits never does. Both overrides act at once,
+so a band written to BAND while the band override is set reaches ``band`` on the next cycle.
+
+Tests
+-----
+
+``benches/logic_reset.py`` compiles ``pll_ctrl`` with ``tests/logic/reset_test.sv`` in Icarus and
+prints ``x_outputs``, the number of output bits that are X or Z. The test holds reset for six
+reference cycles with both clocks running, checks every output and every read address in reset
+and again six cycles after the release, and counts each bit that was unknown at either check.
+``tests/test_logic_reset.py`` checks the runner on the design and on copies with a broken reset or
+a missing file.
+
+Synthesis with Yosys (``read_slang rtl/*.sv; synth -top pll_ctrl``) infers no latch and reports no
+multiple drivers, and ``verilator --lint-only -Wall`` is clean without waivers.
