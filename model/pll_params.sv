@@ -1,0 +1,166 @@
+// Parameter file reader shared by the model's blocks
+`timescale 1ps/1fs
+
+package pll_params;
+
+  localparam int COUNT = 83;
+
+  string names[COUNT];
+  real values[COUNT];
+  bit given[COUNT];
+  bit loaded = 1'b0;
+  string source = "";
+  int assertions = 0;
+
+  function automatic void fill_names();
+    int index = 0;
+    names[0] = "corner_vdd";
+    names[1] = "window_low";
+    names[2] = "window_high";
+    names[3] = "osc_floor_hz";
+    names[4] = "osc_top_hz";
+    names[5] = "div_delay_s";
+    names[6] = "refbuf_delay_s";
+    names[7] = "pfd_reset_s";
+    names[8] = "lf_r1_ohm";
+    names[9] = "lf_c1_f";
+    names[10] = "lf_c2_f";
+    names[11] = "preset_mid_v";
+    names[12] = "preset_low_v";
+    names[13] = "preset_high_v";
+    names[14] = "preset_r_ohm";
+    names[15] = "preset_settle_s";
+    names[16] = "bias_start_s";
+    names[17] = "obuf_delay_s";
+    names[18] = "osc_volts_0";
+    index = 19;
+    names[index++] = "osc_volts_1";
+    names[index++] = "osc_volts_2";
+    for (int code = 0; code < 16; code++)
+      for (int point = 0; point < 3; point++)
+        names[index++] = $sformatf("osc_band%0d_hz_%0d", code, point);
+    for (int step = 0; step < 4; step++) begin
+      names[index++] = $sformatf("cp_up_a_%0d", step);
+      names[index++] = $sformatf("cp_dn_a_%0d", step);
+    end
+    for (int point = 0; point < 2; point++) begin
+      names[index++] = $sformatf("mon_fref_hz_%0d", point);
+      names[index++] = $sformatf("mon_late_s_%0d", point);
+      names[index++] = $sformatf("mon_early_s_%0d", point);
+    end
+    if (index != COUNT) $fatal(1, "model parameters: %0d names listed, %0d expected", index, COUNT);
+  endfunction
+
+  function automatic bit is_space(byte character);
+    return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
+  endfunction
+
+  function automatic bit is_digit(byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  // A decimal number in full, so that "1.5x" or "1e" is refused rather than read as far as it goes.
+  function automatic bit is_number(string text);
+    int position = 0;
+    int digits = 0;
+    if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+    while (position < text.len() && is_digit(text[position])) begin
+      position++;
+      digits++;
+    end
+    if (position < text.len() && text[position] == ".") begin
+      position++;
+      while (position < text.len() && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 0;
+    if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+      position++;
+      digits = 0;
+      if (position < text.len() && (text[position] == "+" || text[position] == "-")) position++;
+      while (position < text.len() && is_digit(text[position])) begin
+        position++;
+        digits++;
+      end
+      if (digits == 0) return 0;
+    end
+    return position == text.len();
+  endfunction
+
+  function automatic int find(string name);
+    for (int index = 0; index < COUNT; index++)
+      if (names[index] == name) return index;
+    return -1;
+  endfunction
+
+  function automatic void read_line(string file, int line_number, string line);
+    string words[3];
+    int word_count = 0;
+    int start = -1;
+    string first;
+    string number;
+    int index;
+    for (int position = 0; position <= line.len(); position++) begin
+      if (position == line.len() || is_space(line[position])) begin
+        if (start >= 0 && word_count < 3) words[word_count] = line.substr(start, position - 1);
+        if (start >= 0) word_count++;
+        start = -1;
+      end else if (start < 0) start = position;
+    end
+    if (word_count > 0) first = words[0];
+    if (word_count > 0 && first[0] != "#") begin
+      if (word_count != 2 || !is_number(words[1]))
+        $fatal(1, "model parameters: %s line %0d is not a name and a number: %s", file, line_number, line);
+      index = find(first);
+      if (index < 0) $fatal(1, "model parameters: %s line %0d has an unknown name %s", file, line_number, first);
+      if (given[index]) $fatal(1, "model parameters: %s line %0d repeats %s", file, line_number, first);
+      number = words[1];
+      values[index] = number.atoreal();
+      given[index] = 1'b1;
+    end
+  endfunction
+
+  function automatic void load(string file);
+    int handle;
+    int line_number = 0;
+    string line;
+    fill_names();
+    if ($value$plusargs("params=%s", file)) ;
+    source = file;
+    handle = $fopen(file, "r");
+    if (handle == 0) $fatal(1, "model parameters: cannot open %s", file);
+    while ($fgets(line, handle) > 0) begin
+      line_number++;
+      read_line(file, line_number, line);
+    end
+    $fclose(handle);
+    for (int index = 0; index < COUNT; index++)
+      if (!given[index]) $fatal(1, "model parameters: %s has no %s", file, names[index]);
+    loaded = 1'b1;
+  endfunction
+
+  // pll_model opens the file at time 0 and every block waits for loaded before it reads.
+  function automatic void open(string file);
+    if (!loaded) load(file);
+  endfunction
+
+  function automatic real value(string name);
+    int index;
+    if (!loaded) $fatal(1, "model parameters: %s read before the file was opened", name);
+    index = find(name);
+    if (index < 0) $fatal(1, "model parameters: no parameter %s", name);
+    return values[index];
+  endfunction
+
+  function automatic real picoseconds(string name);
+    return value(name) * 1.0e12;
+  endfunction
+
+  function automatic void assertion(string message);
+    assertions++;
+    $display("model assertion: %s at %0.3f ns", message, $realtime / 1000.0);
+  endfunction
+
+endpackage
