@@ -9,28 +9,21 @@ module pll_bias (
   import pll_params::*;
 
   real start_ps;
-  int starts = 0;
 
-  initial bias_ok = 1'b0;
-
-  always @(bias_en) begin
-    if (bias_en !== 1'b1) bias_ok = 1'b0;
-    else starts++;
-  end
-
-  // A start that is dropped and raised again within the start-up time begins again.
+  // A start that is dropped before it completes begins again at the next rise.
   initial begin
-    int start;
+    bias_ok = 1'b0;
     wait (pll_params::loaded);
     start_ps = picoseconds("bias_start_s");
     forever begin
+      bias_ok = 1'b0;
       wait (bias_en === 1'b1);
-      start = starts;
-      #(start_ps);
-      if (bias_en === 1'b1 && starts == start) begin
-        bias_ok = 1'b1;
-        wait (bias_en !== 1'b1);
-      end
+      fork
+        #(start_ps) bias_ok = 1'b1;
+        @(bias_en);
+      join_any
+      disable fork;
+      if (bias_ok) wait (bias_en !== 1'b1);
     end
   end
 

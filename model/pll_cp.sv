@@ -44,7 +44,7 @@ module pll_cp (
   always @(up, dn, icp, cp_en, bias_ok, hold, ready) begin
     real drive;
     drive = 0.0;
-    if (ready && cp_en === 1'b1 && bias_ok === 1'b1 && hold !== 1'b1 && !$isunknown(icp)) begin
+    if (ready && cp_en === 1'b1 && bias_ok === 1'b1 && hold !== 1'b1 && ^icp !== 1'bx) begin
       if (up === 1'b1) drive += up_a[icp];
       if (dn === 1'b1) drive -= dn_a[icp];
     end

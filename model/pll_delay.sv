@@ -7,13 +7,14 @@ module pll_delay (
   output logic out
 );
 
-  // Edges can come closer together than the delay (obuf at the top band), so every pending edge
-  // is queued. Intra-assignment delays are not used because Verilator drops all but the last one.
+  initial out = 1'b0;
+
+`ifdef VERILATOR
+  // Verilator keeps only the last of several pending intra-assignment delays, and edges can come
+  // closer together than the delay (the output buffer at the top band), so they wait in a queue.
   realtime due[$];
   logic level[$];
   event pushed;
-
-  initial out = 1'b0;
 
   always @(in) begin
     due.push_back($realtime + delay_ps);
@@ -29,5 +30,8 @@ module pll_delay (
       void'(due.pop_front());
     end
   end
+`else
+  always @(in) out <= #(delay_ps) in;
+`endif
 
 endmodule

@@ -16,8 +16,8 @@ module pll_div (
   logic retimed;
 
   initial begin
-    q = 4'd0;
-    first_half = 1'b1;
+    q = 4'd8;
+    first_half = 1'b0;
     wait (pll_params::loaded);
     delay_ps = picoseconds("div_delay_s");
   end

@@ -25,50 +25,50 @@ module pll_lf (
   bit outside_supply = 1'b0;
   bit outside_window = 1'b0;
 
-  // A small step of exp(x) - 1 over x, kept accurate where the pole is at zero.
-  function automatic real growth(real rate, real span);
-    real x;
-    x = rate * span;
-    if (x > -1.0e-6 && x < 1.0e-6) return span * (1.0 + x / 2.0 + x * x / 6.0);
-    return ($exp(x) - 1.0) / rate;
-  endfunction
+  // Between events the pump current and the preset drive are constant, so the state x = (v, w)
+  // obeys x' = A x + (u, 0) with constant A and u. A has two real, distinct eigenvalues (b and c are
+  // positive), so in its eigenvector coordinates z each mode is advanced exactly on its own:
+  // z(t) = exp(l t) z(0) + (exp(l t) - 1) / l * k. The state is carried in z within a segment,
+  // which keeps the sample that the oscillator asks for every half period cheap.
+  real a, b, c, d, l1, l2, k1, k2, z1, z2;
 
-  // Between events the pump current and the preset drive are constant, so the state
-  // x = (v, w) obeys x' = A x + u and is advanced in closed form with Sylvester's formula.
+  task automatic segment();
+    real root, u;
+    a = -(1.0 / r1 + held_g) / c2;
+    b = 1.0 / (r1 * c2);
+    c = 1.0 / (r1 * c1);
+    d = -1.0 / (r1 * c1);
+    u = (held_current + held_g * held_v) / c2;
+    root = $sqrt((a - d) * (a - d) / 4.0 + b * c);
+    l1 = (a + d) / 2.0 + root;
+    l2 = (a + d) / 2.0 - root;
+    k1 = u / (l1 - l2);
+    k2 = -k1;
+    z1 = (v - (l2 - d) * w / c) / (l1 - l2);
+    z2 = ((l1 - d) * w / c - v) / (l1 - l2);
+  endtask
+
   task automatic advance();
-    real span, a, b, c, d, tr, root, l1, l2, e1, e2, g1, g2;
-    real alpha, beta, gamma, delta, u, v0, w0;
-    span = ($realtime - since) * 1.0e-12;
-    since = $realtime;
+    real now, span, e1, e2, x;
+    now = $realtime;
+    span = (now - since) * 1.0e-12;
+    since = now;
     if (span > 0.0) begin
-      a = -(1.0 / r1 + held_g) / c2;
-      b = 1.0 / (r1 * c2);
-      c = 1.0 / (r1 * c1);
-      d = -1.0 / (r1 * c1);
-      u = (held_current + held_g * held_v) / c2;
-      tr = a + d;
-      root = $sqrt((a - d) * (a - d) / 4.0 + b * c);
-      l1 = tr / 2.0 + root;
-      l2 = tr / 2.0 - root;
       e1 = $exp(l1 * span);
       e2 = $exp(l2 * span);
-      g1 = growth(l1, span);
-      g2 = growth(l2, span);
-      alpha = (l1 * e2 - l2 * e1) / (l1 - l2);
-      beta = (e1 - e2) / (l1 - l2);
-      gamma = (l1 * g2 - l2 * g1) / (l1 - l2);
-      delta = (g1 - g2) / (l1 - l2);
-      v0 = v;
-      w0 = w;
-      v = alpha * v0 + beta * (a * v0 + b * w0) + gamma * u + delta * a * u;
-      w = alpha * w0 + beta * (c * v0 + d * w0) + delta * c * u;
+
+      // the slow mode's pole sits at zero without the preset, where its series is used
+      x = l1 * span;
+      if (x > -1.0e-6 && x < 1.0e-6) z1 = z1 + span * (1.0 + x / 2.0 + x * x / 6.0) * (l1 * z1 + k1);
+      else z1 = e1 * z1 + (e1 - 1.0) / l1 * k1;
+      z2 = e2 * z2 + (e2 - 1.0) / l2 * k2;
+      v = (l1 - d) * z1 + (l2 - d) * z2;
+      w = c * (z1 + z2);
     end
     vctrl = v;
     vc1 = w;
-    check();
-  endtask
 
-  task automatic check();
+    // range checks
     if (v < 0.0 || v > vdd) begin
       if (!outside_supply) assertion($sformatf("vctrl %0.4f V outside 0 to %0.3f V", v, vdd));
       outside_supply = 1'b1;
@@ -92,6 +92,7 @@ module pll_lf (
     vctrl = v;
     vc1 = w;
     since = $realtime;
+    segment();
     ready = 1'b1;
   end
 
@@ -100,6 +101,7 @@ module pll_lf (
     held_current = current;
     held_g = preset_g;
     held_v = preset_v;
+    segment();
   end
 
   always @(sample) if (ready) begin

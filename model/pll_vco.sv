@@ -19,27 +19,7 @@ module pll_vco (
   real floor_hz, top_hz, vdd;
   bit outside_band = 1'b0;
 
-  // Below the window every band follows band 15's way down to the floor, and above it band 0's way
-  // up to the top, scaled to the band's own end point. Inside, the curve is linear between points.
-  function automatic real frequency(int code, real v);
-    real below, above;
-    if (v < volts[0]) begin
-      below = floor_hz + (hz[15][0] - floor_hz) * v / volts[0];
-      return hz[code][0] * below / hz[15][0];
-    end
-    if (v <= volts[1]) return hz[code][0] + (hz[code][1] - hz[code][0]) * (v - volts[0]) / (volts[1] - volts[0]);
-    if (v <= volts[2]) return hz[code][1] + (hz[code][2] - hz[code][1]) * (v - volts[1]) / (volts[2] - volts[1]);
-    above = hz[0][2] + (top_hz - hz[0][2]) * (v - volts[2]) / (vdd - volts[2]);
-    return hz[code][2] * above / hz[0][2];
-  endfunction
-
-  function automatic real lowest(int code);
-    return hz[code][0] * floor_hz / hz[15][0];
-  endfunction
-
-  function automatic real highest(int code);
-    return hz[code][2] * top_hz / hz[0][2];
-  endfunction
+  real lowest[16], highest[16], below_slope, above_slope;
 
   task automatic load();
     for (int point = 0; point < 3; point++) volts[point] = value($sformatf("osc_volts_%0d", point));
@@ -56,11 +36,20 @@ module pll_vco (
         $fatal(1, "model parameters: band %0d does not rise with vctrl", code);
     if (!(0.0 < floor_hz && floor_hz < hz[15][0] && top_hz > hz[0][2]))
       $fatal(1, "model parameters: the floor and top must lie beyond the tuning points");
+
+    // Below the window every band follows band 15's way down to the floor, and above it band 0's
+    // way up to the top, each scaled to the band's own end point.
+    below_slope = (1.0 - floor_hz / hz[15][0]) / volts[0];
+    above_slope = (top_hz / hz[0][2] - 1.0) / (vdd - volts[2]);
+    for (int code = 0; code < 16; code++) begin
+      lowest[code] = hz[code][0] * floor_hz / hz[15][0];
+      highest[code] = hz[code][2] * top_hz / hz[0][2];
+    end
   endtask
 
   // Each half period is set by vctrl at the edge that starts it, read from the filter's closed form.
   initial begin
-    real f, half_ps;
+    real f, v, half_ps;
     int code;
     sample = 1'b0;
     ck = 1'b0;
@@ -73,14 +62,21 @@ module pll_vco (
       end else begin
         sample = ~sample;
         @(sampled);
-        code = $isunknown(band) ? 0 : band;
-        f = frequency(code, vctrl);
-        if (f < lowest(code) * (1.0 - 1.0e-9) || f > highest(code) * (1.0 + 1.0e-9)) begin
+        code = (^band === 1'bx) ? 0 : band;
+        v = vctrl;
+
+        // linear between the tuning points, written out because function calls are slow in Icarus
+        if (v < volts[0]) f = hz[code][0] * (1.0 - below_slope * (volts[0] - v));
+        else if (v <= volts[1]) f = hz[code][0] + (hz[code][1] - hz[code][0]) * (v - volts[0]) / (volts[1] - volts[0]);
+        else if (v <= volts[2]) f = hz[code][1] + (hz[code][2] - hz[code][1]) * (v - volts[1]) / (volts[2] - volts[1]);
+        else f = hz[code][2] * (1.0 + above_slope * (v - volts[2]));
+
+        if (f < lowest[code] * (1.0 - 1.0e-9) || f > highest[code] * (1.0 + 1.0e-9)) begin
           if (!outside_band)
-            assertion($sformatf("band %0d at %0.4f V asks %0.1f MHz, outside %0.1f to %0.1f MHz", code, vctrl,
-                                f / 1.0e6, lowest(code) / 1.0e6, highest(code) / 1.0e6));
+            assertion($sformatf("band %0d at %0.4f V asks %0.1f MHz, outside %0.1f to %0.1f MHz", code, v,
+                                f / 1.0e6, lowest[code] / 1.0e6, highest[code] / 1.0e6));
           outside_band = 1'b1;
-          f = f < lowest(code) ? lowest(code) : highest(code);
+          f = f < lowest[code] ? lowest[code] : highest[code];
         end else outside_band = 1'b0;
         half_ps = 0.5e12 / (f * (1.0 + osc_error));
         #(half_ps);

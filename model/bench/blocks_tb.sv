@@ -1,4 +1,4 @@
-// Model runs for bench blocks: lock, detect and quiet, chosen by +scenario
+// Model runs for bench blocks, one scenario a run, chosen by +scenario=lock, detect or quiet
 `timescale 1ps/1fs
 
 module blocks_tb;
@@ -8,6 +8,8 @@ module blocks_tb;
   real quiet_us = 200.0;
   real settle_us = 2.0;
   real limit_us = 100.0;
+  real detect_limit_us = 20.0;
+  real error = 0.03;
   integer seed = 1;
   string scenario = "lock";
 
@@ -20,6 +22,7 @@ module blocks_tb;
   logic div_dead = 1'b0;
   real vctrl;
   int flags = 0;
+  int lock_drops = 0;
 
   pll_model dut (
     .ref_in(ref_in), .rst_n(rst_n), .reg_addr(4'd0), .reg_wdata(8'd0), .reg_we(1'b0),
@@ -28,7 +31,7 @@ module blocks_tb;
     .vctrl(vctrl)
   );
 
-  // Reference with seeded Gaussian jitter on every edge
+  // reference, with seeded Gaussian jitter on every edge when asked
   initial begin
     real half_ps, jitter;
     int edge_index;
@@ -39,53 +42,89 @@ module blocks_tb;
     edge_index = 0;
     forever begin
       edge_index++;
-      jitter = jitter_ps > 0.0 ? $dist_normal(seed, 0, $rtoi(jitter_ps * 1000.0)) / 1000.0 : 0.0;
-      #(edge_index * half_ps + 100.0 + jitter - $realtime);
+      jitter = 0.0;
+      if (jitter_ps > 0.0) jitter = $dist_normal(seed, 0, $rtoi(jitter_ps * 1000.0)) / 1000.0;
+      #(edge_index * half_ps + jitter - $realtime);
       ref_in = ~ref_in;
     end
   end
 
   always @(posedge mon_flag) flags++;
+  always @(negedge lock) lock_drops++;
 
-  task automatic wait_lock(output real lock_us, input realtime start);
-    fork
-      begin
-        wait (lock === 1'b1);
-      end
-      begin
-        #(limit_us * 1.0e6);
-      end
-    join_any
-    disable fork;
-    lock_us = lock === 1'b1 ? ($realtime - start) / 1.0e6 : -1.0;
+  task automatic finish();
+    $display("model_assertions = %0d", pll_params::assertions);
+    $finish;
   endtask
 
-  task automatic lock_report(input realtime start);
-    real lock_us;
-    wait_lock(lock_us, start);
-    if (lock_us < 0.0) begin
-      $display("no lock within %0.1f us at %0.4g MHz", limit_us, fref_hz / 1.0e6);
-      $finish;
+  // Reset release to lock rising, search included. A run without lock ends here.
+  task automatic relock();
+    realtime start;
+    rst_n = 1'b0;
+    osc_error = 0.0;
+    pump_hold = 1'b0;
+    #(1.0e6);
+    rst_n = 1'b1;
+    start = $realtime;
+    fork
+      wait (lock === 1'b1);
+      #(limit_us * 1.0e6);
+    join_any
+    disable fork;
+    if (lock !== 1'b1) begin
+      $display("no lock within %0.1f us", limit_us);
+      finish();
     end
-    $display("lock_us = %0.4f", lock_us);
+    $display("lock_us = %0.4f", ($realtime - start) / 1.0e6);
     $display("lock_band = %0d", dut.band);
     $display("lock_icp = %0d", dut.icp);
     $display("lock_vctrl = %0.5f", vctrl);
   endtask
 
-  initial begin
+  // From lock with the monitor past its ignored cycles, the pump is held and the oscillator pulled
+  // off together, and the time to mon_flag is taken.
+  task automatic detect(input real pull);
     realtime start;
+    #(settle_us * 1.0e6);
+    if (dut.mon_en !== 1'b1 || mon_flag !== 1'b0 || lock !== 1'b1) begin
+      $display("not locked with the monitor running and quiet before the %+0.3f pull", pull);
+      finish();
+    end
+    pump_hold = 1'b1;
+    osc_error = pull;
+    start = $realtime;
+    fork
+      wait (mon_flag === 1'b1);
+      #(detect_limit_us * 1.0e6);
+    join_any
+    disable fork;
+    if (mon_flag !== 1'b1) $display("no flag within %0.1f us of the %+0.3f pull", detect_limit_us, pull);
+    else $display("detect_us %+0.3f = %0.4f", pull, ($realtime - start) / 1.0e6);
+  endtask
+
+  initial begin
     void'($value$plusargs("scenario=%s", scenario));
     void'($value$plusargs("limit_us=%g", limit_us));
     void'($value$plusargs("quiet_us=%g", quiet_us));
-    #(1.0e6);
-    rst_n = 1'b1;
-    start = $realtime;
-    lock_report(start);
-    #(settle_us * 1.0e6);
-    $display("settled_vctrl = %0.5f", vctrl);
-    $display("model_assertions = %0d", pll_params::assertions);
-    $finish;
+    void'($value$plusargs("settle_us=%g", settle_us));
+    void'($value$plusargs("error=%g", error));
+    relock();
+    if (scenario == "lock") begin
+      #(settle_us * 1.0e6);
+      $display("settled_vctrl = %0.5f", vctrl);
+    end else if (scenario == "detect") begin
+      detect(error);
+      relock();
+      detect(-error);
+    end else if (scenario == "quiet") begin
+      flags = 0;
+      lock_drops = 0;
+      #(quiet_us * 1.0e6);
+      $display("quiet_us = %0.1f", quiet_us);
+      $display("quiet_flags = %0d", flags);
+      $display("quiet_lock_drops = %0d", lock_drops);
+    end else $display("unknown scenario %s", scenario);
+    finish();
   end
 
 endmodule

@@ -1,0 +1,166 @@
+"""The model's runs for bench blocks (lock, detect, quiet) and the step runs, in Icarus Verilog."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from common import ROOT, BenchError
+
+MODEL = ROOT / "model"
+# the package first, then every block, then the top
+MODEL_SOURCES = [MODEL / f"{name}.sv" for name in (
+    "pll_params", "pll_delay", "pll_refbuf", "pll_pfd", "pll_bias", "pll_cp", "pll_lf", "pll_vco", "pll_div",
+    "pll_mon", "pll_obuf", "pll_model")]
+BLOCKS_BENCH = MODEL / "bench" / "blocks_tb.sv"
+STEP_BENCH = MODEL / "bench" / "step_tb.sv"
+
+LOCK_REFERENCES = (31.25e6, 40e6, 50e6, 62.5e6)
+MONITOR_REFERENCES = (31.25e6, 62.5e6)
+PULL = 0.03
+JITTER_PS = 15.0
+QUIET_US = 200.0
+SEED = 20261221
+
+ASSERTION = re.compile(r"(?m)^model assertion:")
+FATAL = re.compile(r"(?m)^(FATAL|%Fatal|%Error|ERROR)\b|\bsyntax error\b")
+
+
+def control_sources():
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "pll_ctrl.sv" for path in sources):
+        raise BenchError("rtl/pll_ctrl.sv is missing, and the model runs around it")
+    return sources
+
+
+def compile_bench(folder, bench=BLOCKS_BENCH, sources=None):
+    """Compile a model testbench with iverilog into folder and return the image."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = MODEL_SOURCES + list(control_sources() if sources is None else sources) + [bench]
+    for path in files:
+        if not Path(path).is_file():
+            raise BenchError(f"{path} is missing")
+    image = folder / f"{Path(bench).stem}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in files],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not image.is_file():
+        raise BenchError(f"iverilog failed on the model's {Path(bench).stem}:\n{done.stdout}{done.stderr}")
+    return image
+
+
+def simulate(image, params, plusargs, log):
+    """Run one scenario and return its log. A fatal, a crash or an unfinished run raises."""
+    params = Path(params)
+    if not params.is_file():
+        raise BenchError(f"the model's parameter file {params} is missing")
+    command = ["vvp", "-n", str(image), f"+params={params}"] + [f"+{name}={value}" for name, value in plusargs.items()]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=Path(image).parent)
+    text = done.stdout + done.stderr
+    Path(log).write_text(text)
+    check_log(text, done.returncode, log)
+    return text
+
+
+def check_log(text, returncode, name):
+    if returncode != 0 or FATAL.search(text):
+        tail = "\n".join(text.strip().split("\n")[-6:])
+        raise BenchError(f"the model run {name} failed (exit {returncode}):\n{tail}")
+    if not re.search(r"(?m)^model_assertions = \d+$", text):
+        tail = "\n".join(text.strip().split("\n")[-6:])
+        raise BenchError(f"the model run {name} did not finish:\n{tail}")
+
+
+# Figures from a log
+
+def figure(text, name):
+    """The one value printed as 'name = value'."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)$", text)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} values of {name} in the model's log, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{name} = {found[0]} in the model's log is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {found[0]} in the model's log is not finite")
+    return value
+
+
+def assertion_count(text):
+    return len(ASSERTION.findall(text))
+
+
+def lock_figures(text):
+    """Lock time from reset release, and the band, pump step and vctrl at lock."""
+    if re.search(r"(?m)^no lock within", text):
+        raise BenchError(re.search(r"(?m)^no lock within.*$", text)[0])
+    return {
+        "lock_us": figure(text, "lock_us"),
+        "band": int(figure(text, "lock_band")),
+        "step": int(figure(text, "lock_icp")),
+        "vctrl": figure(text, "lock_vctrl"),
+    }
+
+
+def detect_figures(text):
+    """Time from the pull to mon_flag for the high pull and the low one, in that order."""
+    missed = re.search(r"(?m)^(no flag within|not locked with).*$", text)
+    if missed:
+        raise BenchError(missed[0])
+    times = {}
+    for sign, value in re.findall(r"(?m)^detect_us ([+-])0\.030 = (\S+)$", text):
+        if sign in times:
+            raise BenchError(f"two detection times for the {sign} pull in the model's log")
+        times[sign] = float(value)
+    if set(times) != {"+", "-"}:
+        raise BenchError("the model's log lacks a detection time for each sign of the pull")
+    return times["+"], times["-"]
+
+
+def quiet_figures(text):
+    return {"flags": int(figure(text, "quiet_flags")), "lock_drops": int(figure(text, "quiet_lock_drops"))}
+
+
+def combine(locks, detects, quiets, assertions):
+    """Figures of bench blocks from the runs: worst lock time, worst detection, flags and assertions summed."""
+    if not locks or not detects or not quiets:
+        raise BenchError("a scenario of the model gave no run")
+    return {
+        "lock_time_us": max(lock["lock_us"] for lock in locks.values()),
+        "mon_detect_us": max(max(pair) for pair in detects.values()),
+        "mon_false_flags": sum(quiet["flags"] for quiet in quiets.values()),
+        "mon_quiet_lock_drops": sum(quiet["lock_drops"] for quiet in quiets.values()),
+        "model_assertions": sum(assertions),
+        "locks": locks,
+    }
+
+
+# Runs
+
+def run_model(setup, path, folder=None, sources=None):
+    """Run the model's scenarios on the parameter file at path and return bench blocks' figures.
+
+    setup is the bench's Setup (its folder, $SIGNOFF_DIR, takes the build and the logs) or None when
+    folder is given. sources replaces rtl/*.sv for the control logic. Returns a dict with
+    lock_time_us (worst over 31.25, 40, 50 and 62.5 MHz, reset release to lock, search included),
+    mon_detect_us (worst of +3 % and -3 % at 31.25 and 62.5 MHz), mon_false_flags (mon_flag rises in
+    200 us of lock with 15 ps rms reference jitter at each of 31.25 and 62.5 MHz),
+    mon_quiet_lock_drops, model_assertions (over every run), and locks, which maps each reference in Hz
+    to {"lock_us", "band", "step", "vctrl"} at lock. Any failed, unfinished or unreadable run raises
+    BenchError."""
+    folder = Path(folder if folder is not None else setup.folder) / "model"
+    image = compile_bench(folder, BLOCKS_BENCH, sources)
+    assertions = []
+
+    def run(scenario, fref, **extra):
+        log = folder / f"{scenario}_{fref / 1e6:g}MHz.log"
+        text = simulate(image, path, {"scenario": scenario, "fref": f"{fref:.9g}", **extra}, log)
+        assertions.append(assertion_count(text))
+        return text
+
+    locks = {fref: lock_figures(run("lock", fref)) for fref in LOCK_REFERENCES}
+    detects = {fref: detect_figures(run("detect", fref, error=PULL)) for fref in MONITOR_REFERENCES}
+    quiets = {fref: quiet_figures(run("quiet", fref, jitter_ps=JITTER_PS, quiet_us=QUIET_US, seed=SEED))
+              for fref in MONITOR_REFERENCES}
+    return combine(locks, detects, quiets, assertions)
