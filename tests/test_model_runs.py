@@ -1,0 +1,160 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model_runs  # noqa: E402
+from common import BenchError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+LOCK_LOG = """lock_us = 12.8560
+lock_band = 7
+lock_icp = 1
+lock_vctrl = 0.78169
+settled_vctrl = 0.78171
+model_assertions = 0
+"""
+
+DETECT_LOG = """lock_us = 7.3761
+lock_band = 2
+lock_icp = 0
+lock_vctrl = 0.84760
+detect_us +0.030 = 0.0640
+lock_us = 6.4880
+lock_band = 2
+lock_icp = 0
+lock_vctrl = 0.84756
+detect_us -0.030 = 0.1480
+model_assertions = 0
+"""
+
+QUIET_LOG = """lock_us = 7.3762
+quiet_us = 200.0
+quiet_flags = 2
+quiet_lock_drops = 0
+model assertion: vctrl 1.2731 V outside the control window in lock at 9000.000 ns
+model_assertions = 1
+"""
+
+
+# figures from a log
+
+def test_lock_figures_read_each_value():
+    found = model_runs.lock_figures(LOCK_LOG)
+    assert found == {"lock_us": pytest.approx(12.856), "band": 7, "step": 1, "vctrl": pytest.approx(0.78169)}
+
+
+def test_detect_figures_keep_the_sign_of_each_pull():
+    assert model_runs.detect_figures(DETECT_LOG) == (pytest.approx(0.064), pytest.approx(0.148))
+    swapped = DETECT_LOG.replace("+0.030", "x").replace("-0.030", "+0.030").replace("x", "-0.030")
+    assert model_runs.detect_figures(swapped) == (pytest.approx(0.148), pytest.approx(0.064))
+
+
+def test_quiet_figures_and_assertions():
+    assert model_runs.quiet_figures(QUIET_LOG) == {"flags": 2, "lock_drops": 0}
+    assert model_runs.assertion_count(QUIET_LOG) == 1
+    assert model_runs.assertion_count(LOCK_LOG) == 0
+
+
+def test_a_log_without_the_figure_raises():
+    with pytest.raises(BenchError):
+        model_runs.lock_figures(LOCK_LOG.replace("lock_us = 12.8560\n", ""))
+    with pytest.raises(BenchError):
+        model_runs.detect_figures(DETECT_LOG.replace("detect_us -0.030 = 0.1480\n", ""))
+    with pytest.raises(BenchError):
+        model_runs.quiet_figures("model_assertions = 0\n")
+
+
+def test_a_garbled_or_repeated_figure_raises():
+    with pytest.raises(BenchError):
+        model_runs.lock_figures(LOCK_LOG.replace("12.8560", "12.8x"))
+    with pytest.raises(BenchError):
+        model_runs.lock_figures(LOCK_LOG + "lock_us = 3.0\n")
+    with pytest.raises(BenchError):
+        model_runs.detect_figures(DETECT_LOG + "detect_us +0.030 = 0.0320\n")
+
+
+def test_a_missed_detection_or_lock_raises():
+    with pytest.raises(BenchError, match="no flag"):
+        model_runs.detect_figures(DETECT_LOG + "no flag within 20.0 us of the -0.030 pull\n")
+    with pytest.raises(BenchError, match="no lock"):
+        model_runs.lock_figures("no lock within 100.0 us\nmodel_assertions = 0\n")
+
+
+def test_an_unfinished_or_fatal_run_raises():
+    with pytest.raises(BenchError, match="did not finish"):
+        model_runs.check_log("lock_us = 3.0\n", 0, "lock")
+    with pytest.raises(BenchError):
+        model_runs.check_log("FATAL: pll_params.sv:115: model parameters\nmodel_assertions = 0\n", 0, "lock")
+    with pytest.raises(BenchError):
+        model_runs.check_log(LOCK_LOG, 1, "lock")
+    model_runs.check_log(LOCK_LOG, 0, "lock")
+
+
+# worst picks
+
+def lock(us):
+    return {"lock_us": us, "band": 2, "step": 0, "vctrl": 0.85}
+
+
+def test_combine_takes_the_worst_lock_and_detection_in_either_order():
+    quiets = {31.25e6: {"flags": 0, "lock_drops": 0}, 62.5e6: {"flags": 0, "lock_drops": 0}}
+    for locks, detects in (
+        ({31.25e6: lock(14.0), 62.5e6: lock(7.0)}, {31.25e6: (0.14, 0.10), 62.5e6: (0.06, 0.05)}),
+        ({31.25e6: lock(7.0), 62.5e6: lock(14.0)}, {31.25e6: (0.05, 0.06), 62.5e6: (0.10, 0.14)}),
+    ):
+        found = model_runs.combine(locks, detects, quiets, [0, 0])
+        assert found["lock_time_us"] == 14.0
+        assert found["mon_detect_us"] == 0.14
+
+
+def test_combine_sums_flags_and_assertions():
+    locks = {62.5e6: lock(7.0)}
+    detects = {62.5e6: (0.06, 0.05)}
+    for quiets in ({31.25e6: {"flags": 3, "lock_drops": 0}, 62.5e6: {"flags": 0, "lock_drops": 1}},
+                   {31.25e6: {"flags": 0, "lock_drops": 1}, 62.5e6: {"flags": 3, "lock_drops": 0}}):
+        found = model_runs.combine(locks, detects, quiets, [0, 2, 1])
+        assert found["mon_false_flags"] == 3
+        assert found["mon_quiet_lock_drops"] == 1
+        assert found["model_assertions"] == 3
+
+
+def test_combine_refuses_a_scenario_without_runs():
+    with pytest.raises(BenchError):
+        model_runs.combine({}, {62.5e6: (0.06, 0.05)}, {62.5e6: {"flags": 0, "lock_drops": 0}}, [0])
+
+
+# the model's own checks of its parameter file
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed for the model's tests")
+    return model_runs.compile_bench(tmp_path_factory.mktemp("model"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_params_garbled.txt", "not a name and a number"),
+    ("model_params_short.txt", "has no"),
+    ("model_params_unknown.txt", "unknown name"),
+    ("model_params_repeated.txt", "repeats"),
+])
+def test_the_model_stops_on_a_bad_parameter_file(image, tmp_path, case, message):
+    with pytest.raises(BenchError, match=message):
+        model_runs.simulate(image, CASES / case, {"scenario": "lock", "fref": "62.5e6"}, tmp_path / "run.log")
+
+
+def test_a_missing_parameter_file_raises(image, tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        model_runs.simulate(image, CASES / "model_params_none.txt", {"scenario": "lock"}, tmp_path / "run.log")
+
+
+def test_the_model_itself_stops_without_its_file(image, tmp_path):
+    done = model_runs.subprocess.run(["vvp", "-n", str(image), f"+params={tmp_path / 'none.txt'}"],
+                                     capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "cannot open" in done.stdout + done.stderr
