@@ -1,14 +1,16 @@
-"""Block figures at one corner: oscillator, divider, pump and monitor."""
+"""Block figures at one corner (oscillator, divider, pump and monitor), then the model on the parameters they give."""
 
 import measure
 from common import reference_delay
+from model_params import MID_CODES, check_ready, run_model_params
 from monitor import monitor_figures
 from oscillator import divider_fmax, top_with_divider, tuning_curves
 from pump import dump_offset
 
 
 def run_blocks(setup):
-    curves, floor = tuning_curves(setup)
+    check_ready()
+    curves, floor = tuning_curves(setup, MID_CODES)
     f_min, f_max = measure.band_edges(curves)
     figures = {
         "f_low_mhz": measure.worst_min(f_min) / 1e6,
@@ -30,4 +32,5 @@ def run_blocks(setup):
     for code in (0, 15):
         span = 100 * (f_max[code] / f_min[code] - 1)
         figures[f"band{code}_span_pct"] = span
+    figures.update(run_model_params(setup, figures, curves, floor, top, receiver))
     return figures
