@@ -10,7 +10,7 @@ module pll_delay (
   initial out = 1'b0;
 
 `ifdef VERILATOR
-  // Verilator keeps only the last of several pending intra-assignment delays, and edges can come
+  // Of several pending intra-assignment delays only the last survives here, and edges can come
   // closer together than the delay (the output buffer at the top band), so they wait in a queue.
   realtime due[$];
   logic level[$];

@@ -85,9 +85,11 @@ module blocks_tb;
   // off together, and the time to mon_flag is taken.
   task automatic detect(input real pull);
     realtime start;
+    string label;
+    label = $sformatf("%s%0.3f", pull < 0.0 ? "-" : "+", pull < 0.0 ? -pull : pull);
     #(settle_us * 1.0e6);
     if (dut.mon_en !== 1'b1 || mon_flag !== 1'b0 || lock !== 1'b1) begin
-      $display("not locked with the monitor running and quiet before the %+0.3f pull", pull);
+      $display("not locked with the monitor running and quiet before the %s pull", label);
       finish();
     end
     pump_hold = 1'b1;
@@ -98,8 +100,8 @@ module blocks_tb;
       #(detect_limit_us * 1.0e6);
     join_any
     disable fork;
-    if (mon_flag !== 1'b1) $display("no flag within %0.1f us of the %+0.3f pull", detect_limit_us, pull);
-    else $display("detect_us %+0.3f = %0.4f", pull, ($realtime - start) / 1.0e6);
+    if (mon_flag !== 1'b1) $display("no flag within %0.1f us of the %s pull", detect_limit_us, label);
+    else $display("detect_us %s = %0.4f", label, ($realtime - start) / 1.0e6);
   endtask
 
   initial begin

@@ -1,0 +1,51 @@
+Model failures
+==============
+
+These are the problems met while writing the real-number model, each with its cause and the fix
+that went into ``model/``.
+
+Pending edges lost in Verilator
+-------------------------------
+
+The delays were first written as ``out <= #(delay) in``. Icarus keeps every pending edge, but
+Verilator 5.046 kept only the last one, so a receiver pulse shorter than its delay vanished. A
+``fork`` in an ``always`` block did not help either. Under Verilator the delay line now holds its
+pending edges in a queue, and under Icarus it keeps the nonblocking delay, which costs far less
+there.
+
+Bias start raced with its own counter
+-------------------------------------
+
+The bias first counted the rises of ``bias_en`` in one process and timed the start in another.
+Icarus and Verilator ran the two in a different order at the same instant, so under Verilator the
+start waited a second time and the loop locked 0.9 µs later. The start is now one process that
+waits for the start-up time or a change of ``bias_en``, whichever comes first.
+
+String parameter not passed down in Icarus
+------------------------------------------
+
+The file name went from ``pll_model`` to every block as a ``parameter string``. Icarus 13 can't
+bind a typed string parameter in a parameter override (it reads it in procedural code), so
+elaboration failed. ``pll_model`` now opens the file itself at time 0, and every block waits for
+``pll_params::loaded`` before it reads its values.
+
+Parameter reader crashes in Icarus
+----------------------------------
+
+Three faults of Icarus 13 met the reader in turn. A queue inside an automatic function crashed
+``vvp`` before time 0, ``atoreal`` on an element of a string array crashed it, and ``"\t"`` and
+``"\r"`` in a string literal were read as plain letters, which split names at every ``t`` and
+``r``. A ``continue`` in the line loop also sent control back into the loop after the file was
+closed. The reader now splits each line into a fixed array in a function of its own, compares
+characters with their codes and converts from a plain string.
+
+Too slow for bench blocks in Icarus
+-----------------------------------
+
+The first complete set of runs cost about 55 CPU seconds, and an oscillator half period cost about
+50 µs of CPU. Icarus spends about 3 µs on every function call and a fraction of that on every real
+operation, and the obvious costs were the output buffer's queue, the filter's 2 × 2 matrix
+exponential at every sample and the oscillator's frequency function. The filter now carries its
+state in its eigenvector coordinates, where a sample is two exponentials and a few products, the
+frequency is computed inline with its limits precomputed, ``$isunknown`` went, and the delay line
+uses the nonblocking delay under Icarus. The set now costs about 30 CPU seconds.

@@ -1,0 +1,180 @@
+Real-number model
+=================
+
+The model in ``model/`` holds one SystemVerilog module for each analog block, placed around the
+real control logic (``pll_ctrl`` from ``rtl/``) in the top ``pll_model``. It is event driven, with
+reals for currents and voltages, and runs in Icarus Verilog 13 (``iverilog -g2012``) and in
+Verilator 5.046 (``--binary --timing``). Bench blocks runs it in Icarus, because a Verilator build
+costs a C++ compile at every corner, and the logic bench runs it in Verilator.
+
+Every number of the model comes from the parameter file that bench blocks writes at the same
+corner (``model_params.txt`` in the bench's folder). ``pll_model`` opens it at time 0, from the
+plusarg ``+params=FILE`` if one is given and from its parameter ``PARAMS`` otherwise, and every
+block waits until it is read. A missing file, a missing, unknown or repeated name, or a value that
+is not a plain decimal number stops the simulation with ``$fatal``.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Model
+     - Parameters
+   * - ``pll_refbuf``
+     - ``ref_clk`` is ``ref_in`` delayed
+     - ``refbuf_delay_s``
+   * - ``pll_pfd``
+     - Tri-state detector. ``up`` rises on ``ref_clk``, ``dn`` on ``fb``, and once both are high
+       both fall after the reset delay, so they overlap for exactly that time
+     - ``pfd_reset_s``
+   * - ``pll_bias``
+     - ``bias_ok`` rises after the start-up time that follows ``bias_en``, and falls with it. The
+       pump, its preset buffer and the oscillator are dead until then
+     - ``bias_start_s``
+   * - ``pll_cp``
+     - Up and down currents of the selected step while ``cp_en`` is high. The preset buffer drives
+       vctrl through its output resistance toward the selected voltage
+     - ``cp_up_a_<i>``, ``cp_dn_a_<i>``, ``preset_*_v``, ``preset_r_ohm``
+   * - ``pll_lf``
+     - R1 in series with C1, C2 across vctrl, integrated exactly between events
+     - ``lf_r1_ohm``, ``lf_c1_f``, ``lf_c2_f``
+   * - ``pll_vco``
+     - Each half period is set by vctrl at the edge that starts it, from the band's tuning points,
+       multiplied by (1 + ``osc_error``)
+     - ``osc_volts_<k>``, ``osc_band<c>_hz_<k>``, ``osc_floor_hz``, ``osc_top_hz``
+   * - ``pll_div``
+     - Binary count ``q`` on every rising oscillator edge. ``fb`` and ``div_clk`` rise a divider
+       delay after the edge that wraps the count to 0 and fall after the edge that reaches 8
+     - ``div_delay_s``
+   * - ``pll_mon``
+     - Gray word of the count, sampled with the measured window, three ranks and ``mon_hit``
+     - ``mon_fref_hz_<j>``, ``mon_late_s_<j>``, ``mon_early_s_<j>``, ``div_delay_s``
+   * - ``pll_obuf``
+     - ``clk_out`` is the oscillator delayed
+     - ``obuf_delay_s``
+
+``pll_delay`` is the transport delay shared by the receiver, divider and output buffer. Edges
+closer together than the delay are kept, which matters for the output buffer at the top band.
+``pump_hold`` holds the pump current at zero without touching the preset, and ``div_dead`` holds
+``fb`` and ``div_clk`` low while the count goes on.
+
+Filter
+------
+
+With the pump current I, the preset conductance G = 1/``preset_r_ohm`` (zero while the preset is
+off) and its target Vp, vctrl (v, on C2) and the voltage w on C1 obey
+
+.. math::
+
+   C_2 \dot v = I + G (V_p - v) - (v - w)/R_1, \qquad C_1 \dot w = (v - w)/R_1 .
+
+Between two events I, G and Vp are constant, so this is x' = A x + (u, 0) with
+A = [[a, b], [c, d]], a = −(1/R1 + G)/C2, b = 1/(R1 C2), c = 1/(R1 C1), d = −c and
+u = (I + G Vp)/C2. Because b and c are positive, A has two real and distinct eigenvalues
+
+.. math::
+
+   \lambda_{1,2} = \frac{a + d}{2} \pm \sqrt{\frac{(a - d)^2}{4} + b c} ,
+
+with eigenvectors (λ − d, c). In those coordinates each mode moves on its own, and over a span t
+
+.. math::
+
+   z_i(t) = e^{\lambda_i t} z_i(0) + \frac{e^{\lambda_i t} - 1}{\lambda_i} k_i ,
+   \qquad k_{1,2} = \pm \frac{u}{\lambda_1 - \lambda_2} .
+
+Without the preset λ1 is zero (the charge on C1 + C2 only integrates I), and its term is then taken
+from the series of (e^x − 1)/x. At every change of I, G or Vp the state is advanced to that
+instant, converted back to (v, w) and re-expressed for the new A. The oscillator asks for vctrl at
+every edge, through the filter's ``sample`` and ``sampled`` handshake, so the frequency of every
+half period uses the exact voltage at its start. No fixed time step is used anywhere.
+
+Oscillator
+----------
+
+Inside the control window a band's frequency is linear in vctrl between its three tuning points
+(0.45, 0.85 and 1.25 V at tt). Below the window every band follows the shape of band 15 from its
+0.45 V point down to ``osc_floor_hz`` at 0 V, scaled to its own 0.45 V point, and above the window
+it follows band 0 up to ``osc_top_hz`` at the supply. A band therefore never runs below its
+0.45 V point scaled by the floor's step, nor above its 1.25 V point scaled by the top's step.
+
+Monitor
+-------
+
+The monitor bench measures how far the reference edge can move late and early of the feedback
+edge, at the detector, and still sample the locked word. The model applies the same window to
+every count change. If a count change is made by the oscillator edge at t(k), the sample takes
+the new count from t(k) + ``div_delay_s`` − early and keeps it until t(k) + ``div_delay_s`` +
+late. In lock the feedback edge is at t(k) + ``div_delay_s``, so a reference on the feedback edge
+sees the locked word with exactly the measured margins on each side. A reference edge that falls
+after one count's late edge and before the next count's early edge samples the ripple still
+moving, and the model gives it the first intermediate state (the locked word with its low bit
+flipped). The late and early margins are interpolated linearly in the reference period between
+the two references where the monitor bench ran (62.5 and 31.25 MHz) and held at the nearer one
+outside them.
+
+Rank 1 closes on the rising edge of ``ref_clk`` with the sample, rank 2 copies it through the high
+phase and rank 3 through the low phase, and ``mon_hit`` is high through the high phase when ranks
+2 and 3 differ. The logic captures it on the falling edge. With ``mon_en`` low the ranks stop in
+their low-phase state and ``mon_hit`` stays low, so after ``mon_en`` rises rank 3 holds an old word
+for the first cycles, as in the transistor cell.
+
+Assertions
+----------
+
+Each assertion prints one line that begins with ``model assertion:`` when its condition is first
+broken, and again only after the condition has held in between. The model counts them in
+``pll_params::assertions``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Where
+   * - vctrl inside 0 V to ``corner_vdd``
+     - ``pll_lf``, at every event and sample
+   * - vctrl inside ``window_low`` to ``window_high`` while ``lock`` is high
+     - ``pll_lf``
+   * - up and dn never both high for longer than twice ``pfd_reset_s``, and ``pfd_reset_s`` > 0
+     - ``pll_pfd`` (the second is a ``$fatal`` at time 0)
+   * - The oscillator inside its band's limits as above
+     - ``pll_vco``, at every edge
+
+Runs of bench blocks
+--------------------
+
+``benches/model_runs.py`` compiles ``model/bench/blocks_tb.sv`` with the model and ``rtl/*.sv``
+into the bench's folder and runs three scenarios. The reference has ideal logic edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Scenario
+   * - ``lock_time_us``
+     - Reset release to ``lock`` rising, search included, the worst of 31.25, 40, 50 and 62.5 MHz.
+       The band, pump step and vctrl at lock go to ``model/loop.py``
+   * - ``mon_detect_us``
+     - From lock with the monitor running, ``pump_hold`` and an ``osc_error`` of +0.03 are applied
+       at the same instant and the time to ``mon_flag`` is taken. The loop is then reset and
+       relocked and the same is done with −0.03. The worst of both signs at 31.25 and 62.5 MHz
+   * - ``mon_false_flags``
+     - Rises of ``mon_flag`` during 200 µs of lock with 15 ps rms Gaussian jitter on every
+       reference edge (fixed seed), summed over 31.25 and 62.5 MHz
+   * - ``model_assertions``
+     - ``model assertion:`` lines over every run
+
+A run that stops on ``$fatal``, does not finish or lacks a figure fails the bench. The whole set
+takes about 30 CPU seconds, most of it in the two quiet runs.
+
+What the model leaves out
+-------------------------
+
+The pump currents are those at vmid, so their change across the window and the dump node's
+charge sharing are not modelled (the static phase error is the pfdcp bench's row). The oscillator
+has no noise, drift after a band change or supply sensitivity, and a band change takes effect at
+the next edge. The divider's ripple delays appear only through the monitor's window. Jitter
+enters only on the reference edges. The preset buffer is a resistor to an ideal target, and vctrl
+is not clamped at the rails, which the assertions cover instead.
