@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import measure
 from common import ROOT, BenchError
 
 MODEL = ROOT / "model"
@@ -33,11 +34,15 @@ def control_sources():
     return sources
 
 
-def compile_bench(folder, bench=BLOCKS_BENCH, sources=None):
-    """Compile a model testbench with iverilog into folder and return the image."""
+def compile_bench(folder, bench=BLOCKS_BENCH, sources=None, control=True):
+    """Compile a model testbench with iverilog into folder and return the image. Without control,
+    the blocks are compiled alone, without pll_model and the logic."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    files = MODEL_SOURCES + list(control_sources() if sources is None else sources) + [bench]
+    if control:
+        files = MODEL_SOURCES + list(control_sources() if sources is None else sources) + [bench]
+    else:
+        files = MODEL_SOURCES[:-1] + [bench]
     for path in files:
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
@@ -164,3 +169,36 @@ def run_model(setup, path, folder=None, sources=None):
     quiets = {fref: quiet_figures(run("quiet", fref, jitter_ps=JITTER_PS, quiet_us=QUIET_US, seed=SEED))
               for fref in MONITOR_REFERENCES}
     return combine(locks, detects, quiets, assertions)
+
+
+# Step runs
+
+def step_phases(text):
+    """t_fb - t_ref at the detector for each reference edge of a step run's log, in seconds."""
+    reference = [float(value) for value in re.findall(r"(?m)^ref_edge_s = (\S+)$", text)]
+    feedback = [float(value) for value in re.findall(r"(?m)^fb_edge_s = (\S+)$", text)]
+    if not reference or not feedback:
+        raise BenchError(f"the step run gave {len(reference)} reference and {len(feedback)} feedback edges")
+    try:
+        return [float(error) for error in measure.pair_edges(reference, feedback)]
+    except measure.MeasureError as error:
+        raise BenchError(f"the step run's edges: {error}") from None
+
+
+def run_step(path, folder, reference_edges, band, step, vctrl, c1, start=0.0, count=0):
+    """Phase error per reference cycle of the model started in a given state, the logic bypassed.
+
+    The analog blocks start with the band and pump step fixed, the preset off, vctrl and C1's
+    voltage as given and the divider at count, and the oscillator starts at start (s). The
+    reference rises at each of reference_edges (s, in order). Returns t_fb - t_ref at the detector
+    for each reference edge (s, feedback late positive)."""
+    folder = Path(folder)
+    image = compile_bench(folder, STEP_BENCH, control=False)
+    edges = folder / "reference_edges.txt"
+    edges.write_text("".join(f"{edge:.12e}\n" for edge in reference_edges))
+    text = simulate(image, path, {"edges": edges, "band": band, "step": step, "vctrl": f"{vctrl:.9g}",
+                                  "c1": f"{c1:.9g}", "start_ps": f"{start * 1e12:.6f}", "count": count},
+                    folder / "step.log")
+    if assertion_count(text):
+        raise BenchError(f"{assertion_count(text)} model assertions in the step run")
+    return step_phases(text)

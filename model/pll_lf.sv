@@ -96,6 +96,17 @@ module pll_lf (
     ready = 1'b1;
   end
 
+  // start from a given state, for the step runs
+  task automatic set_state(input real vctrl_v, input real c1_v);
+    wait (ready);
+    v = vctrl_v;
+    w = c1_v;
+    since = $realtime;
+    segment();
+    vctrl = v;
+    vc1 = w;
+  endtask
+
   always @(current, preset_g, preset_v) if (ready) begin
     advance();
     held_current = current;

@@ -158,3 +158,17 @@ def test_the_model_itself_stops_without_its_file(image, tmp_path):
                                      capture_output=True, text=True)
     assert done.returncode != 0
     assert "cannot open" in done.stdout + done.stderr
+
+
+# step runs
+
+def test_step_phases_pair_each_reference_with_the_nearest_feedback_edge():
+    log = ("ref_edge_s = 1.600000e-08\nfb_edge_s = 1.612000e-08\nref_edge_s = 3.200000e-08\n"
+           "fb_edge_s = 3.195000e-08\nmodel_assertions = 0\n")
+    phases = model_runs.step_phases(log)
+    assert phases == [pytest.approx(120e-12), pytest.approx(-50e-12)]
+
+
+def test_step_phases_without_edges_raise():
+    with pytest.raises(BenchError):
+        model_runs.step_phases("ref_edge_s = 1.6e-08\nmodel_assertions = 0\n")
