@@ -172,3 +172,36 @@ def test_step_phases_pair_each_reference_with_the_nearest_feedback_edge():
 def test_step_phases_without_edges_raise():
     with pytest.raises(BenchError):
         model_runs.step_phases("ref_edge_s = 1.6e-08\nmodel_assertions = 0\n")
+
+
+# the filter's closed form against a fine integration
+
+def integrate(v, w, current, g, target, span, r1=11e3, c1=80e-12, c2=4e-12, steps=20000):
+    h = span / steps
+
+    def slope(v, w):
+        return (current + g * (target - v) - (v - w) / r1) / c2, (v - w) / (r1 * c1)
+
+    for _ in range(steps):
+        k1 = slope(v, w)
+        k2 = slope(v + h / 2 * k1[0], w + h / 2 * k1[1])
+        k3 = slope(v + h / 2 * k2[0], w + h / 2 * k2[1])
+        k4 = slope(v + h * k3[0], w + h * k3[1])
+        v += h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+        w += h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+    return v, w
+
+
+def test_the_filter_matches_a_fine_integration(tmp_path):
+    image = model_runs.compile_bench(tmp_path, CASES / "model_filter_tb.sv", control=False)
+    done = model_runs.subprocess.run(["vvp", "-n", str(image), f"+params={CASES / 'model_params_typed.txt'}"],
+                                     capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = {line.split()[0]: (float(line.split()[1]), float(line.split()[2]))
+             for line in done.stdout.split("\n") if line.split()[:1] and line.split()[0] in ("pulse", "rest", "preset")}
+    state = integrate(0.5, 0.5, 40e-6, 0.0, 0.0, 1e-9)
+    assert found["pulse"] == (pytest.approx(state[0], abs=1e-7), pytest.approx(state[1], abs=1e-7))
+    state = integrate(*state, 0.0, 0.0, 0.0, 20e-9)
+    assert found["rest"] == (pytest.approx(state[0], abs=1e-7), pytest.approx(state[1], abs=1e-7))
+    state = integrate(*state, 0.0, 1 / 3000, 1.25, 200e-9)
+    assert found["preset"] == (pytest.approx(state[0], abs=1e-6), pytest.approx(state[1], abs=1e-6))
