@@ -1,0 +1,341 @@
+#!/usr/bin/env python3
+"""Bench logic: pll_ctrl closed around the model in Verilator, then the Icarus reset test."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import params as model_params  # noqa: E402
+
+BENCH = ROOT / "benches" / "logic"
+TOP = BENCH / "logic_tb.sv"
+PARAMS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+RESET_TEST = ROOT / "benches" / "logic_reset.py"
+N = 16
+BUILD_JOBS = 2
+SEED = 1
+
+# The edge cases take their references from the parameter file's tuning curves, with 16 fref at
+# these fractions of the fastest band's top and the slowest band's bottom. The out-of-range
+# references lie well beyond the bank, because 80 and 20 MHz can still be reached at tt.
+EDGE_FAST = 0.96
+EDGE_SLOW = 1.03
+BEYOND_FAST = 1.06
+BEYOND_SLOW = 0.94
+RANGE_HIGH_HZ = 125e6
+RANGE_LOW_HZ = 10e6
+# a forced band must lock this far inside the window, clear of the loop's overshoot
+INNER_MARGIN = 0.1
+
+# These cases push the loop out of its window on purpose. The lock detector lets lock stand for
+# two windows, or until the watchdog runs out, so the model's window assertion can fire before lock
+# falls and is not a miss there. Every other assertion is.
+IN_LOCK_OUTSIDE_WINDOW = "outside the control window in lock"
+EXPECTED_ASSERTIONS = {
+    "lol_step_auto": IN_LOCK_OUTSIDE_WINDOW,
+    "lol_step_manual": IN_LOCK_OUTSIDE_WINDOW,
+    "ref_stop_62m5": IN_LOCK_OUTSIDE_WINDOW,
+    "ref_stop_31m25": IN_LOCK_OUTSIDE_WINDOW,
+    "div_dead_lock": IN_LOCK_OUTSIDE_WINDOW,
+}
+
+
+class LogicBenchError(Exception):
+    pass
+
+
+@dataclass
+class CaseResult:
+    name: str
+    passed: list = field(default_factory=list)
+    missed: list = field(default_factory=list)
+    assertions: list = field(default_factory=list)
+
+
+PASS_FAIL = re.compile(r"^(PASS|FAIL) (\S+): (.+)$")
+DONE = re.compile(r"^DONE (\S+) checks=(\d+) failed=(\d+)$")
+PACKAGE = re.compile(r"^\s*package\s+\w+\s*;", re.M)
+X_OUTPUTS = re.compile(r"^x_outputs = (\d+)$", re.M)
+
+
+def parse_case(name, text):
+    """The checks in one case's log, which must hold the case's DONE line."""
+    result = CaseResult(name)
+    done = None
+    for line in text.splitlines():
+        if "model assertion:" in line:
+            result.assertions.append(line.split("model assertion:", 1)[1].strip())
+        elif line.startswith(("PASS", "FAIL")):
+            match = PASS_FAIL.match(line)
+            if not match:
+                raise LogicBenchError(f"{name}: garbled line {line!r}")
+            if match[2] != name:
+                raise LogicBenchError(f"{name}: line of another case {line!r}")
+            (result.passed if match[1] == "PASS" else result.missed).append(match[3])
+        elif line.startswith("DONE"):
+            match = DONE.match(line)
+            if not match or match[1] != name or done is not None:
+                raise LogicBenchError(f"{name}: garbled or repeated line {line!r}")
+            done = (int(match[2]), int(match[3]))
+        elif line.startswith("%Error"):
+            raise LogicBenchError(f"{name}: {line}")
+    if done is None:
+        raise LogicBenchError(f"{name}: no DONE line, so the case did not finish")
+    if done != (len(result.passed) + len(result.missed), len(result.missed)):
+        raise LogicBenchError(f"{name}: DONE counts {done} disagree with the PASS and FAIL lines")
+    if not done[0]:
+        raise LogicBenchError(f"{name}: no check ran")
+    return result
+
+
+def parse_x_outputs(text):
+    """The reset test's count of unknown outputs, given exactly once."""
+    found = X_OUTPUTS.findall(text)
+    if len(found) != 1:
+        raise LogicBenchError(f"the reset test printed {len(found)} x_outputs lines, not one")
+    return int(found[0])
+
+
+def summarise(results):
+    """Failed checks over all cases, with the misses named as CASE: CHECK.
+
+    A case's unexpected model assertions count as one failed check.
+    """
+    misses = []
+    for result in results:
+        misses += [f"{result.name}: {what}" for what in result.missed]
+        expected = EXPECTED_ASSERTIONS.get(result.name)
+        unexpected = [message for message in result.assertions if not (expected and expected in message)]
+        if unexpected:
+            misses.append(f"{result.name}: {len(unexpected)} model assertions, the first: {unexpected[0]}")
+    return len(misses), misses
+
+
+# cases
+
+def reach(values, target):
+    """Bands whose tuning curve holds target inside the control window, as a bit mask."""
+    mask = 0
+    for band in range(model_params.BANDS):
+        points = [values[f"osc_band{band}_hz_{point}"] for point in range(model_params.OSC_POINTS)]
+        if min(points) <= target <= max(points):
+            mask |= 1 << band
+    return mask
+
+
+def reach_inside(values, target, margin):
+    """Bands that hold target with vctrl at least margin inside the window, on the model's straight
+    lines between tuning points, as a bit mask."""
+    volts = [values[f"osc_volts_{point}"] for point in range(model_params.OSC_POINTS)]
+    low, high = values["window_low"] + margin, values["window_high"] - margin
+    mask = 0
+    for band in range(model_params.BANDS):
+        hz = [values[f"osc_band{band}_hz_{point}"] for point in range(model_params.OSC_POINTS)]
+        ends = [_interpolate(volts, hz, low), _interpolate(volts, hz, high)]
+        if min(ends) <= target <= max(ends):
+            mask |= 1 << band
+    return mask
+
+
+def _interpolate(xs, ys, x):
+    for index in range(len(xs) - 1):
+        if x <= xs[index + 1] or index == len(xs) - 2:
+            return ys[index] + (ys[index + 1] - ys[index]) * (x - xs[index]) / (xs[index + 1] - xs[index])
+
+
+def reach_at_rails(values, target):
+    """Bands that hold target somewhere from 0 V to the supply, as a bit mask.
+
+    The model takes every band below the window along band 15's way to the floor and above it along
+    band 0's way to the top, scaled to the band's own end points, and this follows it.
+    """
+    slowest, fastest = model_params.BANDS - 1, 0
+    mask = 0
+    for band in range(model_params.BANDS):
+        lowest = values[f"osc_band{band}_hz_0"] * values["osc_floor_hz"] / values[f"osc_band{slowest}_hz_0"]
+        highest = values[f"osc_band{band}_hz_2"] * values["osc_top_hz"] / values[f"osc_band{fastest}_hz_2"]
+        if lowest <= target <= highest:
+            mask |= 1 << band
+    return mask
+
+
+def cases(values):
+    """(name, plusargs) of every case, with the edge references set from the tuning curves."""
+    bands = range(model_params.BANDS)
+    top = max(values[f"osc_band{band}_hz_{point}"] for band in bands for point in range(model_params.OSC_POINTS))
+    bottoms = sorted(min(values[f"osc_band{band}_hz_{point}"] for point in range(model_params.OSC_POINTS))
+                     for band in bands)
+    # the slow edge stays below the next band's bottom, so that band 15 alone reaches it
+    edge_slow = bottoms[0] * min(EDGE_SLOW, math.sqrt(bottoms[1] / bottoms[0]))
+
+    def case(name, scenario, fref, **extra):
+        arguments = {"scenario": scenario, "fref": fref, "reach": reach(values, N * fref)}
+        arguments.update(extra)
+        return name, arguments
+
+    # up from the bottom of the range, since the model lets a band run on below the window
+    stepped = {"fref_step": 62.5e6, "reach_step": reach(values, N * 62.5e6),
+               "rails_step": reach_at_rails(values, N * 62.5e6)}
+    listed = [
+        case("lock_31m25", "lock", 31.25e6),
+        case("lock_45m", "lock", 45e6),
+        case("lock_62m5", "lock", 62.5e6),
+        case("edge_fast", "edge", EDGE_FAST * top / N, side="high"),
+        case("edge_slow", "edge", edge_slow / N, side="low"),
+        case("beyond_fast", "unreachable", BEYOND_FAST * top / N, side="high"),
+        case("beyond_slow", "unreachable", BEYOND_SLOW * bottoms[0] / N, side="low"),
+        case("range_high", "unreachable", RANGE_HIGH_HZ, side="high"),
+        case("range_low", "unreachable", RANGE_LOW_HZ, side="low"),
+        case("lol_step_auto", "lol_step", 31.25e6, auto=1, **stepped),
+        case("lol_step_manual", "lol_step", 31.25e6, auto=0, **stepped),
+        case("lol_error_auto", "lol_error", 62.5e6, auto=1),
+        case("lol_error_manual", "lol_error", 62.5e6, auto=0),
+        case("ref_stop_62m5", "ref_stop", 62.5e6),
+        case("ref_stop_31m25", "ref_stop", 31.25e6),
+        case("div_dead_lock", "div_dead", 62.5e6, side="lock"),
+        case("div_dead_start", "div_dead", 62.5e6, side="start"),
+        case("detect_62m5_fast", "detect", 62.5e6, sign=1),
+        case("detect_62m5_slow", "detect", 62.5e6, sign=-1),
+        case("detect_31m25_fast", "detect", 31.25e6, sign=1),
+        case("detect_31m25_slow", "detect", 31.25e6, sign=-1),
+        case("reg_band", "reg_band", 62.5e6, inner=reach_inside(values, N * 62.5e6, INNER_MARGIN)),
+        case("reg_pump", "reg_pump", 62.5e6),
+        case("reg_enable", "reg_enable", 62.5e6),
+        case("reg_restart", "reg_restart", 62.5e6),
+        case("reg_monitor", "reg_monitor", 31.25e6),
+        case("reg_moncfg", "reg_moncfg", 62.5e6),
+        case("reg_read", "reg_read", 62.5e6),
+    ]
+    return listed
+
+
+def plusargs(name, arguments, params_path):
+    words = [f"+name={name}", f"+params={params_path}", f"+verilator+seed+{SEED}"]
+    for key, value in arguments.items():
+        if key in ("reach", "reach_step", "rails_step", "inner"):
+            words.append(f"+{key}={value:04x}")
+        elif isinstance(value, float):
+            words.append(f"+{key}={value:.9g}")
+        else:
+            words.append(f"+{key}={value}")
+    return words
+
+
+# build and runs
+
+def sources():
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    model = sorted((ROOT / "model").glob("*.sv"))
+    if not rtl or not model:
+        raise LogicBenchError("rtl/*.sv or model/*.sv is missing")
+    # Verilator wants a package ahead of the modules that import it
+    files = rtl + model
+    packages = [path for path in files if PACKAGE.search(path.read_text())]
+    return packages + [path for path in files if path not in packages] + [TOP]
+
+
+def build(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    # The logic carries no timescale of its own. The model's delays are reals worked out as it runs,
+    # which Verilator can't size when it builds, hence ZERODLY.
+    command = ["verilator", "--binary", "--timing", "-j", str(BUILD_JOBS), "--top-module", "logic_tb",
+               "--timescale", "1ps/1fs", "-Wno-fatal", "-Wno-ZERODLY",
+               "-I" + str(BENCH), "-I" + str(ROOT / "rtl"), "-I" + str(ROOT / "model"),
+               "--Mdir", str(folder / "obj"), "-o", "logic_tb"] + [str(path) for path in sources()]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "build.log").write_text(run.stdout + run.stderr)
+    binary = folder / "obj" / "logic_tb"
+    if run.returncode or not binary.is_file():
+        tail = "\n".join((run.stdout + run.stderr).splitlines()[-30:])
+        raise LogicBenchError(f"Verilator build failed (exit {run.returncode}):\n{tail}")
+    return binary
+
+
+def run_case(binary, folder, name, arguments, params_path):
+    run = subprocess.run([str(binary)] + plusargs(name, arguments, params_path), cwd=folder,
+                         capture_output=True, text=True)
+    text = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(text)
+    for line in text.splitlines():
+        if line.startswith(("PASS", "FAIL", "INFO")):
+            print(line)
+    try:
+        result = parse_case(name, text)
+    except LogicBenchError as error:
+        result = CaseResult(name, missed=[f"did not finish (exit {run.returncode}): {error}"])
+        print(f"FAIL {name}: {result.missed[0]}")
+    if run.returncode and not result.missed:
+        result.missed.append(f"exit {run.returncode}")
+    if result.assertions:
+        print(f"INFO {name}: {len(result.assertions)} model assertions, the first: {result.assertions[0]}")
+    return result
+
+
+def run_reset_test(folder):
+    run = subprocess.run([sys.executable, str(RESET_TEST), str(folder / "reset")], cwd=ROOT,
+                         capture_output=True, text=True)
+    if run.returncode:
+        tail = "\n".join((run.stdout + run.stderr).splitlines()[-20:])
+        raise LogicBenchError(f"the reset test failed (exit {run.returncode}):\n{tail}")
+    return parse_x_outputs(run.stdout)
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", help="build folder (default $SIGNOFF_DIR/logic)")
+    parser.add_argument("--params", default=str(PARAMS), help="model parameter file")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    args = parser.parse_args()
+    try:
+        if args.folder:
+            folder = Path(args.folder)
+        elif os.environ.get("SIGNOFF_DIR"):
+            folder = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+        else:
+            raise LogicBenchError("give a build folder or set SIGNOFF_DIR")
+        folder = folder.resolve()
+        params_path = Path(args.params).resolve()
+        values = model_params.read(params_path)
+        listed = cases(values)
+        if args.case:
+            unknown = set(args.case) - {name for name, _ in listed}
+            if unknown:
+                raise LogicBenchError(f"unknown case {', '.join(sorted(unknown))}")
+            listed = [(name, arguments) for name, arguments in listed if name in args.case]
+
+        binary = build(folder)
+        built = cpu_seconds()
+        print(f"info: the Verilator build took {built:.0f} s of CPU")
+        results = [run_case(binary, folder, name, arguments, params_path) for name, arguments in listed]
+        print(f"info: {len(results)} cases took {cpu_seconds() - built:.0f} s of CPU")
+        failures, misses = summarise(results)
+        for miss in misses:
+            print(f"miss: {miss}")
+        print(f"failures = {failures}")
+
+        before = cpu_seconds()
+        x_outputs = run_reset_test(folder)
+        print(f"info: the reset test took {cpu_seconds() - before:.0f} s of CPU")
+        print(f"x_outputs = {x_outputs}")
+    except (LogicBenchError, model_params.ParamsError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"bench_cpu_s = {cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import logic  # noqa: E402
+from logic import CaseResult, LogicBenchError, parse_case, parse_x_outputs, reach, summarise  # noqa: E402
+
+LOCK_LOG = """\
+PASS lock_62m5: some band holds 1000.00 MHz inside the window
+PASS lock_62m5: lock 6.49 us after reset release, limit 40 us
+INFO lock_62m5: band 2, pump step 0, vctrl 0.847 V
+FAIL lock_62m5: mon_flag never rises
+PASS lock_62m5: cal_fail stays low
+DONE lock_62m5 checks=4 failed=1
+- Verilator: $finish at 17us; walltime 0.175 s; speed 102.214 us/s
+"""
+
+
+# case logs
+
+def test_a_known_log_gives_its_checks():
+    result = parse_case("lock_62m5", LOCK_LOG)
+    assert len(result.passed) == 3
+    assert result.missed == ["mon_flag never rises"]
+    assert result.assertions == []
+
+
+def test_failures_count_every_miss_and_unexpected_assertions():
+    clean = parse_case("lock_62m5", LOCK_LOG.replace("FAIL", "PASS").replace("failed=1", "failed=0"))
+    window = "model assertion: vctrl 1.31 V outside the control window in lock at 20.0 ns\n"
+    supply = "model assertion: vctrl -0.01 V outside 0 to 1.800 V at 30.0 ns\n"
+    asserted = parse_case("lock_62m5", window + LOCK_LOG)
+    assert asserted.assertions == ["vctrl 1.31 V outside the control window in lock at 20.0 ns"]
+    # the window assertion is expected while a stopped reference is noticed, the supply one never
+    stopped = parse_case("ref_stop_62m5", window + supply + supply + "PASS ref_stop_62m5: lol rises\n"
+                         "DONE ref_stop_62m5 checks=1 failed=0\n")
+    failures, misses = summarise([clean, asserted, stopped, CaseResult("reg_read", missed=["COUNT 40 in lock"])])
+    assert failures == 4
+    assert misses == ["lock_62m5: mon_flag never rises",
+                      "lock_62m5: 1 model assertions, the first: vctrl 1.31 V outside the control window in lock at 20.0 ns",
+                      "ref_stop_62m5: 2 model assertions, the first: vctrl -0.01 V outside 0 to 1.800 V at 30.0 ns",
+                      "reg_read: COUNT 40 in lock"]
+
+
+def test_a_log_without_its_done_line_raises():
+    with pytest.raises(LogicBenchError, match="did not finish"):
+        parse_case("lock_62m5", LOCK_LOG.replace("DONE lock_62m5 checks=4 failed=1\n", ""))
+
+
+def test_a_log_with_counts_that_disagree_raises():
+    with pytest.raises(LogicBenchError, match="disagree"):
+        parse_case("lock_62m5", LOCK_LOG.replace("checks=4", "checks=5"))
+
+
+def test_garbled_lines_and_other_cases_raise():
+    with pytest.raises(LogicBenchError, match="garbled"):
+        parse_case("lock_62m5", "PASS lock_62m5 lock\n" + LOCK_LOG)
+    with pytest.raises(LogicBenchError, match="another case"):
+        parse_case("lock_45m", LOCK_LOG.replace("DONE lock_62m5", "DONE lock_45m"))
+    with pytest.raises(LogicBenchError):
+        parse_case("lock_62m5", "%Error: model/pll_vco.sv:40: $fatal\n" + LOCK_LOG)
+
+
+def test_an_empty_log_raises():
+    with pytest.raises(LogicBenchError):
+        parse_case("lock_62m5", "")
+
+
+# reset test
+
+def test_the_reset_count_is_read_once():
+    assert parse_x_outputs("x_outputs = 0\n") == 0
+    assert parse_x_outputs("checked 58 bits\nx_outputs = 3\n") == 3
+    with pytest.raises(LogicBenchError):
+        parse_x_outputs("checked 58 bits\n")
+    with pytest.raises(LogicBenchError):
+        parse_x_outputs("x_outputs = 0\nx_outputs = 0\n")
+
+
+# cases from the tuning curves
+
+def test_reach_takes_the_bands_that_hold_the_target():
+    values = {f"osc_band{band}_hz_{point}": (1000e6 - 50e6 * band) * (1 + 0.2 * point)
+              for band in range(16) for point in range(3)}
+    # band 0 spans 1000 to 1400 MHz, band 4 800 to 1120 MHz, band 5 750 to 1050 MHz
+    assert reach(values, 1080e6) == 0b11111
+    assert reach(values, 1400e6) == 0b1
+    assert reach(values, 1401e6) == 0
+
+
+# build
+
+def test_a_build_error_raises(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module logic_tb; initial begin $display(\"x\") end endmodule\n")
+    monkeypatch.setattr(logic, "sources", lambda: [broken])
+    with pytest.raises(LogicBenchError, match="build failed"):
+        logic.build(tmp_path / "build")
+
+
+def test_the_runner_fails_without_a_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    run = subprocess.run([sys.executable, str(Path(logic.__file__))], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "failures =" not in run.stdout
