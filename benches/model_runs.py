@@ -124,7 +124,7 @@ def detect_figures(text):
 
 
 def quiet_figures(text):
-    return {"flags": int(figure(text, "quiet_flags")), "lock_drops": int(figure(text, "quiet_lock_drops"))}
+    return {name: int(figure(text, f"quiet_{name}")) for name in ("flags", "hits", "lock_drops")}
 
 
 def combine(locks, detects, quiets, assertions):
@@ -135,6 +135,7 @@ def combine(locks, detects, quiets, assertions):
         "lock_time_us": max(lock["lock_us"] for lock in locks.values()),
         "mon_detect_us": max(max(pair) for pair in detects.values()),
         "mon_false_flags": sum(quiet["flags"] for quiet in quiets.values()),
+        "mon_quiet_hits": sum(quiet["hits"] for quiet in quiets.values()),
         "mon_quiet_lock_drops": sum(quiet["lock_drops"] for quiet in quiets.values()),
         "model_assertions": sum(assertions),
         "locks": locks,
@@ -151,7 +152,7 @@ def run_model(setup, path, folder=None, sources=None):
     lock_time_us (worst over 31.25, 40, 50 and 62.5 MHz, reset release to lock, search included),
     mon_detect_us (worst of +3 % and -3 % at 31.25 and 62.5 MHz), mon_false_flags (mon_flag rises in
     200 us of lock with 15 ps rms reference jitter at each of 31.25 and 62.5 MHz),
-    mon_quiet_lock_drops, model_assertions (over every run), and locks, which maps each reference in Hz
+    mon_quiet_hits (mon_hit captures in those runs), mon_quiet_lock_drops, model_assertions (over every run), and locks, which maps each reference in Hz
     to {"lock_us", "band", "step", "vctrl"} at lock. Any failed, unfinished or unreadable run raises
     BenchError."""
     folder = Path(folder if folder is not None else setup.folder) / "model"

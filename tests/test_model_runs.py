@@ -35,6 +35,7 @@ model_assertions = 0
 QUIET_LOG = """lock_us = 7.3762
 quiet_us = 200.0
 quiet_flags = 2
+quiet_hits = 5
 quiet_lock_drops = 0
 model assertion: vctrl 1.2731 V outside the control window in lock at 9000.000 ns
 model_assertions = 1
@@ -55,7 +56,7 @@ def test_detect_figures_keep_the_sign_of_each_pull():
 
 
 def test_quiet_figures_and_assertions():
-    assert model_runs.quiet_figures(QUIET_LOG) == {"flags": 2, "lock_drops": 0}
+    assert model_runs.quiet_figures(QUIET_LOG) == {"flags": 2, "hits": 5, "lock_drops": 0}
     assert model_runs.assertion_count(QUIET_LOG) == 1
     assert model_runs.assertion_count(LOCK_LOG) == 0
 
@@ -102,7 +103,7 @@ def lock(us):
 
 
 def test_combine_takes_the_worst_lock_and_detection_in_either_order():
-    quiets = {31.25e6: {"flags": 0, "lock_drops": 0}, 62.5e6: {"flags": 0, "lock_drops": 0}}
+    quiets = {31.25e6: {"flags": 0, "hits": 0, "lock_drops": 0}, 62.5e6: {"flags": 0, "hits": 0, "lock_drops": 0}}
     for locks, detects in (
         ({31.25e6: lock(14.0), 62.5e6: lock(7.0)}, {31.25e6: (0.14, 0.10), 62.5e6: (0.06, 0.05)}),
         ({31.25e6: lock(7.0), 62.5e6: lock(14.0)}, {31.25e6: (0.05, 0.06), 62.5e6: (0.10, 0.14)}),
@@ -115,17 +116,18 @@ def test_combine_takes_the_worst_lock_and_detection_in_either_order():
 def test_combine_sums_flags_and_assertions():
     locks = {62.5e6: lock(7.0)}
     detects = {62.5e6: (0.06, 0.05)}
-    for quiets in ({31.25e6: {"flags": 3, "lock_drops": 0}, 62.5e6: {"flags": 0, "lock_drops": 1}},
-                   {31.25e6: {"flags": 0, "lock_drops": 1}, 62.5e6: {"flags": 3, "lock_drops": 0}}):
+    for quiets in ({31.25e6: {"flags": 3, "hits": 7, "lock_drops": 0}, 62.5e6: {"flags": 0, "hits": 0, "lock_drops": 1}},
+                   {31.25e6: {"flags": 0, "hits": 0, "lock_drops": 1}, 62.5e6: {"flags": 3, "hits": 7, "lock_drops": 0}}):
         found = model_runs.combine(locks, detects, quiets, [0, 2, 1])
         assert found["mon_false_flags"] == 3
         assert found["mon_quiet_lock_drops"] == 1
+        assert found["mon_quiet_hits"] == 7
         assert found["model_assertions"] == 3
 
 
 def test_combine_refuses_a_scenario_without_runs():
     with pytest.raises(BenchError):
-        model_runs.combine({}, {62.5e6: (0.06, 0.05)}, {62.5e6: {"flags": 0, "lock_drops": 0}}, [0])
+        model_runs.combine({}, {62.5e6: (0.06, 0.05)}, {62.5e6: {"flags": 0, "hits": 0, "lock_drops": 0}}, [0])
 
 
 # the model's own checks of its parameter file

@@ -22,6 +22,7 @@ module blocks_tb;
   logic div_dead = 1'b0;
   real vctrl;
   int flags = 0;
+  int hits = 0;
   int lock_drops = 0;
 
   pll_model dut (
@@ -50,6 +51,7 @@ module blocks_tb;
   end
 
   always @(posedge mon_flag) flags++;
+  always @(negedge dut.ref_clk) if (dut.mon_hit === 1'b1) hits++;
   always @(negedge lock) lock_drops++;
 
   task automatic finish();
@@ -120,10 +122,12 @@ module blocks_tb;
       detect(-error);
     end else if (scenario == "quiet") begin
       flags = 0;
+      hits = 0;
       lock_drops = 0;
       #(quiet_us * 1.0e6);
       $display("quiet_us = %0.1f", quiet_us);
       $display("quiet_flags = %0d", flags);
+      $display("quiet_hits = %0d", hits);
       $display("quiet_lock_drops = %0d", lock_drops);
     end else $display("unknown scenario %s", scenario);
     finish();
