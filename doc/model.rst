@@ -166,8 +166,26 @@ into the bench's folder and runs three scenarios. The reference has ideal logic 
    * - ``model_assertions``
      - ``model assertion:`` lines over every run
 
-A run that stops on ``$fatal``, does not finish or lacks a figure fails the bench. The whole set
-takes about 30 CPU seconds, most of it in the two quiet runs.
+The quiet runs also give ``mon_quiet_hits`` (captures of ``mon_hit`` by the logic) and
+``mon_quiet_lock_drops``, which are printed but hold no row.
+
+A run that stops on ``$fatal``, does not finish or lacks a figure fails the bench. On the typed-in
+parameters of ``tests/cases/model_params_typed.txt`` the whole set took 27 CPU seconds, 21 of them
+in the two quiet runs (14 at 62.5 MHz, where the oscillator makes twice the edges).
+
+Step runs
+---------
+
+``model/bench/step_tb.sv`` places the analog blocks without the logic, so that the model can
+repeat a transistor run's phase steps from the same start. The band and pump step are fixed, the
+preset is off, the filter starts from the given vctrl and C1 voltage, the divider from a given
+count, and the oscillator starts at a given instant. The reference rises at the times listed in a
+file. ``run_step`` in ``benches/model_runs.py`` runs it and returns t_fb − t_ref at the detector for
+each reference edge. For example, with band 2, step 0 and 0.848 V at tt, the oscillator started so
+that the first feedback edge falls 350 ps after the reference, and the reference moved 100 ps early
+from the eleventh cycle, the error falls from 350 ps to 112 ps over ten cycles, jumps to 188 ps at
+the step, and crosses zero nine cycles later. These figures are the model's, from ``run_step`` on
+the typed-in parameters of ``tests/cases/model_params_typed.txt`` and not from a bench run.
 
 What the model leaves out
 -------------------------
