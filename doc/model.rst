@@ -184,7 +184,7 @@ file. ``run_step`` in ``benches/model_runs.py`` runs it and returns t_fb − t_r
 each reference edge. For example, with band 2, step 0 and 0.848 V at tt, the oscillator started so
 that the first feedback edge falls 350 ps after the reference, and the reference moved 100 ps early
 from the eleventh cycle, the error falls from 350 ps to 112 ps over ten cycles, jumps to 188 ps at
-the step, and crosses zero nine cycles later. These figures are the model's, from ``run_step`` on
+the step, and crosses zero ten cycles later. These figures are the model's, from ``run_step`` on
 the typed-in parameters of ``tests/cases/model_params_typed.txt`` and not from a bench run.
 
 What the model leaves out
