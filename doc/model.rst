@@ -113,7 +113,9 @@ after one count's late edge and before the next count's early edge samples the r
 moving, and the model gives it the first intermediate state (the locked word with its low bit
 flipped). The late and early margins are interpolated linearly in the reference period between
 the two references where the monitor bench ran (62.5 and 31.25 MHz) and held at the nearer one
-outside them.
+outside them. The period is taken as 16 oscillator periods, which moves less with jitter than the
+reference's own edges. At 40 MHz, for example, the tt margins of 350/408 ps and 800/902 ps give
+603/686 ps.
 
 Rank 1 closes on the rising edge of ``ref_clk`` with the sample, rank 2 copies it through the high
 phase and rank 3 through the low phase, and ``mon_hit`` is high through the high phase when ranks

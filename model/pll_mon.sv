@@ -13,13 +13,12 @@ module pll_mon (
 
   localparam int KEPT = 8;
 
-  real delay_ps;
+  real delay_ps, slowest_ps;
   real fref_hz[2], late_ps[2], early_ps[2];
   realtime edge_time[KEPT];
   logic [3:0] edge_count[KEPT];
   int newest = 0;
   int edges = 0;
-  realtime last_ref = 0.0;
   logic [3:0] rank2 = 4'd0;
   logic [3:0] rank3 = 4'd0;
   bit ready = 1'b0;
@@ -29,7 +28,8 @@ module pll_mon (
   endfunction
 
   // The window was measured at two references only, so it is interpolated linearly in the reference
-  // period between them and held at the nearer one outside.
+  // period between them and held at the nearer one outside. The period is taken as 16 oscillator
+  // periods, which unlike the reference's own edges moves little with jitter.
   function automatic real window(real period_ps, bit late);
     real p0, p1, x0, x1, share;
     p0 = 1.0e12 / fref_hz[0];
@@ -45,9 +45,10 @@ module pll_mon (
   // Count change k, made by the oscillator edge at t(k), reaches the sample at t(k) + delay - early
   // and the sample leaves it at t(k) + delay + late, measured from the feedback edge as the monitor
   // bench does. Between one count's late edge and the next count's early edge the ripple is still
-  // moving, and the sample takes the first intermediate state, which has the low bit flipped.
+  // moving, and the sample takes the first intermediate state, which has the low bit flipped. A
+  // count with no change after it yet (a stopped oscillator) is simply held.
   function automatic logic [3:0] sampled_word(realtime at, real late, real early);
-    int index, following;
+    int index;
     for (int age = 0; age < edges && age < KEPT; age++) begin
       index = (newest - age + KEPT) % KEPT;
       if (edge_time[index] + delay_ps - early <= at) begin
@@ -70,6 +71,7 @@ module pll_mon (
     end
     if (!(fref_hz[0] > 0.0 && fref_hz[1] > 0.0 && fref_hz[0] != fref_hz[1]))
       $fatal(1, "model parameters: the monitor needs two distinct references");
+    slowest_ps = 1.0e12 / (16.0 * (fref_hz[0] < fref_hz[1] ? fref_hz[0] : fref_hz[1]));
     ready = 1'b1;
   end
 
@@ -82,18 +84,18 @@ module pll_mon (
 
   // Rank 1 closes on the rising edge, rank 2 is open through the high phase and rank 3 through the
   // low phase. The sample is decided once the count changes it depends on have happened, which is
-  // up to two oscillator periods after the reference edge and well inside the high phase.
+  // up to two oscillator periods after the reference edge and well inside the high phase. The
+  // oscillator period is held to that of the slower measured reference while the oscillator starts.
   always @(posedge ref_clk) if (ready) begin
     realtime at;
     real period, late, early, wait_ps, oscillator_ps;
     at = $realtime;
-    period = last_ref > 0.0 ? at - last_ref : 1.0e12 / fref_hz[0];
-    last_ref = at;
     if (mon_en === 1'b1) begin
+      oscillator_ps = edges > 1 ? edge_time[newest] - edge_time[(newest - 1 + KEPT) % KEPT] : 0.0;
+      if (oscillator_ps <= 0.0 || oscillator_ps > slowest_ps) oscillator_ps = slowest_ps;
+      period = 16.0 * oscillator_ps;
       late = window(period, 1'b1);
       early = window(period, 1'b0);
-      oscillator_ps = edges > 1 ? edge_time[newest] - edge_time[(newest - 1 + KEPT) % KEPT] : 0.0;
-      if (oscillator_ps > period / 8.0) oscillator_ps = period / 8.0;
       wait_ps = early - delay_ps;
       if (wait_ps < 0.0) wait_ps = 0.0;
       wait_ps += 2.0 * oscillator_ps;

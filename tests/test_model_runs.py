@@ -207,3 +207,31 @@ def test_the_filter_matches_a_fine_integration(tmp_path):
     assert found["rest"] == (pytest.approx(state[0], abs=1e-7), pytest.approx(state[1], abs=1e-7))
     state = integrate(*state, 0.0, 1 / 3000, 1.25, 200e-9)
     assert found["preset"] == (pytest.approx(state[0], abs=1e-6), pytest.approx(state[1], abs=1e-6))
+
+
+# the monitor's window, with late/early 350/408 ps at 62.5 MHz and 800/902 ps at 31.25 MHz typed in
+
+def monitor_run(tmp_path, oscillator_ps, offsets):
+    image = model_runs.compile_bench(tmp_path, CASES / "model_monitor_tb.sv", control=False)
+    command = ["vvp", "-n", str(image), f"+params={CASES / 'model_params_typed.txt'}",
+               f"+oscillator_ps={oscillator_ps}"] + [f"+offset{index}={value}" for index, value in enumerate(offsets)]
+    done = model_runs.subprocess.run(command, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    cycles = [line.split() for line in done.stdout.split("\n") if line.startswith("cycle")]
+    assert len(cycles) == len(offsets)
+    return [int(fields[5]) for fields in cycles], [int(fields[7]) for fields in cycles]
+
+
+@pytest.mark.parametrize("oscillator_ps, late, early", [(1000, 350, 408), (2000, 800, 902), (1562.5, 603.1, 685.9)])
+def test_the_monitor_keeps_the_locked_word_inside_the_measured_window(tmp_path, oscillator_ps, late, early):
+    offsets = [0, late - 8, late + 8, 0, -early + 8, -early - 8, 0]
+    words, hits = monitor_run(tmp_path, oscillator_ps, offsets)
+    assert words[:2] == [0, 0] and words[3:5] == [0, 0] and words[6] == 0
+    assert words[2] != 0 and words[5] != 0
+    assert hits == [0, 0, 1, 1, 0, 1, 1]
+
+
+def test_the_monitor_reads_the_next_count_a_period_late(tmp_path):
+    words, hits = monitor_run(tmp_path, 1000, [0, 700, 700, 1000 - 408 - 1300])
+    assert words == [0, 1, 1, 0b1000]
+    assert hits == [0, 1, 0, 1]
