@@ -49,3 +49,12 @@ exponential at every sample and the oscillator's frequency function. The filter 
 state in its eigenvector coordinates, where a sample is two exponentials and a few products, the
 frequency is computed inline with its limits precomputed, ``$isunknown`` went, and the delay line
 uses the nonblocking delay under Icarus. The set now costs about 30 CPU seconds.
+
+Reset without an edge
+---------------------
+
+The testbench first held ``rst_n`` low from its declaration. Icarus then saw no falling edge, so
+the logic's divided-clock flops, which are reset only through their asynchronous input, stayed
+unknown, the first count of the search timed out, and the first lock came 0.9 µs later than in
+Verilator. The testbench now starts with ``rst_n`` high and asserts it at 1 ps, and both simulators
+give the same lock times to the picosecond.

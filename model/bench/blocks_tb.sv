@@ -14,7 +14,7 @@ module blocks_tb;
   string scenario = "lock";
 
   logic ref_in = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic [7:0] reg_rdata;
   logic clk_out, lock, lol, mon_flag, cal_fail;
   real osc_error = 0.0;
@@ -112,6 +112,10 @@ module blocks_tb;
     void'($value$plusargs("quiet_us=%g", quiet_us));
     void'($value$plusargs("settle_us=%g", settle_us));
     void'($value$plusargs("error=%g", error));
+
+    // The reset is asserted by an edge, because the logic's divided-clock domain is reset only
+    // through its asynchronous input and would otherwise start unknown in Icarus.
+    #1;
     relock();
     if (scenario == "lock") begin
       #(settle_us * 1.0e6);
