@@ -57,4 +57,4 @@ The testbench first held ``rst_n`` low from its declaration. Icarus then saw no 
 the logic's divided-clock flops, which are reset only through their asynchronous input, stayed
 unknown, the first count of the search timed out, and the first lock came 0.9 µs later than in
 Verilator. The testbench now starts with ``rst_n`` high and asserts it at 1 ps, and both simulators
-give the same lock times to the picosecond.
+print the same lock times and detection times.
