@@ -235,3 +235,12 @@ def test_the_monitor_reads_the_next_count_a_period_late(tmp_path):
     words, hits = monitor_run(tmp_path, 1000, [0, 700, 700, 1000 - 408 - 1300])
     assert words == [0, 1, 1, 0b1000]
     assert hits == [0, 1, 0, 1]
+
+
+def test_the_model_locks_at_62_5_mhz_on_the_tt_file(image, tmp_path):
+    text = model_runs.simulate(image, CASES / "model_params_tt.txt", {"scenario": "lock", "fref": "62.5e6"},
+                               tmp_path / "lock.log")
+    found = model_runs.lock_figures(text)
+    assert 1.0 < found["lock_us"] < 40.0
+    assert 0.45 < found["vctrl"] < 1.25
+    assert model_runs.assertion_count(text) == 0

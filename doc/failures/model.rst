@@ -58,3 +58,20 @@ the logic's divided-clock flops, which are reset only through their asynchronous
 unknown, the first count of the search timed out, and the first lock came 0.9 µs later than in
 Verilator. The testbench now starts with ``rst_n`` high and asserts it at 1 ps, and both simulators
 print the same lock times and detection times.
+
+No lock below 62.5 MHz on the first tt parameter file
+-----------------------------------------------------
+
+The first tt parameter file (``tests/cases/model_params_tt.txt``) was measured before the pump's
+preset selection was built, so its ``preset_low_v`` and ``preset_high_v`` lie within 2 mV of
+vmid. At 31.25, 40 and 50 MHz no band counts within 32 ± 1 at vmid (band 7 and 8 give 34 and 30
+at 31.25 MHz), the recount at the window's end then sees the same vctrl, and the logic reports
+cal_fail. At 62.5 MHz band 2 counts 32 at vmid and the loop locks in 6.48 µs. With the two ends
+set to 0.45 and 1.25 V in a copy of the file, all four references lock (14.3 µs at worst). The
+file is replaced once the pump bench measures the real ends.
+
+The same runs show that the first counts of the search are taken while vctrl is still rising
+from 0 V. With the preset's 5.2 kΩ on 84 pF the rise has a time constant of about 0.43 µs, and
+the first count begins about 1 µs after the preset is applied at 31.25 MHz, so band 8 counted 30
+at 31.25 MHz, 24 at 40 MHz and 19 at 50 MHz on a vctrl of 0.65 to 0.8 V. The MSB decision came out
+right in these runs, but it rests on a count that was not taken at vmid.
