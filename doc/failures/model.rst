@@ -70,8 +70,8 @@ cal_fail. At 62.5 MHz band 2 counts 32 at vmid and the loop locks in 6.48 µs. W
 set to 0.45 and 1.25 V in a copy of the file, all four references lock (14.3 µs at worst). The
 file is replaced once the pump bench measures the real ends.
 
-The same runs show that the first counts of the search are taken while vctrl is still rising
-from 0 V. With the preset's 5.2 kΩ on 84 pF the rise has a time constant of about 0.43 µs, and
-the first count begins about 1 µs after the preset is applied at 31.25 MHz, so band 8 counted 30
-at 31.25 MHz, 24 at 40 MHz and 19 at 50 MHz on a vctrl of 0.65 to 0.8 V. The MSB decision came out
-right in these runs, but it rests on a count that was not taken at vmid.
+The same runs show that the first count of the search is taken while vctrl is still rising from
+0 V. With the preset's 5.2 kΩ on 84 pF the rise has a time constant of about 0.43 µs, and at
+31.25 MHz the first count begins about 1 µs after the preset is applied, on a vctrl of 0.65 to
+0.81 V. Band 8 counted 30 there, where it gives 31 at vmid. The MSB decision came out right in
+these runs, but it rests on a count that was not taken at vmid.
