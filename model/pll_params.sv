@@ -3,39 +3,38 @@
 
 package pll_params;
 
-  localparam int COUNT = 83;
+  localparam int COUNT = 21 + 48 + 8 + 6;
 
   string names[COUNT];
   real values[COUNT];
   bit given[COUNT];
   bit loaded = 1'b0;
-  string source = "";
   int assertions = 0;
 
+  // every name of the file
   function automatic void fill_names();
     int index = 0;
-    names[0] = "corner_vdd";
-    names[1] = "window_low";
-    names[2] = "window_high";
-    names[3] = "osc_floor_hz";
-    names[4] = "osc_top_hz";
-    names[5] = "div_delay_s";
-    names[6] = "refbuf_delay_s";
-    names[7] = "pfd_reset_s";
-    names[8] = "lf_r1_ohm";
-    names[9] = "lf_c1_f";
-    names[10] = "lf_c2_f";
-    names[11] = "preset_mid_v";
-    names[12] = "preset_low_v";
-    names[13] = "preset_high_v";
-    names[14] = "preset_r_ohm";
-    names[15] = "preset_settle_s";
-    names[16] = "bias_start_s";
-    names[17] = "obuf_delay_s";
-    names[18] = "osc_volts_0";
-    index = 19;
+    names[index++] = "corner_vdd";
+    names[index++] = "window_low";
+    names[index++] = "window_high";
+    names[index++] = "osc_volts_0";
     names[index++] = "osc_volts_1";
     names[index++] = "osc_volts_2";
+    names[index++] = "osc_floor_hz";
+    names[index++] = "osc_top_hz";
+    names[index++] = "div_delay_s";
+    names[index++] = "refbuf_delay_s";
+    names[index++] = "pfd_reset_s";
+    names[index++] = "lf_r1_ohm";
+    names[index++] = "lf_c1_f";
+    names[index++] = "lf_c2_f";
+    names[index++] = "preset_mid_v";
+    names[index++] = "preset_low_v";
+    names[index++] = "preset_high_v";
+    names[index++] = "preset_r_ohm";
+    names[index++] = "preset_settle_s";
+    names[index++] = "bias_start_s";
+    names[index++] = "obuf_delay_s";
     for (int code = 0; code < 16; code++)
       for (int point = 0; point < 3; point++)
         names[index++] = $sformatf("osc_band%0d_hz_%0d", code, point);
@@ -128,7 +127,6 @@ package pll_params;
     string line;
     fill_names();
     if ($value$plusargs("params=%s", file)) ;
-    source = file;
     handle = $fopen(file, "r");
     if (handle == 0) $fatal(1, "model parameters: cannot open %s", file);
     while ($fgets(line, handle) > 0) begin
