@@ -70,11 +70,11 @@ module pll_lf (
 
     // range checks
     if (v < 0.0 || v > vdd) begin
-      if (!outside_supply) assertion($sformatf("vctrl %0.4f V outside 0 to %0.3f V", v, vdd));
+      if (!outside_supply) assertion($sformatf("vctrl %0.4f V outside 0 to %0.3f V", v, vdd), $realtime);
       outside_supply = 1'b1;
     end else outside_supply = 1'b0;
     if (lock === 1'b1 && (v < window_low || v > window_high)) begin
-      if (!outside_window) assertion($sformatf("vctrl %0.4f V outside the control window in lock", v));
+      if (!outside_window) assertion($sformatf("vctrl %0.4f V outside the control window in lock", v), $realtime);
       outside_window = 1'b1;
     end else outside_window = 1'b0;
   endtask

@@ -156,9 +156,10 @@ package pll_params;
     return value(name) * 1.0e12;
   endfunction
 
-  function automatic void assertion(string message);
+  // The caller passes the time, because $realtime has no scope inside a package in Icarus.
+  function automatic void assertion(string message, realtime at);
     assertions++;
-    $display("model assertion: %s at %0.3f ns", message, $realtime / 1000.0);
+    $display("model assertion: %s at %0.3f ns", message, at / 1000.0);
   endfunction
 
 endpackage

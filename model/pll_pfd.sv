@@ -35,10 +35,16 @@ module pll_pfd (
     dn = 1'b0;
   end
 
-  // overlap check
-  always @(negedge up or negedge dn)
-    if ($realtime - both_since > 2.0 * reset_ps && both_since > 0.0)
-      assertion($sformatf("up and dn overlapped %0.1f ps, over twice the reset delay",
-                          $realtime - both_since));
+  // overlap check, which also catches a reset that never comes
+  wire both = up & dn;
+
+  always @(posedge both) begin
+    realtime rise;
+    rise = $realtime;
+    #(2.0 * reset_ps);
+    if (both === 1'b1 && both_since == rise)
+      assertion($sformatf("up and dn still both high %0.1f ps after they rose, over twice the reset delay",
+                          $realtime - rise), $realtime);
+  end
 
 endmodule

@@ -74,7 +74,7 @@ module pll_vco (
         if (f < lowest[code] * (1.0 - 1.0e-9) || f > highest[code] * (1.0 + 1.0e-9)) begin
           if (!outside_band)
             assertion($sformatf("band %0d at %0.4f V asks %0.1f MHz, outside %0.1f to %0.1f MHz", code, v,
-                                f / 1.0e6, lowest[code] / 1.0e6, highest[code] / 1.0e6));
+                                f / 1.0e6, lowest[code] / 1.0e6, highest[code] / 1.0e6), $realtime);
           outside_band = 1'b1;
           f = f < lowest[code] ? lowest[code] : highest[code];
         end else outside_band = 1'b0;

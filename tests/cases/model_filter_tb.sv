@@ -1,4 +1,4 @@
-// Filter alone: a pump pulse, a rest, then the preset, with vctrl and C1 printed after each
+// Filter alone: a pump pulse, a rest, the preset, then a current that drives vctrl past the supply
 `timescale 1ps/1fs
 
 module model_filter_tb;
@@ -39,6 +39,11 @@ module model_filter_tb;
     preset_v = 1.25;
     #200000;
     show("preset");
+    preset_g = 0.0;
+    current = 1.0e-3;
+    #20000;
+    show("overdrive");
+    $display("model_assertions = %0d", pll_params::assertions);
     $finish;
   end
 
