@@ -75,3 +75,11 @@ The same runs show that the first count of the search is taken while vctrl is st
 31.25 MHz the first count begins about 1 µs after the preset is applied, on a vctrl of 0.65 to
 0.81 V. Band 8 counted 30 there, where it gives 31 at vmid. The MSB decision came out right in
 these runs, but it rests on a count that was not taken at vmid.
+
+Assertion lines broken in Icarus
+--------------------------------
+
+The assertion helper in the parameter package first read ``$realtime`` itself. Icarus has no scope
+for it there and printed a simulator error beside every assertion line, which the runner reads as
+a failed run, so an assertion could never be counted. The caller now passes the time. A test
+drives the filter past the supply and expects exactly one assertion line and no error.
