@@ -249,3 +249,14 @@ def test_the_model_locks_at_62_5_mhz_on_the_tt_file(image, tmp_path):
     assert 1.0 < found["lock_us"] < 40.0
     assert 0.45 < found["vctrl"] < 1.25
     assert model_runs.assertion_count(text) == 0
+
+
+def test_a_step_run_follows_an_early_reference_with_a_late_feedback(tmp_path):
+    period = 16e-9
+    edges = [(cycle + 1) * period - (100e-12 if cycle >= 10 else 0.0) for cycle in range(24)]
+    phases = model_runs.run_step(CASES / "model_params_typed.txt", tmp_path, edges, band=2, step=0,
+                                 vctrl=0.8476, c1=0.8476, start=15.2e-9, count=15)
+    assert len(phases) == len(edges)
+    jump = phases[10] - phases[9]
+    assert 50e-12 < jump < 100e-12
+    assert phases[23] < phases[10]
