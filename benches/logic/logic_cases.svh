@@ -164,7 +164,7 @@ endtask
 // 64 div_clk cycles, so 8 more cycles are allowed for its synchroniser.
 task automatic scenario_ref_stop();
   bit locked;
-  realtime stopped_at, last_edge;
+  realtime last_edge;
   longint div_at_stop;
   longint lock_cycles, mon_en_cycles;
   lock_from_reset(fref, locked);
@@ -174,7 +174,6 @@ task automatic scenario_ref_stop();
   @(negedge ref_in);
   ref_running = 1'b0;
   watch();
-  stopped_at = $realtime;
   last_edge = last_ref_edge;
   div_at_stop = div_at_last_ref;
   wait_us(5.0);

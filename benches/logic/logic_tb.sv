@@ -252,6 +252,7 @@ module logic_tb;
     check(locked && lock_rise_at - released_at <= 40.0 * US,
           locked ? $sformatf("lock %.2f us after reset release, limit 40 us", microseconds(lock_rise_at - released_at))
                  : "lock within 40 us of reset release");
+    if (!locked) note("the checks that need lock are not run");
   endtask
 
   // lock settles, then the monitor runs past its ignored cycles
