@@ -257,6 +257,7 @@ def test_a_step_run_follows_an_early_reference_with_a_late_feedback(tmp_path):
     phases = model_runs.run_step(CASES / "model_params_typed.txt", tmp_path, edges, band=2, step=0,
                                  vctrl=0.8476, c1=0.8476, start=15.2e-9, count=15)
     assert len(phases) == len(edges)
-    jump = phases[10] - phases[9]
-    assert 50e-12 < jump < 100e-12
-    assert phases[23] < phases[10]
+    # the feedback edge jumps late by the step against the trend of the cycles before, then recovers
+    jump = (phases[10] - phases[9]) - (phases[9] - phases[8])
+    assert 80e-12 < jump < 105e-12
+    assert phases[23] < phases[12]
