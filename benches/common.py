@@ -118,6 +118,25 @@ def simulate(setup, name, body, signals, stop, step, core=False, ahead=""):
     return waves
 
 
+def run_control(setup, name, body, control, core=False, ahead=""):
+    """Run a deck with its own control lines, for analyses other than one transient, and return ngspice's output."""
+    deck = setup.folder / f"{name}.spice"
+    log = setup.folder / f"{name}.log"
+    deck.write_text("\n".join([f"* {name}", setup.includes(core, ahead), body, ".control", "set num_threads=1",
+                               *control, ".endc", ".end"]) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup.cpu_s[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"info: {name} took {setup.cpu_s[name]:.0f} s of CPU", file=sys.stderr)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or ERRORS.search(text):
+        cause = ERRORS.search(text)
+        raise BenchError(f"ngspice failed in {name} ({cause[0].strip() if cause else f'exit {done.returncode}'}); see {log}")
+    return text
+
+
 def supplies(vdd):
     """Bench supplies through 1 ohm each; their currents are read at the sources."""
     return "\n".join([

@@ -1,11 +1,11 @@
-"""Charge pump: the replica amplifier's dump node, and the static phase error of detector and pump."""
+"""Charge pump: the replica amplifier's dump node, its currents, the preset hold, and the static phase error of detector and pump."""
 
 import math
 
 import numpy as np
 
 import measure
-from common import BenchError, logic, simulate, supplies
+from common import VMID, BenchError, logic, run_control, simulate, supplies
 
 # points of the control window where the dump node is read
 DUMP_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
@@ -82,6 +82,120 @@ def dump_offset(setup, code=3):
     signals = [f"v(xcp{index}.dump)" for index in range(len(DUMP_POINTS))]
     waves = simulate(setup, "dump", "\n".join(body), signals, stop=2e-9, step=0.5e-9)
     return measure.worst_abs([waves[name][-1] - hold for name, hold in zip(signals, DUMP_POINTS)])
+
+
+# Pump currents
+
+def pump_currents(setup):
+    """UP and DN current of every step into vctrl held at vmid, through the steering switches."""
+    # One operating point a step and side, each starting from the one before. A transient that
+    # steps the code needs over 200 ns a step for the branch gates and the shared bias to settle.
+    vdd = setup.vdd
+    pins = ("up", "upb", "dn", "dnb", "icp0", "icp1")
+    body = [supplies(vdd), logic("bias_en", 1, vdd), logic("cp_en", 1, vdd), logic("preset", 0, vdd),
+            logic("preset_lo", 0, vdd), logic("preset_hi", 0, vdd), *(logic(pin, 0, vdd) for pin in pins),
+            "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
+            "rvco ibias_vco VDDA 60k",
+            "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp",
+            f"vhold vctrl 0 {VMID}",
+            f".nodeset v(xcp.dump)={VMID}"]
+    control, points = [], []
+    for code in range(4):
+        for side in ("up", "dn"):
+            # the side that is not measured has both of its switches off
+            if side == "up":
+                levels = {"up": 1, "upb": 0, "dn": 0, "dnb": 0}
+            else:
+                levels = {"up": 1, "upb": 1, "dn": 1, "dnb": 0}
+            levels.update(icp0=code & 1, icp1=code >> 1 & 1)
+            control += [f"alter v{pin}_src dc={vdd if level else 0}" for pin, level in levels.items()]
+            control += ["op", f"echo point {len(points)}", "print i(vhold)"]
+            points.append((code, side))
+    text = run_control(setup, "pump_currents", "\n".join(body), control)
+    values = read_points(text, len(points), ["i(vhold)"])
+    found = {}
+    for (code, side), value in zip(points, values):
+        # current into the hold source is the pump's UP current, out of it the DN current
+        found[code, side] = value["i(vhold)"] if side == "up" else -value["i(vhold)"]
+    currents = {}
+    for code in range(4):
+        up, dn = found[code, "up"], found[code, "dn"]
+        if not (up > 0 and dn > 0):
+            raise BenchError(f"step {code}: UP {up * 1e6:.2f} uA and DN {dn * 1e6:.2f} uA, both should flow, UP into vctrl and DN out of it")
+        currents[code] = (up, dn)
+    return currents
+
+
+# Preset hold
+
+# The search holds each selection for 8 + 32 cycles of the 62.5 MHz reference, and must settle in the first 8.
+PRESET_HOLD = 40 / 62.5e6
+PRESET_BAND = 5e-3
+# selections after the first vmid hold, as (preset_lo, preset_hi)
+PRESET_STEPS = (("high", (0, 1)), ("mid", (0, 0)), ("low", (1, 0)))
+PRESET_START = 400e-9
+# A test current of the largest pump step into the held vctrl gives the buffer's output resistance.
+# It is stepped in the first vmid hold, where C1 sits at the vmid of the operating point and draws
+# no current through R1. The buffer rings for about 100 ns after the step, so the reading waits 180 ns.
+TEST_CURRENT = 40e-6
+TEST_WINDOW = (40e-9, 240e-9)
+TEST_SETTLE = 180e-9
+TEST_AVERAGE = 20e-9
+
+
+def preset_figures(setup):
+    """vctrl held at each selection, the buffer's output resistance and the worst settling time."""
+    vdd = setup.vdd
+    edges = [PRESET_START + index * PRESET_HOLD for index in range(len(PRESET_STEPS))]
+    # the run goes a little past the last hold, so that its end is inside the data
+    stop = edges[-1] + PRESET_HOLD + 5e-9
+    selects = []
+    for bit, pin in enumerate(("preset_lo", "preset_hi")):
+        points, level = ["0 0"], 0
+        for edge, (_, select) in zip(edges, PRESET_STEPS):
+            points += [f"{edge:.9g} {level}", f"{edge + 100e-12:.9g} {vdd * select[bit]}"]
+            level = vdd * select[bit]
+        selects.append(f"v{pin}_src {pin}_src 0 pwl({' '.join(points)})\nr{pin} {pin}_src {pin} 100")
+    start, end = TEST_WINDOW
+    body = [
+        supplies(vdd),
+        logic("bias_en", 1, vdd),
+        logic("cp_en", 1, vdd),
+        logic("icp0", 0, vdd),
+        logic("icp1", 0, vdd),
+        logic("preset", 1, vdd),
+        *selects,
+        logic("up", 0, vdd),
+        logic("upb", 1, vdd),
+        logic("dn", 0, vdd),
+        logic("dnb", 1, vdd),
+        "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
+        "cw_ibcp ibias_cp VSS 8f",
+        "cw_ibvco ibias_vco VSS 8f",
+        "cw_vmid vmid VSS 8f",
+        "cw_vlo vlo VSS 8f",
+        "cw_vhi vhi VSS 8f",
+        "rvco ibias_vco VDDA 60k",
+        "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp",
+        "xlf vctrl VSS pll_lf",
+        "cw_vctrl vctrl VSS 10f",
+        OSCILLATOR_INPUT,
+        f"itest VSS vctrl pwl(0 0 {start:.9g} 0 {start + 100e-12:.9g} {TEST_CURRENT} {end:.9g} {TEST_CURRENT} {end + 100e-12:.9g} 0)",
+    ]
+    waves = simulate(setup, "preset", "\n".join(body), ["v(vctrl)", "v(xlf.vc1)"], stop=stop, step=1e-9)
+    time, vctrl = waves["time"], waves["v(vctrl)"]
+
+    figures = {"preset_r_ohm": step_resistance(time, vctrl, start, start + TEST_SETTLE, TEST_AVERAGE, TEST_CURRENT)}
+    settles = []
+    for edge, (name, _) in zip(edges, PRESET_STEPS):
+        settles.append(settle_time(time, vctrl, edge, edge + PRESET_HOLD, PRESET_BAND))
+        # a hold that still moves at the end of the count has no held value
+        late = (time >= edge + PRESET_HOLD - 100e-9) & (time <= edge + PRESET_HOLD)
+        if np.ptp(vctrl[late]) > PRESET_BAND:
+            raise BenchError(f"vctrl moved {np.ptp(vctrl[late]) * 1e3:.1f} mV in the last 100 ns of the {name} hold, so the preset does not hold it")
+        figures[f"preset_{name}_v"] = float(np.interp(edge + PRESET_HOLD, time, vctrl))
+    figures["preset_settle_s"] = max(settles)
+    return figures
 
 
 # Static phase error
@@ -261,3 +375,70 @@ def zero_skew(points):
     if not slope > 0:
         raise measure.MeasureError(f"charge falls with a later feedback edge (slope {slope:g} A), so UP and DN are swapped")
     return skew0 - charge0 / slope, slope
+
+
+def settle_time(t, v, start, stop, band):
+    """Time from start until v stays within band of its value at stop."""
+    time, values = _checked(t, v)
+    _inside(time, start, stop)
+    if not band > 0:
+        raise measure.MeasureError(f"settling band {band:g} must be positive")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    error = np.abs(np.interp(grid, time, values) - np.interp(stop, time, values))
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    # the last sample outside the band is never the one at stop, whose error is zero
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(grid[last] + fraction * (grid[last + 1] - grid[last]) - start)
+
+
+def step_resistance(t, v, step, settled, average, current):
+    """Change of v under a current step into the node at step, over the current: the mean of v over
+    the average before the step against the mean over the average that ends at settled."""
+    time, values = _checked(t, v)
+    if not current > 0 or not average > 0 or not settled - average > step:
+        raise measure.MeasureError(f"current {current:g} A, average {average:g} s and settling from {step:g} s to {settled:g} s do not make a measurement")
+    before, after = (step - average, step), (settled - average, settled)
+    for window in (before, after):
+        _inside(time, *window)
+
+    def mean(window):
+        grid = np.linspace(*window, 201)
+        return float(np.mean(np.interp(grid, time, values)))
+
+    resistance = (mean(after) - mean(before)) / current
+    if not resistance > 0:
+        raise measure.MeasureError(f"the node moved {resistance * current * 1e3:.3f} mV against a current of {current * 1e6:.1f} uA into it")
+    return resistance
+
+
+def read_points(text, count, signals):
+    """Values printed after each "point N" line of ngspice's output, as one name -> value dict a point."""
+    points, current = [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 2 and words[0] == "point":
+            if words[1] != str(len(points)):
+                raise measure.MeasureError(f"point {words[1]} where point {len(points)} was due")
+            current = {}
+            points.append(current)
+        elif len(words) == 3 and words[1] == "=" and current is not None and words[0].lower() in signals:
+            name = words[0].lower()
+            if name in current:
+                raise measure.MeasureError(f"{name} printed twice at point {len(points) - 1}")
+            try:
+                current[name] = float(words[2])
+            except ValueError:
+                raise measure.MeasureError(f"{name} = {words[2]!r} at point {len(points) - 1} is not a number") from None
+    if len(points) != count:
+        raise measure.MeasureError(f"{len(points)} points printed, {count} expected")
+    for index, point in enumerate(points):
+        missing = [name for name in signals if name not in point]
+        if missing:
+            raise measure.MeasureError(f"point {index} lacks {', '.join(missing)}")
+        if not all(math.isfinite(value) for value in point.values()):
+            raise measure.MeasureError(f"point {index} holds a value that is not finite")
+    return points

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from pump import pulse_train, rising_edge, window_charge, zero_skew  # noqa: E402
+from pump import pulse_train, read_points, rising_edge, settle_time, step_resistance, window_charge, zero_skew  # noqa: E402
 
 
 # rising_edge
@@ -130,3 +130,100 @@ def test_pulse_train_edges():
     assert times == sorted(times)
     assert times[1:5] == pytest.approx([2e-9, 2.2e-9, 10e-9, 10.2e-9])
     assert levels[1:5] == [0, 1.8, 1.8, 0]
+
+
+# settle_time
+
+def test_settle_time_of_an_exponential_step():
+    # 0.4 V step with a 10 ns time constant: within 5 mV after 10 ns * ln(80)
+    t = np.linspace(0, 640e-9, 64001)
+    v = 0.85 + 0.4 * (1 - np.exp(-t / 10e-9))
+    assert settle_time(t, v, 0, 640e-9, 5e-3) == pytest.approx(10e-9 * math.log(80), rel=1e-3)
+
+
+def test_settle_time_falling_and_late_start():
+    t = np.linspace(0, 1e-6, 100001)
+    v = np.where(t < 300e-9, 1.25, 0.85 + 0.4 * np.exp(-(t - 300e-9) / 20e-9))
+    assert settle_time(t, v, 300e-9, 940e-9, 5e-3) == pytest.approx(20e-9 * math.log(80), rel=1e-3)
+
+
+def test_settle_time_counts_the_last_excursion():
+    # settled at 20 ns, then a 10 mV kick at 100 ns that decays in 5 ns
+    t = np.linspace(0, 400e-9, 40001)
+    v = 0.85 + 0.2 * np.exp(-t / 4e-9) + np.where(t > 100e-9, 10e-3 * np.exp(-(t - 100e-9) / 5e-9), 0)
+    assert settle_time(t, v, 0, 400e-9, 5e-3) == pytest.approx(100e-9 + 5e-9 * math.log(2), rel=1e-3)
+
+
+def test_settle_time_already_settled():
+    t = np.linspace(0, 100e-9, 101)
+    assert settle_time(t, np.full_like(t, 0.85), 10e-9, 90e-9, 5e-3) == 0.0
+
+
+@pytest.mark.parametrize("start, stop, band", [(0, 120e-9, 5e-3), (50e-9, 50e-9, 5e-3), (0, 90e-9, 0)])
+def test_settle_time_rejects_bad_windows(start, stop, band):
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.full_like(t, 0.85), start, stop, band)
+
+
+def test_settle_time_rejects_a_missing_signal():
+    with pytest.raises(MeasureError):
+        settle_time(np.linspace(0, 1e-6, 11), None, 0, 1e-6, 5e-3)
+
+
+# step_resistance
+
+def test_step_resistance_of_a_known_resistor():
+    # 50 uA into 8 ohm behind 4 pF
+    t = np.linspace(0, 200e-9, 20001)
+    v = 0.85 + 50e-6 * 8 * (1 - np.exp(-np.clip(t - 60e-9, 0, None) / 32e-12))
+    assert step_resistance(t, v, 60e-9, 140e-9, 20e-9, 50e-6) == pytest.approx(8, rel=1e-3)
+
+
+def test_step_resistance_against_the_current_fails():
+    t = np.linspace(0, 200e-9, 2001)
+    v = 0.85 - np.where(t > 60e-9, 1e-3, 0)
+    with pytest.raises(MeasureError):
+        step_resistance(t, v, 60e-9, 140e-9, 20e-9, 50e-6)
+
+
+@pytest.mark.parametrize("step, settled, average, current", [
+    (60e-9, 70e-9, 20e-9, 50e-6),
+    (10e-9, 140e-9, 20e-9, 50e-6),
+    (60e-9, 140e-9, 20e-9, 0),
+    (60e-9, 240e-9, 20e-9, 50e-6),
+])
+def test_step_resistance_rejects_bad_windows(step, settled, average, current):
+    t = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(MeasureError):
+        step_resistance(t, 0.85 + 1e-6 * (t > 60e-9), step, settled, average, current)
+
+
+# read_points
+
+PRINTED = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+point 0
+i(vhold) = 1.996257e-05
+point 1
+i(vhold) = -1.99784e-05
+"""
+
+
+def test_read_points_in_order():
+    points = read_points(PRINTED, 2, ["i(vhold)"])
+    assert [point["i(vhold)"] for point in points] == [1.996257e-05, -1.99784e-05]
+
+
+@pytest.mark.parametrize("text, count", [
+    (PRINTED, 3),
+    (PRINTED.replace("i(vhold) = -1.99784e-05\n", ""), 2),
+    (PRINTED.replace("-1.99784e-05", "nan"), 2),
+    (PRINTED.replace("-1.99784e-05", "garbled"), 2),
+    (PRINTED.replace("point 1", "point 2"), 2),
+    (PRINTED + "i(vhold) = 1e-6\n", 2),
+    ("", 1),
+])
+def test_read_points_rejects_missing_or_garbled_output(text, count):
+    with pytest.raises(MeasureError):
+        read_points(text, count, ["i(vhold)"])
+

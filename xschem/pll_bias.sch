@@ -446,24 +446,24 @@ C {lab_pin.sym} 3500 750 0 0 {name=l102 lab=VSS}
 T {unit} 3630 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3520 900 0 0 {name=R15
 W=0.35
-L=30.8
+L=29.4
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3520 870 0 0 {name=l103 lab=d13}
 C {lab_pin.sym} 3520 930 0 0 {name=l104 lab=vlo}
 C {lab_pin.sym} 3500 900 0 0 {name=l105 lab=VSS}
-T {unit} 3630 895 0 0 0.2 0.2 {}
+T {short unit, lifts vlo 4 mV to clear the preset amplifier's offset} 3630 895 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3520 1050 0 0 {name=R16
 W=0.35
-L=30.8
+L=32.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3520 1020 0 0 {name=l106 lab=vlo}
 C {lab_pin.sym} 3520 1080 0 0 {name=l107 lab=d15}
 C {lab_pin.sym} 3500 1050 0 0 {name=l108 lab=VSS}
-T {unit} 3630 1045 0 0 0.2 0.2 {}
+T {long unit, takes what R15 gives up} 3630 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4040 0 0 0 {name=R17
 W=0.35
 L=30.8

@@ -24,3 +24,16 @@ This is not fixed. A beta multiplier sets gm, so its current scales roughly
 with 1/(mu R^2) and rises with temperature. Over the corners the output is
 6.8 uA (ss, 1.71 V, -40 C) to 15.5 uA (ff, 1.71 V, 125 C), and the pump
 current follows it.
+
+Preset taps on a unit string
+----------------------------
+
+The preset needs the window's ends from the vmid divider as well (vlo and vhi). The string of 19
+equal units gives no tap near 1.25 V that stays inside the window at 1.89 V: 13 units is 1.29 V
+there, and 12 units only 1.08 V at 1.71 V. Its 5-unit tap sat at 0.4485 V at ss and 1.71 V, just
+below the window, and the preset amplifier holds vctrl up to 4.5 mV below its tap. The unit
+between 12 and 13 units is now two half units (R8, R21) with vhi between them, the top unit R2
+is 7 % short, and R15 and R16 move the vlo tap up by 4 mV. In a DC run of the string outside the
+benches (ss, 2026-12-21) the taps are 0.454 to 0.502 V and 1.127 to 1.246 V from 1.71 to
+1.89 V, and vmid moved from 0.850 V to 0.853 V at 1.80 V. The preset holds vctrl at 0.451 V or
+above and at 1.242 V or below at every corner (see the notes on the pump).

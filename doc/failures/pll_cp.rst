@@ -153,3 +153,62 @@ The reference frequency itself hardly matters. At ff, 125 C and 1.71 V the 20 uA
 31.25 and 62.5 MHz agree within 0.2 ps, so leakage over the longer cycle is negligible. At tt,
 31.25 MHz with the 40 uA step that the loop uses there gave 23.3 ps against 29.5 ps (runs
 outside the benches).
+
+Preset buffer too weak for the band search
+------------------------------------------
+
+The first preset path switched the replica amplifier's input to vmid and joined its dump node to
+vctrl through a 10 um / 20 um transmission gate. That amplifier is a single-stage follower with
+10 uA tails, so it gives vctrl about 10 uA in either direction. The search steps the preset by
+0.4 V and must settle within 5 mV in 8 cycles of the 62.5 MHz reference (128 ns). C1 lags behind
+R1 (R1 C1 is about 0.9 us), so for most of a count R1 carries up to 36 uA between vctrl and C1,
+which the old path could neither supply nor hold against.
+
+The preset now has an amplifier of its own, enabled only while preset is high. Its input is one
+of vmid, vlo and vhi (preset_hi wins over preset_lo, both low selects vmid), so the selection
+goes through three transmission gates in front of it. It has an NMOS pair and an lvt PMOS pair
+that together cover 0.45 to 1.25 V at every corner, a standard-Vt PMOS pull-up and a class A
+NMOS sink on vctrl, and a 1 pF Miller capacitor behind a transmission gate. The replica
+amplifier now follows vctrl in every mode (M63 and M64 always on), so the dump node is already at
+vctrl when preset falls, and its select gates and the old preset drive are gone. Every device
+that stays on vctrl while preset is low is standard-Vt, since an lvt PMOS of W = 10 um at L =
+0.5 um leaks 11 nA at ss, 125 C, which would move the static phase error by about 9 ps. The
+standard NMOS sink leaks about 1 nA there.
+
+The first attempts, each at tt in scratch runs:
+
+* Two amplifiers, an NMOS-input one for vhi and a PMOS-input one for vmid and vlo, handing over
+  at each change. The newly enabled amplifier's Miller capacitor met its gate node at a stale
+  voltage, the pull-up came fully on, and vctrl overshot to 1.44 V on the way to 1.19 V and took
+  120 ns. One amplifier with both pairs summed through mirrors into one output node only sees its
+  input move when the selection changes.
+* A 60 uA sink mirrored from ngate at L = 0.5 um. Going down from vmid, C1 pushes current back
+  through R1, vctrl fell at 4 V/us, undershot to 0.29 V and settled after 258 ns. The sink now
+  mirrors its own diode at the same length (M126 to M128) at 20 times its current.
+* Mirrors of equal size. The two paths that go through two mirrors see larger drain voltages at
+  their intermediate mirror (M110, M118), which left vctrl 5 mV below the tap at vmid and 9.6 mV
+  below it at vlo. M110 is 4 % and M118 8 % narrower, which brings the offset within 5 mV at every
+  corner below.
+
+The figures below come from ``preset_figures`` in ``benches/pump.py``, run outside the benches on
+the corner headers that signoff sim wrote (schematic, 2026-12-21). The selection steps from vmid
+to vhi, back to vmid, and to vlo, each held for 8 + 32 reference cycles (640 ns), from an operating
+point with preset high. The settling time is the worst of the three steps, to within 5 mV of the
+held value. The resistance is the change of vctrl under a 40 uA test current in the first vmid hold.
+C1 is read at the end of each hold, because the loop starts from there when preset falls.
+
+=====================  ========  ========  ========  ========  ========  =========================
+Corner                 vmid      vhi       vlo       Settling  Output    C1 after vhi, vmid, vlo
+=====================  ========  ========  ========  ========  ========  =========================
+tt, 27 C, 1.80 V       0.851 V   1.183 V   0.476 V   52.5 ns   9.3 Ω     1.019, 0.935, 0.702 V
+ss, 125 C, 1.71 V      0.810 V   1.126 V   0.455 V   81.0 ns   11.1 Ω    0.939, 0.888, 0.711 V
+ff, -40 C, 1.89 V      0.892 V   1.242 V   0.498 V   42.4 ns   7.5 Ω     1.108, 0.976, 0.681 V
+ss, -40 C, 1.71 V      0.806 V   1.121 V   0.451 V   79.7 ns   10.7 Ω    0.942, 0.886, 0.698 V
+=====================  ========  ========  ========  ========  ========  =========================
+
+A band change from code 7 to code 8 while the preset held vmid, with the ring running, moved
+vctrl by under 0.1 mV (scratch run at tt). While preset is high the cell draws 230 to 460 uA
+from VDDA, most of it in the sink. With preset low the pump is unchanged: bench pfdcp gave
++9.6, -18.5 and -29.3 ps at 0.45, 0.85 and 1.25 V at tt and +13.6, -20.5 and -36.6 ps at ss,
+125 C (signoff sim signoff/pll.toml pfdcp, schematic, 2026-12-21), and the dump offset at tt is
+still 4.9 mV.
