@@ -55,7 +55,8 @@ xrvin VSS vin_s VSS sky130_fd_pr__res_high_po W=1 L=19"""
 def dump_offset(setup, code=3):
     """Worst |dump - vctrl| over the control window, at the largest pump step, detector idle."""
     # Between pulses the dump node sits at its DC offset. In the detector-and-pump runs at ss, ff
-    # and both crossings it matched this operating point within 0.2 mV.
+    # and both crossings it matched this operating point within 0.2 mV. One pump is held at each
+    # point in turn, every operating point starting from the one before.
     vdd = setup.vdd
     body = [
         supplies(vdd),
@@ -70,18 +71,18 @@ def dump_offset(setup, code=3):
         logic("upb", 1, vdd),
         logic("dn", 0, vdd),
         logic("dnb", 1, vdd),
+        "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
+        "rvco ibias_vco VDDA 60k",
+        "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp",
+        f"vhold vctrl 0 {DUMP_POINTS[0]}",
+        f".nodeset v(xcp.dump)={DUMP_POINTS[0]}",
     ]
+    control = []
     for index, hold in enumerate(DUMP_POINTS):
-        body += [
-            f"xbias{index} bias_en ibias_cp{index} ibias_vco{index} vmid{index} vlo{index} vhi{index} VDDA VSS pll_bias",
-            f"rvco{index} ibias_vco{index} VDDA 60k",
-            f"xcp{index} up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid{index} vlo{index} vhi{index} ibias_cp{index} vctrl{index} VDDA VSS pll_cp",
-            f"vhold{index} vctrl{index} 0 {hold}",
-            f".nodeset v(xcp{index}.dump)={hold}",
-        ]
-    signals = [f"v(xcp{index}.dump)" for index in range(len(DUMP_POINTS))]
-    waves = simulate(setup, "dump", "\n".join(body), signals, stop=2e-9, step=0.5e-9)
-    return measure.worst_abs([waves[name][-1] - hold for name, hold in zip(signals, DUMP_POINTS)])
+        control += [f"alter vhold dc={hold}", "op", f"echo point {index}", "print v(xcp.dump)"]
+    text = run_control(setup, "dump", "\n".join(body), control)
+    points = read_points(text, len(DUMP_POINTS), ["v(xcp.dump)"])
+    return measure.worst_abs([point["v(xcp.dump)"] - hold for point, hold in zip(points, DUMP_POINTS)])
 
 
 # Pump currents
