@@ -23,9 +23,10 @@ N = 16
 BUILD_JOBS = 2
 SEED = 1
 
-# The edge cases take their references from the parameter file's tuning curves, with 16 fref at
-# these fractions of the fastest band's top and the slowest band's bottom. The out-of-range
-# references lie well beyond the bank, because 80 and 20 MHz can still be reached at tt.
+# The edge cases run at the ends of the reference range on a copy of the parameter file whose bank
+# is scaled, every band with the floor and the top, so that 16 fref sits at these fractions of the
+# fastest band's top and the slowest band's bottom. The out-of-range references run on the file
+# itself and lie well beyond the bank, because 80 and 20 MHz can still be reached at tt.
 EDGE_FAST = 0.96
 EDGE_SLOW = 1.03
 BEYOND_FAST = 1.06
@@ -64,6 +65,7 @@ PASS_FAIL = re.compile(r"^(PASS|FAIL) (\S+): (.+)$")
 DONE = re.compile(r"^DONE (\S+) checks=(\d+) failed=(\d+)$")
 PACKAGE = re.compile(r"^\s*package\s+\w+\s*;", re.M)
 X_OUTPUTS = re.compile(r"^x_outputs = (\d+)$", re.M)
+TUNING_POINT = re.compile(r"^osc_band\d+_hz_\d+$")
 
 
 def parse_case(name, text):
@@ -167,31 +169,41 @@ def reach_at_rails(values, target):
     return mask
 
 
-def cases(values):
-    """(name, plusargs) of every case, with the edge references set from the tuning curves."""
-    bands = range(model_params.BANDS)
-    top = max(values[f"osc_band{band}_hz_{point}"] for band in bands for point in range(model_params.OSC_POINTS))
-    bottoms = sorted(min(values[f"osc_band{band}_hz_{point}"] for point in range(model_params.OSC_POINTS))
-                     for band in bands)
-    # the slow edge stays below the next band's bottom, so that band 15 alone reaches it
-    edge_slow = bottoms[0] * min(EDGE_SLOW, math.sqrt(bottoms[1] / bottoms[0]))
+def scaled(values, factor):
+    """The parameters with every tuning point, the floor and the top multiplied by factor."""
+    bank = dict(values)
+    for name in values:
+        if TUNING_POINT.match(name) or name in ("osc_floor_hz", "osc_top_hz"):
+            bank[name] = values[name] * factor
+    return bank
 
-    def case(name, scenario, fref, **extra):
-        arguments = {"scenario": scenario, "fref": fref, "reach": reach(values, N * fref)}
+
+def cases(values):
+    """(name, plusargs, parameters or None for the file itself) of every case."""
+    bands = range(model_params.BANDS)
+    points = range(model_params.OSC_POINTS)
+    top = max(values[f"osc_band{band}_hz_{point}"] for band in bands for point in points)
+    bottoms = sorted(min(values[f"osc_band{band}_hz_{point}"] for point in points) for band in bands)
+    # the slow edge stays below the next band's bottom, so that band 15 alone reaches it
+    edge_slow = min(EDGE_SLOW, math.sqrt(bottoms[1] / bottoms[0]))
+
+    def case(name, scenario, fref, bank=None, **extra):
+        arguments = {"scenario": scenario, "fref": fref, "reach": reach(bank or values, N * fref)}
         arguments.update(extra)
-        return name, arguments
+        return name, arguments, bank
 
     # up from the bottom of the range, since the model lets a band run on below the window
     stepped = {"fref_step": 62.5e6, "reach_step": reach(values, N * 62.5e6),
                "rails_step": reach_at_rails(values, N * 62.5e6)}
+    fast, slow = N * 62.5e6, N * 31.25e6
     listed = [
         case("lock_31m25", "lock", 31.25e6),
         case("lock_45m", "lock", 45e6),
         case("lock_62m5", "lock", 62.5e6),
-        case("edge_fast", "edge", EDGE_FAST * top / N, side="high"),
-        case("edge_slow", "edge", edge_slow / N, side="low"),
-        case("beyond_fast", "unreachable", BEYOND_FAST * top / N, side="high"),
-        case("beyond_slow", "unreachable", BEYOND_SLOW * bottoms[0] / N, side="low"),
+        case("edge_fast", "edge", 62.5e6, scaled(values, fast / (EDGE_FAST * top)), side="high"),
+        case("edge_slow", "edge", 31.25e6, scaled(values, slow / (edge_slow * bottoms[0])), side="low"),
+        case("beyond_fast", "unreachable", 62.5e6, scaled(values, fast / (BEYOND_FAST * top)), side="high"),
+        case("beyond_slow", "unreachable", 31.25e6, scaled(values, slow / (BEYOND_SLOW * bottoms[0])), side="low"),
         case("range_high", "unreachable", RANGE_HIGH_HZ, side="high"),
         case("range_low", "unreachable", RANGE_LOW_HZ, side="low"),
         case("lol_step_auto", "lol_step", 31.25e6, auto=1, **stepped),
@@ -215,6 +227,19 @@ def cases(values):
         case("reg_read", "reg_read", 62.5e6),
     ]
     return listed
+
+
+def case_params(folder, name, bank, source):
+    """The file a case runs on: the source itself, or a scaled copy written beside the case's log."""
+    if bank is None:
+        return source
+    corner = next((line[len("corner "):] for line in model_params.header(source) if line.startswith("corner ")),
+                  "that of the source")
+    factor = bank["osc_top_hz"] / model_params.read(source)["osc_top_hz"]
+    path = folder / f"{name}_params.txt"
+    model_params.write(path, bank, f"{source.name} with the bank scaled by {factor:.6f} for the logic bench's case {name}",
+                       corner)
+    return path
 
 
 def plusargs(name, arguments, params_path):
@@ -311,15 +336,16 @@ def main():
         values = model_params.read(params_path)
         listed = cases(values)
         if args.case:
-            unknown = set(args.case) - {name for name, _ in listed}
+            unknown = set(args.case) - {name for name, _, _ in listed}
             if unknown:
                 raise LogicBenchError(f"unknown case {', '.join(sorted(unknown))}")
-            listed = [(name, arguments) for name, arguments in listed if name in args.case]
+            listed = [entry for entry in listed if entry[0] in args.case]
 
         binary = build(folder)
         built = cpu_seconds()
         print(f"info: the Verilator build took {built:.0f} s of CPU")
-        results = [run_case(binary, folder, name, arguments, params_path) for name, arguments in listed]
+        results = [run_case(binary, folder, name, arguments, case_params(folder, name, bank, params_path))
+                   for name, arguments, bank in listed]
         print(f"info: {len(results)} cases took {cpu_seconds() - built:.0f} s of CPU")
         failures, misses = summarise(results)
         for miss in misses:

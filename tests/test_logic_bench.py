@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import logic  # noqa: E402
-from logic import CaseResult, LogicBenchError, parse_case, parse_x_outputs, reach, summarise  # noqa: E402
+from logic import CaseResult, LogicBenchError, parse_case, parse_x_outputs, reach, scaled, summarise  # noqa: E402
 
 LOCK_LOG = """\
 PASS lock_62m5: some band holds 1000.00 MHz inside the window
@@ -90,6 +90,12 @@ def test_reach_takes_the_bands_that_hold_the_target():
     assert reach(values, 1080e6) == 0b11111
     assert reach(values, 1400e6) == 0b1
     assert reach(values, 1401e6) == 0
+
+
+def test_a_scaled_bank_moves_the_tuning_points_floor_and_top_alone():
+    values = {"osc_band3_hz_1": 500e6, "osc_floor_hz": 200e6, "osc_top_hz": 2e9, "osc_volts_1": 0.85, "lf_c1_f": 80e-12}
+    assert scaled(values, 0.5) == {"osc_band3_hz_1": 250e6, "osc_floor_hz": 100e6, "osc_top_hz": 1e9,
+                                   "osc_volts_1": 0.85, "lf_c1_f": 80e-12}
 
 
 # build

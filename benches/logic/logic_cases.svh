@@ -35,21 +35,18 @@ task automatic scenario_lock();
 endtask
 
 // Only the band at one end of the bank reaches the target, and only near the window's end, so the
-// vmid count misses 32 and the recount at that end decides. The runner derives fref from the
-// parameter file for this.
+// vmid count misses 32 and the recount at that end decides. The runner scales the bank for this.
 task automatic scenario_edge();
   bit high = (side == "high");
   int edge_band = high ? 0 : 15;
   int band, icp;
-  real most_us;
   check(reach == (32'd1 << edge_band),
         $sformatf("only band %0d holds %s inside the window (bands %s do)", edge_band, mhz(16.0 * fref), band_list(reach)));
   start(fref);
-  most_us = ref_cycles_to_us(1250.0);
-  // lock within 1250 reference cycles, the 40 us at 31.25 MHz, because these references lie outside the range
-  wait_lock(most_us);
-  check(lock_rises > 0, $sformatf("lock within 1250 reference cycles (%.1f us)%s", most_us,
-        (lock_rises > 0) ? $sformatf(", at %.2f us", microseconds(lock_rise_at - released_at)) : ""));
+  wait_lock(40.0);
+  check(lock_rises > 0, (lock_rises > 0)
+        ? $sformatf("lock %.2f us after reset release, limit 40 us", microseconds(lock_rise_at - released_at))
+        : "lock within 40 us of reset release");
   check(high ? recount_high > 0 : recount_low > 0,
         $sformatf("the band is recounted with the preset at the window's %s end", choose(high, "high", "low")));
   if (lock_rises == 0) return;
