@@ -206,9 +206,14 @@ ff, -40 C, 1.89 V      0.892 V   1.242 V   0.498 V   42.4 ns   7.5 Ω     1.108,
 ss, -40 C, 1.71 V      0.806 V   1.121 V   0.451 V   79.7 ns   10.7 Ω    0.942, 0.886, 0.698 V
 =====================  ========  ========  ========  ========  ========  =========================
 
+The first hold after preset rises is slower, because the amplifier's output node starts at
+VDDA with the pull-up off. From a discharged filter (vctrl and C1 at 0 V) vctrl started to move
+80 ns after preset and was within 5 mV of vmid after 182 ns at ss, 125 C, and C1 reached 0.29 V
+by the end of that count (scratch run).
+
 A band change from code 7 to code 8 while the preset held vmid, with the ring running, moved
 vctrl by under 0.1 mV (scratch run at tt). While preset is high the cell draws 230 to 460 uA
 from VDDA, most of it in the sink. With preset low the pump is unchanged: bench pfdcp gave
-+9.6, -18.5 and -29.3 ps at 0.45, 0.85 and 1.25 V at tt and +13.6, -20.5 and -36.6 ps at ss,
-125 C (signoff sim signoff/pll.toml pfdcp, schematic, 2026-12-21), and the dump offset at tt is
++9.6, -18.5 and -29.3 ps at 0.45, 0.85 and 1.25 V at tt, +13.6, -20.5 and -36.6 ps at ss,
+125 C, and +6.8, -16.6 and -20.0 ps at ff, -40 C (signoff sim signoff/pll.toml pfdcp, schematic, 2026-12-21), and the dump offset at tt is
 still 4.9 mV.
