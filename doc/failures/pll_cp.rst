@@ -212,8 +212,9 @@ VDDA with the pull-up off. From a discharged filter (vctrl and C1 at 0 V) vctrl 
 by the end of that count (scratch run).
 
 A band change from code 7 to code 8 while the preset held vmid, with the ring running, moved
-vctrl by under 0.1 mV (scratch run at tt). While preset is high the cell draws 230 to 460 uA
-from VDDA, most of it in the sink. With preset low the pump is unchanged: bench pfdcp gave
-+9.6, -18.5 and -29.3 ps at 0.45, 0.85 and 1.25 V at tt, +13.6, -20.5 and -36.6 ps at ss,
-125 C, and +6.8, -16.6 and -20.0 ps at ff, -40 C (signoff sim signoff/pll.toml pfdcp, schematic, 2026-12-21), and the dump offset at tt is
-still 4.9 mV.
+vctrl by under 0.1 mV (scratch run at tt). While preset is high the cell draws 230 to 400 uA
+from VDDA, most of it in the sink (scratch runs at tt, ss and ff). With preset low the pump is
+unchanged: bench pfdcp gave +9.6, -18.5 and -29.3 ps at 0.45, 0.85 and 1.25 V at tt, +13.6,
+-20.5 and -36.6 ps at ss, 125 C, and +6.8, -16.6 and -20.0 ps at ff, -40 C (signoff sim
+signoff/pll.toml pfdcp, schematic, 2026-12-21), and the dump offset is still 4.9, 6.1 and 4.4 mV
+at tt, ss and ff.
