@@ -62,13 +62,14 @@ print the same lock times and detection times.
 No lock below 62.5 MHz on the first tt parameter file
 -----------------------------------------------------
 
-The first tt parameter file (``tests/cases/model_params_tt.txt``) was measured before the pump's
-preset selection was built, so its ``preset_low_v`` and ``preset_high_v`` lie within 2 mV of
-vmid. At 31.25, 40 and 50 MHz no band counts within 32 ± 1 at vmid (band 7 and 8 give 34 and 30
+The first tt parameter file, from bench blocks' code at 15:02 on the schematic netlists, was
+measured before the pump's preset selection was built, so its ``preset_low_v`` and
+``preset_high_v`` lie within 2 mV of vmid. At 31.25, 40 and 50 MHz no band counts within 32 ± 1 at vmid (band 7 and 8 give 34 and 30
 at 31.25 MHz), the recount at the window's end then sees the same vctrl, and the logic reports
 cal_fail. At 62.5 MHz band 2 counts 32 at vmid and the loop locks in 6.48 µs. With the two ends
 set to 0.45 and 1.25 V in a copy of the file, all four references lock (14.3 µs at worst). The
-file is replaced once the pump bench measures the real ends.
+file of bench blocks at 15:23, with the ends measured (0.476 and 1.183 V), replaced it in
+``tests/cases/model_params_tt.txt``, and on it all four references lock (12.84 µs at worst).
 
 The same runs show that the first count of the search is taken while vctrl is still rising from
 0 V. With the preset's 5.2 kΩ on 84 pF the rise has a time constant of about 0.43 µs, and at
