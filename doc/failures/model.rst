@@ -71,11 +71,10 @@ set to 0.45 and 1.25 V in a copy of the file, all four references lock (14.3 µs
 file of bench blocks at 15:23, with the ends measured (0.476 and 1.183 V), replaced it in
 ``tests/cases/model_params_tt.txt``, and on it all four references lock (12.84 µs at worst).
 
-The same runs show that the first count of the search is taken while vctrl is still rising from
-0 V. With the preset's 5.2 kΩ on 84 pF the rise has a time constant of about 0.43 µs, and at
-31.25 MHz the first count begins about 1 µs after the preset is applied, on a vctrl of 0.65 to
-0.81 V. Band 8 counted 30 there, where it gives 31 at vmid. The MSB decision came out right in
-these runs, but it rests on a count that was not taken at vmid.
+The runs on the first file also took the first count of the search while vctrl was still rising
+from 0 V, because its preset resistance (5.2 kΩ, from the pump bench's stand-in) on 84 pF gives a
+time constant of about 0.43 µs. Band 8 counted 30 at 31.25 MHz, where it gives 31 at vmid. The
+15:23 file measures 9.3 Ω, vctrl reaches vmid within 0.4 µs of the preset, and band 8 counts 31.
 
 Assertion lines broken in Icarus
 --------------------------------
