@@ -171,9 +171,37 @@ into the bench's folder and runs three scenarios. The reference has ideal logic 
 The quiet runs also give ``mon_quiet_hits`` (captures of ``mon_hit`` by the logic) and
 ``mon_quiet_lock_drops``, which are printed but hold no row.
 
-A run that stops on ``$fatal``, does not finish or lacks a figure fails the bench. On the typed-in
-parameters of ``tests/cases/model_params_typed.txt`` the whole set took 27 CPU seconds, 21 of them
-in the two quiet runs (14 at 62.5 MHz, where the oscillator makes twice the edges).
+A run that stops on ``$fatal``, does not finish or lacks a figure fails the bench. On the tt file of
+``tests/cases/model_params_tt.txt`` the whole set took 29 CPU seconds, 21 of them in the two quiet
+runs (14 at 62.5 MHz, where the oscillator makes twice the edges). The ss and ff files of the same
+afternoon's bench blocks runs took 27 and 32 CPU seconds.
+
+.. list-table:: Model figures on the schematic's parameter files (bench blocks, 2026-12-21)
+   :header-rows: 1
+
+   * - Corner
+     - lock_time_us
+     - mon_detect_us
+     - mon_false_flags
+     - model_assertions
+   * - tt_027C_1v80
+     - 12.84
+     - 0.144
+     - 0
+     - 0
+   * - ss_125C_1v71
+     - 12.90
+     - 0.144
+     - 0
+     - 0
+   * - ff_n40C_1v89
+     - 12.87
+     - 0.144
+     - 0
+     - 0
+
+The worst lock time is at 31.25 MHz at every corner, and every detection takes four or five
+reference cycles.
 
 Step runs
 ---------
