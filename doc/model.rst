@@ -200,7 +200,7 @@ afternoon's bench blocks runs took 27 and 32 CPU seconds.
      - 0
      - 0
 
-The worst lock time is at 31.25 MHz at every corner, and every detection takes four or five
+The worst lock time is at 31.25 MHz at every corner, and every detection takes three to five
 reference cycles.
 
 Step runs
