@@ -23,7 +23,8 @@ OSC_VOLTS = (WINDOW[0], VMID, WINDOW[1])
 # Bands whose tuning curve is also measured at vmid. The others take their vmid point from their
 # own two ends and the bow of the curve, (f_mid - f_low) / (f_high - f_low), interpolated linearly
 # in the code between the nearest measured bands of the same half of the bank. At tt, with every
-# band measured, this put every band within 0.3 % of its measured point.
+# band measured once, this put every band within 0.12 % of its measured point, and measuring all
+# sixteen would cost about 20 s more a corner.
 MID_CODES = (0, 7, 8, 15)
 
 SOURCE_EDGE = 200e-12
@@ -274,6 +275,20 @@ def median_lag(leading, following, after):
     return float(np.median(measure.lag_after(leading, following)))
 
 
+def retimed_delay(rises, falls, retimed):
+    """Median time from the rising clock edge to each retimed edge, the retiming taken on the falling
+    edge before it."""
+    rises, falls, retimed = (measure._series(name, values) for name, values in
+                             (("rises", rises), ("falls", falls), ("retimed", retimed)))
+    fall = np.searchsorted(falls, retimed, side="left") - 1
+    if np.any(fall < 0):
+        raise measure.MeasureError("a retimed edge comes before every falling edge")
+    rise = np.searchsorted(rises, falls[fall], side="left") - 1
+    if np.any(rise < 0):
+        raise measure.MeasureError("a falling edge comes before every rising edge")
+    return float(np.median(retimed - rises[rise]))
+
+
 def path_delays(setup, target=DELAY_CLOCK):
     """ck to the feedback edge and ck to clk_out at target, ck from a driver like the ring's, loaded by the
     divider, the detector's fb input and the buffer with its sampler."""
@@ -297,12 +312,17 @@ def path_delays(setup, target=DELAY_CLOCK):
     ])
     stop = 8 / target + 3.2 * whole
     waves = simulate(setup, "path_delays", body, ["v(ck)", "v(fb)", "v(clk_out)"], stop=stop, step=1 / (30 * target))
-    t = waves["time"]
+    t, settled = waves["time"], 8 / target
     ck = measure.crossings(t, waves["v(ck)"], vdd / 2, "rise")
+    ck_fall = measure.crossings(t, waves["v(ck)"], vdd / 2, "fall")
     fb = measure.crossings(t, waves["v(fb)"], vdd / 2, "rise")
     out = measure.crossings(t, waves["v(clk_out)"], vdd / 2, "rise")
-    fb = fb[first_regular_edge(fb, whole, 8 / target) - 1:]
-    return {"div_delay_s": median_lag(ck, fb, 0.0), "obuf_delay_s": median_lag(ck, out, 8 / target)}
+    fb = fb[first_regular_edge(fb, whole, settled) - 1:]
+    # fb is retimed on ck's falling edge, so its delay from the rising edge that ends the count is
+    # ck's high time plus the retimer's own delay. At 1 GHz and ss that sum comes within 100 ps of
+    # the next rising edge, so the lag is taken from the falling edge, where it is under half a cycle.
+    delay = retimed_delay(ck, ck_fall, fb)
+    return {"div_delay_s": delay, "obuf_delay_s": median_lag(ck, out, settled)}
 
 
 # Bias
@@ -433,7 +453,7 @@ def monitor_values(figures):
 
 def run_line(setup):
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
-    return f"bench blocks (signoff sim) in {setup.folder}, {stamp}"
+    return f"bench blocks in {setup.folder}, {stamp}"
 
 
 def corner_line(setup):
@@ -524,6 +544,8 @@ def run_model_params(setup, figures, curves, floor, top, receiver):
         if name not in found:
             raise BenchError(f"the model's runs gave no {name}")
         results[name] = float(found[name])
+    if "mon_quiet_lock_drops" in found:
+        results["mon_quiet_lock_drops"] = float(found["mon_quiet_lock_drops"])
     dynamics = loop_model.evaluate(params, lock_points(found))
     results.update({name: dynamics[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")})
     for fref, end in dynamics["ends"].items():

@@ -360,3 +360,25 @@ def test_check_ready_fails_without_the_model_runs(monkeypatch):
     monkeypatch.setitem(sys.modules, "model_runs", None)
     with pytest.raises(BenchError, match="model's runs"):
         model_params.check_ready()
+
+
+# Retimed delay
+
+CLOCK_RISES = np.arange(40) * 1e-9
+CLOCK_FALLS = CLOCK_RISES + 0.5e-9
+
+
+@pytest.mark.parametrize("after_fall", [0.30e-9, 0.60e-9])
+def test_retimed_delay_counts_from_the_rise_before_the_retiming_fall(after_fall):
+    # 0.60 ns after the fall lands 0.1 ns past the next rise, which a lag from the latest rise would read
+    retimed = CLOCK_FALLS[[3, 19, 35]] + after_fall
+    assert model_params.retimed_delay(CLOCK_RISES, CLOCK_FALLS, retimed) == pytest.approx(0.5e-9 + after_fall, abs=1e-15)
+
+
+def test_retimed_delay_needs_edges_before_the_retimed_ones():
+    with pytest.raises(MeasureError):
+        model_params.retimed_delay(CLOCK_RISES, CLOCK_FALLS, [0.2e-9])
+    with pytest.raises(MeasureError):
+        model_params.retimed_delay(CLOCK_RISES + 0.7e-9, CLOCK_FALLS, [0.6e-9])
+    with pytest.raises(MeasureError):
+        model_params.retimed_delay(CLOCK_RISES, [], [3.3e-9])
