@@ -33,8 +33,10 @@ BEYOND_FAST = 1.06
 BEYOND_SLOW = 0.94
 RANGE_HIGH_HZ = 125e6
 RANGE_LOW_HZ = 10e6
-# a forced band must lock this far inside the window, clear of the loop's overshoot
-INNER_MARGIN = 0.1
+# A forced band must lock this far inside the window, clear of the loop's overshoot. At 62.5 MHz
+# the neighbours of the band found lock within 0.1 V of the window's ends at tt, so the override
+# case runs at 31.25 MHz.
+INNER_MARGIN = 0.15
 
 # These cases push the loop out of its window on purpose. The lock detector lets lock stand for
 # two windows, or until the watchdog runs out, so the model's window assertion can fire before lock
@@ -218,7 +220,7 @@ def cases(values):
         case("detect_62m5_slow", "detect", 62.5e6, sign=-1),
         case("detect_31m25_fast", "detect", 31.25e6, sign=1),
         case("detect_31m25_slow", "detect", 31.25e6, sign=-1),
-        case("reg_band", "reg_band", 62.5e6, inner=reach_inside(values, N * 62.5e6, INNER_MARGIN)),
+        case("reg_band", "reg_band", 31.25e6, inner=reach_inside(values, N * 31.25e6, INNER_MARGIN)),
         case("reg_pump", "reg_pump", 62.5e6),
         case("reg_enable", "reg_enable", 62.5e6),
         case("reg_restart", "reg_restart", 62.5e6),

@@ -274,14 +274,15 @@ task automatic scenario_reg_band();
   found_vctrl = vctrl;
   neighbour = in_reach(inner, band - 1) ? band - 1 : band + 1;
   check(in_reach(inner, neighbour),
-        $sformatf("a neighbour of band %0d holds %s 0.1 V inside the window (bands %s do)", band, mhz(16.0 * fref),
+        $sformatf("a neighbour of band %0d holds %s 0.15 V inside the window (bands %s do)", band, mhz(16.0 * fref),
                   band_list(inner)));
   if (!in_reach(inner, neighbour)) return;
 
+  // The override takes the band at once, so it is set while the restart holds lock low.
   write_reg(BAND, {2'b00, 2'(icp), 4'(neighbour)});
-  set_ctrl(CTRL_BAND_OVERRIDE, 1'b1);
   watch();
   restart();
+  set_ctrl(CTRL_BAND_OVERRIDE, 1'b1);
   wait_lock(40.0);
   check(lock_rises > 0, $sformatf("lock with band %0d forced", neighbour));
   check(`PLL_CTRL.band == 4'(neighbour), $sformatf("band output follows the override (%0d)", `PLL_CTRL.band));
@@ -294,9 +295,9 @@ task automatic scenario_reg_band();
 
   far = (band >= 8) ? 0 : 15;
   check(!in_reach(reach, far), $sformatf("band %0d can't hold %s", far, mhz(16.0 * fref)));
-  write_reg(BAND, {2'b00, 2'(icp), 4'(far)});
   watch();
   restart();
+  write_reg(BAND, {2'b00, 2'(icp), 4'(far)});
   wait_us(20.0);
   check(lock_rises == 0 && !lock, $sformatf("no lock with band %0d forced", far));
   check(`PLL_CTRL.band == 4'(far), $sformatf("band output follows the override (%0d)", `PLL_CTRL.band));
