@@ -15,6 +15,7 @@ module pll_lf (
   import pll_params::*;
 
   real r1, c1, c2, vdd, window_low, window_high;
+  real pump_current = 0.0;
   real held_current = 0.0;
   real held_g = 0.0;
   real held_v = 0.0;
@@ -65,11 +66,26 @@ module pll_lf (
       v = (l1 - d) * z1 + (l2 - d) * z2;
       w = c * (z1 + z2);
     end
+
+    // The pump's sources run out of headroom at the rails, so a current that pushes vctrl past
+    // one stops there until the pump turns round. The state is checked at every sample, which the
+    // oscillator takes each half period, so the overshoot is at most one half period's ramp.
+    if (pump_current > 0.0 && v >= vdd || pump_current < 0.0 && v <= 0.0) begin
+      v = v >= vdd ? vdd : 0.0;
+      // C1 followed the overshoot a little, which the rail would not have allowed either
+      w = w > vdd ? vdd : w < 0.0 ? 0.0 : w;
+      held_current = 0.0;
+      segment();
+    end else if (held_current != pump_current) begin
+      held_current = pump_current;
+      segment();
+    end
     vctrl = v;
     vc1 = w;
 
     // range checks
-    if (v < 0.0 || v > vdd) begin
+    // a microvolt of slack, for the rounding of a state clamped at a rail
+    if (v < -1.0e-6 || v > vdd + 1.0e-6) begin
       if (!outside_supply) assertion($sformatf("vctrl %0.4f V outside 0 to %0.3f V", v, vdd), $realtime);
       outside_supply = 1'b1;
     end else outside_supply = 1'b0;
@@ -109,6 +125,7 @@ module pll_lf (
 
   always @(current, preset_g, preset_v) if (ready) begin
     advance();
+    pump_current = current;
     held_current = current;
     held_g = preset_g;
     held_v = preset_v;

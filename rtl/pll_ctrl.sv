@@ -56,7 +56,9 @@ module pll_ctrl (
 
   // resets
   reset_sync ref_reset (.clk(ref_clk), .arst_n(rst_n), .rst_n(ref_rst_n));
-  reset_sync div_reset (.clk(div_clk), .arst_n(rst_n), .rst_n(div_rst_n));
+  // The divided-clock side is held in reset while the oscillator is off. A div_clk that stops in
+  // the middle of a count window would otherwise keep its cycles and add them to a later count.
+  reset_sync div_reset (.clk(div_clk), .arst_n(rst_n && vco_en), .rst_n(div_rst_n));
   reset_sync lock_reset (.clk(ref_clk), .arst_n(rst_n && !ref_lost), .rst_n(lock_rst_n));
 
   ref_watchdog watchdog (

@@ -208,10 +208,12 @@ def test_the_filter_matches_a_fine_integration(tmp_path):
     state = integrate(*state, 0.0, 1 / 3000, 1.25, 200e-9)
     assert found["preset"] == (pytest.approx(state[0], abs=1e-6), pytest.approx(state[1], abs=1e-6))
 
-    # 1 mA for 20 ns takes vctrl past the supply, which is one assertion and no simulator error
+    # 1 mA for 20 ns would take vctrl far past the supply, where the pump's current stops
     model_runs.check_log(done.stdout, done.returncode, "filter")
-    assert model_runs.assertion_count(done.stdout) == 1
-    assert "outside 0 to 1.800 V" in done.stdout
+    overdrive = [line.split() for line in done.stdout.split("\n") if line.startswith("overdrive")]
+    assert len(overdrive) == 1
+    assert float(overdrive[0][1]) == pytest.approx(1.8, abs=1e-6)
+    assert model_runs.assertion_count(done.stdout) == 0
 
 
 # the monitor's window, with late/early 350/408 ps at 62.5 MHz and 800/902 ps at 31.25 MHz typed in
