@@ -550,6 +550,9 @@ def run_model_params(setup, figures, curves, floor, top, receiver):
     results.update({name: dynamics[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")})
     for fref, end in dynamics["ends"].items():
         label = MONITOR_LABELS[fref]
+        results[f"lock_band_{label}"] = end["band"]
+        results[f"lock_step_{label}"] = end["step"]
+        results[f"lock_vctrl_{label}"] = end["vctrl"]
         results[f"bw_mhz_{label}"] = end["bw_mhz"]
         results[f"pm_deg_{label}"] = end["pm_deg"]
         results[f"crossover_mhz_{label}"] = end["crossover_mhz"]
