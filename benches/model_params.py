@@ -54,6 +54,9 @@ xndb vss dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2
 
 def mid_points(curves, measured):
     """Every band's frequency at vmid, from the measured codes and the bow of the others' curves."""
+    for code in range(16):
+        if code not in curves or not all(volts in dict(curves[code]) for volts in WINDOW):
+            raise BenchError(f"band {code} lacks a point at an end of the control window")
     bows = {}
     for code in measured:
         points = dict(curves[code])
@@ -310,7 +313,8 @@ def path_delays(setup, target=DELAY_CLOCK):
         SAMPLER_LOAD,
         CLOCK_DRIVER,
     ])
-    stop = 8 / target + 3.2 * whole
+    # two feedback edges after the settling cycles, at any phase of the divider's start
+    stop = 8 / target + 2.2 * whole
     waves = simulate(setup, "path_delays", body, ["v(ck)", "v(fb)", "v(clk_out)"], stop=stop, step=1 / (30 * target))
     t, settled = waves["time"], 8 / target
     ck = measure.crossings(t, waves["v(ck)"], vdd / 2, "rise")

@@ -143,6 +143,17 @@ def test_mid_points_need_a_band_in_each_half_and_rising_curves():
         model_params.mid_points(curves, bows)
 
 
+def test_mid_points_need_both_ends_of_every_band():
+    bows = {0: 0.4, 15: 0.5}
+    curves = curves_with_bows(bows, bows)
+    curves[9] = [(0.45, 300e6), (0.85, 350e6)]
+    with pytest.raises(BenchError):
+        model_params.mid_points(curves, bows)
+    del curves[9]
+    with pytest.raises(BenchError):
+        model_params.mid_points(curves, bows)
+
+
 def test_tuning_values_name_every_band_point():
     bows = {0: 0.4, 7: 0.5, 8: 0.5, 15: 0.4}
     values = model_params.tuning_values(curves_with_bows(bows, bows), 150e6, 2e9)
