@@ -11,9 +11,9 @@ N = 16, the open-loop gain is
    G(s) = \frac{I_{cp} K_{vco}}{N s} Z(s) e^{-s/(2 f_{ref})}, \qquad
    Z(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2)(1 + s R_1 C_1 C_2 / (C_1 + C_2))}
 
-Icp/(2π) is the detector and pump gain in A/rad and 2π Kvco/s the oscillator's in rad/V, so the
-2π cancels. The phase margin is 180° plus the phase of G where |G| = 1, and the bandwidth is the
-−3 dB point of the closed loop G/(1 + G). ``model/loop.py`` computes both, and gives G and
+Icp/(2π) is the detector and pump gain in A/rad and 2π Kvco/s the oscillator's in rad/V, so the 2π
+cancels. The phase margin is 180° plus the phase of G where its magnitude is 1, and the bandwidth
+is the −3 dB point of the closed loop G/(1 + G). ``model/loop.py`` computes both, and gives G and
 G/(1 + G) at any list of frequencies for the noise budget.
 
 Where the loop is evaluated
