@@ -12,6 +12,9 @@ from pathlib import Path
 import numpy as np
 
 import measure
+import model_params
+import model_runs
+import pump
 from common import (CLOCK_DRIVER, LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
                     ERRORS, BenchError, Setup, first_regular_edge, logic, reference_delay, ring_enable, simulate,
                     supplies)
@@ -562,6 +565,162 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
     }
 
 
+# Model against the two runs
+
+def step_error_pct(model, transistor, step):
+    """Largest |model - transistor| of the phase errors per reference cycle, as a percentage of the step."""
+    model = measure._series("the model's phase errors", model)
+    transistor = measure._series("the transistors' phase errors", transistor)
+    if model.size != transistor.size:
+        raise BenchError(f"{model.size} phase errors of the model against {transistor.size} of the transistors")
+    if not (math.isfinite(step) and step > 0):
+        raise BenchError(f"the step is {step!r} s, not a positive time")
+    return float(np.max(np.abs(model - transistor))) * 100 / step
+
+
+def worst_part(parts):
+    """The name and value of the largest of parts."""
+    if not parts:
+        raise BenchError("no comparison of the model was made")
+    name = max(parts, key=lambda key: parts[key])
+    return name, parts[name]
+
+
+def step_parameters(setup, fit, receiver):
+    """The step file's entries apart from the curve, measured here: the delays, the detector's reset, the
+    pump at vmid and the filter."""
+    values = {"corner_vdd": setup.vdd, "window_low": WINDOW[0], "window_high": WINDOW[1], "div_delay_s": fit["delay"],
+              "refbuf_delay_s": receiver - model_params.SOURCE_EDGE / 2,
+              "pfd_reset_s": model_params.detector_reset(setup)}
+    currents = pump.pump_currents(setup)
+    if sorted(currents) != [0, 1, 2, 3]:
+        raise BenchError(f"pump_currents gave steps {sorted(currents)}, not 0 to 3")
+    for step, (up, dn) in currents.items():
+        values[f"cp_up_a_{step}"], values[f"cp_dn_a_{step}"] = up, dn
+    values.update(model_params.filter_values(setup))
+    return values
+
+
+def model_start(first_ref, first_fb, delay, receiver_delay, period):
+    """Oscillator cycles that the model runs before its first feedback edge, so that it starts ahead of the
+    first reference edge at ref_in, and the instant at which it starts."""
+    for cycles in range(1, 9):
+        start = first_fb - delay - (cycles - 0.5) * period
+        if start < first_ref - receiver_delay - period / 4:
+            return cycles, start
+    raise BenchError(f"the first reference edge leads the first feedback edge by {(first_fb - first_ref) * 1e12:.0f} ps, "
+                     "more than eight oscillator cycles")
+
+
+def repeat_on_model(setup, name, path, points, code, icp, train, first_fb, waves, params, curve, error=0.0):
+    """The model from a run's state before its first feedback edge, with that run's reference edges at ref_clk.
+
+    The model's oscillator starts so that its first feedback edge falls on first_fb, with vctrl and C1
+    taken from the run's waves at that instant, and runs band code's curve scaled by 1 + error."""
+    volts, hertz = zip(*sorted(curve))
+    t = waves["time"]
+    delay, receiver_delay = params["div_delay_s"], params["refbuf_delay_s"]
+    start = first_fb - delay
+    for _ in range(3):
+        start_hz = np.interp(np.interp(start, t, waves["v(xcore.vctrl)"]), volts, hertz) * (1 + error)
+        cycles, start = model_start(train[0], first_fb, delay, receiver_delay, 1 / start_hz)
+    # the model's time is the run's less start, plus the 1 ps at which step_tb sets the filter
+    shift = start - 1e-12
+    edges = [edge - receiver_delay - shift for edge in train]
+    phases = model_runs.run_step(path, setup.folder / f"model_{name}", edges, code, icp,
+                                 float(np.interp(start, t, waves["v(xcore.vctrl)"])),
+                                 float(np.interp(start, t, waves["v(xcore.xlf.vc1)"])), start=1e-12,
+                                 count=N - cycles, error=error, curve_points=points)
+    return np.array(phases)
+
+
+def start_error(waves, vdd, first_fb, period, curve):
+    """The transistors' frequency over the reference period before first_fb against the curve at the mean
+    vctrl of the same edges, as a fraction."""
+    t = waves["time"]
+    ck = measure.crossings(t, waves["v(xcore.ck)"], vdd / 2, "rise")
+    ck = ck[(ck > first_fb - period) & (ck <= first_fb)]
+    if ck.size < 3:
+        raise BenchError(f"{ck.size} oscillator edges in the reference period before the first feedback edge")
+    found = (ck.size - 1) / (ck[-1] - ck[0])
+    _, vctrl = measure.resample(t, waves["v(xcore.vctrl)"], ck[0], ck[-1], 2001)
+    volts, hertz = zip(*sorted(curve))
+    return found, found / np.interp(float(np.mean(vctrl)), volts, hertz) - 1
+
+
+def transistor_train(waves, vdd, offset, start_error_ps):
+    """The transistor run's reference edges from the train's first, and its phase errors, checked against
+    the steps that the run planned and the start error that it printed."""
+    t = waves["time"]
+    ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
+    fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
+    # the run stops a nanosecond after the train's last edge
+    train = ref[-(GATED[1] + 1):]
+    if len(train) < GATED[1] + 1:
+        raise BenchError(f"only {len(train)} reference edges in the transistor run")
+    planned = np.zeros(len(train))
+    for cycle, sign in STEPS:
+        planned[cycle:] = -sign * offset
+    moved = np.diff(train) - float(np.median(np.diff(train)))
+    if np.max(np.abs(moved - np.diff(planned))) > 0.2 * offset:
+        raise BenchError(f"the transistor run's reference edges moved by {np.round(moved * 1e12, 1)} ps, "
+                         f"not by the planned {np.round(np.diff(planned) * 1e12, 1)} ps")
+    errors = measure.pair_edges(train[:MONITORED], fb)
+    if abs(errors[0] * 1e12 - start_error_ps) > 0.1:
+        raise BenchError(f"the transistor run's first phase error reads {errors[0] * 1e12:.2f} ps here and "
+                         f"{start_error_ps:.2f} ps in the run")
+    return train[:MONITORED], errors
+
+
+def compare_with_model(setup, fref, fit, runs, worst, receiver, start_error_ps):
+    """step_err_pct of the model against each settling run and the transistor run, and the rows behind it."""
+    target, period, vdd = N * fref, 1 / fref, setup.vdd
+    code, icp = fit["code"], pump_code(target)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measured = set(setup.cpu_s)
+    values = step_parameters(setup, fit, receiver)
+    parameter_cpu = sum(cpu for name, cpu in setup.cpu_s.items() if name not in measured)
+    run_line = f"bench loop in {setup.folder}, {fref / 1e6:g} MHz, fit curve of band {code}"
+    corner = f"{setup.corner or 'unnamed corner'}, vdd {setup.vdd:g}"
+    paths = {}
+    for label, state in fit["states"].items():
+        paths[label] = setup.folder / f"step_params_{label}.txt"
+        points = model_runs.write_step_params(paths[label], values, code, state["curve"],
+                                              f"{run_line}, {label.replace('_', ' ')}", corner)
+
+    parts, rows, extras = {}, [], {}
+    for label, run in runs.items():
+        waves = measure.read_raw(setup.folder / f"settling_{label}.raw")
+        first_fb = run["train"][0] + run["errors"][0]
+        model = repeat_on_model(setup, f"settling_{label}", paths[label], points, code, icp, run["train"], first_fb,
+                                waves, values, fit["states"][label]["curve"])
+        parts[f"settling run, {label.replace('_', ' ')}"] = step_error_pct(model, run["errors"], period / N)
+        extras[f"step_err_settling_{label}_pct"] = parts[f"settling run, {label.replace('_', ' ')}"]
+        rows += [("settling_" + label, cycle, time_, error, repeated)
+                 for cycle, (time_, error, repeated) in enumerate(zip(run["train"], run["errors"], model))]
+
+    name = "transistor_again" if "transistor_again" in setup.cpu_s else "transistor"
+    waves = measure.read_raw(setup.folder / f"{name}.raw")
+    offset = STEP_OF_PERIOD / target
+    train, errors = transistor_train(waves, vdd, offset, start_error_ps)
+    curve = fit["states"][worst]["curve"]
+    found, error = start_error(waves, vdd, train[0] + errors[0], period, curve)
+    model = repeat_on_model(setup, "transistor", paths[worst], points, code, icp, train, train[0] + errors[0], waves,
+                            values, curve, error)
+    parts["transistor run"] = step_error_pct(model, errors, offset)
+    rows += [("transistor", cycle, time_, error_, repeated)
+             for cycle, (time_, error_, repeated) in enumerate(zip(train, errors, model))]
+    lines = ["run,cycle,t_ref_s,transistor_s,model_s"] + [f"{run},{cycle},{time_:.12g},{error_:.6g},{repeated:.6g}"
+                                                          for run, cycle, time_, error_, repeated in rows]
+    (setup.folder / "step_agreement.csv").write_text("\n".join(lines) + "\n")
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    extras.update({"transistor_start_period_ps": 1e12 / found, "model_start_offset_ppm": error * 1e6,
+                   "step_params_cpu_s": parameter_cpu, "model_step_cpu_s": total - parameter_cpu})
+    return parts, extras
+
+
 def run_loop(setup, fref):
     target = N * fref
     fit = fit_oscillator(setup, fref)
@@ -593,6 +752,15 @@ def run_loop(setup, fref):
     for name in ("count_errors", "correction_errors", "mon_hits", "spur_dbc", "power_mw", "mon_power_mw"):
         figure(name, found[name], "transistor run")
     extras.update(found["extras"])
+
+    parts, compared = compare_with_model(setup, fref, fit, runs, worst, receiver,
+                                         found["extras"]["transistor_start_error_ps"])
+    run, value = worst_part(parts)
+    figure("step_err_pct", value, f"model against the {run}, the worst of the settling runs and the transistor run")
+    figure("step_err_settling_pct", max(value for key, value in parts.items() if key.startswith("settling")),
+           "model against the settling runs")
+    figure("step_err_transistor_pct", parts["transistor run"], "model against the transistor run")
+    extras.update(compared)
     return extras
 
 

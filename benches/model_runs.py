@@ -174,6 +174,64 @@ def run_model(setup, path, folder=None, sources=None):
 
 # Step runs
 
+# only the blocks that a step run places, so that no other block is elaborated as a top and asks
+# the step file for its entries
+STEP_SOURCES = [MODEL / f"{name}.sv" for name in (
+    "pll_params", "pll_delay", "pll_refbuf", "pll_pfd", "pll_lf", "pll_vco", "pll_div")]
+STEP_NAMES = ("corner_vdd", "window_low", "window_high", "div_delay_s", "refbuf_delay_s", "pfd_reset_s",
+              "lf_r1_ohm", "lf_c1_f", "lf_c2_f") + tuple(f"cp_{side}_a_{step}" for step in range(4) for side in ("up", "dn"))
+CURVE_MAX = 33
+
+
+def curve_names(band, points):
+    return [name for point in range(points)
+            for name in (f"osc_band{band}_curve_v_{point}", f"osc_band{band}_curve_hz_{point}")]
+
+
+def write_step_params(path, values, band, curve, run, corner):
+    """Write a step file: the entries of STEP_NAMES from values and band's curve of (vctrl, Hz) points,
+    which must rise in both. The first comment lines name the run and the corner."""
+    missing = [name for name in STEP_NAMES if name not in values]
+    unknown = sorted(set(values) - set(STEP_NAMES))
+    if missing or unknown:
+        raise BenchError(f"the step file's entries: missing {missing}, unknown {unknown}")
+    if not 0 <= band <= 15:
+        raise BenchError(f"band {band} is not 0 to 15")
+    points = sorted(curve)
+    if not 2 <= len(points) <= CURVE_MAX:
+        raise BenchError(f"a step file holds 2 to {CURVE_MAX} curve points, not {len(points)}")
+    entries = dict(values)
+    for point, (volts, frequency) in enumerate(points):
+        entries[f"osc_band{band}_curve_v_{point}"] = volts
+        entries[f"osc_band{band}_curve_hz_{point}"] = frequency
+    for name, value in entries.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise BenchError(f"the step file's {name} is {value!r}")
+    if any(b[0] <= a[0] or b[1] <= a[1] for a, b in zip(points, points[1:])):
+        raise BenchError(f"band {band}'s curve does not rise with vctrl: {points}")
+    for label, text in (("run", run), ("corner", corner)):
+        if not text or "\n" in text:
+            raise BenchError(f"the {label} line must be one line of text, got {text!r}")
+    lines = [f"# {run}", f"# corner {corner}"] + [f"{name} {value:.12g}" for name, value in entries.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return len(points)
+
+
+def compile_step(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = STEP_SOURCES + [STEP_BENCH]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    image = folder / "step_tb.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "step_tb", "-o", str(image)] + [str(path) for path in files],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not image.is_file():
+        raise BenchError(f"iverilog failed on the model's step_tb:\n{done.stdout}{done.stderr}")
+    return image
+
+
 def step_phases(text):
     """t_fb - t_ref at the detector for each reference edge of a step run's log, in seconds."""
     reference = [float(value) for value in re.findall(r"(?m)^ref_edge_s = (\S+)$", text)]
@@ -186,20 +244,27 @@ def step_phases(text):
         raise BenchError(f"the step run's edges: {error}") from None
 
 
-def run_step(path, folder, reference_edges, band, step, vctrl, c1, start=0.0, count=0):
+def run_step(path, folder, reference_edges, band, step, vctrl, c1, start=0.0, count=0, error=0.0, curve_points=0):
     """Phase error per reference cycle of the model started in a given state, the logic bypassed.
 
     The analog blocks start with the band and pump step fixed, the preset off, vctrl and C1's
-    voltage as given and the divider at count, and the oscillator starts at start (s). The
-    reference rises at each of reference_edges (s, in order). Returns t_fb - t_ref at the detector
-    for each reference edge (s, feedback late positive)."""
+    voltage as given at 1 ps and the divider at count, and the oscillator starts at start (s), its
+    frequency scaled by 1 + error. The reference rises at ref_in at each of reference_edges (s, in
+    order). path is a step file with band's curve of curve_points points, or bench blocks' whole
+    file when curve_points is 0. Returns t_fb - t_ref at the detector for each reference edge (s,
+    feedback late positive)."""
     folder = Path(folder)
-    image = compile_bench(folder, STEP_BENCH, control=False)
+    image = compile_step(folder)
     edges = folder / "reference_edges.txt"
-    edges.write_text("".join(f"{edge:.12e}\n" for edge in reference_edges))
-    text = simulate(image, path, {"edges": edges, "band": band, "step": step, "vctrl": f"{vctrl:.9g}",
-                                  "c1": f"{c1:.9g}", "start_ps": f"{start * 1e12:.6f}", "count": count},
-                    folder / "step.log")
+    edges.write_text("".join(f"{edge:.15e}\n" for edge in reference_edges))
+    plusargs = {"edges": edges, "band": band, "step": step, "vctrl": f"{vctrl:.12g}", "c1": f"{c1:.12g}",
+                "start_ps": f"{start * 1e12:.6f}", "count": count, "osc_error": f"{error:.12g}"}
+    if curve_points:
+        plusargs.update(curve_band=band, curve_points=curve_points)
+    text = simulate(image, path, plusargs, folder / "step.log")
     if assertion_count(text):
-        raise BenchError(f"{assertion_count(text)} model assertions in the step run")
-    return step_phases(text)
+        raise BenchError(f"{assertion_count(text)} model assertions in the step run; see {folder / 'step.log'}")
+    phases = step_phases(text)
+    if len(phases) != len(reference_edges):
+        raise BenchError(f"the step run saw {len(phases)} of its {len(reference_edges)} reference edges")
+    return phases

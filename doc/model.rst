@@ -206,16 +206,91 @@ reference cycles.
 Step runs
 ---------
 
-``model/bench/step_tb.sv`` places the analog blocks without the logic, so that the model can
-repeat a transistor run's phase steps from the same start. The band and pump step are fixed, the
-preset is off, the filter starts from the given vctrl and C1 voltage, the divider from a given
-count, and the oscillator starts at a given instant. The reference rises at the times listed in a
-file. ``run_step`` in ``benches/model_runs.py`` runs it and returns t_fb − t_ref at the detector for
-each reference edge. For example, with band 2, step 0 and 0.848 V at tt, the oscillator started so
-that the first feedback edge falls 350 ps after the reference, and the reference moved 100 ps early
-from the eleventh cycle, the error falls from 350 ps to 112 ps over ten cycles, jumps to 188 ps at
-the step, and crosses zero ten cycles later. These figures are the model's, from ``run_step`` on
-the typed-in parameters of ``tests/cases/model_params_typed.txt`` and not from a bench run.
+``model/bench/step_tb.sv`` places the receiver, detector, filter, oscillator and divider without
+the logic, so that the model can repeat a run of bench loop from the same state. The band and pump
+step are fixed, the preset is off, the filter starts from the given vctrl and C1 voltage, the
+divider from a given count, and the oscillator starts at a given instant with its frequency scaled
+by 1 + ``osc_error``. The reference rises at the times listed in a file. ``run_step`` in
+``benches/model_runs.py`` compiles the testbench with ``step_tb`` as its only top and returns
+t_fb − t_ref at the detector for each reference edge. The pump's current path is written out in the
+testbench, because ``pll_cp`` reads the preset's entries at start and a step file has none.
+
+Bench loop measures only what its fit and comparison use, so the step runs read a step file of
+their own. The plusargs ``+curve_band=C`` and ``+curve_points=K`` tell the reader that the file is
+one, and it then requires exactly these names:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Names
+     - Measured in bench loop by
+   * - ``corner_vdd``, ``window_low``, ``window_high``
+     - the corner's supply and the control window
+   * - ``div_delay_s``
+     - the fit's divider run
+   * - ``refbuf_delay_s``
+     - the receiver's run, less half of the source's 200 ps edge
+   * - ``pfd_reset_s``
+     - ``detector_reset`` of bench blocks
+   * - ``cp_up_a_<i>``, ``cp_dn_a_<i>``
+     - ``pump_currents`` of the pfdcp bench, vctrl at vmid
+   * - ``lf_r1_ohm``, ``lf_c1_f``, ``lf_c2_f``
+     - the filter's ``.ac`` fit of bench blocks
+   * - ``osc_band<C>_curve_v_<k>``, ``osc_band<C>_curve_hz_<k>``, k = 0 to K − 1
+     - the fit's curve of the chosen band around its lock voltage, rising in both
+
+A missing, unknown or repeated name stops the run as it does in the whole file, and so does a band
+other than C. Between its points the band is linear in vctrl. Outside them the oscillator holds
+the end point and raises an assertion, which fails the comparison. Without the two plusargs the
+reader takes bench blocks' whole file exactly as before.
+
+Comparison with bench loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After its transistor run, bench loop writes one step file for each plate state
+(``step_params_<state>.txt``) and repeats three runs on the model: both settling runs and the
+transistor run. The model starts before the run's first feedback edge, one oscillator cycle
+ahead or as many as it takes to start ahead of the first reference edge. vctrl and C1 are read
+from the run at that instant, the divider is set so that its first feedback edge falls on the
+run's, and the reference edges at ``ref_clk`` are the run's own. For a settling run the model's
+oscillator runs on the fitted curve alone. For the transistor run the curve is scaled by the
+transistors' frequency over the reference period before the first feedback edge, taken against
+the curve at the mean vctrl of the same period, which sets the model's start period to the
+transistors'.
+
+For each cycle we take |e_model − e_transistor| and divide its largest value by the step. The step
+is a sixteenth of the reference period for a settling run (1 ns at 62.5 MHz) and the transistor
+run's phase step (125 ps at 1 GHz), not the 250 ps from early to late. ``step_err_pct`` is the
+worst of the three, and ``step_err_settling_pct`` and ``step_err_transistor_pct`` are printed
+beside it. ``step_agreement.csv`` in the bench's folder holds both phase errors of every cycle.
+The measurements take 5 to 6 CPU seconds and the three model runs under 1.
+
+.. list-table:: Bench loop on the schematic (``build/signoff/step_loop_<corner>_<fref>``)
+   :header-rows: 1
+
+   * - Run
+     - tt_027C_1v80, 62.5 MHz
+     - ss_125C_1v71, 31.25 MHz
+   * - Settling run, bits on before
+     - 14.5 % (cycle 5, the model's feedback edge 145 ps early)
+     - 4.3 % (cycle 14, 86 ps early)
+   * - Settling run, bits off before
+     - 10.6 % (cycle 5, 106 ps early)
+     - 5.4 % (cycle 8, 108 ps late)
+   * - Transistor run
+     - 32.1 % (cycle 9, 40 ps late)
+     - 12.1 % (cycle 3, 30 ps late)
+   * - step_err_pct
+     - 32.1 %, row missed
+     - 12.1 %, row met
+
+At tt the transistor run misses the row's 20 %. The model's feedback edge falls a further 3 to
+9 ps behind the transistors' in most cycles, steps included, because the model has no static
+offset in its detector and pump (see the model's failure notes). In the settling runs the transistors' pump
+delivers 70 to 90 % of the model's charge for the first pulses of about 1 ns, so the model
+corrects faster in the first ten cycles (charge on C1 and C2 across each cycle of the settling
+run). With the bits on before, the integrator's drift after the band change also moves the
+feedback edge about 50 ps late in the first 20 ns, which the model does not have.
 
 What the model leaves out
 -------------------------

@@ -4,12 +4,20 @@
 package pll_params;
 
   localparam int COUNT = 21 + 48 + 8 + 6;
+  localparam int STEP_FIXED = 9 + 8;
+  localparam int CURVE_MAX = (COUNT - STEP_FIXED) / 2;
 
   string names[COUNT];
   real values[COUNT];
   bit given[COUNT];
+  int active = COUNT;
   bit loaded = 1'b0;
   int assertions = 0;
+
+  // With +curve_band=C and +curve_points=K the file is a step file: one band's curve of K points
+  // and the entries that the step runs use, and nothing for the monitor, preset, bias or buffer.
+  int curve_band = -1;
+  int curve_points = 0;
 
   // every name of the file
   function automatic void fill_names();
@@ -48,6 +56,30 @@ package pll_params;
       names[index++] = $sformatf("mon_early_s_%0d", point);
     end
     if (index != COUNT) $fatal(1, "model parameters: %0d names listed, %0d expected", index, COUNT);
+  endfunction
+
+  // every name of a step file
+  function automatic void fill_step_names();
+    int index = 0;
+    names[index++] = "corner_vdd";
+    names[index++] = "window_low";
+    names[index++] = "window_high";
+    names[index++] = "div_delay_s";
+    names[index++] = "refbuf_delay_s";
+    names[index++] = "pfd_reset_s";
+    names[index++] = "lf_r1_ohm";
+    names[index++] = "lf_c1_f";
+    names[index++] = "lf_c2_f";
+    for (int step = 0; step < 4; step++) begin
+      names[index++] = $sformatf("cp_up_a_%0d", step);
+      names[index++] = $sformatf("cp_dn_a_%0d", step);
+    end
+    if (index != STEP_FIXED) $fatal(1, "model parameters: %0d step names listed, %0d expected", index, STEP_FIXED);
+    for (int point = 0; point < curve_points; point++) begin
+      names[index++] = $sformatf("osc_band%0d_curve_v_%0d", curve_band, point);
+      names[index++] = $sformatf("osc_band%0d_curve_hz_%0d", curve_band, point);
+    end
+    active = index;
   endfunction
 
   function automatic bit is_space(byte character);
@@ -89,7 +121,7 @@ package pll_params;
   endfunction
 
   function automatic int find(string name);
-    for (int index = 0; index < COUNT; index++)
+    for (int index = 0; index < active; index++)
       if (names[index] == name) return index;
     return -1;
   endfunction
@@ -125,7 +157,14 @@ package pll_params;
     int handle;
     int line_number = 0;
     string line;
-    fill_names();
+    if ($value$plusargs("curve_band=%d", curve_band)) begin
+      if (!$value$plusargs("curve_points=%d", curve_points))
+        $fatal(1, "model parameters: +curve_band needs +curve_points");
+      if (curve_band < 0 || curve_band > 15 || curve_points < 2 || curve_points > CURVE_MAX)
+        $fatal(1, "model parameters: a step file holds one band of 0 to 15 and 2 to %0d curve points, not band %0d with %0d",
+               CURVE_MAX, curve_band, curve_points);
+      fill_step_names();
+    end else fill_names();
     if ($value$plusargs("params=%s", file)) ;
     handle = $fopen(file, "r");
     if (handle == 0) $fatal(1, "model parameters: cannot open %s", file);
@@ -134,7 +173,7 @@ package pll_params;
       read_line(file, line_number, line);
     end
     $fclose(handle);
-    for (int index = 0; index < COUNT; index++)
+    for (int index = 0; index < active; index++)
       if (!given[index]) $fatal(1, "model parameters: %s has no %s", file, names[index]);
     loaded = 1'b1;
   endfunction

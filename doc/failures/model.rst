@@ -83,3 +83,22 @@ The assertion helper in the parameter package first read ``$realtime`` itself. I
 for it there and printed a simulator error beside every assertion line, which the runner reads as
 a failed run, so an assertion could never be counted. The caller now passes the time. A test
 drives the filter past the supply and expects exactly one assertion line and no error.
+
+Step runs behind the transistors by a static offset
+---------------------------------------------------
+
+The first comparison of bench loop at tt and 62.5 MHz (schematic,
+``build/signoff/step_loop_tt_027C_1v80_62.5e6``) gave 32.1 % on the transistor run against the
+row's 20 %, while both settling runs stayed under 15 %. The difference grows by 3 to 9 ps a cycle
+from the start, through both steps, so it is not the start period. The charge on C1 and C2 across
+each cycle of the transistor run is 0.3 to 1.6 fC (0.7 fC in most cycles) more toward up than the
+pump current times the phase error, which is about 35 ps of skew at 20 µA. The settling run locks
+with the feedback edge 21 ps early for the same reason. The model's detector and pump balance at
+zero skew, so each cycle of the model has about 0.7 fC less up charge, and through R1 that slows
+its oscillator by about 4 ps a cycle.
+
+This is still open. A copy of the model run on the same waveforms and step file, with the model's
+reference moved 35 ps early at the detector, came within 13.5 % of the transistor run, and with
+the settling run's 20.8 ps within 20.6 %. The model needs the detector and pump's static
+offset as a parameter of its own, measured by the pfdcp bench or by bench loop at the lock
+voltage, which is a new name in the parameter file.
