@@ -51,13 +51,14 @@ module pll_seq #(
     FAIL    = 3'd6
   } state_t;
 
-  // pump step for each band, to be set from the model's loop gain
+  // Pump step for each band. The slower bands have less gain in Hz per volt, so they get more
+  // current. Step 3 is left for the override: the model puts every band that locks at tt, ss and
+  // ff between 0.76 and 2.18 MHz with this table.
   function automatic logic [1:0] pump_step(input logic [3:0] code);
     case (code)
-      4'd0, 4'd1, 4'd2, 4'd3:     return 2'd0;
-      4'd4, 4'd5, 4'd6, 4'd7:     return 2'd1;
-      4'd8, 4'd9, 4'd10, 4'd11:   return 2'd2;
-      default:                    return 2'd3;
+      4'd0, 4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6:       return 2'd0;
+      4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13:   return 2'd1;
+      default:                                        return 2'd2;
     endcase
   endfunction
 
