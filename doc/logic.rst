@@ -130,21 +130,22 @@ the target and the sequencer goes to FAIL. Had trial 4 read 32 instead, band 5 w
 taken at once.
 
 In TRACK the pump step comes from the band through the table ``pump_step`` in ``pll_seq.sv``,
-unless the pump override is set. The table starts as below and is to be set from the model.
+unless the pump override is set. The slower bands have less gain in hertz per volt and get more
+current. The table was chosen with the model's loop equations over every reference from 31.25 to
+62.5 MHz at tt, ss and ff (see the note on the loop's dynamics). Step 3 is reached only through the
+override.
 
 .. list-table::
    :header-rows: 1
 
    * - Band
-     - 0 to 3
-     - 4 to 7
-     - 8 to 11
-     - 12 to 15
+     - 0 to 6
+     - 7 to 13
+     - 14 and 15
    * - ``icp``
      - 0
      - 1
      - 2
-     - 3
 
 Frequency counter
 -----------------

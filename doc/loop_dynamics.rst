@@ -64,7 +64,7 @@ filter, the oscillator's input device and the wire. C2 therefore reads about 0.1
 Results
 -------
 
-The table gives the rows' figures with the pump table that the logic holds today (codes 0 to 3
+The table gives the rows' figures with the first pump table of the logic (codes 0 to 3
 take step 0, 4 to 7 step 1, 8 to 11 step 2 and 12 to 15 step 3). The limits are 0.6 to 3.0 MHz
 and at least 50°, and every point meets them with margin.
 
@@ -170,7 +170,7 @@ row's limit.
      - 0.82 to 2.52 MHz, 58.2°
      - 0.56 to 2.61 MHz, 57.8°
 
-We propose the second table: codes 0 to 6 take step 0, codes 7 to 13 step 1 and codes 14 and 15
+The logic holds the second table: codes 0 to 6 take step 0, codes 7 to 13 step 1 and codes 14 and 15
 step 2. It was the best of every table whose step rises with the code, judged by how far the
 worst point of the first three columns stays from 0.6 MHz, 3.0 MHz and 50°. It meets both rows
 with margin at the three corners, and for the band that the search picks at both crossings.
