@@ -35,6 +35,28 @@ DRIFT_STEP_MAX = 61e-12
 DRIFT_TIMES_NS = [0, 2, 5, 10, 15, 20, 30, 40, 60, 80, 100, 130, 160, 200, 250, 300, 400, 600, 800, 1000, 1300,
                   1600, 2000]
 CURVE_OFFSETS = [-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
+# The PDK gives xhigh_po a voltage coefficient through v(), which makes each one a behavioural
+# source, and the oscillator's 15 of them took over half of a drift run's CPU. The drift runs
+# take them as plain resistors of the value that ngspice gives the PDK's model at zero bias. That
+# value has no temperature coefficient, because ngspice drops the model's on the behavioural
+# body, so the plain body has none either. The copy leaves out the mismatch terms as well. The fit
+# compares the two models at its own corner before it uses the plain one.
+XHIGH = "sky130_fd_pr__res_xhigh_po"
+XHIGH_LINEAR = """.subckt res_xhigh_po_linear r0 r1 sub mult=1 w=1 l=1
+.param leff = {l-0.0592}
++ weff = {w-0.056+2*sw_polycd}
++ rhead = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)*sw_poly_head_res}
++ rbody = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}
+rend1 r0 t1 reshead r = {rhead}
+rend2 t2 r1 reshead r = {rhead}
+xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5
+xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5
+rbody t1 t2 r = {rbody}
+.model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
+.ends"""
+# ends of a resistor in the comparison, as the bank's hold resistors sit
+XHIGH_CHECK_V = (1.0, 0.9)
+XHIGH_TOLERANCE = 5e-3
 # code before the band change: the bits that change were on before, or off before
 PLATE_STATES = {"bits_on_before": 15, "bits_off_before": 0}
 
@@ -205,7 +227,58 @@ def drift_step(target):
     return 1 / (steps * target)
 
 
-def drift_run(setup, target, code, before, vctrl, pairs, label):
+def linear_oscillator(netlist):
+    """pll_vco from netlist text with its xhigh_po resistors plain, for the deck ahead of the netlist,
+    and the (w, l) of those resistors; no text and no sizes when it has none."""
+    text = netlist.replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+pll_vco\b.*?^\.ends\b[^\n]*", text)
+    if not body:
+        raise BenchError("no pll_vco in the netlist")
+    sizes, lines = set(), []
+    for line in body[0].split("\n"):
+        fields = line.split()
+        if not line.startswith("*") and XHIGH in (field.lower() for field in fields):
+            values = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            try:
+                sizes.add((float(values["w"]), float(values["l"])))
+            except (KeyError, ValueError):
+                raise BenchError(f"no numeric w and l on {line.strip()!r}") from None
+            line = re.sub(rf"(?i)\b{XHIGH}\b", "res_xhigh_po_linear", line)
+        lines.append(line)
+    if not sizes:
+        return "", []
+    return "\n".join(lines) + "\n" + XHIGH_LINEAR, sorted(sizes)
+
+
+def resistor_mismatch(pdk, plain):
+    """Largest relative difference of the plain resistors' currents from the PDK's."""
+    pdk, plain = np.asarray(pdk, float), np.asarray(plain, float)
+    if pdk.size == 0 or pdk.shape != plain.shape or not np.all(np.isfinite(pdk) & np.isfinite(plain)) \
+            or np.any(pdk == 0):
+        raise BenchError(f"resistor currents to compare are {pdk!r} and {plain!r}")
+    return float(np.max(np.abs(plain / pdk - 1)))
+
+
+def check_linear_xhigh(setup, ahead, sizes):
+    """Fail unless every plain xhigh_po of the oscillator carries the PDK model's current within tolerance."""
+    high, low = XHIGH_CHECK_V
+    lines = [f"vhigh high 0 {high}", f"vlow low 0 {low}", "vss VSS 0 0"]
+    for index, (w, l) in enumerate(sizes):
+        for model, name in ((XHIGH, "pdk"), ("res_xhigh_po_linear", "plain")):
+            lines += [f"v{name}{index} high {name}{index} 0",
+                      f"x{name}{index} {name}{index} low VSS {model} w={w:g} l={l:g} mult=1 m=1"]
+    signals = [f"i(v{name}{index})" for index in range(len(sizes)) for name in ("pdk", "plain")]
+    waves = simulate(setup, "xhigh_check", "\n".join(lines), signals, stop=1e-9, step=0.1e-9, ahead=ahead)
+    pdk = [waves[f"i(vpdk{index})"][-1] for index in range(len(sizes))]
+    plain = [waves[f"i(vplain{index})"][-1] for index in range(len(sizes))]
+    worst = resistor_mismatch(pdk, plain)
+    if worst > XHIGH_TOLERANCE:
+        raise BenchError(f"the plain xhigh_po resistors differ from the PDK's by up to {worst * 100:.2f} %, "
+                         f"more than {XHIGH_TOLERANCE * 100:g} %")
+    print(f"info: plain xhigh_po resistors within {worst * 100:.3f} % of the PDK's", file=sys.stderr)
+
+
+def drift_run(setup, target, code, before, vctrl, pairs, label, ahead=""):
     """The chosen band for 2 us after its change from code before: the drift's time advance and the plates it leaves."""
     change = RING_START + WARMUP_NS * 1e-9
     stop = change + DRIFT_S
@@ -217,7 +290,7 @@ def drift_run(setup, target, code, before, vctrl, pairs, label):
     nodes = sorted({node for pair in pairs for node in pair} | {"r1"})
     # a few cycles past the tail, so that the tail's last edges are in the run
     waves = simulate(setup, f"drift_{label}", body, [f"v(xvco.{node})" for node in nodes], stop=stop + 4 / target,
-                     step=drift_step(target))
+                     step=drift_step(target), ahead=ahead)
     t, vdd = waves["time"], setup.vdd
 
     # ck's edges fall between these steps, so the edges are read on a ring node
@@ -269,9 +342,12 @@ def fit_oscillator(setup, fref):
                          f"{guess:.2f} V for {target / 1e6:g} MHz, outside the control window")
     delay, edge = divider_delay(setup, target)
     pairs = plates(setup)
+    ahead, sizes = linear_oscillator(setup.netlist.read_text())
+    if sizes:
+        check_linear_xhigh(setup, ahead, sizes)
     states = {}
     for label, before in PLATE_STATES.items():
-        state = drift_run(setup, target, code, before, guess, pairs, label)
+        state = drift_run(setup, target, code, before, guess, pairs, label, ahead)
         curve_run(setup, target, code, guess, pairs, state, label)
         try:
             state["lock_vctrl"] = measure.vctrl_for(state["curve"], target)

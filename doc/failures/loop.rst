@@ -318,3 +318,74 @@ ss      31.25       6     52.6         0      0           0        -63.7       2
 ff      62.5        3     26.9         0      0           0        -52.3       4.21        0.092         278, 142, 417, 838
 ff      31.25       10    32.1         0      0           0        -49.6       3.30        0.050         265, 124, 696, 1090
 ======  ==========  ====  ===========  =====  ==========  =======  ==========  ==========  ============  =====================================
+
+Behavioural resistors in the drift runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 61 ps steps ngspice cuts no step of a drift run at ff. The run of band 3 at ff and 62.5 MHz
+after the change from code 15 takes 33,929 time points, none of them rejected, at 5.8 Newton
+iterations a point, and 102 s of its 135 s go to loading the matrix (hand run of the bench's deck
+with signoff's start-up file, schematic). Its cost is much the same at tt, where the two runs took
+125 and 109 s in the run before the change below.
+
+Options and steps were tried first, on the first 350 ns of that deck. A reltol of 2e-3 or 5e-3,
+vntol and abstol ten times looser, gear, Sparse in place of KLU and device bypass each changed the
+iteration count by 5 % at most and the CPU time by -7 to +11 %. Steps of 74 ps had 182 of them cut
+and took 9.0 iterations a point, 30 % more CPU. Steps of 40 and 30 ps took 4.7 and 4.3 iterations a
+point, but with their extra points they cost 19 and 40 % more.
+
+The load's time goes to the oscillator's 15 xhigh_po resistors (the plates' hold resistors and the
+three of the hold generator). The PDK gives their body a voltage coefficient through v(), so
+ngspice makes each one a behavioural source. With plain resistors of the same value the 350 ns
+piece took 11.7 s against 25.3 s, at the same iteration count.
+
+The first plain copy kept the model's temperature coefficient on the body, and it read the ring
+0.63 % slow and the plates up to 19 mV off at ff. ngspice drops that coefficient on the behavioural
+body. The PDK's 0.35 by 30.54 µm resistor reads 191.28 kΩ at -40 °C and 191.26 kΩ at 125 °C, where
+the model's coefficients would give 16 % more at -40 °C. The copy has none on the body either,
+and the fit compares the two models at its own corner before the drift runs (within 0.049 % at tt,
+ss and ff).
+
+The drift runs now take the plain copy, and the curve runs keep the PDK's model. The table compares
+the drift runs of the loop bench at 62.5 MHz with the run before the change on the same netlist
+(``signoff sim signoff/pll.toml loop``, schematic, 2026-12-21, on a machine running three to seven
+other simulations). The advance is the worst difference over the fit's time points, and the
+plates are those of the bits that are off after the change.
+
+======  ===========  ============  ==========  ================  ==================  ===============
+Corner  Change from  CPU s before  CPU s now   Advance (ps)      Off plates (mV)     Frequency (ppm)
+======  ===========  ============  ==========  ================  ==================  ===============
+tt      15           125           47          2.0               0.43                -31
+tt      0            109           55          2.0               0.44                -31
+ss      15           114           64          1.3               0.25                -27
+ss      0            109           64          0.6               0.25                -27
+ff      15           139           85          3.4               0.44                -43
+ff      0            97            72          1.3               0.41                -41
+======  ===========  ============  ==========  ================  ==================  ===============
+
+That is about the numerical floor of these runs. The PDK's deck at ff run again with reltol
+halved moved the advance by up to 2.2 ps, the final frequency by 11 ppm and the off plates by
+0.09 mV, and the end rate (``drift_end_*_ppm_per_us``) by 55 ppm/us.
+
+The plates of the bits that stay on moved by up to 4.8 mV. Their held value is the ring node's
+mean over the last 20 ns, which is not a whole number of cycles, so it follows the ring's phase at
+the end of the run and holds no charge. These values still start the curve run, though. At tt
+the on plates alone moved the curve's point nearest the target by 395 ppm (1000.30 against
+999.90 MHz, hand runs of the bench's curve deck), the preset after the change from code 15 by
+0.67 mV and that state's lock window from 20.2 to 30.9 ps, while the off plates alone moved the
+point by 36 ppm.
+
+The whole bench before and after the change, in the same runs, with each figure as before and
+after:
+
+======  ===========  =====  ==========  =======  ============  ============  ============  =========  ===========
+Corner  Window (ps)  Count  Correction  Monitor  Spur (dBc)    Power (mW)    Monitor (mW)  Fit CPU s  Bench CPU s
+======  ===========  =====  ==========  =======  ============  ============  ============  =========  ===========
+tt      31.0, 31.3   0, 0   0, 0        0, 0     -65.0, -70.6  3.849, 3.849  0.088, 0.085  312, 160   852, 625
+ss      23.6, 23.7   0, 0   0, 0        0, 0     -60.0, -63.6  3.424, 3.424  0.080, 0.079  286, 190   836, 748
+ff      27.8, 27.1   0, 0   0, 0        0, 0     -56.6, -55.2  4.205, 4.205  0.091, 0.094  311, 242   980, 905
+======  ===========  =====  ==========  =======  ============  ============  ============  =========  ===========
+
+The settling and transistor runs, which the change does not touch, took 76 s less at tt, 8 s
+more at ss and 6 s less at ff in the second run, so the bench's total moves with the machine's
+load as much as with the fit.
