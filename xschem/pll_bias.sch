@@ -323,7 +323,7 @@ mult=1}
 C {lab_pin.sym} 3000 120 0 0 {name=l64 lab=dtop}
 C {lab_pin.sym} 3000 180 0 0 {name=l65 lab=d1}
 C {lab_pin.sym} 2980 150 0 0 {name=l66 lab=VSS}
-T {short unit, lifts vlo to 0.45 V at 1.71 V and keeps vhi under 1.25 V at 1.89 V} 3110 145 0 0 0.2 0.2 {}
+T {short unit, lifts vlo to 0.45 V at 1.71 V} 3110 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=R3
 W=0.35
 L=30.8
@@ -361,7 +361,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3000 720 0 0 {name=l76 lab=d4}
-C {lab_pin.sym} 3000 780 0 0 {name=l77 lab=d5}
+C {lab_pin.sym} 3000 780 0 0 {name=l77 lab=vhi}
 C {lab_pin.sym} 2980 750 0 0 {name=l78 lab=VSS}
 T {unit} 3110 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 900 0 0 {name=R7
@@ -370,10 +370,10 @@ L=30.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 870 0 0 {name=l79 lab=d5}
+C {lab_pin.sym} 3000 870 0 0 {name=l79 lab=vhi}
 C {lab_pin.sym} 3000 930 0 0 {name=l80 lab=d6}
 C {lab_pin.sym} 2980 900 0 0 {name=l81 lab=VSS}
-T {unit} 3110 895 0 0 0.2 0.2 {}
+T {unit, vhi tap above it: 1.26 V at 1.71 V, so the recount reaches the window's top at low supply} 3110 895 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 1050 0 0 {name=R8
 W=0.35
 L=15.4
@@ -381,9 +381,9 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3000 1020 0 0 {name=l82 lab=d6}
-C {lab_pin.sym} 3000 1080 0 0 {name=l83 lab=vhi}
+C {lab_pin.sym} 3000 1080 0 0 {name=l83 lab=d6b}
 C {lab_pin.sym} 2980 1050 0 0 {name=l84 lab=VSS}
-T {half unit, vhi tap between the halves} 3110 1045 0 0 0.2 0.2 {}
+T {half unit} 3110 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3520 0 0 0 {name=R9
 W=0.35
 L=30.8
@@ -510,7 +510,7 @@ L=15.4
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 4040 570 0 0 {name=l121 lab=vhi}
+C {lab_pin.sym} 4040 570 0 0 {name=l121 lab=d6b}
 C {lab_pin.sym} 4040 630 0 0 {name=l122 lab=d7}
 C {lab_pin.sym} 4020 600 0 0 {name=l123 lab=VSS}
 T {half unit} 4150 595 0 0 0.2 0.2 {}

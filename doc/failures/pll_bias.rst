@@ -37,3 +37,15 @@ is 7 % short, and R15 and R16 move the vlo tap up by 4 mV. In a DC run of the st
 benches (ss, 2026-12-21) the taps are 0.454 to 0.502 V and 1.127 to 1.246 V from 1.71 to
 1.89 V, and vmid moved from 0.850 V to 0.853 V at 1.80 V. The preset holds vctrl at 0.451 V or
 above and at 1.242 V or below at every corner (see the notes on the pump).
+
+vhi below the window's top at low supply
+----------------------------------------
+
+With vhi kept inside the window at 1.89 V, it sat at 1.12 V at 1.71 V. At ss, −40 °C and 1.71 V
+the fastest band reaches 1 GHz only at 1.16 V, so the recount at vhi read 31 and the search
+raised cal_fail. The model's first lock at 62.5 MHz there passed by the count's phase, and its
+relock after the +3 % pull failed (bench blocks at that crossing, model, 2026-12-21: no lock in
+100 µs). The top of the window is set by the pump's headroom under the supply, so it rises with
+the supply. vhi now takes the tap above R7 (0.74 of the supply), which the preset holds at
+1.261 V at ss, 1.258 V at ss cold, 1.327 V at tt and 1.393 V at ff, settling within 91 ns. The
+same scratch model run with that preset relocks after the pull in 9.2 µs.
