@@ -662,12 +662,16 @@ def worst_part(parts):
     return name, parts[name]
 
 
-def step_parameters(setup, fit, receiver):
+def step_parameters(setup, fref, fit, receiver, vctrl, icp):
     """The step file's entries apart from the curve, measured here: the delays, the detector's reset, the
-    pump at vmid and the filter."""
+    pump at vmid, its offset charge at vctrl and step icp, and the filter."""
     values = {"corner_vdd": setup.vdd, "window_low": WINDOW[0], "window_high": WINDOW[1], "div_delay_s": fit["delay"],
               "refbuf_delay_s": receiver - model_params.SOURCE_EDGE / 2,
               "pfd_reset_s": model_params.detector_reset(setup)}
+    try:
+        values["cp_offset_c"] = pump.offset_charge(setup, vctrl, icp, fref)
+    except measure.MeasureError as error:
+        raise BenchError(f"the pump's offset charge: {error}") from None
     currents = pump.pump_currents(setup)
     if sorted(currents) != [0, 1, 2, 3]:
         raise BenchError(f"pump_currents gave steps {sorted(currents)}, not 0 to 3")
@@ -754,7 +758,7 @@ def compare_with_model(setup, fref, fit, runs, worst, receiver, start_error_ps):
     code, icp = fit["code"], pump_code(target)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     measured = set(setup.cpu_s)
-    values = step_parameters(setup, fit, receiver)
+    values = step_parameters(setup, fref, fit, receiver, runs[worst]["vctrl"], icp)
     parameter_cpu = sum(cpu for name, cpu in setup.cpu_s.items() if name not in measured)
     run_line = f"bench loop in {setup.folder}, {fref / 1e6:g} MHz, fit curve of band {code}"
     corner = f"{setup.corner or 'unnamed corner'}, vdd {setup.vdd:g}"
@@ -793,6 +797,7 @@ def compare_with_model(setup, fref, fit, runs, worst, receiver, start_error_ps):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     total = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     extras.update({"transistor_start_period_ps": 1e12 / found, "model_start_offset_ppm": error * 1e6,
+                   "cp_offset_fc": values["cp_offset_c"] * 1e15,
                    "step_params_cpu_s": parameter_cpu, "model_step_cpu_s": total - parameter_cpu})
     return parts, extras
 

@@ -177,9 +177,10 @@ def run_model(setup, path, folder=None, sources=None):
 # only the blocks that a step run places, so that no other block is elaborated as a top and asks
 # the step file for its entries
 STEP_SOURCES = [MODEL / f"{name}.sv" for name in (
-    "pll_params", "pll_delay", "pll_refbuf", "pll_pfd", "pll_lf", "pll_vco", "pll_div")]
+    "pll_params", "pll_delay", "pll_refbuf", "pll_pfd", "pll_cp", "pll_lf", "pll_vco", "pll_div")]
 STEP_NAMES = ("corner_vdd", "window_low", "window_high", "div_delay_s", "refbuf_delay_s", "pfd_reset_s",
-              "lf_r1_ohm", "lf_c1_f", "lf_c2_f") + tuple(f"cp_{side}_a_{step}" for step in range(4) for side in ("up", "dn"))
+              "lf_r1_ohm", "lf_c1_f", "lf_c2_f", "cp_offset_c")
+STEP_NAMES += tuple(f"cp_{side}_a_{step}" for step in range(4) for side in ("up", "dn"))
 CURVE_MAX = 33
 
 

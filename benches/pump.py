@@ -1,4 +1,4 @@
-"""Charge pump: the replica amplifier's dump node, its currents, the preset hold, and the static phase error of detector and pump."""
+"""Charge pump: the replica amplifier's dump node, its currents, the preset hold, and the static phase error and offset charge of detector and pump."""
 
 import math
 
@@ -308,6 +308,90 @@ def pump_cycle(setup, hold, source_skew, name):
     if abs(held - hold) > 2e-3:
         raise BenchError(f"vctrl ended at {held:.4f} V in {name}, not held at {hold} V")
     return skew, window_charge(time, waves["i(vam)"], start, end), source_skew - skew
+
+
+# Offset charge
+
+# The offset run holds ref_clk and fb together for two cycles and reads the second, which is
+# within 0.5 % of the fifth at tt. fb's source is delayed by the receiver's lag over the feedback
+# driver (27 to 39 ps at the three corners, pfdcp at 0.85 V), and the few picoseconds left at
+# the pins are taken out with the step's nominal current.
+OFFSET_CYCLES = 2
+OFFSET_PATH = 32e-12
+OFFSET_RESIDUAL = 15e-12
+
+
+def offset_charge(setup, vctrl, step, fref=FREF):
+    """Net charge per reference cycle that the detector and pump put into vctrl held at vctrl, with
+    ref_clk and fb together at the detector's pins and the pump at step (C, toward up)."""
+    vdd, period = setup.vdd, 1 / fref
+    edges = [START + index * period for index in range(OFFSET_CYCLES)]
+    stop = edges[-1] + 0.75 * period
+    grid = []
+    for edge in edges:
+        count = int(round((GRID_SPAN[1] - GRID_SPAN[0]) / GRID_STEP))
+        grid += [f"{edge + GRID_SPAN[0] + index * GRID_STEP:.12g} {index % 2 * 1e-3}" for index in range(count + 1)]
+    body = [
+        FEEDBACK_DRIVER,
+        supplies(vdd),
+
+        # reference through the receiver, feedback through the retimer's drive
+        f"vref ref_src 0 {pulse_train(edges, vdd, period)}",
+        "rref ref_src ref_in 50",
+        "xrefbuf ref_in ref_clk VDDD VSS pll_refbuf",
+        "cw_ref ref_clk VSS 12f",
+        "cmon_ref ref_clk VSS 8f",
+        f"vfb fb_src 0 {pulse_train([edge + OFFSET_PATH for edge in edges], vdd, period)}",
+        "rfb fb_src fb_in 50",
+        "xfb fb_in fb VDDD VSS feedback_driver",
+        "cw_fb fb VSS 6f",
+
+        # detector and pump into a held vctrl
+        "xpfd ref_clk fb up upb dn dnb VDDD VSS pll_pfd",
+        "cw_up up VSS 3f",
+        "cw_upb upb VSS 3f",
+        "cw_dn dn VSS 3f",
+        "cw_dnb dnb VSS 3f",
+        logic("bias_en", 1, vdd),
+        logic("cp_en", 1, vdd),
+        logic("icp0", step & 1, vdd),
+        logic("icp1", step >> 1 & 1, vdd),
+        logic("preset", 0, vdd),
+        logic("preset_lo", 0, vdd),
+        logic("preset_hi", 0, vdd),
+        "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
+        "cw_ibcp ibias_cp VSS 8f",
+        "cw_ibvco ibias_vco VSS 8f",
+        "cw_vmid vmid VSS 8f",
+        "cw_vlo vlo VSS 8f",
+        "cw_vhi vhi VSS 8f",
+        "rvco ibias_vco VDDA 60k",
+        "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp",
+        "cw_vctrl vctrl VSS 10f",
+        f"vhold vctrl 0 {vctrl:.6g}",
+        f".nodeset v(xcp.dump)={vctrl:.6g} v(xcp.inp)={vctrl:.6g}",
+
+        f"vgrid grid 0 pwl(0 0 {' '.join(grid)})",
+        "rgrid grid 0 1k",
+    ]
+    waves = simulate(setup, f"offset_{vctrl:.3f}_{step}", "\n".join(body), ["v(ref_clk)", "v(fb)", "i(vhold)"],
+                     stop=stop + 50e-12, step=MAX_STEP)
+    time = waves["time"]
+    start, end = edges[-1] - 0.25 * period, edges[-1] + 0.75 * period
+    skew = rising_edge(time, waves["v(fb)"], vdd / 2, start, end) - rising_edge(time, waves["v(ref_clk)"], vdd / 2, start, end)
+    return zero_skew_charge(skew, window_charge(time, waves["i(vhold)"], start, end), step)
+
+
+def zero_skew_charge(skew, charge, step):
+    """A cycle's charge moved to zero skew at the pins along the nominal current of step."""
+    if not (math.isfinite(skew) and math.isfinite(charge)):
+        raise measure.MeasureError(f"skew {skew!r} s and charge {charge!r} C must be finite")
+    if step not in range(4):
+        raise measure.MeasureError(f"pump step {step!r} is not 0 to 3")
+    if abs(skew) > OFFSET_RESIDUAL:
+        raise measure.MeasureError(f"fb reached the detector {skew * 1e12:.1f} ps from ref_clk, more than "
+                                   f"{OFFSET_RESIDUAL * 1e12:.0f} ps off, so the offset run's path is wrong")
+    return charge - PUMP_CURRENT * (1 + step / 3) * skew
 
 
 def pulse_train(rises, vdd, period):

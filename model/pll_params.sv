@@ -3,8 +3,8 @@
 
 package pll_params;
 
-  localparam int COUNT = 21 + 48 + 8 + 6;
-  localparam int STEP_FIXED = 9 + 8;
+  localparam int COUNT = 21 + 48 + 9 + 6;
+  localparam int STEP_FIXED = 9 + 9;
   localparam int CURVE_MAX = (COUNT - STEP_FIXED) / 2;
 
   string names[COUNT];
@@ -50,6 +50,7 @@ package pll_params;
       names[index++] = $sformatf("cp_up_a_%0d", step);
       names[index++] = $sformatf("cp_dn_a_%0d", step);
     end
+    names[index++] = "cp_offset_c";
     for (int point = 0; point < 2; point++) begin
       names[index++] = $sformatf("mon_fref_hz_%0d", point);
       names[index++] = $sformatf("mon_late_s_%0d", point);
@@ -74,6 +75,7 @@ package pll_params;
       names[index++] = $sformatf("cp_up_a_%0d", step);
       names[index++] = $sformatf("cp_dn_a_%0d", step);
     end
+    names[index++] = "cp_offset_c";
     if (index != STEP_FIXED) $fatal(1, "model parameters: %0d step names listed, %0d expected", index, STEP_FIXED);
     for (int point = 0; point < curve_points; point++) begin
       names[index++] = $sformatf("osc_band%0d_curve_v_%0d", curve_band, point);
@@ -181,6 +183,12 @@ package pll_params;
   // pll_model opens the file at time 0 and every block waits for loaded before it reads.
   function automatic void open(string file);
     if (!loaded) load(file);
+  endfunction
+
+  // whether the file holds name, which a step file does not for the preset's entries
+  function automatic bit has(string name);
+    if (!loaded) $fatal(1, "model parameters: %s asked for before the file was opened", name);
+    return find(name) >= 0;
   endfunction
 
   function automatic real value(string name);

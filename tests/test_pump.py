@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from pump import pulse_train, read_points, rising_edge, settle_time, step_resistance, window_charge, zero_skew  # noqa: E402
+from pump import (pulse_train, read_points, rising_edge, settle_time, step_resistance, window_charge, zero_skew,  # noqa: E402
+                  zero_skew_charge)
 
 
 # rising_edge
@@ -119,6 +120,34 @@ def test_zero_skew_extrapolates_outside_the_points():
 def test_zero_skew_rejects_bad_points(points):
     with pytest.raises(MeasureError):
         zero_skew(points)
+
+
+# zero_skew_charge
+
+def test_zero_skew_charge_takes_out_a_late_feedback_edge_at_20_ua():
+    # 0.384 fC at zero skew, fb 5 ps late adds 20 uA for 5 ps
+    assert zero_skew_charge(5e-12, 0.384e-15 + 20e-6 * 5e-12, 0) == pytest.approx(0.384e-15, rel=1e-9)
+
+
+def test_zero_skew_charge_takes_out_an_early_feedback_edge_at_40_ua():
+    assert zero_skew_charge(-5e-12, 0.70e-15 - 40e-6 * 5e-12, 3) == pytest.approx(0.70e-15, rel=1e-9)
+
+
+def test_zero_skew_charge_at_zero_skew_is_the_charge():
+    assert zero_skew_charge(0.0, -0.2e-15, 1) == -0.2e-15
+
+
+@pytest.mark.parametrize("skew, charge, step", [
+    (20e-12, 0.4e-15, 0),
+    (-16e-12, 0.4e-15, 3),
+    (float("nan"), 0.4e-15, 0),
+    (1e-12, float("inf"), 0),
+    (1e-12, 0.4e-15, 4),
+    (1e-12, 0.4e-15, "0"),
+])
+def test_zero_skew_charge_rejects_a_far_skew_or_bad_input(skew, charge, step):
+    with pytest.raises(MeasureError):
+        zero_skew_charge(skew, charge, step)
 
 
 # stimulus

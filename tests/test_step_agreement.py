@@ -178,6 +178,23 @@ def test_a_step_run_on_a_step_file_follows_an_early_reference(tools, tmp_path):
     assert -20e-12 < (faster[1] - faster[0]) - (phases[1] - phases[0]) < -12e-12
 
 
+def test_the_offset_charge_moves_the_feedback_edge_earlier_each_cycle(tools, tmp_path):
+    # 0.4 fC toward up at each reset leads by 0.67 ps after one cycle and by 12.8 ps after nine, the
+    # charge reaching the oscillator through R1 C2 over a few cycles
+    vctrl = float(np.interp(1e9, [f for _, f in CURVE], [v for v, _ in CURVE]))
+    phases = {}
+    for charge in (0.0, 0.4e-15):
+        path = tmp_path / f"step_{charge:g}.txt"
+        model_runs.write_step_params(path, {**typed_values(), "cp_offset_c": charge}, BAND, CURVE, "typed", "tt")
+        phases[charge] = np.array(model_runs.run_step(path, tmp_path / f"run_{charge:g}", early_reference()[:10], BAND, 0,
+                                                      vctrl, vctrl, start=15.2e-9, count=15, curve_points=len(CURVE)))
+    lead = phases[0.0] - phases[0.4e-15]
+    assert lead[0] == pytest.approx(0.0, abs=0.05e-12)
+    assert np.all(np.diff(lead) > 0)
+    assert 0.45e-12 < lead[1] < 0.9e-12
+    assert 9e-12 < lead[9] < 17e-12
+
+
 def edited(tmp_path, change):
     path = tmp_path / "step.txt"
     model_runs.write_step_params(path, typed_values(), BAND, CURVE, "typed", "tt")

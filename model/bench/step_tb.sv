@@ -20,15 +20,19 @@ module step_tb;
   logic [3:0] q;
   logic vco_en = 1'b0;
   logic [3:0] band;
-  real current = 0.0;
-  real up_a, dn_a, vctrl, vc1;
-  bit pump_ready = 1'b0;
+  logic [1:0] icp;
+  real current, preset_g, preset_v, vctrl, vc1;
   realtime edges[$];
 
   assign band = band_code[3:0];
+  assign icp = pump_step[1:0];
 
   pll_refbuf receiver (.ref_in(ref_in), .ref_clk(ref_clk));
   pll_pfd detector (.ref_clk(ref_clk), .fb(fb), .up(up), .dn(dn));
+  pll_cp pump (
+    .up(up), .dn(dn), .icp(icp), .cp_en(1'b1), .preset(1'b0), .preset_lo(1'b0), .preset_hi(1'b0), .bias_ok(1'b1),
+    .hold(1'b0), .current(current), .preset_g(preset_g), .preset_v(preset_v)
+  );
   pll_lf filter (
     .current(current), .preset_g(0.0), .preset_v(0.0), .sample(sample), .lock(1'b0), .sampled(sampled),
     .vctrl(vctrl), .vc1(vc1)
@@ -38,17 +42,6 @@ module step_tb;
     .sample(sample), .ck(ck)
   );
   pll_div divider (.ck(ck), .div_dead(1'b0), .q(q), .fb(fb), .div_clk(div_clk));
-
-  // The pump's current path of pll_cp with the preset off. pll_cp itself reads the preset's
-  // entries at start, which a step file does not hold.
-  initial begin
-    wait (pll_params::loaded);
-    up_a = value($sformatf("cp_up_a_%0d", pump_step));
-    dn_a = value($sformatf("cp_dn_a_%0d", pump_step));
-    pump_ready = 1'b1;
-  end
-
-  always @(up, dn, pump_ready) if (pump_ready) current = (up === 1'b1 ? up_a : 0.0) - (dn === 1'b1 ? dn_a : 0.0);
 
   always @(posedge ref_clk) $display("ref_edge_s = %0.9e", $realtime * 1.0e-12);
   always @(posedge fb) $display("fb_edge_s = %0.9e", $realtime * 1.0e-12);
