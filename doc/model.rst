@@ -34,9 +34,11 @@ Blocks
        pump, its preset buffer and the oscillator are dead until then
      - ``bias_start_s``
    * - ``pll_cp``
-     - Up and down currents of the selected step while ``cp_en`` is high. The preset buffer drives
-       vctrl through its output resistance toward the selected voltage
-     - ``cp_up_a_<i>``, ``cp_dn_a_<i>``, ``preset_*_v``, ``preset_r_ohm``
+     - Up and down currents of the selected step while ``cp_en`` is high, and the offset charge
+       spread over the overlap of up and dn. The preset buffer drives vctrl through its output
+       resistance toward the selected voltage
+     - ``cp_up_a_<i>``, ``cp_dn_a_<i>``, ``cp_offset_c``, ``pfd_reset_s``, ``preset_*_v``,
+       ``preset_r_ohm``
    * - ``pll_lf``
      - R1 in series with C1, C2 across vctrl, integrated exactly between events
      - ``lf_r1_ohm``, ``lf_c1_f``, ``lf_c2_f``
@@ -90,6 +92,60 @@ from the series of (e^x − 1)/x. At every change of I, G or Vp the state is adv
 instant, converted back to (v, w) and re-expressed for the new A. The oscillator asks for vctrl at
 every edge, through the filter's ``sample`` and ``sampled`` handshake, so the frequency of every
 half period uses the exact voltage at its start. No fixed time step is used anywhere.
+
+Pump offset
+-----------
+
+With ref_clk and fb together at the detector's pins, the transistors' detector and pump still
+put a net charge into vctrl in every cycle, mostly toward up, which the currents times the pulse
+widths do not hold. The model adds it as ``cp_offset_c`` (C a cycle, positive toward up), spread
+evenly over the overlap of up and dn, which the model's detector holds for exactly
+``pfd_reset_s``. A loop in lock then settles where the skew takes the charge back out, at about
+−``cp_offset_c``/I with the pump current I, as the transistors do.
+
+``offset_charge`` in ``benches/pump.py`` measures it. The receiver drives ref_clk and a copy of the
+retimer's output stage drives fb, both with the wire loads of ``pll_core``, into the detector and
+the pump, and vctrl is held by a source. fb's source is delayed by the receiver's lag, so the two
+edges reach the pins within a few picoseconds (27 to 39 ps of lag at the three corners in the
+pfdcp bench, against the 32 ps used). Two cycles are run and the source's charge over the second is
+read, which at tt is within 0.5 % of the fifth cycle's. The skew left at the pins is taken out
+with the step's nominal current. A call takes 5 to 7 CPU seconds.
+
+.. list-table:: Single calls of ``offset_charge`` at vctrl = 0.85 V and 62.5 MHz, schematic netlists of 2026-12-21 15:33
+   :header-rows: 1
+
+   * - Corner
+     - Step 0 (20 µA)
+     - Step 3 (40 µA)
+     - Step 0 as a skew
+     - pfdcp's static phase error at 0.85 V
+   * - tt_027C_1v80
+     - 0.384 fC
+     - 0.697 fC
+     - −19.2 ps
+     - −18.5 ps
+   * - ss_125C_1v71
+     - 0.439 fC
+     - 0.607 fC
+     - −22.0 ps
+     - −20.5 ps
+   * - ff_n40C_1v89
+     - 0.369 fC
+     - 0.752 fC
+     - −18.4 ps
+     - −16.6 ps
+
+The skew column is the charge over 20 µA with its sign turned, the skew at which the charge would
+be zero, and it falls within 2 ps of the pfdcp bench's figure at each corner. At tt the same
+comparison at 0.45 and 1.25 V gives 11.6 and −29.3 ps against 9.6 and −29.3 ps. The charge is not
+a fixed charge. From step 0 to step 3 it grows 1.8 times at tt and 2.0 times at ff, nearly with
+the current, and 1.4 times at ss. It also moves with vctrl, from −0.23 fC at 0.45 V through
+0.46 fC at 0.886 V (the tt loop run below) to 0.59 fC at 1.25 V (tt, step 0).
+
+Bench loop therefore measures it at the settling run's final vctrl and its own pump step, so
+the step runs carry the value of the point that they repeat. Bench blocks' whole file holds one
+value, at vmid and step 0, the step of the tt lock at 62.5 MHz. Where a slower band selects a
+larger step, its runs carry less offset than the transistors.
 
 Oscillator
 ----------
@@ -212,8 +268,9 @@ step are fixed, the preset is off, the filter starts from the given vctrl and C1
 divider from a given count, and the oscillator starts at a given instant with its frequency scaled
 by 1 + ``osc_error``. The reference rises at the times listed in a file. ``run_step`` in
 ``benches/model_runs.py`` compiles the testbench with ``step_tb`` as its only top and returns
-t_fb − t_ref at the detector for each reference edge. The pump's current path is written out in the
-testbench, because ``pll_cp`` reads the preset's entries at start and a step file has none.
+t_fb − t_ref at the detector for each reference edge. ``pll_cp`` reads the preset's entries only
+when the file holds them, which a step file does not, and stops if its preset is asserted
+without them.
 
 Bench loop measures only what its fit and comparison use, so the step runs read a step file of
 their own. The plusargs ``+curve_band=C`` and ``+curve_points=K`` tell the reader that the file is
@@ -234,6 +291,8 @@ one, and it then requires exactly these names:
      - ``detector_reset`` of bench blocks
    * - ``cp_up_a_<i>``, ``cp_dn_a_<i>``
      - ``pump_currents`` of the pfdcp bench, vctrl at vmid
+   * - ``cp_offset_c``
+     - ``offset_charge`` at the settling run's final vctrl and the loop's pump step
    * - ``lf_r1_ohm``, ``lf_c1_f``, ``lf_c2_f``
      - the filter's ``.ac`` fit of bench blocks
    * - ``osc_band<C>_curve_v_<k>``, ``osc_band<C>_curve_hz_<k>``, k = 0 to K − 1
@@ -263,40 +322,57 @@ is a sixteenth of the reference period for a settling run (1 ns at 62.5 MHz) and
 run's phase step (125 ps at 1 GHz), not the 250 ps from early to late. ``step_err_pct`` is the
 worst of the three, and ``step_err_settling_pct`` and ``step_err_transistor_pct`` are printed
 beside it. ``step_agreement.csv`` in the bench's folder holds both phase errors of every cycle.
-The measurements take 5 to 6 CPU seconds and the three model runs under 1.
+The measurements take 7 to 10 CPU seconds, 5 of them in the offset run, and the three model runs
+under 1.
 
-.. list-table:: Bench loop on the schematic (``build/signoff/step_loop_<corner>_<fref>``)
+.. list-table:: Bench loop on the schematic (``build/signoff/offset_loop_<corner>_<fref>``)
    :header-rows: 1
 
    * - Run
      - tt_027C_1v80, 62.5 MHz
-     - ss_125C_1v71, 31.25 MHz
+     - ss_125C_1v71, 62.5 MHz
+     - ff_n40C_1v89, 31.25 MHz
+   * - ``cp_offset_c`` at the lock
+     - 0.461 fC (0.886 V, step 0)
+     - 0.361 fC (0.814 V, step 0)
+     - 0.765 fC (0.861 V, step 3)
    * - Settling run, bits on before
-     - 14.5 % (cycle 5, the model's feedback edge 145 ps early)
-     - 4.3 % (cycle 14, 86 ps early)
+     - 15.3 % (cycle 5, the model's feedback edge 153 ps early)
+     - 15.7 % (cycle 3, 157 ps early)
+     - 3.4 % (cycle 21, 68 ps early)
    * - Settling run, bits off before
-     - 10.6 % (cycle 5, 106 ps early)
-     - 5.4 % (cycle 8, 108 ps late)
+     - 11.4 % (cycle 5, 114 ps early)
+     - 6.4 % (cycle 4, 64 ps early)
+     - 3.0 % (cycle 21, 59 ps early)
    * - Transistor run
-     - 32.1 % (cycle 9, 40 ps late)
-     - 12.1 % (cycle 3, 30 ps late)
+     - 19.4 % (cycle 9, 24 ps late)
+     - 11.0 % (cycle 9, 14 ps late)
+     - 10.2 % (cycle 8, 26 ps late)
    * - step_err_pct
-     - 32.1 %, row missed
-     - 12.1 %, row met
+     - 19.4 %, row met
+     - 15.7 %, row met
+     - 10.2 %, row met
 
-At tt the transistor run misses the row's 20 %. The model's feedback edge falls a further 3 to
-9 ps behind the transistors' in most cycles, steps included, because the model has no static
-offset in its detector and pump (see the model's failure notes). In the settling runs the transistors' pump
-delivers 70 to 90 % of the model's charge for the first pulses of about 1 ns, so the model
-corrects faster in the first ten cycles (charge on C1 and C2 across each cycle of the settling
-run). With the bits on before, the integrator's drift after the band change also moves the
-feedback edge about 50 ps late in the first 20 ns, which the model does not have.
+The transistor run at tt is the closest to the row's 20 %. The model's feedback edge falls about
+4 ps a cycle behind the transistors' over the first two cycles, holds through the early step, and
+falls behind again across the late step. At ss the same drift stops after the third cycle, and at
+ff the difference stays under 13 ps until the cycle after the late step, where it reaches 26 ps. Over the last 32 cycles
+of the settling runs, the model's mean phase error now sits 8.6, 3.9 and 2.6 ps earlier than the
+transistors' at tt, ss and ff (−29.1 against −20.5 ps at tt). Without the offset it sat 14.6 ps
+later at tt. In the settling runs the transistors' pump delivers 70 to 90 % of the
+model's charge for the first pulses of about 1 ns, so the model corrects faster in the first ten
+cycles (charge on C1 and C2 across each cycle of the settling run). With the bits on before, the
+integrator's drift after the band change also moves the feedback edge about 50 ps late in the
+first 20 ns, which the model does not have.
 
 What the model leaves out
 -------------------------
 
-The pump currents are those at vmid, so their change across the window and the dump node's
-charge sharing are not modelled (the static phase error is the pfdcp bench's row). The oscillator
+The pump currents are those at vmid, so their change across the window is not modelled, and the
+charge per unit of skew is taken as the DC current, although the transistors deliver a few
+percent more for pulses of a few hundred picoseconds and less for pulses of a nanosecond. The
+offset charge is a single value, so its change with vctrl and pump step is not modelled either
+(the static phase error is the pfdcp bench's row). The oscillator
 has no noise, drift after a band change or supply sensitivity, and a band change takes effect at
 the next edge. The divider's ripple delays appear only through the monitor's window. Jitter
 enters only on the reference edges. The preset buffer is a resistor to an ideal target, and vctrl

@@ -97,8 +97,23 @@ with the feedback edge 21 ps early for the same reason. The model's detector and
 zero skew, so each cycle of the model has about 0.7 fC less up charge, and through R1 that slows
 its oscillator by about 4 ps a cycle.
 
-This is still open. A copy of the model run on the same waveforms and step file, with the model's
-reference moved 35 ps early at the detector, came within 13.5 % of the transistor run, and with
-the settling run's 20.8 ps within 20.6 %. The model needs the detector and pump's static
-offset as a parameter of its own, measured by the pfdcp bench or by bench loop at the lock
-voltage, which is a new name in the parameter file.
+A copy of the model run on the same waveforms and step file, with the model's reference moved
+35 ps early at the detector, came within 13.5 % of the transistor run, and with the settling
+run's 20.8 ps within 20.6 %. The model now carries the offset as ``cp_offset_c``, which bench loop
+measures with ``offset_charge`` at its lock voltage and pump step (0.461 fC at 0.886 V and step 0
+in ``build/signoff/offset_loop_tt_027C_1v80_62.5e6``, a skew of about 23 ps at 20 µA). The
+first estimate of 0.7 fC held more than the offset. At tt the charge is not fixed but grows
+nearly with the pump current (0.38 fC at step 0 and 0.70 fC at step 3 at 0.85 V), and it moves
+with vctrl.
+
+Its transistor run, whose phase errors match the first run's in every cycle, then gave 19.4 % (cycle
+9, the model's feedback edge 24 ps late), and the settling runs 15.3 % and 11.4 % against 14.5 % and
+10.6 % before, so the row is met at tt and 62.5 MHz by 0.6 %. At ss and 62.5 MHz it gave 15.7 % and
+at ff and 31.25 MHz 10.2 %. The model's settling runs now lock 8.6 ps earlier than the transistors'
+at tt, where they locked 14.6 ps later before. The rest of the difference grows by about 4 ps a
+cycle over the first two cycles, holds through the early step, and grows again by 4 to 5 ps a cycle
+across the late step. One candidate is the pump's charge per unit of skew. In ``offset_charge``'s
+deck at tt (schematic, three cycles) with vctrl held at 0.886 V and fb 100 ps late or early, the
+transistors deliver 21.2 and 21.3 µA per unit of skew, 6 to 7 % over the 20.0 µA of their DC
+currents that the model uses. In the settling runs, whose first pulses are about 1 ns long, they
+deliver 70 to 90 % of the model's charge instead.
