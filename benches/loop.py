@@ -21,6 +21,7 @@ from common import (CLOCK_DRIVER, LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STE
 from oscillator import CK_INPUT, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off, oscillator_sweep
 
 INTEGRATOR = ROOT / "spice" / "behavioural" / "phase_integrator.spice"
+SEQUENCER = ROOT / "rtl" / "pll_seq.sv"
 
 # ring runs of the fit
 SCAN_SETTLE_NS = 6.0
@@ -80,9 +81,32 @@ def settle_time(fref):
     return 3e-6 + (62.5e6 / fref - 1) * 1e-6
 
 
-def pump_code(target):
-    """Pump step from the output frequency, so that current times oscillator gain stays about constant."""
-    return min(3, max(0, int(round((1.0e9 - target) / 500e6 * 3))))
+def pump_table(text):
+    """Pump step of each band code, from the logic's table (the function pump_step of its sequencer)."""
+    body = re.search(r"function\s+automatic\s+logic\s*\[1:0\]\s*pump_step\b(.*?)\bendfunction", text, re.S)
+    if not body:
+        raise BenchError("no pump_step table in the logic's sequencer")
+    table, default = {}, None
+    for item in re.finditer(r"([^;:]*?)\s*:\s*return\s+2'd([0-3])\s*;", body[1]):
+        codes, step = item[1], int(item[2])
+        if codes.strip() == "default":
+            default = step
+            continue
+        for code in re.findall(r"4'd(\d+)", codes):
+            if int(code) > 15 or int(code) in table:
+                raise BenchError(f"band code {code} is out of range or repeated in the logic's pump table")
+            table[int(code)] = step
+    for code in range(16):
+        if code not in table:
+            if default is None:
+                raise BenchError(f"the logic's pump table gives band code {code} no step")
+            table[code] = default
+    return table
+
+
+def pump_code(code):
+    """The pump step that the logic picks for a band."""
+    return pump_table(SEQUENCER.read_text())[code]
 
 
 def figure(name, value, run):
@@ -435,7 +459,7 @@ def settling_run(setup, fref, fit, label, receiver):
     stop = first + settle_time(fref)
     edges = list(first + period * np.arange(int((stop - first) / period) + 2))
     reference = reference_train(vdd, edges, receiver)
-    body = core_deck(setup, fit["code"], pump_code(N * fref), reference, state["lock_vctrl"], state["lock_vctrl"],
+    body = core_deck(setup, fit["code"], pump_code(fit["code"]), reference, state["lock_vctrl"], state["lock_vctrl"],
                      0, (0, 0), ring=False, extra_ic="v(xcore.xvco.advance)=0")
     ahead = f'.include "{INTEGRATOR}"\n' + integrator_parameters(fit, state, fref)
     name = f"settling_{label}"
@@ -530,7 +554,7 @@ def local_gain(curve, vctrl):
 def transistor_run(setup, fref, fit, label, settled, receiver):
     target, period, vdd = N * fref, 1 / fref, setup.vdd
     whole, step = N / target, STEP_PER_CYCLE / target
-    code, icp = fit["code"], pump_code(target)
+    code, icp = fit["code"], pump_code(fit["code"])
     state = fit["states"][label]
     plate_ic = " ".join(f"v(xcore.xvco.{plate})={volts:.6g}" for plate, volts in state["plates"].items())
     ready = RING_START + WARMUP_NS * 1e-9
@@ -755,7 +779,7 @@ def transistor_train(waves, vdd, offset, start_error_ps):
 def compare_with_model(setup, fref, fit, runs, worst, receiver, start_error_ps):
     """step_err_pct of the model against each settling run and the transistor run, and the rows behind it."""
     target, period, vdd = N * fref, 1 / fref, setup.vdd
-    code, icp = fit["code"], pump_code(target)
+    code, icp = fit["code"], pump_code(fit["code"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     measured = set(setup.cpu_s)
     values = step_parameters(setup, fref, fit, receiver, runs[worst]["vctrl"], icp)
@@ -806,7 +830,7 @@ def run_loop(setup, fref):
     target = N * fref
     fit = fit_oscillator(setup, fref)
     fit_cpu = sum(setup.cpu_s.values())
-    extras = {"band": fit["code"], "pump_code": pump_code(target), "gain_share_per_v": fit["share"],
+    extras = {"band": fit["code"], "pump_code": pump_code(fit["code"]), "gain_share_per_v": fit["share"],
               "div_delay_ps": fit["delay"] * 1e12, "fb_edge_ps": fit["edge"] * 1e12, "fit_cpu_s": fit_cpu}
     for label, state in fit["states"].items():
         extras[f"drift_end_{label}_ppm_per_us"] = state["rate_ppm_per_us"]
@@ -924,7 +948,7 @@ def simulate_watched(setup, name, body, signals, stop, step, core=False, ahead="
 def run_whole_loop(setup, fref, monitor):
     target, period = N * fref, 1 / fref
     code, vctrl, gain = choose_presets(setup, fref)
-    icp = pump_code(target)
+    icp = pump_code(code)
     extras = {"band": code, "pump_code": icp, "kvco_mhz_per_v": gain / 1e6}
     label = "whole transistor loop, monitor " + ("running" if monitor else "gated")
 

@@ -423,6 +423,8 @@ def pump_values(setup):
         if len(pair) != 2 or not all(isinstance(amps, (int, float)) and math.isfinite(amps) and amps > 0 for amps in pair):
             raise BenchError(f"pump_currents gave {pair!r} at step {step}, not two positive currents")
         values[f"cp_up_a_{step}"], values[f"cp_dn_a_{step}"] = (float(amps) for amps in pair)
+    # at vmid and step 0, the step of the tt lock at 62.5 MHz
+    values["cp_offset_c"] = pump.offset_charge(setup, VMID, 0)
     preset = pump.preset_figures(setup)
     if sorted(preset) != sorted(PRESET_NAMES):
         raise BenchError(f"preset_figures gave {sorted(preset)}, not {sorted(PRESET_NAMES)}")

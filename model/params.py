@@ -16,6 +16,7 @@ def _names():
     names += ["osc_floor_hz", "osc_top_hz", "div_delay_s", "refbuf_delay_s", "pfd_reset_s"]
     for step in range(PUMP_STEPS):
         names += [f"cp_up_a_{step}", f"cp_dn_a_{step}"]
+    names += ["cp_offset_c"]
     names += ["lf_r1_ohm", "lf_c1_f", "lf_c2_f"]
     names += ["preset_mid_v", "preset_low_v", "preset_high_v", "preset_r_ohm", "preset_settle_s"]
     for index in range(len(MONITOR_REFERENCES)):

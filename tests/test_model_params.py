@@ -39,7 +39,7 @@ def test_the_file_holds_every_indexed_name():
     names = set(params.NAMES)
     assert {"osc_band0_hz_0", "osc_band15_hz_2", "cp_up_a_3", "mon_early_s_1", "osc_volts_2"} <= names
     assert "osc_band16_hz_0" not in names and "cp_up_a_4" not in names
-    assert len(params.NAMES) == len(names) == 3 + 3 + 48 + 5 + 8 + 3 + 5 + 6 + 2
+    assert len(params.NAMES) == len(names) == 3 + 3 + 48 + 5 + 8 + 1 + 3 + 5 + 6 + 2
 
 
 def write_lines(tmp_path, lines):
@@ -323,7 +323,9 @@ def test_pump_values_take_both_currents_of_every_step(monkeypatch):
     monkeypatch.setattr(pump, "pump_currents", lambda setup: {step: (20e-6 + step, 21e-6 + step) for step in range(4)},
                         raising=False)
     monkeypatch.setattr(pump, "preset_figures", lambda setup: preset(), raising=False)
+    monkeypatch.setattr(pump, "offset_charge", lambda setup, vctrl, step: 0.38e-15, raising=False)
     values = model_params.pump_values(None)
+    assert values["cp_offset_c"] == 0.38e-15
     assert values["cp_up_a_2"] == pytest.approx(2.00002)
     assert values["cp_dn_a_3"] == pytest.approx(3.000021)
     assert values["preset_r_ohm"] == 900.0
@@ -343,6 +345,7 @@ def test_pump_values_reject_incomplete_preset_figures(monkeypatch):
     figures = preset()
     del figures["preset_r_ohm"]
     monkeypatch.setattr(pump, "preset_figures", lambda setup: figures, raising=False)
+    monkeypatch.setattr(pump, "offset_charge", lambda setup, vctrl, step: 0.38e-15, raising=False)
     with pytest.raises(BenchError):
         model_params.pump_values(None)
 
