@@ -15,7 +15,7 @@ import measure
 import model_params
 import model_runs
 import pump
-from common import (CLOCK_DRIVER, LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
+from common import (LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
                     ERRORS, BenchError, Setup, first_regular_edge, logic, reference_delay, ring_enable, simulate,
                     supplies)
 from oscillator import CK_INPUT, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off, oscillator_sweep
@@ -210,21 +210,7 @@ def band_scan(setup, target):
 def divider_delay(setup, target):
     """Delay from the oscillator's rising edge to the feedback edge, and the feedback edge's 10 to 90 % time."""
     vdd, whole = setup.vdd, N / target
-    half = 0.5 / target
-    body = "\n".join([
-        supplies(vdd),
-        f"vck clock_src 0 pulse(0 {vdd} 0 30p 30p {half - 30e-12:.6g} {2 * half:.6g})",
-        "rck clock_src clock 50",
-        "xdrive1 clock clock_b VDDD VSS clock_driver",
-        "xdrive2 clock_b ck VDDD VSS clock_driver",
-        "xdiv ck q0 q1 q2 q3 fb div_clk VDDD VSS pll_div",
-        "xpfd ref_clk fb up upb dn dnb VDDD VSS pll_pfd",
-        "rref ref_clk VSS 1k",
-        *(f"cq{bit} q{bit} VSS 7f" for bit in range(4)),
-        "cw_fb fb VSS 6f",
-        "cw_div_clk div_clk VSS 10f",
-        CLOCK_DRIVER,
-    ])
+    body = model_params.divider_deck(vdd, target)
     stop = 8 / target + 3.2 * whole
     waves = simulate(setup, "divider_delay", body, ["v(ck)", "v(fb)"], stop=stop, step=STEP_PER_CYCLE / target)
     t = waves["time"]
@@ -827,7 +813,6 @@ def compare_with_model(setup, fref, fit, runs, worst, receiver, start_error_ps):
 
 
 def run_loop(setup, fref):
-    target = N * fref
     fit = fit_oscillator(setup, fref)
     fit_cpu = sum(setup.cpu_s.values())
     extras = {"band": fit["code"], "pump_code": pump_code(fit["code"]), "gain_share_per_v": fit["share"],

@@ -3,7 +3,6 @@
 import math
 import os
 import resource
-import subprocess
 import sys
 import time
 
@@ -11,8 +10,8 @@ import numpy as np
 
 import measure
 import pump
-from common import (CLOCK_DRIVER, ERRORS, N, ROOT, SAMPLER_LOAD, VMID, WINDOW, BenchError, first_regular_edge, logic,
-                    simulate, supplies)
+from common import (CLOCK_DRIVER, N, ROOT, SAMPLER_LOAD, VMID, WINDOW, BenchError, first_regular_edge, logic,
+                    run_control, simulate, supplies)
 from pump import FEEDBACK_DRIVER, OSCILLATOR_INPUT
 
 sys.path.insert(0, str(ROOT))
@@ -162,33 +161,10 @@ def fit_filter(frequencies, impedance):
 def ac_run(setup, name, body, node):
     """One small-signal run from AC_SPAN, as frequency and the complex voltage of node."""
     table = setup.folder / f"{name}.txt"
-    deck = setup.folder / f"{name}.spice"
-    log = setup.folder / f"{name}.log"
     table.unlink(missing_ok=True)
-    deck.write_text("\n".join([
-        f"* {name}",
-        setup.includes(),
-        body,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"ac dec {AC_POINTS_PER_DECADE} {AC_SPAN[0]:g} {AC_SPAN[1]:g}",
-        f"wrdata {table.name} v({node})",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    setup.cpu_s[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print(f"info: {name} took {setup.cpu_s[name]:.0f} s of CPU", file=sys.stderr)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or ERRORS.search(text):
-        cause = ERRORS.search(text)
-        raise BenchError(f"ngspice failed in {name} ({cause[0].strip() if cause else f'exit {done.returncode}'}); see {log}")
+    run_control(setup, name, body, ["set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                                    f"ac dec {AC_POINTS_PER_DECADE} {AC_SPAN[0]:g} {AC_SPAN[1]:g}",
+                                    f"wrdata {table.name} v({node})"])
     return read_ac_table(table)
 
 
@@ -292,27 +268,32 @@ def retimed_delay(rises, falls, retimed):
     return float(np.median(retimed - rises[rise]))
 
 
-def path_delays(setup, target=DELAY_CLOCK):
-    """ck to the feedback edge and ck to clk_out at target, ck from a driver like the ring's, loaded by the
-    divider, the detector's fb input and the buffer with its sampler."""
-    vdd, whole, half = setup.vdd, N / target, 0.5 / target
-    body = "\n".join([
+def divider_deck(vdd, target, extra=()):
+    """The divider clocked at target from a driver like the ring's, its fb loaded by the detector, and
+    the lines of extra."""
+    half = 0.5 / target
+    return "\n".join([
         supplies(vdd),
         f"vck clock_src 0 pulse(0 {vdd} 0 30p 30p {half - 30e-12:.6g} {2 * half:.6g})",
         "rck clock_src clock 50",
         "xdrive1 clock clock_b VDDD VSS clock_driver",
         "xdrive2 clock_b ck VDDD VSS clock_driver",
-        "cw_ck ck VSS 6f",
         "xdiv ck q0 q1 q2 q3 fb div_clk VDDD VSS pll_div",
         "xpfd ref_clk fb up upb dn dnb VDDD VSS pll_pfd",
         "rref ref_clk VSS 1k",
         *(f"cq{bit} q{bit} VSS 7f" for bit in range(4)),
         "cw_fb fb VSS 6f",
         "cw_div_clk div_clk VSS 10f",
-        "xobuf ck clk_out VDDD VSS pll_obuf",
-        SAMPLER_LOAD,
+        *extra,
         CLOCK_DRIVER,
     ])
+
+
+def path_delays(setup, target=DELAY_CLOCK):
+    """ck to the feedback edge and ck to clk_out at target, ck from a driver like the ring's, loaded by the
+    divider, the detector's fb input and the buffer with its sampler."""
+    vdd, whole = setup.vdd, N / target
+    body = divider_deck(vdd, target, ["cw_ck ck VSS 6f", "xobuf ck clk_out VDDD VSS pll_obuf", SAMPLER_LOAD])
     # two feedback edges after the settling cycles, at any phase of the divider's start
     stop = 8 / target + 2.2 * whole
     waves = simulate(setup, "path_delays", body, ["v(ck)", "v(fb)", "v(clk_out)"], stop=stop, step=1 / (30 * target))

@@ -239,18 +239,15 @@ def balance(setup, hold, source_skew, slope):
                      + ", ".join(f"{skew * 1e12:.1f} ps gives {charge * 1e15:.3f} fC" for skew, charge in points))
 
 
-def pump_cycle(setup, hold, source_skew, name):
-    """One run at a fixed skew. Returns the skew at the detector's pins, the charge into vctrl over
-    the last cycle, and the difference between the source skew and the pin skew."""
-    vdd, period = setup.vdd, 1 / FREF
-    edges = [START + index * period for index in range(CYCLES)]
-    last = edges[-1]
-    stop = last + 0.75 * period
+def detector_and_pump(vdd, period, edges, fb_shift, step):
+    """Deck lines of the receiver, detector, bias and the pump's controls as pll_core holds them, with
+    the reference rising at edges and the feedback fb_shift after it, and a grid of small pulses that
+    keeps ngspice's steps short around each edge. The pump itself is the caller's line."""
     grid = []
     for edge in edges:
         count = int(round((GRID_SPAN[1] - GRID_SPAN[0]) / GRID_STEP))
         grid += [f"{edge + GRID_SPAN[0] + index * GRID_STEP:.12g} {index % 2 * 1e-3}" for index in range(count + 1)]
-    body = [
+    return [
         FEEDBACK_DRIVER,
         supplies(vdd),
 
@@ -260,7 +257,7 @@ def pump_cycle(setup, hold, source_skew, name):
         "xrefbuf ref_in ref_clk VDDD VSS pll_refbuf",
         "cw_ref ref_clk VSS 12f",
         "cmon_ref ref_clk VSS 8f",
-        f"vfb fb_src 0 {pulse_train([edge + source_skew for edge in edges], vdd, period)}",
+        f"vfb fb_src 0 {pulse_train([edge + fb_shift for edge in edges], vdd, period)}",
         "rfb fb_src fb_in 50",
         "xfb fb_in fb VDDD VSS feedback_driver",
         "cw_fb fb VSS 6f",
@@ -273,8 +270,8 @@ def pump_cycle(setup, hold, source_skew, name):
         "cw_dnb dnb VSS 3f",
         logic("bias_en", 1, vdd),
         logic("cp_en", 1, vdd),
-        logic("icp0", PUMP_CODE & 1, vdd),
-        logic("icp1", PUMP_CODE >> 1 & 1, vdd),
+        logic("icp0", step & 1, vdd),
+        logic("icp1", step >> 1 & 1, vdd),
         logic("preset", 0, vdd),
         logic("preset_lo", 0, vdd),
         logic("preset_hi", 0, vdd),
@@ -285,6 +282,19 @@ def pump_cycle(setup, hold, source_skew, name):
         "cw_vlo vlo VSS 8f",
         "cw_vhi vhi VSS 8f",
         "rvco ibias_vco VDDA 60k",
+        f"vgrid grid 0 pwl(0 0 {' '.join(grid)})",
+        "rgrid grid 0 1k",
+    ]
+
+
+def pump_cycle(setup, hold, source_skew, name):
+    """One run at a fixed skew. Returns the skew at the detector's pins, the charge into vctrl over
+    the last cycle, and the difference between the source skew and the pin skew."""
+    vdd, period = setup.vdd, 1 / FREF
+    edges = [START + index * period for index in range(CYCLES)]
+    last = edges[-1]
+    stop = last + 0.75 * period
+    body = detector_and_pump(vdd, period, edges, source_skew, PUMP_CODE) + [
         "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp cp_out VDDA VSS pll_cp",
 
         # filter and oscillator input on vctrl, the pump's charge read between them
@@ -296,9 +306,6 @@ def pump_cycle(setup, hold, source_skew, name):
         # Without a guess for the amplifier's nodes the operating point failed at 0.45 V in one
         # mismatch sample, and ngspice's fallback let vctrl fall to ground.
         f".nodeset v(xcp.dump)={hold} v(xcp.inp)={hold}",
-
-        f"vgrid grid 0 pwl(0 0 {' '.join(grid)})",
-        "rgrid grid 0 1k",
     ]
     waves = simulate(setup, name, "\n".join(body), ["v(ref_clk)", "v(fb)", "i(vam)", "v(vctrl)"], stop=stop + 50e-12, step=MAX_STEP)
     start, end = last - 0.25 * period, last + 0.75 * period
@@ -327,52 +334,11 @@ def offset_charge(setup, vctrl, step, fref=FREF):
     vdd, period = setup.vdd, 1 / fref
     edges = [START + index * period for index in range(OFFSET_CYCLES)]
     stop = edges[-1] + 0.75 * period
-    grid = []
-    for edge in edges:
-        count = int(round((GRID_SPAN[1] - GRID_SPAN[0]) / GRID_STEP))
-        grid += [f"{edge + GRID_SPAN[0] + index * GRID_STEP:.12g} {index % 2 * 1e-3}" for index in range(count + 1)]
-    body = [
-        FEEDBACK_DRIVER,
-        supplies(vdd),
-
-        # reference through the receiver, feedback through the retimer's drive
-        f"vref ref_src 0 {pulse_train(edges, vdd, period)}",
-        "rref ref_src ref_in 50",
-        "xrefbuf ref_in ref_clk VDDD VSS pll_refbuf",
-        "cw_ref ref_clk VSS 12f",
-        "cmon_ref ref_clk VSS 8f",
-        f"vfb fb_src 0 {pulse_train([edge + OFFSET_PATH for edge in edges], vdd, period)}",
-        "rfb fb_src fb_in 50",
-        "xfb fb_in fb VDDD VSS feedback_driver",
-        "cw_fb fb VSS 6f",
-
-        # detector and pump into a held vctrl
-        "xpfd ref_clk fb up upb dn dnb VDDD VSS pll_pfd",
-        "cw_up up VSS 3f",
-        "cw_upb upb VSS 3f",
-        "cw_dn dn VSS 3f",
-        "cw_dnb dnb VSS 3f",
-        logic("bias_en", 1, vdd),
-        logic("cp_en", 1, vdd),
-        logic("icp0", step & 1, vdd),
-        logic("icp1", step >> 1 & 1, vdd),
-        logic("preset", 0, vdd),
-        logic("preset_lo", 0, vdd),
-        logic("preset_hi", 0, vdd),
-        "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
-        "cw_ibcp ibias_cp VSS 8f",
-        "cw_ibvco ibias_vco VSS 8f",
-        "cw_vmid vmid VSS 8f",
-        "cw_vlo vlo VSS 8f",
-        "cw_vhi vhi VSS 8f",
-        "rvco ibias_vco VDDA 60k",
+    body = detector_and_pump(vdd, period, edges, OFFSET_PATH, step) + [
         "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp",
         "cw_vctrl vctrl VSS 10f",
         f"vhold vctrl 0 {vctrl:.6g}",
         f".nodeset v(xcp.dump)={vctrl:.6g} v(xcp.inp)={vctrl:.6g}",
-
-        f"vgrid grid 0 pwl(0 0 {' '.join(grid)})",
-        "rgrid grid 0 1k",
     ]
     waves = simulate(setup, f"offset_{vctrl:.3f}_{step}", "\n".join(body), ["v(ref_clk)", "v(fb)", "i(vhold)"],
                      stop=stop + 50e-12, step=MAX_STEP)
