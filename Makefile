@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop loop-full blocks crossings clean
+.PHONY: all netlists check loop loop-full blocks logic crossings clean
 
 all: netlists
 
@@ -45,6 +45,10 @@ loop-full: netlists
 
 blocks: netlists
 	signoff sim signoff/pll.toml blocks --corner tt_027C_1v80
+
+# Verilator around the model with the typical parameter file, then the Icarus reset test
+logic:
+	signoff sim signoff/pll.toml logic
 
 CROSSING_JOBS ?= 4
 

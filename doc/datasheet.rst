@@ -53,9 +53,12 @@ Ports of the analog top
    * - icp0, icp1
      - in
      - Pump current 20, 26.7, 33.3 or 40 µA
-   * - cp_en, preset
+   * - cp_en
      - in
-     - Pump enable, and vctrl held at vmid through the pump's buffer
+     - Pump enable
+   * - preset, preset_lo, preset_hi
+     - in
+     - vctrl held by the pump's preset amplifier at vmid, or at the window's low or high end
    * - vco_en, bias_en, mon_en
      - in
      - Oscillator, bias and monitor enables
@@ -73,10 +76,12 @@ Results
 -------
 
 The rows of the specification are tabulated in the project README, with the run that made each
-figure. Every figure here comes from the schematic, that is the xschem netlists with junction
-areas and estimated wire loads, simulated in ngspice by the benches of ``benches/pll_bench.py``
-as signoff runs them. None is extracted from a layout yet. The real-number model, the logic and
-the jitter estimate are not built yet, so no figure here comes from them.
+figure. The transistor figures here come from the schematic, that is the xschem netlists with
+junction areas and estimated wire loads, simulated in ngspice by the benches of
+``benches/pll_bench.py`` as signoff runs them. None is extracted from a layout yet. The loop's
+bandwidth, margin, lock time and monitor detection come from the real-number model, whose
+parameters bench blocks measures on that schematic at the same corner, and each such figure says
+so. The jitter estimate is not built yet.
 
 Unless a table says otherwise, its figures come from CI's run (``.ci/run`` in a clean clone with
 an empty HOME, 2026-12-21), which ran every bench below through ``signoff run`` at each corner
@@ -273,6 +278,104 @@ and one step beyond it.
 The plan asks for 150 ps on each side. At every corner and reference the locked cycle gave no hit
 and each one-count slip gave one.
 
+Control logic
+-------------
+
+``pll_ctrl`` runs on ref_clk and starts the PLL by itself after reset: bias, then the oscillator
+with vctrl preset to vmid for 32 cycles, then the band search from the MSB down with 8 settling
+cycles before each 32-cycle count, and a recount at the window's end when the best count misses
+32 by more than 1. It then sets the pump step from the band, releases the preset and flags lock
+after four counts of 32 ± 1. The design notes on the logic give the sequence, the handshake, the
+watchdog, the monitor filter and the registers.
+
+.. list-table:: Registers, on reg_addr[3:0], reg_wdata[7:0], reg_we and reg_rdata[7:0]
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Contents (reset value)
+   * - 0x0
+     - CTRL
+     - [0] enable (1), [1] restart, self-clearing, [2] monitor enable (1), [3] auto restart (0),
+       [4] band override (0), [5] pump override (0)
+   * - 0x1
+     - BAND
+     - [3:0] band and [5:4] pump step used when overridden (0)
+   * - 0x2
+     - STATUS
+     - [0] lock, [1] lol, [2] mon_flag, [3] cal_fail, [6:4] sequencer state, read only
+   * - 0x3
+     - RESULT
+     - [3:0] band and [5:4] pump step in use, read only
+   * - 0x4
+     - COUNT
+     - Last window's count, read only
+   * - 0x5
+     - MONCFG
+     - [1:0] hits to flag minus one (1), [7:2] window in cycles (16)
+   * - 0x6
+     - MONHITS
+     - Saturating count of hits, cleared by any write
+
+The pump step follows the band: bands 0 to 6 take step 0 (20 µA), 7 to 13 step 1 (26.7 µA), and
+14 and 15 step 2 (33.3 µA). Bench logic closes the logic's loops around the model in Verilator with
+28 cases (the references at both ends and 45 MHz, the recount at either end, bands just out of
+reach, references out of range, loss and regain of lock, a reference stopped for 5 µs, a dead
+divided clock, 3 % oscillator errors of each sign and every register override). All of them pass
+(``failures = 0``), and the Icarus reset test finds no unknown output bit (``x_outputs = 0``)
+(bench logic on the typical parameter file of bench blocks, 2026-12-21, model).
+
+Loop dynamics and lock, from the model
+--------------------------------------
+
+The model holds one real-number module for every analog block around the real ``pll_ctrl``, with
+the filter integrated in closed form between events. Bench blocks measures its parameters at the
+corner (tuning points, path delays, detector reset, pump currents and offset charge, filter, bias
+start, preset and the monitor's sample margins), writes them into its run folder and runs the
+model in Icarus. ``model/loop.py`` gives the closed-loop −3 dB bandwidth and phase margin, with
+the half-period sampling delay, at the band and vctrl that the search reaches at each reference
+end.
+
+.. list-table:: Model on the schematic's parameters (signoff sim of bench blocks, 2026-12-21)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Band, pump step, vctrl at lock, 31.25 MHz
+     - 8, 1, 0.893 V
+     - 6, 0, 0.879 V
+     - 10, 1, 0.857 V
+   * - Band, pump step, vctrl at lock, 62.5 MHz
+     - 2, 0, 0.880 V
+     - 1, 0, 0.802 V
+     - 3, 0, 0.856 V
+   * - Closed-loop bandwidth, 31.25 / 62.5 MHz (limit 0.6 to 3.0 MHz)
+     - 1.29 / 1.70 MHz
+     - 1.10 / 1.92 MHz
+     - 1.23 / 1.61 MHz
+   * - Phase margin, 31.25 / 62.5 MHz (limit 50°)
+     - 60.6 / 61.5°
+     - 61.1 / 57.7°
+     - 59.2 / 62.1°
+   * - Reset to lock, worst of 31.25, 40, 50 and 62.5 MHz (limit 40 µs)
+     - 12.8 µs
+     - 12.9 µs
+     - 12.8 µs
+   * - Monitor flag after a 3 % error, worst of both signs and references (limit 2 µs)
+     - 0.144 µs
+     - 0.144 µs
+     - 0.144 µs
+   * - Monitor flags in 200 µs of lock with 15 ps rms reference jitter, both references
+     - 0
+     - 0
+     - 0
+   * - Preset settling to 5 mV (the search allows 128 ns)
+     - 62.7 ns
+     - 78.9 ns
+     - 51.8 ns
+
 Closed loop
 -----------
 
@@ -399,5 +502,8 @@ worked out in the crossing notes.
 Frequency errors that the monitor missed
 ----------------------------------------
 
-None is known yet. The forced 3 % errors of the specification are run on the model, which is not
-built yet, so no list of misses exists.
+None of the errors run so far was missed. Bench blocks' model forces the oscillator 3 % high and
+then 3 % low from lock with the pump held off, at 31.25 and 62.5 MHz, and every one of the four
+raised mon_flag, within 0.048 to 0.144 µs at every corner (model on the schematic's parameters,
+2026-12-21). The logic bench's two 3 % cases agree (0.050 to 0.134 µs). A sweep of other error
+sizes, persistent and stepped, has not been run, so errors under 3 % are not covered yet.

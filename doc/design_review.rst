@@ -52,7 +52,11 @@ Findings on the plan
      - Bandwidth and margin
      - R1 11 kΩ, C1 80 pF, C2 4 pF, pump 20 to 40 µA in four steps. C1 was cut to 51 pF for a
        while (L1) and is back at 80 pF (F).
-     - Rows ``bandwidth_low``, ``bandwidth_high``, ``phase_margin`` from the model. Not built yet.
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` from bench blocks, where
+       ``model/loop.py`` evaluates the loop with the half-period sampling delay at the band and
+       vctrl that the model's search reaches at each reference end. ``tests/test_loop_model.py``
+       checks it on loops worked by hand. Exists: 1.10 to 1.92 MHz and at least 57.7° over tt,
+       ss and ff (signoff sim of bench blocks, 2026-12-21, model on schematic parameters).
    * - 5
      - One input pair can't follow vctrl over 0.45 to 1.25 V at 1.71 V. A PMOS pair tops out
        near 1.06 V at ss, which costs 190 ps of static phase error at 40 µA.
@@ -68,19 +72,26 @@ Findings on the plan
      - Lock time, false cal_fail
      - When the best count misses 32 by more than 1, the preset moves to the window's end and
        the band is counted again.
-     - Logic bench cases. Not built yet.
+     - Bench logic, cases ``edge_fast`` and ``edge_slow`` (a recount at the window's end that
+       locks), ``beyond_fast`` and ``beyond_slow`` (a band just out of reach) and
+       ``range_high`` and ``range_low`` (a reference out of range), each with cal_fail or lock as
+       it should. Exists, and passes.
    * - 7
      - In the forced 3 % test the closed loop drives vctrl out of the window before the second
        sign is tried.
      - Monitor row unmeasurable
      - The pump is held off while the error is forced; the loop relocks from reset between signs.
-     - Row ``monitor_detect`` from the model. Not built yet.
+     - Row ``monitor_detect`` from bench blocks' model runs, which hold the pump off during each
+       pull and relock from reset between the signs, with the project's row
+       ``model_assertions`` at zero. Exists: 0.144 µs at every corner.
    * - 8
      - A stopped reference stops the logic; lol rises but lock and mon_en stay high.
      - Wrong flags
      - The watchdog clears lock and mon_en asynchronously; release through the reset
        synchroniser.
-     - Logic bench case. Not built yet.
+     - Bench logic, cases ``ref_stop_62m5`` and ``ref_stop_31m25``: lock and mon_en fall about
+       67 divided cycles after the last reference edge, lol rises, lock and lol are never high
+       together, and lock returns. Exists, and passes.
    * - 9
      - A divider that drops counts at the oscillator's top speed makes the loop pump further up,
        for good.
@@ -125,7 +136,8 @@ Cases from the second reading
      - Wrong flags
      - Time the count handshake out in the reference domain after 64 cycles and treat a timeout
        as a count of zero in the search and the lock detector.
-     - Logic bench case with a dead div_clk. Not built yet.
+     - Bench logic, cases ``div_dead_start`` (cal_fail after every count times out) and
+       ``div_dead_lock`` (lock falls and COUNT reads 0). Exists, and passes.
    * - R2
      - mon_hit falls on the very falling edge of ref_clk that the logic captures it with.
      - Monitor blind
@@ -136,9 +148,14 @@ Cases from the second reading
      - The preset can't reach the window's ends, and with R1·C1 at 800 ns vctrl doesn't settle
        in 8 reference cycles.
      - Lock time, false cal_fail
-     - The pump buffers vmid onto vctrl. A preset select through logic, bias and pump and waits
-       set from the measured settling are still to come.
-     - Not built yet.
+     - A preset amplifier in the pump, on only while preset is high, holds vctrl at vmid or at
+       the bias string's vlo or vhi taps, chosen by preset_lo and preset_hi from the logic. vhi
+       is 0.74 of the supply, because the window's top follows the pump's headroom under the
+       supply (1.26 V at 1.71 V).
+     - Bench blocks prints ``preset_settle_ns``, gated by the project's row ``preset_settle``
+       (at most 128 ns, the search's 8 cycles at 62.5 MHz): 62.7, 78.9 and 51.8 ns at tt, ss
+       and ff. The model takes the preset's voltages and output resistance from the same run, and
+       the logic bench's edge cases use them. Exists.
    * - R4
      - A band chosen cold at high supply can't reach 1 GHz hot at low supply.
      - Lock lost with temperature
@@ -258,8 +275,10 @@ and the plan revised after it was read again by working cases through the change
      - phase_margin
      - C1 back to 80 pF with R1 11 kΩ. The settling run waits out the slow tail. Finer pump
        steps wait on the model's spread.
-     - Rows bandwidth_low, bandwidth_high and phase_margin from the model. The model is not
-       built yet.
+     - Rows bandwidth_low, bandwidth_high and phase_margin from bench blocks' model at every
+       corner. The pump step follows the band through the logic's table (bands 0 to 6 on step 0,
+       7 to 13 on step 1, 14 and 15 on step 2), chosen with ``model/loop.py`` over every
+       reference at tt, ss and ff. Four steps are enough. Exists.
    * - G
      - A settling run whose integrator is fitted to a static band curve leaves out a slow drift
        of the real ring, and a 160 ns transistor run sees only about 40 ps of it, so the two
