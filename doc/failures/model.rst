@@ -117,3 +117,16 @@ deck at tt (schematic, three cycles) with vctrl held at 0.886 V and fb 100 ps la
 transistors deliver 21.2 and 21.3 µA per unit of skew, 6 to 7 % over the 20.0 µA of their DC
 currents that the model uses. In the settling runs, whose first pulses are about 1 ns long, they
 deliver 70 to 90 % of the model's charge instead.
+
+Control voltage past the supply
+-------------------------------
+
+The first logic bench found the model's vctrl at −1.41 V after the reference stopped for 5 µs at
+31.25 MHz, and past 1.8 V with the divider dead or a forced band that could not reach its target.
+The model's pump gave its full current whatever vctrl was, so a pulse that never ended ramped the
+filter without limit and the supply assertion fired. A real pump's sources run out of headroom at
+the rails. The filter now stops a current that pushes vctrl past a rail at the next sample, which
+the oscillator takes every half period, and sets vctrl and C1 there until the pump turns round.
+The first version left C1 a few microvolts below ground after many clamps, and vctrl then relaxed
+to it and fired the assertion again, so C1 is clamped with it. The logic bench then passed every
+case (bench logic on the typical parameter file, 2026-12-21).
