@@ -222,7 +222,9 @@ Pump and detector
 -----------------
 
 The pump steers its current with standard-threshold NMOS, and a replica amplifier holds the dump
-node on vctrl. The static phase error is the skew at the detector's inputs that gives no net pump
+node on vctrl. A second amplifier, on only while preset is high, holds vctrl at vmid or at the
+window's ends for the band search (vlo and vhi, taps at 0.26 and 0.74 of the supply on the bias's
+divider), within 5 mV in 52 to 79 ns at the three corners. The static phase error is the skew at the detector's inputs that gives no net pump
 charge in a reference cycle, with vctrl held at 0.45, 0.85 and 1.25 V (bench pfdcp, which holds
 the receiver, detector, pump and filter with their neighbours' loads).
 
@@ -238,16 +240,16 @@ the receiver, detector, pump and filter with their neighbours' loads).
      - 6.1 mV
      - 4.4 mV
    * - Static phase error at 0.45 / 0.85 / 1.25 V
-     - +9.7 / −18.6 / −29.3 ps
-     - +13.0 / −21.4 / −37.4 ps
-     - +7.2 / −16.7 / −20.7 ps
+     - +9.6 / −18.5 / −29.2 ps
+     - +13.6 / −20.5 / −36.6 ps
+     - +6.8 / −16.6 / −20.0 ps
    * - Static phase error, worst (limit 150 ps)
-     - 29.3 ps
-     - 37.4 ps
-     - 20.7 ps
+     - 29.2 ps
+     - 36.6 ps
+     - 20.0 ps
 
 The eight seeded mismatch samples of the row ``static_phase_error_mismatch`` (bench pfdcp at tt)
-gave 20.9 to 63.0 ps against the same 150 ps, the worst of them at 1.25 V.
+gave 14.6 to 58.8 ps against the same 150 ps, the worst of them at 1.25 V.
 
 Monitor
 -------
@@ -388,61 +390,75 @@ its last 32 cycles give the lock window. The transistor run has every block on t
 the monitor running, starts in lock from the settling run's voltages, and steps the reference
 early and then late before the monitor is gated for the last cycles.
 
-.. list-table:: Bench loop, schematic
+The transistor runs take the pump step that the logic's table gives the band. The last column
+compares the model, started from each run's own state on the loop bench's own parameters, with
+the settling runs and the transistor run on their phase error per reference cycle, as a share of
+the step (``step_err_pct``, the worst of the three).
+
+.. list-table:: Bench loop, schematic (CI's run, 2026-12-21)
    :header-rows: 1
 
    * - Point
-     - Band
+     - Band, pump step
      - Lock window (settling run, limit 150 ps)
      - Count, correction and monitor errors (transistor run)
      - Spur at ±fref (transistor run, limit −32 dBc)
      - Power, monitor running (transistor run)
      - Monitor power (transistor run)
+     - Model against transistors (limit 20 %)
    * - tt, 62.5 MHz
-     - 2
-     - 31.2 ps
+     - 2, 0
+     - 20.2 ps
      - 0, 0, 0
-     - −60.5 dBc
+     - −73.6 dBc
      - 3.85 mW
-     - 0.084 mW
+     - 0.088 mW
+     - 21.7 %
    * - tt, 31.25 MHz
-     - 8
-     - 42.5 ps
+     - 8, 1
+     - 42.8 ps
      - 0, 0, 0
-     - −51.1 dBc
-     - 2.99 mW
-     - 0.044 mW
+     - −54.5 dBc
+     - 2.97 mW
+     - 0.047 mW
+     - 17.1 %
    * - ss, 62.5 MHz
-     - 1
-     - 23.7 ps
+     - 1, 0
+     - 23.6 ps
      - 0, 0, 0
-     - −62.0 dBc
+     - −60.0 dBc
      - 3.42 mW
      - 0.080 mW
+     - 17.0 %
    * - ss, 31.25 MHz
-     - 6
-     - 52.6 ps
+     - 6, 0
+     - 60.0 ps
      - 0, 0, 0
-     - −68.9 dBc
-     - 2.66 mW
-     - 0.042 mW
+     - −63.5 dBc
+     - 2.63 mW
+     - 0.041 mW
+     - 13.4 %
    * - ff, 62.5 MHz
-     - 3
-     - 27.3 ps
+     - 3, 0
+     - 27.7 ps
      - 0, 0, 0
-     - −54.9 dBc
+     - −58.8 dBc
      - 4.21 mW
-     - 0.091 mW
+     - 0.093 mW
+     - 31.8 %
    * - ff, 31.25 MHz
-     - 10
-     - 31.8 ps
+     - 10, 1
+     - 30.5 ps
      - 0, 0, 0
-     - −58.0 dBc
-     - 3.30 mW
-     - 0.047 mW
+     - −56.3 dBc
+     - 3.28 mW
+     - 0.045 mW
+     - 6.0 %
 
 The power and monitor-power rows are stated at tt and 62.5 MHz, where the specification's limits
-are 12 mW and 0.6 mW.
+are 12 mW and 0.6 mW. The model misses the agreement row at 62.5 MHz at tt and ff, on the
+transistor run, where its phase error drifts from the transistors' by about 4 ps a cycle after
+each step. It is open, with its attempts in the pending list.
 
 The whole transistor loop, with every block on transistors from the same kind of start and
 settled until its error has settled, stays as ``make loop`` (tt, 62.5 MHz, monitor gated) and

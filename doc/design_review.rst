@@ -304,10 +304,11 @@ and the plan revised after it was read again by working cases through the change
      - The loop bench measures only what its fit uses. Bench blocks is kept small, because a
        fault on a model row reruns it at every corner.
      - Every bench prints ``bench_cpu_s``, and the README sums them from CI's run. Exists. The
-       clean-clone CI run took 18.9 minutes on 8 cores and 117 CPU minutes, with bench blocks at
-       230 to 273 CPU s a corner and a loop point at 603 to 854 s. A second run on a busier host
-       took 24.3 minutes and 146 CPU minutes, so the margin under 150 is thin. The loop's fit takes 223 to
-       320 s a point against the plan's minute (open, ``loop-cpu``).
+       clean-clone CI run with the logic, the model and the three faults took 21.8 minutes on 8
+       cores and 115.7 CPU minutes (2026-12-21). Bench blocks took 279 to 319 CPU s a corner, so
+       ff is over the plan's five minutes (open, ``blocks-cpu``), and a loop point 552 to 729 s,
+       whose fit takes 160 to 242 s against the plan's minute (open, ``loop-cpu``). The fault on
+       R1 reruns bench blocks at tt alone, through the project's row ``phase_margin_typical``.
    * - J
      - A res_high_po that gives the plate 30 ns puts about 21 fF on a plate that had 3 fF, which
        slows the top band by about 15 %. Hung on vmid, the on plates would draw up to 34 µA at
