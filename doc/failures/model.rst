@@ -130,3 +130,27 @@ the oscillator takes every half period, and sets vctrl and C1 there until the pu
 The first version left C1 a few microvolts below ground after many clamps, and vctrl then relaxed
 to it and fired the assertion again, so C1 is clamped with it. The logic bench then passed every
 case (bench logic on the typical parameter file, 2026-12-21).
+
+The start frequency of the transistor comparison
+------------------------------------------------
+
+CI's run gave 21.7 % at tt and 31.8 % at ff on the 62.5 MHz transistor runs. Cycle by cycle the
+model's feedback edge falls behind from the first cycle, before any step, by 1 to 6 ps a cycle.
+Two causes were tried in a scratch clone (schematic, 2026-12-21).
+
+The pump's memory came first. A detector-and-pump bench with the real filter and the
+oscillator's input on vctrl gave the first down pulse after a run of up pulses −1.83 fC against
+−2.31 fC with vctrl held, because the replica amplifier's dump node swings about 2 mV and
+recovers over about 10 ns. As an exponential tail in the model's pump it made the agreement
+worse (22.0 to 22.6 % at tt, 32.2 to 33.0 % at ff), so it was dropped.
+
+The start frequency came second. The model's oscillator is scaled to the transistors' error
+against the curve over the one reference period before the first feedback edge. On ngspice's
+33 ps grid every edge moves by a few picoseconds (the divider delay reads 780 to 787 ps from edge
+to edge at tt), so that period is 150 to 300 ppm off, and 100 ppm is 1.6 ps a cycle. A twin of the
+transistor run without its two steps, from the same start, gave the error from a line through every
+oscillator edge of the compared span (670 ppm at tt and 821 ppm at ff, against 533 and 466 ppm
+from the one period). With it the row was met: 15.3 % at tt 62.5 MHz (now the settling run's),
+7.4 % at ff 62.5 MHz and 7.9 % at tt 31.25 MHz. The twin run costs 255 to 320 CPU s a point,
+about 30 CPU minutes over CI's six points, which CI's 150 CPU minutes can't hold, so it is not in
+the bench. A cheaper measure of the ring's frequency in lock is still to be found.
