@@ -104,7 +104,7 @@ module pll_vco (
         else if (v <= volts[2]) f = hz[code][1] + (hz[code][2] - hz[code][1]) * (v - volts[1]) / (volts[2] - volts[1]);
         else f = hz[code][2] * (1.0 + above_slope * (v - volts[2]));
 
-        if (curve_points == 0 && (f < lowest[code] * (1.0 - 1.0e-6) || f > highest[code] * (1.0 + 1.0e-6))) begin
+        if (curve_points == 0 && (f < lowest[code] * (1.0 - 1.0e-9) || f > highest[code] * (1.0 + 1.0e-9))) begin
           if (!outside_band)
             assertion($sformatf("band %0d at %0.4f V asks %0.1f MHz, outside %0.1f to %0.1f MHz", code, v,
                                 f / 1.0e6, lowest[code] / 1.0e6, highest[code] / 1.0e6), $realtime);
