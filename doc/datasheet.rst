@@ -85,7 +85,10 @@ so. The jitter estimate is not built yet.
 
 Unless a table says otherwise, its figures come from CI's run (``.ci/run`` in a clean clone with
 an empty HOME, 2026-12-21), which ran every bench below through ``signoff run`` at each corner
-and reference.
+and reference. The oscillator, divider and monitor tables come from the day's earlier clean-clone
+run, before the logic and the model were added. The latest run repeated their rows within 0.2 %
+(the README has its figures). The pump and closed-loop tables come from the latest run, and the
+model's table from runs of bench blocks under signoff sim that the latest run repeated exactly.
 
 Oscillator and divider
 ----------------------
