@@ -70,8 +70,10 @@ printed at its end). Its benches took, in CPU seconds: blocks 279 to 319 a corne
 378 for each end of the control window at tt and ss, loop 552 to 729 a point, pfdcp 32 to 46 a
 run (eleven runs with the mismatch samples), logic 52, and osc 16 to 19 a corner. The faults took
 250 s (bench blocks at tt for the fault on R1), 48 s (bench logic) and 38 s (bench osc at three
-corners). Both configurations end SIGNOFF OPEN, with only the items of `signoff/pending` failing.
-The ff figure of the drift row comes from an earlier clean-clone run of the same day that still
+corners). A second clean-clone run of the final release the same evening gave the same figures to the
+digit in 26.4 minutes and 141.3 CPU minutes, every bench 20 to 30 % slower on a busier host, so
+CI's 150 CPU minutes hold with little margin. Both configurations end SIGNOFF OPEN, with only the
+items of `signoff/pending` failing. The ff figure of the drift row comes from an earlier clean-clone run of the same day that still
 held the row at ff, which took 36 minutes and 155 CPU minutes, so the row now holds at tt and ss
 in CI.
 
