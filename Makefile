@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop loop-full blocks logic crossings clean
+.PHONY: all netlists check loop loop-full blocks logic crossings clean layout
 
 all: netlists
 
@@ -58,3 +58,10 @@ crossings: netlists
 	mkdir -p build/crossings
 	python3 benches/crossings.py commands build/crossings | xargs -d '\n' -n 1 -P $(CROSSING_JOBS) sh -c || true
 	python3 benches/crossings.py summary build/crossings > build/crossings/summary.txt; status=$$?; cat build/crossings/summary.txt; exit $$status
+
+# Magic draws the oscillator from its script into build/layout
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/pll_vco.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pll_vco.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/pll_vco.gds || { tail -20 build/layout/magic.log; echo "Magic wrote no build/layout/pll_vco.gds"; exit 1; }

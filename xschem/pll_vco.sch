@@ -391,10 +391,6 @@ C {lab_pin.sym} 20 330 0 1 {name=l77 lab=n1}
 C {lab_pin.sym} 20 390 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 20 360 0 1 {name=l79 lab=VSS}
 T {x6.4 of MND, 2x min L for flicker} 110 355 0 0 0.2 0.2 {}
-C {capa.sym} 500 120 0 0 {name=Cw1 m=1 value=24f device="wire load"}
-C {lab_pin.sym} 500 90 0 0 {name=l80 lab=r1}
-C {lab_pin.sym} 500 150 0 0 {name=l81 lab=VSS}
-T {r1 route, bank strap, MIM bottom plates} 610 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 560 0 0 {name=C10 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 530 0 0 {name=l82 lab=r1}
 C {lab_pin.sym} 0 590 0 0 {name=l83 lab=b10}
@@ -564,10 +560,6 @@ C {lab_pin.sym} 2020 330 0 1 {name=l119 lab=n2}
 C {lab_pin.sym} 2020 390 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 2020 360 0 1 {name=l121 lab=VSS}
 T {x6.4 of MND, 2x min L for flicker} 2110 355 0 0 0.2 0.2 {}
-C {capa.sym} 2500 120 0 0 {name=Cw2 m=1 value=24f device="wire load"}
-C {lab_pin.sym} 2500 90 0 0 {name=l122 lab=r2}
-C {lab_pin.sym} 2500 150 0 0 {name=l123 lab=VSS}
-T {r2 route, bank strap, MIM bottom plates} 2610 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 560 0 0 {name=C20 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 530 0 0 {name=l124 lab=r2}
 C {lab_pin.sym} 2000 590 0 0 {name=l125 lab=b20}
@@ -737,10 +729,6 @@ C {lab_pin.sym} 4020 330 0 1 {name=l161 lab=n3}
 C {lab_pin.sym} 4020 390 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 4020 360 0 1 {name=l163 lab=VSS}
 T {x6.4 of MND, 2x min L for flicker} 4110 355 0 0 0.2 0.2 {}
-C {capa.sym} 4500 120 0 0 {name=Cw3 m=1 value=30f device="wire load"}
-C {lab_pin.sym} 4500 90 0 0 {name=l164 lab=r3}
-C {lab_pin.sym} 4500 150 0 0 {name=l165 lab=VSS}
-T {r3 return route, restorer tap, MIM plates} 4610 115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 560 0 0 {name=C30 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4000 530 0 0 {name=l166 lab=r3}
 C {lab_pin.sym} 4000 590 0 0 {name=l167 lab=b30}
