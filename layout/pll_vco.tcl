@@ -734,7 +734,7 @@ set xs3 [strip MNI3 3]
 hwire metal2 $xs3 172.3 $RETURN
 vwire metal4 170.5 $R(vco_en) $ENABLE 0.5
 via 3 170.5 $R(vco_en)
-foreach {net x1 x2} {x1 172.9 178.3  x2 179.0 181.5  xm 172.5 176.4  vco_en 170.2 176.0  ck 181.8 183.0} {
+foreach {net x1 x2} {x1 172.9 178.3  x2 179.0 181.5  xm 172.5 176.4  vco_en 170.2 176.0  ck 181.8 183.6} {
     hwire metal3 $x1 $x2 $R($net) 0.5
 }
 hwire metal1 169.7 184.0 $RESTVSS 0.5
@@ -770,9 +770,9 @@ foreach {name layer x y} [list \
     band1 metal3 61.9 [lindex $BUS 1] \
     band2 metal3 61.9 [lindex $BUS 2] \
     band3 metal3 61.9 [lindex $BUS 3] \
-    vco_en metal3 1.0 $T(vco_en) \
+    vco_en metal3 5.0 $T(vco_en) \
     ibias metal3 1.0 $T(ibias) \
-    ck metal3 182.6 $R(ck) \
+    ck metal3 183.3 $R(ck) \
     VDDA metal1 1.0 $VDDY \
     VSS metal1 1.0 $BIASVSS] {
     mark $name $layer $x $y 1

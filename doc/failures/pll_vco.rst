@@ -296,3 +296,30 @@ of the steps. Both codes turn bits off in their change, so a plate that charges 
 level is the likely source, through a hold resistor that is higher in the cold or a follower with
 less headroom at 1.71 V. Neither has been checked yet. The run of the 1.25 V end stopped at this
 crossing, because code 0's cycle held 20.50 steps, which the bench refuses.
+
+Layout rules met while drawing the oscillator
+---------------------------------------------
+
+The first pass of ``layout/pll_vco.tcl`` over the stages gave 642 errors in Magic's full rules, and
+the first pass over the bias and the restorer 62, all of them of the kinds below. None are left
+after the fixes. LVS matched at the first attempt.
+
+The kit's MOS generator puts a metal1 pad on every gate contact, and a pad left alone is under
+metal1's minimum area (0.083 um2). The starving devices now have their gate bars on both sides,
+and a one-finger device's unused pad is grown outward, away from its diffusion, since growing it
+inward brings it within 0.14 um of the source and drain strips.
+
+A MIM's bottom-plate end (metal3, with the via3 column that the generator always draws) must stay
+1.34 um from the next capacitor's capm. With the bank's strips 1.6 um apart the ends of C12 and C11
+sat 0.84 um from their neighbours. Each strip in the lower row now starts 1.34 um after the end
+of the one before.
+
+Two res_xhigh_po cells side by side need 0.48 um from one body's implant to the other's guard
+ring, so their centres must be at least 1.94 um apart. The MSB's hold resistor first sat 1.75 um
+from the folded LSB resistor, and now sits 2.05 um from it.
+
+On the one-finger devices at L = 0.15 um the source and drain strips are 0.44 um apart, too close
+for two square via1 pads at the same height (0.12 um of metal1 and metal2 between them). Those
+vias are now drawn long along the strip, 0.26 um across. The metal3 tracks were first 0.4 um
+wide under 0.5 um via pads, which left notches narrower than 0.3 um between neighbouring pads,
+so every track is now 0.5 um wide.
