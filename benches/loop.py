@@ -43,6 +43,7 @@ CURVE_OFFSETS = [-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
 # body, so the plain body has none either. The copy leaves out the mismatch terms as well. The fit
 # compares the two models at its own corner before it uses the plain one.
 XHIGH = "sky130_fd_pr__res_xhigh_po"
+XHIGH_MODEL = re.compile(rf"(?i){XHIGH}(?:_(\d+p\d+))?")
 XHIGH_LINEAR = """.subckt res_xhigh_po_linear r0 r1 sub mult=1 w=1 l=1
 .param leff = {l-0.0592}
 + weff = {w-0.056+2*sw_polycd}
@@ -247,13 +248,21 @@ def linear_oscillator(netlist):
     sizes, lines = set(), []
     for line in body[0].split("\n"):
         fields = line.split()
-        if not line.startswith("*") and XHIGH in (field.lower() for field in fields):
+        models = [field for field in fields if XHIGH_MODEL.fullmatch(field)]
+        if not line.startswith("*") and models:
             values = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            # Magic extracts the kit's fixed-width wrappers, which carry l alone
+            width = XHIGH_MODEL.fullmatch(models[0])[1]
+            if width:
+                if "w" in values:
+                    raise BenchError(f"a width on the fixed-width resistor {line.strip()!r}")
+                values["w"] = width.replace("p", ".")
+                line += f" w={values['w']}"
             try:
                 sizes.add((float(values["w"]), float(values["l"])))
             except (KeyError, ValueError):
                 raise BenchError(f"no numeric w and l on {line.strip()!r}") from None
-            line = re.sub(rf"(?i)\b{XHIGH}\b", "res_xhigh_po_linear", line)
+            line = line.replace(models[0], "res_xhigh_po_linear")
         lines.append(line)
     if not sizes:
         return "", []

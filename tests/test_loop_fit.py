@@ -28,9 +28,10 @@ XRV VSS vs VSS sky130_fd_pr__res_high_po w=1 l=19 mult=1 m=1
 
 def test_every_xhigh_resistor_of_the_oscillator_is_plain():
     ahead, sizes = linear_oscillator(NETLIST)
-    assert sizes == [(0.35, 2.88), (0.35, 54.3)]
+    assert sizes == [(0.35, 2.0), (0.35, 2.88), (0.35, 54.3)]
     assert "XRH10 h10 b10 VSS res_xhigh_po_linear w=0.35 l=54.3 mult=1 m=1" in " ".join(ahead.split())
     assert "XRHT hg ht VSS res_xhigh_po_linear w=0.35 l=2.88" in ahead
+    assert "XRHX hx ht VSS res_xhigh_po_linear l=2 w=0.35" in ahead
     assert ahead.endswith(XHIGH_LINEAR)
 
 
@@ -38,10 +39,16 @@ def test_other_cells_comments_and_other_models_are_left_alone():
     ahead, _ = linear_oscillator(NETLIST)
     assert "pll_bias" not in ahead
     assert "* XRH99 h99 b99 VSS sky130_fd_pr__res_xhigh_po w=1 l=1" in ahead
-    assert "sky130_fd_pr__res_xhigh_po_0p35 l=2" in ahead
     assert "sky130_fd_pr__res_high_po w=1 l=19" in ahead
     assert ahead.startswith(".subckt pll_vco vctrl ck VDDA VSS")
     assert ".ends pll_vco" in ahead
+
+
+def test_extracted_wrappers_take_their_width_from_the_name():
+    netlist = ".subckt pll_vco a b\nX4 a b VSS sky130_fd_pr__res_xhigh_po_0p69 l=3\n.ends\n"
+    ahead, sizes = linear_oscillator(netlist)
+    assert sizes == [(0.69, 3.0)]
+    assert "X4 a b VSS res_xhigh_po_linear l=3 w=0.69" in ahead
 
 
 def test_oscillator_without_xhigh_resistors_needs_no_copy():
@@ -54,6 +61,8 @@ def test_oscillator_without_xhigh_resistors_needs_no_copy():
     ".subckt pll_bias a b\n.ends\n",
     ".subckt pll_vco a b\nXR1 a b VSS sky130_fd_pr__res_xhigh_po l=2\n.ends\n",
     ".subckt pll_vco a b\nXR1 a b VSS sky130_fd_pr__res_xhigh_po w={wr} l=2\n.ends\n",
+    ".subckt pll_vco a b\nXR1 a b VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=2\n.ends\n",
+    ".subckt pll_vco a b\nXR1 a b VSS sky130_fd_pr__res_xhigh_po_0p35\n.ends\n",
 ])
 def test_netlist_that_cannot_be_copied_stops_the_fit(netlist):
     with pytest.raises(BenchError):
