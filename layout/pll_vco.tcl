@@ -181,8 +181,9 @@ set VDDY 41.96
 set VSSY 32.66
 set PBIAS 38.68
 set NBIAS 35.775
-set LINK 36.85
+set LINK 37.2
 set RETURN 37.55
+set OVER 44.0
 set ENABLE 42.8
 set SWITCHY 20.15
 set SWVSS 14.0
@@ -357,18 +358,24 @@ proc stage {k xg} {
 
 foreach k {1 2 3} xg $XG { stage $k $xg }
 
-# ring links: r1 and r2 forward on metal3, r3 back on metal2
+# ring links: r1 and r2 forward on metal3, r3 back on metal4
+# The links run narrow in the middle of the channel, clear of the bias lines, and the return goes
+# over the PMOS rail instead of beside them. In the channel it coupled 5 fF onto r1 and r2.
 foreach k {1 2} {
     set xs [strip MNI$k 3]
     set xn [lindex $XG $k]
     via 3 $xs $LINK
-    hwire metal3 $xs $xn $LINK 0.5
+    hwire metal3 $xs $xn $LINK
     stack $xn $LINK 1 3
 }
 set xs3 [strip MNI3 3]
+set x1 [lindex $XG 0]
+vwire metal4 $xs3 40.7 [expr {$OVER + 0.15}] 0.6
+hwire metal4 $x1 $xs3 $OVER
+stack $x1 $OVER 2 4
+vwire metal2 $x1 [expr {$D(MPI1,ytop) - 0.13}] $OVER
+via 1 $x1 $D(MPI1,ytop)
 stack $xs3 $RETURN 2 4
-hwire metal2 [lindex $XG 0] [expr {$xs3 + 0.2}] $RETURN
-via 1 [lindex $XG 0] $RETURN
 
 # rails and lines across the stages
 set LEFT 0.5
@@ -555,11 +562,13 @@ gatebar MNV top
 gatebar MNV bottom
 m1run [lindex $D(MNV,top) end] $D(MNV,ytop) $T(vctrl)
 
-# RV, a 1 um res_high_po drawn here since the kit's generator has no such width
+# RV, a 1 um res_high_po drawn here since the kit's generator has no such width. Its top contact
+# stays under MNV's source strap, and its body reaches down by its length less 0.16 um.
 set xr 24.0
-set yr -5.0
-rect ppolyres [expr {$xr - 0.5}] $yr [expr {$xr + 0.5}] [expr {$yr + 18.84}]
-foreach {y1 y2} [list [expr {$yr - 2.16}] $yr [expr {$yr + 18.84}] [expr {$yr + 21.0}]] {
+set rvbody 8.84
+set yr [expr {13.84 - $rvbody}]
+rect ppolyres [expr {$xr - 0.5}] $yr [expr {$xr + 0.5}] [expr {$yr + $rvbody}]
+foreach {y1 y2} [list [expr {$yr - 2.16}] $yr [expr {$yr + $rvbody}] [expr {$yr + $rvbody + 2.16}]] {
     rect xpolycontact [expr {$xr - 0.5}] $y1 [expr {$xr + 0.5}] $y2
     rect metal1 [expr {$xr - 0.45}] [expr {$y1 + 0.025}] [expr {$xr + 0.45}] [expr {$y2 - 0.025}]
     rect viali [expr {$xr - 0.42}] [expr {$y1 + 0.085}] [expr {$xr + 0.42}] [expr {$y2 - 0.085}]
