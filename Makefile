@@ -65,3 +65,6 @@ layout:
 	rm -f build/layout/pll_vco.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pll_vco.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/pll_vco.gds || { tail -20 build/layout/magic.log; echo "Magic wrote no build/layout/pll_vco.gds"; exit 1; }
+	rm -f build/layout/pll_vco.pex.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pll_vco_pex.tcl < /dev/null > build/layout/pex.log 2>&1 || { tail -20 build/layout/pex.log; exit 1; }
+	@grep -q '^\.subckt pll_vco ' build/layout/pll_vco.pex.spice 2>/dev/null || { tail -20 build/layout/pex.log; echo "Magic wrote no pll_vco in build/layout/pll_vco.pex.spice"; exit 1; }
