@@ -323,3 +323,61 @@ for two square via1 pads at the same height (0.12 um of metal1 and metal2 betwee
 vias are now drawn long along the strip, 0.26 um across. The metal3 tracks were first 0.4 um
 wide under 0.5 um via pads, which left notches narrower than 0.3 um between neighbouring pads,
 so every track is now 0.5 um wide.
+
+Drawn top band short in the cold
+--------------------------------
+
+The first extraction of the drawn oscillator put 46.1, 46.3 and 53.6 fF of wiring on r1, r2 and
+r3, against the 24 to 30 fF of the floorplan's estimate, and code 0 at 1.25 V read 858.8 MHz at
+ss, −40 °C and 1.71 V (``signoff sim signoff/vco.toml osc --corner ss_125C_1v71 --at temp=-40 --at
+vdd=1.71``, 2026-12-21, extracted), short of range_high_drawn.
+
+We first split the loss with scratch decks on the extracted netlist at that crossing, taking out
+one group of coupling capacitors at a time (code 0, 1.25 V, 852.8 MHz with all of them in place):
+
+==========================================================  ==========  ======
+Left out                                                    MHz         Change
+==========================================================  ==========  ======
+Ring node to the bank's bottom plates (17 fF a node)        854.5       +0.2 %
+Ring node to its own stage's p and n nodes                  921.9       +8.1 %
+Ring node to VSS and VDDA                                   950.5       +11.5 %
+Ring node to pbias and nbias                                888.6       +4.2 %
+Ring nodes to each other                                    903.7       +6.0 %
+Bottom plates to VSS (17 fF a bank)                         981.6       +15.1 %
+Every capacitor on the ring nodes                           1185.7      +39 %
+==========================================================  ==========  ======
+
+The coupling to the bottom plates costs almost nothing, because it sits in parallel with the MIMs
+themselves. The bottom plates' own capacitance to the substrate does cost, since with every switch
+off it reaches the ring node in series with a much larger MIM. Most of what remains is in the
+stage's interleaved source and drain strips, the plates' area and edges and the hold drops, which
+a tidier drawing moves little.
+
+The return of r3 ran on metal2 in the channel 0.3 um beside the metal3 links of r1 and r2, and the
+links ran 0.575 um from nbias. The return now goes over the PMOS rail on metal4 and comes down to
+stage 1's gates on metal2, and the links are 0.3 um wide in the middle of the channel. That took
+r1 and r2 to 44.4 and 44.7 fF and r3 to 51.3 fF (its return is now all over the substrate), and code
+0 rose by only 2.2 % (871.7 MHz in the same scratch deck).
+
+The rest came from the V-to-I. RV went from 19 to 9 squares, which raises the ring's current at
+1.25 V and leaves the bottom of each band, set by the floor current, nearly where it was. The
+osc figures below are from the drawn oscillator with both changes (``signoff sim signoff/vco.toml
+osc``, 2026-12-21, extracted):
+
+===================  ==========  ===============  ==============
+Condition            f_high_mhz  band0_span_pct   vco_top_mhz
+===================  ==========  ===============  ==============
+ss, −40 °C, 1.71 V   1120.3      116.7            1343.1
+ss_125C_1v71         1406.3      60.2             1537.3
+tt_027C_1v80         1708.7      69.0             1980.2
+ff_n40C_1v89         2082.3      77.0             2589.2
+===================  ==========  ===============  ==============
+
+Band 0 now spans more than twice its bottom in the cold, so the gain there is high.
+At ff, 125 °C and 1.71 V (``signoff sim signoff/pll.toml blocks --corner ff_n40C_1v89 --at
+temp=125 --at vdd=1.71``, 2026-12-21, extracted oscillator) the lowest band reads 353.2 MHz at
+0.45 V, the least overlap is 38.2 %, and the divider counts by 16 up to 3961 MHz, 79.9 % over the
+top of 2202 MHz. The gain at the lock points is 372 and 710 MHz/V at 31.25 and 62.5 MHz, though,
+and the loop's bandwidth comes to 3.17 and 3.33 MHz, over the 3.0 MHz of bandwidth_high. The gain
+has to come down again, through a pump step chosen for it or a V-to-I whose gain is spent at the
+top of the window only. This is not fixed yet.
