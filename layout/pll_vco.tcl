@@ -565,7 +565,7 @@ m1run [lindex $D(MNV,top) end] $D(MNV,ytop) $T(vctrl)
 # RV, a 1 um res_high_po drawn here since the kit's generator has no such width. Its top contact
 # stays under MNV's source strap, and its body reaches down by its length less 0.16 um.
 set xr 24.0
-set rvbody 8.84
+set rvbody 18.84
 set yr [expr {13.84 - $rvbody}]
 rect ppolyres [expr {$xr - 0.5}] $yr [expr {$xr + 0.5}] [expr {$yr + $rvbody}]
 foreach {y1 y2} [list [expr {$yr - 2.16}] $yr [expr {$yr + $rvbody}] [expr {$yr + $rvbody + 2.16}]] {

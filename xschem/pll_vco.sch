@@ -248,14 +248,14 @@ C {lab_pin.sym} 1520 -540 0 1 {name=l48 lab=VSS}
 T {wide so it conducts from 0.45 V} 1610 -545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 -420 0 0 {name=RV
 W=1
-L=9
+L=19
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1520 -450 0 0 {name=l49 lab=vs}
 C {lab_pin.sym} 1520 -390 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 1500 -420 0 0 {name=l51 lab=VSS}
-T {degeneration, sets the control gain, short so the drawn top band reaches 1 GHz cold at ss} 1630 -425 0 0 0.2 0.2 {}
+T {degeneration, sets the control gain} 1630 -425 0 0 0.2 0.2 {}
 T {NMOS starving bias} 2260 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -900 0 0 {name=MPN
 L=0.35
