@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop loop-full blocks logic crossings clean layout
+.PHONY: all netlists check loop loop-full blocks logic crossings clean layout tuning plots
 
 all: netlists
 
@@ -68,3 +68,16 @@ layout:
 	rm -f build/layout/pll_vco.pex.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pll_vco_pex.tcl < /dev/null > build/layout/pex.log 2>&1 || { tail -20 build/layout/pex.log; exit 1; }
 	@grep -q '^\.subckt pll_vco ' build/layout/pll_vco.pex.spice 2>/dev/null || { tail -20 build/layout/pex.log; echo "Magic wrote no pll_vco in build/layout/pll_vco.pex.spice"; exit 1; }
+
+# Bench blocks at each corner on the extracted oscillator and on its schematic, for the tuning plot
+# and the datasheet's comparison (about 30 CPU minutes, three runs at a time)
+TUNING_CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
+tuning: netlists layout
+	printf '%s\n' $(TUNING_CORNERS) | xargs -P 3 -I{} signoff sim signoff/pll.toml blocks --corner {} --out build/signoff/tuning_extracted_{}
+	printf '%s\n' $(TUNING_CORNERS) | xargs -P 3 -I{} signoff sim signoff/pll.toml blocks --corner {} --schematic --out build/signoff/tuning_schematic_{}
+
+# The committed plots, from the layout and from the runs of make tuning
+plots: layout
+	python3 -m pip install --quiet --disable-pip-version-check -r doc/plots/requirements.txt
+	$(PYTHON_EXE) doc/plots/layout.py
+	python3 doc/plots/tuning.py $(wildcard build/signoff/tuning_*)

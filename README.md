@@ -86,16 +86,20 @@ make loop                                              # the whole transistor lo
 make loop-full CORNER=ss_125C_1v71 FREF=62.5e6         # the same with the monitor running, any corner
 make crossings                                         # block benches at the crossings of the corners
 make blocks                                            # bench blocks at tt
+make layout                                            # the oscillator's layout and its extraction, in build/layout
+make tuning                                            # bench blocks at each corner, extracted and schematic
+make plots                                             # the layout and tuning plots in doc/, from make tuning's runs
 ```
 
 The whole loop takes about an hour of CPU a point and prints its progress, in simulated time
 against the run's end, while it runs. `make crossings` takes a few CPU hours and four cores.
 
-CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs `make check`, and then
-`signoff run` on every configuration in `signoff/`. It prints each bench's CPU seconds, its wall
+CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs `make check` and
+`make layout`, and then `signoff run` on every configuration in `signoff/`. It prints each bench's CPU seconds, its wall
 time, and the CPU time of everything it ran.
 
-The project needs these tools on the machine: ngspice, xschem, Icarus Verilog (iverilog, vvp),
+The project needs these tools on the machine: ngspice, xschem, Magic, Netgen, KLayout (and the
+klayout Python module under `$PYTHON_EXE` for the layout plot), Icarus Verilog (iverilog, vvp),
 Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command, which runs the benches at the corners and holds each figure
 to the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off. While rows
 are open, the last line is SIGNOFF OPEN.
@@ -105,6 +109,7 @@ are open, the last line is SIGNOFF OPEN.
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one block to a schematic, edited as schematics |
+| `layout/` | The oscillator's layout, a Magic script (`pll_vco.tcl`), and its extraction with the fingers merged (`pll_vco_pex.tcl`) |
 | `spice/pll_core.spice` | Analog top with wire loads between blocks and supply decoupling |
 | `spice/behavioural/` | The settling run's phase integrator, and the stand-ins used to close the first loop |
 | `benches/pll_bench.py` | The benches blocks, drift, loop, pfdcp and osc, and the crossings' temperature case |
@@ -117,3 +122,4 @@ are open, the last line is SIGNOFF OPEN.
 | `signoff/` | Sign-off configurations (`pll.toml`, `vco.toml`), the locked rows and the open items |
 | `doc/` | Datasheet, design review, the logic, the model and the loop's dynamics, crossings, floorplan and design notes (`doc/failures/`) |
 | `tests/cases/` | Inputs the tests write themselves: the typical parameter file from bench blocks, the faults' patches |
+| `doc/plots/` | Generators of the committed plots (`doc/*.png`) and of the datasheet's table of extracted against schematic band ends |
