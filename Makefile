@@ -69,12 +69,19 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pll_vco_pex.tcl < /dev/null > build/layout/pex.log 2>&1 || { tail -20 build/layout/pex.log; exit 1; }
 	@grep -q '^\.subckt pll_vco ' build/layout/pll_vco.pex.spice 2>/dev/null || { tail -20 build/layout/pex.log; echo "Magic wrote no pll_vco in build/layout/pll_vco.pex.spice"; exit 1; }
 
-# Bench blocks at each corner on the extracted oscillator and on its schematic, for the tuning plot
-# and the datasheet's comparison (about 30 CPU minutes, three runs at a time)
+# Bench blocks at each corner and bench drift at the corners of its row, on the extracted
+# oscillator and on its schematic, for the tuning plot and the datasheet's comparison (about an
+# hour of CPU, four runs at a time)
 TUNING_CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
+DRIFT_CORNERS := tt_027C_1v80 ss_125C_1v71
 tuning: netlists layout
-	printf '%s\n' $(TUNING_CORNERS) | xargs -P 3 -I{} signoff sim signoff/pll.toml blocks --corner {} --out build/signoff/tuning_extracted_{}
-	printf '%s\n' $(TUNING_CORNERS) | xargs -P 3 -I{} signoff sim signoff/pll.toml blocks --corner {} --schematic --out build/signoff/tuning_schematic_{}
+	{ for corner in $(TUNING_CORNERS); do \
+	    echo "blocks --corner $$corner --out build/signoff/tuning_extracted_$$corner"; \
+	    echo "blocks --corner $$corner --schematic --out build/signoff/tuning_schematic_$$corner"; done; \
+	  for corner in $(DRIFT_CORNERS); do for end in 0.45 1.25; do \
+	    echo "drift --corner $$corner --at window_end=$$end --out build/signoff/tuning_drift_extracted_$${corner}_$$end"; \
+	    echo "drift --corner $$corner --at window_end=$$end --schematic --out build/signoff/tuning_drift_schematic_$${corner}_$$end"; \
+	  done; done; } | xargs -P 4 -I{} sh -c 'signoff sim signoff/pll.toml {}'
 
 # The committed plots, from the layout and from the runs of make tuning
 plots: layout

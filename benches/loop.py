@@ -18,7 +18,8 @@ import pump
 from common import (LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
                     ERRORS, BenchError, Setup, first_regular_edge, logic, reference_delay, ring_enable, simulate,
                     supplies)
-from oscillator import CK_INPUT, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off, oscillator_sweep
+from oscillator import (CK_INPUT, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off, check_linear_xhigh, linear_oscillator,
+                        oscillator_sweep)
 
 INTEGRATOR = ROOT / "spice" / "behavioural" / "phase_integrator.spice"
 SEQUENCER = ROOT / "rtl" / "pll_seq.sv"
@@ -36,29 +37,6 @@ DRIFT_STEP_MAX = 61e-12
 DRIFT_TIMES_NS = [0, 2, 5, 10, 15, 20, 30, 40, 60, 80, 100, 130, 160, 200, 250, 300, 400, 600, 800, 1000, 1300,
                   1600, 2000]
 CURVE_OFFSETS = [-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
-# The PDK gives xhigh_po a voltage coefficient through v(), which makes each one a behavioural
-# source, and the oscillator's 15 of them took over half of a drift run's CPU. The drift runs
-# take them as plain resistors of the value that ngspice gives the PDK's model at zero bias. That
-# value has no temperature coefficient, because ngspice drops the model's on the behavioural
-# body, so the plain body has none either. The copy leaves out the mismatch terms as well. The fit
-# compares the two models at its own corner before it uses the plain one.
-XHIGH = "sky130_fd_pr__res_xhigh_po"
-XHIGH_MODEL = re.compile(rf"(?i){XHIGH}(?:_(\d+p\d+))?")
-XHIGH_LINEAR = """.subckt res_xhigh_po_linear r0 r1 sub mult=1 w=1 l=1
-.param leff = {l-0.0592}
-+ weff = {w-0.056+2*sw_polycd}
-+ rhead = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)*sw_poly_head_res}
-+ rbody = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}
-rend1 r0 t1 reshead r = {rhead}
-rend2 t2 r1 reshead r = {rhead}
-xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5
-xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5
-rbody t1 t2 r = {rbody}
-.model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
-.ends"""
-# ends of a resistor in the comparison, as the bank's hold resistors sit
-XHIGH_CHECK_V = (1.0, 0.9)
-XHIGH_TOLERANCE = 5e-3
 # code before the band change: the bits that change were on before, or off before
 PLATE_STATES = {"bits_on_before": 15, "bits_off_before": 0}
 
@@ -236,65 +214,6 @@ def held_plates(waves, pairs, start, stop):
 def drift_step(target):
     steps = math.ceil(1 / (target * DRIFT_STEP_MAX) - 0.5) + 0.5
     return 1 / (steps * target)
-
-
-def linear_oscillator(netlist):
-    """pll_vco from netlist text with its xhigh_po resistors plain, for the deck ahead of the netlist,
-    and the (w, l) of those resistors; no text and no sizes when it has none."""
-    text = netlist.replace("\n+", " ")
-    body = re.search(r"(?ims)^\.subckt\s+pll_vco\b.*?^\.ends\b[^\n]*", text)
-    if not body:
-        raise BenchError("no pll_vco in the netlist")
-    sizes, lines = set(), []
-    for line in body[0].split("\n"):
-        fields = line.split()
-        models = [field for field in fields if XHIGH_MODEL.fullmatch(field)]
-        if not line.startswith("*") and models:
-            values = dict(field.lower().split("=", 1) for field in fields if "=" in field)
-            # Magic extracts the kit's fixed-width wrappers, which carry l alone
-            width = XHIGH_MODEL.fullmatch(models[0])[1]
-            if width:
-                if "w" in values:
-                    raise BenchError(f"a width on the fixed-width resistor {line.strip()!r}")
-                values["w"] = width.replace("p", ".")
-                line += f" w={values['w']}"
-            try:
-                sizes.add((float(values["w"]), float(values["l"])))
-            except (KeyError, ValueError):
-                raise BenchError(f"no numeric w and l on {line.strip()!r}") from None
-            line = line.replace(models[0], "res_xhigh_po_linear")
-        lines.append(line)
-    if not sizes:
-        return "", []
-    return "\n".join(lines) + "\n" + XHIGH_LINEAR, sorted(sizes)
-
-
-def resistor_mismatch(pdk, plain):
-    """Largest relative difference of the plain resistors' currents from the PDK's."""
-    pdk, plain = np.asarray(pdk, float), np.asarray(plain, float)
-    if pdk.size == 0 or pdk.shape != plain.shape or not np.all(np.isfinite(pdk) & np.isfinite(plain)) \
-            or np.any(pdk == 0):
-        raise BenchError(f"resistor currents to compare are {pdk!r} and {plain!r}")
-    return float(np.max(np.abs(plain / pdk - 1)))
-
-
-def check_linear_xhigh(setup, ahead, sizes):
-    """Fail unless every plain xhigh_po of the oscillator carries the PDK model's current within tolerance."""
-    high, low = XHIGH_CHECK_V
-    lines = [f"vhigh high 0 {high}", f"vlow low 0 {low}", "vss VSS 0 0"]
-    for index, (w, l) in enumerate(sizes):
-        for model, name in ((XHIGH, "pdk"), ("res_xhigh_po_linear", "plain")):
-            lines += [f"v{name}{index} high {name}{index} 0",
-                      f"x{name}{index} {name}{index} low VSS {model} w={w:g} l={l:g} mult=1 m=1"]
-    signals = [f"i(v{name}{index})" for index in range(len(sizes)) for name in ("pdk", "plain")]
-    waves = simulate(setup, "xhigh_check", "\n".join(lines), signals, stop=1e-9, step=0.1e-9, ahead=ahead)
-    pdk = [waves[f"i(vpdk{index})"][-1] for index in range(len(sizes))]
-    plain = [waves[f"i(vplain{index})"][-1] for index in range(len(sizes))]
-    worst = resistor_mismatch(pdk, plain)
-    if worst > XHIGH_TOLERANCE:
-        raise BenchError(f"the plain xhigh_po resistors differ from the PDK's by up to {worst * 100:.2f} %, "
-                         f"more than {XHIGH_TOLERANCE * 100:g} %")
-    print(f"info: plain xhigh_po resistors within {worst * 100:.3f} % of the PDK's", file=sys.stderr)
 
 
 def drift_run(setup, target, code, before, vctrl, pairs, label, ahead=""):

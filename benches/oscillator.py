@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -11,6 +12,29 @@ from common import (CLOCK_DRIVER, N, RING_START, SAMPLER_LOAD, VMID, WARMUP_NS, 
                     simulate, supplies)
 from drift import cycles_per_feedback, drift_ppm, window_frequencies
 
+# The PDK gives xhigh_po a voltage coefficient through v(), which makes each one a behavioural
+# source, and the oscillator's 15 of them took over half of a drift run's CPU. The drift traces
+# (bench drift and the loop's fit) take them as plain resistors of the value that ngspice gives the PDK's model at zero bias. That
+# value has no temperature coefficient, because ngspice drops the model's on the behavioural
+# body, so the plain body has none either. The copy leaves out the mismatch terms as well. The fit
+# compares the two models at its own corner before it uses the plain one.
+XHIGH = "sky130_fd_pr__res_xhigh_po"
+XHIGH_MODEL = re.compile(rf"(?i){XHIGH}(?:_(\d+p\d+))?")
+XHIGH_LINEAR = """.subckt res_xhigh_po_linear r0 r1 sub mult=1 w=1 l=1
+.param leff = {l-0.0592}
++ weff = {w-0.056+2*sw_polycd}
++ rhead = {188.2/(weff-0.0672*max(0.69-w,0)+1.41)*sw_poly_head_res}
++ rbody = {sw_sky130_fd_pr__res_xhigh_po_rs*leff/(weff-0.0672*max(0.69-w,0))}
+rend1 r0 t1 reshead r = {rhead}
+rend2 t2 r1 reshead r = {rhead}
+xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5
+xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l+2.08} m = 0.5
+rbody t1 t2 r = {rbody}
+.model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
+.ends"""
+# ends of a resistor in the comparison, as the bank's hold resistors sit
+XHIGH_CHECK_V = (1.0, 0.9)
+XHIGH_TOLERANCE = 5e-3
 SETTLE_NS = 6.0
 # A bit that turns off leaves its plate to charge to the hold level through its resistor (up to
 # 13 ns at ss for the LSB's 400 kOhm, 5 to 7 ns for the others), so the first point after such a
@@ -371,7 +395,66 @@ def cut_steps(times, start, stop, step):
     return int(np.count_nonzero(np.diff(inside) < 0.5 * step))
 
 
-def drift_trace(setup, before, code, volts, frequency, limit=DRIFT_STEP_MAX):
+def linear_oscillator(netlist):
+    """pll_vco from netlist text with its xhigh_po resistors plain, for the deck ahead of the netlist,
+    and the (w, l) of those resistors; no text and no sizes when it has none."""
+    text = netlist.replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+pll_vco\b.*?^\.ends\b[^\n]*", text)
+    if not body:
+        raise BenchError("no pll_vco in the netlist")
+    sizes, lines = set(), []
+    for line in body[0].split("\n"):
+        fields = line.split()
+        models = [field for field in fields if XHIGH_MODEL.fullmatch(field)]
+        if not line.startswith("*") and models:
+            values = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            # Magic extracts the kit's fixed-width wrappers, which carry l alone
+            width = XHIGH_MODEL.fullmatch(models[0])[1]
+            if width:
+                if "w" in values:
+                    raise BenchError(f"a width on the fixed-width resistor {line.strip()!r}")
+                values["w"] = width.replace("p", ".")
+                line += f" w={values['w']}"
+            try:
+                sizes.add((float(values["w"]), float(values["l"])))
+            except (KeyError, ValueError):
+                raise BenchError(f"no numeric w and l on {line.strip()!r}") from None
+            line = line.replace(models[0], "res_xhigh_po_linear")
+        lines.append(line)
+    if not sizes:
+        return "", []
+    return "\n".join(lines) + "\n" + XHIGH_LINEAR, sorted(sizes)
+
+
+def resistor_mismatch(pdk, plain):
+    """Largest relative difference of the plain resistors' currents from the PDK's."""
+    pdk, plain = np.asarray(pdk, float), np.asarray(plain, float)
+    if pdk.size == 0 or pdk.shape != plain.shape or not np.all(np.isfinite(pdk) & np.isfinite(plain)) \
+            or np.any(pdk == 0):
+        raise BenchError(f"resistor currents to compare are {pdk!r} and {plain!r}")
+    return float(np.max(np.abs(plain / pdk - 1)))
+
+
+def check_linear_xhigh(setup, ahead, sizes):
+    """Fail unless every plain xhigh_po of the oscillator carries the PDK model's current within tolerance."""
+    high, low = XHIGH_CHECK_V
+    lines = [f"vhigh high 0 {high}", f"vlow low 0 {low}", "vss VSS 0 0"]
+    for index, (w, l) in enumerate(sizes):
+        for model, name in ((XHIGH, "pdk"), ("res_xhigh_po_linear", "plain")):
+            lines += [f"v{name}{index} high {name}{index} 0",
+                      f"x{name}{index} {name}{index} low VSS {model} w={w:g} l={l:g} mult=1 m=1"]
+    signals = [f"i(v{name}{index})" for index in range(len(sizes)) for name in ("pdk", "plain")]
+    waves = simulate(setup, "xhigh_check", "\n".join(lines), signals, stop=1e-9, step=0.1e-9, ahead=ahead)
+    pdk = [waves[f"i(vpdk{index})"][-1] for index in range(len(sizes))]
+    plain = [waves[f"i(vplain{index})"][-1] for index in range(len(sizes))]
+    worst = resistor_mismatch(pdk, plain)
+    if worst > XHIGH_TOLERANCE:
+        raise BenchError(f"the plain xhigh_po resistors differ from the PDK's by up to {worst * 100:.2f} %, "
+                         f"more than {XHIGH_TOLERANCE * 100:g} %")
+    print(f"info: plain xhigh_po resistors within {worst * 100:.3f} % of the PDK's", file=sys.stderr)
+
+
+def drift_trace(setup, before, code, volts, frequency, limit=DRIFT_STEP_MAX, ahead=""):
     """Spread of the ring's frequency from 50 ns to 2 us after the band changes from before to code,
     and whether ngspice cut the trace's steps."""
     change = RING_START + (WARMUP_NS + (PLATE_SETTLE_NS if bits_off(15, before) else 0.0)) * 1e-9
@@ -382,7 +465,7 @@ def drift_trace(setup, before, code, volts, frequency, limit=DRIFT_STEP_MAX):
     body.append(".option trtol=1000")
     name = f"drift_{code}_{volts:.2f}" + ("" if limit == DRIFT_STEP_MAX else "_short")
     step = drift_step(frequency, limit)
-    waves = simulate(setup, name, "\n".join(body), ["v(xvco.r1)"], stop=last + 1e-9, step=step)
+    waves = simulate(setup, name, "\n".join(body), ["v(xvco.r1)"], stop=last + 1e-9, step=step, ahead=ahead)
     cut = cut_steps(waves["time"], change + 1e-9, last, step)
     if cut:
         print(f"info: {name}: ngspice cut {cut} steps", file=sys.stderr)
@@ -416,12 +499,15 @@ def drift_figures(setup, speed, ends):
     # code 7 at 0.45 V by 243 ppm against 5 ppm with 40 ps. Such a trace runs again with half the
     # limit, and so do the traces after it.
     figures, limit = {}, DRIFT_STEP_MAX
+    ahead, sizes = linear_oscillator(setup.netlist.read_text())
+    if sizes:
+        check_linear_xhigh(setup, ahead, sizes)
     for volts in ends:
         for before, code in DRIFT_CHANGES:
-            spread, cut = drift_trace(setup, before, code, volts, speed[(code, volts)], limit)
+            spread, cut = drift_trace(setup, before, code, volts, speed[(code, volts)], limit, ahead)
             if cut:
                 limit = DRIFT_STEP_MAX / 2
-                spread, cut = drift_trace(setup, before, code, volts, speed[(code, volts)], limit)
+                spread, cut = drift_trace(setup, before, code, volts, speed[(code, volts)], limit, ahead)
             if cut:
                 raise BenchError(f"ngspice cut {cut} steps of code {code} at {volts} V under steps of {limit * 1e12:.0f} ps at most")
             figures[f"vco_drift_code{code}_{volts:.2f}".replace(".", "v") + "_ppm"] = spread

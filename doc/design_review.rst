@@ -35,17 +35,26 @@ Findings on the plan
      - Range missed
      - Heaviest band loads a stage 4.3 times the lightest; steps of 5 to 22 %, bands at least
        35 % wide, range near 5.8.
-     - Rows ``range_low``, ``range_high``, ``band_overlap`` at every corner (bench blocks).
-       Exists on the schematic. ``make crossings`` runs the block benches at the crossings of
-       the corners; at ss, −40 °C and 1.71 V the top band reaches 1062 MHz (listed as open,
-       ``crossings``).
+     - Rows ``range_low``, ``range_high``, ``band_overlap`` at every corner (bench blocks), now
+       on the drawn oscillator. Exists. On the extracted netlist the lowest band reads 237.2,
+       191.2 and 290.9 MHz at 0.45 V and the highest 1438.1, 1208.5 and 1720.7 MHz at 1.25 V at
+       tt, ss and ff, with at least 17.6 % of overlap (``signoff sim`` of bench blocks at each
+       corner, 2026-12-21). Closed at the corners. ``make crossings`` runs the block benches at
+       the crossings, and at ss, −40 °C and 1.71 V the drawn top band reaches only 879 MHz
+       (open, ``crossings``).
    * - 3
      - A schematic target of 1.3 GHz at ss assumed the good end of the extraction factor. At
        0.45 the drawn ring would run near 585 MHz.
      - Range missed on the layout
      - Wire loads from a floorplan of the bank on every ring node; the schematic must reach
        1.15 GHz at ss and 435 MHz at ff.
-     - Bench blocks on the schematic now. The layout and ``signoff/vco.toml`` are not built yet.
+     - Bench osc on the drawn oscillator, row ``range_high_drawn`` of ``signoff/vco.toml``:
+       1438.2, 1208.7 and 1720.4 MHz at tt, ss and ff (extracted, ``signoff sim``, 2026-12-21).
+       The drawn ring runs at 0.83 to 0.86 of the schematic with the estimated loads at the top
+       of the range and 0.96 to 1.00 at the bottom, and at about 0.60 of the bare schematic at
+       the top. The estimate missed about half of the ring nodes' wire, mostly the bank's plate
+       lanes and couplings it did not count (``doc/vco_floorplan.rst``). Closed at the corners;
+       the crossing ss, −40 °C, 1.71 V stays open (finding 2).
    * - 4
      - The loop was sized for a 1.3 MHz crossover, but the row reads the closed-loop -3 dB
        bandwidth, about 1.5 times higher. One pump step high at ss gave 3.1 to 3.7 MHz and 49.9°.
@@ -316,4 +325,4 @@ and the plan revised after it was read again by working cases through the change
      - range_high, range_high_drawn
      - The narrowest res_xhigh_po near 400 kΩ for the LSB, gated at its mid-supply end by a
        minimum switch that opens while its bit is on.
-     - Bench blocks range rows and bench osc. With the holds, code 0 reaches 1450.6 MHz at 1.25 V at ss, and 1380.9 MHz with the hold resistors, switches and follower taken out (the oscillator sweep run by hand, 2026-12-21, schematic).
+     - Bench blocks range rows and bench osc. With the holds, code 0 reaches 1450.6 MHz at 1.25 V at ss, and 1380.9 MHz with the hold resistors, switches and follower taken out (the oscillator sweep run by hand, 2026-12-21, schematic). Drawn, the oscillator with its holds meets ``range_high_drawn`` with 1208.7 MHz at ss (extracted, 2026-12-21). The held plates still settle: bench drift reads at most 29.5 ppm at tt and 113.4 ppm at ss on the extracted oscillator (row ``band_drift``, 300 ppm). Closed.

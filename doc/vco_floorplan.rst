@@ -83,6 +83,38 @@ meets its gating PMOS at the bottom of the strip, where the ``vhold`` rail runs 
 columns. The follower that drives ``vhold`` and its replica sit beside the bias and V-to-I devices.
 None of this adds to Cw1 to Cw3.
 
-Extracted rings in this process usually run at 0.45 to 0.8 of the bare schematic. With these
-loads in place the schematic should land much closer to the drawn oscillator, and the two will be
-compared once the layout exists.
+Extracted rings in this process usually run at 0.45 to 0.8 of the bare schematic. The loads above
+were meant to bring the schematic close to the drawn oscillator.
+
+The drawn oscillator against the estimate
+-----------------------------------------
+
+``layout/pll_vco.tcl`` follows this floorplan (``doc/pll_vco_layout.png``), and the schematic lost
+Cw1 to Cw3 when it was drawn, since LVS compares devices only. Magic's extraction (capacitance
+only, ``make layout``) puts 44.4, 44.7 and 51.3 fF on r1, r2 and r3, about twice the 24, 24 and
+30 fF of the estimate. The extracted netlist gives the split below for r1 (r2 is the same).
+
+==========================================  =======  ======================================
+Part of node r1                             fF       Against the estimate
+==========================================  =======  ======================================
+Its own plates b10 to b13 (edges of the     16.9     Not estimated. It sits in parallel
+MIM top plate and the plate lanes)                   with the MIMs and costs almost nothing
+Its own stage's starved node p1             6.1      Not estimated (interleaved strips)
+VSS and VDDA                                9.9      Close to the strap and route estimate
+pbias, nbias and the other ring nodes       7.7      Not estimated (coupling)
+Rest                                        3.8
+==========================================  =======  ======================================
+
+The bottom plates were the larger miss. Each bank's plates carry 16.8 fF to the substrate,
+against 7.3 fF in the estimate, because the metal3 lanes from the plates down to their switches
+add to the plates' own area. With every switch off that load reaches the ring node through the
+MIMs in series. Scratch decks on the extracted netlist at ss, −40 °C and 1.71 V put the plates'
+substrate capacitance at 15 % of band 0's speed, the ring node's coupling to the supplies at
+12 %, to its own starved nodes at 8 % and to the other ring nodes at 6 %.
+
+The estimate was right where the bank dominates. Against the schematic with the estimate
+(CI's clean-clone run before the drawing), the extracted oscillator's lowest band at 0.45 V keeps
+0.96 to 1.00 of its speed at the three corners, while the highest band at 1.25 V keeps 0.83 to
+0.86. Against the bare schematic that LVS reads, the ratio is about 0.60 at the top and 0.91 at
+the bottom. The datasheet tabulates both ends of every band (bench blocks at each corner, extracted
+and schematic, 2026-12-21).

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from common import BenchError  # noqa: E402
-from loop import XHIGH_LINEAR, linear_oscillator, resistor_mismatch  # noqa: E402
+from oscillator import XHIGH_LINEAR, linear_oscillator, resistor_mismatch  # noqa: E402
 
 NETLIST = """** sch_path: pll_vco.sch
 .subckt pll_bias bias_en VDDA VSS

@@ -381,3 +381,28 @@ top of 2202 MHz. The gain at the lock points is 372 and 710 MHz/V at 31.25 and 6
 and the loop's bandwidth comes to 3.17 and 3.33 MHz, over the 3.0 MHz of bandwidth_high. The gain
 has to come down again, through a pump step chosen for it or a V-to-I whose gain is spent at the
 top of the window only. This is not fixed yet.
+
+We therefore took RV back to 19 squares and kept the tidier ring wiring. The loop's bandwidth
+follows the oscillator's gain and the pump's current, and both rise with the bias's current at
+ff and 125 °C, where the pump's step 0 already reads 31 µA. No pump table can take the gain of
+9 squares there, since the lightest bands already use the lowest step. With 19 squares the drawn
+oscillator's band 0 reads 879.3 MHz at ss, −40 °C and 1.71 V, and 1208.7, 1438.2 and 1720.4 MHz
+at ss, tt and ff (``signoff sim signoff/vco.toml osc``, 2026-12-21, extracted), so the range
+misses 1 GHz only at that crossing. Both this and the drift between temperature extremes come
+from the same cause, a ring current that rises by about 60 % from −40 to 125 °C with the beta
+multiplier's. The fix is a bias current that holds still over temperature, which also narrows
+the pump's spread, and it is not built yet.
+
+Fingers in the extracted netlist
+--------------------------------
+
+Magic's extraction as signoff runs it writes one device for each finger, 370 in all, and bench
+blocks then spent 133 s on its light-band sweep against 41 s on the schematic. ``make layout``
+now extracts the layout itself with Magic's merging of parallel devices (``layout/pll_vco_pex.tcl``),
+which writes each finger array as one device with M, 94 in all, and the configurations simulate
+that netlist. The two netlists agree within 0.2 % on band 0 at ss (1408.9 against 1406.3 MHz
+in a scratch comparison on the same drawing, 2026-12-21), and the merged one runs bench osc in
+22 s against 85 s. The first attempt at this script switched every extraction step off and then
+capacitance and coupling back on, and its wire capacitances came out several hundred times too
+large (155 pF in all against 921 fF). We did not find which step it lacked. The script now keeps
+Magic's default steps and drops only resistance, and its total matches signoff's extraction.

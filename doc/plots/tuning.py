@@ -80,7 +80,7 @@ def collect(runs):
         with (run / "spec" / "values.csv").open() as handle:
             for row in csv.DictReader(handle):
                 if row["row"] == "band_drift":
-                    corner = row["where"].split(",")[0]
+                    corner = row["where"].split()[0]
                     key = ("drift", kind, corner)
                     found[key] = max(found.get(key, 0.0), float(row["value"]))
     return found
