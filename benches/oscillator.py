@@ -63,7 +63,8 @@ DRIFT_WINDOW_NS = 50.0
 # the edges' phase against the steps drifting slowly, and the windows beat: 199 ppm at tt, code 15,
 # 0.45 V, with 29.9 steps a cycle, and 36 ppm at ss, code 7, 0.45 V, with 35.50, where 35.62 gave
 # 12 ppm. These steps lengthen the cycle by about 2.5 % at 10.5 steps a cycle, falling with the
-# square of the steps. A trace whose fraction lands near a whole or half step stops the bench.
+# square of the steps. A trace whose fraction lands near a whole or half step runs again on steps
+# set from its own frequency, and stops the bench if it lands there again.
 DRIFT_STEPS_PER_CYCLE = 20
 DRIFT_STEP_MAX = 80e-12
 DRIFT_FRACTION = (math.sqrt(5) - 1) / 2
@@ -454,6 +455,14 @@ def check_linear_xhigh(setup, ahead, sizes):
     print(f"info: plain xhigh_po resistors within {worst * 100:.3f} % of the PDK's", file=sys.stderr)
 
 
+class Beat(BenchError):
+    """A drift trace whose cycle landed near a whole or half number of steps, with the frequency it ran at."""
+
+    def __init__(self, message, frequency):
+        super().__init__(message)
+        self.frequency = frequency
+
+
 def drift_trace(setup, before, code, volts, frequency, limit=DRIFT_STEP_MAX, ahead=""):
     """Spread of the ring's frequency from 50 ns to 2 us after the band changes from before to code,
     and whether ngspice cut the trace's steps."""
@@ -477,9 +486,19 @@ def drift_trace(setup, before, code, volts, frequency, limit=DRIFT_STEP_MAX, ahe
     print(f"info: {name}: {frequencies.mean() / 1e6:.2f} MHz under {step * 1e12:.1f} ps steps, "
           f"{1 / (frequencies.mean() * step):.2f} steps a cycle", file=sys.stderr)
     if not beat_free(fraction):
-        raise BenchError(f"{name}: the ring's cycle held {1 / (frequencies.mean() * step):.2f} steps, too close to a whole "
-                         "or half number, so its windows beat against the steps")
+        raise Beat(f"{name}: the ring's cycle held {1 / (frequencies.mean() * step):.2f} steps, too close to a whole "
+                   "or half number, so its windows beat against the steps", frequencies.mean())
     return drift_ppm(frequencies), 0
+
+
+def beat_free_trace(setup, before, code, volts, frequency, limit, ahead):
+    """A drift trace, run once more on steps set from the frequency it ran at when its cycle beat
+    against the steps. The speed sweep reads the ring under other steps, up to about 0.5 % off."""
+    try:
+        return drift_trace(setup, before, code, volts, frequency, limit, ahead)
+    except Beat as beat:
+        print(f"info: {beat}; run again on steps set from {beat.frequency / 1e6:.2f} MHz", file=sys.stderr)
+        return drift_trace(setup, before, code, volts, beat.frequency, limit, ahead)
 
 
 def drift_speeds(setup, ends):
@@ -504,10 +523,10 @@ def drift_figures(setup, speed, ends):
         check_linear_xhigh(setup, ahead, sizes)
     for volts in ends:
         for before, code in DRIFT_CHANGES:
-            spread, cut = drift_trace(setup, before, code, volts, speed[(code, volts)], limit, ahead)
+            spread, cut = beat_free_trace(setup, before, code, volts, speed[(code, volts)], limit, ahead)
             if cut:
                 limit = DRIFT_STEP_MAX / 2
-                spread, cut = drift_trace(setup, before, code, volts, speed[(code, volts)], limit, ahead)
+                spread, cut = beat_free_trace(setup, before, code, volts, speed[(code, volts)], limit, ahead)
             if cut:
                 raise BenchError(f"ngspice cut {cut} steps of code {code} at {volts} V under steps of {limit * 1e12:.0f} ps at most")
             figures[f"vco_drift_code{code}_{volts:.2f}".replace(".", "v") + "_ppm"] = spread

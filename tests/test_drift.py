@@ -255,3 +255,31 @@ def test_drift_ends_refuse_other_voltages(monkeypatch, chosen):
     monkeypatch.setenv("SIGNOFF_WINDOW_END", chosen)
     with pytest.raises(BenchError):
         oscillator.drift_ends()
+
+
+# drift trace run again after a beat
+
+def test_a_beating_trace_runs_again_at_its_own_frequency(monkeypatch):
+    import oscillator
+    calls = []
+
+    def trace(setup, before, code, volts, frequency, limit, ahead):
+        calls.append(frequency)
+        if len(calls) == 1:
+            raise oscillator.Beat("beat", 1.003e9)
+        return 12.0, 0
+
+    monkeypatch.setattr(oscillator, "drift_trace", trace)
+    assert oscillator.beat_free_trace(None, 15, 0, 0.45, 1.0e9, 80e-12, "") == (12.0, 0)
+    assert calls == [1.0e9, 1.003e9]
+
+
+def test_a_trace_that_beats_twice_stops_the_bench(monkeypatch):
+    import oscillator
+
+    def trace(setup, before, code, volts, frequency, limit, ahead):
+        raise oscillator.Beat("beat", frequency * 1.001)
+
+    monkeypatch.setattr(oscillator, "drift_trace", trace)
+    with pytest.raises(oscillator.BenchError):
+        oscillator.beat_free_trace(None, 15, 0, 0.45, 1.0e9, 80e-12, "")
