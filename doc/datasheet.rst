@@ -76,12 +76,12 @@ Results
 -------
 
 The rows of the specification are tabulated in the project README, with the run that made each
-figure. The transistor figures here come from the schematic, that is the xschem netlists with
-junction areas and estimated wire loads, simulated in ngspice by the benches of
-``benches/pll_bench.py`` as signoff runs them. None is extracted from a layout yet. The loop's
-bandwidth, margin, lock time and monitor detection come from the real-number model, whose
-parameters bench blocks measures on that schematic at the same corner, and each such figure says
-so. The jitter estimate is not built yet.
+figure. The transistor figures here come from the drawn oscillator's extracted netlist with the
+other blocks' schematics (xschem netlists with junction areas, and the analog top's wire loads
+between blocks), simulated in ngspice by the benches of ``benches/pll_bench.py`` as signoff runs
+them. The loop's bandwidth, margin, lock time and monitor detection come from the real-number
+model, whose parameters bench blocks measures at the same corner, and each such figure says so.
+The jitter estimate is not built yet.
 
 Unless a table says otherwise, its figures come from CI's run (``.ci/run`` in a clean clone with
 an empty HOME, 2026-12-21), which ran every bench below through ``signoff run`` at each corner
@@ -93,7 +93,14 @@ model's table from runs of bench blocks under signoff sim that the latest run re
 Oscillator and divider
 ----------------------
 
-.. list-table:: Bench blocks, schematic
+The oscillator is drawn (``layout/pll_vco.tcl``) and every bench that holds it simulates its
+extracted netlist: Magic's capacitance-only extraction with each finger array merged into one
+device (``layout/pll_vco_pex.tcl``, run by ``make layout``). The other blocks are still their
+schematics. The figures below come from ``signoff sim`` of bench blocks and bench drift at each
+corner on 2026-12-21 (``make tuning``, the runs that the table of band ends below was generated
+from), with the same code and netlists as CI's run.
+
+.. list-table:: Bench blocks, extracted oscillator
    :header-rows: 1
 
    * - Figure
@@ -101,125 +108,121 @@ Oscillator and divider
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Lowest band, bottom of the window (0.45 V)
-     - 242.8 MHz
-     - 198.2 MHz
-     - 291.0 MHz
+     - 237.2 MHz
+     - 191.2 MHz
+     - 290.9 MHz
    * - Highest band, top of the window (1.25 V)
-     - 1704.7 MHz
-     - 1450.1 MHz
-     - 2002.9 MHz
+     - 1438.1 MHz
+     - 1208.5 MHz
+     - 1720.7 MHz
    * - Least overlap of adjacent bands
-     - 20.0 %
-     - 15.9 %
-     - 26.3 %
+     - 21.8 %
+     - 17.6 %
+     - 26.7 %
    * - Least step between adjacent bands
-     - 5.7 %
-     - 5.9 %
-     - 5.5 %
+     - 4.9 %
+     - 5.2 %
+     - 4.5 %
    * - Span of the lightest and heaviest band over the window
-     - 42.7 %, 58.1 %
-     - 38.3 %, 53.7 %
-     - 48.5 %, 66.3 %
+     - 42.4 %, 57.2 %
+     - 38.2 %, 53.5 %
+     - 46.6 %, 64.1 %
    * - Lightest band with vctrl at the supply
-     - 1973 MHz
-     - 1594 MHz
-     - 2476 MHz
+     - 1666 MHz
+     - 1331 MHz
+     - 2120 MHz
    * - Heaviest band with vctrl at ground (ring floor)
-     - 241 MHz
-     - 193 MHz
-     - 291 MHz
+     - 236 MHz
+     - 187 MHz
+     - 290 MHz
    * - Highest input that the divider counts by 16
-     - 3.04 GHz
-     - 2.66 GHz
-     - 3.82 GHz
+     - 3.50 GHz
+     - 2.79 GHz
+     - 3.81 GHz
 
 The divider counts by 16 at the top of the lightest band with vctrl at the supply at every
-corner, with 54 to 67 % to spare. The ring floor keeps the oscillator running when a stopped
-reference pulls vctrl down. The plan asks the schematic for 1.15 GHz at ss, so that the drawn
-oscillator still reaches 1 GHz, and the schematic gives 1.45 GHz there.
+corner, with 80 to 110 % to spare. The ring floor keeps the oscillator running when a stopped
+reference pulls vctrl down. At the crossing ss, −40 °C and 1.71 V the highest band reaches only
+879.3 MHz at 1.25 V (bench osc, ``signoff sim signoff/vco.toml osc --corner ss_125C_1v71 --at
+temp=-40 --at vdd=1.71``, 2026-12-21, extracted), so the range misses 1 GHz there. It is listed
+as open, with its cause, in the crossings' notes and in ``signoff/pending``.
 
-A band switch that is off holds its MIM bottom plate at about half of VDDA through a
-res_xhigh_po, gated off while the bit is on. The ring's frequency then no longer depends on how
-it starts: the tuning sweep with the ring started by its enable and with the ring already
-running at the operating point agree within 0.1 % at every point of every corner (the sweep run
-by hand on 2026-12-21). Taking the holds out of the cell slows the top band by 4.8 to 5.9 %.
+Drawn oscillator
+----------------
 
-.. list-table:: Top band (code 0) with the holds and with them taken out, schematic (the tuning sweep run by hand, 2026-12-21)
-   :header-rows: 1
+.. image:: pll_vco_layout.png
 
-   * - Corner
-     - vctrl
-     - Held plates
-     - Holds taken out
-   * - tt_027C_1v80
-     - 1.25 V
-     - 1704.7 MHz
-     - 1617.5 MHz
-   * - ss_125C_1v71
-     - 1.25 V
-     - 1450.6 MHz
-     - 1380.9 MHz
-   * - ff_n40C_1v89
-     - 1.25 V
-     - 2001.8 MHz
-     - 1884.1 MHz
+The three stages sit side by side with their banks below them, and the bias, V-to-I and plate
+holds' follower at the left and the level restorer at the right. The drawn cell covers
+14494 µm², is clean in the kit's KLayout deck and in Magic's full rules, and matches its
+schematic in Netgen (``signoff run signoff/vco.toml``). Its extracted wiring comes to 921 fF,
+of which 44.4, 44.7 and 51.3 fF sit on the ring nodes r1, r2 and r3, about twice the floorplan's
+estimate (the floorplan note explains where).
+
+.. image:: tuning_curves.png
+
+Against the bare schematic that LVS reads, the drawn ring keeps about 0.60 of the speed of its
+lightest band and 0.91 to 0.92 of its heaviest. Against the schematic with the floorplan's wire
+estimate (CI's clean-clone run before the drawing) it keeps 0.83 to 0.86 at the top and 0.96 to
+1.00 at the bottom. The gain at lock falls with the band, so at a given frequency the drawn
+oscillator locks two bands lighter than the bare schematic, at 2 to 19 % less gain.
+
+.. include:: vco_extracted.rst
+
+The schematic's drift run at ss and 1.25 V stopped, because code 0's cycle held 20.51 steps and,
+run again on steps set from its own frequency, 20.49, both too close to a half step for the
+windows to be read (bench drift, ``make tuning``, 2026-12-21). Its ss figure covers 0.45 V only.
 
 The bench ``drift`` reads the ring's frequency in 50 ns windows from 50 ns to 2 µs after a band
-change, for the four codes that move the most plates at both ends of the window. The largest
-spread is under a third of the 300 ppm aim. The row ``band_drift`` of ``signoff/pll.toml`` holds
-that aim at tt and ss in CI; the figures below come from a clean-clone run that still held the
-row at ff, which cost 1427 CPU s there. CI's final run, with each end of the window in a run of
-its own and its own short speed sweep, read 18.1 and 12.5 ppm at tt and 70.1 and 52.4 ppm at ss
-(0.45 and 1.25 V), because each run's sweep sets slightly different steps.
+change, for the four codes that move the most plates at both ends of the window. The row
+``band_drift`` of ``signoff/pll.toml`` holds the plan's 300 ppm aim at tt and ss in CI. Its
+traces take the oscillator's hold resistors as plain resistors of the kit's zero-bias value,
+which the bench checks against the kit's model within 0.5 % before it uses them.
 
-.. list-table:: Drift after a band change, ppm (bench drift, schematic, CI's run with the drift row at all three corners, 2026-12-21)
+.. list-table:: Drift after a band change, ppm (bench drift, extracted, make tuning's runs, 2026-12-21)
    :header-rows: 1
 
    * - Code entered (from)
      - vctrl
      - tt_027C_1v80
      - ss_125C_1v71
-     - ff_n40C_1v89
    * - 0 (15)
      - 0.45 V
-     - 17.5
-     - 75.2
-     - 8.0
+     - 29.5
+     - 113.4
    * - 7 (8)
      - 0.45 V
-     - 13.0
-     - 7.9
-     - 3.9
-   * - 8 (7)
-     - 0.45 V
-     - 16.2
-     - 19.3
-     - 4.3
-   * - 15 (14)
-     - 0.45 V
-     - 7.1
-     - 4.8
-     - 3.2
-   * - 0 (15)
-     - 1.25 V
+     - 6.9
      - 9.4
-     - 52.4
-     - 3.1
+   * - 8 (7)
+     - 0.45 V
+     - 12.3
+     - 25.2
+   * - 15 (14)
+     - 0.45 V
+     - 6.9
+     - 9.2
+   * - 0 (15)
+     - 1.25 V
+     - 16.6
+     - 77.5
    * - 7 (8)
      - 1.25 V
-     - 8.0
-     - 6.2
-     - 0.9
+     - 13.1
+     - 7.6
    * - 8 (7)
      - 1.25 V
-     - 6.1
-     - 14.6
-     - 1.0
+     - 5.8
+     - 21.2
    * - 15 (14)
      - 1.25 V
-     - 6.2
-     - 5.5
-     - 4.7
+     - 1.1
+     - 5.7
+
+A band switch that is off holds its MIM bottom plate at about half of VDDA through a
+res_xhigh_po, gated off while the bit is on. On the schematic with the floorplan's wire estimate,
+taking the holds out of the cell slowed the top band by 4.8 to 5.9 % (the tuning sweep run by
+hand on 2026-12-21), and the ring's frequency no longer depended on how it started.
 
 Pump and detector
 -----------------

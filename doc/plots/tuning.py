@@ -80,9 +80,10 @@ def collect(runs):
         with (run / "spec" / "values.csv").open() as handle:
             for row in csv.DictReader(handle):
                 if row["row"] == "band_drift":
-                    corner = row["where"].split()[0]
+                    corner, *conditions = row["where"].split()
                     key = ("drift", kind, corner)
-                    found[key] = max(found.get(key, 0.0), float(row["value"]))
+                    worst, ends = found.get(key, (0.0, set()))
+                    found[key] = (max(worst, float(row["value"])), ends | set(conditions))
     return found
 
 
@@ -115,6 +116,15 @@ def plot(found):
     figure.suptitle("Bands 0 to 15, schematic dashed, extracted solid (bench blocks)", fontsize=10)
     figure.tight_layout()
     figure.savefig(PNG, dpi=80)
+
+
+def drift_cell(entry):
+    """Worst drift of the runs given, and the window ends they covered unless both."""
+    if not entry:
+        return "not run"
+    worst, conditions = entry
+    ends = sorted(condition.split("=", 1)[1] for condition in conditions if condition.startswith("window_end="))
+    return f"{worst:.1f} ppm" + ("" if len(ends) == 2 else f" ({', '.join(ends) or 'no'} V only)")
 
 
 def table(found, runs):
@@ -153,8 +163,7 @@ def table(found, runs):
                              else f"{code}, not reached")
             lines += [f"   * - {corner}", f"     - {target / 1e6:.0f} MHz", f"     - {cells[0]}", f"     - {cells[1]}"]
     for corner in CORNERS:
-        cells = [f"{found[('drift', kind, corner)]:.1f} ppm" if ("drift", kind, corner) in found else "not run"
-                 for kind in NETLISTS]
+        cells = [drift_cell(found.get(("drift", kind, corner))) for kind in NETLISTS]
         lines += [f"   * - {corner}", "     - drift, 50 ns to 2 us", f"     - {cells[0]}", f"     - {cells[1]}"]
     TABLE.write_text("\n".join(lines) + "\n")
 
