@@ -172,14 +172,22 @@ Lock detector
 -------------
 
 In TRACK the windows run back to back. Lock rises after four windows in a row with a count of
-31 to 33, and ``mon_en`` rises with it when the monitor is enabled in CTRL. Once locked, two
-windows in a row outside 30 to 34 drop lock and ``mon_en`` and set ``lol``. A count of 30 or 34 in
-lock is neither good nor bad and only breaks a run of bad windows. The lock detector keeps
-running after a loss, so lock returns by itself after four good windows unless auto restart is
-set, in which case the sequencer reruns the start-up.
+31 to 33. Once locked, two windows in a row outside 30 to 34 drop lock and ``mon_en`` and set
+``lol``. A count of 30 or 34 in lock is neither good nor bad and only breaks a run of bad windows.
+The lock detector keeps running after a loss, so lock returns by itself after four good windows
+unless auto restart is set, in which case the sequencer reruns the start-up.
 
 ``lol`` stays set until lock is regained or a start-up begins (IDLE or BIAS), so it tells a lock
 that was lost from one that has not been reached yet.
+
+``mon_en`` rises 128 reference cycles after lock (2.0 µs at 62.5 MHz, 4.1 µs at 31.25 MHz) when
+the monitor is enabled in CTRL. The counts tell us only that the frequency is right, and with a
+slow, overdamped filter the phase can still be about 1 ns off when lock rises. While that error
+settles, the reference edge passes through the edge of the monitor's sample window, where
+reference jitter flips the sample and gives false hits. The hold counter clears whenever lock is
+low, so every new lock waits again. It also runs with the monitor disabled, so setting CTRL bit 2
+after the hold has passed raises ``mon_en`` at once. Clearing the bit drops ``mon_en`` at once.
+The hold is the parameter ``MONITOR_HOLD`` of ``lock_detect``.
 
 Reference watchdog
 ------------------
@@ -195,8 +203,8 @@ fraction of that, which is far below any band.
 synchroniser, so
 lock and ``mon_en`` fall at once and ``lol`` is set at once. When the reference returns, the
 watchdog sees the word move and drops ``ref_lost``, the synchroniser releases on the second
-reference edge, and lock has to be earned again by four good windows. ``mon_flag`` is not cleared
-by the watchdog itself. It clears on the first reference edge after the reference returns,
+reference edge, and lock has to be earned again by four good windows, with ``mon_en`` 128 cycles
+after it. ``mon_flag`` is not cleared by the watchdog itself. It clears on the first reference edge after the reference returns,
 because ``mon_en`` is low by then.
 
 Monitor filter
@@ -246,7 +254,7 @@ write clears the count).
    * -
      -
      - 2
-     - monitor enable
+     - monitor enable (``mon_en`` rises 128 cycles after lock)
      - 1
      - read, write
    * -

@@ -16,6 +16,15 @@ task automatic check_band(input int band, input int unsigned mask, input real fr
         $sformatf("band %0d holds %s inside the window (bands %s do)", band, mhz(16.0 * frequency), band_list(mask)));
 endtask
 
+// mon_en rises once, exactly MONITOR_HOLD reference cycles after lock
+task automatic check_monitor_hold();
+  real cycles = (mon_en_rise_at - lock_rise_at) * ref_hz / 1.0e12;
+  check(mon_en_rises == 1 && cycles > MONITOR_HOLD - 0.5 && cycles < MONITOR_HOLD + 0.5, (mon_en_rises > 0)
+        ? $sformatf("mon_en rises %s, first %.2f reference cycles after lock (hold %0d)",
+                    choose(mon_en_rises == 1, "once", $sformatf("%0d times", mon_en_rises)), cycles, MONITOR_HOLD)
+        : $sformatf("mon_en rises %0d reference cycles after lock", MONITOR_HOLD));
+endtask
+
 // lock from reset at a reference in range
 task automatic scenario_lock();
   bit locked;
@@ -32,6 +41,7 @@ task automatic scenario_lock();
   check(lol_rises == 0, "lol never rises");
   check(lock && lock_falls == 0, "lock holds for 10 us");
   check(`PLL_CTRL.mon_en, "mon_en follows lock");
+  check_monitor_hold();
 endtask
 
 // Only the band at one end of the bank reaches the target, and only near the window's end, so the

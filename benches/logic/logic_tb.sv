@@ -16,6 +16,7 @@ module logic_tb;
                  CTRL_BAND_OVERRIDE = 4, CTRL_PUMP_OVERRIDE = 5;
   localparam logic [7:0] CTRL_RESET = 8'h05, BAND_RESET = 8'h00, MONCFG_RESET = {6'd16, 2'd1};
   localparam int STATUS_LOCK = 0, STATUS_LOL = 1, STATUS_FLAG = 2, STATUS_FAIL = 3;
+  localparam int MONITOR_HOLD = 128;
 
   localparam real US = 1.0e6;
 
@@ -107,7 +108,7 @@ module logic_tb;
   int lock_rises = 0, lock_falls = 0, lol_rises = 0, flag_rises = 0, fail_rises = 0;
   int mon_en_rises = 0, mon_en_falls = 0;
   realtime lock_rise_at = 0, lock_fall_at = 0, lol_rise_at = 0, flag_rise_at = 0, fail_rise_at = 0;
-  realtime mon_en_fall_at = 0;
+  realtime mon_en_rise_at = 0, mon_en_fall_at = 0;
   int both_high = 0;
   int recount_high = 0, recount_low = 0;
   longint div_edges = 0, div_at_last_ref = 0, div_at_lock_fall = 0, div_at_mon_en_fall = 0;
@@ -142,7 +143,10 @@ module logic_tb;
     fail_rises++;
     if (fail_rises == 1) fail_rise_at = $realtime;
   end
-  always @(posedge `PLL_CTRL.mon_en) mon_en_rises++;
+  always @(posedge `PLL_CTRL.mon_en) begin
+    mon_en_rises++;
+    if (mon_en_rises == 1) mon_en_rise_at = $realtime;
+  end
   always @(negedge `PLL_CTRL.mon_en) begin
     mon_en_falls++;
     if (mon_en_falls == 1) begin
@@ -255,9 +259,10 @@ module logic_tb;
     if (!locked) note("the checks that need lock are not run");
   endtask
 
-  // lock settles, then the monitor runs past its ignored cycles
+  // Lock settles, and the monitor starts and runs past its ignored cycles. The monitor's hold is
+  // 4.1 us at 31.25 MHz, so the wait covers it with 1.8 us to spare.
   task automatic settle_in_lock();
-    wait_us(3.0);
+    wait_us(6.0);
   endtask
 
   task automatic read_result(output int band, output int icp);

@@ -29,3 +29,30 @@ of 1 µs, which leaves the window open longer than the measured 181 ns does.
 The divided-clock side is now held in reset while vco_en is low, through its own reset
 synchroniser. The logic bench passes every case with it (``failures = 0`` on the tt parameter
 file of bench blocks, 2026-12-21).
+
+False monitor flag while the phase settled after lock
+-----------------------------------------------------
+
+``make crossings`` raised one flag with four hits in the model's quiet run at 62.5 MHz at the
+crossing ff_n40C_1v89_high_rc (run ``build/crossings/blocks_ff_high_rc``, the model on bench
+blocks' parameters from the schematic with the extracted oscillator, 15 ps rms reference jitter,
+seed 20261221). A traced rerun of that run showed the cause. The recount with ``preset_hi`` leaves
+C1 about 0.1 V past its final value, and with this crossing's high R and C the loop is overdamped,
+with a real pole near 0.92 µs. The counting detector raised lock 8.06 µs after reset release with
+the phase error still about −1.0 ns, and ``mon_en`` rose on the same cycle. Over the next
+microsecond the reference edge moved back through the late edge of the monitor's sample window
+(354.5 ps), where the jitter flipped the sample and gave two hits within 16 cycles. Every corner
+and the other crossing lock with at most 80 ps of phase error, so only this one showed it. The
+same would happen on transistors, because it is the logic's sequence acting on the real filter.
+
+``mon_en`` now rises 128 reference cycles after lock, through a counter in ``lock_detect`` that
+clears while lock is low. A hold of 64 cycles was not enough in the traced rerun. With the hold,
+the model's runs of ``benches/model_runs.py`` on that run's parameter file give 0 flags and
+0 hits at both 31.25 and 62.5 MHz (seed 20261221), and also at 62.5 MHz with seeds 1 and 2. The
+worst detection time there stays 0.144 µs, and the lock times are unchanged (12.94 µs worst).
+Bench blocks at tt (run ``build/signoff/hold_blocks_tt_027C_1v80``, schematic with the extracted
+oscillator) gives the same lock time (12.87 µs) and detection time (0.144 µs) as the logic
+before the change. The logic bench's lock cases now check that ``mon_en`` rises exactly 128 cycles
+after lock, and the settling waits of bench logic and bench blocks were raised to 6 µs to cover
+the hold at 31.25 MHz (4.1 µs). Bench logic passes every case (run ``build/signoff/hold_logic``,
+``failures = 0``).

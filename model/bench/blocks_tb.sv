@@ -6,7 +6,7 @@ module blocks_tb;
   real fref_hz = 62.5e6;
   real jitter_ps = 0.0;
   real quiet_us = 200.0;
-  real settle_us = 2.0;
+  real settle_us = 6.0;
   real limit_us = 100.0;
   real detect_limit_us = 20.0;
   real error = 0.03;
@@ -83,8 +83,9 @@ module blocks_tb;
     $display("lock_vctrl = %0.5f", vctrl);
   endtask
 
-  // From lock with the monitor past its ignored cycles, the pump is held and the oscillator pulled
-  // off together, and the time to mon_flag is taken.
+  // From lock with the monitor past its hold and its ignored cycles, the pump is held and the
+  // oscillator pulled off together, and the time to mon_flag is taken. The hold is 128 reference
+  // cycles after lock, 4.1 us at 31.25 MHz, so settle_us must stay above that.
   task automatic detect(input real pull);
     realtime start;
     string label;
