@@ -247,6 +247,10 @@ def runs(benches):
     for bench in benches:
         if bench == "temperature":
             found += [(f"temperature_{name}", f"{CONFIG} temperature {options}") for name, options in TEMPERATURE_CORNERS]
+        elif bench == "drift":
+            # one run for each end of the control window, as the row band_drift runs them
+            found += [(f"drift_{name}_{end}", f"{config} drift {options} --at window_end={end}")
+                      for name, config, options in CROSSINGS for end in WINDOW_ENDS]
         else:
             found += [(f"{bench}_{name}", f"{config} {bench} {options}") for name, config, options in CROSSINGS]
     # the mismatch samples stay in CI's runs
@@ -272,6 +276,13 @@ FIGURES = {
         ("mon_margin_late_ps_62", "min", 150, "plan"),
         ("mon_margin_early_ps_31", "min", 150, "plan"),
         ("mon_margin_late_ps_31", "min", 150, "plan"),
+        ("bw_min_mhz", "min", 0.6, "row bandwidth_low"),
+        ("bw_max_mhz", "max", 3.0, "row bandwidth_high"),
+        ("pm_min_deg", "min", 50, "row phase_margin"),
+        ("lock_time_us", "max", 40, "row lock_time"),
+        ("mon_detect_us", "max", 2, "row monitor_detect"),
+        ("mon_false_flags", "max", 0, "row monitor_quiet_model"),
+        ("model_assertions", "max", 0, "model's guards"),
         ("bench_cpu_s", "info", None, ""),
     ],
     "drift": [
@@ -294,6 +305,7 @@ FIGURES = {
 }
 OPTIONAL = {f"temp_{target}_{chosen}_vctrl_v" for target in (500, 1000) for chosen in ("cold_to_hot", "hot_to_cold")}
 DIVIDER_TOLERANCE = 0.1
+WINDOW_ENDS = ("0.45", "1.25")
 
 
 def read_figures(text):

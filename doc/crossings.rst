@@ -61,9 +61,12 @@ crossings. The mismatch samples of ``pfdcp`` are left to CI (``--samples 0``).
 Results
 -------
 
-Every figure below is from the schematic, with ``pll_vco`` holding its off plates and
-``pll_cp`` on standard-threshold NMOS. All but the column "ss_cold, longer counts" come from make
-crossings, 2026-12-21. Rows are the specification's, the other bounds are the plan's aims.
+Every figure below is from the drawn oscillator's extracted netlist with the other blocks'
+schematics (make crossings, 2026-12-21). Rows are the specification's, the other bounds are the
+plan's aims. The column ff_high_rc is from bench blocks run there again after the lock detector
+began to hold mon_en for 128 cycles after lock (``signoff sim crossings/pll_crossings.toml blocks
+--corner ff_n40C_1v89_high_rc``, the same day); make crossings' own run there, before that
+change, raised one monitor flag in the model's quiet run at 62.5 MHz (see below).
 
 .. list-table::
    :header-rows: 1
@@ -71,122 +74,107 @@ crossings, 2026-12-21. Rows are the specification's, the other bounds are the pl
    * - Figure
      - Bound
      - ss_cold
-     - ss_cold, longer counts
      - ff_hot
      - ss_low_rc
      - ff_high_rc
    * - Lowest band at 0.45 V (range_low)
      - ≤ 500 MHz
      - not measured
-     - 127 MHz
-     - 352 MHz
-     - 273 MHz
-     - 169 MHz
+     - 350 MHz
+     - 263 MHz
+     - 171 MHz
    * - Highest band at 1.25 V (range_high)
      - ≥ 1000 MHz
-     - not measured
-     - 1062 MHz
-     - 2075 MHz
-     - 1600 MHz
-     - 1622 MHz
+     - 879 MHz (missed, bench osc)
+     - 1776 MHz
+     - 1339 MHz
+     - 1399 MHz
    * - Least overlap of adjacent bands (band_overlap)
      - ≥ 8 %
      - not measured
-     - 35.4 %
-     - 20.0 %
-     - 22.7 %
-     - 24.6 %
+     - 20.1 %
+     - 24.5 %
+     - 24.3 %
    * - Divider count at the oscillator's top
      - 16
      - not measured
      - 16
      - 16
      - 16
-     - 16
    * - Divider headroom over that top
      - > 0
      - not measured
-     - 65 %
-     - 65 %
-     - 55 %
-     - 80 %
+     - 94 %
+     - 94 %
+     - 110 %
    * - Ring floor, heaviest band at 0 V
      - > 0
      - not measured
-     - 127 MHz
-     - 341 MHz
-     - 266 MHz
-     - 169 MHz
-   * - Worst drift after a band change, 50 ns to 2 µs
+     - 340 MHz
+     - 257 MHz
+     - 171 MHz
+   * - Worst drift after a band change, 50 ns to 2 µs, 0.45 / 1.25 V
      - ≤ 300 ppm
-     - not measured
-     - 1264 ppm (missed)
-     - 14 ppm
-     - 52 ppm
-     - 90 ppm
+     - 3284 / 1514 ppm (missed)
+     - 14 / 4 ppm
+     - 20 / 8 ppm
+     - 127 / 52 ppm
    * - Pump dump node against vctrl
      - ≤ 10 mV
      - not measured
-     - 6.4 mV
      - 7.2 mV
      - 7.6 mV
      - 4.4 mV
-   * - Monitor margin at 62.5 MHz, early / late
+   * - Monitor margin at 62.5 MHz, late / early
      - ≥ 150 ps
      - not measured
-     - 299 / 303 ps
-     - 395 / 353 ps
-     - 397 / 352 ps
-     - 398 / 355 ps
-   * - Monitor margin at 31.25 MHz, early / late
+     - 353 / 395 ps
+     - 352 / 397 ps
+     - 355 / 398 ps
+   * - Monitor margin at 31.25 MHz, late / early
      - ≥ 150 ps
      - not measured
-     - 799 / 699 ps
-     - 901 / 804 ps
-     - 901 / 797 ps
-     - 898 / 804 ps
+     - 803 / 897 ps
+     - 799 / 904 ps
+     - 803 / 899 ps
+   * - Monitor flags in 200 µs of lock, model (monitor_quiet_model)
+     - 0
+     - not measured
+     - 0
+     - 0
+     - 0
    * - Static phase error (static_phase_error)
      - ≤ 150 ps
      - 9.7 ps
-     -
-     - 28.5 ps
-     - 24.5 ps
-     - 16.4 ps
-   * - CPU of the blocks run
-     -
-     - 85 s (stopped)
-     - 1104 s
-     - 1485 s
-     - 1313 s
-     - 1824 s
+     - 27.6 ps
+     - 23.8 ps
+     - 16.2 ps
 
-Each pfdcp run took 32 to 41 s of CPU. At ff_hot, ss_low_rc and ff_high_rc every block works and
-meets every row and aim.
+Bench blocks took 333 to 414 CPU s a run, bench drift 294 to 552 s an end of the window and
+bench pfdcp 39 to 54 s. The summary table that make crossings printed for this run could not read
+the drift runs, which then held both ends of the window in one run, so the figures above were
+read from the runs' own logs. make crossings now runs each end of the window on its own. At ff_hot, ss_low_rc and ff_high_rc every block works and meets every
+row and aim.
 
-The bench ``blocks`` first stopped at ss_cold in its sweep of the heavy bands, which counted 15 ns
-a point: code 15 there runs at 127 MHz at 0.45 V (7.9 ns a cycle), so a window could hold two
-rising edges, and the bench fails rather than guess. The column "ss_cold, longer counts" comes
-from a copy of the bench run by hand on the same day with 30 ns a point. The sweeps now count for
-the bands' own speed, and the monitor's sweeps start one step further in, so the bench runs at
-ss_cold. Run there alone afterwards (``signoff sim signoff/pll.toml blocks --corner ss_125C_1v71
---at temp=-40 --at vdd=1.71``, 2026-12-21, schematic, 286 s of CPU), it gave the same oscillator
-figures as the longer counts (127.2 and 1060.2 MHz, overlap 35.5 %, divider by 16 up to
-2097 MHz, 67 % over the top), a dump offset of 6.4 mV, and monitor margins late / early of
-302 / 299 ps at 62.5 MHz and 700 / 798 ps at 31.25 MHz.
+At ss_cold the drawn oscillator is too slow. Its highest band reaches 879.3 MHz at 1.25 V (bench
+osc of ``signoff/vco.toml`` with ``--at temp=-40 --at vdd=1.71``, 2026-12-21, extracted), against
+1060 MHz on the schematic with the floorplan's wire estimate, so no band reaches 1 GHz there. The
+model's search in bench blocks then finds no band for 1 GHz at 62.5 MHz and the bench stops with
+"no lock within 100 µs", which is the logic raising cal_fail as it should. Shortening RV to 9
+squares met the range there (1120.3 MHz) but raised the loop's bandwidth at ff_hot over its
+limit, so it was taken back (the oscillator's failure notes give both attempts). The drift after
+a band change also reads 3284 ppm for code 0 at 0.45 V and 1514 ppm at 1.25 V at ss_cold, with
+code 8 at 685 and 365 ppm, against 4 to 127 ppm at the corners and the other crossings. Its cause is still not found.
+The plates' hold switches carry about 4 µA at 50 mV there (a scratch operating point at ss,
+−40 °C), so they do not starve the plates. Both ss_cold results are listed as open.
 
-Two results at ss_cold need attention. The highest band reaches 1060 MHz, which meets
-range_high by only 6 % and falls short of the 1.15 GHz that the plan asks of the schematic at ss
-to leave room for the layout, so ss cold and not ss hot is the oscillator's slowest case. The
-drift after a band change read 1264 ppm at code 0 and 0.45 V (704 ppm at 1.25 V, 289 ppm at
-code 8) in the hand run, against the 300 ppm aim that every other crossing meets. Those traces
-ran with the first drift rule of 40 ps steps and half a step to a cycle, which can beat against
-the cycle. The bench ``drift``, whose steps avoid that, was then run at ss_cold for the 0.45 V end
-(``--at window_end=0.45``, 2026-12-21, schematic, 391 s of CPU) and read 1285 ppm for code 0,
-293 ppm for code 8, 55 ppm for code 7 and 6 ppm for code 15. The slow settling in the cold is
-therefore real, and its cause (the hold resistors, the follower or the plates' junctions in the
-cold) is not found yet. Its run of the 1.25 V end stopped, because code 0's cycle there held
-20.50 steps, which the bench refuses as a beat. The bench ``drift`` now belongs to
-``make crossings`` as well.
+At ff_high_rc the first run raised one monitor flag at 62.5 MHz in the model's 200 µs of lock.
+Its search recounts with the preset at the window's top, C1 charges about 0.1 V past its final
+value, and with this crossing's high R and C the loop's slowest pole has a time constant near
+0.9 µs. The counting lock detector raised lock with the phase still about 1 ns off, the monitor
+started on the same cycle, and the reference edge then crept back through the edge of the
+monitor's window, where the jitter flipped the sample twice. The lock detector now raises mon_en
+128 reference cycles after lock, and the run after that change gives no flag and no hit.
 
 Temperature case
 ----------------
@@ -204,7 +192,7 @@ reports the intended temperature for every deck.
 Every band reached its target at the temperature it was chosen at, so the search never fails
 there. At the other temperature most of them miss:
 
-.. list-table:: Temperature case, schematic (make crossings, 2026-12-21). The first figure is the control voltage that the band needs at the other temperature, the second how far the band stays from its target at the nearer end of the window.
+.. list-table:: Temperature case, drawn oscillator extracted (make crossings, 2026-12-21). The first figure is the control voltage that the band needs at the other temperature, the second how far the band stays from its target at the nearer end of the window.
    :header-rows: 1
 
    * - Corner
@@ -214,45 +202,49 @@ there. At the other temperature most of them miss:
      - 1000 MHz, chosen hot, run cold
      - Cases outside the window
    * - tt_027C_1v80
-     - below 0 V, 10.3 % fast
-     - 1.30 V, 3.0 % slow
-     - below 0 V, 12.0 % fast
-     - 1.45 V, 10.2 % slow
+     - below 0 V, 14.8 % fast
+     - 1.41 V, 8.7 % slow
+     - below 0 V, 15.9 % fast
+     - 1.42 V, 8.7 % slow
      - 4
    * - ss_125C_1v71
-     - below 0 V, 38.2 % fast
-     - 1.49 V, 13.2 % slow
-     - below 0 V, 4.7 % fast
-     - 1.52 V, 13.7 % slow
-     - 4
+     - below 0 V, 43.9 % fast
+     - 1.49 V, 13.4 % slow
+     - no band cold (cal_fail), 0.78 V hot
+     - 1.48 V, 11.8 % slow
+     - 3, and one cal_fail
    * - ff_n40C_1v89
-     - below 0 V, 8.1 % fast
-     - 1.30 V, 3.1 % slow
-     - below 0 V, 7.9 % fast
-     - 1.23 V, inside
-     - 3
-   * - ff at 1.71 V
-     - 0.07 V (floor), 2.8 % fast
-     - 1.28 V, 1.9 % slow
-     - below 0 V, 8.0 % fast
+     - below 0 V, 12.8 % fast
      - 1.25 V, inside
+     - below 0 V, 12.4 % fast
+     - 1.37 V, 6.0 % slow
+     - 4
+   * - ff at 1.71 V
+     - below 0 V, 5.9 % fast
+     - 1.24 V, inside
+     - below 0 V, 12.5 % fast
+     - 1.41 V, 7.9 % slow
      - 3
    * - ss_125C_1v71_low_rc
-     - below 0 V, 14.6 % fast
-     - 1.24 V, inside
-     - below 0 V, 13.9 % fast
-     - 1.32 V, 3.8 % slow
+     - below 0 V, 14.5 % fast
+     - 1.28 V, 1.9 % slow
+     - 0.58 V, inside
+     - 1.36 V, 6.0 % slow
      - 3
    * - ff_n40C_1v89_high_rc
-     - below 0 V, 23.7 % fast
-     - 1.41 V, 9.4 % slow
-     - below 0 V, 18.6 % fast
-     - 1.45 V, 10.9 % slow
+     - below 0 V, 17.5 % fast
+     - 1.47 V, 12.0 % slow
+     - below 0 V, 30.2 % fast
+     - 1.33 V, 4.2 % slow
      - 4
 
-Each run took 721 to 795 s of CPU. The cause is plain in the band table: at the same code and
-control voltage the oscillator runs much faster hot than cold. At 0.85 V code 0 gains 37 % from
-−40 to 125 °C at tt, 56 % at ss and 26 % at ff, and code 15 gains 43, 52 and 34 %. A band's
+The schematic with the floorplan's wire estimate gave 4, 4, 3, 3, 3 and 4 cases outside the
+window at the same corners (make crossings, earlier the same day), so the drawing moved single
+cases but not the picture. Each run took 720 to 932 s of CPU.
+
+The cause is plain in the band table: at the same code and control voltage the oscillator runs
+much faster hot than cold. On the drawn oscillator at 0.85 V code 0 gains 39 % from −40 to
+125 °C at tt, 58 % at ss and 26 % at ff, and code 15 gains 44, 55 and 33 %. A band's
 frequency at either end of the window lies only 17 to 35 % from its frequency at 0.85 V, and the
 chosen band can sit up to half a band step from the target, so the drift would have to stay under
 roughly 10 % for every case to pass.
