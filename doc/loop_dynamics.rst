@@ -185,3 +185,43 @@ follows the ring's gain over temperature, or less spread in the bias itself.
 With the proposed table the rows hold over a common scale of every pump current from 0.56 to 1.55
 at the three corners (band picked), and from 0.75 to 1.35 for every band. Below that range the
 bandwidth falls under 0.6 MHz, and above it the margin falls under 50°.
+
+On the drawn oscillator
+-----------------------
+
+The tables above were made on the schematic with the floorplan's wire estimate. The drawn
+oscillator is slower at the top of its range, so each frequency is reached by a band about two
+codes lighter, whose gain in Hz/V is 2 to 19 % lower. ``model/pump_table.py`` judges the logic's
+table at the 65 references on the parameter files of bench blocks, and on the extracted
+oscillator the table still holds everywhere it can lock.
+
+.. list-table:: The logic's pump table over 31.25 to 62.5 MHz, model (python3 -m model.pump_table on the parameter files of make tuning and make crossings, 2026-12-21, extracted oscillator)
+   :header-rows: 1
+
+   * - Parameter file
+     - Band picked
+     - Every band that reaches the target
+   * - tt_027C_1v80
+     - 0.95 to 1.58 MHz, 60.7°
+     - 0.80 to 1.70 MHz, 59.9°
+   * - ss_125C_1v71
+     - 1.08 to 1.72 MHz, 59.1°
+     - 1.05 to 1.78 MHz, 58.8°
+   * - ff_n40C_1v89
+     - 1.04 to 1.54 MHz, 59.0°
+     - 0.72 to 1.99 MHz, 54.8°
+   * - ff, 125 °C, 1.71 V
+     - 1.64 to 2.30 MHz, 58.9°
+     - 1.61 to 2.37 MHz, 58.3°
+   * - ss_125C_1v71_low_rc
+     - 1.60 to 2.36 MHz, 58.3°
+     - 1.51 to 2.36 MHz, 58.2°
+   * - ff_n40C_1v89_high_rc
+     - 0.80 to 1.53 MHz, 61.0°
+     - 0.61 to 1.58 MHz, 60.2°
+
+At ss, −40 °C and 1.71 V no band reaches the top of the range, so the table is not judged there
+(the crossings' notes). The lowest figure, 0.61 MHz for a band one off the search's pick at
+ff_high_rc, is the one that sits close to the row's 0.6 MHz. A shorter RV would have raised every
+gain by up to 1.9 times and taken ff at 125 °C to 3.33 MHz, which no table could take back, since
+the lightest bands already use the lowest step.
