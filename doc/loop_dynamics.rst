@@ -222,6 +222,6 @@ oscillator the table still holds everywhere it can lock.
 
 At ss, −40 °C and 1.71 V no band reaches the top of the range, so the table is not judged there
 (the crossings' notes). The lowest figure, 0.61 MHz for a band one off the search's pick at
-ff_high_rc, is the one that sits close to the row's 0.6 MHz. A shorter RV would have raised every
-gain by up to 1.9 times and taken ff at 125 °C to 3.33 MHz, which no table could take back, since
-the lightest bands already use the lowest step.
+ff_high_rc, is the one that sits close to the row's 0.6 MHz. RV cut to 9 squares, tried for the
+cold crossing, raised the gain enough to take ff at 125 °C to 3.17 and 3.33 MHz, which no table
+could take back, since the lightest bands already use the lowest step.
