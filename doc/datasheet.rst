@@ -507,19 +507,21 @@ Crossings of the corners
 ------------------------
 
 The block benches also run at the crossings of the corners (``make crossings``, outside CI; the
-design notes on the crossings give every figure and the method). At ff with 125 °C and 1.71 V,
-and with the passives against the transistors (ss with low resistance and capacitance, ff with
-high), every block works and every row and aim holds: the lowest band reaches 169 to 352 MHz,
-the highest 1600 to 2075 MHz, the bands overlap by at least 20 %, the dump node stays within
-7.6 mV and the static phase error within 28.5 ps. At ss with −40 °C and 1.71 V the lowest band
-starts at 127 MHz and the highest reaches 1060 MHz, which meets the range row but not the plan's
-1.15 GHz for the schematic, and the drift after a band change reads 1285 ppm (code 0 at 0.45 V)
-against the 300 ppm aim. Both are open.
+design notes on the crossings give every figure and the method). On the drawn oscillator, at ff
+with 125 °C and 1.71 V and with the passives against the transistors (ss with low resistance and
+capacitance, ff with high), every block works and every row and aim holds: the lowest band
+reaches 171 to 350 MHz, the highest 1339 to 1776 MHz, the bands overlap by at least 20 %, the
+model's loop keeps 0.80 to 2.36 MHz and at least 58.3° over the reference range, the dump node
+stays within 7.6 mV and the static phase error within 27.6 ps (make crossings, 2026-12-21,
+extracted). At ff_high_rc this needed the lock detector's hold of mon_en, without which the
+model raised one false flag at 62.5 MHz. At ss with −40 °C and 1.71 V the highest band reaches
+only 879 MHz, so the range row is missed there, and the drift after a band change reads 3284 ppm
+(code 0 at 0.45 V) against the 300 ppm aim. Both are open.
 
 The band that the search picks at one temperature extreme misses its target inside the control
 window at the other in three or four of the four cases at every corner, because the oscillator
-runs 63 to 67 % faster at 125 °C than at −40 °C at ss. That is open as well, with its cause
-worked out in the crossing notes.
+runs 26 to 58 % faster at 125 °C than at −40 °C at the same code and control voltage. That is
+open as well, with its cause worked out in the crossing notes.
 
 Frequency errors that the monitor missed
 ----------------------------------------
