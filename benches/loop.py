@@ -375,7 +375,7 @@ def settling_run(setup, fref, fit, label, receiver):
     reference = reference_train(vdd, edges, receiver)
     body = core_deck(setup, fit["code"], pump_code(fit["code"]), reference, state["lock_vctrl"], state["lock_vctrl"],
                      0, (0, 0), ring=False, extra_ic="v(xcore.xvco.advance)=0")
-    ahead = f'.include "{INTEGRATOR}"\n' + integrator_parameters(fit, state, fref)
+    ahead = MONITOR_LOADS + f'\n.include "{INTEGRATOR}"\n' + integrator_parameters(fit, state, fref)
     name = f"settling_{label}"
     waves = simulate(setup, name, body, ["v(ref_clk)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.xlf.vc1)"],
                      stop=stop, step=period / SETTLE_STEPS, core=True, ahead=ahead)
@@ -418,8 +418,8 @@ def save_phase_errors(setup, runs):
 
 # Transistor run
 
-# The dry runs only time the feedback edges, so the monitor, which takes most of the device
-# evaluation, is replaced there by its input loads.
+# The settling and dry runs only time the feedback edges with the monitor gated, so the monitor,
+# which takes most of the device evaluation, is replaced there by its input loads.
 MONITOR_LOADS = """.subckt pll_mon q0 q1 q2 q3 ref_clk mon_en mon_hit mon_word0 mon_word1 mon_word2 mon_word3 VDDD VSS
 cq0 q0 VSS 2f
 cq1 q1 VSS 2f

@@ -52,6 +52,10 @@ VCTRL_EDGE = 1e-9
 LIGHT_CHAINS = ((0, 2, 6), (4, 5, 7), (1, 3))
 HEAVY_CHAINS = ((8, 10, 14), (12, 13, 15), (9, 11))
 
+# The bias block's output to the oscillator at tt, which bench osc draws from ibias in its place,
+# so that the drawn oscillator is judged alone
+IBIAS_NOMINAL = 10e-6
+
 # Drift after the band changes that move the most plates, from the code on the left. Code 15 is
 # entered from 14, as the search enters it: a change into 15 only turns bits on, and the switches
 # settle that at once, while a start from 0 would need the steps of the fastest band throughout.
@@ -135,20 +139,27 @@ def pwl(changes, edge=EDGE):
     return f"pwl({' '.join(points)})"
 
 
-def ring_deck(setup, vctrl, codes, load):
-    """Bias, oscillator and ck's load, with vctrl and the band code stepped at the given times."""
+def ring_deck(setup, vctrl, codes, load, bias="block"):
+    """Bias, oscillator and ck's load, with vctrl and the band code stepped at the given times. With
+    bias "nominal" the oscillator stands alone, its ibias drawn by a source at the bias block's
+    nominal output."""
     vdd = setup.vdd
+    if bias == "block":
+        # the pump's input, a diode to VDDA, stands as a resistor on the bias's other output,
+        # which shares no node with the oscillator's mirror but the gate line
+        source = [logic("bias_en", 1, vdd), "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
+                  "rcp ibias_cp VDDA 60k"]
+    elif bias == "nominal":
+        source = [f"iibias ibias_vco 0 dc {IBIAS_NOMINAL:g}"]
+    else:
+        raise BenchError(f"unknown bias {bias!r}")
     lines = [
         supplies(vdd),
         f"vctrl vctrl 0 {pwl(vctrl, VCTRL_EDGE)}",
         *(f"vband{bit} band{bit}_src 0 {pwl([(t, vdd * (code >> bit & 1)) for t, code in codes])}\n"
           f"rband{bit} band{bit}_src band{bit} 100" for bit in range(4)),
-        logic("bias_en", 1, vdd),
         ring_enable(vdd),
-        # the pump's input, a diode to VDDA, stands as a resistor on the bias's other output,
-        # which shares no node with the oscillator's mirror but the gate line
-        "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
-        "rcp ibias_cp VDDA 60k",
+        *source,
         "xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco",
         "cw_ck ck VSS 6f",
     ]
@@ -179,19 +190,19 @@ def sweep_schedule(points, counts, warmup=WARMUP_NS):
     return vctrl, codes, windows
 
 
-def sweep_waves(setup, name, points, counts, load, step, warmup=WARMUP_NS):
+def sweep_waves(setup, name, points, counts, load, step, warmup=WARMUP_NS, bias="block"):
     signals = ["v(ck)", "v(fb)"] if load == "divider" else ["v(ck)"]
     vctrl, codes, windows = sweep_schedule(points, counts, warmup)
-    body = ring_deck(setup, vctrl, codes, load)
+    body = ring_deck(setup, vctrl, codes, load, bias)
     waves = simulate(setup, name, "\n".join(body), signals, stop=windows[-1][2] + 1e-9, step=step)
     return waves, windows
 
 
-def oscillator_sweep(setup, name, points, load="divider", step=STEP, count=None):
+def oscillator_sweep(setup, name, points, load="divider", step=STEP, count=None, bias="block"):
     """Frequency of ck at each (code, vctrl), in one transient that steps through them; count, if
     given, is the counting time in ns of the points inside the window."""
     counts = [count if count is not None and WINDOW[0] <= volts <= WINDOW[1] else count_ns(volts) for _, volts in points]
-    waves, windows = sweep_waves(setup, name, points, counts, load, step)
+    waves, windows = sweep_waves(setup, name, points, counts, load, step, bias=bias)
     found = []
     for (code, volts), (_, start, stop) in zip(points, windows):
         frequency = measure.frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, start, stop)
@@ -556,9 +567,10 @@ def run_drift(setup):
 
 
 def run_osc(setup):
-    """The oscillator on its own with its bias and ck's load: the highest band over the window and at the supply."""
+    """The oscillator alone, at the bias block's nominal current, with ck's load: the highest band over
+    the window and at the supply."""
     points = [(0, volts) for volts in (*WINDOW, setup.vdd)]
-    sweep = oscillator_sweep(setup, "osc", points, load="input")
+    sweep = oscillator_sweep(setup, "osc", points, load="input", bias="nominal")
     inside = [frequency for _, volts, frequency, *_ in sweep if WINDOW[0] <= volts <= WINDOW[1]]
     top = [frequency for _, volts, frequency, *_ in sweep if volts > WINDOW[1]]
     return {

@@ -155,7 +155,9 @@ Drawn oscillator
 The three stages sit side by side with their banks below them, and the bias, V-to-I and plate
 holds' follower at the left and the level restorer at the right. The drawn cell covers
 14494 µm², is clean in the kit's KLayout deck and in Magic's full rules, and matches its
-schematic in Netgen (``signoff run signoff/vco.toml``). Its extracted wiring comes to 921 fF,
+schematic in Netgen (``signoff run signoff/vco.toml``). That configuration judges the row
+range_high_drawn on the drawn oscillator alone, with its ibias drawn at the bias block's nominal
+10 µA by the bench. Its extracted wiring comes to 921 fF,
 of which 44.4, 44.7 and 51.3 fF sit on the ring nodes r1, r2 and r3, about twice the floorplan's
 estimate (the floorplan note explains where).
 
@@ -389,8 +391,9 @@ Closed loop
 
 Bench loop runs the specification's two runs at each corner and reference end. The settling run
 has every block on transistors except the oscillator and divider, which are one phase integrator
-fitted at that corner to 2 µs of the chosen band after its band change (from both plate states,
-with the drift carried) and to the divider's delay. It starts from the predicted band and control
+fitted at that corner to 2 µs of the drawn oscillator's chosen band after its band change (from
+both plate states, with the drift carried) and to the divider's delay, and the monitor, which is
+gated there and stands as its input loads. It starts from the predicted band and control
 voltage with the reference a sixteenth of a period early and runs 3 µs (4 µs at 31.25 MHz), and
 its last 32 cycles give the lock window. The transistor run has every block on transistors with
 the monitor running, starts in lock from the settling run's voltages, and steps the reference
