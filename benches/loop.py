@@ -18,8 +18,7 @@ import pump
 from common import (LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
                     ERRORS, BenchError, Setup, first_regular_edge, logic, reference_delay, ring_enable, simulate,
                     supplies)
-from oscillator import (CK_INPUT, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off, check_linear_xhigh, linear_oscillator,
-                        oscillator_sweep)
+from oscillator import CK_INPUT, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off, oscillator_sweep, plain_oscillator
 
 INTEGRATOR = ROOT / "spice" / "behavioural" / "phase_integrator.spice"
 SEQUENCER = ROOT / "rtl" / "pll_seq.sv"
@@ -162,7 +161,7 @@ def scan_points(setup, name, points, target):
         start, previous = windows[-1][1], code
     schedule[0] = (0.0, *schedule[0][1:])
     waves = simulate(setup, name, ring_deck(setup, schedule), ["v(ck)"], stop=start + 1e-9,
-                     step=STEP_PER_CYCLE / target)
+                     step=STEP_PER_CYCLE / target, ahead=plain_oscillator(setup))
     return [measure.frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, *window) for window in windows]
 
 
@@ -258,7 +257,7 @@ def curve_run(setup, target, code, vctrl, pairs, state, label):
     body = ring_deck(setup, schedule) + f"\n.ic {plates}"
     nodes = sorted({node for pair in pairs for node in pair})
     waves = simulate(setup, f"curve_{label}", body, ["v(ck)"] + [f"v(xvco.{node})" for node in nodes],
-                     stop=start + 1e-9, step=STEP_PER_CYCLE / target)
+                     stop=start + 1e-9, step=STEP_PER_CYCLE / target, ahead=plain_oscillator(setup))
     t, vdd = waves["time"], setup.vdd
     state["curve"] = [(volts, measure.frequency(t, waves["v(ck)"], vdd / 2, start_, stop_))
                       for volts, start_, stop_ in windows]
@@ -280,9 +279,7 @@ def fit_oscillator(setup, fref):
                          f"{guess:.2f} V for {target / 1e6:g} MHz, outside the control window")
     delay, edge = divider_delay(setup, target)
     pairs = plates(setup)
-    ahead, sizes = linear_oscillator(setup.netlist.read_text())
-    if sizes:
-        check_linear_xhigh(setup, ahead, sizes)
+    ahead = plain_oscillator(setup)
     states = {}
     for label, before in PLATE_STATES.items():
         state = drift_run(setup, target, code, before, guess, pairs, label, ahead)
@@ -294,7 +291,8 @@ def fit_oscillator(setup, fref):
         if not WINDOW[0] <= state["lock_vctrl"] <= WINDOW[1]:
             raise BenchError(f"band {code} locks at {state['lock_vctrl']:.3f} V, outside the control window")
         states[label] = state
-    return {"code": code, "share": share, "guess": guess, "delay": delay, "edge": edge, "states": states}
+    return {"code": code, "share": share, "guess": guess, "delay": delay, "edge": edge, "states": states,
+            "plain_resistors": ahead}
 
 
 # Settling run
@@ -480,7 +478,8 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
     body = core_deck(setup, code, icp, "vref ref_src 0 0", settled["vctrl"], settled["vc1"], 1e-3, (0, 1e-3),
                      extra_ic=plate_ic)
     waves = simulate(setup, "transistor_dry", body, ["v(xcore.fb)", "v(xcore.ck)", "v(xcore.xlf.vc1)"],
-                     stop=ready + 3.1 * whole + 2e-9, step=step, core=True, ahead=MONITOR_LOADS)
+                     stop=ready + 3.1 * whole + 2e-9, step=step, core=True,
+                     ahead=MONITOR_LOADS + "\n" + fit["plain_resistors"])
     t = waves["time"]
     fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
     first = first_regular_edge(fb, whole, ready)
@@ -516,7 +515,7 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
         monitor = (expected[first - 1] - 1e-9, planned[MONITORED])
         body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift, 0, monitor,
                          extra_ic=plate_ic)
-        waves = simulate(setup, name, body, signals, stop=stop, step=step, core=True)
+        waves = simulate(setup, name, body, signals, stop=stop, step=step, core=True, ahead=fit["plain_resistors"])
         t = waves["time"]
 
         # The divider may count the ring's first short pulse in one run and not in the other (ff,

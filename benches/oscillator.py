@@ -13,11 +13,13 @@ from common import (CLOCK_DRIVER, N, RING_START, SAMPLER_LOAD, VMID, WARMUP_NS, 
 from drift import cycles_per_feedback, drift_ppm, window_frequencies
 
 # The PDK gives xhigh_po a voltage coefficient through v(), which makes each one a behavioural
-# source, and the oscillator's 15 of them took over half of a drift run's CPU. The drift traces
-# (bench drift and the loop's fit) take them as plain resistors of the value that ngspice gives the PDK's model at zero bias. That
-# value has no temperature coefficient, because ngspice drops the model's on the behavioural
-# body, so the plain body has none either. The copy leaves out the mismatch terms as well. The fit
-# compares the two models at its own corner before it uses the plain one.
+# source. The oscillator's 15 of them took over half of a drift run's CPU, and at ff one of them
+# overflowed its power term during the transistor run's gmin stepping. Every ring deck of the benches
+# but osc's therefore takes the oscillator's as plain resistors of the value that
+# ngspice gives the PDK's model at zero bias. That value has no temperature coefficient, because
+# ngspice drops the model's on the behavioural body, so the plain body has none either. The copy
+# leaves out the mismatch terms as well. Each bench compares the two models at its own corner
+# before it uses the plain one.
 XHIGH = "sky130_fd_pr__res_xhigh_po"
 XHIGH_MODEL = re.compile(rf"(?i){XHIGH}(?:_(\d+p\d+))?")
 XHIGH_LINEAR = """.subckt res_xhigh_po_linear r0 r1 sub mult=1 w=1 l=1
@@ -190,19 +192,20 @@ def sweep_schedule(points, counts, warmup=WARMUP_NS):
     return vctrl, codes, windows
 
 
-def sweep_waves(setup, name, points, counts, load, step, warmup=WARMUP_NS, bias="block"):
+def sweep_waves(setup, name, points, counts, load, step, warmup=WARMUP_NS, bias="block", plain=True):
     signals = ["v(ck)", "v(fb)"] if load == "divider" else ["v(ck)"]
     vctrl, codes, windows = sweep_schedule(points, counts, warmup)
     body = ring_deck(setup, vctrl, codes, load, bias)
-    waves = simulate(setup, name, "\n".join(body), signals, stop=windows[-1][2] + 1e-9, step=step)
+    waves = simulate(setup, name, "\n".join(body), signals, stop=windows[-1][2] + 1e-9, step=step,
+                     ahead=plain_oscillator(setup) if plain else "")
     return waves, windows
 
 
-def oscillator_sweep(setup, name, points, load="divider", step=STEP, count=None, bias="block"):
+def oscillator_sweep(setup, name, points, load="divider", step=STEP, count=None, bias="block", plain=True):
     """Frequency of ck at each (code, vctrl), in one transient that steps through them; count, if
     given, is the counting time in ns of the points inside the window."""
     counts = [count if count is not None and WINDOW[0] <= volts <= WINDOW[1] else count_ns(volts) for _, volts in points]
-    waves, windows = sweep_waves(setup, name, points, counts, load, step, bias=bias)
+    waves, windows = sweep_waves(setup, name, points, counts, load, step, bias=bias, plain=plain)
     found = []
     for (code, volts), (_, start, stop) in zip(points, windows):
         frequency = measure.frequency(waves["time"], waves["v(ck)"], setup.vdd / 2, start, stop)
@@ -466,6 +469,17 @@ def check_linear_xhigh(setup, ahead, sizes):
     print(f"info: plain xhigh_po resistors within {worst * 100:.3f} % of the PDK's", file=sys.stderr)
 
 
+def plain_oscillator(setup):
+    """The oscillator with its xhigh_po resistors plain, for decks ahead of the netlist, checked
+    against the PDK's model once a bench run; empty when it has none."""
+    if not hasattr(setup, "plain_oscillator"):
+        ahead, sizes = linear_oscillator(setup.netlist.read_text())
+        if sizes:
+            check_linear_xhigh(setup, ahead, sizes)
+        setup.plain_oscillator = ahead
+    return setup.plain_oscillator
+
+
 class Beat(BenchError):
     """A drift trace whose cycle landed near a whole or half number of steps, with the frequency it ran at."""
 
@@ -529,9 +543,7 @@ def drift_figures(setup, speed, ends):
     # code 7 at 0.45 V by 243 ppm against 5 ppm with 40 ps. Such a trace runs again with half the
     # limit, and so do the traces after it.
     figures, limit = {}, DRIFT_STEP_MAX
-    ahead, sizes = linear_oscillator(setup.netlist.read_text())
-    if sizes:
-        check_linear_xhigh(setup, ahead, sizes)
+    ahead = plain_oscillator(setup)
     for volts in ends:
         for before, code in DRIFT_CHANGES:
             spread, cut = beat_free_trace(setup, before, code, volts, speed[(code, volts)], limit, ahead)
@@ -570,7 +582,8 @@ def run_osc(setup):
     """The oscillator alone, at the bias block's nominal current, with ck's load: the highest band over
     the window and at the supply."""
     points = [(0, volts) for volts in (*WINDOW, setup.vdd)]
-    sweep = oscillator_sweep(setup, "osc", points, load="input", bias="nominal")
+    # the drawn oscillator's own row, on the PDK's resistors
+    sweep = oscillator_sweep(setup, "osc", points, load="input", bias="nominal", plain=False)
     inside = [frequency for _, volts, frequency, *_ in sweep if WINDOW[0] <= volts <= WINDOW[1]]
     top = [frequency for _, volts, frequency, *_ in sweep if volts > WINDOW[1]]
     return {
