@@ -177,9 +177,11 @@ windows to be read (bench drift, ``make tuning``, 2026-12-21). Its ss figure cov
 
 The bench ``drift`` reads the ring's frequency in 50 ns windows from 50 ns to 2 µs after a band
 change, for the four codes that move the most plates at both ends of the window. The row
-``band_drift`` of ``signoff/pll.toml`` holds the plan's 300 ppm aim at tt and ss in CI. Its
-traces take the oscillator's hold resistors as plain resistors of the kit's zero-bias value,
-which the bench checks against the kit's model within 0.5 % before it uses them.
+``band_drift`` of ``signoff/pll.toml`` holds the plan's 300 ppm aim at tt and ss in CI. Every
+ring deck of the benches except bench osc's takes the oscillator's hold resistors as plain
+resistors of the kit's zero-bias value, which each bench checks against the kit's model within
+0.5 % at its corner before it uses them. The kit's own model makes each of them a behavioural
+source, which cost half of a ring deck's CPU and once overflowed in an operating point at ff.
 
 .. list-table:: Drift after a band change, ppm (bench drift, extracted, make tuning's runs, 2026-12-21)
    :header-rows: 1
