@@ -68,6 +68,12 @@ layout:
 	rm -f build/layout/pll_vco.pex.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pll_vco_pex.tcl < /dev/null > build/layout/pex.log 2>&1 || { tail -20 build/layout/pex.log; exit 1; }
 	@grep -q '^\.subckt pll_vco ' build/layout/pll_vco.pex.spice 2>/dev/null || { tail -20 build/layout/pex.log; echo "Magic wrote no pll_vco in build/layout/pll_vco.pex.spice"; exit 1; }
+	@# Magic names and orders the capacitors differently from run to run, and ngspice's results move
+	@# with the order, so each one is written with its nodes sorted, in sorted order, and renumbered
+	{ grep -v '^C' build/layout/pll_vco.pex.spice | grep -v '^\.ends'; \
+	  awk '/^C/ { if ($$2 > $$3) { t = $$2; $$2 = $$3; $$3 = t }; $$1 = ""; print }' build/layout/pll_vco.pex.spice | sort | awk '{ print "C" NR $$0 }'; \
+	  echo '.ends'; } > build/layout/pll_vco.sorted.spice
+	mv build/layout/pll_vco.sorted.spice build/layout/pll_vco.pex.spice
 
 # Bench blocks at each corner and bench drift at the corners of its row, on the extracted
 # oscillator and on its schematic, for the tuning plot and the datasheet's comparison (about an

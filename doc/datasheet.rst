@@ -83,12 +83,11 @@ them. The loop's bandwidth, margin, lock time and monitor detection come from th
 model, whose parameters bench blocks measures at the same corner, and each such figure says so.
 The jitter estimate is not built yet.
 
-Unless a table says otherwise, its figures come from CI's run (``.ci/run`` in a clean clone with
-an empty HOME, 2026-12-21), which ran every bench below through ``signoff run`` at each corner
-and reference. The oscillator, divider and monitor tables come from the day's earlier clean-clone
-run, before the logic and the model were added. The latest run repeated their rows within 0.2 %
-(the README has its figures). The pump and closed-loop tables come from the latest run, and the
-model's table from runs of bench blocks under signoff sim that the latest run repeated exactly.
+Unless a table says otherwise, its figures come from CI's final run (``.ci/run`` in a clean clone
+with an empty HOME, 2026-12-21), which ran every bench below through ``signoff run`` at each
+corner and reference. The oscillator tables come from ``make tuning``'s runs of the same day,
+which still took the kit's own model for the oscillator's hold resistors, and the closed-loop
+table from ``signoff sim`` runs of bench loop on the code and netlists of CI's final run.
 
 Oscillator and divider
 ----------------------
@@ -297,7 +296,7 @@ Control logic
 with vctrl preset to vmid for 32 cycles, then the band search from the MSB down with 8 settling
 cycles before each 32-cycle count, and a recount at the window's end when the best count misses
 32 by more than 1. It then sets the pump step from the band, releases the preset and flags lock
-after four counts of 32 ± 1. The design notes on the logic give the sequence, the handshake, the
+after four counts of 32 ± 1, and arms the monitor 128 reference cycles after lock. The design notes on the logic give the sequence, the handshake, the
 watchdog, the monitor filter and the registers.
 
 .. list-table:: Registers, on reg_addr[3:0], reg_wdata[7:0], reg_we and reg_rdata[7:0]
@@ -406,7 +405,7 @@ compares the model, started from each run's own state on the loop bench's own pa
 the settling runs and the transistor run on their phase error per reference cycle, as a share of
 the step (``step_err_pct``, the worst of the three).
 
-.. list-table:: Bench loop, schematic (CI's run, 2026-12-21)
+.. list-table:: Bench loop, drawn oscillator extracted (signoff sim of bench loop at each point, 2026-12-21, the code and netlists of CI's final run)
    :header-rows: 1
 
    * - Point
@@ -418,65 +417,66 @@ the step (``step_err_pct``, the worst of the three).
      - Monitor power (transistor run)
      - Model against transistors (limit 20 %)
    * - tt, 62.5 MHz
-     - 2, 0
-     - 20.2 ps
-     - 0, 0, 0
-     - −73.6 dBc
-     - 3.85 mW
-     - 0.088 mW
-     - 21.7 %
-   * - tt, 31.25 MHz
-     - 8, 1
-     - 42.8 ps
-     - 0, 0, 0
-     - −54.5 dBc
-     - 2.97 mW
-     - 0.047 mW
-     - 17.1 %
-   * - ss, 62.5 MHz
      - 1, 0
-     - 23.6 ps
+     - 22.6 ps
      - 0, 0, 0
-     - −60.0 dBc
-     - 3.42 mW
-     - 0.080 mW
-     - 17.0 %
+     - −59.8 dBc
+     - 3.90 mW
+     - 0.086 mW
+     - 26.3 %
+   * - tt, 31.25 MHz
+     - 7, 1
+     - 39.3 ps
+     - 0, 0, 0
+     - −63.0 dBc
+     - 2.99 mW
+     - 0.044 mW
+     - 9.2 %
+   * - ss, 62.5 MHz
+     - 0, 0
+     - 23.9 ps
+     - 0, 0, 0
+     - −76.4 dBc
+     - 3.46 mW
+     - 0.079 mW
+     - 15.9 %
    * - ss, 31.25 MHz
-     - 6, 0
-     - 60.0 ps
+     - 5, 0
+     - 60.3 ps
      - 0, 0, 0
-     - −63.5 dBc
-     - 2.63 mW
-     - 0.041 mW
-     - 13.4 %
+     - −67.0 dBc
+     - 2.64 mW
+     - 0.040 mW
+     - 10.9 %
    * - ff, 62.5 MHz
-     - 3, 0
-     - 27.7 ps
+     - 2, 0
+     - 25.5 ps
      - 0, 0, 0
-     - −58.8 dBc
-     - 4.21 mW
-     - 0.093 mW
-     - 31.8 %
+     - −50.5 dBc
+     - 4.30 mW
+     - 0.091 mW
+     - 7.3 %
    * - ff, 31.25 MHz
-     - 10, 1
-     - 30.5 ps
+     - 9, 1
+     - 31.4 ps
      - 0, 0, 0
-     - −56.3 dBc
-     - 3.28 mW
-     - 0.045 mW
-     - 6.0 %
+     - −56.7 dBc
+     - 3.32 mW
+     - 0.046 mW
+     - 4.0 %
 
 The power and monitor-power rows are stated at tt and 62.5 MHz, where the specification's limits
-are 12 mW and 0.6 mW. The model misses the agreement row at 62.5 MHz at tt and ff, on the
-transistor run, where its phase error drifts from the transistors' by about 4 ps a cycle after
-each step. It is open, with its attempts in the pending list.
+are 12 mW and 0.6 mW. The model misses the agreement row at tt and 62.5 MHz, where it reads
+26.3 %. The figure is fragile: over the day's runs of the same point it read 7.7 to 26.3 % as the
+transistor run's start moved with small bench changes, and 7.3 to 21.9 % at ff and 62.5 MHz. It
+is open, with its attempts in the pending list.
 
 The whole transistor loop, with every block on transistors from the same kind of start and
 settled until its error has settled, stays as ``make loop`` (tt, 62.5 MHz, monitor gated) and
 ``make loop-full`` (any corner and reference, monitor running). It was run once at each of two
 points, and its lock window is within 6 ps of the two runs' at the same points.
 
-.. list-table:: Whole transistor loop against the two runs, schematic (2026-12-21)
+.. list-table:: Whole transistor loop against the two runs, schematic with the floorplan's wire estimate (2026-12-21, before the drawing; not run again on the drawn oscillator)
    :header-rows: 1
 
    * - Point
@@ -533,6 +533,6 @@ Frequency errors that the monitor missed
 
 None of the errors run so far was missed. Bench blocks' model forces the oscillator 3 % high and
 then 3 % low from lock with the pump held off, at 31.25 and 62.5 MHz, and every one of the four
-raised mon_flag, within 0.048 to 0.144 µs at every corner (model on the schematic's parameters,
-2026-12-21). The logic bench's two 3 % cases agree (0.050 to 0.134 µs). A sweep of other error
+raised mon_flag, within 0.048 to 0.144 µs at every corner (model on bench blocks' parameters with
+the drawn oscillator, CI's final run, 2026-12-21). The logic bench's two 3 % cases agree (0.050 to 0.134 µs). A sweep of other error
 sizes, persistent and stepped, has not been run, so errors under 3 % are not covered yet.
