@@ -389,3 +389,24 @@ ff      27.8, 27.1   0, 0   0, 0        0, 0     -56.6, -55.2  4.205, 4.205  0.0
 The settling and transistor runs, which the change does not touch, took 76 s less at tt, 8 s
 more at ss and 6 s less at ff in the second run, so the bench's total moves with the machine's
 load as much as with the fit.
+
+Agreement that moved with the netlist's order
+---------------------------------------------
+
+With the drawn oscillator in the loop, the model's agreement with the transistor run at tt and
+62.5 MHz read 7.7, 8.6, 16.9 and 26.3 % of the step in runs of the same day, against the row's
+20 %. Two of those runs had the same code and the same drawing. Magic names and orders the
+extracted capacitors differently on every extraction, and ngspice's solution moves with the order
+of the elements, by far less than a picosecond an edge, which the ten-cycle transistor run and the
+comparison then carry into the figure. The settling runs' part of the figure stayed at 7.8 % in
+both. ``make layout`` now writes the capacitors with their nodes and lines sorted, so every run
+simulates the same netlist. That makes the figure repeatable, not robust: a change of a few
+parts in a million in the transistor run still moves it by several points, and the comparison
+needs a start that does not hang on the run's first cycles (the attempts in the model's failure
+notes).
+
+The overflow in the transistor run at ff came the same way. One of the kit's xhigh_po bodies in
+the oscillator raised ngspice's error "out of range for ^" during gmin stepping of the operating
+point, in one of two runs that differed only in the settling runs' monitor, and the bench, which
+stops on any error line, stopped. The oscillator's hold resistors now take the checked plain copy
+in every ring deck of the benches but osc's.

@@ -20,62 +20,44 @@ a static word and a slipping oscillator shows up as a forbidden word within a fe
 
 ## Results
 
-The transistor figures below are from the schematic (xschem netlists with junction areas and
-estimated wire loads); nothing is extracted from a layout yet. The loop's bandwidth, margin, lock
-time and monitor rows come from the real-number model around the real logic, with parameters that
-bench blocks measures on that schematic at the same corner. Every figure is from CI's run,
-`.ci/run` in a clean clone with an empty HOME on 2026-12-21, whose `signoff run` repeats every row
-at tt, ss and ff (its table is `build/signoff/pll/spec/table.md`). The datasheet gives the block
-figures behind them.
+The oscillator is drawn (`layout/pll_vco.tcl`), and every bench that holds it simulates its
+extracted netlist (Magic, capacitance only, fingers merged, `make layout`); the other blocks are
+their schematics. The loop's bandwidth, margin, lock time and monitor rows come from the
+real-number model around the real logic, with parameters that bench blocks measures at the same
+corner. Every figure is from CI's run, `.ci/run` in a clean clone with an empty HOME at 20fa148
+on 2026-12-21, whose `signoff run` repeats every row at tt, ss and ff.
 
-| Row of the specification | Limit | tt | ss | ff | Bench and run |
+| Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low: lowest band at 0.45 V | ≤ 500 MHz | 242.9 MHz | 198.0 MHz | 291.2 MHz | blocks |
-| range_high: highest band at 1.25 V | ≥ 1000 MHz | 1704.6 MHz | 1450.5 MHz | 2001.9 MHz | blocks |
-| band_overlap: least overlap of adjacent bands | ≥ 8 % | 20.0 % | 16.0 % | 26.3 % | blocks |
-| range_high_drawn (`signoff/vco.toml`) | ≥ 1000 MHz, drawn | 1704.7 MHz | 1450.6 MHz | 2001.8 MHz | osc, on the schematic until the oscillator is drawn (open) |
-| band_drift: drift after a band change, 50 ns to 2 µs (the plan's aim, a row of `signoff/pll.toml` only) | ≤ 300 ppm | 17.9 ppm | 70.1 ppm | 8.0 ppm (not in CI's rows) | drift |
-| bandwidth_low, bandwidth_high: closed loop, 31.25 / 62.5 MHz | 0.6 to 3.0 MHz | 1.29 / 1.70 MHz | 1.10 / 1.92 MHz | 1.23 / 1.61 MHz | blocks, model |
-| phase_margin, 31.25 / 62.5 MHz | ≥ 50° | 60.6 / 61.5° | 61.1 / 57.7° | 59.2 / 62.1° | blocks, model |
-| lock_time: reset to lock, worst of 31.25, 40, 50, 62.5 MHz | ≤ 40 µs | 12.8 µs | 12.9 µs | 12.8 µs | blocks, model with the real logic |
-| monitor_detect: flag after a 3 % error, both signs and references | ≤ 2 µs | 0.144 µs | 0.144 µs | 0.144 µs | blocks, model |
-| monitor_quiet_model: flags in 200 µs of lock, 15 ps rms jitter, both references | 0 | 0 | 0 | 0 | blocks, model |
-| lock_typical, lock: worst phase error, last 32 cycles, 62.5 / 31.25 MHz | ≤ 150 ps | 20.2 / 42.8 ps | 23.6 / 60.0 ps | 27.7 / 30.5 ps | loop, settling run |
-| lock_count, lock_correction, monitor_quiet | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | loop, transistor run, both references |
-| spur at 1 GHz | ≤ −32 dBc | −73.6 dBc | −60.0 dBc | −58.8 dBc | loop, transistor run |
-| power at 1 GHz, monitor running | ≤ 12 mW | 3.85 mW | | | loop, transistor run |
-| monitor_power | ≤ 0.6 mW | 0.088 mW | | | loop, transistor run |
-| model_agreement: model against transistors on the phase steps, 31.25 / 62.5 MHz | ≤ 20 % | 17.1 / **21.7 %** | 13.4 / 17.0 % | 6.0 / **31.8 %** | loop, model against the settling and transistor runs (open) |
+| range_low: lowest band at 0.45 V | ≤ 500 MHz | 237.2 MHz | 191.2 MHz | 290.8 MHz | blocks |
+| range_high: highest band at 1.25 V | ≥ 1000 MHz | 1438.0 MHz | 1208.4 MHz | 1720.8 MHz | blocks |
+| band_overlap | ≥ 8 % | 21.8 % | 17.6 % | 26.7 % | blocks |
+| range_high_drawn (`signoff/vco.toml`, oscillator alone at the bias block's nominal 10 µA) | ≥ 1000 MHz | 1440.3 MHz | 1201.9 MHz | 1727.8 MHz | osc, SIGNOFF PASS |
+| band_drift (the plan's aim, 0.45 / 1.25 V) | ≤ 300 ppm | 32.8 / 16.2 ppm | 113.4 / 77.5 ppm | | drift |
+| bandwidth_low / bandwidth_high | 0.6 to 3.0 MHz | 1.24 / 1.58 MHz | 1.08 / 1.72 MHz | 1.21 / 1.43 MHz | blocks, model |
+| phase_margin | ≥ 50° | 60.7° | 59.2° | 59.2° | blocks, model |
+| lock_time | ≤ 40 µs | 12.9 µs | 12.9 µs | 12.8 µs | blocks, model with the real logic |
+| monitor_detect | ≤ 2 µs | 0.144 µs | 0.144 µs | 0.144 µs | blocks, model |
+| monitor_quiet_model | 0 | 0 | 0 | 0 | blocks, model |
+| lock: worst phase error, 62.5 / 31.25 MHz | ≤ 150 ps | 20.9 / 39.5 ps | 24.1 / 59.7 ps | 26.1 / 29.7 ps | loop, settling run |
+| lock_count, lock_correction, monitor_quiet | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | loop, transistor run |
+| spur at 1 GHz | ≤ −32 dBc | −59.7 dBc | −76.5 dBc | −49.8 dBc | loop, transistor run |
+| power / monitor_power | ≤ 12 / 0.6 mW | 3.90 / 0.088 mW | | | loop, transistor run |
+| model_agreement, 31.25 / 62.5 MHz | ≤ 20 % | 8.0 / **27.5 %** | 11.8 / 15.8 % | 7.4 / 12.8 % | loop (open) |
 | static_phase_error | ≤ 150 ps | 29.2 ps | 36.6 ps | 20.0 ps | pfdcp |
 | static_phase_error_mismatch, 8 samples | ≤ 150 ps | 14.6 to 58.8 ps | | | pfdcp |
-| logic_bench: failed checks of the logic bench around the model | 0 | 0 | | | logic (28 cases) |
-| logic_reset: unknown output bits after reset, Icarus | 0 | 0 | | | logic |
-| jitter, 10 kHz to 15 MHz (estimate) | ≤ 15 ps (12 ps stretch) | not computed | | | the bench noise is not built yet |
-| flow slack and routing | slack ≥ 0, 0 violations | not computed | | | the flow is not built yet |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic (28 cases) |
+| jitter | ≤ 15 ps | not computed | | | the bench noise is not built yet |
+| flow slack and routing | | not computed | | | the flow is not built yet |
 
-Rows that are not met, and every part of the specification not built yet, are listed with their
-reasons in `signoff/pending`, which CI prints. The open items that concern the circuit as it
-stands are the model's agreement with the transistors on the phase steps at 62.5 MHz (21.7 % at
-tt and 31.8 % at ff against 20 %, with the attempts so far in the pending row), the temperature
-case (a band chosen at one temperature extreme misses its target at the other), and the
-oscillator's range and drift at ss, −40 °C and 1.71 V, both from `make crossings` (see the notes
-on the crossings). The project's own rows `model_assertions` (no model assertion in bench blocks'
-runs), `preset_settle` (62.7, 78.9 and 51.8 ns against 128 ns) and `phase_margin_typical` are met.
-The three faults of `signoff/pll.toml` and `signoff/vco.toml` (R1 drawn with half its squares, the
-band search stepping the wrong way, the MSB band switches tied high) are each caught in CI's run.
-
-CI's run above (`.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-21) took 21.8
-minutes from start to end and 115.7 CPU minutes in all (bash's `times` for all that it ran,
-printed at its end). Its benches took, in CPU seconds: blocks 279 to 319 a corner, drift 299 to
-378 for each end of the control window at tt and ss, loop 552 to 729 a point, pfdcp 32 to 46 a
-run (eleven runs with the mismatch samples), logic 52, and osc 16 to 19 a corner. The faults took
-250 s (bench blocks at tt for the fault on R1), 48 s (bench logic) and 38 s (bench osc at three
-corners). A second clean-clone run of the final release the same evening gave the same figures to the
-digit in 26.4 minutes and 141.3 CPU minutes, every bench 20 to 30 % slower on a busier host, so
-CI's 150 CPU minutes hold with little margin. Both configurations end SIGNOFF OPEN, with only the
-items of `signoff/pending` failing. The ff figure of the drift row comes from an earlier clean-clone run of the same day that still
-held the row at ff, which took 36 minutes and 155 CPU minutes, so the row now holds at tt and ss
-in CI.
+That run took 19.6 minutes and 99.9 CPU minutes. `signoff/vco.toml` ended SIGNOFF PASS (drc 0 in
+the kit's KLayout deck and Magic's rules, LVS match, area 14494 µm², both layout faults caught).
+`signoff/pll.toml` ended SIGNOFF FAIL: every row but model_agreement and the unbuilt jitter and
+flow rows is met, and model_agreement read 27.5 % at tt and 62.5 MHz after an earlier run had met
+it, so its pending row had been taken out. The row is back in `signoff/pending`, and the
+extracted netlist is now written in a fixed order so that runs repeat. CI has not been run again
+since. Rows not met and parts not built are listed with their reasons in `signoff/pending`, which
+CI prints.
 
 ## Running it
 
