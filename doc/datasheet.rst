@@ -87,7 +87,7 @@ Unless a table says otherwise, its figures come from CI's final run (``.ci/run``
 with an empty HOME, 2026-12-21), which ran every bench below through ``signoff run`` at each
 corner and reference. The oscillator tables come from ``make tuning``'s runs of the same day,
 which still took the kit's own model for the oscillator's hold resistors, and the closed-loop
-table from ``signoff sim`` runs of bench loop on the code and netlists of CI's final run.
+table from CI's run at 20fa148.
 
 Oscillator and divider
 ----------------------
@@ -405,7 +405,7 @@ compares the model, started from each run's own state on the loop bench's own pa
 the settling runs and the transistor run on their phase error per reference cycle, as a share of
 the step (``step_err_pct``, the worst of the three).
 
-.. list-table:: Bench loop, drawn oscillator extracted (signoff sim of bench loop at each point, 2026-12-21, the code and netlists of CI's final run)
+.. list-table:: Bench loop, drawn oscillator extracted (CI's run at 20fa148, 2026-12-21)
    :header-rows: 1
 
    * - Point
@@ -418,58 +418,58 @@ the step (``step_err_pct``, the worst of the three).
      - Model against transistors (limit 20 %)
    * - tt, 62.5 MHz
      - 1, 0
-     - 22.6 ps
+     - 20.9 ps
      - 0, 0, 0
-     - −59.8 dBc
+     - −59.7 dBc
      - 3.90 mW
-     - 0.086 mW
-     - 26.3 %
+     - 0.088 mW
+     - 27.5 %
    * - tt, 31.25 MHz
      - 7, 1
-     - 39.3 ps
+     - 39.5 ps
      - 0, 0, 0
-     - −63.0 dBc
+     - −49.8 dBc
      - 2.99 mW
-     - 0.044 mW
-     - 9.2 %
+     - 0.046 mW
+     - 8.0 %
    * - ss, 62.5 MHz
      - 0, 0
-     - 23.9 ps
+     - 24.1 ps
      - 0, 0, 0
-     - −76.4 dBc
+     - −76.5 dBc
      - 3.46 mW
      - 0.079 mW
-     - 15.9 %
+     - 15.8 %
    * - ss, 31.25 MHz
      - 5, 0
-     - 60.3 ps
+     - 59.7 ps
      - 0, 0, 0
-     - −67.0 dBc
+     - −62.8 dBc
      - 2.64 mW
-     - 0.040 mW
-     - 10.9 %
+     - 0.039 mW
+     - 11.8 %
    * - ff, 62.5 MHz
      - 2, 0
-     - 25.5 ps
+     - 26.1 ps
      - 0, 0, 0
-     - −50.5 dBc
+     - −49.8 dBc
      - 4.30 mW
-     - 0.091 mW
-     - 7.3 %
+     - 0.096 mW
+     - 12.8 %
    * - ff, 31.25 MHz
      - 9, 1
-     - 31.4 ps
+     - 29.7 ps
      - 0, 0, 0
-     - −56.7 dBc
+     - −54.5 dBc
      - 3.32 mW
-     - 0.046 mW
-     - 4.0 %
+     - 0.050 mW
+     - 7.4 %
 
 The power and monitor-power rows are stated at tt and 62.5 MHz, where the specification's limits
 are 12 mW and 0.6 mW. The model misses the agreement row at tt and 62.5 MHz, where it reads
-26.3 %. The figure is fragile: over the day's runs of the same point it read 7.7 to 26.3 % as the
-transistor run's start moved with small bench changes, and 7.3 to 21.9 % at ff and 62.5 MHz. It
-is open, with its attempts in the pending list.
+27.5 %. The figure is fragile: before the extracted capacitors were written in a fixed order the
+same point read 7.7 to 26.3 % from run to run (the loop's failure notes). It is open, with its
+attempts in the pending list.
 
 The whole transistor loop, with every block on transistors from the same kind of start and
 settled until its error has settled, stays as ``make loop`` (tt, 62.5 MHz, monitor gated) and
