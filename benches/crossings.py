@@ -305,7 +305,7 @@ FIGURES = {
 }
 OPTIONAL = {f"temp_{target}_{chosen}_vctrl_v" for target in (500, 1000) for chosen in ("cold_to_hot", "hot_to_cold")}
 DIVIDER_TOLERANCE = 0.1
-WINDOW_ENDS = ("0.45", "1.25")
+WINDOW_ENDS = tuple(f"{end:g}" for end in WINDOW)
 
 
 def read_figures(text):

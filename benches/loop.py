@@ -291,8 +291,7 @@ def fit_oscillator(setup, fref):
         if not WINDOW[0] <= state["lock_vctrl"] <= WINDOW[1]:
             raise BenchError(f"band {code} locks at {state['lock_vctrl']:.3f} V, outside the control window")
         states[label] = state
-    return {"code": code, "share": share, "guess": guess, "delay": delay, "edge": edge, "states": states,
-            "plain_resistors": ahead}
+    return {"code": code, "share": share, "guess": guess, "delay": delay, "edge": edge, "states": states}
 
 
 # Settling run
@@ -479,7 +478,7 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
                      extra_ic=plate_ic)
     waves = simulate(setup, "transistor_dry", body, ["v(xcore.fb)", "v(xcore.ck)", "v(xcore.xlf.vc1)"],
                      stop=ready + 3.1 * whole + 2e-9, step=step, core=True,
-                     ahead=MONITOR_LOADS + "\n" + fit["plain_resistors"])
+                     ahead=MONITOR_LOADS + "\n" + plain_oscillator(setup))
     t = waves["time"]
     fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
     first = first_regular_edge(fb, whole, ready)
@@ -515,7 +514,7 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
         monitor = (expected[first - 1] - 1e-9, planned[MONITORED])
         body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift, 0, monitor,
                          extra_ic=plate_ic)
-        waves = simulate(setup, name, body, signals, stop=stop, step=step, core=True, ahead=fit["plain_resistors"])
+        waves = simulate(setup, name, body, signals, stop=stop, step=step, core=True, ahead=plain_oscillator(setup))
         t = waves["time"]
 
         # The divider may count the ring's first short pulse in one run and not in the other (ff,

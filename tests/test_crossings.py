@@ -147,6 +147,13 @@ def test_judge():
         judge(1, "least", 0)
 
 
+BLOCKS_FIGURES = {"f_low_mhz": 300, "f_high_mhz": 1500, "overlap_min_pct": 12, "div_ratio_at_top": 16.0,
+                  "div_headroom_pct": 40, "vco_floor_mhz": 250, "cp_dump_mv": 6, "mon_margin_early_ps_62": 400,
+                  "mon_margin_late_ps_62": 350, "mon_margin_early_ps_31": 900, "mon_margin_late_ps_31": 800,
+                  "bw_min_mhz": 1.1, "bw_max_mhz": 1.9, "pm_min_deg": 57, "lock_time_us": 13, "mon_detect_us": 0.144,
+                  "mon_false_flags": 0, "model_assertions": 0, "bench_cpu_s": 900}
+
+
 def write_run(folder, name, text):
     log = folder / name / "spec" / "pfdcp" / "corner" / "command.log"
     log.parent.mkdir(parents=True)
@@ -179,11 +186,7 @@ def test_summary_fails_on_a_missed_or_missing_run(tmp_path):
 
 
 def test_summary_of_blocks_needs_every_figure_but_the_drift(tmp_path):
-    figures = {"f_low_mhz": 300, "f_high_mhz": 1500, "overlap_min_pct": 12, "div_ratio_at_top": 16.0,
-               "div_headroom_pct": 40, "vco_floor_mhz": 250, "cp_dump_mv": 6, "mon_margin_early_ps_62": 400,
-               "mon_margin_late_ps_62": 350, "mon_margin_early_ps_31": 900, "mon_margin_late_ps_31": 800,
-               "bw_min_mhz": 1.1, "bw_max_mhz": 1.9, "pm_min_deg": 57, "lock_time_us": 13, "mon_detect_us": 0.144,
-               "mon_false_flags": 0, "model_assertions": 0, "bench_cpu_s": 900}
+    figures = dict(BLOCKS_FIGURES)
     text = "".join(f"{name} = {value}\n" for name, value in figures.items())
     for name, _ in runs(["blocks"]):
         write_run(tmp_path, name, text)
@@ -203,11 +206,7 @@ def test_drift_runs_once_for_each_end_of_the_window():
 
 
 def test_summary_fails_on_a_false_monitor_flag(tmp_path):
-    figures = {"f_low_mhz": 300, "f_high_mhz": 1500, "overlap_min_pct": 12, "div_ratio_at_top": 16.0,
-               "div_headroom_pct": 40, "vco_floor_mhz": 250, "cp_dump_mv": 6, "mon_margin_early_ps_62": 400,
-               "mon_margin_late_ps_62": 350, "mon_margin_early_ps_31": 900, "mon_margin_late_ps_31": 800,
-               "bw_min_mhz": 1.1, "bw_max_mhz": 1.9, "pm_min_deg": 57, "lock_time_us": 13, "mon_detect_us": 0.144,
-               "mon_false_flags": 1, "model_assertions": 0, "bench_cpu_s": 900}
+    figures = dict(BLOCKS_FIGURES, mon_false_flags=1)
     for name, _ in runs(["blocks"]):
         write_run(tmp_path, name, "".join(f"{key} = {value}\n" for key, value in figures.items()))
     text, failed = summary(tmp_path, ["blocks"])
