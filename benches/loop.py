@@ -40,7 +40,9 @@ CURVE_OFFSETS = [-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
 PLATE_STATES = {"bits_on_before": 15, "bits_off_before": 0}
 
 # settling run
-SETTLE_STEPS = 100
+# At 100 steps a reference period the integrator's feedback edge fell on two or three time points
+# and its phase error moved by up to 50 ps from cycle to cycle
+SETTLE_STEPS = 200
 SETTLE_ORIGIN = 10e-9
 WINDOW_CYCLES = 32
 
@@ -52,6 +54,10 @@ STEPS = [(4, 1), (7, -1)]
 SLOPE_SPAN = 3
 STEP_OF_PERIOD = 1 / 8
 GATED = (11, 12)
+# Trap at 30 steps a cycle reads the ring about 0.3 % slow and moves each edge by a few picoseconds
+# with its place on the grid, about 100 ppm from one reference period to the next at tt, which the
+# model's start and the comparison both see. At 60 steps the scatter is about 20 ppm.
+TRANSISTOR_STEP_PER_CYCLE = 1 / 60
 
 
 def settle_time(fref):
@@ -464,7 +470,7 @@ def local_gain(curve, vctrl):
 
 def transistor_run(setup, fref, fit, label, settled, receiver):
     target, period, vdd = N * fref, 1 / fref, setup.vdd
-    whole, step = N / target, STEP_PER_CYCLE / target
+    whole, step = N / target, TRANSISTOR_STEP_PER_CYCLE / target
     code, icp = fit["code"], pump_code(fit["code"])
     state = fit["states"][label]
     plate_ic = " ".join(f"v(xcore.xvco.{plate})={volts:.6g}" for plate, volts in state["plates"].items())
@@ -650,16 +656,18 @@ def repeat_on_model(setup, name, path, points, code, icp, train, first_fb, waves
     return np.array(phases)
 
 
-def start_error(waves, vdd, first_fb, period, curve):
-    """The transistors' frequency over the reference period before first_fb against the curve at the mean
-    vctrl of the same edges, as a fraction."""
+def start_error(waves, vdd, first_fb, stop, curve):
+    """The transistors' frequency from first_fb to stop, before the first step, against the curve at the
+    mean vctrl of the same span, as a fraction. The frequency is a line through every oscillator edge of
+    the span, since one reference period read from its two end edges was 150 to 300 ppm off."""
     t = waves["time"]
     ck = measure.crossings(t, waves["v(xcore.ck)"], vdd / 2, "rise")
-    ck = ck[(ck > first_fb - period) & (ck <= first_fb)]
-    if ck.size < 3:
-        raise BenchError(f"{ck.size} oscillator edges in the reference period before the first feedback edge")
-    found = (ck.size - 1) / (ck[-1] - ck[0])
-    _, vctrl = measure.resample(t, waves["v(xcore.vctrl)"], ck[0], ck[-1], 2001)
+    ck = ck[(ck > first_fb - 1e-12) & (ck < stop)]
+    try:
+        found = 1 / measure.edge_period(ck)
+    except measure.MeasureError as error:
+        raise BenchError(f"the oscillator's edges before the first step: {error}") from None
+    _, vctrl = measure.resample(t, waves["v(xcore.vctrl)"], ck[0], ck[-1], 4001)
     volts, hertz = zip(*sorted(curve))
     return found, found / np.interp(float(np.mean(vctrl)), volts, hertz) - 1
 
@@ -720,7 +728,7 @@ def compare_with_model(setup, fref, fit, runs, worst, receiver, start_error_ps):
     offset = STEP_OF_PERIOD / target
     train, errors = transistor_train(waves, vdd, offset, start_error_ps)
     curve = fit["states"][worst]["curve"]
-    found, error = start_error(waves, vdd, train[0] + errors[0], period, curve)
+    found, error = start_error(waves, vdd, train[0] + errors[0], train[STEPS[0][0]], curve)
     model = repeat_on_model(setup, "transistor", paths[worst], points, code, icp, train, train[0] + errors[0], waves,
                             values, curve, error)
     parts["transistor run"] = step_error_pct(model, errors, offset)

@@ -247,6 +247,19 @@ def frequency(t, v, level, start=None, stop=None):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def edge_period(edges):
+    """Period of a clock from a least-squares line through its edges against their count.
+
+    Every edge counts alike, so a few picoseconds of error on each moves the period far less
+    than on the span's two end edges."""
+    times = _edges("edges", edges, minimum=3)
+    count = np.arange(times.size, dtype=float)
+    slope = np.polyfit(count, times, 1)[0]
+    if not slope > 0:
+        raise MeasureError(f"the edges give a period of {slope!r} s")
+    return float(slope)
+
+
 def pair_edges(ref_edges, fb_edges):
     """For each reference edge, t_fb - t_ref to the nearest feedback edge (feedback late is positive)."""
     reference = _series("ref_edges", ref_edges)

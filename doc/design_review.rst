@@ -330,3 +330,29 @@ and the plan revised after it was read again by working cases through the change
      - The narrowest res_xhigh_po near 400 kΩ for the LSB, gated at its mid-supply end by a
        minimum switch that opens while its bit is on.
      - Bench blocks range rows and bench osc. With the holds, code 0 reaches 1450.6 MHz at 1.25 V at ss, and 1380.9 MHz with the hold resistors, switches and follower taken out (the oscillator sweep run by hand, 2026-12-21, schematic). Drawn, the oscillator with its holds meets ``range_high_drawn`` with 1208.7 MHz at ss (extracted, 2026-12-21). The held plates still settle: bench drift reads at most 29.5 ppm at tt and 113.4 ppm at ss on the extracted oscillator (row ``band_drift``, 300 ppm). Closed.
+
+Review of the loop on the drawn oscillator
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and whether it exists
+   * - R
+     - ``model_agreement`` read 7.7 to 26.3 % at tt and 62.5 MHz between runs that differed only in
+       the order of the extracted capacitors, and it was met once with a start taken from a twin
+       run that costs 30 CPU minutes.
+     - The row is a coin toss
+     - The model starts from the start period and vctrl slope measured in the same transistor run
+       before its first step. The transistor run takes 60 steps an oscillator cycle and the
+       settling runs 200 a reference period, so that the grid no longer moves the edges by a
+       share of the step.
+     - Two runs of bench loop at tt and 62.5 MHz with the capacitors in sorted and in reverse
+       order gave every figure alike to five digits (7.72 %, of which the transistor run 6.98 %,
+       ``signoff sim``, extracted, 2026-12-22). Row ``model_agreement`` at the six points of CI.
+       Exists.

@@ -313,9 +313,11 @@ ahead or as many as it takes to start ahead of the first reference edge. vctrl a
 from the run at that instant, the divider is set so that its first feedback edge falls on the
 run's, and the reference edges at ``ref_clk`` are the run's own. For a settling run the model's
 oscillator runs on the fitted curve alone. For the transistor run the curve is scaled by the
-transistors' frequency over the reference period before the first feedback edge, taken against
-the curve at the mean vctrl of the same period, which sets the model's start period to the
-transistors'.
+transistors' own frequency before the first step, a line through every oscillator edge from the
+first feedback edge to the first stepped reference edge (about 64 edges at 1 GHz), taken against
+the curve at the mean vctrl of the same span. The model thus starts with the transistors' period
+and with their vctrl and C1, and so with their vctrl slope, all from the run that it is compared
+with.
 
 For each cycle we take |e_model − e_transistor| and divide its largest value by the step. The step
 is a sixteenth of the reference period for a settling run (1 ns at 62.5 MHz) and the transistor

@@ -18,6 +18,7 @@ from benches.measure import (  # noqa: E402
     count_errors,
     count_high,
     crossings,
+    edge_period,
     edge_spur_dbc,
     edge_time,
     frequency,
@@ -255,6 +256,33 @@ def test_frequency_too_few_edges_or_bad_window():
         frequency(t, v, 0.0, 0.0, 5e-9)
     with pytest.raises(MeasureError, match="empty"):
         frequency(t, v, 0.0, 2e-9, 1e-9)
+
+
+def test_edge_period_of_a_clock_with_edge_noise():
+    rng = np.random.default_rng(7)
+    edges = 3e-9 + 1.0005e-9 * np.arange(64) + rng.uniform(-3e-12, 3e-12, 64)
+    assert abs(edge_period(edges) - 1.0005e-9) < 50e-6 * 1e-9
+    assert abs(edge_period(edges) - 2 * 1.0005e-9) > 0.5e-9
+
+
+def test_edge_period_follows_the_mean_and_not_the_ends():
+    edges = 2e-9 * np.arange(9)
+    edges[0] += 20e-12
+    edges[-1] -= 20e-12
+    assert edge_period(edges) < 2e-9
+    assert abs(edge_period(edges) - 2e-9) < 8e-12
+
+
+@pytest.mark.parametrize("edges, message", [
+    ([1e-9, 2e-9], "at least 3"),
+    ([1e-9, 3e-9, 2e-9], "not in time order"),
+    ([1e-9, float("nan"), 3e-9], "non-finite"),
+    (None, "missing"),
+    (["a", "b", "c"], "not numeric"),
+])
+def test_edge_period_refuses_short_unordered_or_garbled_edges(edges, message):
+    with pytest.raises(MeasureError, match=message):
+        edge_period(edges)
 
 
 def test_pair_edges_sign():

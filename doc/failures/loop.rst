@@ -405,6 +405,35 @@ parts in a million in the transistor run still moves it by several points, and t
 needs a start that does not hang on the run's first cycles (the attempts in the model's failure
 notes).
 
+The sorting hid the cause rather than removing it. A run of bench loop at tt and 62.5 MHz on the
+capacitors in reverse order read 5.7 % on the transistor run against 10.9 % in sorted order, 7.8
+against 9.7 % on the settling runs, a lock window of 22.9 against 19.7 ps and a spur of −82.1
+against −64.8 dBc (``signoff sim``, extracted, 2026-12-22). Two things carried the order into the
+figures:
+
+* At 30 steps a cycle trap reads the ring about 0.3 % slow, and each edge moves by a few
+  picoseconds with where it falls on the step grid. A hand run of the same transistor deck at 60
+  steps read the ring 2700 ppm faster, and its frequency against the curve scattered by about
+  20 ppm from one reference period to the next, against about 100 ppm at 30 steps. The model's
+  start period came from one reference period, so it took up to 300 ppm of that scatter, which
+  is 1.6 ps a cycle for every 100 ppm, 1.3 % of the step a cycle.
+* In the settling run the integrator's feedback edge falls on two or three time points at 100
+  steps a reference period, so its phase error moved by up to 50 ps from cycle to cycle in the
+  first cycles, where the comparison takes its worst.
+
+The dry run and the transistor run now take 60 steps an oscillator cycle, the model's start period
+is a line through every oscillator edge before the first step (``measure.edge_period``), and the
+settling runs take 200 steps a reference period. With these, the two orders gave the same figures
+to five digits at tt and 62.5 MHz: 7.72 % on the settling runs, 6.98 % on the transistor run, a
+lock window of 38.56 ps and a spur of −65.92 dBc. The bench costs about a third more CPU (368
+against 280 s at that point on a quiet machine).
+
+The lock window at that point went from 19.7 to 38.6 ps with the finer settling run. In both runs
+the static error sits near −45 ps for about a microsecond while C1 discharges at a steady 14 nA,
+and then moves to −15 ps within ten cycles, at 1.9 µs with 100 steps and at 2.65 µs with 200, and
+the later move leaves more of it in the last 32 cycles. The cause of the move is not found yet.
+The row's limit is 150 ps.
+
 The overflow in the transistor run at ff came the same way. One of the kit's xhigh_po bodies in
 the oscillator raised ngspice's error "out of range for ^" during gmin stepping of the operating
 point, in one of two runs that differed only in the settling runs' monitor, and the bench, which

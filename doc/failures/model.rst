@@ -154,3 +154,12 @@ from the one period). With it the row was met: 15.3 % at tt 62.5 MHz (now the se
 7.4 % at ff 62.5 MHz and 7.9 % at tt 31.25 MHz. The twin run costs 255 to 320 CPU s a point,
 about 30 CPU minutes over CI's six points, which CI's 150 CPU minutes can't hold, so it is not in
 the bench. A cheaper measure of the ring's frequency in lock is still to be found.
+
+The cheaper measure came from the transistor run itself. Its oscillator edges between the first
+feedback edge and the first stepped reference edge (about 64 at 1 GHz) give the period by a
+least-squares line, which takes far less of the edges' grid scatter than the one period's two end
+edges, and the run now takes 60 steps an oscillator cycle, which cuts that scatter by about five
+(the loop's failure notes). The model thus starts from the period, vctrl and C1 that the run it is
+compared with has before its first step, and no second run is needed. At tt and 62.5 MHz the
+transistor run then read 6.98 % with the extracted capacitors in either order, and the six points
+of CI read 7.0 to 10.3 % on the transistor run (``signoff sim``, extracted, 2026-12-22).
