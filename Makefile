@@ -36,11 +36,11 @@ define whole_loop
 endef
 
 # at the typical corner and 62.5 MHz with the monitor gated
-loop: netlists
+loop: netlists layout
 	$(call whole_loop,tt_027C_1v80,62.5e6,0)
 
 # at CORNER and FREF with the monitor running
-loop-full: netlists
+loop-full: netlists layout
 	$(call whole_loop,$(CORNER),$(FREF),1)
 
 blocks: netlists

@@ -426,7 +426,10 @@ is a line through every oscillator edge before the first step (``measure.edge_pe
 settling runs take 200 steps a reference period. With these, the two orders gave the same figures
 to five digits at tt and 62.5 MHz: 7.72 % on the settling runs, 6.98 % on the transistor run, a
 lock window of 38.56 ps and a spur of −65.92 dBc. The bench costs about a third more CPU (368
-against 280 s at that point on a quiet machine).
+against 280 s at that point on a quiet machine). At ss and 62.5 MHz the two orders also agreed to
+five digits (13.36 %, of which the transistor run 10.31 %). Between CI's reference ends the row
+read 5.9 % at 40 MHz and 7.3 % at 50 MHz at tt, 8.7 % at 45 MHz at ss and 4.9 % at 45 MHz at ff,
+with no count, correction or monitor error (``signoff sim``, extracted, 2026-12-22).
 
 The lock window at that point went from 19.7 to 38.6 ps with the finer settling run. In both runs
 the static error sits near −45 ps for about a microsecond while C1 discharges at a steady 14 nA,
