@@ -85,7 +85,7 @@ change, raised one monitor flag in the model's quiet run at 62.5 MHz (see below)
      - 171 MHz
    * - Highest band at 1.25 V (range_high)
      - ≥ 1000 MHz
-     - 879 MHz (missed, bench osc)
+     - 879 MHz (missed, bench blocks with the bias block)
      - 1776 MHz
      - 1339 MHz
      - 1399 MHz
@@ -156,8 +156,9 @@ the drift runs, which then held both ends of the window in one run, so the figur
 read from the runs' own logs. make crossings now runs each end of the window on its own. At ff_hot, ss_low_rc and ff_high_rc every block works and meets every
 row and aim.
 
-At ss_cold the drawn oscillator is too slow. Its highest band reaches 879.3 MHz at 1.25 V (bench
-osc of ``signoff/vco.toml`` with ``--at temp=-40 --at vdd=1.71``, 2026-12-21, extracted), against
+At ss_cold the drawn oscillator is too slow. Its highest band reaches 879.2 MHz at 1.25 V in bench
+blocks with the bias block, and 984.1 MHz in bench osc of ``signoff/vco.toml`` with its ibias at
+10 µA (both ``signoff sim`` with ``--at temp=-40 --at vdd=1.71``, 2026-12-22, extracted), against
 1060 MHz on the schematic with the floorplan's wire estimate, so no band reaches 1 GHz there. The
 model's search in bench blocks then finds no band for 1 GHz at 62.5 MHz and the bench stops with
 "no lock within 100 µs", which is the logic raising cal_fail as it should. Shortening RV to 9

@@ -84,10 +84,11 @@ model, whose parameters bench blocks measures at the same corner, and each such 
 The jitter estimate is not built yet.
 
 Unless a table says otherwise, its figures come from CI's final run (``.ci/run`` in a clean clone
-with an empty HOME, 2026-12-21), which ran every bench below through ``signoff run`` at each
-corner and reference. The oscillator tables come from ``make tuning``'s runs of the same day,
-which still took the kit's own model for the oscillator's hold resistors, and the closed-loop
-table from CI's run at 20fa148.
+with an empty HOME at 1535980, 2026-12-22), which ran every bench below through ``signoff run``
+at each corner and reference. Bench blocks, pfdcp and drift gave the same row figures there as in
+CI's run of 2026-12-21 at 20fa148, which some tables name. The oscillator tables come from
+``make tuning``'s runs of 2026-12-21, which still took the kit's own model for the oscillator's
+hold resistors.
 
 Oscillator and divider
 ----------------------
@@ -142,8 +143,9 @@ from), with the same code and netlists as CI's run.
 The divider counts by 16 at the top of the lightest band with vctrl at the supply at every
 corner, with 80 to 110 % to spare. The ring floor keeps the oscillator running when a stopped
 reference pulls vctrl down. At the crossing ss, −40 °C and 1.71 V the highest band reaches only
-879.3 MHz at 1.25 V (bench osc, ``signoff sim signoff/vco.toml osc --corner ss_125C_1v71 --at
-temp=-40 --at vdd=1.71``, 2026-12-21, extracted), so the range misses 1 GHz there. It is listed
+879.2 MHz at 1.25 V in bench blocks with the bias block, and 984.1 MHz in bench osc with its ibias
+at 10 µA (``signoff sim`` of both with ``--corner ss_125C_1v71 --at temp=-40 --at vdd=1.71``,
+2026-12-22, extracted), so the range misses 1 GHz there. It is listed
 as open, with its cause, in the crossings' notes and in ``signoff/pending``.
 
 Drawn oscillator
@@ -405,7 +407,7 @@ compares the model, started from each run's own state on the loop bench's own pa
 the settling runs and the transistor run on their phase error per reference cycle, as a share of
 the step (``step_err_pct``, the worst of the three).
 
-.. list-table:: Bench loop, drawn oscillator extracted (CI's run at 20fa148, 2026-12-21)
+.. list-table:: Bench loop, drawn oscillator extracted (CI's run at 1535980, 2026-12-22)
    :header-rows: 1
 
    * - Point
@@ -418,58 +420,58 @@ the step (``step_err_pct``, the worst of the three).
      - Model against transistors (limit 20 %)
    * - tt, 62.5 MHz
      - 1, 0
-     - 20.9 ps
+     - 38.6 ps
      - 0, 0, 0
-     - −59.7 dBc
-     - 3.90 mW
-     - 0.088 mW
-     - 27.5 %
+     - −65.9 dBc
+     - 3.89 mW
+     - 0.085 mW
+     - 7.7 % (transistor run 7.0 %)
    * - tt, 31.25 MHz
      - 7, 1
-     - 39.5 ps
+     - 20.2 ps
      - 0, 0, 0
-     - −49.8 dBc
-     - 2.99 mW
-     - 0.046 mW
-     - 8.0 %
+     - −58.7 dBc
+     - 2.98 mW
+     - 0.044 mW
+     - 7.5 %
    * - ss, 62.5 MHz
      - 0, 0
-     - 24.1 ps
+     - 47.4 ps
      - 0, 0, 0
-     - −76.5 dBc
-     - 3.46 mW
-     - 0.079 mW
-     - 15.8 %
+     - −66.9 dBc
+     - 3.45 mW
+     - 0.080 mW
+     - 13.4 % (transistor run 10.3 %)
    * - ss, 31.25 MHz
      - 5, 0
-     - 59.7 ps
+     - 67.3 ps
      - 0, 0, 0
-     - −62.8 dBc
-     - 2.64 mW
-     - 0.039 mW
-     - 11.8 %
+     - −58.2 dBc
+     - 2.63 mW
+     - 0.040 mW
+     - 8.4 %
    * - ff, 62.5 MHz
      - 2, 0
-     - 26.1 ps
+     - 9.8 ps
      - 0, 0, 0
-     - −49.8 dBc
-     - 4.30 mW
-     - 0.096 mW
-     - 12.8 %
+     - −63.6 dBc
+     - 4.29 mW
+     - 0.091 mW
+     - 7.0 %
    * - ff, 31.25 MHz
      - 9, 1
-     - 29.7 ps
+     - 25.2 ps
      - 0, 0, 0
-     - −54.5 dBc
-     - 3.32 mW
-     - 0.050 mW
-     - 7.4 %
+     - −57.4 dBc
+     - 3.30 mW
+     - 0.048 mW
+     - 7.8 %
 
 The power and monitor-power rows are stated at tt and 62.5 MHz, where the specification's limits
-are 12 mW and 0.6 mW. The model misses the agreement row at tt and 62.5 MHz, where it reads
-27.5 %. The figure is fragile: before the extracted capacitors were written in a fixed order the
-same point read 7.7 to 26.3 % from run to run (the loop's failure notes). It is open, with its
-attempts in the pending list.
+are 12 mW and 0.6 mW. Where the model's worst difference is on a settling run, the transistor
+run's own is given beside it. The same runs with the extracted capacitors in reverse order gave
+every figure at tt and at ss and 62.5 MHz alike to five digits, and the agreement row read 4.9 to
+8.7 % at 40, 45 and 50 MHz (``signoff sim``, 2026-12-22, the loop's failure notes).
 
 The whole transistor loop, with every block on transistors from the same kind of start and
 settled until its error has settled, stays as ``make loop`` (tt, 62.5 MHz, monitor gated) and

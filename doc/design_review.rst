@@ -313,15 +313,12 @@ and the plan revised after it was read again by working cases through the change
      - The loop bench measures only what its fit uses. Bench blocks is kept small, because a
        fault on a model row reruns it at every corner.
      - Every bench prints ``bench_cpu_s``, and the README sums them from CI's run. Exists. With
-       the drawn oscillator, CI's clean-clone run at 20fa148 took 19.6 minutes on 8 cores and
-       99.9 CPU minutes (2026-12-21), after the oscillator's netlist was merged to one device a
-       finger array and its hold resistors took the checked plain copy in the ring decks; a run
-       earlier that day on a busier host took 31 minutes and 149 CPU minutes. Before the drawing,
-       the clean-clone CI run with the logic, the model and the three faults took 21.8 minutes on 8
-       cores and 115.7 CPU minutes. Bench blocks took 279 to 319 CPU s a corner, so
-       ff is over the plan's five minutes (open, ``blocks-cpu``), and a loop point 552 to 729 s,
-       whose fit takes 160 to 242 s against the plan's minute (open, ``loop-cpu``). The fault on
-       R1 reruns bench blocks at tt alone, through the project's row ``phase_margin_typical``.
+       the drawn oscillator and the loop's finer steps, CI's clean-clone run at 1535980 took 12.0
+       minutes on 8 cores and 61.5 CPU minutes (2026-12-22), with bench blocks at 130 to 149 CPU s
+       a corner and a loop point at 336 to 423 s, whose fit takes 71 to 101 s against the plan's
+       minute (open, ``loop-cpu``). A run on a busier host on 2026-12-21, before the finer steps,
+       took 31 minutes and 149 CPU minutes. The fault on R1 reruns bench blocks at tt alone,
+       through the project's row ``phase_margin_typical``.
    * - J
      - A res_high_po that gives the plate 30 ns puts about 21 fF on a plate that had 3 fF, which
        slows the top band by about 15 %. Hung on vmid, the on plates would draw up to 34 µA at

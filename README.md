@@ -24,8 +24,8 @@ The oscillator is drawn (`layout/pll_vco.tcl`), and every bench that holds it si
 extracted netlist (Magic, capacitance only, fingers merged, `make layout`); the other blocks are
 their schematics. The loop's bandwidth, margin, lock time and monitor rows come from the
 real-number model around the real logic, with parameters that bench blocks measures at the same
-corner. Every figure is from CI's run, `.ci/run` in a clean clone with an empty HOME at 20fa148
-on 2026-12-21, whose `signoff run` repeats every row at tt, ss and ff.
+corner. Every figure is from CI's run, `.ci/run` in a clean clone with an empty HOME at 1535980
+on 2026-12-22, whose `signoff run` repeats every row at tt, ss and ff.
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -39,25 +39,23 @@ on 2026-12-21, whose `signoff run` repeats every row at tt, ss and ff.
 | lock_time | ≤ 40 µs | 12.9 µs | 12.9 µs | 12.8 µs | blocks, model with the real logic |
 | monitor_detect | ≤ 2 µs | 0.144 µs | 0.144 µs | 0.144 µs | blocks, model |
 | monitor_quiet_model | 0 | 0 | 0 | 0 | blocks, model |
-| lock: worst phase error, 62.5 / 31.25 MHz | ≤ 150 ps | 20.9 / 39.5 ps | 24.1 / 59.7 ps | 26.1 / 29.7 ps | loop, settling run |
+| lock: worst phase error, 62.5 / 31.25 MHz | ≤ 150 ps | 38.6 / 20.2 ps | 47.4 / 67.3 ps | 9.8 / 25.2 ps | loop, settling run |
 | lock_count, lock_correction, monitor_quiet | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | loop, transistor run |
-| spur at 1 GHz | ≤ −32 dBc | −59.7 dBc | −76.5 dBc | −49.8 dBc | loop, transistor run |
-| power / monitor_power | ≤ 12 / 0.6 mW | 3.90 / 0.088 mW | | | loop, transistor run |
-| model_agreement, 31.25 / 62.5 MHz | ≤ 20 % | 8.0 / **27.5 %** | 11.8 / 15.8 % | 7.4 / 12.8 % | loop (open) |
+| spur at 1 GHz | ≤ −32 dBc | −65.9 dBc | −66.9 dBc | −63.6 dBc | loop, transistor run |
+| power / monitor_power | ≤ 12 / 0.6 mW | 3.89 / 0.085 mW | | | loop, transistor run |
+| model_agreement, 31.25 / 62.5 MHz | ≤ 20 % | 7.5 / 7.7 % | 8.4 / 13.4 % | 7.8 / 7.0 % | loop |
 | static_phase_error | ≤ 150 ps | 29.2 ps | 36.6 ps | 20.0 ps | pfdcp |
 | static_phase_error_mismatch, 8 samples | ≤ 150 ps | 14.6 to 58.8 ps | | | pfdcp |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic (28 cases) |
 | jitter | ≤ 15 ps | not computed | | | the bench noise is not built yet |
 | flow slack and routing | | not computed | | | the flow is not built yet |
 
-That run took 19.6 minutes and 99.9 CPU minutes. `signoff/vco.toml` ended SIGNOFF PASS (drc 0 in
-the kit's KLayout deck and Magic's rules, LVS match, area 14494 µm², both layout faults caught).
-`signoff/pll.toml` ended SIGNOFF FAIL: every row but model_agreement and the unbuilt jitter and
-flow rows is met, and model_agreement read 27.5 % at tt and 62.5 MHz after an earlier run had met
-it, so its pending row had been taken out. The row is back in `signoff/pending`, and the
-extracted netlist is now written in a fixed order so that runs repeat. CI has not been run again
-since. Rows not met and parts not built are listed with their reasons in `signoff/pending`, which
-CI prints.
+That run took 12.0 minutes and 61.5 CPU minutes on 8 cores. `signoff/vco.toml` ended SIGNOFF PASS
+(drc 0 in the kit's KLayout deck and Magic's rules, LVS match, area 14494 µm², both layout faults
+caught). `signoff/pll.toml` ended SIGNOFF OPEN: every row is met but the jitter and flow rows,
+whose benches are not built yet, and both of its faults were caught. The same bench gives the
+same figures with the extracted capacitors in either order (the loop's failure notes). Rows not met
+and parts not built are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Running it
 
