@@ -475,10 +475,11 @@ every figure at tt and at ss and 62.5 MHz alike to five digits, and the agreemen
 
 The whole transistor loop, with every block on transistors from the same kind of start and
 settled until its error has settled, stays as ``make loop`` (tt, 62.5 MHz, monitor gated) and
-``make loop-full`` (any corner and reference, monitor running). It was run once at each of two
-points, and its lock window is within 6 ps of the two runs' at the same points.
+``make loop-full`` (any corner and reference, monitor running). Both take the drawn oscillator's
+extracted netlist, as bench loop does. Each was run once on it, and its lock window is within
+13 ps of bench loop's at the same point, on the same band.
 
-.. list-table:: Whole transistor loop against the two runs, schematic with the floorplan's wire estimate (2026-12-21, before the drawing; not run again on the drawn oscillator)
+.. list-table:: Whole transistor loop, drawn oscillator extracted (2026-12-22, at 1535980)
    :header-rows: 1
 
    * - Point
@@ -491,24 +492,26 @@ points, and its lock window is within 6 ps of the two runs' at the same points.
      - CPU
    * - tt, 62.5 MHz, monitor gated
      - ``make loop``
-     - 2
-     - 33.2 ps
-     - gated
-     - −62.1 dBc
-     - 3.77 mW
-     - 3994 s
-   * - ss, 62.5 MHz, monitor running
-     - ``make loop-full CORNER=ss_125C_1v71 FREF=62.5e6``
      - 1
-     - 29.5 ps
+     - 36.8 ps
+     - gated
+     - −69.7 dBc
+     - 3.82 mW
+     - 2462 s
+   * - ss, 31.25 MHz, monitor running
+     - ``make loop-full CORNER=ss_125C_1v71 FREF=31.25e6``
+     - 5
+     - 54.4 ps
      - 0
-     - −65.8 dBc
-     - 3.42 mW (monitor 0.077 mW)
-     - 3823 s
+     - −71.4 dBc
+     - 2.64 mW (monitor 0.039 mW)
+     - 2510 s
 
-The same two points in bench loop gave 31.2 and 23.7 ps. The whole loop's mean phase error over
-its last 32 cycles, −26.5 ps at tt and −28.2 ps at ss, is within 8 ps of the static phase error
-that bench pfdcp gives at 0.85 V (−18.6 and −21.4 ps).
+The same two points in bench loop gave 38.6 and 67.3 ps on the same bands (CI's run above). The
+whole loop's mean phase error over its last 32 cycles is −22.6 ps at tt and −43.9 ps at ss and
+31.25 MHz, against the static phase error of −18.6 and −21.4 ps that bench pfdcp gives at 0.85 V.
+Before the drawing the whole loop ran on the schematic with the floorplan's wire estimate, at tt
+and 62.5 MHz (33.2 ps) and at ss and 62.5 MHz (29.5 ps, no monitor hit).
 
 Crossings of the corners
 ------------------------

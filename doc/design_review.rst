@@ -353,3 +353,14 @@ Review of the loop on the drawn oscillator
        order gave every figure alike to five digits (7.72 %, of which the transistor run 6.98 %,
        ``signoff sim``, extracted, 2026-12-22). Row ``model_agreement`` at the six points of CI.
        Exists.
+   * - X
+     - ``make loop`` and ``make loop-full`` simulated pll_vco's bare schematic, which lost its wire
+       loads when it was drawn, because the whole loop's configuration had no cell entry for the
+       drawn oscillator. At ss and 31.25 MHz that run picked band 7, where bench loop on the
+       extracted oscillator picks band 5.
+     - The whole-loop check of the two runs is on the wrong oscillator
+     - The whole loop's configuration takes the extracted netlist like every other bench, and
+       both targets build the layout first.
+     - ``make loop-full CORNER=ss_125C_1v71 FREF=31.25e6`` on the drawn oscillator picked band 5
+       and gave a lock window of 54.4 ps with no monitor hit, and ``make loop`` band 1 and
+       36.8 ps (2026-12-22, extracted). Exists.

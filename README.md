@@ -71,8 +71,9 @@ make tuning                                            # bench blocks at each co
 make plots                                             # the layout and tuning plots in doc/, from make tuning's runs
 ```
 
-The whole loop takes about an hour of CPU a point and prints its progress, in simulated time
-against the run's end, while it runs. `make crossings` takes a few CPU hours and four cores.
+The whole loop takes about 40 minutes of CPU a point (2462 s at tt and 62.5 MHz, 2510 s at ss and
+31.25 MHz, on the drawn oscillator) and prints its progress, in simulated time against the run's
+end, while it runs. `make crossings` takes a few CPU hours and four cores.
 
 CI (`.ci/run`) installs the Python packages of `requirements.txt`, runs `make check` and
 `make layout`, and then `signoff run` on every configuration in `signoff/`. It prints each bench's CPU seconds, its wall
