@@ -509,9 +509,10 @@ extracted netlist, as bench loop does. Each was run once on it, and its lock win
 
 The same two points in bench loop gave 38.6 and 67.3 ps on the same bands (CI's run above). The
 whole loop's mean phase error over its last 32 cycles is −22.6 ps at tt and −43.9 ps at ss and
-31.25 MHz, against the static phase error of −18.6 and −21.4 ps that bench pfdcp gives at 0.85 V.
-Before the drawing the whole loop ran on the schematic with the floorplan's wire estimate, at tt
-and 62.5 MHz (33.2 ps) and at ss and 62.5 MHz (29.5 ps, no monitor hit).
+31.25 MHz, against the static phase error of −18.5 and −20.5 ps that bench pfdcp gives at 0.85 V
+at tt and ss (schematic, CI's run). Before the drawing the whole loop ran on the schematic with the
+floorplan's wire estimate, at tt and 62.5 MHz (33.2 ps, ``make loop``) and at ss and 62.5 MHz
+(29.5 ps, no monitor hit, ``make loop-full``), both on 2026-12-21.
 
 Crossings of the corners
 ------------------------

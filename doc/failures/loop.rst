@@ -442,3 +442,13 @@ the oscillator raised ngspice's error "out of range for ^" during gmin stepping 
 point, in one of two runs that differed only in the settling runs' monitor, and the bench, which
 stops on any error line, stopped. The oscillator's hold resistors now take the checked plain copy
 in every ring deck of the benches but osc's.
+
+Whole loop on the bare schematic
+--------------------------------
+
+``make loop`` and ``make loop-full`` kept simulating the oscillator's bare schematic after it was
+drawn, because the whole loop's configuration (``benches/whole_loop.toml``) had no cell entry for
+the drawn oscillator, and the schematic had lost its wire-load estimates to LVS. A run at ss and
+31.25 MHz picked band 7, where bench loop on the extracted oscillator picks band 5. The
+configuration now takes the extracted netlist as ``signoff/pll.toml`` does, and both targets build
+the layout first. The same point then picked band 5 (``make loop-full``, extracted, 2026-12-22).
