@@ -662,7 +662,7 @@ def start_error(waves, vdd, first_fb, stop, curve):
     the span, since one reference period read from its two end edges was 150 to 300 ppm off."""
     t = waves["time"]
     ck = measure.crossings(t, waves["v(xcore.ck)"], vdd / 2, "rise")
-    ck = ck[(ck > first_fb - 1e-12) & (ck < stop)]
+    ck = ck[(ck > first_fb) & (ck < stop)]
     try:
         found = 1 / measure.edge_period(ck)
     except measure.MeasureError as error:

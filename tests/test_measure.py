@@ -262,7 +262,6 @@ def test_edge_period_of_a_clock_with_edge_noise():
     rng = np.random.default_rng(7)
     edges = 3e-9 + 1.0005e-9 * np.arange(64) + rng.uniform(-3e-12, 3e-12, 64)
     assert abs(edge_period(edges) - 1.0005e-9) < 50e-6 * 1e-9
-    assert abs(edge_period(edges) - 2 * 1.0005e-9) > 0.5e-9
 
 
 def test_edge_period_follows_the_mean_and_not_the_ends():
