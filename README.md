@@ -53,7 +53,7 @@ on 2026-12-22, whose `signoff run` repeats every row at tt, ss and ff.
 That run took 12.0 minutes and 61.5 CPU minutes on 8 cores. `signoff/vco.toml` ended SIGNOFF PASS
 (drc 0 in the kit's KLayout deck and Magic's rules, LVS match, area 14494 µm², both layout faults
 caught). `signoff/pll.toml` ended SIGNOFF OPEN: every row is met but the jitter and flow rows,
-whose benches are not built yet, and both of its faults were caught. The same bench gives the
+whose benches are not built yet, and both of its faults were caught. A second clean-clone run at 5720ba2 gave the same table of rows to the last digit printed, in 14.4 minutes and 70.8 CPU minutes. The same bench gives the
 same figures with the extracted capacitors in either order (the loop's failure notes). Rows not met
 and parts not built are listed with their reasons in `signoff/pending`, which CI prints.
 
