@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop loop-full blocks logic crossings clean layout tuning plots
+.PHONY: all netlists check loop loop-full blocks logic crossings clean layout tuning plots monitor-sweep
 
 all: netlists
 
@@ -45,6 +45,15 @@ loop-full: netlists layout
 
 blocks: netlists
 	signoff sim signoff/pll.toml blocks --corner tt_027C_1v80
+
+# The monitor's missed errors and the model's rows with the monitor gated, on the parameter file of
+# bench blocks at CORNER, or on the one under PARAMS (a run folder or the file) when it is given
+MONITOR_JOBS ?= 2
+MONITOR_PARAMS = $(or $(PARAMS),build/signoff/monitor_sweep_$(CORNER))
+monitor-sweep: netlists layout
+	$(if $(PARAMS),,signoff sim signoff/pll.toml blocks --corner $(CORNER) --out build/signoff/monitor_sweep_$(CORNER))
+	python3 benches/monitor_sweep.py $(MONITOR_PARAMS) --jobs $(MONITOR_JOBS)
+	python3 benches/monitor_sweep.py $(MONITOR_PARAMS) --jobs $(MONITOR_JOBS) --gated
 
 # Verilator around the model with the typical parameter file, then the Icarus reset test
 logic:

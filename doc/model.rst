@@ -259,6 +259,52 @@ afternoon's bench blocks runs took 27 and 32 CPU seconds.
 The worst lock time is at 31.25 MHz at every corner, and every detection takes three to five
 reference cycles.
 
+Error sweep and the gated monitor
+---------------------------------
+
+The same testbench has a fourth scenario, ``error``, and runs any scenario with the monitor gated
+when given ``+monitor=0``. Gated, it writes CTRL four reference cycles after every reset release,
+with the loop enabled and bit 2 (monitor enable) cleared, and logs the bit as read back. At the end
+it logs how often ``mon_en`` rose, which must be never. The logic is the same in both cases, and
+nothing else in the runs changes.
+
+The error scenario locks, waits 6 µs as the detect runs do, and checks that lock is high, lol and
+``mon_flag`` are low and ``mon_en`` matches the CTRL setting. It then applies ``+error`` as
+``osc_error`` (a positive error makes the oscillator fast). With ``+kind=persistent`` it also holds
+the pump, as a stuck control path would, and with ``+kind=stepped`` it leaves the loop running, so
+that vctrl moves until the frequency is back. Over ``+observe_us`` (20 µs) it logs the first rise
+of ``mon_flag`` and of lol and the first fall of lock, each from the error or as ``none``, and the
+hits that the logic captured.
+
+``benches/monitor_sweep.py`` runs the scenario on a parameter file of bench blocks, or on the one
+under a run folder, two runs at a time. The sweep takes errors of 0.5 to 5 % in steps of 0.5 %,
+both signs and both kinds, at 31.25 and 62.5 MHz, with the monitor running (80 runs), and writes
+``build/monitor_sweep/<corner>/errors.txt``. An error counts as missed when ``mon_flag`` does not
+rise within the 20 µs, which is ten times the detection row's limit. With ``--gated`` the script
+instead runs the lock, 3 % detection and quiet runs of bench blocks with the monitor running and
+gated, and writes ``gated.txt``. The 3 % runs there are persistent errors, so that the gated column
+shows what the counting lock detector makes of them, and the quiet runs add the rises of lol
+(``quiet_lol_rises``), which bench blocks leaves unread. ``make monitor-sweep`` runs bench blocks at
+``CORNER`` (tt by default) and then both parts, or takes ``PARAMS=`` (a run folder or a file) in
+place of the bench.
+
+.. code-block:: sh
+
+   make monitor-sweep PARAMS=build/signoff/tuning_extracted_tt_027C_1v80
+   make monitor-sweep CORNER=ss_125C_1v71
+
+A run that stops, lacks a line or logs a value that is neither a time nor ``none`` fails the
+script, and so does a gated run that reads the bit back set or shows ``mon_en`` rising. The tables
+are still written when the model raises an assertion, but the script then exits with an error.
+At tt the sweep took 85 CPU seconds and the gated part 27.
+
+Note that a stepped error which the loop pulls back moves the phase out past an edge of the
+sample window and back once. It gives two hits, one each way, and when they fall 16 or more
+reference cycles apart the filter passes them without a flag. This is where the small stepped
+errors are missed. At tt the +0.5 % step at 31.25 MHz gives its two hits exactly 16 cycles apart
+(20.128 and 20.640 µs into the run), so that case lies on the filter's limit, while the +1 % step
+there gives them 35 cycles apart.
+
 Step runs
 ---------
 

@@ -56,3 +56,21 @@ before the change. The logic bench's lock cases now check that ``mon_en`` rises 
 after lock, and the settling waits of bench logic and bench blocks were raised to 6 µs to cover
 the hold at 31.25 MHz (4.1 µs). Bench logic passes every case (run ``build/signoff/hold_logic``,
 ``failures = 0``).
+
+A held error of several percent unseen with the monitor gated
+-------------------------------------------------------------
+
+With the monitor gated in CTRL, the counting lock detector is all that watches the loop. The
+model's gated runs of ``make monitor-sweep`` (tt, bench blocks' parameters of
+``build/signoff/blocks_check``) hold the pump from lock and put the oscillator 3 % off, and lol
+never rose within 20 µs at either reference end. A 200 µs watch at 62.5 MHz gave no lol for 3 %
+and 7 % either, while 8 % raised lol after 2.94 µs and 9.5 % after 1.68 µs (5.49 and 2.96 µs at
+31.25 MHz). The cause is the loss test of two 32-cycle windows in a row outside 30 to 34. A held
+error moves the count by 32 times the error, so 3 % reads 33 and 7 % reads 34 with an occasional
+35, and neither gives two bad windows in a row. The gated PLL thus keeps lock on a held error of
+up to about 7 %, where the running monitor flags every held error of the sweep from 0.5 %.
+
+This is not fixed in the logic yet. A loss test over 256 reference cycles at 256 ± 1 (0.4 %)
+would see a held 1 % error within two such windows (16.4 µs at 31.25 MHz). The shortest run that
+shows the miss is the model's error scenario with ``+monitor=0 +kind=persistent +error=0.03
++fref=62.5e6``, which logs ``error_lol_us = none``.

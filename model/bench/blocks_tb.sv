@@ -1,4 +1,4 @@
-// Model runs for bench blocks, one scenario a run, chosen by +scenario=lock, detect or quiet
+// Model runs, one scenario a run, chosen by +scenario=lock, detect, quiet or error
 `timescale 1ps/1fs
 
 module blocks_tb;
@@ -10,11 +10,17 @@ module blocks_tb;
   real limit_us = 100.0;
   real detect_limit_us = 20.0;
   real error = 0.03;
+  real observe_us = 20.0;
   integer seed = 1;
   string scenario = "lock";
+  string kind = "persistent";
+  int monitor = 1;
 
   logic ref_in = 1'b0;
   logic rst_n = 1'b1;
+  logic [3:0] reg_addr = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic reg_we = 1'b0;
   logic [7:0] reg_rdata;
   logic clk_out, lock, lol, mon_flag, cal_fail;
   real osc_error = 0.0;
@@ -24,9 +30,13 @@ module blocks_tb;
   int flags = 0;
   int hits = 0;
   int lock_drops = 0;
+  int lol_rises = 0;
+  int mon_en_rises = 0;
+  bit watching = 1'b0;
+  realtime flag_at, lol_at, drop_at;
 
   pll_model dut (
-    .ref_in(ref_in), .rst_n(rst_n), .reg_addr(4'd0), .reg_wdata(8'd0), .reg_we(1'b0),
+    .ref_in(ref_in), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
     .reg_rdata(reg_rdata), .clk_out(clk_out), .lock(lock), .lol(lol), .mon_flag(mon_flag),
     .cal_fail(cal_fail), .osc_error(osc_error), .pump_hold(pump_hold), .div_dead(div_dead),
     .vctrl(vctrl)
@@ -53,8 +63,30 @@ module blocks_tb;
   always @(posedge mon_flag) flags++;
   always @(negedge dut.ref_clk) if (dut.mon_hit === 1'b1) hits++;
   always @(negedge lock) lock_drops++;
+  always @(posedge lol) lol_rises++;
+  always @(posedge dut.mon_en) mon_en_rises++;
+
+  // first rise of each flag while an error case is watched
+  always @(posedge mon_flag) if (watching && flag_at < 0.0) flag_at = $realtime;
+  always @(posedge lol) if (watching && lol_at < 0.0) lol_at = $realtime;
+  always @(negedge lock) if (watching && drop_at < 0.0) drop_at = $realtime;
+
+  // With +monitor=0 every reset release is followed by a CTRL write that keeps the loop enabled
+  // and clears the monitor enable, well before the search's first count.
+  always @(posedge rst_n) if (monitor == 0) begin
+    repeat (4) @(posedge dut.ref_clk);
+    @(negedge dut.ref_clk);
+    reg_addr = 4'h0;
+    reg_wdata = 8'h01;
+    reg_we = 1'b1;
+    @(negedge dut.ref_clk);
+    reg_we = 1'b0;
+    reg_wdata = 8'h00;
+    $display("ctrl_monitor_enable = %0d", reg_rdata[2]);
+  end
 
   task automatic finish();
+    if (monitor == 0) $display("mon_en_rises = %0d", mon_en_rises);
     $display("model_assertions = %0d", pll_params::assertions);
     $finish;
   endtask
@@ -107,12 +139,54 @@ module blocks_tb;
     else $display("detect_us %s = %0.4f", label, ($realtime - start) / 1.0e6);
   endtask
 
+  function automatic string since(realtime at, realtime start);
+    if (at < 0.0) return "none";
+    return $sformatf("%0.4f", (at - start) / 1.0e6);
+  endfunction
+
+  // From lock, settled as for detect, the oscillator is put off by the error and held there. A
+  // persistent error also holds the pump, as a stuck control path would, and a stepped one leaves
+  // the loop running to pull vctrl back. The first rise of mon_flag and lol and the first fall of
+  // lock are taken over the whole observation.
+  task automatic error_case(input real size);
+    realtime start;
+    if (kind != "persistent" && kind != "stepped") begin
+      $display("unknown error kind %s", kind);
+      finish();
+    end
+    #(settle_us * 1.0e6);
+    if (dut.mon_en !== (monitor != 0) || mon_flag !== 1'b0 || lol !== 1'b0 || lock !== 1'b1) begin
+      $display("not locked and quiet with the monitor %s before the error", monitor != 0 ? "running" : "gated");
+      finish();
+    end
+    flag_at = -1.0;
+    lol_at = -1.0;
+    drop_at = -1.0;
+    hits = 0;
+    pump_hold = kind == "persistent";
+    osc_error = size;
+    start = $realtime;
+    watching = 1'b1;
+    #(observe_us * 1.0e6);
+    watching = 1'b0;
+    $display("error_kind = %s", kind);
+    $display("error_size = %0.4f", size);
+    $display("observe_us = %0.1f", observe_us);
+    $display("error_flag_us = %s", since(flag_at, start));
+    $display("error_lol_us = %s", since(lol_at, start));
+    $display("error_lock_drop_us = %s", since(drop_at, start));
+    $display("error_hits = %0d", hits);
+  endtask
+
   initial begin
     void'($value$plusargs("scenario=%s", scenario));
     void'($value$plusargs("limit_us=%g", limit_us));
     void'($value$plusargs("quiet_us=%g", quiet_us));
     void'($value$plusargs("settle_us=%g", settle_us));
     void'($value$plusargs("error=%g", error));
+    void'($value$plusargs("observe_us=%g", observe_us));
+    void'($value$plusargs("kind=%s", kind));
+    void'($value$plusargs("monitor=%d", monitor));
 
     // The reset is asserted by an edge, because the logic's divided-clock domain is reset only
     // through its asynchronous input and would otherwise start unknown in Icarus.
@@ -129,11 +203,15 @@ module blocks_tb;
       flags = 0;
       hits = 0;
       lock_drops = 0;
+      lol_rises = 0;
       #(quiet_us * 1.0e6);
       $display("quiet_us = %0.1f", quiet_us);
       $display("quiet_flags = %0d", flags);
       $display("quiet_hits = %0d", hits);
       $display("quiet_lock_drops = %0d", lock_drops);
+      $display("quiet_lol_rises = %0d", lol_rises);
+    end else if (scenario == "error") begin
+      error_case(error);
     end else $display("unknown scenario %s", scenario);
     finish();
   end
