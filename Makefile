@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop loop-full blocks logic crossings clean layout tuning plots
+.PHONY: all netlists check loop loop-full blocks logic flow crossings clean layout tuning plots
 
 all: netlists
 
@@ -49,6 +49,10 @@ blocks: netlists
 # Verilator around the model with the typical parameter file, then the Icarus reset test
 logic:
 	signoff sim signoff/pll.toml logic
+
+# The logic through the kit's stock OpenROAD flow on two cores, its work in build/flow
+flow:
+	signoff sim signoff/pll.toml flow
 
 CROSSING_JOBS ?= 4
 

@@ -358,6 +358,64 @@ CTRL reads 0x05 after reset and MONCFG 0x41. With a MONCFG hit count of 1 every 
 raises the flag, and a window of 0 with two or more hits never does. Both overrides act at once,
 so a band written to BAND while the band override is set reaches ``band`` on the next cycle.
 
+Layout and timing
+-----------------
+
+``flow/run.sh`` takes ``pll_ctrl`` through the kit's stock OpenROAD flow on sky130hd, from
+``rtl/*.sv`` (read with slang) to a routed, filled layout, on two cores and in ``build/flow``.
+Its settings are in ``flow/config.mk`` and its constraints in ``flow/pll_ctrl.sdc``. The flow
+repairs and times two Liberty corners in one run, ss at 100 °C and 1.60 V and ff at −40 °C and
+1.95 V. These are the kit's usual sign-off views, since it ships none at 1.71 V and 125 °C. Both corners carry a 5 % derate, early and late,
+and hold is repaired with a margin (``HOLD_SLACK_MARGIN``). The flow's own ``lvs`` target fails as
+installed, so the run stops at ``finish``.
+
+Bench ``flow`` runs the script and reads the flow's reports. The worst setup and hold slack come
+from the final metrics (``6_report.json``) and must agree with the worst paths of the final
+report (``6_finish.rpt``), which also name the paths. The hold side includes the removal checks
+of the reset synchronisers. Route violations are the detailed router's last count, or the
+markers in its violation report where those are more. ``make flow`` runs the bench alone.
+
+Both clocks are constrained at their fastest. ``ref_clk`` is the 62.5 MHz reference, and
+``div_clk`` is 1 GHz divided by 16, also a 16 ns period. The reference reaches its receiver with
+200 ps edges, which the receiver only sharpens, and we give both clock ports that transition,
+``div_clk`` for the divider's output inverter, which is about the size of an inv_2. The budgets at
+the ports are as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Reference edge
+     - Budget
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - rising
+     - input 30 % of the period, driven by a buf_2
+   * - ``reg_rdata``, ``lock``, ``lol``, ``mon_flag``, ``cal_fail``
+     - rising
+     - output 30 % of the period
+   * - ``bias_en``, ``vco_en``, ``band``, ``icp``, ``cp_en``, ``preset``, ``preset_lo``,
+       ``preset_hi``, ``mon_en``
+     - rising
+     - output 25 % of the period
+   * - ``mon_hit``
+     - falling
+     - input half the period and 2 ns late, 0 early
+
+``mon_hit`` is launched by the monitor's fourth latch, which opens on the rising edge and holds
+through the low phase, and it is captured on the falling edge. Its word therefore settles half a
+period after the falling edge before it, plus the latch's own delay. No bench prints that delay
+yet, so we take 2 ns, and for hold we take no credit for the latch at all. With the clock tree's
+insertion delay the flow then puts a few delay cells in front of the capture flop, which costs
+nothing, since the setup side has several nanoseconds to spare.
+
+The paths between ``ref_clk`` and ``div_clk`` are the synchronisers' first stages, the count bus
+that the handshake holds still, and the resets that ``vco_en`` and ``ref_lost`` assert across the
+domains. We bound them at half a reference period with the clock latency left out, and drop their
+hold checks, in place of declaring the clocks asynchronous. Clock groups would leave these paths
+with no bound at all, while the watchdog's Gray word needs its bits to arrive within one step of
+each other and the count bus must settle before the request comes through. ``rst_n`` is a false
+path, because each domain's reset synchroniser releases it on its own clock.
+
 Tests
 -----
 
