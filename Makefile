@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop loop-full blocks logic crossings clean layout tuning plots
+.PHONY: all netlists check loop loop-full blocks logic crossings clean layout tuning plots noise
 
 all: netlists
 
@@ -45,6 +45,14 @@ loop-full: netlists layout
 
 blocks: netlists
 	signoff sim signoff/pll.toml blocks --corner tt_027C_1v80
+
+# The jitter estimate at tt and 1 GHz, then the phase-noise plot from its table. The plot is made
+# when a row misses too, and the recipe then keeps signoff's status.
+noise: netlists layout
+	signoff sim signoff/pll.toml noise --corner tt_027C_1v80 --out build/signoff/noise; status=$$?; \
+	python3 -m pip install --quiet --disable-pip-version-check -r doc/plots/requirements.txt && \
+	python3 doc/plots/phase_noise.py build/signoff/noise/spec/noise/tt_027C_1v80/phase_noise.txt || exit 1; \
+	exit $$status
 
 # Verilator around the model with the typical parameter file, then the Icarus reset test
 logic:

@@ -44,8 +44,8 @@ class Setup:
             self.stand_ins = self.folder / "behavioural.spice"
             self.stand_ins.write_text(_subcircuits(BEHAVIOURAL.read_text(), behavioural))
 
-    def includes(self, core=False, ahead=""):
-        lines = [f'.include "{self.header}"']
+    def includes(self, core=False, ahead="", klu=True):
+        lines = [f'.include "{self.header if klu else self.header_without_klu()}"']
         # ngspice keeps the first definition of a subcircuit, so stand-ins go ahead of the netlist
         if self.stand_ins:
             lines.append(f'.include "{self.stand_ins}"')
@@ -55,6 +55,22 @@ class Setup:
         if core:
             lines.append(f'.include "{CORE}"')
         return "\n".join(lines)
+
+
+    def header_without_klu(self):
+        """The header with KLU taken out of its options, for decks that run .noise, which KLU breaks."""
+        path = self.folder / "header_sparse.spice"
+        if not path.is_file():
+            lines = []
+            for line in self.header.read_text().split("\n"):
+                if line.lower().startswith(".option"):
+                    line = " ".join(word for word in line.split() if word.lower() != "klu")
+                lines.append(line)
+            text = "\n".join(lines)
+            if re.search(r"(?i)\bklu\b", text):
+                raise BenchError(f"{self.header} names KLU outside its .option lines")
+            path.write_text(text)
+        return path
 
 
 def _environment(name):
@@ -118,11 +134,11 @@ def simulate(setup, name, body, signals, stop, step, core=False, ahead=""):
     return waves
 
 
-def run_control(setup, name, body, control, core=False, ahead=""):
+def run_control(setup, name, body, control, core=False, ahead="", klu=True):
     """Run a deck with its own control lines, for analyses other than one transient, and return ngspice's output."""
     deck = setup.folder / f"{name}.spice"
     log = setup.folder / f"{name}.log"
-    deck.write_text("\n".join([f"* {name}", setup.includes(core, ahead), body, ".control", "set num_threads=1",
+    deck.write_text("\n".join([f"* {name}", setup.includes(core, ahead, klu), body, ".control", "set num_threads=1",
                                *control, ".endc", ".end"]) + "\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)

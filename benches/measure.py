@@ -83,8 +83,9 @@ def _window(time, start, stop):
 
 # Raw files
 
-def read_raw(path):
-    """Read one real plot from an ngspice raw file, binary or ASCII, as lowercased name -> array."""
+def read_raw(path, scale="time"):
+    """Read one real plot from an ngspice raw file, binary or ASCII, as lowercased name -> array. scale
+    is the plot's running vector, time for a transient and frequency for a noise analysis."""
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -128,10 +129,10 @@ def read_raw(path):
             raise MeasureError(f"raw file {path} has non-finite values in {key!r}")
         columns[key] = column
 
-    if "time" not in columns:
-        raise MeasureError(f"raw file {path} has no time vector; it is not a transient plot")
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"raw file {path} has time running backwards")
+    if scale not in columns:
+        raise MeasureError(f"raw file {path} has no {scale} vector; it is not the plot expected")
+    if np.any(np.diff(columns[scale]) < 0):
+        raise MeasureError(f"raw file {path} has {scale} running backwards")
     return columns
 
 

@@ -18,6 +18,7 @@ BENCHES = {
     "blocks": ("blocks", "run_blocks", False),
     "loop": ("loop", "run_loop", True),
     "pfdcp": ("pump", "run_pfdcp", False),
+    "noise": ("noise", "run_noise", False),
     "osc": ("oscillator", "run_osc", False),
     "drift": ("oscillator", "run_drift", False),
     "temperature": ("crossings", "run_temperature_case", False),
