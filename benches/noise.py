@@ -12,8 +12,8 @@ import isf as impulse
 import measure
 import model_params
 import pump
-from common import (N, ROOT, RING_START, VMID, WINDOW, BenchError, _environment, logic, ring_enable, run_control,
-                    simulate)
+from common import (N, ROOT, RING_START, VMID, WINDOW, BenchError, _environment, ring_enable, run_control, simulate,
+                    supplies)
 from loop import band_scan, pump_code
 from oscillator import CK_INPUT, VCTRL_EDGE, plain_oscillator, pwl
 from pump import OSCILLATOR_INPUT
@@ -123,15 +123,21 @@ def probe_oscillator(setup):
     return setup.probe_oscillator
 
 
-def ring(name, ibias=None):
-    """One probe oscillator with ck's gate load, its nets ending in _name, and its bias current if given."""
-    lines = [f"x{name} vctrl band0 band1 band2 band3 vco_en ibias_{name} ck_{name} VDDA VSS "
-             f"r1_{name} r2_{name} r3_{name} pb_{name} nb_{name} {PROBE}",
-             f"xckin_{name} ck_{name} VDDA VSS ck_input",
-             f"cw_ck_{name} ck_{name} VSS 8f"]
-    if ibias is not None:
-        lines.append(f"iibias_{name} ibias_{name} 0 dc {ibias:.6g}")
-    return lines
+def ring(name, vdd, ibias_node=None):
+    """One probe oscillator with its own bias block, supply (1 ohm and the core's decoupling) and ck's
+    gate load, its nets ending in _name. Each ring of a deck has its own, so that the rings don't
+    couple. ibias_node, if given, puts the oscillator's bias input there, for an ammeter between."""
+    supply, ibias = f"vdda_{name}", ibias_node or f"ibias_{name}"
+    return [f"vsup_{name} sup_{name} 0 {vdd}",
+            f"rsup_{name} sup_{name} {supply} 1",
+            f"xdecap_{name} {supply} VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=24 m=24",
+            f"xbias_{name} bias_en ibias_cp_{name} ibias_{name} vmid_{name} vlo_{name} vhi_{name} {supply} VSS pll_bias",
+            # the pump's bias input stands as a resistor, as in the other ring decks
+            f"rcp_{name} ibias_cp_{name} {supply} 60k",
+            f"x{name} vctrl band0 band1 band2 band3 vco_en {ibias} ck_{name} {supply} VSS "
+            f"r1_{name} r2_{name} r3_{name} pb_{name} nb_{name} {PROBE}",
+            f"xckin_{name} ck_{name} {supply} VSS ck_input",
+            f"cw_ck_{name} ck_{name} VSS 8f"]
 
 
 # Noise vectors
@@ -194,11 +200,10 @@ def check_sparse(text, name):
 # Band, lock voltage and the ring's gains
 
 def fixed_controls(setup, code, vctrl):
-    """Ideal supplies, the band code, vctrl (a level or a source's value) and ck's load. The supply is
-    ideal throughout this bench, since supply noise is no part of the estimate and the rings that
-    share a deck must not couple through it."""
+    """The band code, vctrl (a level or a source's value), the bias enable and ck's load. The controls
+    are ideal sources, so that the rings that share a deck don't couple through them."""
     vdd = setup.vdd
-    return [f"vdda VDDA 0 {vdd}", "vss VSS 0 0", f"vvctrl vctrl 0 {vctrl}",
+    return ["vss VSS 0 0", f"vvctrl vctrl 0 {vctrl}", f"vbias_en bias_en 0 {vdd}",
             *(f"vband{bit} band{bit} 0 {vdd * (code >> bit & 1)}" for bit in range(4)), CK_INPUT]
 
 
@@ -218,10 +223,7 @@ def tuning_run(setup, code, guess):
     changes[0] = (0.0, *changes[0][1:])
     body = fixed_controls(setup, code, pwl([(time_, volts) for time_, volts, _, _ in changes], VCTRL_EDGE)) + [
         ring_enable(vdd),
-        logic("bias_en", 1, vdd),
-        "xbias bias_en ibias_cp ibias_t vmid vlo vhi VDDA VSS pll_bias",
-        "rcp ibias_cp VDDA 60k",
-        *ring("t"),
+        *ring("t", vdd),
         f"ipb 0 pb_t {pwl([(time_, amps) for time_, _, amps, _ in changes])}",
         f"inb 0 nb_t {pwl([(time_, amps) for time_, _, _, amps in changes])}",
     ]
@@ -261,11 +263,8 @@ def bias_noise(setup, code, vctrl, gains):
     pgate, ngate = setup.starving_gates
     body = fixed_controls(setup, code, vctrl) + [
         f"vvco_en vco_en 0 {vdd}",
-        f"vbias_en bias_en 0 {vdd}",
-        "xbias bias_en ibias_cp ibias_block vmid vlo vhi VDDA VSS pll_bias",
-        "rcp ibias_cp VDDA 60k",
-        "vam ibias_block ibias_b 0",
-        *ring("b"),
+        *ring("b", vdd, ibias_node="ibias_in_b"),
+        "vam ibias_b ibias_in_b 0",
         # the ring held at mid-supply, which its gates' bias does not see
         *(f"vhold_{node} {node}_b 0 {vdd / 2}" for node in RING_NODES),
         "ipb 0 pb_b dc 0 ac 1",
@@ -292,7 +291,7 @@ def bias_noise(setup, code, vctrl, gains):
         for device, entry in parts.items():
             if device.startswith("xb.") and (device in nside) == (gate == "ngate"):
                 group = "vco_bias"
-            elif device.startswith("xbias.") and gate == "pgate":
+            elif device.startswith("xbias_b.") and gate == "pgate":
                 group = "bias"
             else:
                 continue
@@ -314,14 +313,14 @@ def kick_train(times, charge):
     return f"pwl({' '.join(points)})"
 
 
-def kick_run(setup, code, vctrl, ibias, period):
+def kick_run(setup, code, vctrl, period):
     """The unkicked ring and the kicked ones in one transient, and the kicks' centres."""
     vdd = setup.vdd
     first = RING_START + KICK_START_NS * 1e-9
     starts = [first + (index * KICK_CYCLES + (index * GOLDEN) % 1) * period for index in range(KICKS)]
-    body = fixed_controls(setup, code, vctrl) + [ring_enable(vdd), *ring("ref", ibias=ibias)]
+    body = fixed_controls(setup, code, vctrl) + [ring_enable(vdd), *ring("ref", vdd)]
     for name, node, share in KICKED:
-        body += ring(name, ibias=ibias)
+        body += ring(name, vdd)
         body.append(f"ik_{name} 0 {node}_{name} {kick_train(starts, share * KICK_CHARGE)}")
     signals = [f"v(r1_{name})" for name in ("ref", *(name for name, _, _ in KICKED))]
     signals += [f"v({node}_ref)" for node in ("r2", "r3", "pb", "nb")]
@@ -366,11 +365,11 @@ def frozen_cycle(waves, vdd):
 
 # The ring frozen at points of its cycle
 
-def frozen_noise(setup, code, vctrl, ibias, values):
+def frozen_noise(setup, code, vctrl, values):
     """Each ring node's white density at the carrier and flicker density at FLICKER_HZ (A^2/Hz), and its
     capacitance, with the nodes and starving gates held at each point's values. The held gates keep
     the bias path's noise out, since it is counted once, as a frequency noise."""
-    body = fixed_controls(setup, code, vctrl) + [f"vvco_en vco_en 0 {setup.vdd}", *ring("f", ibias=ibias)]
+    body = fixed_controls(setup, code, vctrl) + [f"vvco_en vco_en 0 {setup.vdd}", *ring("f", setup.vdd)]
     for node in (*RING_NODES, "pb", "nb"):
         body.append(f"vf_{node} {node}_f 0 dc {values[node][0]:.6g} ac 0")
     body += [f"hs_{node} s_{node} 0 vf_{node} 1" for node in RING_NODES]
@@ -423,7 +422,7 @@ def pump_noise(setup, step, vctrl, duty):
     vdd = setup.vdd
     levels = {"cp_en": 1, "preset": 0, "preset_lo": 0, "preset_hi": 0, "up": 1, "upb": 0, "dn": 1, "dnb": 0,
               "icp0": step & 1, "icp1": step >> 1 & 1}
-    body = [f"vdda VDDA 0 {vdd}", "vss VSS 0 0", f"vbias_en bias_en 0 {vdd}",
+    body = [supplies(vdd), f"vbias_en bias_en 0 {vdd}",
             *(f"v{pin} {pin} 0 {vdd * level}" for pin, level in levels.items()),
             "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
             "rvco ibias_vco VDDA 60k",
@@ -443,7 +442,7 @@ def pump_noise(setup, step, vctrl, duty):
 def filter_noise(setup, vctrl):
     """R1's noise as a current into vctrl (A^2/Hz), from the filter's own noise over its impedance, and
     the same from 4kT R1 for a check."""
-    body = [f"vdda VDDA 0 {setup.vdd}", "vss VSS 0 0", "xlf vctrl VSS pll_lf", "cw_vctrl vctrl VSS 10f",
+    body = [supplies(setup.vdd), "xlf vctrl VSS pll_lf", "cw_vctrl vctrl VSS 10f",
             OSCILLATOR_INPUT,
             # holds vctrl for the operating point, far above the filter's impedance over the sweep
             f"vhold hold 0 {vctrl:.6g}", "rhold hold vctrl 1e12",
@@ -488,7 +487,7 @@ def run_noise(setup):
 
     # sources
     frequencies, fm, ibias = bias_noise(setup, code, vctrl, {"pgate": gain_p, "ngate": gain_n})
-    waves, centres, stop = kick_run(setup, code, vctrl, ibias, 1 / TARGET)
+    waves, centres, stop = kick_run(setup, code, vctrl, 1 / TARGET)
     period, kicked = read_kicks(waves, centres, stop, setup.vdd)
     if abs(1 / period / TARGET - 1) > CARRIER_TOLERANCE:
         raise BenchError(f"the kicked rings run at {1e-6 / period:.1f} MHz, over {100 * CARRIER_TOLERANCE:g} % "
@@ -498,7 +497,7 @@ def run_noise(setup):
         raise BenchError(f"kicks of half the charge moved r1's phase {100 * linearity:.1f} % away from half as far, "
                          f"more than {100 * LINEARITY_TOLERANCE:g} %, so the kicks are not small")
     phases, held, swings = frozen_cycle(waves, setup.vdd)
-    white, flicker, capacitance, slope = frozen_noise(setup, code, vctrl, ibias, held)
+    white, flicker, capacitance, slope = frozen_noise(setup, code, vctrl, held)
     pump_frequencies, pump_density = pump_noise(setup, step, vctrl, overlap * FREF)
     filter_frequencies, filter_density = filter_noise(setup, vctrl)
     for other in (pump_frequencies, filter_frequencies):
