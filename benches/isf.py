@@ -74,7 +74,10 @@ def isf(shifts, period, charge, qmax):
 
 
 def _scalar_nonzero(name, value):
-    number = float(value)
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
     if not math.isfinite(number) or number == 0:
         raise MeasureError(f"{name} must be finite and nonzero, got {value!r}")
     return number

@@ -53,6 +53,13 @@ def test_a_late_edge_is_a_negative_isf_and_an_early_one_positive():
     assert late == pytest.approx([-2 * math.pi * 1e-2, 2 * math.pi * 1e-2], rel=1e-12)
 
 
+def test_a_missing_or_zero_charge_fails():
+    with pytest.raises(MeasureError, match="charge"):
+        isf.isf([1e-12], PERIOD, 0.0, 100e-15)
+    with pytest.raises(MeasureError, match="charge is not a number"):
+        isf.isf([1e-12], PERIOD, None, 100e-15)
+
+
 def test_half_the_charge_for_the_same_shift_is_twice_the_isf():
     assert isf.isf([1e-12], PERIOD, 5e-15, 100e-15)[0] == pytest.approx(2 * isf.isf([1e-12], PERIOD, 10e-15, 100e-15)[0])
 
