@@ -4,7 +4,7 @@ CELLS := pll_refbuf pll_pfd pll_cp pll_lf pll_vco pll_div pll_mon pll_bias pll_o
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check loop loop-full blocks logic crossings clean layout tuning plots
+.PHONY: all netlists check loop loop-full gated blocks logic crossings clean layout tuning plots
 
 all: netlists
 
@@ -42,6 +42,23 @@ loop: netlists layout
 # at CORNER and FREF with the monitor running
 loop-full: netlists layout
 	$(call whole_loop,$(CORNER),$(FREF),1)
+
+# Bench loop with the monitor gated at each corner and reference end, for the datasheet's rows
+# both ways (about 6 CPU minutes a point). Each run's output goes to a log beside its folder, and
+# the recipe carries on past a failed run, so that every point's figures are printed at the end.
+GATED_CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
+GATED_FREFS := 31.25e6 62.5e6
+GATED_JOBS ?= 3
+gated: netlists layout
+	@mkdir -p build/signoff
+	for corner in $(GATED_CORNERS); do for fref in $(GATED_FREFS); do echo "$$corner $$fref"; done; done | \
+	  xargs -L 1 -P $(GATED_JOBS) sh -c 'signoff sim signoff/pll.toml loop --corner $$0 --at fref=$$1 --at monitor=0 \
+	    -j 1 --out build/signoff/gated_$$0_$$1 > build/signoff/gated_$$0_$$1.log 2>&1'; status=$$?; \
+	for corner in $(GATED_CORNERS); do for fref in $(GATED_FREFS); do \
+	  echo "== $$corner, $$fref (build/signoff/gated_$${corner}_$$fref.log)"; \
+	  grep -hE '^(note|error):|^[a-z_]+ = [^ ]+ \(|^bench_cpu_s' build/signoff/gated_$${corner}_$$fref/spec/loop/*/command.log \
+	    || tail -5 build/signoff/gated_$${corner}_$$fref.log; \
+	done; done; exit $$status
 
 blocks: netlists
 	signoff sim signoff/pll.toml blocks --corner tt_027C_1v80
@@ -89,8 +106,12 @@ tuning: netlists layout
 	    echo "drift --corner $$corner --at window_end=$$end --schematic --out build/signoff/tuning_drift_schematic_$${corner}_$$end"; \
 	  done; done; } | xargs -P 4 -I{} sh -c 'signoff sim signoff/pll.toml {}'
 
-# The committed plots, from the layout and from the runs of make tuning
+# The committed plots, from the layout, from the runs of make tuning, and for the lock transient
+# from make gated's run at tt and 31.25 MHz with the model run on make tuning's tt parameters
+LOCK_LOOP_RUN := build/signoff/gated_tt_027C_1v80_31.25e6
+LOCK_BLOCKS_RUN := build/signoff/tuning_extracted_tt_027C_1v80
 plots: layout
 	python3 -m pip install --quiet --disable-pip-version-check -r doc/plots/requirements.txt
 	$(PYTHON_EXE) doc/plots/layout.py
 	python3 doc/plots/tuning.py $(wildcard build/signoff/tuning_*)
+	python3 doc/plots/lock_transient.py $(LOCK_LOOP_RUN) $(LOCK_BLOCKS_RUN)

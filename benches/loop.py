@@ -48,7 +48,8 @@ WINDOW_CYCLES = 32
 
 # Transistor run: ten cycles with the monitor running, the reference stepped early at cycle 4 and
 # late at cycle 7, then one whole cycle with mon_en low, a cycle after it falls. vctrl is read a
-# quarter period before each edge, and each step's slopes take three cycles either side.
+# quarter period before each edge, and each step's slopes take three cycles either side. With
+# SIGNOFF_MONITOR at 0 the same run keeps mon_en low from start to end.
 MONITORED = 10
 STEPS = [(4, 1), (7, -1)]
 SLOPE_SPAN = 3
@@ -91,6 +92,15 @@ def pump_table(text):
 def pump_code(code):
     """The pump step that the logic picks for a band."""
     return pump_table(SEQUENCER.read_text())[code]
+
+
+def monitor_setting(value, default=None):
+    """SIGNOFF_MONITOR as True for the monitor running (1) and False for it gated (0), default where unset."""
+    if value == "" and default is not None:
+        return default
+    if value not in ("0", "1", "0.0", "1.0"):
+        raise BenchError(f"SIGNOFF_MONITOR is {value!r}, not 0 (gated) or 1 (running)")
+    return value.startswith("1")
 
 
 def figure(name, value, run):
@@ -468,7 +478,7 @@ def local_gain(curve, vctrl):
     return float(slopes[index])
 
 
-def transistor_run(setup, fref, fit, label, settled, receiver):
+def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
     target, period, vdd = N * fref, 1 / fref, setup.vdd
     whole, step = N / target, TRANSISTOR_STEP_PER_CYCLE / target
     code, icp = fit["code"], pump_code(fit["code"])
@@ -517,7 +527,7 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
         stop = planned[GATED[1]] + 1e-9
 
         # the monitor starts a cycle before the train, which saves its share of the warm-up
-        monitor = (expected[first - 1] - 1e-9, planned[MONITORED])
+        monitor = (expected[first - 1] - 1e-9, planned[MONITORED]) if running else (0, 0)
         body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift, 0, monitor,
                          extra_ic=plate_ic)
         waves = simulate(setup, name, body, signals, stop=stop, step=step, core=True, ahead=plain_oscillator(setup))
@@ -556,19 +566,13 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
     start = train[0]
     on = (start, start + MONITORED * period)
     off = (start + GATED[0] * period, start + GATED[1] * period)
-    falls = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "fall")
-    captures = [fall + 0.5e-9 for fall in falls if on[0] < fall < train[MONITORED]][2:]
-    if len(captures) < MONITORED - 2:
-        raise BenchError(f"only {len(captures)} monitor captures in the transistor run")
     out = measure.crossings(t, waves["v(clk_out)"], vdd / 2, "rise")
-    power_on, power_off = supply_power(waves, *on), supply_power(waves, *off)
-    return {
+    power_on = supply_power(waves, *on)
+    figures = {
         "count_errors": measure.count_errors(ck, counted, N),
         "correction_errors": sum(change <= 0 for change in changes),
-        "mon_hits": measure.count_high(t, waves["v(mon_hit)"], captures, vdd / 2),
         "spur_dbc": measure.edge_spur_dbc(out, fref, *on),
         "power_mw": power_on * 1e3,
-        "mon_power_mw": (power_on - power_off) * 1e3,
         "extras": {
             "dry_error_ppm": (found / target - 1) * 1e6,
             "enable_kick_mv": kick * 1e3,
@@ -581,6 +585,14 @@ def transistor_run(setup, fref, fit, label, settled, receiver):
             "transistor_cpu_s": setup.cpu_s["transistor"] + setup.cpu_s.get("transistor_again", 0.0),
         },
     }
+    if running:
+        falls = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "fall")
+        captures = [fall + 0.5e-9 for fall in falls if on[0] < fall < train[MONITORED]][2:]
+        if len(captures) < MONITORED - 2:
+            raise BenchError(f"only {len(captures)} monitor captures in the transistor run")
+        figures["mon_hits"] = measure.count_high(t, waves["v(mon_hit)"], captures, vdd / 2)
+        figures["mon_power_mw"] = (power_on - supply_power(waves, *off)) * 1e3
+    return figures
 
 
 # Model against the two runs
@@ -747,6 +759,7 @@ def compare_with_model(setup, fref, fit, runs, worst, receiver, start_error_ps):
 
 
 def run_loop(setup, fref):
+    running = monitor_setting(os.environ.get("SIGNOFF_MONITOR", ""), default=True)
     fit = fit_oscillator(setup, fref)
     fit_cpu = sum(setup.cpu_s.values())
     extras = {"band": fit["code"], "pump_code": pump_code(fit["code"]), "gain_share_per_v": fit["share"],
@@ -772,9 +785,15 @@ def run_loop(setup, fref):
     print(f"note: the transistor run starts from the settling run and plates of the change with {worst.replace('_', ' ')}")
     figure("lock_window_ps", runs[worst]["window_ps"], "settling run")
 
-    found = transistor_run(setup, fref, fit, worst, runs[worst], receiver)
-    for name in ("count_errors", "correction_errors", "mon_hits", "spur_dbc", "power_mw", "mon_power_mw"):
-        figure(name, found[name], "transistor run")
+    found = transistor_run(setup, fref, fit, worst, runs[worst], receiver, running)
+    if running:
+        for name in ("count_errors", "correction_errors", "mon_hits", "spur_dbc", "power_mw", "mon_power_mw"):
+            figure(name, found[name], "transistor run")
+    else:
+        print("note: mon_en is held low through the transistor run, so mon_hits is 0 by construction and "
+              "mon_power_mw has no running cycles to compare; neither is printed", flush=True)
+        for name in ("count_errors", "correction_errors", "spur_dbc", "power_mw"):
+            figure(name, found[name], "transistor run, monitor gated")
     extras.update(found["extras"])
 
     parts, compared = compare_with_model(setup, fref, fit, runs, worst, receiver,
@@ -940,10 +959,9 @@ def main():
     try:
         setup = Setup()
         fref = float(os.environ.get("SIGNOFF_FREF", "nan"))
-        monitor = os.environ.get("SIGNOFF_MONITOR", "")
-        if not math.isfinite(fref) or monitor not in ("0", "1", "0.0", "1.0"):
+        if not math.isfinite(fref) or not os.environ.get("SIGNOFF_MONITOR"):
             raise BenchError("the whole loop needs SIGNOFF_FREF and SIGNOFF_MONITOR (0 or 1); run it with make loop")
-        extras = run_whole_loop(setup, fref, float(monitor) > 0)
+        extras = run_whole_loop(setup, fref, monitor_setting(os.environ["SIGNOFF_MONITOR"]))
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -172,6 +172,56 @@ def run_model(setup, path, folder=None, sources=None):
     return combine(locks, detects, quiets, assertions)
 
 
+# Lock trace
+
+TRACE_COLUMNS = ("time_ps", "vctrl_v", "band", "rst_n", "preset", "lock", "mon_en")
+
+
+def read_trace(path):
+    """The model's state at each reference edge, from a file that blocks_tb wrote under +trace. Returns
+    time_s, vctrl_v and band, rst_n, preset, lock and mon_en as lists, one entry an edge."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"the model's trace {path} is missing")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != list(TRACE_COLUMNS):
+        raise BenchError(f"{path} does not begin with the trace's columns ({' '.join(TRACE_COLUMNS)})")
+    columns = {name: [] for name in TRACE_COLUMNS}
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            values = [float(fields[0]), float(fields[1])] + [int(field) for field in fields[2:]]
+        except ValueError:
+            values = []
+        if len(fields) != len(TRACE_COLUMNS) or len(values) != len(TRACE_COLUMNS) or not all(map(math.isfinite, values)):
+            raise BenchError(f"line {number} of {path} is not a time, a voltage and five codes: {line!r}")
+        if not 0 <= values[2] <= 15 or any(flag not in (0, 1) for flag in values[3:]):
+            raise BenchError(f"line {number} of {path} holds a band or a flag out of range: {line!r}")
+        for name, value in zip(TRACE_COLUMNS, values):
+            columns[name].append(value)
+    times = columns.pop("time_ps")
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{path} holds {len(times)} edges, not two or more in rising time")
+    return {"time_s": [time_ * 1e-12 for time_ in times], **columns}
+
+
+def run_lock_trace(path, folder, fref):
+    """The model's lock from reset at fref on the parameter file at path, with its state at each reference
+    edge. Returns the lock figures (as lock_figures) and the trace (as read_trace)."""
+    # vvp runs in the image's folder, so both files are named in full
+    folder, path = Path(folder).resolve(), Path(path).resolve()
+    image = compile_bench(folder)
+    trace = folder / f"lock_trace_{fref / 1e6:g}MHz.txt"
+    trace.unlink(missing_ok=True)
+    text = simulate(image, path, {"scenario": "lock", "fref": f"{fref:.9g}", "trace": trace},
+                    folder / f"lock_trace_{fref / 1e6:g}MHz.log")
+    if assertion_count(text):
+        raise BenchError(f"{assertion_count(text)} model assertions in the traced lock run")
+    return lock_figures(text), read_trace(trace)
+
+
 # Step runs
 
 # only the blocks that a step run places, so that no other block is elaborated as a top and asks

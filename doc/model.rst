@@ -227,6 +227,11 @@ into the bench's folder and runs three scenarios. The reference has ideal logic 
 The quiet runs also give ``mon_quiet_hits`` (captures of ``mon_hit`` by the logic) and
 ``mon_quiet_lock_drops``, which are printed but hold no row.
 
+A run given ``+trace=FILE`` also writes the model's state at each rising edge of ``ref_clk``
+(time, vctrl, band, reset, preset, lock and mon_en). Bench blocks never asks for it. The trace
+only reads the model, so a traced run gives the same figures, and the lock-transient plot
+(``doc/plots/lock_transient.py``) stops if its traced lock time differs from bench blocks' own.
+
 A run that stops on ``$fatal``, does not finish or lacks a figure fails the bench. On the tt file of
 ``tests/cases/model_params_tt.txt`` the whole set took 29 CPU seconds, 21 of them in the two quiet
 runs (14 at 62.5 MHz, where the oscillator makes twice the edges). The ss and ff files of the same

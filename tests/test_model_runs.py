@@ -263,3 +263,57 @@ def test_a_step_run_follows_an_early_reference_with_a_late_feedback(tmp_path):
     jump = (phases[10] - phases[9]) - (phases[9] - phases[8])
     assert 80e-12 < jump < 105e-12
     assert phases[23] < phases[12]
+
+
+# the lock trace
+
+TRACE = """time_ps vctrl_v band rst_n preset lock mon_en
+8106 0.000000 8 0 0 0 0
+24106 0.850000 8 1 1 0 0
+40106 0.830000 4 1 0 1 1
+"""
+
+
+def test_the_trace_reads_each_edge_in_seconds(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text(TRACE)
+    trace = model_runs.read_trace(path)
+    assert trace["time_s"] == pytest.approx([8.106e-9, 24.106e-9, 40.106e-9])
+    assert trace["vctrl_v"] == pytest.approx([0.0, 0.85, 0.83])
+    assert trace["band"] == [8, 8, 4]
+    assert (trace["rst_n"], trace["preset"], trace["lock"], trace["mon_en"]) == ([0, 1, 1], [0, 1, 0], [0, 0, 1], [0, 0, 1])
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("time_ps vctrl_v", "time_ps vctrl"),
+    lambda text: text.replace("40106 0.830000 4", "40106 0.830000 x"),
+    lambda text: text.replace("40106 0.830000 4 1 0 1 1", "40106 0.830000 4 1 0 1"),
+    lambda text: text.replace("40106 0.830000 4", "40106 0.830000 16"),
+    lambda text: text.replace("4 1 0 1 1", "4 1 0 2 1"),
+    lambda text: text.replace("40106", "20000"),
+    lambda text: text.split("24106")[0],
+])
+def test_a_garbled_or_short_trace_raises(tmp_path, change):
+    path = tmp_path / "trace.txt"
+    path.write_text(change(TRACE))
+    with pytest.raises(BenchError):
+        model_runs.read_trace(path)
+
+
+def test_a_missing_trace_raises(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        model_runs.read_trace(tmp_path / "none.txt")
+
+
+def test_the_traced_lock_is_the_untraced_one(image, tmp_path):
+    plain = model_runs.lock_figures(model_runs.simulate(image, CASES / "model_params_tt.txt",
+                                                        {"scenario": "lock", "fref": "62500000"}, tmp_path / "lock.log"))
+    found, trace = model_runs.run_lock_trace(CASES / "model_params_tt.txt", tmp_path / "traced", 62.5e6)
+    assert found == plain
+
+    # the trace samples at reference edges, so the release and the lock each read up to a period late
+    release = trace["time_s"][trace["rst_n"].index(1)]
+    rise = trace["time_s"][trace["lock"].index(1)]
+    assert abs(rise - release - found["lock_us"] * 1e-6) < 1 / 62.5e6
+    assert trace["band"][-1] == found["band"]
+    assert trace["vctrl_v"][-1] == pytest.approx(found["vctrl"], abs=2e-3)

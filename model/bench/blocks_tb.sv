@@ -50,6 +50,20 @@ module blocks_tb;
     end
   end
 
+  // +trace=FILE writes the state at each reference edge, for the lock-transient plot
+  initial begin
+    string trace_path;
+    integer trace;
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace = $fopen(trace_path, "w");
+      if (trace == 0) $fatal(1, "cannot open the trace file %s", trace_path);
+      $fdisplay(trace, "time_ps vctrl_v band rst_n preset lock mon_en");
+      forever @(posedge dut.ref_clk)
+        $fdisplay(trace, "%0.0f %0.6f %0d %0d %0d %0d %0d", $realtime, vctrl, dut.band, rst_n,
+                  dut.preset | dut.preset_lo | dut.preset_hi, lock, dut.mon_en);
+    end
+  end
+
   always @(posedge mon_flag) flags++;
   always @(negedge dut.ref_clk) if (dut.mon_hit === 1'b1) hits++;
   always @(negedge lock) lock_drops++;
