@@ -44,7 +44,7 @@ loop-full: netlists layout
 	$(call whole_loop,$(CORNER),$(FREF),1)
 
 # Bench loop with the monitor gated at each corner and reference end, for the datasheet's rows
-# both ways (about 6 CPU minutes a point). Each run's output goes to a log beside its folder, and
+# both ways (about 7 CPU minutes a point). Each run's output goes to a log beside its folder, and
 # the recipe carries on past a failed run, so that every point's figures are printed at the end.
 GATED_CORNERS := tt_027C_1v80 ss_125C_1v71 ff_n40C_1v89
 GATED_FREFS := 31.25e6 62.5e6
@@ -52,7 +52,7 @@ GATED_JOBS ?= 3
 gated: netlists layout
 	@mkdir -p build/signoff
 	for corner in $(GATED_CORNERS); do for fref in $(GATED_FREFS); do echo "$$corner $$fref"; done; done | \
-	  xargs -L 1 -P $(GATED_JOBS) sh -c 'signoff sim signoff/pll.toml loop --corner $$0 --at fref=$$1 --at monitor=0 \
+	  xargs -L 1 -P $(GATED_JOBS) sh -c 'signoff sim benches/loop_gated.toml loop --corner $$0 --at fref=$$1 --at monitor=0 \
 	    -j 1 --out build/signoff/gated_$$0_$$1 > build/signoff/gated_$$0_$$1.log 2>&1'; status=$$?; \
 	for corner in $(GATED_CORNERS); do for fref in $(GATED_FREFS); do \
 	  echo "== $$corner, $$fref (build/signoff/gated_$${corner}_$$fref.log)"; \
