@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/lock_transient.png from a run of bench loop and a run of bench blocks at the same corner.
-
-    python3 doc/plots/lock_transient.py build/signoff/gated_tt_027C_1v80_31.25e6 build/signoff/tuning_extracted_tt_027C_1v80
-
-The left panels are bench loop's settling runs as kept in its folder (settling_phase_error.csv and
-the settling runs' waveforms). The right panels are the model's cold start at the same reference,
-band search included, run here on the parameter file that bench blocks wrote, with its state traced
-at each reference edge.
-"""
+"""Draws doc/lock_transient.png from a run of bench loop and a run of bench blocks at the same corner."""
 
 import argparse
 import csv
@@ -206,9 +198,12 @@ def plot(corner, fref, runs, vctrl, found, trace, names):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("loop_run", type=Path, help="signoff output folder of bench loop at one corner and reference")
-    parser.add_argument("blocks_run", type=Path, help="signoff output folder of bench blocks at the same corner")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("loop_run", type=Path,
+                        help="signoff output folder of bench loop at one corner and reference, whose settling runs are drawn")
+    parser.add_argument("blocks_run", type=Path,
+                        help="signoff output folder of bench blocks at the same corner, whose parameter file the model's "
+                             "traced lock runs on")
     args = parser.parse_args()
     try:
         corner, conditions, runs, vctrl = settling_data(args.loop_run)
