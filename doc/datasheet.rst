@@ -81,7 +81,9 @@ other blocks' schematics (xschem netlists with junction areas, and the analog to
 between blocks), simulated in ngspice by the benches of ``benches/pll_bench.py`` as signoff runs
 them. The loop's bandwidth, margin, lock time and monitor detection come from the real-number
 model, whose parameters bench blocks measures at the same corner, and each such figure says so.
-The jitter estimate is not built yet.
+The jitter is an estimate from the ring's simulated impulse sensitivity and the devices' ``.noise``
+(bench noise), since ngspice has no periodic noise analysis and its devices are silent in a
+transient.
 
 Unless a table says otherwise, its figures come from CI's final run (``.ci/run`` in a clean clone
 with an empty HOME at 1535980, 2026-12-22), which ran every bench below through ``signoff run``
@@ -89,6 +91,130 @@ at each corner and reference. Bench blocks, pfdcp and drift gave the same row fi
 CI's run of 2026-12-21 at 20fa148, which some tables name. The oscillator tables come from
 ``make tuning``'s runs of 2026-12-21, which still took the kit's own model for the oscillator's
 hold resistors.
+
+Rows of the specification, monitor running and gated
+----------------------------------------------------
+
+Every row is given with the monitor running (CTRL's monitor enable set, the reset value) and with
+it gated. The source says whether a figure comes from the model, the schematic, the extracted
+oscillator or an estimate. Where a bench holds no monitor, the figure is the same run both ways,
+and the table says so rather than repeat it as a second measurement. The monitor sits on VDDD
+behind the divider and loads only the divider's outputs, so it can't reach the oscillator's,
+pump's or filter's own benches.
+
+.. list-table:: Rows both ways (tt / ss / ff unless a corner is named)
+   :header-rows: 1
+   :widths: 22 18 18 20 22
+
+   * - Row, limit
+     - Monitor running
+     - Monitor gated
+     - Source
+     - Run
+   * - range_low, ≤ 500 MHz
+     - 237.2 / 191.2 / 290.8 MHz
+     - same run, the bench holds no monitor
+     - extracted oscillator
+     - bench blocks, CI
+   * - range_high, ≥ 1000 MHz
+     - 1438.0 / 1208.4 / 1720.8 MHz
+     - same run, the bench holds no monitor
+     - extracted oscillator
+     - bench blocks, CI
+   * - band_overlap, ≥ 8 %
+     - 21.8 / 17.6 / 26.7 %
+     - same run, the bench holds no monitor
+     - extracted oscillator
+     - bench blocks, CI
+   * - range_high_drawn, ≥ 1000 MHz
+     - 1440.3 / 1201.9 / 1727.8 MHz
+     - same run, the bench holds no monitor
+     - extracted oscillator alone
+     - bench osc of ``signoff/vco.toml``, CI
+   * - bandwidth_low / bandwidth_high, 0.6 to 3.0 MHz
+     - 1.24–1.58 / 1.08–1.72 / 1.21–1.43 MHz
+     - the same, since the monitor is outside the loop's transfer
+     - model on block benches
+     - bench blocks, CI
+   * - phase_margin, ≥ 50°
+     - 60.7 / 59.2 / 59.2°
+     - the same, as above
+     - model on block benches
+     - bench blocks, CI
+   * - jitter, ≤ 15 ps (stretch 12 ps), tt
+     - 61.5 ps, not met
+     - 61.5 ps, the same estimate (the monitor's switching is periodic and shows as the spur)
+     - estimate from impulse sensitivity and ``.noise``
+     - bench noise, ``make noise``
+   * - spur at 1 GHz, ≤ −32 dBc
+     - −65.9 / −66.9 / −63.6 dBc
+     - −65.6 / −67.7 / −64.3 dBc
+     - schematic with the extracted oscillator
+     - bench loop: CI running, ``make gated`` gated
+   * - static_phase_error, ≤ 150 ps
+     - 29.2 / 36.6 / 20.0 ps; 14.6 to 58.8 ps over 8 mismatch samples at tt
+     - same run, the bench holds no monitor
+     - schematic
+     - bench pfdcp, CI
+   * - monitor_detect, 3 % error, ≤ 2 µs
+     - 0.144 / 0.144 / 0.144 µs
+     - no flag can rise; lol does not rise within 20 µs either (open, ``gated-fallback``)
+     - model on block benches
+     - bench blocks, CI; ``make monitor-sweep``
+   * - lock_time, ≤ 40 µs
+     - 12.9 / 12.9 / 12.8 µs
+     - 12.87 / 12.87 / 12.84 µs
+     - model with the real logic
+     - bench blocks, CI; ``make monitor-sweep``
+   * - power at 1 GHz, ≤ 12 mW, tt
+     - 3.89 mW
+     - 3.80 mW
+     - schematic with the extracted oscillator
+     - bench loop: CI running, ``make gated`` gated
+   * - monitor_power, ≤ 0.6 mW, tt
+     - 0.085 mW
+     - none drawn, the monitor's clocks stop
+     - as above
+     - bench loop, CI
+   * - lock, ≤ 150 ps, 62.5 / 31.25 MHz
+     - 38.6 / 20.2, 47.4 / 67.3, 9.8 / 25.2 ps
+     - the same run (the settling run always stands the monitor as its input loads)
+     - schematic with the extracted oscillator, fitted integrator
+     - bench loop, CI
+   * - lock_count, lock_correction, ≤ 0
+     - 0, 0 at every point
+     - 0, 0 at every point
+     - schematic with the extracted oscillator
+     - bench loop: CI running, ``make gated`` gated
+   * - monitor_quiet, ≤ 0 hits
+     - 0 at every point
+     - none by construction (mon_hit stays low while mon_en is low)
+     - as above
+     - bench loop, CI
+   * - monitor_quiet_model, ≤ 0 flags in 200 µs
+     - 0 at every corner
+     - 0 flags, 0 lol rises, 0 lock drops at every corner
+     - model on block benches
+     - bench blocks, CI; ``make monitor-sweep``
+   * - model_agreement, ≤ 20 %, 31.25 / 62.5 MHz
+     - 7.5 / 7.7, 8.4 / 13.4, 7.8 / 7.0 %
+     - 7.8 / 7.7, 8.8 / 13.4, 10.1 / 6.4 %
+     - model against schematic with the extracted oscillator
+     - bench loop: CI running, ``make gated`` gated
+   * - logic_bench, logic_reset, ≤ 0
+     - 0, 0
+     - the same bench, whose case ``reg_monitor`` gates the monitor
+     - RTL around the model
+     - bench logic, CI
+   * - flow_setup, flow_hold, ≥ 0 ns; flow_route, ≤ 0
+     - 2.48 ns, 0.19 ns, 0
+     - the same netlist, since the gate is a register bit
+     - stock flow on sky130hd
+     - bench flow, ``make flow``
+
+"CI" is CI's clean-clone run at 1535980 (2026-12-22) for the rows that this table shares with the
+README. ``make gated`` and ``make monitor-sweep`` ran on 2026-12-22 on the same netlists, and
+``make noise`` and ``make flow`` on the code that added them.
 
 Oscillator and divider
 ----------------------
@@ -338,6 +464,31 @@ divided clock, 3 % oscillator errors of each sign and every register override). 
 (``failures = 0``), and the Icarus reset test finds no unknown output bit (``x_outputs = 0``)
 (bench logic on the typical parameter file of bench blocks, 2026-12-21, model).
 
+The logic goes through the kit's stock OpenROAD flow on sky130hd (``flow/run.sh``, bench flow,
+``make flow``). Both clocks are timed at 62.5 MHz, at ss 100 °C 1.60 V and ff −40 °C 1.95 V in one
+run with a 5 % derate. mon_hit is taken from the falling edge of ref_clk with 2 ns of latch delay
+and no hold credited to the latch, a conservative figure until the monitor bench prints its own.
+The crossings between ref_clk and div_clk are bounded at half a period rather than cut, so the
+count bus that the handshake holds still is still timed.
+
+.. list-table:: pll_ctrl on the stock flow (bench flow, ``make flow``, 2026-12-22, four runs alike)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow corner (limit ≥ 0)
+     - 2.48 ns, reg_addr[3] to reg_rdata[5]
+   * - Worst hold slack, fast corner (limit ≥ 0)
+     - 0.19 ns, a reset removal check
+   * - Detailed-route violations (limit 0)
+     - 0
+   * - Cells, flip-flops
+     - 1396 placed (324 taps, 100 repair buffers), 195 flip-flops
+   * - Cell area, die
+     - 11 692 µm² on 25 246 µm²
+   * - CPU
+     - 6 to 7 minutes on two cores
+
 Loop dynamics and lock, from the model
 --------------------------------------
 
@@ -467,6 +618,67 @@ the step (``step_err_pct``, the worst of the three).
      - 0.048 mW
      - 7.8 %
 
+.. list-table:: Bench loop with the monitor gated, drawn oscillator extracted (``make gated``, 2026-12-22)
+   :header-rows: 1
+
+   * - Point
+     - Count and correction errors
+     - Spur at ±fref
+     - Power, monitor gated
+     - Model against transistors
+     - CPU
+   * - tt, 62.5 MHz
+     - 0, 0
+     - −65.6 dBc
+     - 3.80 mW
+     - 7.7 % (transistor run 7.1 %)
+     - 375 s
+   * - tt, 31.25 MHz
+     - 0, 0
+     - −57.5 dBc
+     - 2.94 mW
+     - 7.8 %
+     - 309 s
+   * - ss, 62.5 MHz
+     - 0, 0
+     - −67.7 dBc
+     - 3.38 mW
+     - 13.4 % (transistor run 10.5 %)
+     - 371 s
+   * - ss, 31.25 MHz
+     - 0, 0
+     - −60.4 dBc
+     - 2.59 mW
+     - 8.8 %
+     - 317 s
+   * - ff, 62.5 MHz
+     - 0, 0
+     - −64.3 dBc
+     - 4.20 mW
+     - 6.4 %
+     - 448 s
+   * - ff, 31.25 MHz
+     - 0, 0
+     - −59.2 dBc
+     - 3.26 mW
+     - 10.1 %
+     - 378 s
+
+With the monitor gated (``make gated``, ``benches/loop_gated.toml``), the transistor run holds
+mon_en low throughout. The band, pump step and settling run are those of the table above, since
+the settling run always stands the monitor as its input loads. mon_hit can't rise with mon_en
+low, so no hit count is given, and the monitor's own power is the running figure. The gated power
+is the running power less the monitor's share to within 6 µW at every point, and the spur moves by
+at most 2.2 dB.
+
+.. image:: lock_transient.png
+
+The left panels follow bench loop's settling run at tt and 31.25 MHz from the reference a
+sixteenth of a period early (``make gated``'s run). The right panels show the model's cold start
+at the same point on bench blocks' parameters (``make tuning``'s run at tt): the band search steps
+through 8, 4, 6 and 7, lock rises 12.87 µs after reset with vctrl at 0.834 V, and mon_en follows
+128 cycles later.
+
 The power and monitor-power rows are stated at tt and 62.5 MHz, where the specification's limits
 are 12 mW and 0.6 mW. Where the model's worst difference is on a settling run, the transistor
 run's own is given beside it. The same runs with the extracted capacitors in reverse order gave
@@ -537,8 +749,42 @@ open as well, with its cause worked out in the crossing notes.
 Frequency errors that the monitor missed
 ----------------------------------------
 
-None of the errors run so far was missed. Bench blocks' model forces the oscillator 3 % high and
-then 3 % low from lock with the pump held off, at 31.25 and 62.5 MHz, and every one of the four
-raised mon_flag, within 0.048 to 0.144 µs at every corner (model on bench blocks' parameters with
-the drawn oscillator, CI's final run, 2026-12-21). The logic bench's two 3 % cases agree (0.050 to 0.134 µs). A sweep of other error
-sizes, persistent and stepped, has not been run, so errors under 3 % are not covered yet.
+``make monitor-sweep`` forces the model's oscillator off by 0.5 to 5 % in steps of 0.5 %, of each
+sign, at 31.25 and 62.5 MHz, from lock. A persistent error holds the pump, as a stuck control path
+would. A stepped error leaves the loop running, so the loop pulls the frequency back by itself. An
+error counts as missed when mon_flag does not rise within 20 µs.
+
+Every persistent error was flagged at every corner, within 0.592 µs at 31.25 MHz and 0.288 µs at
+62.5 MHz (the slowest are the +0.5 % cases). The stepped errors that were missed are listed
+below. Such a step moves the sampled phase out past one edge of the monitor's window and back,
+which gives exactly two hits, and when they fall 16 or more reference cycles apart the filter's
+two-in-16 rule lets them pass. The +0.5 % case at tt and 31.25 MHz sits exactly on that limit. No
+error of the sweep raised lol or dropped lock, and the model raised no assertion.
+
+.. list-table:: Stepped errors without mon_flag within 20 µs (model, ``make monitor-sweep``, 2026-12-22, on bench blocks' parameters at each corner)
+   :header-rows: 1
+
+   * - Corner
+     - 31.25 MHz
+     - 62.5 MHz
+   * - tt_027C_1v80
+     - +0.5 %, +1 %
+     - +0.5 %
+   * - ss_125C_1v71
+     - +0.5 %, +1 %
+     - +0.5 %
+   * - ff_n40C_1v89
+     - ±0.5 %, +1 %, +1.5 %
+     - +0.5 %
+
+With the monitor gated, mon_flag can't rise, and the counting lock detector raises no lol on a
+held error of up to about 7 % (8 % gives lol after 2.94 µs at 62.5 MHz), because its loss test
+needs two 32-cycle windows in a row outside 30 to 34. A held 3 % error was not seen in 200 µs at
+62.5 MHz. The 256-cycle loss window that closes this is not in the logic yet (``gated-fallback``
+in ``signoff/pending``).
+
+A ring that stops in lock is missed by the monitor too. The divider's count freezes, so every
+sample reads the locked word and raises no hit, and the watchdog in the divided-clock domain stops
+with it. Only the frequency counter's next window drops lock. A toggle of the divided clock
+checked from the reference side, which would see the stop within four to six reference cycles,
+is not in the logic yet.

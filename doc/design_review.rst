@@ -364,3 +364,50 @@ Review of the loop on the drawn oscillator
      - ``make loop-full CORNER=ss_125C_1v71 FREF=31.25e6`` on the drawn oscillator picked band 5
        and gave a lock window of 54.4 ps with no monitor hit, and ``make loop`` band 1 and
        36.8 ps (2026-12-22, extracted). Exists.
+   * - P
+     - With the monitor gated, lock stays high on a clock several percent off, since the counting
+       detector's loss test takes two 32-cycle windows in a row outside 30 to 34.
+     - Fallback blind
+     - A 256-cycle loss window at 256 ± 1, and one such window within 256 ± 1 before lock.
+     - ``make monitor-sweep`` holds the pump with the monitor gated: no lol on a held 3 % error
+       within 20 µs at either reference end at tt, ss and ff, none in 200 µs at 62.5 MHz up to
+       7 %, and lol after 2.94 µs at 8 % (model, 2026-12-22). The logic is not changed yet. Open.
+   * - W
+     - The plan did not say how long the cell holds mon_hit after the falling edge of ref_clk, so
+       the logic's capture had no timing to be held to.
+     - Timing path undocumented
+     - The monitor bench measures the hold, and the flow takes mon_hit from the falling edge.
+     - Bench flow takes mon_hit from the falling edge with 2 ns of latch delay and no hold
+       credited to the latch, and gives 3.4 ns of setup and 0.33 ns of hold slack on that path
+       (``make flow``, 2026-12-22). The monitor bench does not print the hold yet. Partly exists.
+
+Review of the jitter estimate
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and whether it exists
+   * - Y
+     - The first jitter estimate reads 61.5 ps at tt and 1 GHz against 15 ps. The ring's own
+       devices give 8.8 ps, but the current that starves the ring carries the beta multiplier's
+       white noise (52.7 ps) and the flicker of the oscillator's short mirror diodes (30.6 ps, MND
+       alone 26 ps), and the loop leaves both in from about 200 kHz to 3 MHz.
+     - jitter missed fourfold
+     - ATTEMPTS_PLACEHOLDER
+     - Row ``jitter`` (bench noise at tt, CI), with the split by source printed. Open.
+   * - Z
+     - Bench blocks reads the oscillator's gain from a parabola through 0.45, 0.85 and 1.25 V. At
+       tt, band 1 and 0.83 V it gives 479 MHz/V, where bench noise's parabola over ±0.1 V around
+       the lock point gives 564 MHz/V, so the model's bandwidth at 62.5 MHz reads 1.58 MHz against
+       1.88 MHz from the local slope.
+     - Model's bandwidth and margin read from a gain 15 % low
+     - More tuning points near the lock voltage in bench blocks, or the gain read locally at the
+       lock point that the search reaches.
+     - Both figures are inside the bandwidth row's 0.6 to 3.0 MHz. Not fixed. Open
+       (``model-gain``).

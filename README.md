@@ -64,11 +64,15 @@ make check                                             # netlists from the schem
 make logic                                             # the logic bench: Verilator around the model, Icarus reset test
 make loop                                              # the whole transistor loop, tt, 62.5 MHz, monitor gated
 make loop-full CORNER=ss_125C_1v71 FREF=62.5e6         # the same with the monitor running, any corner
+make gated                                             # bench loop with the monitor gated, tt, ss and ff, both reference ends
+make noise                                             # the jitter estimate at tt and 1 GHz, and the phase-noise plot
+make flow                                              # pll_ctrl through the kit's stock OpenROAD flow
+make monitor-sweep CORNER=tt_027C_1v80                 # the model's sweep of frequency errors, and its rows with the monitor gated
 make crossings                                         # block benches at the crossings of the corners
 make blocks                                            # bench blocks at tt
 make layout                                            # the oscillator's layout and its extraction, in build/layout
 make tuning                                            # bench blocks at each corner, extracted and schematic
-make plots                                             # the layout and tuning plots in doc/, from make tuning's runs
+make plots                                             # the layout, tuning and lock-transient plots in doc/, from make tuning's and make gated's runs
 ```
 
 The whole loop takes about 40 minutes of CPU a point (2462 s at tt and 62.5 MHz, 2510 s at ss and
@@ -81,7 +85,7 @@ time, and the CPU time of everything it ran.
 
 The project needs these tools on the machine: ngspice, xschem, Magic, Netgen, KLayout (and the
 klayout Python module under `$PYTHON_EXE` for the layout plot), Icarus Verilog (iverilog, vvp),
-Verilator, Yosys, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command, which runs the benches at the corners and holds each figure
+Verilator, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command, which runs the benches at the corners and holds each figure
 to the specification's rows. Only a run whose last line is SIGNOFF PASS is signed off. While rows
 are open, the last line is SIGNOFF OPEN.
 
@@ -99,7 +103,10 @@ are open, the last line is SIGNOFF OPEN.
 | `benches/model_params.py`, `benches/model_runs.py` | The model's parameters measured in bench blocks, and the model's runs in Icarus |
 | `benches/logic.py`, `benches/logic/`, `benches/logic_reset.py` | Bench logic: the Verilator bench around the model, and the Icarus reset test |
 | `benches/measure.py`, `benches/drift.py` | Waveform measurements, tested in `tests/` |
-| `benches/whole_loop.toml`, `crossings/` | Configurations for the whole loop and the crossings, kept outside `signoff/` |
+| `benches/noise.py`, `benches/isf.py`, `model/noise_budget.py` | Bench noise: the ring's impulse sensitivity, the devices' `.noise`, and the budget that shapes each source by the loop |
+| `benches/monitor_sweep.py` | The model's sweep of frequency errors and its runs with the monitor gated |
+| `flow/`, `benches/flow.py` | pll_ctrl through the kit's stock OpenROAD flow, and bench flow, which reads the flow's reports |
+| `benches/whole_loop.toml`, `benches/loop_gated.toml`, `crossings/` | Configurations for the whole loop, bench loop with the monitor gated and the crossings, kept outside `signoff/` |
 | `signoff/` | Sign-off configurations (`pll.toml`, `vco.toml`), the locked rows and the open items |
 | `doc/` | Datasheet, design review, the logic, the model and the loop's dynamics, crossings, floorplan and design notes (`doc/failures/`) |
 | `tests/cases/` | Inputs the tests write themselves: the typical parameter file from bench blocks, the faults' patches |
