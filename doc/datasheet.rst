@@ -89,8 +89,7 @@ Unless a table says otherwise, its figures come from CI's final run (``.ci/run``
 with an empty HOME at 1535980, 2026-12-22), which ran every bench below through ``signoff run``
 at each corner and reference. Bench blocks, pfdcp and drift gave the same row figures there as in
 CI's run of 2026-12-21 at 20fa148, which some tables name. The oscillator tables come from
-``make tuning``'s runs of 2026-12-21, which still took the kit's own model for the oscillator's
-hold resistors.
+``make tuning``'s runs of 2026-12-22, with the same code and netlists as CI's run.
 
 Rows of the specification, monitor running and gated
 ----------------------------------------------------
@@ -223,7 +222,7 @@ The oscillator is drawn (``layout/pll_vco.tcl``) and every bench that holds it s
 extracted netlist: Magic's capacitance-only extraction with each finger array merged into one
 device (``layout/pll_vco_pex.tcl``, run by ``make layout``). The other blocks are still their
 schematics. The figures below come from ``signoff sim`` of bench blocks and bench drift at each
-corner on 2026-12-21 (``make tuning``, the runs that the table of band ends below was generated
+corner on 2026-12-22 (``make tuning``, the runs that the table of band ends below was generated
 from), with the same code and netlists as CI's run.
 
 .. list-table:: Bench blocks, extracted oscillator
@@ -236,11 +235,11 @@ from), with the same code and netlists as CI's run.
    * - Lowest band, bottom of the window (0.45 V)
      - 237.2 MHz
      - 191.2 MHz
-     - 290.9 MHz
+     - 290.8 MHz
    * - Highest band, top of the window (1.25 V)
-     - 1438.1 MHz
-     - 1208.5 MHz
-     - 1720.7 MHz
+     - 1438.0 MHz
+     - 1208.4 MHz
+     - 1720.8 MHz
    * - Least overlap of adjacent bands
      - 21.8 %
      - 17.6 %
@@ -298,9 +297,9 @@ oscillator locks two bands lighter than the bare schematic, at 2 to 19 % less ga
 
 .. include:: vco_extracted.rst
 
-The schematic's drift run at ss and 1.25 V stopped, because code 0's cycle held 20.51 steps and,
-run again on steps set from its own frequency, 20.49, both too close to a half step for the
-windows to be read (bench drift, ``make tuning``, 2026-12-21). Its ss figure covers 0.45 V only.
+The schematic's drift run at ss and 1.25 V stopped, because code 0's cycle held 20.49 steps, too
+close to a half step for the windows to be read (bench drift, ``make tuning``, 2026-12-22). Its ss
+figure covers 0.45 V only.
 
 The bench ``drift`` reads the ring's frequency in 50 ns windows from 50 ns to 2 µs after a band
 change, for the four codes that move the most plates at both ends of the window. The row
@@ -310,7 +309,7 @@ resistors of the kit's zero-bias value, which each bench checks against the kit'
 0.5 % at its corner before it uses them. The kit's own model makes each of them a behavioural
 source, which cost half of a ring deck's CPU and once overflowed in an operating point at ff.
 
-.. list-table:: Drift after a band change, ppm (bench drift, extracted, make tuning's runs, 2026-12-21)
+.. list-table:: Drift after a band change, ppm (bench drift, extracted, make tuning's runs, 2026-12-22)
    :header-rows: 1
 
    * - Code entered (from)
@@ -319,36 +318,36 @@ source, which cost half of a ring deck's CPU and once overflowed in an operating
      - ss_125C_1v71
    * - 0 (15)
      - 0.45 V
-     - 29.5
+     - 32.8
      - 113.4
    * - 7 (8)
      - 0.45 V
-     - 6.9
-     - 9.4
+     - 7.4
+     - 9.9
    * - 8 (7)
      - 0.45 V
-     - 12.3
-     - 25.2
+     - 13.8
+     - 27.3
    * - 15 (14)
      - 0.45 V
      - 6.9
-     - 9.2
+     - 7.0
    * - 0 (15)
      - 1.25 V
-     - 16.6
+     - 16.2
      - 77.5
    * - 7 (8)
      - 1.25 V
-     - 13.1
-     - 7.6
+     - 11.4
+     - 6.5
    * - 8 (7)
      - 1.25 V
-     - 5.8
-     - 21.2
+     - 5.7
+     - 21.3
    * - 15 (14)
      - 1.25 V
-     - 1.1
-     - 5.7
+     - 1.2
+     - 5.0
 
 A band switch that is off holds its MIM bottom plate at about half of VDDA through a
 res_xhigh_po, gated off while the bit is on. On the schematic with the floorplan's wire estimate,
@@ -500,7 +499,7 @@ model in Icarus. ``model/loop.py`` gives the closed-loop −3 dB bandwidth and p
 the half-period sampling delay, at the band and vctrl that the search reaches at each reference
 end.
 
-.. list-table:: Model on the schematic's parameters (signoff sim of bench blocks, 2026-12-21)
+.. list-table:: Model on bench blocks' parameters, drawn oscillator extracted (``make tuning``'s runs, 2026-12-22)
    :header-rows: 1
 
    * - Figure
@@ -508,23 +507,23 @@ end.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Band, pump step, vctrl at lock, 31.25 MHz
-     - 8, 1, 0.893 V
-     - 6, 0, 0.879 V
-     - 10, 1, 0.857 V
+     - 7, 1, 0.834 V
+     - 5, 0, 0.839 V
+     - 10, 1, 0.901 V
    * - Band, pump step, vctrl at lock, 62.5 MHz
-     - 2, 0, 0.880 V
-     - 1, 0, 0.802 V
-     - 3, 0, 0.856 V
+     - 1, 0, 0.828 V
+     - 0, 0, 0.768 V
+     - 2, 0, 0.784 V
    * - Closed-loop bandwidth, 31.25 / 62.5 MHz (limit 0.6 to 3.0 MHz)
-     - 1.29 / 1.70 MHz
-     - 1.10 / 1.92 MHz
-     - 1.23 / 1.61 MHz
+     - 1.24 / 1.58 MHz
+     - 1.08 / 1.72 MHz
+     - 1.21 / 1.43 MHz
    * - Phase margin, 31.25 / 62.5 MHz (limit 50°)
-     - 60.6 / 61.5°
-     - 61.1 / 57.7°
+     - 60.7 / 61.9°
+     - 61.3 / 59.2°
      - 59.2 / 62.1°
    * - Reset to lock, worst of 31.25, 40, 50 and 62.5 MHz (limit 40 µs)
-     - 12.8 µs
+     - 12.9 µs
      - 12.9 µs
      - 12.8 µs
    * - Monitor flag after a 3 % error, worst of both signs and references (limit 2 µs)
@@ -539,6 +538,11 @@ end.
      - 62.7 ns
      - 78.9 ns
      - 51.8 ns
+
+The model reads each band's gain from a parabola through its three tuning points. At tt, band 1
+and 0.83 V that gives 479 MHz/V, where bench noise's parabola over ±0.1 V at the same point gives
+564 MHz/V, so the bandwidth at 62.5 MHz would read 1.88 MHz from the local slope. Both are well
+inside the row's limits. Reading the gain near the lock voltage is open (``model-gain``).
 
 Closed loop
 -----------
@@ -726,6 +730,62 @@ at tt and ss (schematic, CI's run). Before the drawing the whole loop ran on the
 floorplan's wire estimate, at tt and 62.5 MHz (33.2 ps, ``make loop``) and at ss and 62.5 MHz
 (29.5 ps, no monitor hit, ``make loop-full``), both on 2026-12-21.
 
+Jitter
+------
+
+The jitter row is an estimate from simulated sensitivities and device noise, since ngspice has no
+periodic noise analysis and its devices are silent in a transient. Bench noise finds the band and
+control voltage for 1 GHz at tt in its own run (band 1, 0.832 V), with the oscillator's gain
+there (564 MHz/V over ±0.1 V), the pump current (20.0 µA), the filter and the detector's reset
+overlap (146 ps), which give a closed-loop bandwidth of 1.88 MHz. One transient holds an unkicked
+ring, a ring kicked at each node and one kicked at r1 with half the charge, each with 32 kicks of
+2 fC, and each kick's phase shift is read on later edges against the unkicked ring. The half kicks
+move r1 within 1.4 % of half as far, so the kicks stay linear. The ring is then frozen at 48
+points of its cycle, and ``.noise`` gives each node's white and flicker current noise there. The
+bias path enters as a frequency noise through the ring's measured gain from each starving gate,
+the pump as its noise with both sources on scaled by the overlap's duty, and R1 as its noise
+current into vctrl. ``model/noise_budget.py`` shapes each source by the loop of ``model/loop.py``
+and integrates from 10 kHz to 15 MHz.
+
+.. list-table:: Jitter at tt and 1 GHz, 10 kHz to 15 MHz (estimate, bench noise on the drawn oscillator extracted, ``make noise``, 2026-12-22)
+   :header-rows: 1
+
+   * - Source
+     - Plan's budget
+     - Estimate
+   * - Ring devices
+     - 6 ps, oscillator
+     - 8.8 ps
+   * - Oscillator's V-to-I and mirrors
+     - (in the oscillator's 6 ps)
+     - 30.6 ps
+   * - Bias block, through the ring's floor current
+     - 3 ps, pump and bias
+     - 52.7 ps
+   * - Pump
+     - (in the 3 ps above)
+     - 0.8 ps
+   * - R1
+     - 1.5 ps
+     - 1.4 ps
+   * - Detector and divider
+     - 1.5 ps
+     - not estimated
+   * - Total (limit 15 ps, stretch 12 ps)
+     - 7.1 ps
+     - 61.5 ps
+
+.. image:: phase_noise.png
+
+The ring's devices alone put the free-running oscillator at −91.5 dBc/Hz at 1 MHz with a 1/f³
+corner at 4.3 MHz, and the whole oscillator with its bias path at −73.8 dBc/Hz. The impulse
+sensitivity of the three ring nodes has an rms of 1.80 to 1.88 and, weighted by the noise's
+modulation over the cycle, 1.11 to 1.16, with q_max of 276 to 288 fC. The same figure comes back
+from a second run to the last digit. The monitor runs on VDDD behind the divider and shares only
+VSS with the ring, so its switching shows as the reference spur of bench loop and not as random
+jitter, and the estimate is the same with the monitor gated. The row is missed fourfold, by the
+noise of the current that starves the ring. JITTER_ATTEMPTS
+
 Crossings of the corners
 ------------------------
 
@@ -788,3 +848,57 @@ sample reads the locked word and raises no hit, and the watchdog in the divided-
 with it. Only the frequency counter's next window drops lock. A toggle of the divided clock
 checked from the reference side, which would see the stop within four to six reference cycles,
 is not in the logic yet.
+
+Make targets and their last results
+-----------------------------------
+
+CI runs ``make check`` and ``make layout`` and then ``signoff run`` on every configuration in
+``signoff/``. The longer runs stay make targets, and their last results are kept here, failures
+too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Target
+     - Last result
+     - Run
+   * - ``make loop``
+     - Whole transistor loop at tt and 62.5 MHz, monitor gated: band 1, lock window 36.8 ps,
+       spur −69.7 dBc, 3.82 mW, 2462 CPU s. Passed.
+     - 2026-12-22, at 1535980, extracted oscillator
+   * - ``make loop-full``
+     - At ss and 31.25 MHz, monitor running: band 5, lock window 54.4 ps, no monitor hit,
+       spur −71.4 dBc, 2.64 mW, 2510 CPU s. Passed.
+     - 2026-12-22, at 1535980, extracted oscillator
+   * - ``make gated``
+     - Bench loop with the monitor gated at the six points of CI, every figure in the closed-loop
+       section above, 2198 CPU s in all. Passed.
+     - 2026-12-22, extracted oscillator
+   * - ``make noise``
+     - jitter_ps 61.5 at tt against 15 ps, so the target ends with signoff's failure after it has
+       drawn the phase-noise plot, 192 CPU s. Failed on the row.
+     - 2026-12-22, extracted oscillator
+   * - ``make flow``
+     - Setup slack 2.48 ns, hold slack 0.19 ns, 0 route violations, 363 CPU s. Passed.
+     - 2026-12-22
+   * - ``make monitor-sweep``
+     - 80 errors a corner at tt, ss and ff, the misses listed above, and the model's rows with the
+       monitor gated. Passed (the sweep fails only on a run that stops or a model assertion).
+     - 2026-12-22, bench blocks' parameters at each corner
+   * - ``make crossings``
+     - Every block works at ff_hot, ss_low_rc and ff_high_rc. At ss_cold the highest band reaches
+       879.2 MHz, the drift after a band change 3284 ppm, and bench blocks stops with no lock for
+       1 GHz. The temperature case misses in 3 or 4 of 4 cases at every corner. Failed at ss_cold.
+     - 2026-12-21, extracted oscillator (the crossings' design notes)
+   * - ``make tuning``
+     - Bench blocks at tt, ss and ff and bench drift at tt and ss, each on the extracted oscillator
+       and on its schematic. Every run passed but the schematic's drift run at ss and 1.25 V, which
+       stops because code 0's cycle holds 20.49 steps, too close to a half step for its windows.
+       The make target therefore ends with a failure.
+     - 2026-12-22
+   * - ``make plots``
+     - The layout, tuning-curve and lock-transient plots and the table of band ends, redrawn from
+       make tuning's and make gated's runs in 11 s. Passed. The phase-noise plot is drawn by
+       ``make noise``.
+     - 2026-12-22
