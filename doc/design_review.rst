@@ -151,8 +151,9 @@ Cases from the second reading
      - mon_hit falls on the very falling edge of ref_clk that the logic captures it with.
      - Monitor blind
      - A fourth latch, open while ref_clk is high, holds mon_hit through the low phase.
-     - Bench blocks and bench loop read the held mon_hit in the low phase. Exists. The flow's
-       input delay from the falling edge is not built yet.
+     - Bench blocks and bench loop read the held mon_hit in the low phase. Exists. Bench flow
+       takes mon_hit from the falling edge with 2 ns of latch delay and no hold credited to the
+       latch (see W).
    * - R3
      - The preset can't reach the window's ends, and with R1·C1 at 800 ns vctrl doesn't settle
        in 8 reference cycles.
@@ -316,7 +317,7 @@ and the plan revised after it was read again by working cases through the change
        the drawn oscillator and the loop's finer steps, CI's clean-clone run at 1535980 took 12.0
        minutes on 8 cores and 61.5 CPU minutes (2026-12-22), with bench blocks at 130 to 149 CPU s
        a corner and a loop point at 336 to 423 s, whose fit takes 71 to 101 s against the plan's
-       minute (open, ``loop-cpu``). A run on a busier host on 2026-12-21, before the finer steps,
+       minute, while the point stays inside the plan's budget of 13 minutes on one core. A run on a busier host on 2026-12-21, before the finer steps,
        took 31 minutes and 149 CPU minutes. The fault on R1 reruns bench blocks at tt alone,
        through the project's row ``phase_margin_typical``.
    * - J
