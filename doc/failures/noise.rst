@@ -40,3 +40,81 @@ The deck that reads the bias path's noise first let the ring's nodes find their 
 point. ngspice found it with gmin stepping for ``op``, but the operating point that ``noise``
 repeats then failed with too many iterations. The ring's nodes are now held at mid-supply in that
 deck, which the starving gates' bias does not see.
+
+Three attempts at the bias path, on the schematic
+-------------------------------------------------
+
+The drawing is to be redone with the oscillator's new bias, so each attempt was made on a scratch
+copy of the schematic and run through bench noise at tt on the schematic (``signoff sim
+signoff/pll.toml noise --corner tt_027C_1v80 --schematic``, 2026-12-22). The schematic as it stands
+gives 64.7 ps, against 61.5 ps for the drawn oscillator, so the attempts are compared with that
+figure. The third attempt meets the limit, and the 12 ps stretch with little to spare, at 11.9 ps.
+A second run of it gave the same figure within 0.01 ps. The pump gives 0.8 ps and R1 1.4 ps in
+every run.
+
+================================  ======  ====  =========  ==========  ====  =====  =======  =========
+Schematic                         Jitter  Ring  Bias path  Bias block  Band  vctrl  Gain     Bandwidth
+                                  (ps)    (ps)  (ps)       (ps)              (V)    (MHz/V)  (MHz)
+================================  ======  ====  =========  ==========  ====  =====  =======  =========
+Unchanged                         64.7    8.6   30.6       56.3        3     0.772  620      2.08
+1, floor filter on MPM's gate     31.3    8.8   30.0       1.7         3     0.750  605      2.03
+2, the first with longer mirrors  15.6    5.8   14.3       1.8         4     0.771  554      1.85
+3, floor filter on MNM's gate     11.9    6.3   10.0       0.4         4     0.719  528      1.75
+3 with the ring's MNS at 0.3 µm   15.6    8.4   13.0       0.4         3     0.765  712      2.39
+================================  ======  ====  =========  ==========  ====  =====  =======  =========
+
+In the first attempt MPM's gate leaves ibias for a new node pmg. An 8 MΩ res_xhigh_po (W 0.35, L
+1400) joins ibias to pmg, a 4 pF pfet_01v8 gate capacitor (24 of W 5, L 4) holds pmg to VDDA, and a
+pfet_01v8 bypass (W 0.42, L 0.15) shorts the resistor. The corner is near 5 kHz. The bias block's
+share falls from 56.3 to 1.7 ps, but the oscillator's own path stays at 30 ps. MND's flicker gives
+25.1 ps of it, MNMD and MNM 8.0 and 7.5 ps, and the filter resistor's own noise 4.8 ps. The new
+devices cover 970 µm² of gate and resistor body. The capacitor is charged by the bias block's 10 µA
+within 0.5 µs of bias_en, but vco_en then switches MPM's drain on and steps pmg by 6.7 mV. A bypass
+that opens with vco_en leaves the floor current 1.3 % high, and it takes 35 µs to come within 0.1
+%. Held closed for 5 µs after vco_en, the starving currents are within 0.1 % after 0.17 µs and
+opening it moves them by 0.01 %. In the short ring runs, where the bypass opens with vco_en, the
+band ends read up to 1.9 % high, which is that step.
+
+The second attempt adds longer mirrors. MND and MNS1 to MNS3 go to L 0.6 µm (W 17.6 and 112, so the
+ratio holds), and MNMD and MNM to L 4 µm (W 4 and 6.4). We first took MND and MNS to 1.2 µm with
+four times the width. The ring's NMOS side then no longer starved (a current into nbias moved it by
+−0.14 MHz/µA against 3.7), the lock moved to band 6 at 448 MHz/V, and the bench stopped at its kick
+linearity check (6.6 % against 5 %), so that run gave no figure. At 0.6 µm the estimate is 15.6 ps.
+The ring's own devices fall from 8.8 to 5.8 ps, since MNS's flicker is part of them. What remains
+is MND's flicker (7.4 ps), the filter resistor (4.9 ps), MPD's flicker (4.7 ps), MNMD and MNM (3.5
+to 4.6 ps each, white and flicker) and MPM's white noise (3.4 ps). The mirrors add 190 µm². The
+wider MNS loads the ring's NMOS rails, so the light bands speed up. Code 0 at 0.85 V goes from 2022
+to 2584 MHz and its span over the window from 35.8 to 22.4 %, under the 35 % that the band plan
+needs. In the bias path's noise deck the nbias pole falls from 500 to 126 MHz, still 70 times the
+loop's bandwidth.
+
+The third attempt filters the floor at its last gate, so that MPB, MPM, MNMD and the bias block are
+all behind the filter. MPMS and MNMO are taken out, so MPM feeds nmin whenever the bias block runs
+and nmin is charged during the 32-cycle wait. MNM's drain reaches pbias through a new nfet_01v8
+switch MNMS (gate vco_en, W 4, L 0.15), as the V-to-I does through MNVS. MNM's gate moves to a new
+node nmf, with 8 MΩ (W 0.35, L 1400) from nmin, an 8 pF nfet_01v8 gate capacitor (48 of W 5, L 4)
+to VSS and a pfet_01v8 bypass (W 4 in two fingers, L 0.15). MND goes to L 1.2 µm at W 27.6, which
+gives the same gate voltage as a 0.6 µm diode, MNS stays at 0.6 µm as in the second attempt, and
+MNMD and MNM go to L 8 µm (W 8 and 12.8). The estimate is 11.9 ps. MND's flicker gives 5.1 ps,
+MPD's flicker 5.0 ps, MNM's white noise 3.6 ps, MPD's white noise 3.3 ps and MND's 2.9 ps, and the
+filter resistor and the bias block are under 0.5 ps each. The new and larger devices add 1790 µm²
+to the 14494 µm² of the drawn oscillator. A minimum bypass charged nmf through about 40 kΩ and took
+2 µs, hence the wide one. Opened with vco_en, the bypass still leaves the floor 1.6 % high, because
+MNM's drain rises when MNMS closes and couples into nmf, and the error takes over 100 µs to decay.
+Held closed for 5 µs after vco_en, the currents are within 0.1 % after 0.19 µs, and still 0.28 %
+off at the first count, eight reference cycles on. The band plan suffers as in the second attempt
+(code 0 spans 21.0 %, code 4 42.5 %, code 15 54.7 %).
+
+With the ring's MNS left at 0.3 µm and MND at L 2.4 µm, W 36 (the same gate voltage), the spans
+stay (code 0 41.6 %, code 3 59.4 %), but the estimate is 15.6 ps. MND's white noise then rises to
+5.9 ps, since the long diode's gm is lower, and MND's flicker, MPD and MPN give 5.8, 5.3 and 4.6
+ps.
+
+For the redrawn oscillator we would take the third attempt's bias path, with its two consequences.
+The bypass must stay closed through the band search, so it needs a signal that is low until the
+search ends, such as the pump's enable cp_en, brought to pll_vco as a new port. The NMOS starving
+devices at 0.6 µm shrink the light bands' span, so the ring's starving must be sized again with the
+new bias, which is planned anyway, before the band plan is checked. What remains is MPD with MPN,
+MND and MNM's white noise, and with the ring at 6.3 ps the margin to 12 ps is small. The next steps
+would be longer MPD, MPN and MPS together, since their Vth moves with length and they must match,
+and a floor that carries less of the ring's current.
