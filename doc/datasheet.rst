@@ -784,7 +784,16 @@ modulation over the cycle, 1.11 to 1.16, with q_max of 276 to 288 fC. The same f
 from a second run to the last digit. The monitor runs on VDDD behind the divider and shares only
 VSS with the ring, so its switching shows as the reference spur of bench loop and not as random
 jitter, and the estimate is the same with the monitor gated. The row is missed fourfold, by the
-noise of the current that starves the ring. JITTER_ATTEMPTS
+noise of the current that starves the ring.
+
+Three attempts at the bias path were made on scratch copies of the schematic (bench noise at tt on
+the schematic, 2026-12-22, the noise failure notes). Unchanged, the schematic gives 64.7 ps. A
+filter on the floor mirror's first gate takes the bias block's share to 1.7 ps and gives 31.3 ps.
+Longer NMOS starving and floor mirrors bring that to 15.6 ps, and the floor filtered at the
+mirror's last gate with longer diodes gives 11.9 ps, which would meet the row and the stretch
+row. That last design needs a bypass for its filter held closed through the band search, and its
+longer starving devices cut the lightest band's span over the window to 21 %, so it is to be drawn
+together with the oscillator's new bias, once the starving is sized again.
 
 Crossings of the corners
 ------------------------

@@ -400,8 +400,14 @@ Review of the jitter estimate
        white noise (52.7 ps) and the flicker of the oscillator's short mirror diodes (30.6 ps, MND
        alone 26 ps), and the loop leaves both in from about 200 kHz to 3 MHz.
      - jitter missed fourfold
-     - ATTEMPTS_PLACEHOLDER
-     - Row ``jitter`` (bench noise at tt, CI), with the split by source printed. Open.
+     - Filter the floor current at the last gate of its mirror (MNM), behind an 8 MΩ resistor and
+       an 8 pF gate capacitor with a bypass held closed through the band search, and lengthen MND
+       and MNM. On the schematic this gives 11.9 ps (three recorded attempts in the noise failure
+       notes: 31.3, 15.6 and 11.9 ps against 64.7 ps). The longer NMOS starving devices cut the
+       light bands' span, so the drawing waits for the starving to be sized again with the
+       oscillator's new bias.
+     - Row ``jitter`` (bench noise at tt, CI), with the split by source printed. The drawn
+       oscillator still gives 61.5 ps. Open.
    * - Z
      - Bench blocks reads the oscillator's gain from a parabola through 0.45, 0.85 and 1.25 V. At
        tt, band 1 and 0.83 V it gives 479 MHz/V, where bench noise's parabola over ±0.1 V around
