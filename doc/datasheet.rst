@@ -86,8 +86,9 @@ The jitter is an estimate from the ring's simulated impulse sensitivity and the 
 transient.
 
 Unless a table says otherwise, its figures come from CI's final run (``.ci/run`` in a clean clone
-with an empty HOME at 1535980, 2026-12-22), which ran every bench below through ``signoff run``
-at each corner and reference. Bench blocks, pfdcp and drift gave the same row figures there as in
+with an empty HOME at 12a73b6, 2026-12-22), which ran every bench below through ``signoff run``
+at each corner and reference. Its figures are those of CI's earlier run at 1535980 to the last
+digit printed, where that run judged the same row, so some tables still name that run. Bench blocks, pfdcp and drift gave the same row figures there as in
 CI's run of 2026-12-21 at 20fa148, which some tables name. The oscillator tables come from
 ``make tuning``'s runs of 2026-12-22, with the same code and netlists as CI's run.
 
@@ -211,9 +212,9 @@ pump's or filter's own benches.
      - stock flow on sky130hd
      - bench flow, ``make flow``
 
-"CI" is CI's clean-clone run at 1535980 (2026-12-22) for the rows that this table shares with the
-README. ``make gated`` and ``make monitor-sweep`` ran on 2026-12-22 on the same netlists, and
-``make noise`` and ``make flow`` on the code that added them.
+"CI" is CI's clean-clone run at 12a73b6 (2026-12-22), which gave the jitter and flow figures
+as ``make noise`` and ``make flow`` did. ``make gated`` and ``make monitor-sweep`` ran on
+2026-12-22 on the same netlists.
 
 Oscillator and divider
 ----------------------

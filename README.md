@@ -24,8 +24,10 @@ The oscillator is drawn (`layout/pll_vco.tcl`), and every bench that holds it si
 extracted netlist (Magic, capacitance only, fingers merged, `make layout`); the other blocks are
 their schematics. The loop's bandwidth, margin, lock time and monitor rows come from the
 real-number model around the real logic, with parameters that bench blocks measures at the same
-corner. Every figure is from CI's run, `.ci/run` in a clean clone with an empty HOME at 1535980
-on 2026-12-22, whose `signoff run` repeats every row at tt, ss and ff.
+corner. The jitter is an estimate from the ring's simulated impulse sensitivity and the devices'
+`.noise`. Every figure is from CI's run, `.ci/run` in a clean clone with an empty HOME at 12a73b6
+on 2026-12-22, whose `signoff run` repeats every row at tt, ss and ff. The datasheet gives every
+row with the monitor running and with it gated.
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -47,15 +49,23 @@ on 2026-12-22, whose `signoff run` repeats every row at tt, ss and ff.
 | static_phase_error | ≤ 150 ps | 29.2 ps | 36.6 ps | 20.0 ps | pfdcp |
 | static_phase_error_mismatch, 8 samples | ≤ 150 ps | 14.6 to 58.8 ps | | | pfdcp |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic (28 cases) |
-| jitter | ≤ 15 ps | not computed | | | the bench noise is not built yet |
-| flow slack and routing | | not computed | | | the flow is not built yet |
+| jitter, 10 kHz to 15 MHz at 1 GHz (stretch ≤ 12 ps) | ≤ 15 ps | 61.5 ps, not met | | | noise, estimate |
+| flow_setup / flow_hold, slow and fast, 5 % derate | ≥ 0 ns | 2.48 / 0.19 ns | | | flow (stock OpenROAD flow, sky130hd) |
+| flow_route | 0 | 0 | | | flow |
 
-That run took 12.0 minutes and 61.5 CPU minutes on 8 cores. `signoff/vco.toml` ended SIGNOFF PASS
-(drc 0 in the kit's KLayout deck and Magic's rules, LVS match, area 14494 µm², both layout faults
-caught). `signoff/pll.toml` ended SIGNOFF OPEN: every row is met but the jitter and flow rows,
-whose benches are not built yet, and both of its faults were caught. A second clean-clone run at 5720ba2 gave the same table of rows to the last digit printed, in 14.4 minutes and 70.8 CPU minutes. The same bench gives the
-same figures with the extracted capacitors in either order (the loop's failure notes). Rows not met
-and parts not built are listed with their reasons in `signoff/pending`, which CI prints.
+That run took 13.8 minutes and 76.2 CPU minutes on 8 cores, of which bench flow took 360 s and
+bench noise 215 s. `signoff/vco.toml` ended SIGNOFF PASS (drc 0 in the kit's KLayout deck and
+Magic's rules, LVS match, area 14494 µm², both layout faults caught). `signoff/pll.toml` ended
+SIGNOFF OPEN: every row is met but jitter, which stays open with its three recorded attempts, and
+both of its faults were caught. Every row that CI's earlier runs at 1535980 and 5720ba2 also
+judged gave the same figure to the last digit printed. The same bench gives the same figures with
+the extracted capacitors in either order (the loop's failure notes). Rows not met and parts not
+built are listed with their reasons in `signoff/pending`, which CI prints.
+
+The jitter estimate misses by the noise of the current that starves the ring: the beta
+multiplier's white noise and the flicker of the oscillator's short mirror diodes. A schematic with
+that current filtered at its last mirror gate and longer diodes gives 11.9 ps (bench noise on the
+schematic), and is to be drawn with the oscillator's new bias.
 
 ## Running it
 
