@@ -370,7 +370,7 @@ the curve at the mean vctrl of the same span. The model thus starts with the tra
 and with their vctrl and C1, and so with their vctrl slope, all from the run that it is compared
 with.
 
-For each cycle we take |e_model − e_transistor| and divide its largest value by the step. The step
+For each cycle we take the magnitude of e_model − e_transistor and divide its largest value by the step. The step
 is a sixteenth of the reference period for a settling run (1 ns at 62.5 MHz) and the transistor
 run's phase step (125 ps at 1 GHz), not the 250 ps from early to late. ``step_err_pct`` is the
 worst of the three, and ``step_err_settling_pct`` and ``step_err_transistor_pct`` are printed
