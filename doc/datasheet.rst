@@ -541,8 +541,9 @@ end.
      - 51.8 ns
 
 The model reads each band's gain from a parabola through its three tuning points. At tt, band 1
-and 0.83 V that gives 479 MHz/V, where bench noise's parabola over ±0.1 V at the same point gives
-564 MHz/V, so the bandwidth at 62.5 MHz would read 1.88 MHz from the local slope. Both are well
+and 0.83 V that gives 479 MHz/V (bench blocks, ``make tuning``'s run, extracted), where bench
+noise's parabola over ±0.1 V at the same point gives 564 MHz/V (``make noise`` and CI, extracted),
+so the bandwidth at 62.5 MHz would read 1.88 MHz from the local slope. Both are well
 inside the row's limits. Reading the gain near the lock voltage is open (``model-gain``).
 
 Closed loop
@@ -847,15 +848,17 @@ error of the sweep raised lol or dropped lock, and the model raised no assertion
      - ±0.5 %, +1 %, +1.5 %
      - +0.5 %
 
-With the monitor gated, mon_flag can't rise, and the counting lock detector raises no lol on a
-held error of up to about 7 % (8 % gives lol after 2.94 µs at 62.5 MHz), because its loss test
-needs two 32-cycle windows in a row outside 30 to 34. A held 3 % error was not seen in 200 µs at
-62.5 MHz. The 256-cycle loss window that closes this is not in the logic yet (``gated-fallback``
+With the monitor gated, mon_flag can't rise, and the counting lock detector raised no lol on a
+held 3 % error within 20 µs at either reference end and any corner (``make monitor-sweep``). Runs
+of the same model scenario at tt by hand on 2026-12-22 (the logic's failure notes) saw no lol in
+200 µs at 62.5 MHz for 3 % and for 7 %, and lol after 2.94 µs for 8 %. The cause is the loss test,
+which needs two 32-cycle windows in a row outside 30 to 34. The 256-cycle loss window that closes this is not in the logic yet (``gated-fallback``
 in ``signoff/pending``).
 
 A ring that stops in lock is missed by the monitor too. The divider's count freezes, so every
 sample reads the locked word and raises no hit, and the watchdog in the divided-clock domain stops
-with it. Only the frequency counter's next window drops lock. A toggle of the divided clock
+with it. Lock falls only when the frequency counter's handshake times out, within 400 reference
+cycles in bench logic's case ``div_dead_lock`` (CI, model). A toggle of the divided clock
 checked from the reference side, which would see the stop within four to six reference cycles,
 is not in the logic yet.
 

@@ -410,7 +410,8 @@ Review of the jitter estimate
        oscillator still gives 61.5 ps. Open.
    * - Z
      - Bench blocks reads the oscillator's gain from a parabola through 0.45, 0.85 and 1.25 V. At
-       tt, band 1 and 0.83 V it gives 479 MHz/V, where bench noise's parabola over ±0.1 V around
+       tt, band 1 and 0.83 V it gives 479 MHz/V (``make tuning``'s run, 2026-12-22), where bench
+       noise's parabola over ±0.1 V around
        the lock point gives 564 MHz/V, so the model's bandwidth at 62.5 MHz reads 1.58 MHz against
        1.88 MHz from the local slope.
      - Model's bandwidth and margin read from a gain 15 % low

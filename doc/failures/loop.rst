@@ -452,3 +452,14 @@ the drawn oscillator, and the schematic had lost its wire-load estimates to LVS.
 31.25 MHz picked band 7, where bench loop on the extracted oscillator picks band 5. The
 configuration now takes the extracted netlist as ``signoff/pll.toml`` does, and both targets build
 the layout first. The same point then picked band 5 (``make loop-full``, extracted, 2026-12-22).
+
+Gated runs judged as running ones
+---------------------------------
+
+The first ``make gated`` ran bench loop with ``--at monitor=0`` through ``signoff/pll.toml``. A
+gated run prints no mon_hits and no mon_power_mw, since neither means anything with mon_en low, so
+signoff reported the rows monitor_quiet and monitor_power as not measured and every point exited
+with an error (2026-12-22). The gated runs now go through ``benches/loop_gated.toml``, which holds
+the same corners, cells, extracted oscillator and solver options but no rows, and the figures are
+read against the specification by hand. A rerun at tt and 62.5 MHz through it gave the same decks
+and figures as the run through ``signoff/pll.toml``.

@@ -163,3 +163,17 @@ edges, and the run now takes 60 steps an oscillator cycle, which cuts that scatt
 compared with has before its first step, and no second run is needed. At tt and 62.5 MHz the
 transistor run then read 6.98 % with the extracted capacitors in either order, and the six points
 of CI read 7.0 to 10.3 % on the transistor run (``signoff sim``, extracted, 2026-12-22).
+
+Oscillator gain from three tuning points
+----------------------------------------
+
+Bench blocks gives the model each band's tuning curve as a parabola through 0.45, 0.85 and 1.25 V,
+and ``model/loop.py`` takes the gain at the lock voltage from its slope. At tt, band 1 and 0.83 V
+that slope is 479 MHz/V (``make tuning``'s run of bench blocks, extracted, 2026-12-22). Bench noise
+fits its own parabola over ±0.1 V around the same lock point and reads 564 MHz/V (``make noise``
+and CI at 12a73b6, extracted), so the curve bends more than three points over the whole window
+show, and the model's bandwidth at 62.5 MHz reads 1.58 MHz where the local slope gives 1.88 MHz.
+Both are well inside the row's 0.6 to 3.0 MHz, and model_agreement does not see it, because bench
+loop fits its integrator to the chosen band near lock. This is not fixed. The fix is to read the
+gain near the lock voltage that the search reaches, with more tuning points there, at some cost in
+bench blocks' CPU.

@@ -64,8 +64,9 @@ built are listed with their reasons in `signoff/pending`, which CI prints.
 
 The jitter estimate misses by the noise of the current that starves the ring: the beta
 multiplier's white noise and the flicker of the oscillator's short mirror diodes. A schematic with
-that current filtered at its last mirror gate and longer diodes gives 11.9 ps (bench noise on the
-schematic), and is to be drawn with the oscillator's new bias.
+that current filtered at its last mirror gate and longer diodes gives 11.9 ps (bench noise on a
+scratch copy of the schematic at tt, 2026-12-22, the noise failure notes), and is to be drawn with
+the oscillator's new bias.
 
 ## Running it
 
