@@ -84,7 +84,7 @@ noise: netlists layout
 logic:
 	signoff sim signoff/pll.toml logic
 
-# The logic through the kit's stock OpenROAD flow on two cores, its work in build/flow
+# The logic through the kit's stock OpenROAD flow on two cores, its work in the bench's run folder
 flow:
 	signoff sim signoff/pll.toml flow
 

@@ -161,9 +161,9 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
-def run_flow(log_path):
+def run_flow(log_path, work):
     with open(log_path, "w") as log:
-        done = subprocess.run(["bash", str(SCRIPT)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["bash", str(SCRIPT), str(work)], cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode:
         tail = "\n".join(read(log_path).splitlines()[-30:])
         raise FlowReportError(f"the flow stopped (exit {done.returncode}), see {log_path}:\n{tail}")
@@ -189,13 +189,13 @@ def main():
     args = parser.parse_args()
     try:
         if args.log:
-            log_path = Path(args.log)
+            log_path, work = Path(args.log), WORK
         elif os.environ.get("SIGNOFF_DIR"):
-            log_path = Path(os.environ["SIGNOFF_DIR"]) / "flow.log"
+            log_path, work = Path(os.environ["SIGNOFF_DIR"]) / "flow.log", Path(os.environ["SIGNOFF_DIR"]) / "flow"
         else:
             raise FlowReportError("give --log or set SIGNOFF_DIR")
-        run_flow(log_path.resolve())
-        setup, hold, violations, (instances, taps, area) = judge(WORK)
+        run_flow(log_path.resolve(), work.resolve())
+        setup, hold, violations, (instances, taps, area) = judge(work.resolve())
     except FlowReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -362,7 +362,7 @@ Layout and timing
 -----------------
 
 ``flow/run.sh`` takes ``pll_ctrl`` through the kit's stock OpenROAD flow on sky130hd, from
-``rtl/*.sv`` (read with slang) to a routed, filled layout, on two cores and in ``build/flow``.
+``rtl/*.sv`` (read with slang) to a routed, filled layout, on two cores, in the bench's own run folder (``build/flow`` when run by hand).
 Its settings are in ``flow/config.mk`` and its constraints in ``flow/pll_ctrl.sdc``. The flow
 repairs and times two Liberty corners in one run, ss at 100 °C and 1.60 V and ff at −40 °C and
 1.95 V. These are the kit's usual sign-off views, since it ships none at 1.71 V and 125 °C. Both corners carry a 5 % derate, early and late,

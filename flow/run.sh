@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# pll_ctrl through the stock flow, from a clean work folder under build/flow
+# pll_ctrl through the stock flow, from a clean work folder (the first argument, else build/flow)
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+work=${1:-$root/build/flow}
 
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow folder}"
 : "${PDK_ROOT:?PDK_ROOT must hold sky130A}"

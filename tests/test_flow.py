@@ -172,5 +172,5 @@ def test_a_failed_flow_fails(tmp_path, monkeypatch):
     script.write_text("echo placement failed\nexit 3\n")
     monkeypatch.setattr(flow, "SCRIPT", script)
     with pytest.raises(FlowReportError, match="exit 3"):
-        flow.run_flow(tmp_path / "flow.log")
+        flow.run_flow(tmp_path / "flow.log", tmp_path / "work")
     assert "placement failed" in (tmp_path / "flow.log").read_text()
