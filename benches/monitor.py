@@ -67,6 +67,7 @@ def monitor_deck(setup, fref):
         OPTIONS,
         logic("mon_en", 1, vdd),
         "xmon q0 q1 q2 q3 ref_clk mon_en mon_hit w0 w1 w2 w3 VDDD VSS pll_mon",
+        "cw_hit mon_hit VSS 5f",
     ]
     return deck
 
@@ -88,7 +89,7 @@ def monitor_phase(setup, fref, receiver):
 
 def monitor_window(setup, fref, first):
     """(offset, hit, word) for each reference cycle of the schedule, the offset measured at the
-    detector and the word read from rank 2."""
+    detector and the word read from rank 2, and the timing of mon_hit against ref_clk."""
     vdd = setup.vdd
     f_ck = N * fref
     offsets, _ = schedule(fref)
@@ -120,7 +121,58 @@ def monitor_window(setup, fref, first):
         hit = measure.count_high(t, waves["v(mon_hit)"], [capture], vdd / 2)
         word = sum(measure.count_high(t, waves[bit], [capture], vdd / 2) << index for index, bit in enumerate(word_bits))
         trace.append((offset, hit, word))
-    return trace
+
+    return trace, waveform_timing(t, waves["v(ref_clk)"], waves["v(mon_hit)"], vdd / 2, 1 / fref)
+
+
+def waveform_timing(t, ref_clk, mon_hit, level, period):
+    """hit_timing from the two traces, each edge taken where it crosses level."""
+    edges = [measure.crossings(t, trace, level, edge) for trace in (ref_clk, mon_hit) for edge in ("rise", "fall")]
+    return hit_timing(*edges, period)
+
+
+def hit_timing(rises, falls, hit_rises, hit_falls, period):
+    """Least time from a falling edge of ref_clk to the next change of mon_hit (the hold that the
+    logic's falling-edge capture sees), and latest change after a rising edge (when mon_hit has
+    settled), in ns. mon_hit must rise and fall in the run, and every change must follow a rising
+    edge of ref_clk.
+
+    The sweep moves a rising edge by up to 0.85 oscillator periods from the one before, which
+    shortens or stretches the low phase before it. A change in the high phase is therefore timed from its rising
+    edge, plus the low phase that a regular reference of this period would have had."""
+    edge_lists = {"ref_clk rises": rises, "ref_clk falls": falls, "mon_hit rises": hit_rises, "mon_hit falls": hit_falls}
+    for name, edges in edge_lists.items():
+        if edges is None or not all(isinstance(edge, (int, float, np.floating)) and math.isfinite(edge) for edge in edges):
+            raise BenchError(f"unreadable {name}: {edges}")
+        if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+            raise BenchError(f"{name} are not in time order")
+    if not isinstance(period, (int, float)) or not math.isfinite(period) or period <= 0:
+        raise BenchError(f"unreadable reference period: {period}")
+    rises, falls = list(rises), list(falls)
+    if not rises or not falls:
+        raise BenchError("no reference edge in the monitor run")
+    if len(falls) not in (len(rises), len(rises) - 1) or \
+            any(not rises[index] < falls[index] < rises[index] + period for index in range(len(falls))) or \
+            any(not falls[index] < rises[index + 1] for index in range(len(rises) - 1)):
+        raise BenchError("the reference edges of the monitor run do not alternate, starting with a rise")
+    if not len(hit_rises) or not len(hit_falls):
+        raise BenchError(f"mon_hit rose {len(hit_rises)} and fell {len(hit_falls)} times in the monitor run, "
+                         "so its timing was not measured both ways")
+    changes = sorted(list(hit_rises) + list(hit_falls))
+    if changes[0] <= rises[0]:
+        raise BenchError(f"mon_hit changed at {changes[0] * 1e9:.3f} ns, before the first reference edge")
+
+    delays, holds = [], []
+    for change in changes:
+        cycle = max(index for index, edge in enumerate(rises) if edge < change)
+        delays.append(change - rises[cycle])
+        if cycle < len(falls) and falls[cycle] < change:
+            holds.append(change - falls[cycle])
+        elif cycle > 0:
+            holds.append(change - rises[cycle] + period - (falls[cycle - 1] - rises[cycle - 1]))
+    if not holds:
+        raise BenchError("mon_hit never changed after a falling edge of ref_clk in the monitor run")
+    return {"mon_hit_hold_ns": min(holds) * 1e9, "mon_hit_delay_ns": max(delays) * 1e9}
 
 
 def window_figures(trace, segments, period):
@@ -158,5 +210,5 @@ def window_figures(trace, segments, period):
 def monitor_figures(setup, fref, receiver):
     _, segments = schedule(fref)
     first = monitor_phase(setup, fref, receiver)
-    trace = monitor_window(setup, fref, first)
-    return window_figures(trace, segments, 1 / (N * fref))
+    trace, timing = monitor_window(setup, fref, first)
+    return window_figures(trace, segments, 1 / (N * fref)) | timing

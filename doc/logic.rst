@@ -399,14 +399,17 @@ the ports are as follows.
      - output 25 % of the period
    * - ``mon_hit``
      - falling
-     - input half the period and 2 ns late, 0 early
+     - input half the period and 2.14 ns late, 8.28 ns early
 
 ``mon_hit`` is launched by the monitor's fourth latch, which opens on the rising edge and holds
-through the low phase, and it is captured on the falling edge. Its word therefore settles half a
-period after the falling edge before it, plus the latch's own delay. No bench prints that delay
-yet, so we take 2 ns, and for hold we take no credit for the latch at all. With the clock tree's
-insertion delay the flow then puts a few delay cells in front of the capture flop, which costs
-nothing, since the setup side has several nanoseconds to spare.
+through the low phase, and it is captured on the falling edge. The monitor bench measures both
+ends of that window on the cell. ``mon_hit`` settles at the latest 1.14 ns after the rising edge
+(``mon_hit_delay_ns``, ss, 31.25 MHz), and we add 1.0 ns for the route and for the monitor's
+layout, which is not drawn yet. It changes at the earliest 8.28 ns after a falling edge
+(``mon_hit_hold_ns``, ff, 62.5 MHz), half the period plus the latch's shortest delay, and that is
+the early input delay. OpenSTA on the flow's routed result gives this path 5.62 ns of setup slack
+at the slow corner and 7.92 ns of hold slack at the fast one, so the capture flop needs no hold
+buffers.
 
 The paths between ``ref_clk`` and ``div_clk`` are the synchronisers' first stages, the count bus
 that the handshake holds still, and the resets that ``vco_en`` and ``ref_lost`` assert across the

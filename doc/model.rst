@@ -51,7 +51,7 @@ Blocks
        delay after the edge that wraps the count to 0 and fall after the edge that reaches 8
      - ``div_delay_s``
    * - ``pll_mon``
-     - Gray word of the count, sampled with the measured window, three ranks and ``mon_hit``
+     - Gray word of the count, sampled with the measured window, three ranks and the held ``mon_hit``
      - ``mon_fref_hz_<j>``, ``mon_late_s_<j>``, ``mon_early_s_<j>``, ``div_delay_s``
    * - ``pll_obuf``
      - ``clk_out`` is the oscillator delayed
@@ -174,10 +174,15 @@ reference's own edges. At 40 MHz, for example, the tt margins of 350/408 ps and 
 603/686 ps.
 
 Rank 1 closes on the rising edge of ``ref_clk`` with the sample, rank 2 copies it through the high
-phase and rank 3 through the low phase, and ``mon_hit`` is high through the high phase when ranks
-2 and 3 differ. The logic captures it on the falling edge. With ``mon_en`` low the ranks stop in
-their low-phase state and ``mon_hit`` stays low, so after ``mon_en`` rises rank 3 holds an old word
-for the first cycles, as in the transistor cell.
+phase and rank 3 through the low phase. A fourth latch, open through the high phase, takes the
+difference of ranks 2 and 3 once the sample is decided and holds it through the low phase, so
+``mon_hit`` stays put past the falling edge on which the logic captures it, however late the
+logic's clock tree makes that capture.
+
+As in the transistor cell, ``mon_hit`` is the fourth latch anded with ``mon_en``. Gating drops
+``mon_hit`` at once and stops the ranks in their low-phase state, while the fourth latch keeps its
+last hit. When ``mon_en`` rises again, that old hit shows until the next high phase and rank 3
+holds an old word for the first cycles, which is why the logic ignores the first two.
 
 Assertions
 ----------

@@ -42,13 +42,16 @@ set_output_delay -clock ref_clk -min 0.0 $controls
 set_load 0.01 [all_outputs]
 
 # The monitor's fourth latch opens on the rising edge of ref_clk and holds mon_hit through the low
-# phase, and the logic captures it on the falling edge. The word that a falling edge captures
-# settles one half period after the falling edge before it, plus the latch path, for which we take
-# 2 ns until the monitor bench prints its own figure. For hold we take no credit for the latch at
-# all, so mon_hit may move right at the capturing edge.
+# phase, and the logic captures it on the falling edge. The monitor bench gives the latest change
+# after the rising edge (mon_hit_delay_ns, 1.14 ns at ss and 31.25 MHz) and the least time from a
+# falling edge to the next change (mon_hit_hold_ns, 8.28 ns at ff and 62.5 MHz). We add 1.0 ns to
+# the delay for the route and the monitor's layout, which is not drawn yet, and take the hold as
+# measured, since both only make mon_hit later.
+set mon_hit_delay [expr {1.14 + 1.0}]
+set mon_hit_hold 8.28
 set_input_transition 0.2 [get_ports mon_hit]
-set_input_delay -clock ref_clk -clock_fall -max [expr {$half_period + 2.0}] [get_ports mon_hit]
-set_input_delay -clock ref_clk -clock_fall -min 0.0 [get_ports mon_hit]
+set_input_delay -clock ref_clk -clock_fall -max [expr {$half_period + $mon_hit_delay}] [get_ports mon_hit]
+set_input_delay -clock ref_clk -clock_fall -min $mon_hit_hold [get_ports mon_hit]
 
 # The reset is asserted asynchronously and released through the synchronisers of each domain,
 # so its arrival at their clear pins is free.

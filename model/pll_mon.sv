@@ -1,4 +1,4 @@
-// Frequency-integrity monitor: Gray word of the count, three ranks of reference latches
+// Frequency-integrity monitor: Gray word of the count, three ranks of reference latches and the held hit
 `timescale 1ps/1fs
 
 module pll_mon (
@@ -21,6 +21,7 @@ module pll_mon (
   int edges = 0;
   logic [3:0] rank2 = 4'd0;
   logic [3:0] rank3 = 4'd0;
+  logic hit_held = 1'b0;
   bit ready = 1'b0;
 
   function automatic logic [3:0] gray(logic [3:0] count);
@@ -59,8 +60,11 @@ module pll_mon (
     return gray(edge_count[(newest - (edges < KEPT ? edges : KEPT) + 1 + KEPT) % KEPT]);
   endfunction
 
+  // The output gate ands the fourth latch with mon_en, so gating drops mon_hit at once while the
+  // latch keeps its old hit. That hit shows again when mon_en rises, until the next high phase.
+  assign mon_hit = hit_held & (mon_en === 1'b1);
+
   initial begin
-    mon_hit = 1'b0;
     mon_word = 4'd0;
     wait (pll_params::loaded);
     delay_ps = picoseconds("div_delay_s");
@@ -82,10 +86,11 @@ module pll_mon (
     edges++;
   end
 
-  // Rank 1 closes on the rising edge, rank 2 is open through the high phase and rank 3 through the
-  // low phase. The sample is decided once the count changes it depends on have happened, which is
-  // up to two oscillator periods after the reference edge and well inside the high phase. The
-  // oscillator period is held to that of the slower measured reference while the oscillator starts.
+  // Rank 1 closes on the rising edge, rank 2 and the fourth latch are open through the high phase
+  // and rank 3 through the low phase. The sample is decided once the count changes it depends on
+  // have happened, which is up to two oscillator periods after the reference edge and well inside
+  // the high phase. The oscillator period is held to that of the slower measured reference while
+  // the oscillator starts.
   always @(posedge ref_clk) if (ready) begin
     realtime at;
     real period, late, early, wait_ps, oscillator_ps;
@@ -102,19 +107,18 @@ module pll_mon (
       #(wait_ps);
       rank2 = sampled_word(at, late, early);
       mon_word = rank2;
-      mon_hit = |(rank2 ^ rank3);
+      hit_held = |(rank2 ^ rank3);
+
+      // The cell takes the sample a latch delay after the edge, so a mon_en that fell since then
+      // finds it taken. Rank 3 is open while gated and follows rank 2.
+      if (mon_en !== 1'b1) rank3 = rank2;
     end
   end
 
-  always @(negedge ref_clk) if (ready && mon_en === 1'b1) begin
-    rank3 = rank2;
-    mon_hit <= 1'b0;
-  end
+  // the fourth latch is closed through the low phase and holds the hit
+  always @(negedge ref_clk) if (ready && mon_en === 1'b1) rank3 = rank2;
 
   // gated, the latches stop in the low-phase state
-  always @(negedge mon_en) begin
-    rank3 = rank2;
-    mon_hit <= 1'b0;
-  end
+  always @(negedge mon_en) rank3 = rank2;
 
 endmodule

@@ -218,15 +218,25 @@ def test_the_filter_matches_a_fine_integration(tmp_path):
 
 # the monitor's window, with late/early 350/408 ps at 62.5 MHz and 800/902 ps at 31.25 MHz typed in
 
-def monitor_run(tmp_path, oscillator_ps, offsets):
+def monitor_output(tmp_path, oscillator_ps, offsets, extra=()):
     image = model_runs.compile_bench(tmp_path, CASES / "model_monitor_tb.sv", control=False)
     command = ["vvp", "-n", str(image), f"+params={CASES / 'model_params_typed.txt'}",
                f"+oscillator_ps={oscillator_ps}"] + [f"+offset{index}={value}" for index, value in enumerate(offsets)]
-    done = model_runs.subprocess.run(command, capture_output=True, text=True)
+    done = model_runs.subprocess.run(command + list(extra), capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    cycles = [line.split() for line in done.stdout.split("\n") if line.startswith("cycle")]
+    return [line.split() for line in done.stdout.split("\n") if line.strip()]
+
+
+def monitor_run(tmp_path, oscillator_ps, offsets):
+    cycles = [fields for fields in monitor_output(tmp_path, oscillator_ps, offsets) if fields[0] == "cycle"]
     assert len(cycles) == len(offsets)
     return [int(fields[5]) for fields in cycles], [int(fields[7]) for fields in cycles]
+
+
+def captures(lines):
+    """mon_hit as the falling-edge capture saw it, by cycle."""
+    found = {int(fields[1]): int(fields[3]) for fields in lines if fields[0] == "capture"}
+    return [found[cycle] for cycle in sorted(found)]
 
 
 @pytest.mark.parametrize("oscillator_ps, late, early", [(1000, 350, 408), (2000, 800, 902), (1562.5, 603.1, 685.9)])
@@ -242,6 +252,27 @@ def test_the_monitor_reads_the_next_count_a_period_late(tmp_path):
     words, hits = monitor_run(tmp_path, 1000, [0, 700, 700, 1000 - 408 - 1300])
     assert words == [0, 1, 1, 0b1000]
     assert hits == [0, 1, 0, 1]
+
+
+# a hit at each window edge crossed, and one as the reference comes back to the locked word
+WINDOW_OFFSETS = [0, 342, 358, 0, -400, -416, 0]
+WINDOW_HITS = [0, 0, 1, 1, 0, 1, 1]
+
+
+@pytest.mark.parametrize("capture_ps", [0, 600, 6500])
+def test_a_late_capture_still_sees_the_held_hit(tmp_path, capture_ps):
+    lines = monitor_output(tmp_path, 1000, WINDOW_OFFSETS, [f"+capture_ps={capture_ps}"])
+    assert captures(lines) == WINDOW_HITS
+
+
+def test_gating_drops_the_held_hit_at_once(tmp_path):
+    lines = monitor_output(tmp_path, 1000, WINDOW_OFFSETS, ["+capture_ps=3000", "+gate_cycle=2"])
+    assert ["held", "2", "hit", "1"] in lines
+    assert ["gated", "2", "hit", "0"] in lines
+    # the capture of cycle 2 comes after the gate, and the monitor stays stopped after it
+    assert captures(lines) == [0, 0, 0, 0, 0, 0, 0]
+    hits = [int(fields[7]) for fields in lines if fields[0] == "cycle"]
+    assert hits == [0, 0, 1, 0, 0, 0, 0]
 
 
 def test_the_model_locks_at_62_5_mhz_on_the_tt_file(image, tmp_path):

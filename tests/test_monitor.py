@@ -1,12 +1,13 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from common import BenchError  # noqa: E402
-from monitor import schedule, window_figures  # noqa: E402
+from monitor import hit_timing, schedule, waveform_timing, window_figures  # noqa: E402
 
 PERIOD = 1e-9
 LOCKED = 0b0110
@@ -132,3 +133,99 @@ def test_a_short_trace_fails():
         window_figures(trace[:-1], segments, period)
     with pytest.raises(BenchError):
         window_figures([], segments, period)
+
+
+# hit_timing: edges in seconds, the reference at 62.5 MHz
+
+PERIOD_62 = 16e-9
+RISES = [0.0, 16e-9, 32e-9, 48e-9]
+FALLS = [8e-9, 24e-9, 40e-9, 56e-9]
+
+
+def test_hold_and_delay_of_a_known_hit():
+    figures = hit_timing(RISES, FALLS, [16.5e-9, 48.7e-9], [32.3e-9], PERIOD_62)
+    assert figures["mon_hit_hold_ns"] == pytest.approx(8.3)
+    assert figures["mon_hit_delay_ns"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("delays", [(0.4e-9, 0.7e-9), (0.7e-9, 0.4e-9)])
+def test_the_worst_delay_and_least_hold_in_either_order(delays):
+    figures = hit_timing(RISES, FALLS, [16e-9 + delays[0]], [32e-9 + delays[1]], PERIOD_62)
+    assert figures["mon_hit_hold_ns"] == pytest.approx(8.4)
+    assert figures["mon_hit_delay_ns"] == pytest.approx(0.7)
+
+
+def test_a_stepped_reference_edge_does_not_move_the_hold():
+    # the third rise comes 0.7 ns early, as the sweep turns from late to early
+    rises = [0.0, 16e-9, 31.3e-9, 47.3e-9]
+    falls = [8e-9, 24e-9, 39.3e-9, 55.3e-9]
+    figures = hit_timing(rises, falls, [16.5e-9], [31.7e-9], PERIOD_62)
+    assert figures["mon_hit_hold_ns"] == pytest.approx(8.4)
+    assert figures["mon_hit_delay_ns"] == pytest.approx(0.5)
+
+
+def test_the_hold_follows_the_reference_period():
+    rises = [0.0, 32e-9, 64e-9]
+    falls = [16e-9, 48e-9]
+    figures = hit_timing(rises, falls, [32.5e-9], [64.4e-9], 32e-9)
+    assert figures["mon_hit_hold_ns"] == pytest.approx(16.4)
+    assert figures["mon_hit_delay_ns"] == pytest.approx(0.5)
+
+
+def test_a_change_in_the_low_phase_gives_a_short_hold():
+    figures = hit_timing(RISES, FALLS, [16.5e-9], [26e-9], PERIOD_62)
+    assert figures["mon_hit_hold_ns"] == pytest.approx(2.0)
+    assert figures["mon_hit_delay_ns"] == pytest.approx(10.0)
+
+
+def test_a_change_in_the_first_high_phase_counts_for_the_delay_alone():
+    figures = hit_timing(RISES, FALLS, [0.9e-9], [16.5e-9], PERIOD_62)
+    assert figures["mon_hit_hold_ns"] == pytest.approx(8.5)
+    assert figures["mon_hit_delay_ns"] == pytest.approx(0.9)
+
+
+def test_the_timing_is_read_from_the_traces():
+    t = np.linspace(0, 60e-9, 60001)
+    ref_clk = np.where(((t - 1e-9) % 16e-9 < 8e-9) & (t > 1e-9), 1.8, 0.0)
+    mon_hit = np.where((t > 17.6e-9) & (t < 33.45e-9), 1.8, 0.0)
+    figures = waveform_timing(t, ref_clk, mon_hit, 0.9, PERIOD_62)
+    assert figures["mon_hit_hold_ns"] == pytest.approx(8.45, abs=0.002)
+    assert figures["mon_hit_delay_ns"] == pytest.approx(0.6, abs=0.002)
+
+
+@pytest.mark.parametrize("hit_rises, hit_falls", [([], []), ([16.5e-9], []), ([], [32.3e-9])])
+def test_a_run_without_a_change_each_way_fails(hit_rises, hit_falls):
+    with pytest.raises(BenchError, match="mon_hit rose"):
+        hit_timing(RISES, FALLS, hit_rises, hit_falls, PERIOD_62)
+
+
+def test_a_change_before_the_first_reference_edge_fails():
+    with pytest.raises(BenchError, match="before the first"):
+        hit_timing([1e-9] + RISES[1:], FALLS, [0.5e-9], [32.3e-9], PERIOD_62)
+
+
+def test_changes_only_in_the_first_high_phase_fail():
+    with pytest.raises(BenchError, match="after a falling edge"):
+        hit_timing(RISES, FALLS, [0.5e-9], [0.9e-9], PERIOD_62)
+
+
+@pytest.mark.parametrize("rises, falls, hit_rises, hit_falls", [
+    (RISES, FALLS, [float("nan")], [32.3e-9]),
+    (RISES, FALLS, ["16.5e-9"], [32.3e-9]),
+    (RISES, FALLS, None, [32.3e-9]),
+    (RISES, FALLS, [48.7e-9, 16.5e-9], [32.3e-9]),
+    ([], FALLS, [16.5e-9], [32.3e-9]),
+    (RISES, [], [16.5e-9], [32.3e-9]),
+    (RISES, FALLS[1:], [16.5e-9], [32.3e-9]),
+    (RISES, [4e-9, 12e-9, 40e-9, 56e-9], [16.5e-9], [32.3e-9]),
+    ([8e-9, 24e-9], [0.0, 16e-9], [16.5e-9], [32.3e-9]),
+])
+def test_garbled_edges_fail(rises, falls, hit_rises, hit_falls):
+    with pytest.raises(BenchError):
+        hit_timing(rises, falls, hit_rises, hit_falls, PERIOD_62)
+
+
+@pytest.mark.parametrize("period", [0.0, -16e-9, float("nan"), None, "16e-9", 4e-9])
+def test_a_garbled_or_short_period_fails(period):
+    with pytest.raises(BenchError):
+        hit_timing(RISES, FALLS, [16.5e-9], [32.3e-9], period)

@@ -177,3 +177,14 @@ Both are well inside the row's 0.6 to 3.0 MHz, and model_agreement does not see 
 loop fits its integrator to the chosen band near lock. This is not fixed. The fix is to read the
 gain near the lock voltage that the search reaches, with more tuning points there, at some cost in
 bench blocks' CPU.
+
+Monitor hit dropped at the edge that captures it
+------------------------------------------------
+
+The monitor first cleared ``mon_hit`` on the falling edge of ``ref_clk`` with a nonblocking
+assignment, the same edge on which the logic captures it, and left out the cell's fourth latch.
+The logic still saw every hit, but only because the clear came after the capture at one instant.
+A capture delayed by a clock tree missed every hit (the model monitor test with the capture 600 ps
+late read none of its four hits). The model now holds the hit in a fourth latch through the low
+phase, as the cell does, and ands it with ``mon_en``. The same test passes with the capture up to
+6.5 ns late.

@@ -138,3 +138,14 @@ about 50 ps nearer at 62.5 MHz (303 ps late, 299 ps early in the crossing run) a
 31.25 MHz, so the late sweep there left the locked word at its first point and the bench stopped.
 Each sweep now starts one step further in (0.30 of a period at 62.5 MHz, 0.35 late and 0.40 early
 at 31.25 MHz), which adds three reference cycles to the two runs.
+
+Hold of mon_hit read short from the stepped reference
+-----------------------------------------------------
+
+The monitor bench first took ``mon_hit_hold_ns`` straight as the least time from a falling edge of
+``ref_clk`` to the next change of ``mon_hit``, and gave 7.69 ns at tt and 62.5 MHz, less than the
+8 ns low phase. The sweep had moved that cycle's rising edge 0.7 oscillator periods early, as it
+turns from the late side to the early side, so the low phase before it was short by as much. That
+figure belonged to the bench's stimulus, not to the cell. A change in the high phase is now timed
+from its rising edge, plus the low phase a regular reference would have had (the period less the
+measured high phase), which gives 8.39 ns at tt and 62.5 MHz.
