@@ -624,6 +624,63 @@ the step (``step_err_pct``, the worst of the three).
      - 0.048 mW
      - 7.8 %
 
+The rows of bench loop are judged at the two reference ends in CI. The same bench at 40 and 50 MHz
+meets every one of them at every corner, model agreement included, with no count, correction or
+monitor error.
+
+.. list-table:: Bench loop inside the reference range, drawn oscillator extracted (``signoff sim signoff/pll.toml loop --corner C --at fref=F``, 2026-12-22)
+   :header-rows: 1
+
+   * - Point
+     - Band, pump step
+     - Lock window
+     - Spur at ±fref
+     - Power, monitor running
+     - Model against transistors
+     - CPU
+   * - tt, 50 MHz
+     - 3, 0
+     - 52.3 ps
+     - −61.2 dBc
+     - 3.64 mW
+     - 7.3 %
+     - 312 s
+   * - tt, 40 MHz
+     - 4, 0
+     - 19.3 ps
+     - −62.6 dBc
+     - 3.15 mW
+     - 5.9 %
+     - 290 s
+   * - ss, 50 MHz
+     - 2, 0
+     - 79.1 ps
+     - −63.4 dBc
+     - 3.31 mW
+     - 9.1 %
+     - 299 s
+   * - ss, 40 MHz
+     - 3, 0
+     - 51.2 ps
+     - −61.5 dBc
+     - 2.89 mW
+     - 7.8 %
+     - 290 s
+   * - ff, 50 MHz
+     - 4, 0
+     - 13.9 ps
+     - −62.6 dBc
+     - 3.95 mW
+     - 7.5 %
+     - 330 s
+   * - ff, 40 MHz
+     - 6, 0
+     - 22.1 ps
+     - −57.1 dBc
+     - 3.58 mW
+     - 8.5 %
+     - 321 s
+
 .. list-table:: Bench loop with the monitor gated, drawn oscillator extracted (``make gated``, 2026-12-22)
    :header-rows: 1
 
