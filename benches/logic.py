@@ -29,10 +29,22 @@ SEED = 1
 # itself and lie well beyond the bank, because 80 and 20 MHz can still be reached at tt.
 EDGE_FAST = 0.96
 EDGE_SLOW = 1.03
-BEYOND_FAST = 1.06
-BEYOND_SLOW = 0.94
+BEYOND = (0.01, 0.02, 0.03)
 RANGE_HIGH_HZ = 125e6
 RANGE_LOW_HZ = 10e6
+# The bias block holds the window taps within this of the window's ends. The cases beyond the bank
+# put them this far outside, where the recount reaches furthest.
+TAP_TOLERANCE = 0.02
+# The reference for the lock timeout lies this far above the band's vmid frequency, so that with the
+# pump held the long window misses 256 by more than one count.
+NO_LOCK_OFFSET = 1.02
+REFERENCES = {"31m25": 31.25e6, "45m": 45e6, "62m5": 62.5e6}
+SEARCH_COUNTS = (1, 2, 3, 4)
+# From lock, a wait that puts the start of a held +1 % error about a fifth of the way into a long
+# window at 31.25 MHz on the typical parameter file
+GATED_LATE_US = 6.9
+JITTER_PS = 15.0
+JITTER_SEED = 20261221
 # A forced band must lock this far inside the window, clear of the loop's overshoot. At 62.5 MHz
 # the neighbours of the band found lock within 0.1 V of the window's ends at tt, so the override
 # case runs at 31.25 MHz.
@@ -47,8 +59,12 @@ EXPECTED_ASSERTIONS = {
     "lol_step_manual": IN_LOCK_OUTSIDE_WINDOW,
     "ref_stop_62m5": IN_LOCK_OUTSIDE_WINDOW,
     "ref_stop_31m25": IN_LOCK_OUTSIDE_WINDOW,
-    "div_dead_lock": IN_LOCK_OUTSIDE_WINDOW,
+    "div_dead_62m5": IN_LOCK_OUTSIDE_WINDOW,
+    "div_dead_31m25": IN_LOCK_OUTSIDE_WINDOW,
 }
+# and a step of the reference in lock does too
+EXPECTED_ASSERTIONS.update({f"step_{a}_{b}_lock_{mode}": IN_LOCK_OUTSIDE_WINDOW
+                            for a in REFERENCES for b in REFERENCES if a != b for mode in ("auto", "manual")})
 
 
 class LogicBenchError(Exception):
@@ -180,6 +196,28 @@ def scaled(values, factor):
     return bank
 
 
+def with_taps(values, low, high):
+    """The parameters with the preset's window taps at low and high."""
+    bank = dict(values)
+    bank["preset_low_v"], bank["preset_high_v"] = low, high
+    return bank
+
+
+def no_lock_reference(values):
+    """A reference in range whose nearest band at vmid runs NO_LOCK_OFFSET fast."""
+    candidates = [values[f"osc_band{band}_hz_1"] / (N * NO_LOCK_OFFSET) for band in range(model_params.BANDS)]
+    inside = [fref for fref in candidates if 31.25e6 <= fref <= 62.5e6]
+    if not inside:
+        raise LogicBenchError("no band's vmid frequency gives a reference in range for the lock timeout case")
+    return min(inside, key=lambda fref: abs(fref - 40e6))
+
+
+def lowest_band(mask):
+    if not mask:
+        raise LogicBenchError("no band to force")
+    return (mask & -mask).bit_length() - 1
+
+
 def cases(values):
     """(name, plusargs, parameters or None for the file itself) of every case."""
     bands = range(model_params.BANDS)
@@ -204,8 +242,16 @@ def cases(values):
         case("lock_62m5", "lock", 62.5e6),
         case("edge_fast", "edge", 62.5e6, scaled(values, fast / (EDGE_FAST * top)), side="high"),
         case("edge_slow", "edge", 31.25e6, scaled(values, slow / (edge_slow * bottoms[0])), side="low"),
-        case("beyond_fast", "unreachable", 62.5e6, scaled(values, fast / (BEYOND_FAST * top)), side="high"),
-        case("beyond_slow", "unreachable", 31.25e6, scaled(values, slow / (BEYOND_SLOW * bottoms[0])), side="low"),
+    ]
+    taps = (values["window_low"] - TAP_TOLERANCE, values["window_high"] + TAP_TOLERANCE)
+    for beyond in BEYOND:
+        listed += [
+            case(f"beyond_fast_{100 * beyond:g}pct", "unreachable", 62.5e6,
+                 with_taps(scaled(values, fast / ((1 + beyond) * top)), *taps), side="high"),
+            case(f"beyond_slow_{100 * beyond:g}pct", "unreachable", 31.25e6,
+                 with_taps(scaled(values, slow / ((1 - beyond) * bottoms[0])), *taps), side="low"),
+        ]
+    listed += [
         case("range_high", "unreachable", RANGE_HIGH_HZ, side="high"),
         case("range_low", "unreachable", RANGE_LOW_HZ, side="low"),
         case("lol_step_auto", "lol_step", 31.25e6, auto=1, **stepped),
@@ -213,8 +259,9 @@ def cases(values):
         case("lol_error_auto", "lol_error", 62.5e6, auto=1),
         case("lol_error_manual", "lol_error", 62.5e6, auto=0),
         case("ref_stop_62m5", "ref_stop", 62.5e6),
-        case("ref_stop_31m25", "ref_stop", 31.25e6),
-        case("div_dead_lock", "div_dead", 62.5e6, side="lock"),
+        case("ref_stop_31m25", "ref_stop", 31.25e6, auto=1),
+        case("div_dead_62m5", "div_dead", 62.5e6, side="early"),
+        case("div_dead_31m25", "div_dead", 31.25e6, side="late"),
         case("div_dead_start", "div_dead", 62.5e6, side="start"),
         case("detect_62m5_fast", "detect", 62.5e6, sign=1),
         case("detect_62m5_slow", "detect", 62.5e6, sign=-1),
@@ -227,7 +274,33 @@ def cases(values):
         case("reg_monitor", "reg_monitor", 31.25e6),
         case("reg_moncfg", "reg_moncfg", 62.5e6),
         case("reg_read", "reg_read", 62.5e6),
+        case("gated_31m25_fast_1pct", "gated", 31.25e6, sign=1, error=0.01),
+        # the error starts just late enough in a long window for that window to pass, the worst phase at tt
+        case("gated_31m25_fast_1pct_late", "gated", 31.25e6, sign=1, error=0.01, offset_us=GATED_LATE_US),
+        case("gated_31m25_slow_1pct", "gated", 31.25e6, sign=-1, error=0.01),
+        case("gated_31m25_fast_3pct", "gated", 31.25e6, sign=1, error=0.03),
+        case("gated_31m25_slow_3pct", "gated", 31.25e6, sign=-1, error=0.03),
+        case("gated_62m5_fast_1pct", "gated", 62.5e6, sign=1, error=0.01),
+        case("no_lock_manual", "no_lock", no_lock_reference(values), auto=0),
+        case("no_lock_auto", "no_lock", no_lock_reference(values), auto=1),
+        case("fail_return_high", "fail_return", RANGE_HIGH_HZ, fref_step=62.5e6, reach_step=reach(values, N * 62.5e6)),
+        case("fail_return_low", "fail_return", RANGE_LOW_HZ, fref_step=31.25e6, reach_step=reach(values, N * 31.25e6)),
+        case("quiet_62m5", "quiet", 62.5e6, jitter_ps=JITTER_PS, jitter_seed=JITTER_SEED),
+        case("quiet_31m25", "quiet", 31.25e6, jitter_ps=JITTER_PS, jitter_seed=JITTER_SEED),
     ]
+    for side in ("restart", "disable", "band"):
+        listed.append(case(f"retry_{side}", "retry_write", RANGE_HIGH_HZ, side=side, fref_step=62.5e6,
+                           forced_band=lowest_band(reach_inside(values, N * 62.5e6, INNER_MARGIN))))
+    for before, first in REFERENCES.items():
+        for after, second in REFERENCES.items():
+            if before == after:
+                continue
+            step = {"fref_step": second, "reach_step": reach(values, N * second)}
+            for count in SEARCH_COUNTS + (0,):
+                when = f"count{count}" if count else "lock"
+                for mode, auto in (("manual", 0), ("auto", 1)):
+                    listed.append(case(f"step_{before}_{after}_{when}_{mode}", "ref_step", first, step_count=count,
+                                       auto=auto, **step))
     return listed
 
 

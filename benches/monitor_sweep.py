@@ -18,6 +18,8 @@ KINDS = ("persistent", "stepped")
 REFERENCES = (31.25e6, 62.5e6)
 # ten times the detection row's limit, 625 reference cycles at 31.25 MHz
 OBSERVE_US = 20.0
+# the smallest held error that the counting detector must see with the monitor gated
+HELD = 0.01
 MODES = {"running": 1, "gated": 0}
 TIMES = {"flag_us": "error_flag_us", "lol_us": "error_lol_us", "lock_drop_us": "error_lock_drop_us"}
 LABEL = 48
@@ -160,11 +162,12 @@ def both_ways(image, params, folder, jobs, observe_us):
             keys.append((mode, "lock", fref, ""))
             runs.append((f"{mode}_lock_{fref / 1e6:g}MHz", {"scenario": "lock", "fref": f"{fref:.9g}", "monitor": monitor}))
         for fref in REFERENCES:
-            for sign in SIGNS:
-                keys.append((mode, "detect", fref, sign))
-                runs.append((f"{mode}_detect_{sign}3pct_{fref / 1e6:g}MHz",
-                             {"scenario": "error", "fref": f"{fref:.9g}", "error": f"{signed(sign, model_runs.PULL):.4f}",
-                              "kind": "persistent", "observe_us": f"{observe_us:g}", "monitor": monitor}))
+            for scenario, size in (("detect", model_runs.PULL), ("held", HELD)):
+                for sign in SIGNS:
+                    keys.append((mode, scenario, fref, sign))
+                    runs.append((f"{mode}_{scenario}_{sign}{100 * size:g}pct_{fref / 1e6:g}MHz",
+                                 {"scenario": "error", "fref": f"{fref:.9g}", "error": f"{signed(sign, size):.4f}",
+                                  "kind": "persistent", "observe_us": f"{observe_us:g}", "monitor": monitor}))
             keys.append((mode, "quiet", fref, ""))
             runs.append((f"{mode}_quiet_{fref / 1e6:g}MHz",
                          {"scenario": "quiet", "fref": f"{fref:.9g}", "jitter_ps": model_runs.JITTER_PS,
@@ -177,8 +180,8 @@ def both_ways(image, params, folder, jobs, observe_us):
             check_gated(text)
         if scenario == "lock":
             figures = model_runs.lock_figures(text)
-        elif scenario == "detect":
-            figures = error_figures(text, "persistent", signed(sign, model_runs.PULL))
+        elif scenario in ("detect", "held"):
+            figures = error_figures(text, "persistent", signed(sign, model_runs.PULL if scenario == "detect" else HELD))
         else:
             figures = model_runs.quiet_figures(text)
             figures["lol_rises"] = int(model_runs.figure(text, "quiet_lol_rises"))
@@ -229,6 +232,13 @@ def gated_table(found, observe_us):
         cells = [shown(worst_time([found[mode, "detect", fref, sign][key] for fref in REFERENCES for sign in SIGNS]))
                  for mode in MODES]
         lines.append(f"{f'{label} after 3 %, worst':<{LABEL}}  {cells[0]:>10}  {cells[1]:>10}")
+    for fref in REFERENCES:
+        for sign in SIGNS:
+            lines.append(row(f"lol after {percent(sign, HELD)}, {fref / 1e6:g} MHz", "held", fref, sign,
+                             lambda f: shown(f["lol_us"])))
+    cells = [shown(worst_time([found[mode, "held", fref, sign]["lol_us"] for fref in REFERENCES for sign in SIGNS]))
+             for mode in MODES]
+    lines.append(f"{f'lol after {100 * HELD:g} %, worst':<{LABEL}}  {cells[0]:>10}  {cells[1]:>10}")
     for label, key in (("mon_flag rises", "flags"), ("mon_hit captures", "hits"), ("lol rises", "lol_rises"),
                        ("lock falls", "lock_drops")):
         for fref in REFERENCES:
@@ -236,7 +246,7 @@ def gated_table(found, observe_us):
                              lambda f: str(f[key])))
     total = [sum(figures["assertions"] for key, figures in found.items() if key[0] == mode) for mode in MODES]
     lines.append(f"{'Model assertions, every run':<{LABEL}}  {total[0]:>10}  {total[1]:>10}")
-    lines += ["", f"The 3 % errors hold the pump from lock and are watched for {observe_us:g} us. The quiet runs take "
+    lines += ["", f"The 3 % and {100 * HELD:g} % errors hold the pump from lock and are watched for {observe_us:g} us. The quiet runs take "
               f"{model_runs.JITTER_PS:g} ps rms reference jitter, seed {model_runs.SEED}."]
     return lines
 

@@ -25,6 +25,8 @@ The sources are in ``rtl/``:
      - Counting lock detector, ``mon_en`` and the held loss-of-lock flag
    * - ``ref_watchdog.sv``
      - Reference watchdog in the divided-clock domain
+   * - ``div_toggle.sv``
+     - Divided-clock toggle, checked from the reference side
    * - ``mon_filter.sv``
      - Falling-edge capture of ``mon_hit``, the hit filter and the hit counter
    * - ``pll_regs.sv``
@@ -61,25 +63,35 @@ follow the state one ``ref_clk`` cycle later, since every control output is take
    * - 3
      - SEARCH
      - as PRESET, ``band`` is the trial code
-     - the search has ended
+     - the search has ended, or the band override is set
    * - 4
      - RECOUNT
      - as PRESET, with ``preset_hi`` or ``preset_lo``
-     - the recount has ended
+     - the recount has ended, or the band override is set
    * - 5
      - TRACK
      - ``bias_en``, ``vco_en``, ``cp_en``, ``icp`` from the band, preset released
-     - restart, or loss of lock with auto restart
+     - restart, or lol with auto restart
    * - 6
      - FAIL
      - ``cal_fail``, pump off, vctrl held at vmid
-     - restart or reset
+     - restart, the band override, or a retry every 1024 cycles with auto restart
 
 Clearing enable sends the sequencer to IDLE from any state. A restart (CTRL bit 1) reruns the
 sequence from BIAS, with ``vco_en`` dropped for the 16 bias cycles. With the band override set the
-sequencer goes from PRESET straight to TRACK with the band from the BAND register. The waits
+sequencer goes from PRESET straight to TRACK with the band from the BAND register, and an override
+set during the search, the recount or FAIL takes the sequencer to TRACK at once. The waits
 (16 bias, 32 preset and 8 settling cycles, and 8 cycles before the recount) are parameters of
 ``pll_seq`` with those defaults.
+
+With auto restart set (CTRL bit 3) the logic reruns the start-up by itself in two cases. In TRACK,
+lol sends the sequencer back to BIAS. In FAIL, the sequencer waits 1024 reference cycles
+(``RETRY_CYCLES``, 32.8 µs at 31.25 MHz) and then tries again from BIAS, so a reference that has
+come back into range is found without help. ``cal_fail`` stays high through such a retry until
+its search reaches TRACK, so it does not blink while the retries go on. While a rerun of either
+kind is under way STATUS bit 7 is set, and each one adds to the saturating count in RETRIES. A
+register write wins over a rerun. A restart, a disable or a band override written during a retry takes
+effect on the next cycle and clears ``cal_fail`` and STATUS bit 7.
 
 Band search
 -----------
@@ -92,10 +104,13 @@ still too fast, so the bit stays set. Otherwise it is cleared. The code whose co
 cleared, code 0 has not been counted yet, so it is counted as a fifth trial.
 
 When the kept count lies within 32 ± 1, the sequencer goes to TRACK. Otherwise that code is
-counted once more after 8 cycles with vctrl at the end of the control window on the target's
-side (``preset_hi`` for a count below 32, ``preset_lo`` above). The sequencer goes to FAIL only if
-the recount is still below 32 with ``preset_hi`` or still above 32 with ``preset_lo``. A recount
-of exactly 32 passes.
+counted once more after 8 cycles, over 128 reference cycles, with vctrl at the end of the control
+window on the target's side (``preset_hi`` for a count below 32, ``preset_lo`` above). The recount
+passes only when it reaches the target with one count to spare, so at least 129 with
+``preset_hi`` and at most 127 with ``preset_lo``. Otherwise the sequencer goes to FAIL. The spare
+count (0.8 %) is what keeps a reference just beyond the bank's reach from locking with vctrl
+outside the window. Note that this relies on vlo and vhi sitting at 0.45 and 1.25 V, because a
+band is recounted at whatever voltage the taps give.
 
 For example, take a reference at 62.5 MHz and an oscillator whose bands read as follows at vmid:
 
@@ -123,11 +138,11 @@ For example, take a reference at 62.5 MHz and an oscillator whose bands read as 
      - 34
      - fast, bit 0 kept
 
-The nearest count is 34 at code 5, which misses 32 by 2. Code 5 is therefore counted again with
-``preset_lo``. If that reads 31 or 32, the band reaches the target inside the window and the
-sequencer goes to TRACK with band 5. If it still reads 33 or more, the band cannot come down to
-the target and the sequencer goes to FAIL. Had trial 4 read 32 instead, band 5 would have been
-taken at once.
+The nearest count is 34 at code 5, which misses 32 by 2. Code 5 is therefore counted again over
+128 cycles with ``preset_lo``. If that reads 127 or less, the band comes down past the target
+inside the window and the sequencer goes to TRACK with band 5. If it reads 128 or more, the band
+cannot come down to the target with a count to spare and the sequencer goes to FAIL. Had trial 4
+read 32 instead, band 5 would have been taken at once.
 
 In TRACK the pump step comes from the band through the table ``pump_step`` in ``pll_seq.sv``,
 unless the pump override is set. The slower bands have less gain in hertz per volt and get more
@@ -150,9 +165,10 @@ override.
 Frequency counter
 -----------------
 
-The reference side raises a window for 32 reference cycles. The window reaches the divided-clock
-domain through a two-flop synchroniser, and the counter there counts the ``div_clk`` cycles while
-it is high (saturating at 255). When the window falls, the divided side raises a request and
+The reference side raises a window for 32, 128 or 256 reference cycles, chosen when the count
+starts. The search counts over 32 cycles, the recount over 128, and the lock detector asks for 32
+or 256. The window reaches the divided-clock domain through a two-flop synchroniser, and the
+counter there counts the ``div_clk`` cycles while it is high, in 10 bits (saturating at 1023). When the window falls, the divided side raises a request and
 holds the count. The reference side takes the count when the synchronised request arrives, and
 answers with an acknowledge that is held until the request drops. The count bus needs no
 synchroniser of its own because it is stable from before the request until after the
@@ -164,21 +180,46 @@ FAIL, and in TRACK the lock detector sees bad windows, so nothing waits on the d
 new window clears a request left from an earlier one, and the reference side accepts a request
 only after it has seen the request low during the current measurement.
 
-One count takes about 47 reference cycles with the settling time, and a window in TRACK about 40.
-From reset to lock this comes to about 400 reference cycles, 6.4 µs at 62.5 MHz, plus whatever the
-loop needs to settle beyond the first of the four lock windows.
+One count in the search takes about 47 reference cycles with the settling time, the recount about
+142, and a window in TRACK 37 or 261 cycles with its handshake. From reset to lock this comes to
+about 610 reference cycles without a recount and 750 with one, plus whatever the loop needs to
+settle beyond the first of the four short lock windows. The model locks in 10.7 µs at 62.5 MHz and
+21.3 µs at 31.25 MHz at tt (bench logic).
 
 Lock detector
 -------------
 
-In TRACK the windows run back to back. Lock rises after four windows in a row with a count of
-31 to 33. Once locked, two windows in a row outside 30 to 34 drop lock and ``mon_en`` and set
-``lol``. A count of 30 or 34 in lock is neither good nor bad and only breaks a run of bad windows.
-The lock detector keeps running after a loss, so lock returns by itself after four good windows
-unless auto restart is set, in which case the sequencer reruns the start-up.
+In TRACK the lock detector chooses the length of each window. It asks for 32-cycle windows until
+four in a row read 31 to 33, and then for one 256-cycle window. Lock rises when that reads 255 to
+257, and otherwise the four short windows start again. In lock the windows alternate between 32
+and 256 cycles. Lock is lost on any of the following:
 
-``lol`` stays set until lock is regained or a start-up begins (IDLE or BIAS), so it tells a lock
-that was lost from one that has not been reached yet.
+* a 256-cycle window outside 255 to 257 (0.4 %),
+* two 32-cycle windows in a row outside 30 to 34,
+* a stopped divided clock (see below),
+* a stopped reference, through the watchdog.
+
+A count of 30 or 34 in a short window is neither good nor bad and only breaks a run of bad
+windows. The long window is what makes the counting detector useful with the monitor gated. A
+32-cycle window at ±2 counts passes errors up to about 6 %, while the long window sees a held 1 %
+error by the end of the next long window. An error that starts early in a long window is seen by
+that window itself. One that starts later leaves too few extra counts in it, so it waits through a
+short window and a whole long one, at most about 510 reference cycles (16.3 µs at 31.25 MHz in the
+model at tt) from the error to lol. Because lock needs the same long
+window within the same ±1 count, a clock that is 1 to 3 % off can't earn lock back. For example, a
+held +1 % error reads 258 or 259 in a long window, and only 32 or 33 in a short one.
+
+If no lock has come 1250 reference cycles after the sequencer entered TRACK, lol is set. That is
+40 µs at 31.25 MHz and 20 µs at 62.5 MHz, where the model locks within about 7 µs of the pump's
+enable. The timeout catches a search that ended on a wrong band, for example because the
+reference changed during the search, and a loop whose pump never moves vctrl.
+
+``lol`` is held. Once set, it stays high and holds lock low until a start-up begins (IDLE or BIAS)
+or STATUS is written. After the write, lock has to be earned again by four short windows and a
+long one, and the lock timeout starts again. With auto restart the start-up follows lol at once,
+so lol is high for only a few cycles and RETRIES counts the rerun. This keeps lock and lol from
+ever being high together, and a clock near the limits of the tests can't make lock rise and fall
+over and over.
 
 ``mon_en`` rises 128 reference cycles after lock (2.0 µs at 62.5 MHz, 4.1 µs at 31.25 MHz) when
 the monitor is enabled in CTRL. The counts tell us only that the frequency is right, and with a
@@ -187,7 +228,27 @@ settles, the reference edge passes through the edge of the monitor's sample wind
 reference jitter flips the sample and gives false hits. The hold counter clears whenever lock is
 low, so every new lock waits again. It also runs with the monitor disabled, so setting CTRL bit 2
 after the hold has passed raises ``mon_en`` at once. Clearing the bit drops ``mon_en`` at once.
-The hold is the parameter ``MONITOR_HOLD`` of ``lock_detect``.
+The windows, spans and timeout are parameters of ``lock_detect``, and the hold is its parameter
+``MONITOR_HOLD``.
+
+Divided-clock check
+-------------------
+
+A ring that stops in lock freezes the divider's count, so the monitor's word stands still and
+raises no hit, and the watchdog on ``div_clk`` stops with it. The frequency counter would notice
+only when its handshake times out. ``div_toggle`` therefore watches ``div_clk`` from the reference
+side. Bit 1 of a 2-bit counter on ``div_clk`` changes on every second divided edge, passes a
+two-flop synchroniser to ``ref_clk``, and ``stopped`` is asserted when the synchronised bit has read
+the same at four reference edges in a row. While lock is high this drops lock and ``mon_en`` and
+sets lol on the next edge, four to six reference cycles after the last ``div_clk`` edge.
+
+In lock the edges of ``div_clk`` and ``ref_clk`` coincide, so every sample of a bit that changes on
+a ``div_clk`` edge can land on either side of the change. A bit that changed on every edge could
+be caught early at one edge and late at the next, and read still for as long as that goes on. A
+bit that changes on every second edge holds each value for two reference cycles, so any sample
+between two changes is certain, and at most three samples in a row can agree in lock. The check
+runs only while lock is high, because during the search ``div_clk`` may run at half the reference
+or slower, and the toggle then stands still for four cycles on its own.
 
 Reference watchdog
 ------------------
@@ -200,12 +261,12 @@ Gray word stands still only when ``div_clk`` runs at exactly a sixteenth of the 
 fraction of that, which is far below any band.
 
 ``ref_lost`` joins ``rst_n`` at the asynchronous input of the lock detector's own reset
-synchroniser, so
-lock and ``mon_en`` fall at once and ``lol`` is set at once. When the reference returns, the
-watchdog sees the word move and drops ``ref_lost``, the synchroniser releases on the second
-reference edge, and lock has to be earned again by four good windows, with ``mon_en`` 128 cycles
-after it. ``mon_flag`` is not cleared by the watchdog itself. It clears on the first reference edge after the reference returns,
-because ``mon_en`` is low by then.
+synchroniser, so lock and ``mon_en`` fall at once and ``lol`` is set at once. When the reference
+returns, the watchdog sees the word move and drops ``ref_lost``, and the synchroniser releases on
+the second reference edge. The held lol then keeps lock low until auto restart reruns the
+start-up or STATUS is written, after which lock has to be earned again, with ``mon_en`` 128 cycles
+after it. ``mon_flag`` is not cleared by the watchdog itself. It clears on the first reference
+edge after the reference returns, because ``mon_en`` is low by then.
 
 Monitor filter
 --------------
@@ -227,8 +288,8 @@ Registers
 
 The register port is synchronous to ``ref_clk``. A write takes effect at the ``ref_clk`` edge
 that samples ``reg_we``, and ``reg_rdata`` is a combinational function of ``reg_addr``. An unused
-address reads 0, and writes to read-only registers are ignored (apart from MONHITS, where any
-write clears the count).
+address reads 0, and writes to read-only registers are ignored, apart from three. A write to
+STATUS clears a held lol, and a write to MONHITS or RETRIES clears its count.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +321,7 @@ write clears the count).
    * -
      -
      - 3
-     - auto restart on loss of lock
+     - auto restart on lol, and a retry every 1024 cycles from FAIL
      - 0
      - read, write
    * -
@@ -296,9 +357,9 @@ write clears the count).
    * -
      -
      - 1
-     - lol
+     - lol, held until a start-up or a write to STATUS
      - 0
-     - read
+     - read, a write clears it
    * -
      -
      - 2
@@ -317,6 +378,12 @@ write clears the count).
      - sequencer state
      - 0
      - read
+   * -
+     -
+     - 7
+     - a rerun started by auto restart is under way
+     - 0
+     - read
    * - 0x3
      - RESULT
      - 3:0
@@ -332,7 +399,7 @@ write clears the count).
    * - 0x4
      - COUNT
      - 7:0
-     - last window's count (0 after a timeout)
+     - last 32-cycle window's count, saturating at 255 (0 after a timeout)
      - 0
      - read
    * - 0x5
@@ -350,11 +417,19 @@ write clears the count).
    * - 0x6
      - MONHITS
      - 7:0
-     - accepted hits, saturating; a write clears it
+     - accepted hits, saturating at 255
      - 0
-     - read, clear
+     - read, a write clears it
+   * - 0x7
+     - RETRIES
+     - 7:0
+     - reruns started by auto restart, saturating at 255
+     - 0
+     - read, a write clears it
 
-CTRL reads 0x05 after reset and MONCFG 0x41. With a MONCFG hit count of 1 every accepted hit
+CTRL reads 0x05 after reset and MONCFG 0x41. COUNT shows only the 32-cycle windows of the search
+and of the lock detector, so in lock it reads 31 to 33, and the 128- and 256-cycle counts are not
+shown. With a MONCFG hit count of 1 every accepted hit
 raises the flag, and a window of 0 with two or more hits never does. Both overrides act at once,
 so a band written to BAND while the band override is set reaches ``band`` on the next cycle.
 
@@ -421,10 +496,22 @@ Tests
 
 ``benches/logic_reset.py`` compiles ``pll_ctrl`` with ``tests/logic/reset_test.sv`` in Icarus and
 prints ``x_outputs``, the number of output bits that are X or Z. The test holds reset for six
-reference cycles with both clocks running, checks every output and every read address in reset
-and again six cycles after the release, and counts each bit that was unknown at either check.
+reference cycles with both clocks running, checks every output and every read address in reset,
+six cycles after the release, and once more in the search, after the sequencer has passed PRESET
+with ``vco_en`` high and one count has finished. It counts each bit that was unknown at any check.
 ``tests/test_logic_reset.py`` checks the runner on the design and on copies with a broken reset or
 a missing file.
+
+Bench logic (``benches/logic.py``) builds ``pll_ctrl`` inside the model with Verilator and runs
+each case as one scenario of ``benches/logic/logic_tb.sv`` on the tt parameter file. Every case
+checks the flags and the end state. The cases cover lock at 31.25, 45 and 62.5 MHz, the recount at
+either end of a scaled bank, references 1, 2 and 3 % beyond either end (with the taps 20 mV
+outside the window), the reference stepping between 31.25, 45 and 62.5 MHz in each of the search's
+four counts and in lock (both ways, with and without auto restart), held errors with the monitor
+running and gated, the lock timeout, the retry from FAIL and register writes during it, a stopped
+reference, a stopped ``div_clk``, 200 µs of lock with 15 ps rms of seeded reference jitter, and
+every register. The bench prints ``failures``, the checks missed over all cases, and then runs the
+reset test.
 
 Synthesis with Yosys (``read_slang rtl/*.sv; synth -top pll_ctrl``) infers no latch and reports no
 multiple drivers, and ``verilator --lint-only -Wall`` is clean without waivers.

@@ -1,88 +1,131 @@
 // Counting lock detector, run on the reset that the reference watchdog also asserts.
-// Lock rises after four windows in a row within 32 +- 1 and falls after two windows in a row
-// outside 32 +- 2. The loss-of-lock flag is set by that fall and by the reset itself, so a stopped
-// reference clears lock and mon_en and raises lol at once. The flag is cleared when the start-up
-// begins again or lock is regained. mon_en follows lock only after MONITOR_HOLD cycles in lock,
-// so that the loop has settled its phase before the monitor samples.
+// While tracking it asks for 32-cycle windows until four in a row read 32 +- 1, then for one
+// 256-cycle window, and lock rises when that reads 256 +- 1. In lock the windows alternate short and
+// long. A long window outside 256 +- 1, two short ones in a row outside 32 +- 2, a stopped divided
+// clock, or no lock within LOCK_TIMEOUT cycles of tracking sets lol. lol then holds lock low until a
+// start-up or a write to STATUS clears it, so lock can't toggle on a clock near the test's limits.
 module lock_detect #(
-  parameter int TARGET       = 32,
+  parameter int SHORT_TARGET = 32,
+  parameter int LONG_TARGET  = 256,
   parameter int LOCK_SPAN    = 1,
   parameter int LOSS_SPAN    = 2,
+  parameter int LONG_SPAN    = 1,
   parameter int LOCK_WINDOWS = 4,
   parameter int LOSS_WINDOWS = 2,
-  parameter int MONITOR_HOLD = 128
+  parameter int LOCK_TIMEOUT = 1250,
+  parameter int MONITOR_HOLD = 128,
+  parameter int COUNT_BITS   = 10
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       enable,
-  input  logic       startup,
-  input  logic       monitor_enable,
-  input  logic       done,
-  input  logic [7:0] count,
-  output logic       lock,
-  output logic       lol,
-  output logic       mon_en
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  enable,
+  input  logic                  startup,
+  input  logic                  clear,
+  input  logic                  monitor_enable,
+  input  logic                  done,
+  input  logic                  long_window,
+  input  logic [COUNT_BITS-1:0] count,
+  input  logic                  div_stopped,
+  output logic                  want_long,
+  output logic                  lock,
+  output logic                  lol,
+  output logic                  mon_en
 );
 
-  logic [2:0] good_run;
-  logic [2:0] bad_run;
-  logic       good;
-  logic       bad;
-  logic       lock_next;
-  logic       lost_now;
+  localparam int TIMER_BITS = $clog2(LOCK_TIMEOUT);
+  localparam int AGE_BITS   = $clog2(MONITOR_HOLD + 1);
 
-  localparam int AGE_BITS = $clog2(MONITOR_HOLD + 1);
-  logic [AGE_BITS-1:0] lock_age;
-  logic                settled;
+  logic [2:0]            good_run;
+  logic [1:0]            bad_run;
+  logic [TIMER_BITS-1:0] waiting;
+  logic [AGE_BITS-1:0]   lock_age;
+  logic                  short_good;
+  logic                  short_bad;
+  logic                  long_good;
+  logic                  settled;
+  logic                  timed_out;
+  logic                  lock_next;
+  logic                  lost_now;
 
-  assign good = (count >= 8'(TARGET - LOCK_SPAN)) && (count <= 8'(TARGET + LOCK_SPAN));
-  assign bad  = (count < 8'(TARGET - LOSS_SPAN)) || (count > 8'(TARGET + LOSS_SPAN));
-  assign settled = lock_age == AGE_BITS'(MONITOR_HOLD);
+  assign short_good = count >= COUNT_BITS'(SHORT_TARGET - LOCK_SPAN) && count <= COUNT_BITS'(SHORT_TARGET + LOCK_SPAN);
+  assign short_bad  = count < COUNT_BITS'(SHORT_TARGET - LOSS_SPAN) || count > COUNT_BITS'(SHORT_TARGET + LOSS_SPAN);
+  assign long_good  = count >= COUNT_BITS'(LONG_TARGET - LONG_SPAN) && count <= COUNT_BITS'(LONG_TARGET + LONG_SPAN);
+  assign settled    = lock_age == AGE_BITS'(MONITOR_HOLD);
+  assign timed_out  = enable && !lock && !lol && waiting == TIMER_BITS'(LOCK_TIMEOUT - 1);
 
+  // lock and loss decisions
   always_comb begin
     lock_next = lock;
     lost_now  = 1'b0;
     if (!enable) begin
       lock_next = 1'b0;
-    end else if (done) begin
-      if (!lock && good && good_run == 3'(LOCK_WINDOWS - 1))
-        lock_next = 1'b1;
-      if (lock && bad && bad_run == 3'(LOSS_WINDOWS - 1)) begin
+    end else if (lock) begin
+      if (div_stopped ||
+          done && long_window && !long_good ||
+          done && !long_window && short_bad && bad_run == 2'(LOSS_WINDOWS - 1)) begin
         lock_next = 1'b0;
         lost_now  = 1'b1;
       end
+    end else if (timed_out) begin
+      lost_now = 1'b1;
+    end else if (!lol && done && long_window && want_long && long_good) begin
+      lock_next = 1'b1;
     end
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      lock     <= 1'b0;
-      lol      <= 1'b1;
-      mon_en   <= 1'b0;
-      lock_age <= '0;
-      good_run <= '0;
-      bad_run  <= '0;
+      lock      <= 1'b0;
+      lol       <= 1'b1;
+      mon_en    <= 1'b0;
+      lock_age  <= '0;
+      good_run  <= '0;
+      bad_run   <= '0;
+      want_long <= 1'b0;
+      waiting   <= '0;
     end else begin
       lock   <= lock_next;
       mon_en <= lock_next && settled && monitor_enable;
 
+      // monitor hold
       if (!lock_next)
         lock_age <= '0;
       else if (!settled)
         lock_age <= lock_age + AGE_BITS'(1);
 
-      if (!enable || lock_next != lock) begin
-        good_run <= '0;
-        bad_run  <= '0;
+      // lock timeout
+      if (!enable || lock || lol)
+        waiting <= '0;
+      else if (!timed_out)
+        waiting <= waiting + TIMER_BITS'(1);
+
+      // window sequence
+      if (!enable || lock_next != lock || lol) begin
+        good_run  <= '0;
+        bad_run   <= '0;
+        want_long <= 1'b0;
       end else if (done) begin
-        good_run <= (!lock && good) ? good_run + 3'd1 : '0;
-        bad_run  <= (lock && bad) ? bad_run + 3'd1 : '0;
+        if (lock) begin
+          bad_run   <= (!long_window && short_bad) ? bad_run + 2'd1 : long_window ? bad_run : '0;
+          want_long <= !long_window;
+        end else if (long_window) begin
+          good_run  <= '0;
+          want_long <= 1'b0;
+        end else if (short_good) begin
+          good_run  <= (good_run == 3'(LOCK_WINDOWS)) ? good_run : good_run + 3'd1;
+          want_long <= good_run == 3'(LOCK_WINDOWS - 1);
+        end else begin
+          good_run  <= '0;
+          want_long <= 1'b0;
+        end
       end
 
-      if (startup || (lock_next && !lock))
-        lol <= 1'b0;
-      else if (lost_now)
+      // held loss flag
+      // a loss in the same cycle as a clear is kept
+      if (lost_now)
         lol <= 1'b1;
+      else if (startup || clear)
+        lol <= 1'b0;
     end
 
 endmodule

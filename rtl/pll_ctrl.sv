@@ -1,7 +1,8 @@
 // Control logic of the PLL: start-up, band search, lock detection, monitor filter and registers.
-// Everything runs on ref_clk except the div_clk side of the frequency counter and the reference
-// watchdog. The lock detector sits on a reset of its own, asserted by the watchdog, so that lock
-// and mon_en fall without a reference clock and are released by it when it returns.
+// Everything runs on ref_clk except the div_clk sides of the frequency counter, the reference
+// watchdog and the divided-clock toggle. The lock detector sits on a reset of its own, asserted by
+// the watchdog, so that lock and mon_en fall without a reference clock and are released by it when
+// it returns.
 module pll_ctrl (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -42,17 +43,29 @@ module pll_ctrl (
   logic [1:0] hits_less_one;
   logic [5:0] hit_window;
   logic       clear_hits;
+  logic       clear_lol;
   logic [7:0] hit_count;
 
-  logic       count_start;
-  logic       count_busy;
-  logic       count_done;
-  logic [7:0] count;
-  logic [2:0] state_code;
-  logic       tracking;
-  logic       startup;
-  logic       lol_held;
-  logic       lol_armed;
+  localparam int COUNT_BITS = 10;
+  localparam logic [1:0] SHORT_WINDOW = 2'd0, LONG_WINDOW = 2'd2;
+
+  logic                  count_start;
+  logic [1:0]            count_length;
+  logic                  count_busy;
+  logic                  count_done;
+  logic [1:0]            done_length;
+  logic [COUNT_BITS-1:0] count;
+  logic [7:0]            short_count;
+  logic                  track_done;
+  logic                  want_long;
+  logic                  div_stopped;
+  logic [2:0]            state_code;
+  logic                  tracking;
+  logic                  startup;
+  logic                  rerun;
+  logic                  rerun_start;
+  logic                  lol_held;
+  logic                  lol_armed;
 
   // resets
   reset_sync ref_reset (.clk(ref_clk), .arst_n(rst_n), .rst_n(ref_rst_n));
@@ -65,26 +78,38 @@ module pll_ctrl (
     .ref_clk, .ref_rst_n, .div_clk, .div_rst_n, .ref_lost
   );
 
-  freq_counter counter (
-    .ref_clk, .ref_rst_n, .div_clk, .div_rst_n,
-    .start(count_start), .busy(count_busy), .done(count_done), .count
+  div_toggle toggle (
+    .ref_clk, .ref_rst_n, .div_clk, .div_rst_n, .stopped(div_stopped)
   );
 
-  pll_seq sequencer (
+  freq_counter #(.COUNT_BITS(COUNT_BITS)) counter (
+    .ref_clk, .ref_rst_n, .div_clk, .div_rst_n,
+    .start(count_start), .length(count_length), .busy(count_busy), .done(count_done), .done_length,
+    .count
+  );
+
+  pll_seq #(.COUNT_BITS(COUNT_BITS)) sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .enable, .restart, .auto_restart, .band_override, .pump_override, .band_set, .icp_set,
-    .lol,
-    .count_start, .count_busy, .count_done, .count,
-    .state_code, .tracking, .startup,
+    .lol, .want_long,
+    .count_start, .count_length, .count_busy, .count_done, .count, .track_done,
+    .state_code, .tracking, .startup, .rerun, .rerun_start,
     .bias_en, .vco_en, .band, .icp, .cp_en, .preset, .preset_lo, .preset_hi, .cal_fail
   );
 
-  lock_detect detector (
+  lock_detect #(.COUNT_BITS(COUNT_BITS)) detector (
     .clk(ref_clk), .rst_n(lock_rst_n),
-    .enable(tracking), .startup, .monitor_enable,
-    .done(count_done), .count,
-    .lock, .lol(lol_held), .mon_en
+    .enable(tracking), .startup, .clear(clear_lol), .monitor_enable,
+    .done(track_done), .long_window(done_length == LONG_WINDOW), .count, .div_stopped,
+    .want_long, .lock, .lol(lol_held), .mon_en
   );
+
+  // COUNT shows the last 32-cycle window, saturating at 255
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n)
+      short_count <= '0;
+    else if (count_done && done_length == SHORT_WINDOW)
+      short_count <= (count > COUNT_BITS'(255)) ? 8'hff : count[7:0];
 
   // The held flag comes out of reset set, so it is shown only once it has been cleared by the
   // first start-up. A watchdog reset after that shows at once.
@@ -106,8 +131,9 @@ module pll_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .enable, .restart, .monitor_enable, .auto_restart, .band_override, .pump_override,
-    .band_set, .icp_set, .hits_less_one, .hit_window(hit_window), .clear_hits,
-    .lock, .lol, .mon_flag, .cal_fail, .state(state_code), .band, .icp, .count, .hit_count
+    .band_set, .icp_set, .hits_less_one, .hit_window(hit_window), .clear_hits, .clear_lol,
+    .lock, .lol, .mon_flag, .cal_fail, .rerun, .rerun_start, .state(state_code), .band, .icp,
+    .count(short_count), .hit_count
   );
 
 endmodule

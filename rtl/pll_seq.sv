@@ -1,44 +1,53 @@
 // Start-up sequencer and band search.
 // After bias_en and vco_en the control voltage is held at vmid while a binary search from the MSB
 // down counts each trial band, and the band whose count lies nearest 32 is kept. A best count more
-// than 1 from 32 is counted once more with vctrl preset to the window's end on the target's side,
-// and cal_fail is raised only if 32 is still out of reach. The pump then takes its step from the
-// band, the preset is released and the pump is enabled for the lock detector.
+// than 1 from 32 is counted again over 128 cycles with vctrl preset to the window's end on the
+// target's side, and passes only with one count of margin beyond 128. The pump then takes its step
+// from the band and is enabled. With auto restart set, a failed search is retried every RETRY_CYCLES.
 module pll_seq #(
-  parameter int TARGET        = 32,
-  parameter int BIAS_CYCLES   = 16,
-  parameter int PRESET_CYCLES = 32,
-  parameter int SETTLE_CYCLES = 8,
-  parameter int RECOUNT_SETTLE_CYCLES = 8
+  parameter int TARGET                = 32,
+  parameter int RECOUNT_TARGET        = 128,
+  parameter int RECOUNT_MARGIN        = 1,
+  parameter int BIAS_CYCLES           = 16,
+  parameter int PRESET_CYCLES         = 32,
+  parameter int SETTLE_CYCLES         = 8,
+  parameter int RECOUNT_SETTLE_CYCLES = 8,
+  parameter int RETRY_CYCLES          = 1024,
+  parameter int COUNT_BITS            = 10
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       enable,
-  input  logic       restart,
-  input  logic       auto_restart,
-  input  logic       band_override,
-  input  logic       pump_override,
-  input  logic [3:0] band_set,
-  input  logic [1:0] icp_set,
-  input  logic       lol,
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  enable,
+  input  logic                  restart,
+  input  logic                  auto_restart,
+  input  logic                  band_override,
+  input  logic                  pump_override,
+  input  logic [3:0]            band_set,
+  input  logic [1:0]            icp_set,
+  input  logic                  lol,
+  input  logic                  want_long,
 
-  output logic       count_start,
-  input  logic       count_busy,
-  input  logic       count_done,
-  input  logic [7:0] count,
+  output logic                  count_start,
+  output logic [1:0]            count_length,
+  input  logic                  count_busy,
+  input  logic                  count_done,
+  input  logic [COUNT_BITS-1:0] count,
+  output logic                  track_done,
 
-  output logic [2:0] state_code,
-  output logic       tracking,
-  output logic       startup,
-  output logic       bias_en,
-  output logic       vco_en,
-  output logic [3:0] band,
-  output logic [1:0] icp,
-  output logic       cp_en,
-  output logic       preset,
-  output logic       preset_lo,
-  output logic       preset_hi,
-  output logic       cal_fail
+  output logic [2:0]            state_code,
+  output logic                  tracking,
+  output logic                  startup,
+  output logic                  rerun,
+  output logic                  rerun_start,
+  output logic                  bias_en,
+  output logic                  vco_en,
+  output logic [3:0]            band,
+  output logic [1:0]            icp,
+  output logic                  cp_en,
+  output logic                  preset,
+  output logic                  preset_lo,
+  output logic                  preset_hi,
+  output logic                  cal_fail
 );
 
   typedef enum logic [2:0] {
@@ -51,6 +60,8 @@ module pll_seq #(
     FAIL    = 3'd6
   } state_t;
 
+  localparam logic [1:0] SHORT_WINDOW = 2'd0, RECOUNT_WINDOW = 2'd1, LONG_WINDOW = 2'd2;
+
   // Pump step for each band. The slower bands have less gain in Hz per volt, so they get more
   // current. Step 3 is left for the override: the model puts every band that locks at tt, ss and
   // ff between 0.76 and 2.18 MHz with this table.
@@ -62,24 +73,30 @@ module pll_seq #(
     endcase
   endfunction
 
-  function automatic logic [7:0] distance(input logic [7:0] cycles);
-    return (cycles > 8'(TARGET)) ? cycles - 8'(TARGET) : 8'(TARGET) - cycles;
+  function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] cycles);
+    return (cycles > COUNT_BITS'(TARGET)) ? cycles - COUNT_BITS'(TARGET) : COUNT_BITS'(TARGET) - cycles;
   endfunction
 
-  state_t     state;
-  logic [7:0] timer;
-  logic [3:0] code;
-  logic [3:0] trial_bit;
-  logic [3:0] best_code;
-  logic [7:0] best_count;
-  logic       recount_high;
-  logic       measuring;
-  logic       settled;
-  logic       nearer;
-  logic [3:0] kept;
-  logic [3:0] next_best;
-  logic [7:0] next_best_count;
-  logic [3:0] band_next;
+  localparam int RETRY_BITS = $clog2(RETRY_CYCLES);
+
+  state_t                  state;
+  logic [7:0]              timer;
+  logic [RETRY_BITS-1:0]   retry_timer;
+  logic [3:0]              code;
+  logic [3:0]              trial_bit;
+  logic [3:0]              best_code;
+  logic [COUNT_BITS-1:0]   best_count;
+  logic                    recount_high;
+  logic                    measuring;
+  logic                    retrying;
+  logic                    settled;
+  logic                    nearer;
+  logic                    searching;
+  logic                    lost_restart;
+  logic [3:0]              kept;
+  logic [3:0]              next_best;
+  logic [COUNT_BITS-1:0]   next_best_count;
+  logic [3:0]              band_next;
 
   assign settled = timer == 8'((state == RECOUNT) ? RECOUNT_SETTLE_CYCLES : SETTLE_CYCLES);
 
@@ -88,12 +105,24 @@ module pll_seq #(
   assign next_best       = nearer ? code : best_code;
   assign next_best_count = nearer ? count : best_count;
   // a count above 32 means the band is still too fast, so its bit stays set
-  assign kept            = (count > 8'(TARGET)) ? code : code & ~trial_bit;
+  assign kept            = (count > COUNT_BITS'(TARGET)) ? code : code & ~trial_bit;
+
+  assign searching    = state == SEARCH || state == RECOUNT || state == FAIL;
+  assign lost_restart = state == TRACK && auto_restart && lol;
+  assign track_done   = state == TRACK && measuring && count_done;
+
+  always_comb
+    case (state)
+      RECOUNT: count_length = RECOUNT_WINDOW;
+      TRACK:   count_length = want_long ? LONG_WINDOW : SHORT_WINDOW;
+      default: count_length = SHORT_WINDOW;
+    endcase
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state        <= IDLE;
       timer        <= '0;
+      retry_timer  <= '0;
       code         <= 4'b1000;
       trial_bit    <= 4'b1000;
       best_code    <= 4'b1000;
@@ -101,16 +130,34 @@ module pll_seq #(
       recount_high <= 1'b0;
       measuring    <= 1'b0;
       count_start  <= 1'b0;
+      rerun        <= 1'b0;
+      rerun_start  <= 1'b0;
+      retrying     <= 1'b0;
     end else begin
       count_start <= 1'b0;
+      rerun_start <= 1'b0;
+      if (state != FAIL || !auto_restart)
+        retry_timer <= '0;
 
+      // register writes take effect in any state, a retry's included
       if (!enable) begin
         state     <= IDLE;
         measuring <= 1'b0;
-      end else if (restart || (state == TRACK && auto_restart && lol)) begin
-        state     <= BIAS;
+        rerun     <= 1'b0;
+        retrying  <= 1'b0;
+      end else if (restart || lost_restart) begin
+        state       <= BIAS;
+        timer       <= '0;
+        measuring   <= 1'b0;
+        rerun       <= !restart;
+        rerun_start <= !restart;
+        retrying    <= 1'b0;
+      end else if (band_override && searching) begin
+        state     <= TRACK;
         timer     <= '0;
         measuring <= 1'b0;
+        rerun     <= 1'b0;
+        retrying  <= 1'b0;
       end else begin
         case (state)
           IDLE: begin
@@ -133,10 +180,13 @@ module pll_seq #(
               trial_bit  <= 4'b1000;
               best_code  <= 4'b1000;
               best_count <= '0;
-              if (band_override)
-                state <= TRACK;
-              else
+              if (band_override) begin
+                state    <= TRACK;
+                rerun    <= 1'b0;
+                retrying <= 1'b0;
+              end else begin
                 state <= SEARCH;
+              end
             end else begin
               timer <= timer + 8'd1;
             end
@@ -153,10 +203,17 @@ module pll_seq #(
               measuring <= 1'b0;
               timer     <= '0;
               if (state == RECOUNT) begin
-                if (recount_high ? count < 8'(TARGET) : count > 8'(TARGET))
-                  state <= FAIL;
-                else
-                  state <= TRACK;
+                // A band that reaches the target only outside the window must fail, hence the margin.
+                if (recount_high ? count < COUNT_BITS'(RECOUNT_TARGET + RECOUNT_MARGIN)
+                                 : count > COUNT_BITS'(RECOUNT_TARGET - RECOUNT_MARGIN)) begin
+                  state    <= FAIL;
+                  rerun    <= 1'b0;
+                  retrying <= 1'b0;
+                end else begin
+                  state    <= TRACK;
+                  rerun    <= 1'b0;
+                  retrying <= 1'b0;
+                end
               end else begin
                 best_code  <= next_best;
                 best_count <= next_best_count;
@@ -169,11 +226,14 @@ module pll_seq #(
                   trial_bit <= 4'b0000;
                 end else begin
                   code         <= next_best;
-                  recount_high <= next_best_count < 8'(TARGET);
-                  if (distance(next_best_count) <= 8'd1)
-                    state <= TRACK;
-                  else
+                  recount_high <= next_best_count < COUNT_BITS'(TARGET);
+                  if (distance(next_best_count) <= COUNT_BITS'(1)) begin
+                    state    <= TRACK;
+                    rerun    <= 1'b0;
+                    retrying <= 1'b0;
+                  end else begin
                     state <= RECOUNT;
+                  end
                 end
               end
             end
@@ -188,7 +248,18 @@ module pll_seq #(
               measuring <= 1'b0;
             end
 
-          FAIL: ;
+          FAIL:
+            if (auto_restart) begin
+              if (retry_timer == RETRY_BITS'(RETRY_CYCLES - 1)) begin
+                state       <= BIAS;
+                timer       <= '0;
+                rerun       <= 1'b1;
+                rerun_start <= 1'b1;
+                retrying    <= 1'b1;
+              end else begin
+                retry_timer <= retry_timer + RETRY_BITS'(1);
+              end
+            end
 
           default: state <= IDLE;
         endcase
@@ -224,7 +295,8 @@ module pll_seq #(
       preset     <= state == PRESET || state == SEARCH || state == RECOUNT || state == FAIL;
       preset_lo  <= state == RECOUNT && !recount_high;
       preset_hi  <= state == RECOUNT && recount_high;
-      cal_fail   <= state == FAIL;
+      // a retry keeps cal_fail until its search ends
+      cal_fail   <= state == FAIL || retrying;
     end
 
 endmodule

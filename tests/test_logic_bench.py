@@ -98,6 +98,52 @@ def test_a_scaled_bank_moves_the_tuning_points_floor_and_top_alone():
                                    "osc_volts_1": 0.85, "lf_c1_f": 80e-12}
 
 
+def test_the_taps_move_alone():
+    values = {"preset_low_v": 0.476, "preset_high_v": 1.327, "preset_mid_v": 0.851, "window_high": 1.25}
+    assert logic.with_taps(values, 0.43, 1.27) == {"preset_low_v": 0.43, "preset_high_v": 1.27, "preset_mid_v": 0.851,
+                                                   "window_high": 1.25}
+    assert values["preset_high_v"] == 1.327
+
+
+def vmid_bank(frequencies):
+    return {f"osc_band{band}_hz_1": hz for band, hz in enumerate(frequencies)}
+
+
+def test_the_lock_timeout_reference_puts_the_band_two_percent_fast():
+    # 16 x 1.02 x 40 MHz and 16 x 1.02 x 50 MHz at vmid, the rest out of range
+    near, far = 16 * 1.02 * 40e6, 16 * 1.02 * 50e6
+    for order in ((near, far), (far, near)):
+        bank = vmid_bank(list(order) + [5e9] * 14)
+        assert logic.no_lock_reference(bank) == pytest.approx(40e6)
+    with pytest.raises(LogicBenchError, match="no band"):
+        logic.no_lock_reference(vmid_bank([5e9] * 16))
+
+
+def test_the_lowest_band_of_a_mask():
+    assert logic.lowest_band(0b0110) == 1
+    assert logic.lowest_band(0b1000_0000_0000_0000) == 15
+    with pytest.raises(LogicBenchError):
+        logic.lowest_band(0)
+
+
+def test_every_case_is_named_once_and_the_steps_cover_each_pair_and_point():
+    from model import params as model_params
+    values = model_params.read(logic.PARAMS)
+    listed = logic.cases(values)
+    names = [name for name, _, _ in listed]
+    assert len(names) == len(set(names))
+    steps = [arguments for name, arguments, _ in listed if arguments["scenario"] == "ref_step"]
+    assert len(steps) == 6 * 5 * 2
+    assert {(a["fref"], a["fref_step"]) for a in steps} == {(a, b) for a in logic.REFERENCES.values()
+                                                          for b in logic.REFERENCES.values() if a != b}
+    # the cases beyond the bank run with the taps outside the window by the bias block's tolerance
+    beyond = {name: bank for name, arguments, bank in listed if name.startswith("beyond_")}
+    assert len(beyond) == 6
+    for bank in beyond.values():
+        assert bank["preset_high_v"] == pytest.approx(values["window_high"] + logic.TAP_TOLERANCE)
+        assert bank["preset_low_v"] == pytest.approx(values["window_low"] - logic.TAP_TOLERANCE)
+
+
 # build
 
 def test_a_build_error_raises(tmp_path, monkeypatch):

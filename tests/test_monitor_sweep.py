@@ -102,6 +102,9 @@ def both_ways_figures(slow, fast):
                 flag = (0.144 if fref == 31.25e6 else 0.048) if mode == "running" else None
                 lol = 2.944 if mode == "gated" and fref == 62.5e6 else None
                 found[mode, "detect", fref, sign] = {"flag_us": flag, "lol_us": lol, "assertions": 0}
+                held = {"+": 13.45, "-": 3.72}[sign] if fref == 31.25e6 else 6.6
+                found[mode, "held", fref, sign] = {"flag_us": flag, "lol_us": held if mode == "gated" else None,
+                                                   "assertions": 0}
             found[mode, "quiet", fref, ""] = {"flags": 0, "hits": 0, "lol_rises": 0, "lock_drops": 0, "assertions": 0}
     return found
 
@@ -114,6 +117,13 @@ def test_the_gated_table_takes_the_worst_lock_and_detection():
     lines = monitor_sweep.gated_table(both_ways_figures(12.872, 6.480), 20.0)
     assert next(line for line in lines if line.startswith("mon_flag after 3 %, worst")).split()[-3:] == ["0.144", "us", "never"]
     assert next(line for line in lines if line.startswith("lol after 3 %, worst")).split()[-2:] == ["never", "never"]
+    # the latest of the held 1 % errors, whichever sign it comes from, and never where one has none
+    assert next(line for line in lines if line.startswith("lol after 1 %, worst")).split()[-3:] == ["never", "13.450", "us"]
+    found = both_ways_figures(12.872, 6.480)
+    found["gated", "held", 31.25e6, "+"]["lol_us"], found["gated", "held", 31.25e6, "-"]["lol_us"] = 3.72, 13.45
+    lines = monitor_sweep.gated_table(found, 20.0)
+    assert next(line for line in lines if line.startswith("lol after 1 %, worst")).split()[-2:] == ["13.450", "us"]
+    assert next(line for line in lines if line.startswith("lol after -1.0 %, 31.25 MHz")).split()[-2:] == ["13.450", "us"]
 
 
 def test_missed_lists_only_the_cases_without_a_flag():

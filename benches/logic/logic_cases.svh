@@ -120,7 +120,7 @@ task automatic scenario_lol_step();
           : "auto restart locks again within 50 us of the step");
   end else begin
     wait_us(20.0);
-    check(lock_rises == 0, "without auto restart lock stays low while the band can't reach");
+    check(lock_rises == 0 && lol && lol_falls == 0, "without auto restart lol holds and lock stays low");
     watch();
     step_at = $realtime;
     restart();
@@ -134,13 +134,18 @@ task automatic scenario_lol_step();
   read_result(band, icp);
   note($sformatf("band %0d, pump step %0d, vctrl %.3f V", band, icp, vctrl));
   check_band(band, reach_step, fref_step);
-  check(lock, "lock holds");
+  check(lock && !lol, "lock holds and lol is clear");
 endtask
 
-// The oscillator is forced 10 % fast with the pump held for 4 us, then both are released.
+// The oscillator is forced 10 % fast with the pump held until lol, then both are released. In lock
+// the windows alternate between 32 and 256 cycles, so the error is seen within one of each and
+// their handshakes.
+localparam real LOSS_CYCLES = 320.0;
+
 task automatic scenario_lol_error();
   bit locked;
-  realtime cleared_at;
+  logic [7:0] data;
+  real cycles;
   lock_from_reset(fref, locked);
   if (!locked) return;
   settle_in_lock();
@@ -148,27 +153,37 @@ task automatic scenario_lol_error();
   watch();
   pump_hold = 1'b1;
   osc_error = 0.10;
-  wait_lol(4.0);
-  check(lol_rises > 0, (lol_rises > 0)
-        ? $sformatf("lol %.2f us after a 10 %% error with the pump held", microseconds(lol_rise_at - watch_start))
-        : "lol within 4 us of a 10 % error with the pump held");
+  wait_lol(ref_cycles_to_us(2.0 * LOSS_CYCLES));
+  cycles = (lol_rise_at - watch_start) * ref_hz / 1.0e12;
+  check(lol_rises > 0 && cycles <= LOSS_CYCLES, (lol_rises > 0)
+        ? $sformatf("lol %.0f reference cycles after a 10 %% error with the pump held, limit %.0f", cycles, LOSS_CYCLES)
+        : $sformatf("lol within %.0f reference cycles of a 10 %% error with the pump held", LOSS_CYCLES));
   check(lock_falls > 0, "lock falls");
-  wait_us(4.0 - microseconds($realtime - watch_start));
   osc_error = 0.0;
   pump_hold = 1'b0;
-  cleared_at = $realtime;
   watch();
+  if (!auto_restart) begin
+    wait_us(20.0);
+    check(lock_rises == 0 && lol, "without auto restart lol holds lock low after the error goes");
+    watch();
+    clear_lol();
+  end
   wait_lock(40.0);
   check(lock_rises > 0, (lock_rises > 0)
-        ? $sformatf("lock again %.2f us after the error goes", microseconds(lock_rise_at - cleared_at))
-        : "lock again within 40 us of the error going");
+        ? $sformatf("lock again %.2f us after %s", microseconds(lock_rise_at - watch_start),
+                    choose(auto_restart, "the error goes", "STATUS is written"))
+        : $sformatf("lock again within 40 us of %s", choose(auto_restart, "the error going", "STATUS being written")));
   if (lock_rises == 0) return;
   wait_us(5.0);
-  check(lock && lock_falls == 0, "lock holds for 5 us");
+  check(lock && lock_falls == 0 && !lol, "lock holds for 5 us with lol clear");
+  read_reg(RETRIES, data);
+  check(auto_restart ? data >= 1 : data == 0, $sformatf("RETRIES counts %s (%0d)",
+        choose(auto_restart, "the rerun", "no rerun without auto restart"), data));
 endtask
 
 // The reference stops low for 5 us. Lock and mon_en must fall through the watchdog, which counts
-// 64 div_clk cycles, so 8 more cycles are allowed for its synchroniser.
+// 64 div_clk cycles, so 8 more cycles are allowed for its synchroniser. Without auto restart the
+// held lol keeps lock low until STATUS is written.
 task automatic scenario_ref_stop();
   bit locked;
   realtime last_edge;
@@ -177,6 +192,7 @@ task automatic scenario_ref_stop();
   lock_from_reset(fref, locked);
   if (!locked) return;
   settle_in_lock();
+  if (auto_restart) set_ctrl(CTRL_AUTO_RESTART, 1'b1);
   check(`PLL_CTRL.mon_en, "mon_en high before the reference stops");
   @(negedge ref_in);
   ref_running = 1'b0;
@@ -199,18 +215,28 @@ task automatic scenario_ref_stop();
   note($sformatf("vctrl %.3f V after 5 us without a reference", vctrl));
   ref_running = 1'b1;
   watch();
+  if (!auto_restart) begin
+    wait_us(20.0);
+    check(lock_rises == 0 && lol, "without auto restart lol holds lock low after the reference returns");
+    watch();
+    clear_lol();
+  end
   wait_lock(40.0);
   check(lock_rises > 0, (lock_rises > 0)
-        ? $sformatf("lock again %.2f us after the reference returns", microseconds(lock_rise_at - watch_start))
-        : "lock again within 40 us of the reference returning");
+        ? $sformatf("lock again %.2f us after %s", microseconds(lock_rise_at - watch_start),
+                    choose(auto_restart, "the reference returns", "STATUS is written"))
+        : "lock again within 40 us");
   check(flag_rises == 0, "mon_flag never rises while the loop locks again");
 endtask
 
-// A dead div_clk, from lock or from reset: the count handshake times out and reads zero.
+// A dead div_clk, from lock or from reset. In lock the toggle seen from the reference side drops
+// lock four to six reference cycles after the last div_clk edge. From reset the count handshake
+// times out and reads zero, so the search fails.
 task automatic scenario_div_dead();
   bit locked;
   logic [7:0] data;
-  realtime dead_at;
+  realtime last_div;
+  real cycles;
   if (side == "start") begin
     div_dead = 1'b1;
     start(fref);
@@ -222,20 +248,24 @@ task automatic scenario_div_dead();
     lock_from_reset(fref, locked);
     if (!locked) return;
     settle_in_lock();
+    check(`PLL_CTRL.mon_en, "mon_en high before div_clk stops");
+    // the stop comes just after a div_clk edge, or just before the next one
+    @(posedge `PLL_CTRL.div_clk);
+    if (side == "late") #(0.9e12 / ref_hz);
     watch();
-    dead_at = $realtime;
+    last_div = last_div_edge;
     div_dead = 1'b1;
-    wait_unlock(ref_cycles_to_us(400.0));
-    check(lock_falls > 0, (lock_falls > 0)
-          ? $sformatf("lock falls %.2f us after div_clk stops", microseconds(lock_fall_at - dead_at))
-          : "lock falls within 400 reference cycles of div_clk stopping");
-    wait_lol(ref_cycles_to_us(400.0));
-    check(lol_rises > 0, "lol rises");
-    check(!`PLL_CTRL.mon_en, "mon_en falls");
+    wait_unlock(ref_cycles_to_us(20.0));
+    cycles = (lock_fall_at - last_div) * ref_hz / 1.0e12;
+    check(lock_falls > 0 && cycles >= 3.5 && cycles <= 6.5, (lock_falls > 0)
+          ? $sformatf("lock falls %.2f reference cycles after the last div_clk edge, 4 to 6 expected", cycles)
+          : "lock falls within 20 reference cycles of div_clk stopping");
+    check(mon_en_falls > 0 && mon_en_fall_at == lock_fall_at, "mon_en falls with lock");
+    check(lol_rises > 0 && lol_rise_at == lock_fall_at, "lol rises with the fall of lock");
   end
+  wait_us(10.0);
   read_reg(COUNT, data);
   check(data == 0, $sformatf("COUNT reads 0 after the handshake times out (0x%02h)", data));
-  wait_us(10.0);
   read_reg(STATUS, data);
   note($sformatf("STATUS 0x%02h with div_clk dead", data));
   check(lock_rises == 0 && !lock, "lock never rises while div_clk is dead");
@@ -243,12 +273,16 @@ task automatic scenario_div_dead();
     check(cal_fail, "cal_fail holds");
     return;
   end
+  check(lol && lol_falls == 0, "lol holds while div_clk is dead");
   div_dead = 1'b0;
+  wait_us(5.0);
+  check(lock_rises == 0, "lock stays low after div_clk returns until STATUS is written");
   watch();
+  clear_lol();
   wait_lock(40.0);
   check(lock_rises > 0, (lock_rises > 0)
-        ? $sformatf("lock again %.2f us after div_clk returns", microseconds(lock_rise_at - watch_start))
-        : "lock again within 40 us of div_clk returning");
+        ? $sformatf("lock again %.2f us after STATUS is written", microseconds(lock_rise_at - watch_start))
+        : "lock again within 40 us of STATUS being written");
 endtask
 
 // a 3 % oscillator error with the pump held, from lock with the monitor running
@@ -410,43 +444,41 @@ task automatic scenario_reg_restart();
   check(fail_rises == 0, "cal_fail stays low");
 endtask
 
-// monitor enable off from reset, then on under a 3 % error
+// monitor enable off from reset, then on, then a 3 % error
 task automatic scenario_reg_monitor();
-  bit locked;
   logic [7:0] data;
-  realtime enabled_at;
+  realtime forced_at;
   start(fref);
   set_ctrl(CTRL_MONITOR, 1'b0);
   wait_lock(40.0);
   check(lock_rises > 0, "lock with the monitor off");
   if (lock_rises == 0) return;
   settle_in_lock();
-  pump_hold = 1'b1;
-  osc_error = 0.03;
-  wait_us(4.0);
   check(mon_en_rises == 0 && !`PLL_CTRL.mon_en, "mon_en stays low with the monitor off");
-  check(flag_rises == 0, "no mon_flag with the monitor off under a 3 % error");
   read_reg(MONHITS, data);
   check(data == 0, $sformatf("MONHITS stays 0 (%0d)", data));
-  check(lock, "the counting detector alone keeps lock under a 3 % error");
   watch();
-  enabled_at = $realtime;
   set_ctrl(CTRL_MONITOR, 1'b1);
+  check(mon_en_rises > 0 && `PLL_CTRL.mon_en, "mon_en rises at once with the monitor on, its hold long past");
+  forced_at = $realtime;
+  pump_hold = 1'b1;
+  osc_error = 0.03;
   wait_flag(4.0);
-  check(mon_en_rises > 0, "mon_en rises with the monitor on");
-  check(flag_rises > 0 && flag_rise_at - enabled_at <= 2.0 * US, (flag_rises > 0)
-        ? $sformatf("mon_flag %.3f us after the monitor is enabled, limit 2 us", microseconds(flag_rise_at - enabled_at))
-        : "mon_flag within 2 us of the monitor being enabled");
+  check(flag_rises > 0 && flag_rise_at - forced_at <= 2.0 * US, (flag_rises > 0)
+        ? $sformatf("mon_flag %.3f us after a 3 %% error, limit 2 us", microseconds(flag_rise_at - forced_at))
+        : "mon_flag within 2 us of a 3 % error");
+  check(lock_falls == 0 || flag_rise_at <= lock_fall_at, "mon_flag rises before the counting detector drops lock");
 endtask
 
 // Four hits in four cycles never come from a 3 % error, which hits about every second cycle, and
-// the default of two in sixteen flags it.
+// the default of two in sixteen flags it. The counting detector drops lock on the error within one
+// long window, which ends the strict part, and the default is tried after a fresh lock.
 localparam logic [7:0] MONCFG_STRICT = {6'd4, 2'd3};
 
 task automatic scenario_reg_moncfg();
   bit locked;
   logic [7:0] data;
-  realtime restored_at;
+  realtime forced_at;
   lock_from_reset(fref, locked);
   if (!locked) return;
   settle_in_lock();
@@ -456,17 +488,28 @@ task automatic scenario_reg_moncfg();
   watch();
   pump_hold = 1'b1;
   osc_error = 0.03;
-  wait_us(4.0);
+  wait_unlock(ref_cycles_to_us(2.0 * LOSS_CYCLES));
+  check(lock_falls > 0, "the counting detector drops lock on the error");
   check(flag_rises == 0, "no mon_flag under a 3 % error with MONCFG at four hits in four cycles");
   read_reg(MONHITS, data);
   check(data > 0, $sformatf("MONHITS counts the hits (%0d)", data));
-  watch();
-  restored_at = $realtime;
+  osc_error = 0.0;
+  pump_hold = 1'b0;
   write_reg(MONCFG, MONCFG_RESET);
+  watch();
+  clear_lol();
+  wait_lock(40.0);
+  check(lock_rises > 0, "lock again after STATUS is written");
+  if (lock_rises == 0) return;
+  settle_in_lock();
+  watch();
+  forced_at = $realtime;
+  pump_hold = 1'b1;
+  osc_error = 0.03;
   wait_flag(4.0);
-  check(flag_rises > 0 && flag_rise_at - restored_at <= 2.0 * US, (flag_rises > 0)
-        ? $sformatf("mon_flag %.3f us after MONCFG is restored", microseconds(flag_rise_at - restored_at))
-        : "mon_flag within 2 us of MONCFG being restored");
+  check(flag_rises > 0 && flag_rise_at - forced_at <= 2.0 * US, (flag_rises > 0)
+        ? $sformatf("mon_flag %.3f us after the error with MONCFG restored", microseconds(flag_rise_at - forced_at))
+        : "mon_flag within 2 us of the error with MONCFG restored");
 endtask
 
 // every register read in lock
@@ -492,7 +535,9 @@ task automatic scenario_reg_read();
   check(data == BAND_RESET, $sformatf("BAND reads its reset value (0x%02h)", data));
   read_reg(MONCFG, data);
   check(data == MONCFG_RESET, $sformatf("MONCFG reads its reset value (0x%02h)", data));
-  for (int address = 7; address < 16; address++) begin
+  read_reg(RETRIES, data);
+  check(data == 0, $sformatf("RETRIES %0d after a lock from reset", data));
+  for (int address = 8; address < 16; address++) begin
     read_reg(4'(address), data);
     check(data == 0, $sformatf("unused address 0x%0h reads 0 (0x%02h)", address, data));
   end
@@ -501,13 +546,269 @@ task automatic scenario_reg_read();
   check(data == 8'h2A, $sformatf("BAND reads back what was written (0x%02h)", data));
   write_reg(BAND, BAND_RESET);
   read_reg(RESULT, result);
-  for (int address = int'(STATUS); address <= int'(MONHITS); address++)
+  for (int address = int'(STATUS); address <= int'(RETRIES); address++)
     if (address != int'(MONCFG)) write_reg(4'(address), 8'hFF);
   read_reg(STATUS, data);
   check(data[STATUS_LOCK] && !data[STATUS_FAIL], $sformatf("a write leaves STATUS alone (0x%02h)", data));
   read_reg(RESULT, data);
   check(data == result, $sformatf("a write leaves RESULT alone (0x%02h)", data));
   check(lock, "lock holds through the register accesses");
+endtask
+
+// A held error with the monitor gated: the counting detector alone must raise lol, and lock must
+// not rise again while the error stands, since lock and loss both test the 256-cycle window.
+task automatic scenario_gated();
+  realtime forced_at;
+  real limit_us = 20.0;
+  start(fref);
+  set_ctrl(CTRL_MONITOR, 1'b0);
+  wait_lock(40.0);
+  check(lock_rises > 0, (lock_rises > 0)
+        ? $sformatf("lock %.2f us after reset release with the monitor gated", microseconds(lock_rise_at - released_at))
+        : "lock within 40 us with the monitor gated");
+  if (lock_rises == 0) return;
+  settle_in_lock();
+  wait_us(offset_us);
+  watch();
+  forced_at = $realtime;
+  pump_hold = 1'b1;
+  osc_error = sign * error_size;
+  wait_lol(limit_us);
+  check(lol_rises > 0, (lol_rises > 0)
+        ? $sformatf("lol %.2f us after a %s%.0f %% error, limit %.0f us", microseconds(lol_rise_at - forced_at),
+                    choose(sign > 0, "+", "-"), 100.0 * error_size, limit_us)
+        : $sformatf("lol within %.0f us of the error", limit_us));
+  check(lock_falls > 0 && !lock, "lock falls");
+  watch();
+  wait_us(60.0);
+  check(lock_rises == 0, "lock never rises again in 60 us while the error stands");
+  check(lol && lol_falls == 0, "lol stays high");
+  check(mon_en_rises == 0 && flag_rises == 0, "mon_en and mon_flag stay low with the monitor gated");
+endtask
+
+// No lock within 1250 reference cycles of the pump's enable: the pump is held from reset, and the
+// reference lies 2 % off the band's vmid frequency, beyond the 256-cycle test.
+localparam real TIMEOUT_CYCLES = 1250.0;
+
+task automatic scenario_no_lock();
+  logic [7:0] data;
+  realtime enabled_at;
+  real cycles;
+  int presets;
+  pump_hold = 1'b1;
+  start(fref);
+  if (auto_restart) set_ctrl(CTRL_AUTO_RESTART, 1'b1);
+  fork
+    wait (`PLL_CTRL.cp_en);
+    wait_us(ref_cycles_to_us(TIMEOUT_CYCLES));
+  join_any
+  disable fork;
+  check(`PLL_CTRL.cp_en, "the search ends with the pump enabled");
+  if (!`PLL_CTRL.cp_en) return;
+  enabled_at = $realtime;
+  wait_lol(ref_cycles_to_us(TIMEOUT_CYCLES + 50.0));
+  cycles = (lol_rise_at - enabled_at) * ref_hz / 1.0e12;
+  check(lol_rises > 0 && cycles >= TIMEOUT_CYCLES - 0.5 && cycles <= TIMEOUT_CYCLES + 4.0, (lol_rises > 0)
+        ? $sformatf("lol %.1f reference cycles (%.2f us) after the pump's enable, %.0f expected", cycles,
+                    microseconds(lol_rise_at - enabled_at), TIMEOUT_CYCLES)
+        : $sformatf("lol within %.0f reference cycles of the pump's enable", TIMEOUT_CYCLES + 50.0));
+  check(lock_rises == 0, "lock never rises");
+  presets = preset_cycles;
+  wait_us(10.0);
+  read_reg(RETRIES, data);
+  if (auto_restart) begin
+    check(preset_cycles > presets && data >= 1,
+          $sformatf("auto restart searches again (RETRIES %0d, %0d preset cycles since lol)", data, preset_cycles - presets));
+    pump_hold = 1'b0;
+    watch();
+    wait_lock(100.0);
+    check(lock_rises > 0, (lock_rises > 0)
+          ? $sformatf("lock %.2f us after the pump is released", microseconds(lock_rise_at - watch_start))
+          : "lock within 100 us of the pump being released");
+  end else begin
+    check(preset_cycles == presets && data == 0, $sformatf("no search without auto restart (RETRIES %0d)", data));
+    check(lol && lol_falls == 0 && cal_fail == 0, "lol holds, cal_fail stays low");
+    read_reg(STATUS, data);
+    check(data[6:4] == STATE_TRACK && data[STATUS_LOL], $sformatf("STATUS shows lol in TRACK (0x%02h)", data));
+  end
+endtask
+
+// The reference lies out of range until cal_fail, then returns into range. With auto restart the
+// retry, every 1024 reference cycles, finds it, and cal_fail holds until the retry's search ends.
+localparam real RETRY_CYCLES = 1024.0;
+
+bit rerun_seen = 1'b0;
+always @(posedge ref_in) if (`PLL_CTRL.rerun) rerun_seen = 1'b1;
+
+task automatic scenario_fail_return();
+  logic [7:0] data;
+  int band, icp;
+  start(fref);
+  set_ctrl(CTRL_AUTO_RESTART, 1'b1);
+  wait_fail(ref_cycles_to_us(1250.0));
+  check(fail_rises > 0, $sformatf("cal_fail at %s", mhz(16.0 * fref)));
+  if (fail_rises == 0) return;
+  // above the range a retry is short, so one is let run and fail again first
+  if (fref > 62.5e6) begin
+    wait (`PLL_CTRL.rerun);
+    wait (!`PLL_CTRL.rerun);
+    repeat (4) @(negedge ref_in);
+    read_reg(STATUS, data);
+    check(data[6:4] == STATE_FAIL && data[STATUS_FAIL] && !data[STATUS_RERUN] && fail_falls == 0,
+          $sformatf("a retry that fails again leaves FAIL with cal_fail held and no rerun shown (STATUS 0x%02h)", data));
+  end
+  wait_us(1.0);
+  watch();
+  rerun_seen = 1'b0;
+  ref_hz = fref_step;
+  wait_lock(ref_cycles_to_us(RETRY_CYCLES) + 45.0);
+  check(lock_rises > 0, (lock_rises > 0)
+        ? $sformatf("lock %.2f us after the reference returns to %s", microseconds(lock_rise_at - watch_start), mhz(fref_step))
+        : $sformatf("lock within one retry and 45 us of the reference returning to %s", mhz(fref_step)));
+  check(rerun_seen, "STATUS shows a rerun while the retry searches");
+  check(fail_falls <= 1 && (fail_falls == 0 || lock_rises > 0 && !cal_fail), "cal_fail holds until the retry's search ends");
+  if (lock_rises == 0) return;
+  wait_us(5.0);
+  read_result(band, icp);
+  check_band(band, reach_step, fref_step);
+  read_reg(STATUS, data);
+  check(data[STATUS_LOCK] && !data[STATUS_FAIL] && !data[STATUS_RERUN] && !data[STATUS_LOL],
+        $sformatf("STATUS shows lock alone (0x%02h)", data));
+  read_reg(RETRIES, data);
+  check(data >= 1, $sformatf("RETRIES counts the retries (%0d)", data));
+endtask
+
+// A register write during a retry takes effect at once: a restart, a disable or a band override.
+task automatic scenario_retry_write();
+  logic [7:0] data;
+  int presets;
+  start(fref);
+  set_ctrl(CTRL_AUTO_RESTART, 1'b1);
+  wait_fail(ref_cycles_to_us(1250.0));
+  check(fail_rises > 0, $sformatf("cal_fail at %s", mhz(16.0 * fref)));
+  if (fail_rises == 0) return;
+  fork
+    wait (`PLL_CTRL.rerun && `PLL_CTRL.state_code == STATE_SEARCH);
+    wait_us(ref_cycles_to_us(2.0 * RETRY_CYCLES));
+  join_any
+  disable fork;
+  check(`PLL_CTRL.rerun && `PLL_CTRL.state_code == STATE_SEARCH && cal_fail, "a retry searches with cal_fail held");
+  watch();
+  ref_hz = fref_step;
+  if (side == "restart") begin
+    restart();
+    read_reg(STATUS, data);
+    check(!data[STATUS_RERUN] && !data[STATUS_FAIL], $sformatf("a restart ends the retry and clears cal_fail (STATUS 0x%02h)", data));
+    wait_lock(40.0);
+    check(lock_rises > 0, (lock_rises > 0)
+          ? $sformatf("lock %.2f us after the restart", microseconds(lock_rise_at - watch_start))
+          : "lock within 40 us of the restart");
+  end else if (side == "disable") begin
+    set_ctrl(CTRL_ENABLE, 1'b0);
+    read_reg(STATUS, data);
+    check(data[6:4] == STATE_IDLE && !data[STATUS_RERUN] && !data[STATUS_FAIL] && !`PLL_CTRL.bias_en,
+          $sformatf("a disable ends the retry, clears cal_fail and turns the PLL off (STATUS 0x%02h)", data));
+    presets = preset_cycles;
+    wait_us(ref_cycles_to_us(2.5 * RETRY_CYCLES));
+    check(preset_cycles == presets && !`PLL_CTRL.bias_en && !cal_fail && lock_rises == 0,
+          "no retry while disabled");
+    watch();
+    set_ctrl(CTRL_ENABLE, 1'b1);
+    wait_lock(40.0);
+    check(lock_rises > 0, "lock within 40 us of enable");
+  end else begin
+    write_reg(BAND, {4'b0000, 4'(forced_band)});
+    set_ctrl(CTRL_BAND_OVERRIDE, 1'b1);
+    read_reg(STATUS, data);
+    check(data[6:4] == STATE_TRACK && !data[STATUS_RERUN] && !data[STATUS_FAIL] && `PLL_CTRL.cp_en &&
+          `PLL_CTRL.band == 4'(forced_band),
+          $sformatf("a band override ends the retry in TRACK on band %0d (STATUS 0x%02h)", forced_band, data));
+    wait_lock(40.0);
+    check(lock_rises > 0, $sformatf("lock on the forced band %0d within 40 us", forced_band));
+  end
+  check(!cal_fail, "cal_fail low at the end");
+endtask
+
+// long lock with seeded reference jitter: neither the counting tests nor the divided-clock toggle
+// may see a loss
+int toggle_still_most = 0;
+always @(posedge ref_in) if (lock && `PLL_CTRL.toggle.still > toggle_still_most) toggle_still_most = `PLL_CTRL.toggle.still;
+
+task automatic scenario_quiet();
+  bit locked;
+  lock_from_reset(fref, locked);
+  if (!locked) return;
+  settle_in_lock();
+  watch();
+  toggle_still_most = 0;
+  wait_us(quiet_us);
+  note($sformatf("at most %0d equal toggle samples in a row in lock", toggle_still_most + 1));
+  check(lock_falls == 0 && lol_rises == 0 && flag_rises == 0,
+        $sformatf("no lock drop, lol or mon_flag in %.0f us of lock with %.0f ps rms jitter (%0d, %0d, %0d)",
+                  quiet_us, jitter_ps, lock_falls, lol_rises, flag_rises));
+  check(toggle_still_most + 1 <= 3, $sformatf("the toggle reads at most three equal samples in lock (%0d)",
+                                              toggle_still_most + 1));
+endtask
+
+// The reference steps during the search (at the middle of its step_count-th count) or in lock. The
+// end state must be a lock on a band that holds the new reference inside the window, or a flag.
+task automatic scenario_ref_step();
+  int seen = 0;
+  int band, icp;
+  realtime step_at;
+  bit locked;
+  bit flagged;
+  start(fref);
+  if (auto_restart) set_ctrl(CTRL_AUTO_RESTART, 1'b1);
+  if (step_count == 0) begin
+    wait_lock(40.0);
+    check(lock_rises > 0, "lock before the step");
+    if (lock_rises == 0) return;
+    settle_in_lock();
+  end else begin
+    while (seen < step_count) begin
+      @(posedge ref_in);
+      if (`PLL_CTRL.count_start && `PLL_CTRL.state_code == STATE_SEARCH) seen++;
+    end
+    repeat (16) @(posedge ref_in);
+    check(`PLL_CTRL.state_code == STATE_SEARCH, $sformatf("the step comes in the search's count %0d", step_count));
+  end
+  watch();
+  step_at = $realtime;
+  ref_hz = fref_step;
+  if (step_count == 0) begin
+    wait_lol(ref_cycles_to_us(2.0 * LOSS_CYCLES));
+    check(lol_rises > 0 && lock_falls > 0, "lock falls and lol rises after a step in lock");
+  end
+  if (auto_restart) begin
+    wait_lock(100.0);
+    check(lock_rises > 0, (lock_rises > 0)
+          ? $sformatf("lock %.2f us after the step to %s", microseconds(lock_rise_at - step_at), mhz(fref_step))
+          : $sformatf("lock within 100 us of the step to %s", mhz(fref_step)));
+    if (lock_rises == 0) return;
+    wait_us(10.0);
+  end else begin
+    wait_us(60.0);
+  end
+  read_result(band, icp);
+  note($sformatf("%s: band %0d, vctrl %.3f V, lock %0d, lol %0d, cal_fail %0d", choose(auto_restart, "auto", "manual"),
+                 band, vctrl, lock, lol, cal_fail));
+  flagged = lol || cal_fail;
+  check(lock != flagged, "the end state is a lock or a flag, not both and not neither");
+  if (lock) begin
+    check_band(band, reach_step, fref_step);
+    check(vctrl >= pll_params::value("window_low") && vctrl <= pll_params::value("window_high"),
+          $sformatf("vctrl %.3f V inside the window in lock", vctrl));
+    check(lock_falls == 0 || lock_rises > 0, "lock holds");
+  end
+  if (auto_restart || lock) return;
+  watch();
+  restart();
+  wait_lock(40.0);
+  check(lock_rises > 0, "a restart locks on the new reference within 40 us");
+  if (lock_rises == 0) return;
+  read_result(band, icp);
+  check_band(band, reach_step, fref_step);
 endtask
 
 task automatic run_scenario();
@@ -526,5 +827,11 @@ task automatic run_scenario();
   else if (scenario == "reg_monitor") scenario_reg_monitor();
   else if (scenario == "reg_moncfg") scenario_reg_moncfg();
   else if (scenario == "reg_read") scenario_reg_read();
+  else if (scenario == "gated") scenario_gated();
+  else if (scenario == "no_lock") scenario_no_lock();
+  else if (scenario == "fail_return") scenario_fail_return();
+  else if (scenario == "retry_write") scenario_retry_write();
+  else if (scenario == "quiet") scenario_quiet();
+  else if (scenario == "ref_step") scenario_ref_step();
   else $fatal(1, "unknown scenario %s", scenario);
 endtask

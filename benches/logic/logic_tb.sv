@@ -11,11 +11,13 @@ module logic_tb;
 
   // register map
   localparam logic [3:0] CTRL = 4'h0, BAND = 4'h1, STATUS = 4'h2, RESULT = 4'h3,
-                         COUNT = 4'h4, MONCFG = 4'h5, MONHITS = 4'h6;
+                         COUNT = 4'h4, MONCFG = 4'h5, MONHITS = 4'h6, RETRIES = 4'h7;
   localparam int CTRL_ENABLE = 0, CTRL_RESTART = 1, CTRL_MONITOR = 2, CTRL_AUTO_RESTART = 3,
                  CTRL_BAND_OVERRIDE = 4, CTRL_PUMP_OVERRIDE = 5;
   localparam logic [7:0] CTRL_RESET = 8'h05, BAND_RESET = 8'h00, MONCFG_RESET = {6'd16, 2'd1};
-  localparam int STATUS_LOCK = 0, STATUS_LOL = 1, STATUS_FLAG = 2, STATUS_FAIL = 3;
+  localparam int STATUS_LOCK = 0, STATUS_LOL = 1, STATUS_FLAG = 2, STATUS_FAIL = 3, STATUS_RERUN = 7;
+  localparam logic [2:0] STATE_IDLE = 3'd0, STATE_BIAS = 3'd1, STATE_SEARCH = 3'd3, STATE_TRACK = 3'd5,
+                         STATE_FAIL = 3'd6;
   localparam int MONITOR_HOLD = 128;
 
   localparam real US = 1.0e6;
@@ -50,6 +52,11 @@ module logic_tb;
   string side = "";
   int sign = 1;
   bit auto_restart = 1'b0;
+  real error_size = 0.03;
+  int step_count = 0;
+  int forced_band = 0;
+  real quiet_us = 200.0;
+  real offset_us = 0.0;
   real limit_us = 400.0;
 
   int checks = 0;
@@ -85,15 +92,27 @@ module logic_tb;
     return text;
   endfunction
 
-  // reference
+  // reference, with seeded Gaussian jitter on every edge when asked
   real ref_hz = 62.5e6;
   bit  ref_running = 1'b1;
   realtime last_ref_edge = 0;
+  real jitter_ps = 0.0;
+  int jitter_seed = 1;
 
   initial begin
+    static realtime ideal_edge = 0;
+    real jitter;
+    void'($value$plusargs("jitter_ps=%f", jitter_ps));
+    void'($value$plusargs("jitter_seed=%d", jitter_seed));
     forever begin
-      if (!ref_running) wait (ref_running);
-      #(0.5e12 / ref_hz);
+      if (!ref_running) begin
+        wait (ref_running);
+        ideal_edge = $realtime;
+      end
+      ideal_edge += 0.5e12 / ref_hz;
+      jitter = 0.0;
+      if (jitter_ps > 0.0) jitter = $dist_normal(jitter_seed, 0, $rtoi(jitter_ps * 1000.0)) / 1000.0;
+      #(ideal_edge + jitter - $realtime);
       if (ref_running) ref_in = !ref_in;
       else ref_in = 1'b0;
     end
@@ -105,7 +124,7 @@ module logic_tb;
 
   // flag watchers, counted from the last call of watch()
   realtime watch_start = 0;
-  int lock_rises = 0, lock_falls = 0, lol_rises = 0, flag_rises = 0, fail_rises = 0;
+  int lock_rises = 0, lock_falls = 0, lol_rises = 0, lol_falls = 0, flag_rises = 0, fail_rises = 0, fail_falls = 0;
   int mon_en_rises = 0, mon_en_falls = 0;
   realtime lock_rise_at = 0, lock_fall_at = 0, lol_rise_at = 0, flag_rise_at = 0, fail_rise_at = 0;
   realtime mon_en_rise_at = 0, mon_en_fall_at = 0;
@@ -115,7 +134,7 @@ module logic_tb;
 
   function automatic void watch();
     watch_start = $realtime;
-    lock_rises = 0; lock_falls = 0; lol_rises = 0; flag_rises = 0; fail_rises = 0;
+    lock_rises = 0; lock_falls = 0; lol_rises = 0; lol_falls = 0; flag_rises = 0; fail_rises = 0; fail_falls = 0;
     mon_en_rises = 0; mon_en_falls = 0;
     recount_high = 0; recount_low = 0;
   endfunction
@@ -135,6 +154,8 @@ module logic_tb;
     lol_rises++;
     if (lol_rises == 1) lol_rise_at = $realtime;
   end
+  always @(negedge lol) lol_falls++;
+  always @(negedge cal_fail) fail_falls++;
   always @(posedge mon_flag) begin
     flag_rises++;
     if (flag_rises == 1) flag_rise_at = $realtime;
@@ -162,7 +183,11 @@ module logic_tb;
     if (lock && lol) both_high++;
   end
 
-  always @(posedge `PLL_CTRL.div_clk) div_edges++;
+  realtime last_div_edge = 0;
+  always @(posedge `PLL_CTRL.div_clk) begin
+    div_edges++;
+    last_div_edge = $realtime;
+  end
 
   always @(posedge ref_in) begin
     last_ref_edge = $realtime;
@@ -205,6 +230,11 @@ module logic_tb;
     write_reg(CTRL, data);
   endtask
 
+  // a write to STATUS clears a held lol
+  task automatic clear_lol();
+    write_reg(STATUS, 8'h00);
+  endtask
+
   // waits, polled every 10 ns and bounded in simulated time
   task automatic wait_lock(input real most_us);
     realtime start = $realtime;
@@ -224,6 +254,11 @@ module logic_tb;
   task automatic wait_flag(input real most_us);
     realtime start = $realtime;
     while (!mon_flag && ($realtime - start) < most_us * US) #10000;
+  endtask
+
+  task automatic wait_lol_clear(input real most_us);
+    realtime start = $realtime;
+    while (lol && ($realtime - start) < most_us * US) #10000;
   endtask
 
   task automatic wait_fail(input real most_us);
@@ -295,6 +330,11 @@ module logic_tb;
     void'($value$plusargs("side=%s", side));
     void'($value$plusargs("sign=%d", sign));
     void'($value$plusargs("auto=%d", auto_restart));
+    void'($value$plusargs("error=%f", error_size));
+    void'($value$plusargs("step_count=%d", step_count));
+    void'($value$plusargs("forced_band=%d", forced_band));
+    void'($value$plusargs("quiet_us=%f", quiet_us));
+    void'($value$plusargs("offset_us=%f", offset_us));
     ref_hz = fref;
     run_scenario();
     check(both_high == 0, $sformatf("lock and lol never high together (%0d times)", both_high));

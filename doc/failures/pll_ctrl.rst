@@ -70,7 +70,65 @@ error moves the count by 32 times the error, so 3 % reads 33 and 7 % reads 34 wi
 35, and neither gives two bad windows in a row. The gated PLL thus keeps lock on a held error of
 up to about 7 %, where the running monitor flags every held error of the sweep from 0.5 %.
 
-This is not fixed in the logic yet. A loss test over 256 reference cycles at 256 ± 1 (0.4 %)
-would see a held 1 % error within two such windows (16.4 µs at 31.25 MHz). The shortest run that
-shows the miss is the model's error scenario with ``+monitor=0 +kind=persistent +error=0.03
-+fref=62.5e6``, which logs ``error_lol_us = none``.
+The shortest run that shows the miss is the model's error scenario with ``+monitor=0
++kind=persistent +error=0.03 +fref=62.5e6``, which logs ``error_lol_us = none``.
+
+The lock detector now alternates 32- and 256-cycle windows in lock and drops lock when a long
+window misses 256 by more than one count. Lock needs the same long window within 256 ± 1 after its
+four short ones, and lol holds lock low until a start-up or a write to STATUS, so a wrong clock
+can't earn lock back. Bench logic's gated cases at tt give lol 3.7 to 13.5 µs after a held 1 %
+error at 31.25 MHz and 3.7 µs after 3 %, and lock stays low for the next 60 µs. A sweep of the
+error's start over the window sequence put the worst at 16.3 µs for +1 % (case
+``gated_31m25_fast_1pct_late``). The lock time rose from 12.9 to 21.3 µs at 31.25 MHz (bench
+blocks at tt), because lock now waits for one long window.
+
+A reference step that left the search on a wrong band
+------------------------------------------------------
+
+The reference was stepped from 62.5 to 31.25 MHz in the middle of the search's third or fourth
+count (bench logic, cases ``step_62m5_31m25_count3_manual`` and ``_auto`` with the old logic). The
+search kept band 4 or 2, which runs at twice the new target, and went to TRACK. The pump drove
+vctrl to 0 V, and lock, lol and cal_fail all stayed low for good, with auto restart on or off.
+Nothing in the logic watched for a lock that never came. Stepped the other way, from 31.25 to
+62.5 MHz in the third or fourth count, the search recounted band 8 and ended in FAIL, and nothing
+ever tried again although the new reference was in range.
+
+The lock detector now raises lol when no lock has come 1250 reference cycles after the sequencer
+entered TRACK (40 µs at 31.25 MHz), and with auto restart lol reruns the start-up. With auto
+restart FAIL is retried every 1024 reference cycles, and ``cal_fail`` holds through the retry.
+Each of the 60 step cases now ends in a lock on a band that holds the new reference inside the
+window, or in lol or ``cal_fail`` without auto restart, and a restart then locks.
+
+A lock three percent off with vctrl at the rail
+-----------------------------------------------
+
+In the same cases with the step from 31.25 to 62.5 MHz in the second count, the search kept band
+4, whose top at 1.8 V is 971 MHz, 2.9 % short of 1 GHz. Its 32-cycle windows read 31, which passed
+the lock test of 32 ± 1, and the old logic raised lock with vctrl at 1.80 V and ``mon_flag`` high.
+The model asserted that vctrl had left the window in lock. The long lock window (256 ± 1) now
+refuses it, and the lock timeout reruns the search with auto restart.
+
+Locks beyond the fast end of the bank
+-------------------------------------
+
+With the bank scaled so that 1 GHz lies 1, 2 and 3 % above the fastest band's top at 1.25 V, the
+old logic locked at 1.29, 1.32 and 1.36 V (bench logic's case ``unreachable`` at 62.5 MHz on the
+tt parameter file). Two faults added up. The recount passed at exactly 32 counts, and the
+parameter file's high tap is 1.327 V, because the bias block makes vlo and vhi as fractions of the
+supply. The recount now runs over 128 cycles and needs 129. On the same file the 2 and 3 % cases
+then give ``cal_fail``, but 1 % still locks at 1.28 V, since at 1.327 V the band reaches 2.2 %
+past its 1.25 V frequency. With the taps 20 mV outside the window's ends, the bias block's
+tolerance, all three give ``cal_fail`` (cases ``beyond_fast_1pct`` to ``_3pct``). The 1 % case
+needs the taps at 0.45 and 1.25 V in the bias block.
+
+A stopped ring seen only by the handshake's timeout
+---------------------------------------------------
+
+With ``div_clk`` stopped in lock at 62.5 MHz, lock stayed high for 2.93 µs (183 reference cycles),
+until two count handshakes had timed out (bench logic's case ``div_dead_lock`` with the old
+logic). The monitor's word froze with the divider and the watchdog stopped with ``div_clk``. The
+new ``div_toggle`` watches a bit that changes on every second ``div_clk`` edge from the reference
+side, and lock, ``mon_en`` and lol now move 5 or 6 reference cycles after the last ``div_clk``
+edge (cases ``div_dead_62m5`` and ``div_dead_31m25``). Over 200 µs of lock with 15 ps rms of
+reference jitter, the synchronised bit read at most three equal samples in a row and lock never
+fell (cases ``quiet_62m5`` and ``quiet_31m25``).

@@ -1,4 +1,4 @@
-// Counts the output bits of pll_ctrl that are X or Z in reset and shortly after its release
+// Counts the output bits of pll_ctrl that are X or Z in reset, shortly after its release and in the search
 `timescale 1ns/1ps
 module reset_test;
 
@@ -76,6 +76,18 @@ module reset_test;
 
     rst_n = 1'b1;
     repeat (6) @(posedge ref_clk);
+    @(negedge ref_clk);
+    sample();
+
+    // past PRESET, with the divided-clock side out of reset and one count done
+    fork
+      wait (dut.state_code == 3'd3 && vco_en === 1'b1);
+      repeat (200) @(posedge ref_clk);
+    join_any
+    disable fork;
+    if (!(dut.state_code == 3'd3 && vco_en === 1'b1))
+      $fatal(1, "the sequencer did not reach SEARCH with vco_en high within 200 reference cycles");
+    repeat (64) @(posedge ref_clk);
     @(negedge ref_clk);
     sample();
 
