@@ -97,8 +97,11 @@ crossings: netlists
 	python3 benches/crossings.py commands build/crossings | xargs -d '\n' -n 1 -P $(CROSSING_JOBS) sh -c || true
 	python3 benches/crossings.py summary build/crossings > build/crossings/summary.txt; status=$$?; cat build/crossings/summary.txt; exit $$status
 
-# Magic draws the oscillator from its script into build/layout
-layout:
+# Magic draws the oscillator from its script into build/layout, again only when a script changed,
+# so that a target started beside a running bench leaves the netlist it reads in place
+layout: build/layout/pll_vco.gds build/layout/pll_vco.pex.spice
+
+build/layout/pll_vco.gds build/layout/pll_vco.pex.spice &: layout/pll_vco.tcl layout/pll_vco_pex.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/pll_vco.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pll_vco.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
