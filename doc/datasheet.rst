@@ -158,12 +158,12 @@ pump's or filter's own benches.
      - bench pfdcp, CI
    * - monitor_detect, 3 % error, ≤ 2 µs
      - 0.144 / 0.144 / 0.144 µs
-     - no flag can rise; lol does not rise within 20 µs either (open, ``gated-fallback``)
+     - no flag can rise; the counting detector raises lol on a held 3 % error within 3.73 µs
      - model on block benches
      - bench blocks, CI; ``make monitor-sweep``
    * - lock_time, ≤ 40 µs
      - 12.9 / 12.9 / 12.8 µs
-     - 12.87 / 12.87 / 12.84 µs
+     - 21.32 / 21.32 / 21.29 µs
      - model with the real logic
      - bench blocks, CI; ``make monitor-sweep``
    * - power at 1 GHz, ≤ 12 mW, tt
@@ -417,15 +417,65 @@ and one step beyond it.
 The plan asks for 150 ps on each side. At every corner and reference the locked cycle gave no hit
 and each one-count slip gave one.
 
+The logic captures mon_hit on the falling edge of ref_clk, and the cell's fourth latch holds it
+from the high phase through the low phase. The same runs time both ends of that window: mon_hit
+settles at the latest the delay below after the rising edge, and changes at the earliest the hold
+below after a falling edge. A change is timed from its rising edge plus the low phase of a
+regular reference, because the sweep moves the rising edges.
+
+.. list-table:: mon_hit against ref_clk, hold / delay, schematic (bench blocks, 2026-12-22)
+   :header-rows: 1
+
+   * - Reference
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - 62.5 MHz
+     - 8.39 / 0.84 ns
+     - 8.52 / 1.12 ns
+     - 8.29 / 0.64 ns
+   * - 31.25 MHz
+     - 16.40 / 0.83 ns
+     - 16.53 / 1.14 ns
+     - 16.29 / 0.67 ns
+
 Control logic
 -------------
 
 ``pll_ctrl`` runs on ref_clk and starts the PLL by itself after reset: bias, then the oscillator
 with vctrl preset to vmid for 32 cycles, then the band search from the MSB down with 8 settling
-cycles before each 32-cycle count, and a recount at the window's end when the best count misses
-32 by more than 1. It then sets the pump step from the band, releases the preset and flags lock
-after four counts of 32 ± 1, and arms the monitor 128 reference cycles after lock. The design notes on the logic give the sequence, the handshake, the
-watchdog, the monitor filter and the registers.
+cycles before each 32-cycle count. When the best count misses 32 by more than 1, the band is
+counted again over 128 cycles with vctrl preset to the window's end, and it passes only with one
+count to spare (at least 129 at vhi, at most 127 at vlo), so a reference just beyond the bank gets
+cal_fail rather than a lock outside the window. The sequencer then sets the pump step from the
+band, releases the preset and enables the pump. Lock rises after four 32-cycle windows within
+32 ± 1 and then one 256-cycle window within 256 ± 1, and the monitor is armed 128 reference cycles
+after lock. The design notes on the logic give the sequence, the handshake, the watchdog, the
+monitor filter and the registers.
+
+In lock the detector goes on counting, short and long windows in turn. lol is raised, and lock and
+mon_en dropped, by any of these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Seen within
+   * - A 256-cycle window outside 256 ± 1 (0.4 %)
+     - one long window, 1 % within 16.3 µs at 31.25 MHz with the monitor gated
+   * - Two 32-cycle windows in a row outside 32 ± 2
+     - two short windows
+   * - A divided clock that stops (a toggle on every second div_clk edge, sampled on ref_clk)
+     - four equal samples, 5 to 6 reference cycles after the last div_clk edge
+   * - A reference that stops (watchdog on div_clk)
+     - 64 divided cycles
+   * - No lock within 1250 reference cycles of the pump's enable
+     - 40 µs at 31.25 MHz, 20 µs at 62.5 MHz
+
+lol then holds lock low until a start-up or a write to STATUS, so lock can't toggle on a clock
+1 to 3 % off. With auto restart on, lol reruns the search, and cal_fail is retried every 1024
+reference cycles, so a reference that comes back into range is found. A restart, a disable or a band override written during a
+retry takes effect on the next cycle.
 
 .. list-table:: Registers, on reg_addr[3:0], reg_wdata[7:0], reg_we and reg_rdata[7:0]
    :header-rows: 1
@@ -435,59 +485,71 @@ watchdog, the monitor filter and the registers.
      - Contents (reset value)
    * - 0x0
      - CTRL
-     - [0] enable (1), [1] restart, self-clearing, [2] monitor enable (1), [3] auto restart (0),
-       [4] band override (0), [5] pump override (0)
+     - [0] enable (1), [1] restart, self-clearing, [2] monitor enable (1), [3] auto restart, also
+       the retry from cal_fail (0), [4] band override (0), [5] pump override (0)
    * - 0x1
      - BAND
      - [3:0] band and [5:4] pump step used when overridden (0)
    * - 0x2
      - STATUS
-     - [0] lock, [1] lol, [2] mon_flag, [3] cal_fail, [6:4] sequencer state, read only
+     - [0] lock, [1] lol, [2] mon_flag, [3] cal_fail, [6:4] sequencer state, [7] a rerun by auto
+       restart under way; a write clears the held lol
    * - 0x3
      - RESULT
      - [3:0] band and [5:4] pump step in use, read only
    * - 0x4
      - COUNT
-     - Last window's count, read only
+     - Last 32-cycle window's count, saturating at 255, read only
    * - 0x5
      - MONCFG
      - [1:0] hits to flag minus one (1), [7:2] window in cycles (16)
    * - 0x6
      - MONHITS
      - Saturating count of hits, cleared by any write
+   * - 0x7
+     - RETRIES
+     - Saturating count of reruns by auto restart (retries from cal_fail and restarts after
+       lol), cleared by any write
 
 The pump step follows the band: bands 0 to 6 take step 0 (20 µA), 7 to 13 step 1 (26.7 µA), and
 14 and 15 step 2 (33.3 µA). Bench logic closes the logic's loops around the model in Verilator with
-28 cases (the references at both ends and 45 MHz, the recount at either end, bands just out of
-reach, references out of range, loss and regain of lock, a reference stopped for 5 µs, a dead
-divided clock, 3 % oscillator errors of each sign and every register override). All of them pass
-(``failures = 0``), and the Icarus reset test finds no unknown output bit (``x_outputs = 0``)
-(bench logic on the typical parameter file of bench blocks, 2026-12-21, model).
+108 cases: the references at both ends and 45 MHz; steps of the reference between 31.25, 45 and
+62.5 MHz at each count of the search and in lock, with auto restart on and off; references 1, 2
+and 3 % beyond each end of the bank, with the window's taps set 20 mV outside 0.45 and 1.25 V;
+bands just out of reach and references out of range; no lock within the timeout; a reference
+that returns into range after cal_fail; register writes during a retry; a stopped reference and
+a stopped ring in lock; 1 % and 3 % oscillator errors with the pump held, the monitor running and
+gated; 200 µs of lock with 15 ps rms reference jitter; and every register override. All of them
+pass (``failures = 0``), and the Icarus reset test, which also samples every output once the
+sequencer has passed PRESET with vco_en high, finds no unknown output bit (``x_outputs = 0``)
+(bench logic on the typical parameter file of bench blocks, 2026-12-22, model).
 
 The logic goes through the kit's stock OpenROAD flow on sky130hd (``flow/run.sh``, bench flow,
 ``make flow``). Both clocks are timed at 62.5 MHz, at ss 100 °C 1.60 V and ff −40 °C 1.95 V in one
-run with a 5 % derate. mon_hit is taken from the falling edge of ref_clk with 2 ns of latch delay
-and no hold credited to the latch, a conservative figure until the monitor bench prints its own.
-The crossings between ref_clk and div_clk are bounded at half a period rather than cut, so the
-count bus that the handshake holds still is still timed.
+run with a 5 % derate. mon_hit is taken from the falling edge of ref_clk, at most half a period
+plus 2.14 ns late (the monitor bench's worst delay after the rising edge, 1.14 ns at ss, plus 1.0 ns
+for the route and the monitor's layout, which is not drawn) and at least 8.28 ns late (its least
+hold after the falling edge, ff at 62.5 MHz). The crossings between ref_clk and div_clk are
+bounded at half a period rather than cut, so the count bus that the handshake holds still is
+still timed.
 
-.. list-table:: pll_ctrl on the stock flow (bench flow, ``make flow``, 2026-12-22, four runs alike)
+.. list-table:: pll_ctrl on the stock flow (bench flow, ``signoff sim signoff/pll.toml flow``, 2026-12-22)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Worst setup slack, slow corner (limit ≥ 0)
-     - 2.48 ns, reg_addr[3] to reg_rdata[5]
+     - 1.87 ns, reg_addr[1] to reg_rdata[0]
    * - Worst hold slack, fast corner (limit ≥ 0)
-     - 0.19 ns, a reset removal check
+     - 0.19 ns, the divided-clock toggle's synchroniser
    * - Detailed-route violations (limit 0)
      - 0
    * - Cells, flip-flops
-     - 1396 placed (324 taps, 100 repair buffers), 195 flip-flops
+     - 1774 placed (402 taps, 110 repair buffers), 253 flip-flops
    * - Cell area, die
-     - 11 692 µm² on 25 246 µm²
+     - 15 113 µm² on 32 671 µm²
    * - CPU
-     - 6 to 7 minutes on two cores
+     - 392 s on two cores
 
 Loop dynamics and lock, from the model
 --------------------------------------
@@ -905,19 +967,23 @@ error of the sweep raised lol or dropped lock, and the model raised no assertion
      - ±0.5 %, +1 %, +1.5 %
      - +0.5 %
 
-With the monitor gated, mon_flag can't rise, and the counting lock detector raised no lol on a
-held 3 % error within 20 µs at either reference end and any corner (``make monitor-sweep``). Runs
-of the same model scenario at tt by hand on 2026-12-22 (the logic's failure notes) saw no lol in
-200 µs at 62.5 MHz for 3 % and for 7 %, and lol after 2.94 µs for 8 %. The cause is the loss test,
-which needs two 32-cycle windows in a row outside 30 to 34. The 256-cycle loss window that closes this is not in the logic yet (``gated-fallback``
-in ``signoff/pending``).
+With the monitor gated, mon_flag can't rise, and the counting lock detector stands alone. Its
+256-cycle window at 256 ± 1 raised lol on every held error of the sweep: 3 % within 3.73 µs at
+both reference ends, and 1 % within 13.46 µs at 31.25 MHz (``make monitor-sweep``, tt, ss and ff,
+2026-12-22, model). With the error started at the worst point of the window sequence, 1 % takes
+16.3 µs at 31.25 MHz (bench logic's case ``gated_31m25_fast_1pct_late``), inside the plan's
+20 µs. Lock never rose again while the error stood. With the monitor running, every persistent
+error of the sweep now also raises lol, within 13.5 µs, after mon_flag. The stepped errors raise
+no lol, since the loop pulls them back.
 
-A ring that stops in lock is missed by the monitor too. The divider's count freezes, so every
-sample reads the locked word and raises no hit, and the watchdog in the divided-clock domain stops
-with it. Lock falls only when the frequency counter's handshake times out, within 400 reference
-cycles in bench logic's case ``div_dead_lock`` (CI, model). A toggle of the divided clock
-checked from the reference side, which would see the stop within four to six reference cycles,
-is not in the logic yet.
+A ring that stops in lock freezes the divider's count, so every sample reads the locked word and
+the monitor raises no hit, and the watchdog in the divided-clock domain stops with it. The logic
+sees the stop from the reference side instead: a toggle that changes on every second div_clk edge
+is sampled on ref_clk, and four equal samples drop lock and mon_en and raise lol, 6.0 reference
+cycles after the last div_clk edge at 62.5 MHz and 5.0 at 31.25 MHz (bench logic's cases
+``div_dead_62m5`` and ``div_dead_31m25``, 2026-12-22, model). The monitor itself still misses a
+stopped ring, which is why it is listed here. In 200 µs of lock with 15 ps rms reference jitter
+the toggle never read more than three equal samples in a row.
 
 Make targets and their last results
 -----------------------------------
