@@ -36,6 +36,10 @@ FIT_TOLERANCE = 0.02
 BIAS_STOP = 2e-6
 BIAS_EDGE_AT = 0.1e-6
 BIAS_TOLERANCE = 0.01
+# vmid must hold still to the preset's own settling band before the search counts on it
+TAP_SETTLE_V = 5e-3
+# supplies at which the window taps are read, at the corner's process and temperature
+TAP_SUPPLIES = (1.71, 1.80, 1.89)
 PRESET_NAMES = ("preset_mid_v", "preset_low_v", "preset_high_v", "preset_r_ohm", "preset_settle_s")
 LOOP_ENDS = (31.25e6, 62.5e6)
 
@@ -340,8 +344,9 @@ def settle_time(t, values, start, tolerance):
 
 
 def bias_start(setup):
-    """bias_en rising to the pump's bias current within 1 % of its final value, the bias loaded by the
-    pump (preset holding vctrl, as during the search) and the idle oscillator as in pll_core."""
+    """bias_en rising to the later of the pump's bias current within 1 % of its final value and vmid
+    within 5 mV of its own, the bias loaded by the pump (preset holding vctrl, as during the search) and
+    the idle oscillator as in pll_core."""
     vdd = setup.vdd
     body = "\n".join([
         supplies(vdd),
@@ -367,15 +372,64 @@ def bias_start(setup):
         "cw_vctrl vctrl VSS 10f",
         "cw_ck ck VSS 6f",
     ])
-    waves = simulate(setup, "bias_start", body, ["i(vam)"], stop=BIAS_STOP, step=2e-9)
+    waves = simulate(setup, "bias_start", body, ["i(vam)", "v(vmid)"], stop=BIAS_STOP, step=2e-9)
     # trap makes the ammeter's current alternate from point to point by about 0.2 %, so
     # neighbouring points are averaged
     t, current = waves["time"], waves["i(vam)"]
     t, current = 0.5 * (t[1:] + t[:-1]), 0.5 * (current[1:] + current[:-1])
     try:
-        return settle_time(t, current, BIAS_EDGE_AT + 50e-12, BIAS_TOLERANCE)
+        pump_bias = settle_time(t, current, BIAS_EDGE_AT + 50e-12, BIAS_TOLERANCE)
     except measure.MeasureError as error:
         raise BenchError(f"bias_start: the pump's bias current is {error}") from None
+    vmid = waves["v(vmid)"]
+    try:
+        tap = settle_time(waves["time"], vmid, BIAS_EDGE_AT + 50e-12, TAP_SETTLE_V / abs(vmid[-1]))
+    except measure.MeasureError as error:
+        raise BenchError(f"bias_start: vmid is {error}") from None
+    return max(pump_bias, tap)
+
+
+def window_taps(setup):
+    """vlo, vmid and vhi at each supply of TAP_SUPPLIES, loaded by the pump as in pll_core, as
+    {supply: (vlo, vmid, vhi)}."""
+    body = "\n".join([
+        supplies(TAP_SUPPLIES[0]),
+        *(logic(name, level, TAP_SUPPLIES[0]) for name, level in (
+            ("bias_en", 1), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("icp0", 0), ("icp1", 0), ("cp_en", 0),
+            ("preset", 1), ("preset_lo", 0), ("preset_hi", 0))),
+        "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
+        "rvco ibias_vco VDDA 60k",
+        "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp",
+        "xlf vctrl VSS pll_lf",
+    ])
+    # the logic levels follow the supply, so that no input sits above or below it
+    levels = [name for name, level in (("bias_en", 1), ("upb", 1), ("dnb", 1), ("preset", 1)) if level]
+    control = []
+    for index, vdd in enumerate(TAP_SUPPLIES):
+        control += [f"alter vsupa dc={vdd}", f"alter vsupd dc={vdd}"]
+        control += [f"alter v{name}_src dc={vdd}" for name in levels]
+        control += ["op", f"echo point {index}", "print v(vlo) v(vmid) v(vhi)"]
+    text = run_control(setup, "window_taps", body, control)
+    points = pump.read_points(text, len(TAP_SUPPLIES), ["v(vlo)", "v(vmid)", "v(vhi)"])
+    return {vdd: (point["v(vlo)"], point["v(vmid)"], point["v(vhi)"]) for vdd, point in zip(TAP_SUPPLIES, points)}
+
+
+def tap_errors(taps):
+    """Worst error of vlo and vhi against the window's ends, and of vmid against VMID, in volts, over
+    every supply, each as a magnitude."""
+    if not taps:
+        raise measure.MeasureError("no window taps were read")
+    errors = {"low": [], "mid": [], "high": []}
+    for vdd, values in taps.items():
+        if len(values) != 3 or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            raise measure.MeasureError(f"the taps at {vdd} V are {values!r}, not three voltages")
+        low, mid, high = values
+        if not low < mid < high:
+            raise measure.MeasureError(f"the taps at {vdd} V are out of order: {low:.4f}, {mid:.4f}, {high:.4f} V")
+        errors["low"].append(low - WINDOW[0])
+        errors["mid"].append(mid - VMID)
+        errors["high"].append(high - WINDOW[1])
+    return {name: measure.worst_abs(values) for name, values in errors.items()}
 
 
 # Pump and preset

@@ -360,8 +360,8 @@ Pump and detector
 
 The pump steers its current with standard-threshold NMOS, and a replica amplifier holds the dump
 node on vctrl. A second amplifier, on only while preset is high, holds vctrl at vmid or at the
-window's ends for the band search (vlo and vhi, taps at 0.26 and 0.74 of the supply on the bias's
-divider), within 5 mV in 52 to 79 ns at the three corners. The static phase error is the skew at the detector's inputs that gives no net pump
+window's ends for the band search (vlo and vhi), within 5 mV in 66 to 101 ns at the three corners
+(bench blocks, ``signoff sim`` at each corner, 2026-12-22). The static phase error is the skew at the detector's inputs that gives no net pump
 charge in a reference cycle, with vctrl held at 0.45, 0.85 and 1.25 V (bench pfdcp, which holds
 the receiver, detector, pump and filter with their neighbours' loads).
 
@@ -387,6 +387,47 @@ the receiver, detector, pump and filter with their neighbours' loads).
 
 The eight seeded mismatch samples of the row ``static_phase_error_mismatch`` (bench pfdcp at tt)
 gave 14.6 to 58.8 ps against the same 150 ps, the worst of them at 1.25 V.
+
+Bias and window taps
+--------------------
+
+A beta multiplier in res_high_po biases the pump and the oscillator's floor. The preset's taps
+vmid, vlo and vhi come from a separate bandgap current, VEB/R3 + VT ln 8/R2, which an amplifier
+holds on two vertical PNPs of one and eight units and a mirror drives into a ladder of the same
+resistor material. The taps are therefore set by resistor ratios, VEB and VT, and not by the
+supply. The bandgap and its ladder draw about 36 µA at tt, and the whole cell about 78 µA with both
+bias outputs loaded (DC runs of the cell's netlist by hand, 2026-12-22).
+
+.. list-table:: Window taps, schematic (bench blocks, ``signoff sim`` at each corner, 2026-12-22)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - vlo against 0.45 V, worst of 1.71, 1.80 and 1.89 V
+     - 1.4 mV
+     - 1.3 mV
+     - 2.0 mV
+   * - vmid against 0.85 V, same supplies
+     - 3.5 mV
+     - 3.4 mV
+     - 2.9 mV
+   * - vhi against 1.25 V, same supplies (project row window_taps, limit 20 mV)
+     - 5.7 mV
+     - 5.5 mV
+     - 3.7 mV
+   * - bias_en to the pump's bias within 1 % and vmid within 5 mV
+     - 521 ns
+     - 641 ns
+     - 428 ns
+
+A DC sweep of the cell's netlist by hand at the crossings (ss at −40 °C, ff at 125 °C, and sf and
+fs at 27 °C) kept every tap within 6.6 mV over the same supplies. The taps are not trimmed, and
+the corner runs hold no mismatch. A seeded mismatch run of the cell's netlist by hand (tt, 24
+samples) spread vhi by 49 mV rms, mostly from the mirror, which runs in weak inversion, and from
+the lvt input pair. That is beyond the 20 mV that the recount's margin assumes, and it is open
+(the bias failure notes).
 
 Monitor
 -------

@@ -329,8 +329,12 @@ and the plan revised after it was read again by working cases through the change
        minimum switch that opens while its bit is on.
      - Bench blocks range rows and bench osc. With the holds, code 0 reaches 1450.6 MHz at 1.25 V at ss, and 1380.9 MHz with the hold resistors, switches and follower taken out (the oscillator sweep run by hand, 2026-12-21, schematic). Drawn, the oscillator with its holds meets ``range_high_drawn`` with 1208.7 MHz at ss (extracted, 2026-12-21). The held plates still settle: bench drift reads at most 29.5 ppm at tt and 113.4 ppm at ss on the extracted oscillator (row ``band_drift``, 300 ppm). Closed.
 
-Review of the loop on the drawn oscillator
-------------------------------------------
+Review of the calibrated loop and the drawn oscillator
+-----------------------------------------------------
+
+The logic, the model and the drawn oscillator were read and run in scratch copies (logic-bench
+cases around the model, DC points and ring transients of the oscillator at both temperature ends
+at ss), and a second reading of the plan's fixes added S to W.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +345,54 @@ Review of the loop on the drawn oscillator
      - Severity
      - Fix
      - Covered by, and whether it exists
+   * - M
+     - A reference stepped from 62.5 to 31.25 MHz during the search left band 4 in TRACK with vctrl
+       at 0 V and lock, lol and cal_fail all low, for good, with auto restart on. Stepped the other
+       way it ended in cal_fail although the new reference was in range.
+     - Stuck without a flag
+     - lol when no lock comes within 1250 reference cycles of TRACK (40 µs at 31.25 MHz); with auto
+       restart, lol reruns the start-up and FAIL is retried every 1024 reference cycles; a register
+       write during a retry wins, and RETRIES counts them.
+     - Bench logic: the 60 cases ``step_*`` (31.25, 45 and 62.5 MHz to each other at each count of
+       the search and in lock, auto restart on and off), ``no_lock_*``, ``fail_return_*`` and
+       ``retry_*``. Each ends in a lock inside the window, or in lol or cal_fail. Exists, and
+       passes (0 failures in 108 cases, ``signoff sim`` of bench logic, 2026-12-22).
+   * - N
+     - vhi was 0.74 of the supply (1.327 V at tt), and the 32-cycle recount passed at exactly 32,
+       so references 1 to 3 % beyond the bank's fast end locked at 1.29 to 1.35 V with no
+       cal_fail.
+     - Lock outside the window
+     - The taps from a bandgap current through one ladder of res_high_po, 0.45, 0.85 and 1.25 V at
+       every supply. The recount runs over 128 cycles and passes with one count to spare (129 at
+       vhi, 127 at vlo).
+     - Project row ``window_taps`` (bench blocks, 20 mV at 1.71, 1.80 and 1.89 V): 5.7, 5.5 and
+       3.7 mV at tt, ss and ff (``signoff sim``, 2026-12-22, schematic). Bench logic's cases
+       ``beyond_fast_*`` and ``beyond_slow_*`` at 1, 2 and 3 %, with the taps 20 mV outside the
+       window, give cal_fail and no lock. Exists at the corners. Seeded mismatch spreads vhi
+       well beyond 20 mV (BG1, open).
+   * - O
+     - A ring that stops in lock freezes the Gray word and the watchdog, so lock stayed high for
+       183 reference cycles at 62.5 MHz and 170 at 31.25 MHz with no mon_flag.
+     - Lock on a dead clock
+     - A toggle on every second div_clk edge, sampled on ref_clk (see V).
+     - Bench logic's cases ``div_dead_62m5`` and ``div_dead_31m25``: lock and mon_en fall and lol
+       rises 6.0 and 5.0 reference cycles after the last div_clk edge. Exists, and passes.
+   * - P
+     - With the monitor gated, lock stayed high on a held error of up to 7 %, since the loss test
+       took two 32-cycle windows in a row outside 30 to 34.
+     - Fallback blind
+     - A 256-cycle loss window at 256 ± 1, and one such window within 256 ± 1 before lock.
+     - Bench logic's ``gated_*`` cases (1 and 3 %, both signs, pump held, monitor gated): lol
+       within 3.7 to 16.3 µs at 31.25 MHz, the worst with the error started late in a long
+       window, and lock never rises again. ``make monitor-sweep`` saw lol on every held error of
+       its sweep at tt, ss and ff (model, 2026-12-22). Exists.
+   * - Q
+     - The model's monitor dropped mon_hit on the same falling edge that captured it, with a
+       zero-delay assignment, and left out the cell's fourth latch.
+     - The model leans on a clock with no insertion delay
+     - The model holds mon_hit through the low phase, as the cell's fourth latch does.
+     - The model's monitor test with a capture clock delayed past the falling edge
+       (``tests/cases/model_monitor_tb.sv``, run by the tests of the model runs). Exists.
    * - R
      - ``model_agreement`` read 7.7 to 26.3 % at tt and 62.5 MHz between runs that differed only in
        the order of the extracted capacitors, and it was met once with a start taken from a twin
@@ -354,6 +406,43 @@ Review of the loop on the drawn oscillator
        order gave every figure alike to five digits (7.72 %, of which the transistor run 6.98 %,
        ``signoff sim``, extracted, 2026-12-22). Row ``model_agreement`` at the six points of CI.
        Exists.
+   * - S
+     - At the light end a band step is 22 %, so a target midway between codes 0 and 1 lies 10.5 %
+       from both bands' vmid frequencies, and an 8 % drift takes the kept band out of its window.
+     - Lock leaves the window after a temperature swing
+     - The temperature row with the midway targets and one count to either side.
+     - Not built (``drift-case`` in ``signoff/pending``). Open.
+   * - T
+     - A top band that reaches exactly 1 GHz at ss, −40 °C and 1.71 V counts 126.9 to 128 at the
+       recount and gets cal_fail at 62.5 MHz.
+     - cal_fail for a reference in range
+     - The drawn top band reaches 1.025 GHz at 1.25 V there.
+     - Not met: 879.2 MHz there with the bias block (``crossings`` in ``signoff/pending``). Open.
+   * - U
+     - Lock needed four 32-cycle windows at ±1, loss one long window beyond ±2, so with a stuck pump
+       and auto restart a 1 % error made lock rise and fall without end.
+     - Flags toggle on a wrong clock
+     - Lock also needs one 256-cycle window within ±1, loss is at ±1, and lol holds lock low until
+       a start-up or a write to STATUS.
+     - Bench logic's ``gated_*`` cases check that lock never rises again. Row ``lock_time`` with
+       the long window: 21.3 µs at tt, ss and ff (bench blocks, model, 2026-12-22). Exists.
+   * - V
+     - In lock div_clk's edge sits on ref_clk's, so a toggle on every div_clk edge is sampled at
+       random and freezes for four cycles about every 30 cycles.
+     - False loss of lock
+     - The toggle changes on every second div_clk edge.
+     - Bench logic's cases ``quiet_62m5`` and ``quiet_31m25``: 200 µs of lock with 15 ps rms of
+       seeded reference jitter, at most three equal samples in a row, no lol. Exists, and passes.
+   * - W
+     - The plan did not say how long the cell holds mon_hit after the falling edge of ref_clk, so
+       the logic's capture had no timing to be held to.
+     - Timing path undocumented
+     - The monitor bench measures the hold and the delay, and the flow takes mon_hit from the
+       falling edge with them.
+     - Bench blocks prints ``mon_hit_hold_ns`` and ``mon_hit_delay_ns`` at both reference ends:
+       8.39 and 0.84 ns at tt and 62.5 MHz, 8.52 and 1.12 ns at ss, 8.29 and 0.64 ns at ff
+       (``signoff sim``, 2026-12-22, schematic). ``flow/pll_ctrl.sdc`` takes its input delays
+       from them. Exists.
    * - X
      - ``make loop`` and ``make loop-full`` simulated pll_vco's bare schematic, which lost its wire
        loads when it was drawn, because the whole loop's configuration had no cell entry for the
@@ -365,22 +454,39 @@ Review of the loop on the drawn oscillator
      - ``make loop-full CORNER=ss_125C_1v71 FREF=31.25e6`` on the drawn oscillator picked band 5
        and gave a lock window of 54.4 ps with no monitor hit, and ``make loop`` band 1 and
        36.8 ps (2026-12-22, extracted). Exists.
-   * - P
-     - With the monitor gated, lock stays high on a clock several percent off, since the counting
-       detector's loss test takes two 32-cycle windows in a row outside 30 to 34.
-     - Fallback blind
-     - A 256-cycle loss window at 256 ± 1, and one such window within 256 ± 1 before lock.
-     - ``make monitor-sweep`` holds the pump with the monitor gated: no lol on a held 3 % error
-       within 20 µs at either reference end at tt, ss and ff, none in 200 µs at 62.5 MHz up to
-       7 %, and lol after 2.94 µs at 8 % (model, 2026-12-22). The logic is not changed yet. Open.
-   * - W
-     - The plan did not say how long the cell holds mon_hit after the falling edge of ref_clk, so
-       the logic's capture had no timing to be held to.
-     - Timing path undocumented
-     - The monitor bench measures the hold, and the flow takes mon_hit from the falling edge.
-     - Bench flow takes mon_hit from the falling edge with 2 ns of latch delay and no hold
-       credited to the latch, and gives 3.4 ns of setup and 0.33 ns of hold slack on that path
-       (``make flow``, 2026-12-22). The monitor bench does not print the hold yet. Partly exists.
+
+Checks of the bandgap taps
+--------------------------
+
+The taps of finding N now come from a bandgap current. Its cell netlist was run by hand at the
+corners, the crossings and 1.71 to 1.89 V, and with seeded mismatch. No reviewer outside this
+work has read it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and whether it exists
+   * - BG1
+     - Seeded mismatch spreads vhi by 49 mV rms at tt (24 samples), against a tap tolerance of
+       20 mV. The mirror runs in weak inversion, and the input pair is lvt, whose threshold
+       mismatch is twice the standard PMOS's. A part at 2σ would recount at 1.35 V, the case of N.
+     - Lock outside the window or a false cal_fail in some parts
+     - None yet. Three attempts (a larger pair and loads, a longer mirror, a degenerated mirror)
+       traded the spread for stability or headroom (the bias failure notes).
+     - The mismatch run by hand, recorded in the bias failure notes. No gate. Open
+       (``window-taps-matching``).
+   * - BG2
+     - The first start-up pulled pg down while o1 sat at VSS, and the cell settled into a 1.4 µs
+       oscillation between 0.57 and 0.98 V on vhi at ff and at ss cold.
+     - Taps never settle
+     - The start-up lifts o1 through a follower instead, and lets go at vhi near 0.65 V.
+     - Bench blocks' ``bias_start_s`` now waits for vmid within 5 mV: 521, 641 and 428 ns at tt,
+       ss and ff (2026-12-22, schematic). Exists.
 
 Review of the jitter estimate
 -----------------------------

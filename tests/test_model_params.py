@@ -288,6 +288,28 @@ def test_settle_time_fails_while_still_moving_or_on_a_zero_final_value():
         model_params.settle_time(TIME, np.ones_like(TIME), 20e-6, 0.01)
 
 
+# Window taps
+
+@pytest.mark.parametrize("order", [(1.71, 1.80, 1.89), (1.89, 1.80, 1.71)])
+def test_tap_errors_take_the_worst_supply_of_each_tap(order):
+    readings = {1.71: (0.446, 0.849, 1.262), 1.80: (0.452, 0.8475, 1.249), 1.89: (0.4485, 0.853, 1.2395)}
+    errors = model_params.tap_errors({vdd: readings[vdd] for vdd in order})
+    assert errors["low"] == pytest.approx(0.004)
+    assert errors["mid"] == pytest.approx(0.003)
+    assert errors["high"] == pytest.approx(0.012)
+
+
+def test_tap_errors_are_magnitudes_of_either_sign():
+    assert model_params.tap_errors({1.8: (0.43, 0.85, 1.27)}) == pytest.approx({"low": 0.02, "mid": 0.0, "high": 0.02})
+
+
+@pytest.mark.parametrize("taps", [{}, {1.8: (0.45, 0.85)}, {1.8: (0.45, float("nan"), 1.25)},
+                                  {1.8: (0.85, 0.45, 1.25)}, {1.8: (0.45, 0.85, "1.25")}])
+def test_tap_errors_refuse_missing_or_garbled_readings(taps):
+    with pytest.raises(MeasureError):
+        model_params.tap_errors(taps)
+
+
 # Monitor and pump
 
 def test_monitor_values_in_seconds_by_reference():

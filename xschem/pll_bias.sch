@@ -4,17 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {ports in interface order} -500 -110 0 0 0.2 0.2 {}
-C {ipin.sym} -460 -30 0 0 {name=p1 lab=bias_en}
-C {iopin.sym} -460 10 0 0 {name=p2 lab=ibias_cp}
-C {iopin.sym} -460 50 0 0 {name=p3 lab=ibias_vco}
-C {opin.sym} -460 90 0 0 {name=p4 lab=vmid}
-C {opin.sym} -460 130 0 0 {name=p5 lab=vlo}
-C {opin.sym} -460 170 0 0 {name=p6 lab=vhi}
-C {iopin.sym} -460 210 0 0 {name=p7 lab=VDDA}
-C {iopin.sym} -460 250 0 0 {name=p8 lab=VSS}
-T {enable inverter} -60 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+C {ipin.sym} -120 -370 0 0 {name=p1 lab=bias_en}
+C {iopin.sym} 1520 0 3 0 {name=p2 lab=ibias_cp}
+C {iopin.sym} 1720 0 3 0 {name=p3 lab=ibias_vco}
+C {opin.sym} 2380 75 0 0 {name=p4 lab=vmid}
+C {opin.sym} 2380 225 0 0 {name=p5 lab=vlo}
+C {opin.sym} 2380 -120 0 0 {name=p6 lab=vhi}
+C {iopin.sym} -200 -500 0 1 {name=p7 lab=VDDA}
+C {iopin.sym} -200 500 0 1 {name=p8 lab=VSS}
+N -200 -500 3800 -500 {lab=VDDA}
+N -200 500 3800 500 {lab=VSS}
+T {enable} -80 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -420 0 0 {name=M1
 L=0.15
 W=1
 nf=1
@@ -28,12 +29,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=bias_en}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=enb}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-T {enable inverter, minimum size} 110 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=M2
+C {lab_pin.sym} 20 -420 0 1 {name=l1 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M2
 L=0.15
 W=0.5
 nf=1
@@ -47,13 +44,103 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 150 0 0 {name=l5 lab=bias_en}
-C {lab_pin.sym} 20 120 0 1 {name=l6 lab=enb}
-C {lab_pin.sym} 20 180 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 150 0 1 {name=l8 lab=VSS}
-T {enable inverter, minimum size} 110 145 0 0 0.2 0.2 {}
-T {beta multiplier core} 540 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3
+C {lab_pin.sym} 20 -320 0 1 {name=l2 lab=VSS}
+T {minimum inverter} 40 -300 0 0 0.2 0.2 {}
+N 20 -500 20 -450 {lab=VDDA}
+N 20 -390 20 -350 {lab=enb}
+N 20 -290 20 500 {lab=VSS}
+N -20 -420 -20 -370 {lab=bias_en}
+N -20 -370 -20 -320 {lab=bias_en}
+N -120 -370 -20 -370 {lab=bias_en}
+N 20 -370 880 -370 {lab=enb}
+N 880 -370 1080 -370 {lab=enb}
+N 1080 -370 1280 -370 {lab=enb}
+N 1280 -370 3280 -370 {lab=enb}
+N 3280 -370 3480 -370 {lab=enb}
+N 3480 -370 3680 -370 {lab=enb}
+T {beta multiplier, pump and oscillator bias} 240 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=M5
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -200 0 1 {name=l3 lab=VDDA}
+T {lvt for headroom at 1.71 V cold, long L for supply rejection} 200 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M6
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -200 0 1 {name=l4 lab=VDDA}
+T {matches M5} 540 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=M11
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -200 0 1 {name=l5 lab=VDDA}
+C {lab_pin.sym} 680 -200 0 0 {name=l6 lab=bias_en}
+T {pb to VDDA when off} 740 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=M7
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -200 0 1 {name=l7 lab=VDDA}
+T {start-up pull-up, sub-uA} 940 -230 0 0 0.2 0.2 {}
+N 320 -500 320 -230 {lab=VDDA}
+N 520 -500 520 -230 {lab=VDDA}
+N 720 -500 720 -230 {lab=VDDA}
+N 920 -500 920 -230 {lab=VDDA}
+N 280 -260 480 -260 {lab=pb}
+N 280 -260 280 -200 {lab=pb}
+N 480 -260 480 -200 {lab=pb}
+N 480 -200 480 -140 {lab=pb}
+N 480 -140 520 -140 {lab=pb}
+N 520 -170 520 70 {lab=pb}
+N 720 -170 720 -110 {lab=pb}
+N 720 -110 520 -110 {lab=pb}
+N 720 -110 720 70 {lab=pb}
+N 880 -200 880 -370 {lab=enb}
+N 320 -170 320 70 {lab=nb}
+N 920 -170 920 70 {lab=su}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M3
 L=4
 W=8
 nf=1
@@ -67,12 +154,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 580 0 0 0 {name=l9 lab=nb}
-C {lab_pin.sym} 620 -30 0 1 {name=l10 lab=nb}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSS}
-T {core diode, L=4 for output match} 710 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=M4
+C {lab_pin.sym} 320 100 0 1 {name=l8 lab=VSS}
+T {core diode, L=4 for output match} 200 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M4
 L=4
 W=32
 nf=4
@@ -86,99 +170,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 580 150 0 0 {name=l13 lab=nb}
-C {lab_pin.sym} 620 120 0 1 {name=l14 lab=pb}
-C {lab_pin.sym} 620 180 0 1 {name=l15 lab=rs}
-C {lab_pin.sym} 620 150 0 1 {name=l16 lab=VSS}
-T {4x M3 for the gm ratio} 710 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=M5
-L=2
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 580 300 0 0 {name=l17 lab=pb}
-C {lab_pin.sym} 620 330 0 1 {name=l18 lab=nb}
-C {lab_pin.sym} 620 270 0 1 {name=l19 lab=VDDA}
-C {lab_pin.sym} 620 300 0 1 {name=l20 lab=VDDA}
-T {long L for supply rejection} 710 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 450 0 0 {name=M6
-L=2
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 580 450 0 0 {name=l21 lab=pb}
-C {lab_pin.sym} 620 480 0 1 {name=l22 lab=pb}
-C {lab_pin.sym} 620 420 0 1 {name=l23 lab=VDDA}
-C {lab_pin.sym} 620 450 0 1 {name=l24 lab=VDDA}
-T {matches M5} 710 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R1
+C {lab_pin.sym} 520 100 0 1 {name=l9 lab=VSS}
+T {4x M3 for the gm ratio} 540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 250 0 0 {name=R1
 W=0.35
 L=8.05
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 570 0 0 {name=l25 lab=rs}
-C {lab_pin.sym} 600 630 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 580 600 0 0 {name=l27 lab=VSS}
-T {sets 10 uA at tt} 710 595 0 0 0.2 0.2 {}
-T {start-up} 1140 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M7
-L=4
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 0 0 0 {name=l28 lab=enb}
-C {lab_pin.sym} 1220 30 0 1 {name=l29 lab=su}
-C {lab_pin.sym} 1220 -30 0 1 {name=l30 lab=VDDA}
-C {lab_pin.sym} 1220 0 0 1 {name=l31 lab=VDDA}
-T {weak pull-up, sub-uA} 1310 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=M8
-L=0.5
-W=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 150 0 0 {name=l32 lab=nb}
-C {lab_pin.sym} 1220 120 0 1 {name=l33 lab=su}
-C {lab_pin.sym} 1220 180 0 1 {name=l34 lab=VSS}
-C {lab_pin.sym} 1220 150 0 1 {name=l35 lab=VSS}
-T {overpowers M7 once nb is up} 1310 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M9
+C {lab_pin.sym} 500 250 0 0 {name=l10 lab=VSS}
+T {sets 10 uA at tt} 540 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=M9
 L=0.5
 W=1
 nf=1
@@ -192,111 +194,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 300 0 0 {name=l36 lab=su}
-C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=pb}
-C {lab_pin.sym} 1220 330 0 1 {name=l38 lab=nb}
-C {lab_pin.sym} 1220 300 0 1 {name=l39 lab=VSS}
-T {kick current into the core} 1310 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 450 0 0 {name=M10
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 450 0 0 {name=l40 lab=enb}
-C {lab_pin.sym} 1220 420 0 1 {name=l41 lab=su}
-C {lab_pin.sym} 1220 480 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 1220 450 0 1 {name=l43 lab=VSS}
-T {holds start-up off when disabled} 1310 445 0 0 0.2 0.2 {}
-T {disable clamps} 1740 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M11
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1780 0 0 0 {name=l44 lab=bias_en}
-C {lab_pin.sym} 1820 30 0 1 {name=l45 lab=pb}
-C {lab_pin.sym} 1820 -30 0 1 {name=l46 lab=VDDA}
-C {lab_pin.sym} 1820 0 0 1 {name=l47 lab=VDDA}
-T {pb to VDDA when off} 1910 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=M12
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1780 150 0 0 {name=l48 lab=enb}
-C {lab_pin.sym} 1820 120 0 1 {name=l49 lab=nb}
-C {lab_pin.sym} 1820 180 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 1820 150 0 1 {name=l51 lab=VSS}
-T {nb to VSS when off} 1910 145 0 0 0.2 0.2 {}
-T {sink outputs} 2340 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M13
-L=4
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2380 0 0 0 {name=l52 lab=nb}
-C {lab_pin.sym} 2420 -30 0 1 {name=l53 lab=ibias_cp}
-C {lab_pin.sym} 2420 30 0 1 {name=l54 lab=VSS}
-C {lab_pin.sym} 2420 0 0 1 {name=l55 lab=VSS}
-T {1:1 with M3, L=4 for high rout} 2510 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=M14
-L=4
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2380 150 0 0 {name=l56 lab=nb}
-C {lab_pin.sym} 2420 120 0 1 {name=l57 lab=ibias_vco}
-C {lab_pin.sym} 2420 180 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 2420 150 0 1 {name=l59 lab=VSS}
-T {1:1 with M3, L=4 for high rout} 2510 145 0 0 0.2 0.2 {}
-T {preset divider} 2940 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=M15
-L=0.15
+C {lab_pin.sym} 720 100 0 1 {name=l11 lab=VSS}
+T {kick into the core} 740 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M8
+L=0.5
 W=4
 nf=1
 mult=1
@@ -306,211 +207,515 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 100 0 1 {name=l12 lab=VSS}
+T {overpowers M7 once nb is up} 940 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M10
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 100 0 1 {name=l13 lab=VSS}
+T {start-up off when disabled} 1140 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=M12
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 100 0 1 {name=l14 lab=VSS}
+T {nb to VSS when off} 1340 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M13
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 100 0 1 {name=l15 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=M14
+L=4
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 100 0 1 {name=l16 lab=VSS}
+T {1:1 with M3, L=4 for high rout} 1540 150 0 0 0.2 0.2 {}
+N 280 100 280 40 {lab=nb}
+N 280 40 320 40 {lab=nb}
+N 280 100 280 190 {lab=nb}
+N 480 100 480 190 {lab=nb}
+N 320 130 320 500 {lab=VSS}
+N 520 130 520 220 {lab=rs}
+N 520 280 520 500 {lab=VSS}
+N 720 130 720 190 {lab=nb}
+N 680 100 680 20 {lab=su}
+N 680 20 920 20 {lab=su}
+N 880 100 880 190 {lab=nb}
+N 920 130 920 500 {lab=VSS}
+N 1120 70 1120 20 {lab=su}
+N 1120 20 920 20 {lab=su}
+N 1080 100 1080 -370 {lab=enb}
+N 1120 130 1120 500 {lab=VSS}
+N 1320 70 1320 40 {lab=nb}
+N 1320 40 1380 40 {lab=nb}
+N 1380 40 1380 190 {lab=nb}
+N 1280 100 1280 -370 {lab=enb}
+N 1320 130 1320 500 {lab=VSS}
+N 1520 70 1520 0 {lab=ibias_cp}
+N 1480 100 1480 190 {lab=nb}
+N 1520 130 1520 500 {lab=VSS}
+N 1720 70 1720 0 {lab=ibias_vco}
+N 1680 100 1680 190 {lab=nb}
+N 1720 130 1720 500 {lab=VSS}
+N 280 190 480 190 {lab=nb}
+N 480 190 720 190 {lab=nb}
+N 720 190 880 190 {lab=nb}
+N 880 190 1380 190 {lab=nb}
+N 1380 190 1480 190 {lab=nb}
+N 1480 190 1680 190 {lab=nb}
+T {window taps} 1860 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -200 0 0 {name=M15
+L=2
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2980 0 0 0 {name=l60 lab=enb}
-C {lab_pin.sym} 3020 30 0 1 {name=l61 lab=dtop}
-C {lab_pin.sym} 3020 -30 0 1 {name=l62 lab=VDDA}
-C {lab_pin.sym} 3020 0 0 1 {name=l63 lab=VDDA}
-T {divider switch, 0.2 % of the string} 3110 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 150 0 0 {name=R2
+C {lab_pin.sym} 1920 -200 0 1 {name=l17 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=M16
+L=2
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -200 0 1 {name=l18 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=M17
+L=2
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 -200 0 1 {name=l19 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=M18
+L=2
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 -200 0 1 {name=l20 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=M19
+L=2
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -200 0 1 {name=l21 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=M20
+L=2
+W=24
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2920 -200 0 1 {name=l22 lab=VDDA}
+T {unit mirror, L=2 keeps the taps within 6 mV over 1.71 to 1.89 V} 1880 -300 0 0 0.2 0.2 {}
+T {amplifier tail, 2 units} 2540 -180 0 0 0.2 0.2 {}
+T {sets pg from M25} 2940 -180 0 0 0.2 0.2 {}
+N 1920 -500 1920 -230 {lab=VDDA}
+N 2120 -500 2120 -230 {lab=VDDA}
+N 2320 -500 2320 -230 {lab=VDDA}
+N 2520 -500 2520 -230 {lab=VDDA}
+N 2720 -500 2720 -230 {lab=VDDA}
+N 2920 -500 2920 -230 {lab=VDDA}
+N 1880 -260 2080 -260 {lab=pg}
+N 2080 -260 2280 -260 {lab=pg}
+N 2280 -260 2480 -260 {lab=pg}
+N 2480 -260 2680 -260 {lab=pg}
+N 2680 -260 2880 -260 {lab=pg}
+N 1880 -260 1880 -200 {lab=pg}
+N 2080 -260 2080 -200 {lab=pg}
+N 2280 -260 2280 -200 {lab=pg}
+N 2480 -260 2480 -200 {lab=pg}
+N 2680 -260 2680 -200 {lab=pg}
+N 2880 -260 2880 -200 {lab=pg}
+N 2880 -200 2880 -140 {lab=pg}
+N 2880 -140 2920 -140 {lab=pg}
+N 2920 -170 2920 170 {lab=pg}
+N 1920 -170 1920 300 {lab=a}
+C {sky130_fd_pr/res_high_po.sym} 1800 300 0 0 {name=R3
 W=0.35
-L=28.5
+L=217
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 120 0 0 {name=l64 lab=dtop}
-C {lab_pin.sym} 3000 180 0 0 {name=l65 lab=d1}
-C {lab_pin.sym} 2980 150 0 0 {name=l66 lab=VSS}
-T {short unit, lifts vlo to 0.45 V at 1.71 V} 3110 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=R3
+C {lab_pin.sym} 1780 300 0 0 {name=l23 lab=VSS}
+T {VEB/R3, 3.2 uA} 1640 350 0 0 0.2 0.2 {}
+N 1800 270 1800 200 {lab=a}
+N 1800 200 1920 200 {lab=a}
+N 1800 330 1800 500 {lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 1900 330 0 0 {name=Q1
+model=pnp_05v5_W3p40L3p40
+m=1
+spiceprefix=X
+}
+N 1880 330 1880 420 {lab=VSS}
+N 1880 420 1920 420 {lab=VSS}
+N 1920 360 1920 500 {lab=VSS}
+N 2120 -170 2120 170 {lab=b}
+C {sky130_fd_pr/res_high_po.sym} 2120 200 0 0 {name=R2
 W=0.35
-L=30.8
+L=21.0
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 270 0 0 {name=l67 lab=d1}
-C {lab_pin.sym} 3000 330 0 0 {name=l68 lab=d2}
-C {lab_pin.sym} 2980 300 0 0 {name=l69 lab=VSS}
-T {unit} 3110 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 450 0 0 {name=R4
+C {lab_pin.sym} 2100 200 0 0 {name=l24 lab=VSS}
+T {VT ln8 / R2, 2.5 uA at tt} 1960 160 0 0 0.2 0.2 {}
+N 2120 230 2120 300 {lab=e2}
+C {sky130_fd_pr/pnp_05v5.sym} 2100 330 0 0 {name=Q2
+model=pnp_05v5_W3p40L3p40
+m=8
+spiceprefix=X
+}
+T {8 units} 2150 380 0 0 0.2 0.2 {}
+N 2080 330 2080 420 {lab=VSS}
+N 2080 420 2120 420 {lab=VSS}
+N 2120 360 2120 500 {lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2220 200 0 0 {name=R4
 W=0.35
-L=30.8
+L=217
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 420 0 0 {name=l70 lab=d2}
-C {lab_pin.sym} 3000 480 0 0 {name=l71 lab=d3}
-C {lab_pin.sym} 2980 450 0 0 {name=l72 lab=VSS}
-T {unit} 3110 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 600 0 0 {name=R5
+C {lab_pin.sym} 2200 200 0 0 {name=l25 lab=VSS}
+N 2220 170 2220 100 {lab=b}
+N 2220 100 2120 100 {lab=b}
+N 2220 230 2220 500 {lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2320 0 0 0 {name=R5
 W=0.35
-L=30.8
+L=70.1
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 570 0 0 {name=l73 lab=d3}
-C {lab_pin.sym} 3000 630 0 0 {name=l74 lab=d4}
-C {lab_pin.sym} 2980 600 0 0 {name=l75 lab=VSS}
-T {unit} 3110 595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 750 0 0 {name=R6
+C {lab_pin.sym} 2300 0 0 0 {name=l26 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2320 150 0 0 {name=R6
 W=0.35
-L=30.8
+L=70.1
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 720 0 0 {name=l76 lab=d4}
-C {lab_pin.sym} 3000 780 0 0 {name=l77 lab=vhi}
-C {lab_pin.sym} 2980 750 0 0 {name=l78 lab=VSS}
-T {unit} 3110 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 900 0 0 {name=R7
+C {lab_pin.sym} 2300 150 0 0 {name=l27 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2320 300 0 0 {name=R7
 W=0.35
-L=30.8
+L=78.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 3000 870 0 0 {name=l79 lab=vhi}
-C {lab_pin.sym} 3000 930 0 0 {name=l80 lab=d6}
-C {lab_pin.sym} 2980 900 0 0 {name=l81 lab=VSS}
-T {unit, vhi tap above it: 1.26 V at 1.71 V, so the recount reaches the window's top at low supply} 3110 895 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 1050 0 0 {name=R8
-W=0.35
-L=15.4
-model=res_high_po
+C {lab_pin.sym} 2300 300 0 0 {name=l28 lab=VSS}
+T {1.25, 0.85 and 0.45 V, same material as R2 to R4} 2340 380 0 0 0.2 0.2 {}
+N 2320 -170 2320 -30 {lab=vhi}
+N 2320 30 2320 120 {lab=vmid}
+N 2320 180 2320 270 {lab=vlo}
+N 2320 330 2320 500 {lab=VSS}
+N 2320 -120 2380 -120 {lab=vhi}
+N 2320 75 2380 75 {lab=vmid}
+N 2320 225 2380 225 {lab=vlo}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -40 0 0 {name=M21
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3000 1020 0 0 {name=l82 lab=d6}
-C {lab_pin.sym} 3000 1080 0 0 {name=l83 lab=d6b}
-C {lab_pin.sym} 2980 1050 0 0 {name=l84 lab=VSS}
-T {half unit} 3110 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3520 0 0 0 {name=R9
-W=0.35
-L=30.8
-model=res_high_po
+}
+C {lab_pin.sym} 2520 -40 0 1 {name=l29 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -40 0 0 {name=M22
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3520 -30 0 0 {name=l85 lab=d7}
-C {lab_pin.sym} 3520 30 0 0 {name=l86 lab=d8}
-C {lab_pin.sym} 3500 0 0 0 {name=l87 lab=VSS}
-T {unit} 3630 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3520 150 0 0 {name=R10
-W=0.35
-L=30.8
-model=res_high_po
+}
+C {lab_pin.sym} 2720 -40 0 1 {name=l30 lab=VDDA}
+T {lvt: inputs reach 0.82 V cold} 2540 -90 0 0 0.2 0.2 {}
+N 2520 -170 2520 -130 {lab=tail}
+N 2520 -130 2520 -70 {lab=tail}
+N 2720 -170 2720 -130 {lab=tail}
+N 2720 -130 2720 -70 {lab=tail}
+N 2520 -130 2720 -130 {lab=tail}
+N 2480 -40 1920 -40 {lab=a}
+N 2680 -40 2680 40 {lab=b}
+N 2680 40 2120 40 {lab=b}
+N 2520 -10 2520 170 {lab=d}
+N 2720 -10 2720 170 {lab=o1}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 0 {name=M23
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3520 120 0 0 {name=l88 lab=d8}
-C {lab_pin.sym} 3520 180 0 0 {name=l89 lab=d9}
-C {lab_pin.sym} 3500 150 0 0 {name=l90 lab=VSS}
-T {unit} 3630 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3520 300 0 0 {name=R11
-W=0.35
-L=30.8
-model=res_high_po
+}
+C {lab_pin.sym} 2520 200 0 1 {name=l31 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 200 0 0 {name=M24
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3520 270 0 0 {name=l91 lab=d9}
-C {lab_pin.sym} 3520 330 0 0 {name=l92 lab=vmid}
-C {lab_pin.sym} 3500 300 0 0 {name=l93 lab=VSS}
-T {unit} 3630 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3520 450 0 0 {name=R12
-W=0.35
-L=30.8
-model=res_high_po
+}
+C {lab_pin.sym} 2720 200 0 1 {name=l32 lab=VSS}
+T {L=4 loads} 2540 240 0 0 0.2 0.2 {}
+N 2480 200 2480 140 {lab=d}
+N 2480 140 2520 140 {lab=d}
+N 2480 200 2480 260 {lab=d}
+N 2480 260 2680 260 {lab=d}
+N 2680 260 2680 200 {lab=d}
+N 2520 230 2520 500 {lab=VSS}
+N 2720 230 2720 500 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=M25
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3520 420 0 0 {name=l94 lab=vmid}
-C {lab_pin.sym} 3520 480 0 0 {name=l95 lab=d11}
-C {lab_pin.sym} 3500 450 0 0 {name=l96 lab=VSS}
-T {unit} 3630 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3520 600 0 0 {name=R13
-W=0.35
-L=30.8
-model=res_high_po
+}
+C {lab_pin.sym} 2920 200 0 1 {name=l33 lab=VSS}
+T {sized as M23, so o1 sits at the loads' balance} 2940 240 0 0 0.2 0.2 {}
+N 2880 200 2880 100 {lab=o1}
+N 2880 100 2720 100 {lab=o1}
+N 3420 100 2880 100 {lab=o1}
+N 2920 230 2920 500 {lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 350 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+T {1.15 pF, 50 deg of margin at ff} 2820 400 0 0 0.2 0.2 {}
+N 2800 100 2800 320 {lab=o1}
+N 2800 380 2800 500 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -200 0 0 {name=M26
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3520 570 0 0 {name=l97 lab=d11}
-C {lab_pin.sym} 3520 630 0 0 {name=l98 lab=d12}
-C {lab_pin.sym} 3500 600 0 0 {name=l99 lab=VSS}
-T {unit} 3630 595 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3520 750 0 0 {name=R14
-W=0.35
-L=30.8
-model=res_high_po
+}
+C {lab_pin.sym} 3120 -200 0 1 {name=l34 lab=VDDA}
+C {lab_pin.sym} 3080 -200 0 0 {name=l35 lab=bias_en}
+T {pg to VDDA when off} 3140 -230 0 0 0.2 0.2 {}
+N 3120 -500 3120 -230 {lab=VDDA}
+N 3120 -170 3120 -100 {lab=pg}
+N 3120 -100 2920 -100 {lab=pg}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 200 0 0 {name=M27
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3520 720 0 0 {name=l100 lab=d12}
-C {lab_pin.sym} 3520 780 0 0 {name=l101 lab=d13}
-C {lab_pin.sym} 3500 750 0 0 {name=l102 lab=VSS}
-T {unit} 3630 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3520 900 0 0 {name=R15
-W=0.35
-L=29.4
-model=res_high_po
+}
+C {lab_pin.sym} 3320 200 0 1 {name=l36 lab=VSS}
+T {o1 to VSS when off} 3340 240 0 0 0.2 0.2 {}
+N 3320 170 3320 100 {lab=o1}
+N 3280 200 3280 -370 {lab=enb}
+N 3320 230 3320 500 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=M28
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3520 870 0 0 {name=l103 lab=d13}
-C {lab_pin.sym} 3520 930 0 0 {name=l104 lab=vlo}
-C {lab_pin.sym} 3500 900 0 0 {name=l105 lab=VSS}
-T {short unit, lifts vlo 4 mV to clear the preset amplifier's offset} 3630 895 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3520 1050 0 0 {name=R16
-W=0.35
-L=32.2
-model=res_high_po
+}
+C {lab_pin.sym} 3520 -200 0 1 {name=l37 lab=VDDA}
+T {weak pull-up} 3540 -230 0 0 0.2 0.2 {}
+N 3520 -500 3520 -230 {lab=VDDA}
+N 3480 -200 3480 -370 {lab=enb}
+N 3520 -170 3520 70 {lab=s}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 100 0 0 {name=M29
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 3520 1020 0 0 {name=l106 lab=vlo}
-C {lab_pin.sym} 3520 1080 0 0 {name=l107 lab=d15}
-C {lab_pin.sym} 3500 1050 0 0 {name=l108 lab=VSS}
-T {long unit, takes what R15 gives up} 3630 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 0 0 0 {name=R17
-W=0.35
-L=30.8
-model=res_high_po
+}
+C {lab_pin.sym} 3520 100 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 3480 100 0 0 {name=l39 lab=vhi}
+T {lets go of the start-up at vhi near 0.65 V} 3540 150 0 0 0.2 0.2 {}
+N 3520 130 3520 500 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 100 0 0 {name=M30
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 4040 -30 0 0 {name=l109 lab=d15}
-C {lab_pin.sym} 4040 30 0 0 {name=l110 lab=d16}
-C {lab_pin.sym} 4020 0 0 0 {name=l111 lab=VSS}
-T {unit} 4150 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 150 0 0 {name=R18
-W=0.35
-L=30.8
-model=res_high_po
+}
+C {lab_pin.sym} 3720 100 0 1 {name=l40 lab=VSS}
+T {start-up off when disabled} 3740 60 0 0 0.2 0.2 {}
+N 3720 70 3720 20 {lab=s}
+N 3720 20 3520 20 {lab=s}
+N 3680 100 3680 -370 {lab=enb}
+N 3720 130 3720 500 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 40 0 1 {name=M31
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 4040 120 0 0 {name=l112 lab=d16}
-C {lab_pin.sym} 4040 180 0 0 {name=l113 lab=d17}
-C {lab_pin.sym} 4020 150 0 0 {name=l114 lab=VSS}
-T {unit} 4150 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 300 0 0 {name=R19
-W=0.35
-L=30.8
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 4040 270 0 0 {name=l115 lab=d17}
-C {lab_pin.sym} 4040 330 0 0 {name=l116 lab=d18}
-C {lab_pin.sym} 4020 300 0 0 {name=l117 lab=VSS}
-T {unit} 4150 295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 450 0 0 {name=R20
-W=0.35
-L=30.8
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 4040 420 0 0 {name=l118 lab=d18}
-C {lab_pin.sym} 4040 480 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 4020 450 0 0 {name=l120 lab=VSS}
-T {unit} 4150 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 600 0 0 {name=R21
-W=0.35
-L=15.4
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 4040 570 0 0 {name=l121 lab=d6b}
-C {lab_pin.sym} 4040 630 0 0 {name=l122 lab=d7}
-C {lab_pin.sym} 4020 600 0 0 {name=l123 lab=VSS}
-T {half unit} 4150 595 0 0 0.2 0.2 {}
+}
+C {lab_pin.sym} 3420 40 0 0 {name=l41 lab=VSS}
+T {lifts o1 until vhi is up} 3300 -20 0 0 0.2 0.2 {}
+N 3420 10 3420 -500 {lab=VDDA}
+N 3420 70 3420 100 {lab=o1}
+N 3460 40 3460 -20 {lab=s}
+N 3460 -20 3520 -20 {lab=s}
