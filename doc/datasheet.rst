@@ -86,11 +86,12 @@ The jitter is an estimate from the ring's simulated impulse sensitivity and the 
 transient.
 
 Unless a table says otherwise, its figures come from CI's final run (``.ci/run`` in a clean clone
-with an empty HOME at 12a73b6, 2026-12-22), which ran every bench below through ``signoff run``
-at each corner and reference. Its figures are those of CI's earlier run at 1535980 to the last
-digit printed, where that run judged the same row, so some tables still name that run. Bench blocks, pfdcp and drift gave the same row figures there as in
-CI's run of 2026-12-21 at 20fa148, which some tables name. The oscillator tables come from
-``make tuning``'s runs of 2026-12-22, with the same code and netlists as CI's run.
+with an empty HOME at 4f3d5ed, 2026-12-22), which ran every bench below through ``signoff run``
+at each corner and reference. Some tables name earlier runs (CI at 20fa148, 1535980 or 12a73b6,
+and ``make tuning`` of 2026-12-22). Those came before the bias cell gained the bandgap for the
+window taps, which moves only the preset's taps, the bias start and the bias cell's own current,
+and they were not run again. Where the same row was judged in both, the oscillator's figures
+agree within 0.1 %.
 
 Rows of the specification, monitor running and gated
 ----------------------------------------------------
@@ -112,7 +113,7 @@ pump's or filter's own benches.
      - Source
      - Run
    * - range_low, ≤ 500 MHz
-     - 237.2 / 191.2 / 290.8 MHz
+     - 237.1 / 191.2 / 290.9 MHz
      - same run, the bench holds no monitor
      - extracted oscillator
      - bench blocks, CI
@@ -122,7 +123,7 @@ pump's or filter's own benches.
      - extracted oscillator
      - bench blocks, CI
    * - band_overlap, ≥ 8 %
-     - 21.8 / 17.6 / 26.7 %
+     - 21.8 / 17.6 / 26.8 %
      - same run, the bench holds no monitor
      - extracted oscillator
      - bench blocks, CI
@@ -132,12 +133,12 @@ pump's or filter's own benches.
      - extracted oscillator alone
      - bench osc of ``signoff/vco.toml``, CI
    * - bandwidth_low / bandwidth_high, 0.6 to 3.0 MHz
-     - 1.24–1.58 / 1.08–1.72 / 1.21–1.43 MHz
+     - 1.24–1.58 / 1.08–1.72 / 1.14–1.43 MHz
      - the same, since the monitor is outside the loop's transfer
      - model on block benches
      - bench blocks, CI
    * - phase_margin, ≥ 50°
-     - 60.7 / 59.2 / 59.2°
+     - 60.7 / 59.2 / 58.9°
      - the same, as above
      - model on block benches
      - bench blocks, CI
@@ -147,12 +148,12 @@ pump's or filter's own benches.
      - estimate from impulse sensitivity and ``.noise``
      - bench noise, ``make noise``
    * - spur at 1 GHz, ≤ −32 dBc
-     - −65.9 / −66.9 / −63.6 dBc
+     - −65.4 / −67.3 / −66.8 dBc
      - −65.6 / −67.7 / −64.3 dBc
      - schematic with the extracted oscillator
      - bench loop: CI running, ``make gated`` gated
    * - static_phase_error, ≤ 150 ps
-     - 29.2 / 36.6 / 20.0 ps; 14.6 to 58.8 ps over 8 mismatch samples at tt
+     - 29.4 / 36.6 / 20.0 ps; 17.8 to 75.7 ps over 8 mismatch samples at tt
      - same run, the bench holds no monitor
      - schematic
      - bench pfdcp, CI
@@ -162,12 +163,12 @@ pump's or filter's own benches.
      - model on block benches
      - bench blocks, CI; ``make monitor-sweep``
    * - lock_time, ≤ 40 µs
-     - 12.9 / 12.9 / 12.8 µs
+     - 21.3 / 21.4 / 21.3 µs
      - 21.32 / 21.32 / 21.29 µs
      - model with the real logic
      - bench blocks, CI; ``make monitor-sweep``
    * - power at 1 GHz, ≤ 12 mW, tt
-     - 3.89 mW
+     - 3.95 mW
      - 3.80 mW
      - schematic with the extracted oscillator
      - bench loop: CI running, ``make gated`` gated
@@ -177,7 +178,7 @@ pump's or filter's own benches.
      - as above
      - bench loop, CI
    * - lock, ≤ 150 ps, 62.5 / 31.25 MHz
-     - 38.6 / 20.2, 47.4 / 67.3, 9.8 / 25.2 ps
+     - 38.4 / 20.2, 47.5 / 67.6, 9.8 / 26.7 ps
      - the same run (the settling run always stands the monitor as its input loads)
      - schematic with the extracted oscillator, fitted integrator
      - bench loop, CI
@@ -197,7 +198,7 @@ pump's or filter's own benches.
      - model on block benches
      - bench blocks, CI; ``make monitor-sweep``
    * - model_agreement, ≤ 20 %, 31.25 / 62.5 MHz
-     - 7.5 / 7.7, 8.4 / 13.4, 7.8 / 7.0 %
+     - 8.7 / 8.0, 7.3 / 13.9, 11.0 / 6.2 %
      - 7.8 / 7.7, 8.8 / 13.4, 10.1 / 6.4 %
      - model against schematic with the extracted oscillator
      - bench loop: CI running, ``make gated`` gated
@@ -207,14 +208,15 @@ pump's or filter's own benches.
      - RTL around the model
      - bench logic, CI
    * - flow_setup, flow_hold, ≥ 0 ns; flow_route, ≤ 0
-     - 2.48 ns, 0.19 ns, 0
+     - 1.87 ns, 0.19 ns, 0
      - the same netlist, since the gate is a register bit
      - stock flow on sky130hd
      - bench flow, ``make flow``
 
-"CI" is CI's clean-clone run at 12a73b6 (2026-12-22), which gave the jitter and flow figures
-as ``make noise`` and ``make flow`` did. ``make gated`` and ``make monitor-sweep`` ran on
-2026-12-22 on the same netlists.
+"CI" is CI's clean-clone run at 4f3d5ed (2026-12-22), whose bias cell holds the bandgap for the
+window taps. Its jitter figure is the one that ``make noise`` gave before the bandgap. ``make gated``
+ran again on the netlists of that run. ``make monitor-sweep`` ran earlier on 2026-12-22, before
+the bandgap, and was not run again.
 
 Oscillator and divider
 ----------------------
@@ -603,7 +605,7 @@ model in Icarus. ``model/loop.py`` gives the closed-loop −3 dB bandwidth and p
 the half-period sampling delay, at the band and vctrl that the search reaches at each reference
 end.
 
-.. list-table:: Model on bench blocks' parameters, drawn oscillator extracted (``make tuning``'s runs, 2026-12-22)
+.. list-table:: Model on bench blocks' parameters, drawn oscillator extracted (CI's run at 4f3d5ed, 2026-12-22)
    :header-rows: 1
 
    * - Figure
@@ -613,23 +615,23 @@ end.
    * - Band, pump step, vctrl at lock, 31.25 MHz
      - 7, 1, 0.834 V
      - 5, 0, 0.839 V
-     - 10, 1, 0.901 V
+     - 9, 1, 0.782 V
    * - Band, pump step, vctrl at lock, 62.5 MHz
      - 1, 0, 0.828 V
      - 0, 0, 0.768 V
-     - 2, 0, 0.784 V
+     - 2, 0, 0.783 V
    * - Closed-loop bandwidth, 31.25 / 62.5 MHz (limit 0.6 to 3.0 MHz)
      - 1.24 / 1.58 MHz
      - 1.08 / 1.72 MHz
-     - 1.21 / 1.43 MHz
+     - 1.14 / 1.43 MHz
    * - Phase margin, 31.25 / 62.5 MHz (limit 50°)
      - 60.7 / 61.9°
      - 61.3 / 59.2°
-     - 59.2 / 62.1°
+     - 58.9 / 62.1°
    * - Reset to lock, worst of 31.25, 40, 50 and 62.5 MHz (limit 40 µs)
-     - 12.9 µs
-     - 12.9 µs
-     - 12.8 µs
+     - 21.3 µs
+     - 21.4 µs
+     - 21.3 µs
    * - Monitor flag after a 3 % error, worst of both signs and references (limit 2 µs)
      - 0.144 µs
      - 0.144 µs
@@ -639,9 +641,13 @@ end.
      - 0
      - 0
    * - Preset settling to 5 mV (the search allows 128 ns)
-     - 62.7 ns
-     - 78.9 ns
-     - 51.8 ns
+     - 81.3 ns
+     - 100.8 ns
+     - 65.7 ns
+
+At ff the search at 31.25 MHz now keeps band 9 at 0.78 V, where it kept band 10 at 0.90 V while
+vmid was a fraction of the 1.89 V supply. The lock time rose from 12.9 µs with the logic's long
+lock window (the logic's failure notes).
 
 The model reads each band's gain from a parabola through its three tuning points. At tt, band 1
 and 0.83 V that gives 479 MHz/V (bench blocks, ``make tuning``'s run, extracted), where bench
@@ -667,7 +673,7 @@ compares the model, started from each run's own state on the loop bench's own pa
 the settling runs and the transistor run on their phase error per reference cycle, as a share of
 the step (``step_err_pct``, the worst of the three).
 
-.. list-table:: Bench loop, drawn oscillator extracted (CI's run at 1535980, 2026-12-22)
+.. list-table:: Bench loop, drawn oscillator extracted (CI's run at 4f3d5ed, 2026-12-22)
    :header-rows: 1
 
    * - Point
@@ -680,52 +686,52 @@ the step (``step_err_pct``, the worst of the three).
      - Model against transistors (limit 20 %)
    * - tt, 62.5 MHz
      - 1, 0
-     - 38.6 ps
+     - 38.4 ps
      - 0, 0, 0
-     - −65.9 dBc
-     - 3.89 mW
+     - −65.4 dBc
+     - 3.95 mW
      - 0.085 mW
-     - 7.7 % (transistor run 7.0 %)
+     - 8.0 % (transistor run 7.1 %)
    * - tt, 31.25 MHz
      - 7, 1
      - 20.2 ps
      - 0, 0, 0
-     - −58.7 dBc
-     - 2.98 mW
+     - −58.5 dBc
+     - 3.04 mW
      - 0.044 mW
-     - 7.5 %
+     - 8.7 %
    * - ss, 62.5 MHz
      - 0, 0
-     - 47.4 ps
+     - 47.5 ps
      - 0, 0, 0
-     - −66.9 dBc
-     - 3.45 mW
+     - −67.3 dBc
+     - 3.50 mW
      - 0.080 mW
-     - 13.4 % (transistor run 10.3 %)
+     - 13.9 % (transistor run 10.4 %)
    * - ss, 31.25 MHz
      - 5, 0
-     - 67.3 ps
+     - 67.6 ps
      - 0, 0, 0
-     - −58.2 dBc
-     - 2.63 mW
-     - 0.040 mW
-     - 8.4 %
+     - −60.8 dBc
+     - 2.68 mW
+     - 0.041 mW
+     - 7.3 %
    * - ff, 62.5 MHz
      - 2, 0
      - 9.8 ps
      - 0, 0, 0
-     - −63.6 dBc
-     - 4.29 mW
+     - −66.8 dBc
+     - 4.36 mW
      - 0.091 mW
-     - 7.0 %
+     - 6.2 %
    * - ff, 31.25 MHz
      - 9, 1
-     - 25.2 ps
+     - 26.7 ps
      - 0, 0, 0
-     - −57.4 dBc
-     - 3.30 mW
-     - 0.048 mW
-     - 7.8 %
+     - −59.5 dBc
+     - 3.37 mW
+     - 0.047 mW
+     - 11.0 %
 
 The rows of bench loop are judged at the two reference ends in CI. The same bench at 40 and 50 MHz
 meets every one of them at every corner, model agreement included, with no count, correction or

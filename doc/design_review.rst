@@ -159,12 +159,12 @@ Cases from the second reading
        in 8 reference cycles.
      - Lock time, false cal_fail
      - A preset amplifier in the pump, on only while preset is high, holds vctrl at vmid or at
-       the bias string's vlo or vhi taps, chosen by preset_lo and preset_hi from the logic. vhi
-       is 0.74 of the supply, because the window's top follows the pump's headroom under the
-       supply (1.26 V at 1.71 V).
+       the bias block's vlo or vhi taps, chosen by preset_lo and preset_hi from the logic. The
+       taps were fractions of the supply at first, and are 0.45 and 1.25 V at every supply since
+       N.
      - Bench blocks prints ``preset_settle_ns``, gated by the project's row ``preset_settle``
-       (at most 128 ns, the search's 8 cycles at 62.5 MHz): 62.7, 78.9 and 51.8 ns at tt, ss
-       and ff. The model takes the preset's voltages and output resistance from the same run, and
+       (at most 128 ns, the search's 8 cycles at 62.5 MHz): 81.3, 100.8 and 65.7 ns at tt, ss
+       and ff (``signoff sim``, 2026-12-22, schematic). The model takes the preset's voltages and output resistance from the same run, and
        the logic bench's edge cases use them. Exists.
    * - R4
      - A band chosen cold at high supply can't reach 1 GHz hot at low supply.

@@ -458,6 +458,8 @@ m=8
 spiceprefix=X
 }
 T {8 units} 2150 380 0 0 0.2 0.2 {}
+T {matches R3} 2240 240 0 0 0.2 0.2 {}
+T {one unit} 1950 380 0 0 0.2 0.2 {}
 N 2080 330 2080 420 {lab=VSS}
 N 2080 420 2120 420 {lab=VSS}
 N 2120 360 2120 500 {lab=VSS}

@@ -25,42 +25,49 @@ extracted netlist (Magic, capacitance only, fingers merged, `make layout`); the 
 their schematics. The loop's bandwidth, margin, lock time and monitor rows come from the
 real-number model around the real logic, with parameters that bench blocks measures at the same
 corner. The jitter is an estimate from the ring's simulated impulse sensitivity and the devices'
-`.noise`. Every figure is from CI's run, `.ci/run` in a clean clone with an empty HOME at 12a73b6
+`.noise`. Every figure is from CI's run, `.ci/run` in a clean clone with an empty HOME at 4f3d5ed
 on 2026-12-22, whose `signoff run` repeats every row at tt, ss and ff. The datasheet gives every
 row with the monitor running and with it gated.
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low: lowest band at 0.45 V | ≤ 500 MHz | 237.2 MHz | 191.2 MHz | 290.8 MHz | blocks |
+| range_low: lowest band at 0.45 V | ≤ 500 MHz | 237.1 MHz | 191.2 MHz | 290.9 MHz | blocks |
 | range_high: highest band at 1.25 V | ≥ 1000 MHz | 1438.0 MHz | 1208.4 MHz | 1720.8 MHz | blocks |
-| band_overlap | ≥ 8 % | 21.8 % | 17.6 % | 26.7 % | blocks |
+| band_overlap | ≥ 8 % | 21.8 % | 17.6 % | 26.8 % | blocks |
 | range_high_drawn (`signoff/vco.toml`, oscillator alone at the bias block's nominal 10 µA) | ≥ 1000 MHz | 1440.3 MHz | 1201.9 MHz | 1727.8 MHz | osc, SIGNOFF PASS |
-| band_drift (the plan's aim, 0.45 / 1.25 V) | ≤ 300 ppm | 32.8 / 16.2 ppm | 113.4 / 77.5 ppm | | drift |
-| bandwidth_low / bandwidth_high | 0.6 to 3.0 MHz | 1.24 / 1.58 MHz | 1.08 / 1.72 MHz | 1.21 / 1.43 MHz | blocks, model |
-| phase_margin | ≥ 50° | 60.7° | 59.2° | 59.2° | blocks, model |
-| lock_time | ≤ 40 µs | 12.9 µs | 12.9 µs | 12.8 µs | blocks, model with the real logic |
+| band_drift (the plan's aim, 0.45 / 1.25 V) | ≤ 300 ppm | 31.8 / 16.8 ppm | 113.7 / 78.0 ppm | | drift |
+| bandwidth_low / bandwidth_high | 0.6 to 3.0 MHz | 1.24 / 1.58 MHz | 1.08 / 1.72 MHz | 1.14 / 1.43 MHz | blocks, model |
+| phase_margin | ≥ 50° | 60.7° | 59.2° | 58.9° | blocks, model |
+| lock_time | ≤ 40 µs | 21.3 µs | 21.4 µs | 21.3 µs | blocks, model with the real logic |
 | monitor_detect | ≤ 2 µs | 0.144 µs | 0.144 µs | 0.144 µs | blocks, model |
 | monitor_quiet_model | 0 | 0 | 0 | 0 | blocks, model |
-| lock: worst phase error, 62.5 / 31.25 MHz | ≤ 150 ps | 38.6 / 20.2 ps | 47.4 / 67.3 ps | 9.8 / 25.2 ps | loop, settling run |
+| lock: worst phase error, 62.5 / 31.25 MHz | ≤ 150 ps | 38.4 / 20.2 ps | 47.5 / 67.6 ps | 9.8 / 26.7 ps | loop, settling run |
 | lock_count, lock_correction, monitor_quiet | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | loop, transistor run |
-| spur at 1 GHz | ≤ −32 dBc | −65.9 dBc | −66.9 dBc | −63.6 dBc | loop, transistor run |
-| power / monitor_power | ≤ 12 / 0.6 mW | 3.89 / 0.085 mW | | | loop, transistor run |
-| model_agreement, 31.25 / 62.5 MHz | ≤ 20 % | 7.5 / 7.7 % | 8.4 / 13.4 % | 7.8 / 7.0 % | loop |
-| static_phase_error | ≤ 150 ps | 29.2 ps | 36.6 ps | 20.0 ps | pfdcp |
-| static_phase_error_mismatch, 8 samples | ≤ 150 ps | 14.6 to 58.8 ps | | | pfdcp |
-| logic_bench, logic_reset | 0 | 0, 0 | | | logic (28 cases) |
+| spur at 1 GHz | ≤ −32 dBc | −65.4 dBc | −67.3 dBc | −66.8 dBc | loop, transistor run |
+| power / monitor_power | ≤ 12 / 0.6 mW | 3.95 / 0.085 mW | | | loop, transistor run |
+| model_agreement, 31.25 / 62.5 MHz | ≤ 20 % | 8.7 / 8.0 % | 7.3 / 13.9 % | 11.0 / 6.2 % | loop |
+| static_phase_error | ≤ 150 ps | 29.4 ps | 36.6 ps | 20.0 ps | pfdcp |
+| static_phase_error_mismatch, 8 samples | ≤ 150 ps | 17.8 to 75.7 ps | | | pfdcp |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic (108 cases) |
 | jitter, 10 kHz to 15 MHz at 1 GHz (stretch ≤ 12 ps) | ≤ 15 ps | 61.5 ps, not met | | | noise, estimate |
-| flow_setup / flow_hold, slow and fast, 5 % derate | ≥ 0 ns | 2.48 / 0.19 ns | | | flow (stock OpenROAD flow, sky130hd) |
+| flow_setup / flow_hold, slow and fast, 5 % derate | ≥ 0 ns | 1.87 / 0.19 ns | | | flow (stock OpenROAD flow, sky130hd) |
 | flow_route | 0 | 0 | | | flow |
 
-That run took 13.8 minutes and 76.2 CPU minutes on 8 cores, of which bench flow took 360 s and
-bench noise 215 s. `signoff/vco.toml` ended SIGNOFF PASS (drc 0 in the kit's KLayout deck and
+The project's own rows hold the plan's aims that the specification leaves implicit. Among them,
+window_taps (bench blocks) holds the preset's window taps vlo and vhi within 20 mV of 0.45 and
+1.25 V over 1.71 to 1.89 V: 5.7, 5.5 and 3.7 mV at tt, ss and ff in the same run.
+
+That run took 12.4 minutes and 72.7 CPU minutes on 8 cores, of which bench flow took 379 s and
+bench noise 237 s. `signoff/vco.toml` ended SIGNOFF PASS (drc 0 in the kit's KLayout deck and
 Magic's rules, LVS match, area 14494 µm², both layout faults caught). `signoff/pll.toml` ended
 SIGNOFF OPEN: every row is met but jitter, which stays open with its three recorded attempts, and
-both of its faults were caught. Every row that CI's earlier runs at 1535980 and 5720ba2 also
-judged gave the same figure to the last digit printed. The same bench gives the same figures with
-the extracted capacitors in either order (the loop's failure notes). Rows not met and parts not
-built are listed with their reasons in `signoff/pending`, which CI prints.
+both of its faults were caught. The bias cell gained the bandgap for the window taps in this run,
+so the seeded samples of the mismatch row draw other values than before. Runs of bench blocks
+and bench loop at every corner by hand on the same commit gave the same figures to the last digit
+printed. The same bench gives the same figures with the extracted capacitors in either order (the
+loop's failure notes). Rows not met and parts not built are listed with their reasons in
+`signoff/pending`, which CI prints. Among them, a seeded mismatch run of the bias cell by hand
+spreads vhi by 49 mV rms, beyond the taps' 20 mV, and stays open with three recorded attempts.
 
 The jitter estimate misses by the noise of the current that starves the ring: the beta
 multiplier's white noise and the flicker of the oscillator's short mirror diodes. A schematic with
