@@ -149,7 +149,7 @@ pump's or filter's own benches.
      - bench noise, ``make noise``
    * - spur at 1 GHz, ≤ −32 dBc
      - −65.4 / −67.3 / −66.8 dBc
-     - −65.6 / −67.7 / −64.3 dBc
+     - −66.3 / −67.7 / −64.8 dBc
      - schematic with the extracted oscillator
      - bench loop: CI running, ``make gated`` gated
    * - static_phase_error, ≤ 150 ps
@@ -169,7 +169,7 @@ pump's or filter's own benches.
      - bench blocks, CI; ``make monitor-sweep``
    * - power at 1 GHz, ≤ 12 mW, tt
      - 3.95 mW
-     - 3.80 mW
+     - 3.86 mW
      - schematic with the extracted oscillator
      - bench loop: CI running, ``make gated`` gated
    * - monitor_power, ≤ 0.6 mW, tt
@@ -199,7 +199,7 @@ pump's or filter's own benches.
      - bench blocks, CI; ``make monitor-sweep``
    * - model_agreement, ≤ 20 %, 31.25 / 62.5 MHz
      - 8.7 / 8.0, 7.3 / 13.9, 11.0 / 6.2 %
-     - 7.8 / 7.7, 8.8 / 13.4, 10.1 / 6.4 %
+     - 6.4 / 8.0, 7.6 / 13.9, 10.1 / 6.8 %
      - model against schematic with the extracted oscillator
      - bench loop: CI running, ``make gated`` gated
    * - logic_bench, logic_reset, ≤ 0
@@ -735,9 +735,11 @@ the step (``step_err_pct``, the worst of the three).
 
 The rows of bench loop are judged at the two reference ends in CI. The same bench at 40 and 50 MHz
 meets every one of them at every corner, model agreement included, with no count, correction or
-monitor error.
+monitor error. The point at ss and 40 MHz first stopped on an operating point that lost vctrl's
+initial value, and the core deck now gives the bias cell's taps a first guess (the loop's failure
+notes). It was run again on that deck, and the other five points before it.
 
-.. list-table:: Bench loop inside the reference range, drawn oscillator extracted (``signoff sim signoff/pll.toml loop --corner C --at fref=F``, 2026-12-22)
+.. list-table:: Bench loop inside the reference range, drawn oscillator extracted (``signoff sim signoff/pll.toml loop --corner C --at fref=F`` at 4f3d5ed, 2026-12-22)
    :header-rows: 1
 
    * - Point
@@ -750,47 +752,47 @@ monitor error.
    * - tt, 50 MHz
      - 3, 0
      - 52.3 ps
-     - −61.2 dBc
-     - 3.64 mW
-     - 7.3 %
-     - 312 s
+     - −61.4 dBc
+     - 3.70 mW
+     - 7.0 %
+     - 334 s
    * - tt, 40 MHz
      - 4, 0
      - 19.3 ps
-     - −62.6 dBc
-     - 3.15 mW
-     - 5.9 %
-     - 290 s
+     - −60.8 dBc
+     - 3.21 mW
+     - 6.7 %
+     - 333 s
    * - ss, 50 MHz
      - 2, 0
      - 79.1 ps
-     - −63.4 dBc
-     - 3.31 mW
-     - 9.1 %
-     - 299 s
+     - −64.6 dBc
+     - 3.36 mW
+     - 9.0 %
+     - 334 s
    * - ss, 40 MHz
      - 3, 0
-     - 51.2 ps
-     - −61.5 dBc
-     - 2.89 mW
-     - 7.8 %
-     - 290 s
+     - 49.2 ps
+     - −61.7 dBc
+     - 2.94 mW
+     - 7.7 %
+     - 346 s
    * - ff, 50 MHz
      - 4, 0
-     - 13.9 ps
-     - −62.6 dBc
-     - 3.95 mW
-     - 7.5 %
-     - 330 s
+     - 14.4 ps
+     - −63.6 dBc
+     - 4.02 mW
+     - 8.2 %
+     - 383 s
    * - ff, 40 MHz
      - 6, 0
      - 22.1 ps
      - −57.1 dBc
-     - 3.58 mW
-     - 8.5 %
-     - 321 s
+     - 3.65 mW
+     - 8.9 %
+     - 373 s
 
-.. list-table:: Bench loop with the monitor gated, drawn oscillator extracted (``make gated``, 2026-12-22)
+.. list-table:: Bench loop with the monitor gated, drawn oscillator extracted (``make gated`` at 4f3d5ed, 2026-12-22)
    :header-rows: 1
 
    * - Point
@@ -801,40 +803,40 @@ monitor error.
      - CPU
    * - tt, 62.5 MHz
      - 0, 0
-     - −65.6 dBc
-     - 3.80 mW
-     - 7.7 % (transistor run 7.1 %)
-     - 375 s
+     - −66.3 dBc
+     - 3.86 mW
+     - 8.0 % (transistor run 7.2 %)
+     - 359 s
    * - tt, 31.25 MHz
      - 0, 0
-     - −57.5 dBc
-     - 2.94 mW
-     - 7.8 %
-     - 309 s
+     - −57.3 dBc
+     - 3.00 mW
+     - 6.4 %
+     - 317 s
    * - ss, 62.5 MHz
      - 0, 0
      - −67.7 dBc
-     - 3.38 mW
-     - 13.4 % (transistor run 10.5 %)
-     - 371 s
+     - 3.42 mW
+     - 13.9 % (transistor run 10.9 %)
+     - 358 s
    * - ss, 31.25 MHz
      - 0, 0
-     - −60.4 dBc
-     - 2.59 mW
-     - 8.8 %
-     - 317 s
+     - −60.8 dBc
+     - 2.64 mW
+     - 7.6 %
+     - 318 s
    * - ff, 62.5 MHz
      - 0, 0
-     - −64.3 dBc
-     - 4.20 mW
-     - 6.4 %
-     - 448 s
+     - −64.8 dBc
+     - 4.27 mW
+     - 6.8 %
+     - 407 s
    * - ff, 31.25 MHz
      - 0, 0
-     - −59.2 dBc
-     - 3.26 mW
+     - −57.4 dBc
+     - 3.33 mW
      - 10.1 %
-     - 378 s
+     - 355 s
 
 With the monitor gated (``make gated``, ``benches/loop_gated.toml``), the transistor run holds
 mon_en low throughout. The band, pump step and settling run are those of the table above, since
@@ -1056,8 +1058,8 @@ too.
      - 2026-12-22, at 1535980, extracted oscillator
    * - ``make gated``
      - Bench loop with the monitor gated at the six points of CI, every figure in the closed-loop
-       section above, 2198 CPU s in all. Passed.
-     - 2026-12-22, extracted oscillator
+       section above, 2114 CPU s in all. Passed.
+     - 2026-12-22, at 4f3d5ed, extracted oscillator
    * - ``make noise``
      - jitter_ps 61.5 at tt against 15 ps, so the target ends with signoff's failure after it has
        drawn the phase-noise plot, 192 CPU s. Failed on the row.

@@ -477,7 +477,9 @@ work has read it yet.
        mismatch is twice the standard PMOS's. A part at 2σ would recount at 1.35 V, the case of N.
      - Lock outside the window or a false cal_fail in some parts
      - None yet. Three attempts (a larger pair and loads, a longer mirror, a degenerated mirror)
-       traded the spread for stability or headroom (the bias failure notes).
+       traded the spread for stability or headroom. A core hung from the amplifier's output
+       gives 5.1 to 5.5 mV rms on a scratch copy, but starts too slowly for the search's first
+       count (the bias failure notes).
      - The mismatch run by hand, recorded in the bias failure notes. No gate. Open
        (``window-taps-matching``).
    * - BG2

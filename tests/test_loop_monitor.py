@@ -50,3 +50,23 @@ def test_the_running_run_raises_mon_en_for_its_cycles_only():
     assert max(levels) == pytest.approx(1.8)
     high = [time_ for time_, level in zip(times, levels) if level > 0.9]
     assert min(high) == pytest.approx(10.1e-9) and max(high) == pytest.approx(170e-9)
+
+
+# Operating point of a loop run
+
+def test_a_run_that_starts_at_its_initial_value_passes():
+    waves = {"v(xcore.xlf.vc1)": [0.8437, 0.8440, 0.8452]}
+    loop.check_start(waves, "the transistor run", "v(xcore.xlf.vc1)", 0.8438)
+
+
+@pytest.mark.parametrize("start", [0.5564, 0.8470, 0.8400])
+def test_a_run_whose_operating_point_moved_the_node_fails(start):
+    with pytest.raises(BenchError, match="transistor run"):
+        loop.check_start({"v(xcore.xlf.vc1)": [start, 0.85]}, "the transistor run", "v(xcore.xlf.vc1)", 0.8437)
+
+
+def test_the_core_deck_gives_the_taps_a_first_guess():
+    setup = SimpleNamespace(vdd=1.71)
+    deck = loop.core_deck(setup, 3, 0, "vref ref_src 0 0", 0.85, 0.85, 0, (0, 0))
+    nodeset = [line for line in deck.split("\n") if line.startswith(".nodeset")]
+    assert nodeset == [".nodeset v(xcore.vlo)=0.45 v(xcore.vmid)=0.85 v(xcore.vhi)=1.25"]

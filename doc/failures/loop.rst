@@ -463,3 +463,21 @@ with an error (2026-12-22). The gated runs now go through ``benches/loop_gated.t
 the same corners, cells, extracted oscillator and solver options but no rows, and the figures are
 read against the specification by hand. A rerun at tt and 62.5 MHz through it gave the same decks
 and figures as the run through ``signoff/pll.toml``.
+
+Transistor run off its expected edges at ss and 40 MHz
+------------------------------------------------------
+
+On the netlists with the bias cell's bandgap, bench loop at ss and 40 MHz stopped with "the
+transistor run's feedback edges missed the expected ones by up to 12092 ps twice" (``signoff sim
+signoff/pll.toml loop --corner ss_125C_1v71 --at fref=40e6``, 2026-12-22). The settling run had
+locked within 49.2 ps, and the point had passed before the bandgap. The bench's waveforms showed
+the transistor run's ring 14 % slow from its first cycle, with vctrl at 0.556 V at the start
+against its .ic of 0.844 V. The run's log showed why: the operating point of the whole top failed
+its gmin and source stepping, and ngspice's transient start then settled every node on its own,
+vctrl included. The bandgap balances at zero current as well as at its working point, which makes
+that operating point harder to find. A rerun of the same deck under signoff's ngspice settings
+reproduced it, and with the taps given their design values as a first guess (.nodeset) source
+stepping completed and vctrl started at 0.8437 V. The core deck now carries that first guess, and
+the settling, dry and transistor runs fail when their start moves C1 from its .ic by more than
+2 mV. The same point then met every row of bench loop, with 7.7 % of model agreement, and tt at
+62.5 MHz moved by under 0.01 ps in its lock window (``signoff sim``, 2026-12-22).

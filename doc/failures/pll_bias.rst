@@ -119,4 +119,13 @@ ss, ff and the crossings and the spread from 20 samples.
      - The degeneration's 0.2 V leaves no headroom over vhi: vhi read up to 359 mV high at the
        corners with pfet_01v8, and 175 to 341 mV high at ss and at ff and 125 °C with lvt.
 
-The next step is a mirror in strong inversion with its own compensation, or a trim of the ladder.
+A fourth form was tried after the three on a scratch copy, and it is the next step. The bandgap
+core hangs from the amplifier's own output by two equal resistors (Q1 of one unit, Q2 of 24 behind
+R1), so the taps no longer depend on a mirror, and the amplifier's offset reaches vhi about seven
+times over. With 2.5 µA in each core branch it spread vhi by 5.5 mV rms (30 samples), kept every
+tap within 7.6 mV at tt, ss, ff and the crossings over 1.71 to 1.89 V, and held 48 to 61° of
+margin, but settled to 5 mV only 0.8 to 1.6 µs after bias_en. Four times the current gave 5.1 mV
+rms, 61 to 79° and 0.6 to 1.1 µs, before its resistors were trimmed for that current. The slowest
+case is ss, −40 °C and 1.71 V, where the amplifier's PMOS pair runs short of headroom. The
+search's first count comes 0.9 µs after bias_en at 62.5 MHz, so this form needs a faster start or
+a longer bias wait in the sequencer before it can be drawn.
