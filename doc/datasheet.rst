@@ -86,7 +86,7 @@ The jitter is an estimate from the ring's simulated impulse sensitivity and the 
 transient.
 
 Unless a table says otherwise, its figures come from CI's final run (``.ci/run`` in a clean clone
-with an empty HOME at 4f3d5ed, 2026-12-22), which ran every bench below through ``signoff run``
+with an empty HOME at 3f4384d, 2026-12-22), which ran every bench below through ``signoff run``
 at each corner and reference. Some tables name earlier runs (CI at 20fa148, 1535980 or 12a73b6,
 and ``make tuning`` of 2026-12-22). Those came before the bias cell gained the bandgap for the
 window taps, which moves only the preset's taps, the bias start and the bias cell's own current,
@@ -148,7 +148,7 @@ pump's or filter's own benches.
      - estimate from impulse sensitivity and ``.noise``
      - bench noise, ``make noise``
    * - spur at 1 GHz, ≤ −32 dBc
-     - −65.4 / −67.3 / −66.8 dBc
+     - −65.4 / −67.3 / −65.8 dBc
      - −66.3 / −67.7 / −64.8 dBc
      - schematic with the extracted oscillator
      - bench loop: CI running, ``make gated`` gated
@@ -178,7 +178,7 @@ pump's or filter's own benches.
      - as above
      - bench loop, CI
    * - lock, ≤ 150 ps, 62.5 / 31.25 MHz
-     - 38.4 / 20.2, 47.5 / 67.6, 9.8 / 26.7 ps
+     - 38.4 / 20.2, 47.5 / 67.9, 9.8 / 26.1 ps
      - the same run (the settling run always stands the monitor as its input loads)
      - schematic with the extracted oscillator, fitted integrator
      - bench loop, CI
@@ -198,7 +198,7 @@ pump's or filter's own benches.
      - model on block benches
      - bench blocks, CI; ``make monitor-sweep``
    * - model_agreement, ≤ 20 %, 31.25 / 62.5 MHz
-     - 8.7 / 8.0, 7.3 / 13.9, 11.0 / 6.2 %
+     - 9.4 / 8.0, 7.5 / 13.9, 11.1 / 6.2 %
      - 6.4 / 8.0, 7.6 / 13.9, 10.1 / 6.8 %
      - model against schematic with the extracted oscillator
      - bench loop: CI running, ``make gated`` gated
@@ -213,7 +213,7 @@ pump's or filter's own benches.
      - stock flow on sky130hd
      - bench flow, ``make flow``
 
-"CI" is CI's clean-clone run at 4f3d5ed (2026-12-22), whose bias cell holds the bandgap for the
+"CI" is CI's clean-clone run at 3f4384d (2026-12-22), whose bias cell holds the bandgap for the
 window taps. Its jitter figure is the one that ``make noise`` gave before the bandgap. ``make gated``
 ran again on the netlists of that run. ``make monitor-sweep`` ran earlier on 2026-12-22, before
 the bandgap, and was not run again.
@@ -605,7 +605,7 @@ model in Icarus. ``model/loop.py`` gives the closed-loop −3 dB bandwidth and p
 the half-period sampling delay, at the band and vctrl that the search reaches at each reference
 end.
 
-.. list-table:: Model on bench blocks' parameters, drawn oscillator extracted (CI's run at 4f3d5ed, 2026-12-22)
+.. list-table:: Model on bench blocks' parameters, drawn oscillator extracted (CI's run at 3f4384d, 2026-12-22)
    :header-rows: 1
 
    * - Figure
@@ -673,7 +673,7 @@ compares the model, started from each run's own state on the loop bench's own pa
 the settling runs and the transistor run on their phase error per reference cycle, as a share of
 the step (``step_err_pct``, the worst of the three).
 
-.. list-table:: Bench loop, drawn oscillator extracted (CI's run at 4f3d5ed, 2026-12-22)
+.. list-table:: Bench loop, drawn oscillator extracted (CI's run at 3f4384d, 2026-12-22)
    :header-rows: 1
 
    * - Point
@@ -696,10 +696,10 @@ the step (``step_err_pct``, the worst of the three).
      - 7, 1
      - 20.2 ps
      - 0, 0, 0
-     - −58.5 dBc
+     - −57.7 dBc
      - 3.04 mW
      - 0.044 mW
-     - 8.7 %
+     - 9.4 %
    * - ss, 62.5 MHz
      - 0, 0
      - 47.5 ps
@@ -710,28 +710,33 @@ the step (``step_err_pct``, the worst of the three).
      - 13.9 % (transistor run 10.4 %)
    * - ss, 31.25 MHz
      - 5, 0
-     - 67.6 ps
+     - 67.9 ps
      - 0, 0, 0
-     - −60.8 dBc
+     - −61.2 dBc
      - 2.68 mW
      - 0.041 mW
-     - 7.3 %
+     - 7.5 %
    * - ff, 62.5 MHz
      - 2, 0
      - 9.8 ps
      - 0, 0, 0
-     - −66.8 dBc
+     - −65.8 dBc
      - 4.36 mW
      - 0.091 mW
      - 6.2 %
    * - ff, 31.25 MHz
      - 9, 1
-     - 26.7 ps
+     - 26.1 ps
      - 0, 0, 0
-     - −59.5 dBc
+     - −55.4 dBc
      - 3.37 mW
-     - 0.047 mW
-     - 11.0 %
+     - 0.049 mW
+     - 11.1 %
+
+The core deck gained a first guess for the bias taps at its operating point after CI's run at
+4f3d5ed, which gave the same figures at ss and 62.5 MHz, the others within 0.6 ps of lock window
+and 0.7 % of model agreement, and the spur at ff and 31.25 MHz at −59.5 dBc. The ten cycles of the
+transistor run start from the settling run's state, which the first guess moved slightly.
 
 The rows of bench loop are judged at the two reference ends in CI. The same bench at 40 and 50 MHz
 meets every one of them at every corner, model agreement included, with no count, correction or
@@ -739,7 +744,7 @@ monitor error. The point at ss and 40 MHz first stopped on an operating point th
 initial value, and the core deck now gives the bias cell's taps a first guess (the loop's failure
 notes). It was run again on that deck, and the other five points before it.
 
-.. list-table:: Bench loop inside the reference range, drawn oscillator extracted (``signoff sim signoff/pll.toml loop --corner C --at fref=F`` at 4f3d5ed, 2026-12-22)
+.. list-table:: Bench loop inside the reference range, drawn oscillator extracted (``signoff sim signoff/pll.toml loop --corner C --at fref=F`` at 4f3d5ed, and at ss and 40 MHz with the first guess of 3f4384d, 2026-12-22)
    :header-rows: 1
 
    * - Point

@@ -25,7 +25,7 @@ extracted netlist (Magic, capacitance only, fingers merged, `make layout`); the 
 their schematics. The loop's bandwidth, margin, lock time and monitor rows come from the
 real-number model around the real logic, with parameters that bench blocks measures at the same
 corner. The jitter is an estimate from the ring's simulated impulse sensitivity and the devices'
-`.noise`. Every figure is from CI's run, `.ci/run` in a clean clone with an empty HOME at 4f3d5ed
+`.noise`. Every figure is from CI's run, `.ci/run` in a clean clone with an empty HOME at 3f4384d
 on 2026-12-22, whose `signoff run` repeats every row at tt, ss and ff. The datasheet gives every
 row with the monitor running and with it gated.
 
@@ -41,11 +41,11 @@ row with the monitor running and with it gated.
 | lock_time | ≤ 40 µs | 21.3 µs | 21.4 µs | 21.3 µs | blocks, model with the real logic |
 | monitor_detect | ≤ 2 µs | 0.144 µs | 0.144 µs | 0.144 µs | blocks, model |
 | monitor_quiet_model | 0 | 0 | 0 | 0 | blocks, model |
-| lock: worst phase error, 62.5 / 31.25 MHz | ≤ 150 ps | 38.4 / 20.2 ps | 47.5 / 67.6 ps | 9.8 / 26.7 ps | loop, settling run |
+| lock: worst phase error, 62.5 / 31.25 MHz | ≤ 150 ps | 38.4 / 20.2 ps | 47.5 / 67.9 ps | 9.8 / 26.1 ps | loop, settling run |
 | lock_count, lock_correction, monitor_quiet | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | loop, transistor run |
-| spur at 1 GHz | ≤ −32 dBc | −65.4 dBc | −67.3 dBc | −66.8 dBc | loop, transistor run |
+| spur at 1 GHz | ≤ −32 dBc | −65.4 dBc | −67.3 dBc | −65.8 dBc | loop, transistor run |
 | power / monitor_power | ≤ 12 / 0.6 mW | 3.95 / 0.085 mW | | | loop, transistor run |
-| model_agreement, 31.25 / 62.5 MHz | ≤ 20 % | 8.7 / 8.0 % | 7.3 / 13.9 % | 11.0 / 6.2 % | loop |
+| model_agreement, 31.25 / 62.5 MHz | ≤ 20 % | 9.4 / 8.0 % | 7.5 / 13.9 % | 11.1 / 6.2 % | loop |
 | static_phase_error | ≤ 150 ps | 29.4 ps | 36.6 ps | 20.0 ps | pfdcp |
 | static_phase_error_mismatch, 8 samples | ≤ 150 ps | 17.8 to 75.7 ps | | | pfdcp |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic (108 cases) |
@@ -57,17 +57,20 @@ The project's own rows hold the plan's aims that the specification leaves implic
 window_taps (bench blocks) holds the preset's window taps vlo and vhi within 20 mV of 0.45 and
 1.25 V over 1.71 to 1.89 V: 5.7, 5.5 and 3.7 mV at tt, ss and ff in the same run.
 
-That run took 12.4 minutes and 72.7 CPU minutes on 8 cores, of which bench flow took 379 s and
-bench noise 237 s. `signoff/vco.toml` ended SIGNOFF PASS (drc 0 in the kit's KLayout deck and
+That run took 12.4 minutes and 71.4 CPU minutes on 8 cores, of which bench flow took 370 s and
+bench noise 211 s. `signoff/vco.toml` ended SIGNOFF PASS (drc 0 in the kit's KLayout deck and
 Magic's rules, LVS match, area 14494 µm², both layout faults caught). `signoff/pll.toml` ended
 SIGNOFF OPEN: every row is met but jitter, which stays open with its three recorded attempts, and
-both of its faults were caught. The bias cell gained the bandgap for the window taps in this run,
-so the seeded samples of the mismatch row draw other values than before. Runs of bench blocks
-and bench loop at every corner by hand on the same commit gave the same figures to the last digit
-printed. The same bench gives the same figures with the extracted capacitors in either order (the
-loop's failure notes). Rows not met and parts not built are listed with their reasons in
+both of its faults were caught. The bias cell gained the bandgap for the window taps in this work,
+so the seeded samples of the mismatch row draw other values than before. CI's run at 4f3d5ed,
+before the loop bench gave the taps a first guess at its operating point, gave bench blocks' figures
+to the last digit printed, the same bench loop at ss and 62.5 MHz, and the other five loop points
+within 0.6 ps of lock window and 0.7 % of model agreement. The spur at ff and 31.25 MHz moved from
+−59.5 to −55.4 dBc between the two, against the limit of −32 dBc, because the transistor run's ten
+cycles start from the settling run's state. The same bench gives the same figures with the
+extracted capacitors in either order (the loop's failure notes). Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, which CI prints. Among them, a seeded mismatch run of the bias cell by hand
-spreads vhi by 49 mV rms, beyond the taps' 20 mV, and stays open with three recorded attempts.
+spreads vhi by 49 mV rms, beyond the taps' 20 mV, and stays open with its recorded attempts.
 
 The jitter estimate misses by the noise of the current that starves the ring: the beta
 multiplier's white noise and the flicker of the oscillator's short mirror diodes. A schematic with
