@@ -330,7 +330,7 @@ and the plan revised after it was read again by working cases through the change
      - Bench blocks range rows and bench osc. With the holds, code 0 reaches 1450.6 MHz at 1.25 V at ss, and 1380.9 MHz with the hold resistors, switches and follower taken out (the oscillator sweep run by hand, 2026-12-21, schematic). Drawn, the oscillator with its holds meets ``range_high_drawn`` with 1208.7 MHz at ss (extracted, 2026-12-21). The held plates still settle: bench drift reads at most 29.5 ppm at tt and 113.4 ppm at ss on the extracted oscillator (row ``band_drift``, 300 ppm). Closed.
 
 Review of the calibrated loop and the drawn oscillator
------------------------------------------------------
+------------------------------------------------------
 
 The logic, the model and the drawn oscillator were read and run in scratch copies (logic-bench
 cases around the model, DC points and ring transients of the oscillator at both temperature ends
