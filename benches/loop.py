@@ -36,9 +36,8 @@ DRIFT_STEP_MAX = 61e-12
 DRIFT_TIMES_NS = [0, 2, 5, 10, 15, 20, 30, 40, 60, 80, 100, 130, 160, 200, 250, 300, 400, 600, 800, 1000, 1300,
                   1600, 2000]
 CURVE_OFFSETS = [-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
-# a run whose operating point moved vctrl or C1 from its .ic by more than this is refused
+# a run whose operating point moved C1 from its .ic by more than this is refused
 START_TOLERANCE = 2e-3
-RUN_NAMES = {"transistor": "the transistor run", "transistor_again": "the repeated transistor run"}
 # code before the band change: the bits that change were on before, or off before
 PLATE_STATES = {"bits_on_before": 15, "bits_off_before": 0}
 
@@ -389,7 +388,7 @@ def check_start(waves, name, node, expected):
     """Fail a run whose operating point did not hold a node at its .ic value."""
     start = float(waves[node][0])
     if abs(start - expected) > START_TOLERANCE:
-        raise BenchError(f"{name} started with {node} at {start:.4f} V, not at its initial {expected:.4f} V")
+        raise BenchError(f"the {name} run started with {node} at {start:.4f} V, not at its initial {expected:.4f} V")
 
 
 def settling_run(setup, fref, fit, label, receiver):
@@ -406,7 +405,7 @@ def settling_run(setup, fref, fit, label, receiver):
     name = f"settling_{label}"
     waves = simulate(setup, name, body, ["v(ref_clk)", "v(xcore.fb)", "v(xcore.vctrl)", "v(xcore.xlf.vc1)"],
                      stop=stop, step=period / SETTLE_STEPS, core=True, ahead=ahead)
-    check_start(waves, "the settling run", "v(xcore.xlf.vc1)", state["lock_vctrl"])
+    check_start(waves, name, "v(xcore.xlf.vc1)", state["lock_vctrl"])
     t = waves["time"]
 
     ref = measure.crossings(t, waves["v(ref_clk)"], vdd / 2, "rise")
@@ -510,7 +509,7 @@ def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
     waves = simulate(setup, "transistor_dry", body, ["v(xcore.fb)", "v(xcore.ck)", "v(xcore.xlf.vc1)"],
                      stop=ready + 3.1 * whole + 2e-9, step=step, core=True,
                      ahead=MONITOR_LOADS + "\n" + plain_oscillator(setup))
-    check_start(waves, "the dry run", "v(xcore.xlf.vc1)", settled["vc1"])
+    check_start(waves, "transistor_dry", "v(xcore.xlf.vc1)", settled["vc1"])
     t = waves["time"]
     fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
     first = first_regular_edge(fb, whole, ready)
@@ -547,7 +546,7 @@ def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
         body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift, 0, monitor,
                          extra_ic=plate_ic)
         waves = simulate(setup, name, body, signals, stop=stop, step=step, core=True, ahead=plain_oscillator(setup))
-        check_start(waves, RUN_NAMES[name], "v(xcore.xlf.vc1)", settled["vc1"] + shift)
+        check_start(waves, name, "v(xcore.xlf.vc1)", settled["vc1"] + shift)
         t = waves["time"]
 
         # The divider may count the ring's first short pulse in one run and not in the other (ff,

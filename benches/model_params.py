@@ -392,22 +392,21 @@ def bias_start(setup):
 def window_taps(setup):
     """vlo, vmid and vhi at each supply of TAP_SUPPLIES, loaded by the pump as in pll_core, as
     {supply: (vlo, vmid, vhi)}."""
+    levels = {"bias_en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "icp0": 0, "icp1": 0, "cp_en": 0,
+              "preset": 1, "preset_lo": 0, "preset_hi": 0}
     body = "\n".join([
         supplies(TAP_SUPPLIES[0]),
-        *(logic(name, level, TAP_SUPPLIES[0]) for name, level in (
-            ("bias_en", 1), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("icp0", 0), ("icp1", 0), ("cp_en", 0),
-            ("preset", 1), ("preset_lo", 0), ("preset_hi", 0))),
+        *(logic(name, level, TAP_SUPPLIES[0]) for name, level in levels.items()),
         "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
         "rvco ibias_vco VDDA 60k",
         "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp",
         "xlf vctrl VSS pll_lf",
     ])
-    # the logic levels follow the supply, so that no input sits above or below it
-    levels = [name for name, level in (("bias_en", 1), ("upb", 1), ("dnb", 1), ("preset", 1)) if level]
+    # the high inputs follow the supply, so that none sits above it
     control = []
     for index, vdd in enumerate(TAP_SUPPLIES):
         control += [f"alter vsupa dc={vdd}", f"alter vsupd dc={vdd}"]
-        control += [f"alter v{name}_src dc={vdd}" for name in levels]
+        control += [f"alter v{name}_src dc={vdd}" for name, level in levels.items() if level]
         control += ["op", f"echo point {index}", "print v(vlo) v(vmid) v(vhi)"]
     text = run_control(setup, "window_taps", body, control)
     points = pump.read_points(text, len(TAP_SUPPLIES), ["v(vlo)", "v(vmid)", "v(vhi)"])

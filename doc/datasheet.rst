@@ -398,7 +398,7 @@ vmid, vlo and vhi come from a separate bandgap current, VEB/R3 + VT ln 8/R2, whi
 holds on two vertical PNPs of one and eight units and a mirror drives into a ladder of the same
 resistor material. The taps are therefore set by resistor ratios, VEB and VT, and not by the
 supply. The bandgap and its ladder draw about 36 µA at tt, and the whole cell about 78 µA with both
-bias outputs loaded (DC runs of the cell's netlist by hand, 2026-12-22).
+bias outputs loaded (DC runs of the cell's schematic netlist by hand, 2026-12-22).
 
 .. list-table:: Window taps, schematic (bench blocks, ``signoff sim`` at each corner, 2026-12-22)
    :header-rows: 1
@@ -426,7 +426,7 @@ bias outputs loaded (DC runs of the cell's netlist by hand, 2026-12-22).
 
 A DC sweep of the cell's netlist by hand at the crossings (ss at −40 °C, ff at 125 °C, and sf and
 fs at 27 °C) kept every tap within 6.6 mV over the same supplies. The taps are not trimmed, and
-the corner runs hold no mismatch. A seeded mismatch run of the cell's netlist by hand (tt, 24
+the corner runs hold no mismatch. A seeded mismatch run of the cell's schematic netlist by hand (tt, 24
 samples) spread vhi by 49 mV rms, mostly from the mirror, which runs in weak inversion, and from
 the lvt input pair. That is beyond the 20 mV that the recount's margin assumes, and it is open
 (the bias failure notes).
@@ -646,8 +646,9 @@ end.
      - 65.7 ns
 
 At ff the search at 31.25 MHz now keeps band 9 at 0.78 V, where it kept band 10 at 0.90 V while
-vmid was a fraction of the 1.89 V supply. The lock time rose from 12.9 µs with the logic's long
-lock window (the logic's failure notes).
+vmid was a fraction of the 1.89 V supply (``make tuning``'s run of 2026-12-22, model). The lock time
+rose from 12.9 µs in that run to 21.3 µs with the logic's long lock window (the logic's failure
+notes).
 
 The model reads each band's gain from a parabola through its three tuning points. At tt, band 1
 and 0.83 V that gives 479 MHz/V (bench blocks, ``make tuning``'s run, extracted), where bench

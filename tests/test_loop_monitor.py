@@ -56,13 +56,13 @@ def test_the_running_run_raises_mon_en_for_its_cycles_only():
 
 def test_a_run_that_starts_at_its_initial_value_passes():
     waves = {"v(xcore.xlf.vc1)": [0.8437, 0.8440, 0.8452]}
-    loop.check_start(waves, "the transistor run", "v(xcore.xlf.vc1)", 0.8438)
+    loop.check_start(waves, "transistor", "v(xcore.xlf.vc1)", 0.8438)
 
 
 @pytest.mark.parametrize("start", [0.5564, 0.8470, 0.8400])
 def test_a_run_whose_operating_point_moved_the_node_fails(start):
     with pytest.raises(BenchError, match="transistor run"):
-        loop.check_start({"v(xcore.xlf.vc1)": [start, 0.85]}, "the transistor run", "v(xcore.xlf.vc1)", 0.8437)
+        loop.check_start({"v(xcore.xlf.vc1)": [start, 0.85]}, "transistor", "v(xcore.xlf.vc1)", 0.8437)
 
 
 def test_the_core_deck_gives_the_taps_a_first_guess():

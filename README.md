@@ -55,21 +55,19 @@ row with the monitor running and with it gated.
 
 The project's own rows hold the plan's aims that the specification leaves implicit. Among them,
 window_taps (bench blocks) holds the preset's window taps vlo and vhi within 20 mV of 0.45 and
-1.25 V over 1.71 to 1.89 V: 5.7, 5.5 and 3.7 mV at tt, ss and ff in the same run.
+1.25 V over 1.71 to 1.89 V: 5.7, 5.5 and 3.7 mV at tt, ss and ff in the same run, on the bias
+cell's schematic.
 
 That run took 12.4 minutes and 71.4 CPU minutes on 8 cores, of which bench flow took 370 s and
 bench noise 211 s. `signoff/vco.toml` ended SIGNOFF PASS (drc 0 in the kit's KLayout deck and
 Magic's rules, LVS match, area 14494 µm², both layout faults caught). `signoff/pll.toml` ended
 SIGNOFF OPEN: every row is met but jitter, which stays open with its three recorded attempts, and
-both of its faults were caught. The bias cell gained the bandgap for the window taps in this work,
-so the seeded samples of the mismatch row draw other values than before. CI's run at 4f3d5ed,
-before the loop bench gave the taps a first guess at its operating point, gave bench blocks' figures
-to the last digit printed, the same bench loop at ss and 62.5 MHz, and the other five loop points
-within 0.6 ps of lock window and 0.7 % of model agreement. The spur at ff and 31.25 MHz moved from
-−59.5 to −55.4 dBc between the two, against the limit of −32 dBc, because the transistor run's ten
-cycles start from the settling run's state. The same bench gives the same figures with the
-extracted capacitors in either order (the loop's failure notes). Rows not met and parts not built are listed with their reasons in
-`signoff/pending`, which CI prints. Among them, a seeded mismatch run of the bias cell by hand
+both of its faults were caught. The bias cell gained the bandgap for the window taps before this run,
+so the seeded samples of the mismatch row draw other values than before. How the loop's figures
+moved against CI's run at 4f3d5ed, before the loop bench gave the taps a first guess at its
+operating point, is in the datasheet's closed-loop section. The same bench gives the same figures
+with the extracted capacitors in either order (the loop's failure notes). Rows not met and parts not built are listed with their reasons in
+`signoff/pending`, which CI prints. Among them, a seeded mismatch run of the bias cell's schematic by hand
 spreads vhi by 49 mV rms, beyond the taps' 20 mV, and stays open with its recorded attempts.
 
 The jitter estimate misses by the noise of the current that starves the ring: the beta
