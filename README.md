@@ -65,7 +65,8 @@ SIGNOFF OPEN: every row is met but jitter, which stays open with its three recor
 both of its faults were caught. The bias cell gained the bandgap for the window taps before this run,
 so the seeded samples of the mismatch row draw other values than before. How the loop's figures
 moved against CI's run at 4f3d5ed, before the loop bench gave the taps a first guess at its
-operating point, is in the datasheet's closed-loop section. The same bench gives the same figures
+operating point, is in the datasheet's closed-loop section. CI's run at 75ecb38, after a refactor of two benches' code,
+gave every figure of 3f4384d again to the last digit printed. The same bench gives the same figures
 with the extracted capacitors in either order (the loop's failure notes). Rows not met and parts not built are listed with their reasons in
 `signoff/pending`, which CI prints. Among them, a seeded mismatch run of the bias cell's schematic by hand
 spreads vhi by 49 mV rms, beyond the taps' 20 mV, and stays open with its recorded attempts.
