@@ -156,9 +156,10 @@ def ring_deck(setup, schedule):
           for bit in range(4)),
         logic("bias_en", 1, vdd),
         ring_enable(vdd),
+        logic("cp_en", 0, vdd),
         "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
         "rcp ibias_cp VDDA 60k",
-        "xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco",
+        "xvco vctrl band0 band1 band2 band3 vco_en cp_en ibias_vco ck VDDA VSS pll_vco",
         # The divider and buffer stand as the gates that ck drives, since the divider would triple
         # the cost of the 2 us runs. The transistor run measures what that leaves of the frequency.
         "xckin ck VDDD VSS ck_input",

@@ -363,7 +363,7 @@ def bias_start(setup):
         *(logic(f"band{bit}", 0, vdd) for bit in range(4)),
         "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp",
         "xlf vctrl VSS pll_lf",
-        "xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco",
+        "xvco vctrl band0 band1 band2 band3 vco_en cp_en ibias_vco ck VDDA VSS pll_vco",
         "cw_ibcp ibias_cp VSS 8f",
         "cw_ibvco ibias_vco VSS 8f",
         "cw_vmid vmid VSS 8f",

@@ -134,7 +134,9 @@ def ring(name, vdd, ibias_node=None):
             f"xbias_{name} bias_en ibias_cp_{name} ibias_{name} vmid_{name} vlo_{name} vhi_{name} {supply} VSS pll_bias",
             # the pump's bias input stands as a resistor, as in the other ring decks
             f"rcp_{name} ibias_cp_{name} {supply} 60k",
-            f"x{name} vctrl band0 band1 band2 band3 vco_en {ibias} ck_{name} {supply} VSS "
+            # the floor filter in, as in lock
+            f"vcp_en_{name} cp_en_{name} 0 {vdd}",
+            f"x{name} vctrl band0 band1 band2 band3 vco_en cp_en_{name} {ibias} ck_{name} {supply} VSS "
             f"r1_{name} r2_{name} r3_{name} pb_{name} nb_{name} {PROBE}",
             f"xckin_{name} ck_{name} {supply} VSS ck_input",
             f"cw_ck_{name} ck_{name} VSS 8f"]

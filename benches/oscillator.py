@@ -161,8 +161,10 @@ def ring_deck(setup, vctrl, codes, load, bias="block"):
         *(f"vband{bit} band{bit}_src 0 {pwl([(t, vdd * (code >> bit & 1)) for t, code in codes])}\n"
           f"rband{bit} band{bit}_src band{bit} 100" for bit in range(4)),
         ring_enable(vdd),
+        # the floor filter bypassed, as through the band search
+        logic("cp_en", 0, vdd),
         *source,
-        "xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco",
+        "xvco vctrl band0 band1 band2 band3 vco_en cp_en ibias_vco ck VDDA VSS pll_vco",
         "cw_ck ck VSS 6f",
     ]
     if load == "divider":

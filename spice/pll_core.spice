@@ -15,7 +15,7 @@ xlf vctrl VSS pll_lf
 xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias
 
 * oscillator, divider, output
-xvco vctrl band0 band1 band2 band3 vco_en ibias_vco ck VDDA VSS pll_vco
+xvco vctrl band0 band1 band2 band3 vco_en cp_en ibias_vco ck VDDA VSS pll_vco
 xdiv ck q0 q1 q2 q3 fb div_clk VDDD VSS pll_div
 xobuf ck clk_out VDDD VSS pll_obuf
 

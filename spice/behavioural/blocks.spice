@@ -34,7 +34,7 @@ c1 vc1 VSS 80p
 c2 vctrl VSS 4p
 .ends
 
-.subckt pll_vco vctrl band0 band1 band2 band3 vco_en ibias ck VDDA VSS
+.subckt pll_vco vctrl band0 band1 band2 band3 vco_en cp_en ibias ck VDDA VSS
 * Quadrature sine oscillator with amplitude control; about 0.4 f per volt
 bcode code VSS v = 0.5*(15 + tanh(20*(v(band0,VSS)-0.9)) + 2*tanh(20*(v(band1,VSS)-0.9))
 + + 4*tanh(20*(v(band2,VSS)-0.9)) + 8*tanh(20*(v(band3,VSS)-0.9)))

@@ -1,7 +1,7 @@
 * Phase integrator in place of the oscillator and divider, for the settling run of bench loop
 * Its ck carries the oscillator's time advance in ns. Bench loop sets the fit_ parameters from its ring runs.
 
-.subckt pll_vco vctrl band0 band1 band2 band3 vco_en ibias ck VDDA VSS
+.subckt pll_vco vctrl band0 band1 band2 band3 vco_en cp_en ibias ck VDDA VSS
 * V-to-I branch as drawn in pll_vco, so that vctrl keeps its gate load
 xmpd pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=11 nf=5 ad='int((nf+1)/2) * W/nf * 0.29'
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
