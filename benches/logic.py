@@ -44,6 +44,12 @@ SEARCH_COUNTS = (1, 2, 3, 4)
 # window at 31.25 MHz on the typical parameter file
 GATED_LATE_US = 6.9
 JITTER_PS = 15.0
+# A fault that never locks is watched this long through its reruns, within a longer case bound
+NEVER_LOCK_US = 300.0
+NEVER_LOCK_ERROR = 0.01
+NEVER_LOCK_LIMIT_US = 700.0
+# The long window passes 256 +- 1, so a clock more than two counts in 256 off can't lock
+NEVER_LOCK_MISS = 2 / 256
 JITTER_SEED = 20261221
 # A forced band must lock this far inside the window, clear of the loop's overshoot. At 62.5 MHz
 # the neighbours of the band found lock within 0.1 V of the window's ends at tt, so the override
@@ -51,14 +57,13 @@ JITTER_SEED = 20261221
 INNER_MARGIN = 0.15
 
 # These cases push the loop out of its window on purpose. The lock detector lets lock stand for
-# two windows, or until the watchdog runs out, so the model's window assertion can fire before lock
-# falls and is not a miss there. Every other assertion is.
+# up to two windows, so the model's window assertion can fire before lock falls and is not a miss
+# there. Every other assertion is, in a stopped reference's cases too, since the watchdog drops lock
+# within a few divided cycles.
 IN_LOCK_OUTSIDE_WINDOW = "outside the control window in lock"
 EXPECTED_ASSERTIONS = {
     "lol_step_auto": IN_LOCK_OUTSIDE_WINDOW,
     "lol_step_manual": IN_LOCK_OUTSIDE_WINDOW,
-    "ref_stop_62m5": IN_LOCK_OUTSIDE_WINDOW,
-    "ref_stop_31m25": IN_LOCK_OUTSIDE_WINDOW,
     "div_dead_62m5": IN_LOCK_OUTSIDE_WINDOW,
     "div_dead_31m25": IN_LOCK_OUTSIDE_WINDOW,
 }
@@ -212,6 +217,18 @@ def no_lock_reference(values):
     return min(inside, key=lambda fref: abs(fref - 40e6))
 
 
+def check_never_locks(values, fref, error):
+    """Raise unless every band, with vctrl at vmid and the oscillator moved by error, misses the
+    target by more than NEVER_LOCK_MISS. A search that recounts leaves vctrl at a tap where the band
+    lies beyond the target by the recount's spare count, so vmid is the only place it could lock."""
+    target = N * fref
+    for band in range(model_params.BANDS):
+        miss = values[f"osc_band{band}_hz_1"] * (1 + error) / target - 1
+        if abs(miss) <= NEVER_LOCK_MISS:
+            raise LogicBenchError(f"band {band} with a {100 * error:+g} % error is {100 * miss:+.2f} % from "
+                                  f"{target / 1e6:.2f} MHz at vmid and could lock, so the never-lock case can't run")
+
+
 def lowest_band(mask):
     if not mask:
         raise LogicBenchError("no band to force")
@@ -236,6 +253,9 @@ def cases(values):
     stepped = {"fref_step": 62.5e6, "reach_step": reach(values, N * 62.5e6),
                "rails_step": reach_at_rails(values, N * 62.5e6)}
     fast, slow = N * 62.5e6, N * 31.25e6
+    never = {"auto": 1, "quiet_us": NEVER_LOCK_US, "limit_us": NEVER_LOCK_LIMIT_US}
+    for fref in (31.25e6, 62.5e6):
+        check_never_locks(values, fref, NEVER_LOCK_ERROR)
     listed = [
         case("lock_31m25", "lock", 31.25e6),
         case("lock_45m", "lock", 45e6),
@@ -260,6 +280,10 @@ def cases(values):
         case("lol_error_manual", "lol_error", 62.5e6, auto=0),
         case("ref_stop_62m5", "ref_stop", 62.5e6),
         case("ref_stop_31m25", "ref_stop", 31.25e6, auto=1),
+        case("ref_stop_62m5_0u5", "ref_stop", 62.5e6, stop_us=0.5),
+        case("ref_stop_62m5_2u", "ref_stop", 62.5e6, auto=1, stop_us=2.0),
+        case("ref_stop_31m25_0u5", "ref_stop", 31.25e6, auto=1, stop_us=0.5),
+        case("ref_stop_31m25_2u", "ref_stop", 31.25e6, stop_us=2.0),
         case("div_dead_62m5", "div_dead", 62.5e6, side="early"),
         case("div_dead_31m25", "div_dead", 31.25e6, side="late"),
         case("div_dead_start", "div_dead", 62.5e6, side="start"),
@@ -283,6 +307,9 @@ def cases(values):
         case("gated_62m5_fast_1pct", "gated", 62.5e6, sign=1, error=0.01),
         case("no_lock_manual", "no_lock", no_lock_reference(values), auto=0),
         case("no_lock_auto", "no_lock", no_lock_reference(values), auto=1),
+        case("never_lock_error_31m25", "never_lock", 31.25e6, side="error", sign=1, error=NEVER_LOCK_ERROR, **never),
+        case("never_lock_error_62m5", "never_lock", 62.5e6, side="error", sign=1, error=NEVER_LOCK_ERROR, **never),
+        case("never_lock_pump", "never_lock", no_lock_reference(values), side="pump", **never),
         case("fail_return_high", "fail_return", RANGE_HIGH_HZ, fref_step=62.5e6, reach_step=reach(values, N * 62.5e6)),
         case("fail_return_low", "fail_return", RANGE_LOW_HZ, fref_step=31.25e6, reach_step=reach(values, N * 31.25e6)),
         case("quiet_62m5", "quiet", 62.5e6, jitter_ps=JITTER_PS, jitter_seed=JITTER_SEED),

@@ -527,3 +527,35 @@ Review of the jitter estimate
        lock point that the search reaches.
      - Both figures are inside the bandwidth row's 0.6 to 3.0 MHz. Not fixed. Open
        (``model-gain``).
+   * - AF
+     - The reference stops for 2 µs in lock at 31.25 MHz. vctrl falls to 0 V and the ring slows, so
+       only 53 divided cycles pass, under the watchdog's 64. Lock and mon_en stay high through the
+       stop, and for 3.7 µs after the reference returns.
+     - Lock on a lost reference
+     - The watchdog counts 4 divided cycles once the pump is enabled (cp_en, synchronised to
+       div_clk), and 64 in the search.
+     - Bench logic's cases ``ref_stop_*``: stops of 0.5, 2 and 5 µs in lock at 31.25 and
+       62.5 MHz. Lock and mon_en fall and lol rises 8 divided cycles after the last reference
+       edge in each (``signoff sim`` of bench logic, 2026-12-22). Exists, and passes.
+   * - AG
+     - With auto restart on, a fault that never locks (a held 1 % error with the monitor gated, or
+       the pump held) kept lock, lol and cal_fail all low 99.8 % of the time, because each rerun
+       cleared lol. STATUS read TRACK between the reruns.
+     - Stuck without a flag
+     - lol stays high from its first rise until lock rises again, a start-up is written to CTRL, or
+       STATUS is written. A rerun clears only the detector's own flag, which holds lock low.
+     - Bench logic's cases ``never_lock_*``: 300 µs of reruns with lol high at every reference
+       edge, then a write to STATUS clears it and the next lock does too (2026-12-22). Exists, and
+       passes.
+   * - AH
+     - Bench logic passed all 108 cases with the divided-clock toggle back on every div_clk edge
+       (finding V), which dropped lock 72 and 76 reference cycles after it rose. The quiet cases
+       counted lock's falls only after the settling wait, the toggle check read a counter that
+       saturates below its limit, and a step check sat inside ``if (lock)``.
+     - Bench blind to a false loss of lock
+     - Every case that holds lock counts the reference edges with lock low or lol high from the
+       rise of lock, the toggle's runs are measured in the bench, and no check is left that cannot
+       fail.
+     - The fault ``ctrl_toggle_every_edge`` of ``signoff/pll.toml``, caught by row
+       ``logic_bench`` with 6 missed checks in the quiet cases (``signoff run`` of the faults,
+       2026-12-22). Exists.

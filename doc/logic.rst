@@ -214,12 +214,15 @@ If no lock has come 1250 reference cycles after the sequencer entered TRACK, lol
 enable. The timeout catches a search that ended on a wrong band, for example because the
 reference changed during the search, and a loop whose pump never moves vctrl.
 
-``lol`` is held. Once set, it stays high and holds lock low until a start-up begins (IDLE or BIAS)
-or STATUS is written. After the write, lock has to be earned again by four short windows and a
-long one, and the lock timeout starts again. With auto restart the start-up follows lol at once,
-so lol is high for only a few cycles and RETRIES counts the rerun. This keeps lock and lol from
-ever being high together, and a clock near the limits of the tests can't make lock rise and fall
-over and over.
+A loss sets two held flags. The detector's own flag holds lock low until a start-up begins (IDLE
+or BIAS) or STATUS is written. After that, lock has to be earned again by four short windows and a
+long one, and the lock timeout starts again, so a clock near the limits of the tests can't make
+lock rise and fall over and over. The other flag is the ``lol`` output. It stays high until lock
+rises again, a start-up is written to CTRL (a restart, or enable set again), or STATUS is written.
+A rerun by auto restart clears only the detector's flag. With a fault that never locks, lol
+therefore stays high through every rerun, and STATUS shows lol in TRACK between them. lol falls
+on the edge where lock rises, so the two are never high together. A search that ends in FAIL
+after a loss shows both lol and ``cal_fail``.
 
 ``mon_en`` rises 128 reference cycles after lock (2.0 µs at 62.5 MHz, 4.1 µs at 31.25 MHz) when
 the monitor is enabled in CTRL. The counts tell us only that the frequency is right, and with a
@@ -255,18 +258,29 @@ Reference watchdog
 
 A stopped reference also stops this logic, so the watchdog runs on ``div_clk``. It samples a 4-bit
 Gray count of reference cycles and raises ``ref_lost`` when the sampled word has not moved for 64
-divided cycles (1 µs in lock at 62.5 MHz). A single toggle would be simpler, but it would stand
-still whenever ``div_clk`` runs at exactly half the reference, which the search can produce. The
-Gray word stands still only when ``div_clk`` runs at exactly a sixteenth of the reference or a
-fraction of that, which is far below any band.
+divided cycles, or for 4 once the pump is enabled. ``cp_en`` reaches the divided-clock side
+through a two-flop synchroniser. A single toggle would be simpler, but it would stand still
+whenever ``div_clk`` runs at exactly half the reference, which the search can produce. The Gray
+word stands still only when ``div_clk`` runs at exactly a sixteenth of the reference or a fraction
+of that, which is far below any band.
+
+The short count is needed because the loop keeps running without a reference. The pump then sees
+only divided edges, pulls vctrl to 0 V, and the ring slows down. At 31.25 MHz only 53 divided
+cycles pass in a stop of 2 µs, so a count of 64 would let lock stand through the stop and for
+3.7 µs after it (bench logic's case ``ref_stop_31m25_2u``, see the failure notes). With the pump
+on, ``div_clk`` runs near the reference, and the sampled word never stands still for more than two
+divided cycles. During the search the ring can run up to 9 times faster than the reference (band
+0 against 10 MHz), so the word can stand still for 8 divided cycles there, and the count stays
+at 64. In bench logic lock and ``mon_en`` fall 8 divided cycles after the last reference edge
+(0.12 µs at 62.5 MHz and 0.25 µs at 31.25 MHz).
 
 ``ref_lost`` joins ``rst_n`` at the asynchronous input of the lock detector's own reset
 synchroniser, so lock and ``mon_en`` fall at once and ``lol`` is set at once. When the reference
 returns, the watchdog sees the word move and drops ``ref_lost``, and the synchroniser releases on
-the second reference edge. The held lol then keeps lock low until auto restart reruns the
+the second reference edge. The held loss then keeps lock low until auto restart reruns the
 start-up or STATUS is written, after which lock has to be earned again, with ``mon_en`` 128 cycles
-after it. ``mon_flag`` is not cleared by the watchdog itself. It clears on the first reference
-edge after the reference returns, because ``mon_en`` is low by then.
+after it. lol stays high until that lock. ``mon_flag`` is not cleared by the watchdog itself. It
+clears on the first reference edge after the reference returns, because ``mon_en`` is low by then.
 
 Monitor filter
 --------------
@@ -357,7 +371,7 @@ STATUS clears a held lol, and a write to MONHITS or RETRIES clears its count.
    * -
      -
      - 1
-     - lol, held until a start-up or a write to STATUS
+     - lol, held until lock rises again, a start-up written to CTRL, or a write to STATUS
      - 0
      - read, a write clears it
    * -
@@ -511,10 +525,18 @@ checks the flags and the end state. The cases cover lock at 31.25, 45 and 62.5 M
 either end of a scaled bank, references 1, 2 and 3 % beyond either end (with the taps 20 mV
 outside the window), the reference stepping between 31.25, 45 and 62.5 MHz in each of the search's
 four counts and in lock (both ways, with and without auto restart), held errors with the monitor
-running and gated, the lock timeout, the retry from FAIL and register writes during it, a stopped
-reference, a stopped ``div_clk``, 200 µs of lock with 15 ps rms of seeded reference jitter, and
-every register. The bench prints ``failures``, the checks missed over all cases, and then runs the
-reset test.
+running and gated, the lock timeout, the retry from FAIL and register writes during it, a
+reference stopped for 0.5, 2 and 5 µs in lock at both ends of the range, a stopped ``div_clk``,
+300 µs of faults that never lock with auto restart on, 200 µs of lock with 15 ps rms of seeded
+reference jitter, and every register. The bench prints ``failures``, the checks missed over all
+cases, and then runs the reset test.
+
+A check must be able to fail. A case that holds lock counts the reference edges at which lock is
+low or lol is high, from the rise of lock to the end of the wait, so a drop during the settling
+time is seen as well. The quiet cases measure the run of equal toggle samples in the bench rather
+than in ``div_toggle``, whose own counter saturates. The signoff configuration plants one fault in
+a copy of the logic for this reason (``ctrl_toggle_every_edge``, the toggle back on every
+``div_clk`` edge), and bench logic must fail on it.
 
 Synthesis with Yosys (``read_slang rtl/*.sv; synth -top pll_ctrl``) infers no latch and reports no
 multiple drivers, and ``verilator --lint-only -Wall`` is clean without waivers.

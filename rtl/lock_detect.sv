@@ -2,8 +2,10 @@
 // While tracking it asks for 32-cycle windows until four in a row read 32 +- 1, then for one
 // 256-cycle window, and lock rises when that reads 256 +- 1. In lock the windows alternate short and
 // long. A long window outside 256 +- 1, two short ones in a row outside 32 +- 2, a stopped divided
-// clock, or no lock within LOCK_TIMEOUT cycles of tracking sets lol. lol then holds lock low until a
-// start-up or a write to STATUS clears it, so lock can't toggle on a clock near the test's limits.
+// clock, or no lock within LOCK_TIMEOUT cycles of tracking sets lost and lol. lost holds lock low
+// until a start-up or a write to STATUS, so lock can't toggle on a clock near the test's limits.
+// lol is what the outside sees, and it stays high through the reruns of auto restart until lock
+// rises again, a start-up written to CTRL begins, or STATUS is written.
 module lock_detect #(
   parameter int SHORT_TARGET = 32,
   parameter int LONG_TARGET  = 256,
@@ -20,6 +22,7 @@ module lock_detect #(
   input  logic                  rst_n,
   input  logic                  enable,
   input  logic                  startup,
+  input  logic                  rerun,
   input  logic                  clear,
   input  logic                  monitor_enable,
   input  logic                  done,
@@ -28,6 +31,7 @@ module lock_detect #(
   input  logic                  div_stopped,
   output logic                  want_long,
   output logic                  lock,
+  output logic                  lost,
   output logic                  lol,
   output logic                  mon_en
 );
@@ -51,7 +55,7 @@ module lock_detect #(
   assign short_bad  = count < COUNT_BITS'(SHORT_TARGET - LOSS_SPAN) || count > COUNT_BITS'(SHORT_TARGET + LOSS_SPAN);
   assign long_good  = count >= COUNT_BITS'(LONG_TARGET - LONG_SPAN) && count <= COUNT_BITS'(LONG_TARGET + LONG_SPAN);
   assign settled    = lock_age == AGE_BITS'(MONITOR_HOLD);
-  assign timed_out  = enable && !lock && !lol && waiting == TIMER_BITS'(LOCK_TIMEOUT - 1);
+  assign timed_out  = enable && !lock && !lost && waiting == TIMER_BITS'(LOCK_TIMEOUT - 1);
 
   // lock and loss decisions
   always_comb begin
@@ -68,7 +72,7 @@ module lock_detect #(
       end
     end else if (timed_out) begin
       lost_now = 1'b1;
-    end else if (!lol && done && long_window && want_long && long_good) begin
+    end else if (!lost && done && long_window && want_long && long_good) begin
       lock_next = 1'b1;
     end
   end
@@ -76,6 +80,7 @@ module lock_detect #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       lock      <= 1'b0;
+      lost      <= 1'b1;
       lol       <= 1'b1;
       mon_en    <= 1'b0;
       lock_age  <= '0;
@@ -94,13 +99,13 @@ module lock_detect #(
         lock_age <= lock_age + AGE_BITS'(1);
 
       // lock timeout
-      if (!enable || lock || lol)
+      if (!enable || lock || lost)
         waiting <= '0;
       else if (!timed_out)
         waiting <= waiting + TIMER_BITS'(1);
 
       // window sequence
-      if (!enable || lock_next != lock || lol) begin
+      if (!enable || lock_next != lock || lost) begin
         good_run  <= '0;
         bad_run   <= '0;
         want_long <= 1'b0;
@@ -120,11 +125,16 @@ module lock_detect #(
         end
       end
 
-      // held loss flag
+      // held loss flags
       // a loss in the same cycle as a clear is kept
       if (lost_now)
-        lol <= 1'b1;
+        lost <= 1'b1;
       else if (startup || clear)
+        lost <= 1'b0;
+
+      if (lost_now)
+        lol <= 1'b1;
+      else if (startup && !rerun || clear || lock_next && !lock)
         lol <= 1'b0;
     end
 

@@ -64,6 +64,7 @@ module pll_ctrl (
   logic                  startup;
   logic                  rerun;
   logic                  rerun_start;
+  logic                  lost_held;
   logic                  lol_held;
   logic                  lol_armed;
 
@@ -75,7 +76,7 @@ module pll_ctrl (
   reset_sync lock_reset (.clk(ref_clk), .arst_n(rst_n && !ref_lost), .rst_n(lock_rst_n));
 
   ref_watchdog watchdog (
-    .ref_clk, .ref_rst_n, .div_clk, .div_rst_n, .ref_lost
+    .ref_clk, .ref_rst_n, .div_clk, .div_rst_n, .pump_on(cp_en), .ref_lost
   );
 
   div_toggle toggle (
@@ -91,7 +92,7 @@ module pll_ctrl (
   pll_seq #(.COUNT_BITS(COUNT_BITS)) sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .enable, .restart, .auto_restart, .band_override, .pump_override, .band_set, .icp_set,
-    .lol, .want_long,
+    .lost(lost_held && lol_armed), .want_long,
     .count_start, .count_length, .count_busy, .count_done, .count, .track_done,
     .state_code, .tracking, .startup, .rerun, .rerun_start,
     .bias_en, .vco_en, .band, .icp, .cp_en, .preset, .preset_lo, .preset_hi, .cal_fail
@@ -99,9 +100,9 @@ module pll_ctrl (
 
   lock_detect #(.COUNT_BITS(COUNT_BITS)) detector (
     .clk(ref_clk), .rst_n(lock_rst_n),
-    .enable(tracking), .startup, .clear(clear_lol), .monitor_enable,
+    .enable(tracking), .startup, .rerun, .clear(clear_lol), .monitor_enable,
     .done(track_done), .long_window(done_length == LONG_WINDOW), .count, .div_stopped,
-    .want_long, .lock, .lol(lol_held), .mon_en
+    .want_long, .lock, .lost(lost_held), .lol(lol_held), .mon_en
   );
 
   // COUNT shows the last 32-cycle window, saturating at 255
@@ -111,8 +112,8 @@ module pll_ctrl (
     else if (count_done && done_length == SHORT_WINDOW)
       short_count <= (count > COUNT_BITS'(255)) ? 8'hff : count[7:0];
 
-  // The held flag comes out of reset set, so it is shown only once it has been cleared by the
-  // first start-up. A watchdog reset after that shows at once.
+  // The held flags come out of reset set, so they count only once the first start-up has cleared
+  // them. A watchdog reset after that shows at once.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n)
       lol_armed <= 1'b0;

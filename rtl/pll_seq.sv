@@ -24,7 +24,7 @@ module pll_seq #(
   input  logic                  pump_override,
   input  logic [3:0]            band_set,
   input  logic [1:0]            icp_set,
-  input  logic                  lol,
+  input  logic                  lost,
   input  logic                  want_long,
 
   output logic                  count_start,
@@ -108,7 +108,7 @@ module pll_seq #(
   assign kept            = (count > COUNT_BITS'(TARGET)) ? code : code & ~trial_bit;
 
   assign searching    = state == SEARCH || state == RECOUNT || state == FAIL;
-  assign lost_restart = state == TRACK && auto_restart && lol;
+  assign lost_restart = state == TRACK && auto_restart && lost;
   assign track_done   = state == TRACK && measuring && count_done;
 
   always_comb

@@ -35,14 +35,17 @@ def test_failures_count_every_miss_and_unexpected_assertions():
     supply = "model assertion: vctrl -0.01 V outside 0 to 1.800 V at 30.0 ns\n"
     asserted = parse_case("lock_62m5", window + LOCK_LOG)
     assert asserted.assertions == ["vctrl 1.31 V outside the control window in lock at 20.0 ns"]
-    # the window assertion is expected while a stopped reference is noticed, the supply one never
-    stopped = parse_case("ref_stop_62m5", window + supply + supply + "PASS ref_stop_62m5: lol rises\n"
-                         "DONE ref_stop_62m5 checks=1 failed=0\n")
-    failures, misses = summarise([clean, asserted, stopped, CaseResult("reg_read", missed=["COUNT 40 in lock"])])
-    assert failures == 4
+    # the window assertion is expected while a dead div_clk is noticed, the supply one never
+    stopped = parse_case("div_dead_62m5", window + supply + supply + "PASS div_dead_62m5: lol rises\n"
+                         "DONE div_dead_62m5 checks=1 failed=0\n")
+    # the watchdog drops lock at once, so a stopped reference may not leave the window in lock
+    ref_stop = parse_case("ref_stop_62m5", window + "PASS ref_stop_62m5: lol rises\nDONE ref_stop_62m5 checks=1 failed=0\n")
+    failures, misses = summarise([clean, asserted, stopped, ref_stop, CaseResult("reg_read", missed=["COUNT 40 in lock"])])
+    assert failures == 5
     assert misses == ["lock_62m5: mon_flag never rises",
                       "lock_62m5: 1 model assertions, the first: vctrl 1.31 V outside the control window in lock at 20.0 ns",
-                      "ref_stop_62m5: 2 model assertions, the first: vctrl -0.01 V outside 0 to 1.800 V at 30.0 ns",
+                      "div_dead_62m5: 2 model assertions, the first: vctrl -0.01 V outside 0 to 1.800 V at 30.0 ns",
+                      "ref_stop_62m5: 1 model assertions, the first: vctrl 1.31 V outside the control window in lock at 20.0 ns",
                       "reg_read: COUNT 40 in lock"]
 
 
@@ -119,6 +122,15 @@ def test_the_lock_timeout_reference_puts_the_band_two_percent_fast():
         logic.no_lock_reference(vmid_bank([5e9] * 16))
 
 
+def test_a_held_error_that_a_band_could_lock_on_raises():
+    # band 1 reads 1.2 % slow at vmid, so +1 % leaves it 0.2 % slow and within the long window's reach
+    bank = vmid_bank([5e9, 16 * 62.5e6 / 1.012] + [5e9] * 14)
+    with pytest.raises(LogicBenchError, match="could lock"):
+        logic.check_never_locks(bank, 62.5e6, 0.01)
+    # 0.3 % fast at vmid, 1.3 % with the error
+    logic.check_never_locks(vmid_bank([5e9, 16 * 62.5e6 * 1.003] + [5e9] * 14), 62.5e6, 0.01)
+
+
 def test_the_lowest_band_of_a_mask():
     assert logic.lowest_band(0b0110) == 1
     assert logic.lowest_band(0b1000_0000_0000_0000) == 15
@@ -132,6 +144,11 @@ def test_every_case_is_named_once_and_the_steps_cover_each_pair_and_point():
     listed = logic.cases(values)
     names = [name for name, _, _ in listed]
     assert len(names) == len(set(names))
+    # a stopped reference in lock at both ends of the range, for three lengths of the stop
+    stops = {(a["fref"], a.get("stop_us", 5.0)) for name, a, _ in listed if a["scenario"] == "ref_stop"}
+    assert stops == {(fref, stop) for fref in (31.25e6, 62.5e6) for stop in (0.5, 2.0, 5.0)}
+    never = [a for name, a, _ in listed if a["scenario"] == "never_lock"]
+    assert len(never) == 3 and all(a["auto"] == 1 and a["quiet_us"] >= 300 for a in never)
     steps = [arguments for name, arguments, _ in listed if arguments["scenario"] == "ref_step"]
     assert len(steps) == 6 * 5 * 2
     assert {(a["fref"], a["fref_step"]) for a in steps} == {(a, b) for a in logic.REFERENCES.values()

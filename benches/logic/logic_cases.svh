@@ -32,14 +32,15 @@ task automatic scenario_lock();
   check(reach != 0, $sformatf("some band holds %s inside the window", mhz(16.0 * fref)));
   lock_from_reset(fref, locked);
   if (!locked) return;
+  hold_lock();
   wait_us(10.0);
+  check_lock_held("lock high and lol low for 10 us from lock");
   read_result(band, icp);
   note($sformatf("band %0d, pump step %0d, vctrl %.3f V", band, icp, vctrl));
   check_band(band, reach, fref);
   check(fail_rises == 0 && !cal_fail, "cal_fail stays low");
   check(flag_rises == 0, "mon_flag never rises");
-  check(lol_rises == 0, "lol never rises");
-  check(lock && lock_falls == 0, "lock holds for 10 us");
+  check(lol_rises == 0 && lock_falls == 0, "lol never rises and lock never falls");
   check(`PLL_CTRL.mon_en, "mon_en follows lock");
   check_monitor_hold();
 endtask
@@ -60,12 +61,14 @@ task automatic scenario_edge();
   check(high ? recount_high > 0 : recount_low > 0,
         $sformatf("the band is recounted with the preset at the window's %s end", choose(high, "high", "low")));
   if (lock_rises == 0) return;
+  hold_lock();
   wait_us(10.0);
+  check_lock_held("lock high and lol low for 10 us from lock");
   read_result(band, icp);
   note($sformatf("band %0d, pump step %0d, vctrl %.3f V", band, icp, vctrl));
   check_band(band, reach, fref);
   check(fail_rises == 0, "cal_fail stays low");
-  check(lock && lol_rises == 0, "lock holds for 10 us");
+  check(lol_rises == 0 && lock_falls == 0, "lol never rises and lock never falls");
   check(flag_rises == 0, "mon_flag never rises");
 endtask
 
@@ -130,11 +133,12 @@ task automatic scenario_lol_step();
           : "a restart locks again within 40 us");
   end
   if (lock_rises == 0) return;
+  hold_lock();
   wait_us(5.0);
+  check_lock_held("lock high and lol low for 5 us from the new lock");
   read_result(band, icp);
   note($sformatf("band %0d, pump step %0d, vctrl %.3f V", band, icp, vctrl));
   check_band(band, reach_step, fref_step);
-  check(lock && !lol, "lock holds and lol is clear");
 endtask
 
 // The oscillator is forced 10 % fast with the pump held until lol, then both are released. In lock
@@ -174,16 +178,21 @@ task automatic scenario_lol_error();
                     choose(auto_restart, "the error goes", "STATUS is written"))
         : $sformatf("lock again within 40 us of %s", choose(auto_restart, "the error going", "STATUS being written")));
   if (lock_rises == 0) return;
+  hold_lock();
   wait_us(5.0);
-  check(lock && lock_falls == 0 && !lol, "lock holds for 5 us with lol clear");
+  check_lock_held("lock high and lol low for 5 us from the new lock");
   read_reg(RETRIES, data);
   check(auto_restart ? data >= 1 : data == 0, $sformatf("RETRIES counts %s (%0d)",
         choose(auto_restart, "the rerun", "no rerun without auto restart"), data));
 endtask
 
-// The reference stops low for 5 us. Lock and mon_en must fall through the watchdog, which counts
-// 64 div_clk cycles, so 8 more cycles are allowed for its synchroniser. Without auto restart the
-// held lol keeps lock low until STATUS is written.
+// The reference stops low for stop_us. With the pump on, the watchdog counts 4 div_clk cycles
+// without a reference edge, and 8 more are allowed for its synchroniser and the reset synchroniser.
+// Without a reference the pump pulls vctrl down and div_clk slows, so a longer count would let
+// lock stand through a short stop. Without auto restart the held lol keeps lock low until STATUS
+// is written.
+localparam int REF_LOST_CYCLES = 12;
+
 task automatic scenario_ref_stop();
   bit locked;
   realtime last_edge;
@@ -199,22 +208,31 @@ task automatic scenario_ref_stop();
   watch();
   last_edge = last_ref_edge;
   div_at_stop = div_at_last_ref;
-  wait_us(5.0);
+  wait_us(stop_us);
   lock_cycles = div_at_lock_fall - div_at_stop;
   mon_en_cycles = div_at_mon_en_fall - div_at_stop;
-  check(lock_falls > 0 && lock_cycles <= 72, (lock_falls > 0)
-        ? $sformatf("lock falls %0d div_clk cycles (%.2f us) after the last reference edge, limit 72",
-                    lock_cycles, microseconds(lock_fall_at - last_edge))
-        : "lock falls while the reference is stopped");
-  check(mon_en_falls > 0 && mon_en_cycles <= 72, (mon_en_falls > 0)
-        ? $sformatf("mon_en falls %0d div_clk cycles after the last reference edge, limit 72", mon_en_cycles)
-        : "mon_en falls while the reference is stopped");
-  check(lol, "lol high while the reference is stopped");
+  check(lock_falls > 0 && lock_cycles <= REF_LOST_CYCLES, (lock_falls > 0)
+        ? $sformatf("lock falls %0d div_clk cycles (%.3f us) after the last reference edge, limit %0d",
+                    lock_cycles, microseconds(lock_fall_at - last_edge), REF_LOST_CYCLES)
+        : $sformatf("lock falls while the reference is stopped for %.1f us", stop_us));
+  check(mon_en_falls > 0 && mon_en_cycles <= REF_LOST_CYCLES, (mon_en_falls > 0)
+        ? $sformatf("mon_en falls %0d div_clk cycles after the last reference edge, limit %0d", mon_en_cycles,
+                    REF_LOST_CYCLES)
+        : $sformatf("mon_en falls while the reference is stopped for %.1f us", stop_us));
+  check(lol && lol_rises > 0, "lol rises while the reference is stopped");
   check(lock_rises == 0 && !lock, "lock stays low while the reference is stopped");
   check(flag_rises == 0, "mon_flag never rises while the reference is stopped");
-  note($sformatf("vctrl %.3f V after 5 us without a reference", vctrl));
+  note($sformatf("vctrl %.3f V and %0d div_clk cycles in %.1f us without a reference", vctrl,
+                 div_edges - div_at_stop, stop_us));
   ref_running = 1'b1;
   watch();
+  if (lock) begin
+    wait_unlock(20.0);
+    note($sformatf("lock still high when the reference returns, and %s", (lock_falls > 0)
+                   ? $sformatf("it falls %.2f us later", microseconds(lock_fall_at - watch_start))
+                   : "it holds for 20 us"));
+    watch();
+  end
   if (!auto_restart) begin
     wait_us(20.0);
     check(lock_rises == 0 && lol, "without auto restart lol holds lock low after the reference returns");
@@ -227,6 +245,10 @@ task automatic scenario_ref_stop();
                     choose(auto_restart, "the reference returns", "STATUS is written"))
         : "lock again within 40 us");
   check(flag_rises == 0, "mon_flag never rises while the loop locks again");
+  if (lock_rises == 0) return;
+  hold_lock();
+  wait_us(5.0);
+  check_lock_held("lock high and lol low for 5 us from the new lock");
 endtask
 
 // A dead div_clk, from lock or from reset. In lock the toggle seen from the reference side drops
@@ -384,8 +406,9 @@ task automatic scenario_reg_pump();
   check(lock_rises > 0, $sformatf("lock with pump step %0d forced", forced));
   check(`PLL_CTRL.icp == 2'(forced), $sformatf("icp output follows the override (%0d, chosen %0d)", `PLL_CTRL.icp, icp));
   peak_current = 0.0;
+  hold_lock();
   wait_us(10.0);
-  check(lock && lol_rises == 0, "lock holds for 10 us on the forced step");
+  check_lock_held("lock high and lol low for 10 us on the forced step");
   check((forced > icp) ? peak_current > 1.1 * chosen_peak : peak_current < chosen_peak / 1.1,
         $sformatf("the model's pump runs %.1f uA on step %0d against %.1f uA on step %0d",
                   peak_current * 1.0e6, forced, chosen_peak * 1.0e6, icp));
@@ -633,6 +656,65 @@ task automatic scenario_no_lock();
   end
 endtask
 
+// A fault that never locks, with auto restart on: a held error with the monitor gated, from lock
+// (side "error"), or the pump held from reset with the reference 2 % off the band's vmid frequency
+// (side "pump"). Each rerun searches again and times out again, and lol must stay high from its
+// first rise through all of them. A write to STATUS clears it, and so does the lock that follows
+// once the fault is taken away.
+task automatic scenario_never_lock();
+  logic [7:0] data, reruns;
+  int presets;
+  if (side == "pump") pump_hold = 1'b1;
+  start(fref);
+  set_ctrl(CTRL_AUTO_RESTART, 1'b1);
+  if (side == "error") begin
+    set_ctrl(CTRL_MONITOR, 1'b0);
+    wait_lock(40.0);
+    check(lock_rises > 0, "lock with the monitor gated before the error");
+    if (lock_rises == 0) return;
+    settle_in_lock();
+    pump_hold = 1'b1;
+    osc_error = sign * error_size;
+  end
+  watch();
+  wait_lol(ref_cycles_to_us(2.0 * TIMEOUT_CYCLES));
+  check(lol_rises > 0, (lol_rises > 0)
+        ? $sformatf("lol %.2f us after the fault", microseconds(lol_rise_at - watch_start))
+        : $sformatf("lol within %.0f reference cycles of the fault", 2.0 * TIMEOUT_CYCLES));
+  if (lol_rises == 0) return;
+  presets = preset_cycles;
+  hold_lol();
+  wait_us(quiet_us);
+  check_lol_held($sformatf("lol high from its first rise through %.0f us of reruns", quiet_us));
+  check(lock_rises == 0 && !lock, "lock never rises while the fault stands");
+  read_reg(RETRIES, reruns);
+  check(preset_cycles > presets && reruns >= 2,
+        $sformatf("auto restart keeps searching again (RETRIES %0d, %0d preset cycles)", reruns, preset_cycles - presets));
+  read_reg(STATUS, data);
+  check(data[STATUS_LOL] && !data[STATUS_LOCK], $sformatf("STATUS shows lol without lock (0x%02h)", data));
+
+  // a register write clears the shown lol, and the next timeout sets it again
+  clear_lol();
+  check(!lol, "a write to STATUS clears lol");
+  watch();
+  wait_lol(ref_cycles_to_us(2.0 * TIMEOUT_CYCLES));
+  check(lol_rises > 0, "lol again while the fault stands");
+
+  // lock clears lol on the edge it rises
+  watch();
+  pump_hold = 1'b0;
+  osc_error = 0.0;
+  wait_lock(100.0);
+  check(lock_rises > 0, (lock_rises > 0)
+        ? $sformatf("lock %.2f us after the fault is taken away", microseconds(lock_rise_at - watch_start))
+        : "lock within 100 us of the fault being taken away");
+  if (lock_rises == 0) return;
+  check(lol_falls == 1 && lol_fall_at == lock_rise_at, "lol falls on the edge that lock rises");
+  hold_lock();
+  wait_us(5.0);
+  check_lock_held("lock high and lol low for 5 us from the new lock");
+endtask
+
 // The reference lies out of range until cal_fail, then returns into range. With auto restart the
 // retry, every 1024 reference cycles, finds it, and cal_fail holds until the retry's search ends.
 localparam real RETRY_CYCLES = 1024.0;
@@ -729,25 +811,37 @@ task automatic scenario_retry_write();
   check(!cal_fail, "cal_fail low at the end");
 endtask
 
-// long lock with seeded reference jitter: neither the counting tests nor the divided-clock toggle
-// may see a loss
-int toggle_still_most = 0;
-always @(posedge ref_in) if (lock && `PLL_CTRL.toggle.still > toggle_still_most) toggle_still_most = `PLL_CTRL.toggle.still;
+// Long lock with seeded reference jitter: neither the counting tests nor the divided-clock toggle
+// may see a loss. Lock and lol are held from the lock's rise, so that a drop during the settling
+// wait counts too. The run of equal toggle samples is measured here rather than read from the
+// toggle's own counter, which saturates at the length that stops it.
+int toggle_run = 0, toggle_run_most = 0, toggle_locked_edges = 0;
+always @(posedge `PLL_CTRL.ref_clk) begin
+  if (`PLL_CTRL.toggle.toggle_ref == `PLL_CTRL.toggle.toggle_last) toggle_run++;
+  else toggle_run = 0;
+  if (lock) begin
+    toggle_locked_edges++;
+    if (toggle_run + 1 > toggle_run_most) toggle_run_most = toggle_run + 1;
+  end
+end
 
 task automatic scenario_quiet();
   bit locked;
   lock_from_reset(fref, locked);
   if (!locked) return;
+  hold_lock();
+  toggle_run_most = 0;
+  toggle_locked_edges = 0;
   settle_in_lock();
-  watch();
-  toggle_still_most = 0;
   wait_us(quiet_us);
-  note($sformatf("at most %0d equal toggle samples in a row in lock", toggle_still_most + 1));
+  note($sformatf("at most %0d equal toggle samples in a row over %0d reference edges in lock", toggle_run_most,
+                 toggle_locked_edges));
+  check_lock_held($sformatf("lock high and lol low from lock through %.0f us more with %.0f ps rms jitter",
+                            quiet_us, jitter_ps));
   check(lock_falls == 0 && lol_rises == 0 && flag_rises == 0,
-        $sformatf("no lock drop, lol or mon_flag in %.0f us of lock with %.0f ps rms jitter (%0d, %0d, %0d)",
-                  quiet_us, jitter_ps, lock_falls, lol_rises, flag_rises));
-  check(toggle_still_most + 1 <= 3, $sformatf("the toggle reads at most three equal samples in lock (%0d)",
-                                              toggle_still_most + 1));
+        $sformatf("no lock drop, lol or mon_flag from reset release (%0d, %0d, %0d)", lock_falls, lol_rises, flag_rises));
+  check(toggle_locked_edges > 0 && toggle_run_most <= 3,
+        $sformatf("the toggle reads at most three equal samples in a row in lock (%0d)", toggle_run_most));
 endtask
 
 // The reference steps during the search (at the middle of its step_count-th count) or in lock. The
@@ -799,7 +893,10 @@ task automatic scenario_ref_step();
     check_band(band, reach_step, fref_step);
     check(vctrl >= pll_params::value("window_low") && vctrl <= pll_params::value("window_high"),
           $sformatf("vctrl %.3f V inside the window in lock", vctrl));
-    check(lock_falls == 0 || lock_rises > 0, "lock holds");
+    check(lock_last_fall_at < lock_rise_at, (lock_last_fall_at < lock_rise_at)
+          ? "lock holds from its first rise after the step"
+          : $sformatf("lock holds from its first rise after the step (it fell at %.2f us after the step)",
+                      microseconds(lock_last_fall_at - step_at)));
   end
   if (auto_restart || lock) return;
   watch();
@@ -829,6 +926,7 @@ task automatic run_scenario();
   else if (scenario == "reg_read") scenario_reg_read();
   else if (scenario == "gated") scenario_gated();
   else if (scenario == "no_lock") scenario_no_lock();
+  else if (scenario == "never_lock") scenario_never_lock();
   else if (scenario == "fail_return") scenario_fail_return();
   else if (scenario == "retry_write") scenario_retry_write();
   else if (scenario == "quiet") scenario_quiet();

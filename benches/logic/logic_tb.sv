@@ -58,6 +58,7 @@ module logic_tb;
   real quiet_us = 200.0;
   real offset_us = 0.0;
   real limit_us = 400.0;
+  real stop_us = 5.0;
 
   int checks = 0;
   int misses = 0;
@@ -126,7 +127,8 @@ module logic_tb;
   realtime watch_start = 0;
   int lock_rises = 0, lock_falls = 0, lol_rises = 0, lol_falls = 0, flag_rises = 0, fail_rises = 0, fail_falls = 0;
   int mon_en_rises = 0, mon_en_falls = 0;
-  realtime lock_rise_at = 0, lock_fall_at = 0, lol_rise_at = 0, flag_rise_at = 0, fail_rise_at = 0;
+  realtime lock_rise_at = 0, lock_fall_at = 0, lock_last_fall_at = 0, lol_rise_at = 0, lol_fall_at = 0;
+  realtime flag_rise_at = 0, fail_rise_at = 0;
   realtime mon_en_rise_at = 0, mon_en_fall_at = 0;
   int both_high = 0;
   int recount_high = 0, recount_low = 0;
@@ -137,6 +139,7 @@ module logic_tb;
     lock_rises = 0; lock_falls = 0; lol_rises = 0; lol_falls = 0; flag_rises = 0; fail_rises = 0; fail_falls = 0;
     mon_en_rises = 0; mon_en_falls = 0;
     recount_high = 0; recount_low = 0;
+    lock_last_fall_at = 0;
   endfunction
 
   always @(posedge lock) begin
@@ -145,6 +148,7 @@ module logic_tb;
   end
   always @(negedge lock) begin
     lock_falls++;
+    lock_last_fall_at = $realtime;
     if (lock_falls == 1) begin
       lock_fall_at = $realtime;
       div_at_lock_fall = div_edges;
@@ -154,7 +158,10 @@ module logic_tb;
     lol_rises++;
     if (lol_rises == 1) lol_rise_at = $realtime;
   end
-  always @(negedge lol) lol_falls++;
+  always @(negedge lol) begin
+    lol_falls++;
+    if (lol_falls == 1) lol_fall_at = $realtime;
+  end
   always @(negedge cal_fail) fail_falls++;
   always @(posedge mon_flag) begin
     flag_rises++;
@@ -182,6 +189,38 @@ module logic_tb;
     #1;
     if (lock && lol) both_high++;
   end
+
+  // Reference edges at which a flag is off the level it must hold, from hold_lock() or hold_lol()
+  // to the check. Unlike the edge counts of watch(), these also catch a flag that had already
+  // dropped when the wait began.
+  bit holding_lock = 1'b0, holding_lol = 1'b0;
+  int lock_breaks = 0, lol_breaks = 0;
+
+  always @(posedge ref_in) begin
+    if (holding_lock && (!lock || lol)) lock_breaks++;
+    if (holding_lol && !lol) lol_breaks++;
+  end
+
+  task automatic hold_lock();
+    lock_breaks = 0;
+    holding_lock = 1'b1;
+  endtask
+
+  task automatic check_lock_held(input string what);
+    holding_lock = 1'b0;
+    check(lock_breaks == 0 && lock && !lol,
+          $sformatf("%s (lock low or lol high at %0d reference edges)", what, lock_breaks));
+  endtask
+
+  task automatic hold_lol();
+    lol_breaks = 0;
+    holding_lol = 1'b1;
+  endtask
+
+  task automatic check_lol_held(input string what);
+    holding_lol = 1'b0;
+    check(lol_breaks == 0 && lol, $sformatf("%s (lol low at %0d reference edges)", what, lol_breaks));
+  endtask
 
   realtime last_div_edge = 0;
   always @(posedge `PLL_CTRL.div_clk) begin
@@ -335,6 +374,7 @@ module logic_tb;
     void'($value$plusargs("forced_band=%d", forced_band));
     void'($value$plusargs("quiet_us=%f", quiet_us));
     void'($value$plusargs("offset_us=%f", offset_us));
+    void'($value$plusargs("stop_us=%f", stop_us));
     ref_hz = fref;
     run_scenario();
     check(both_high == 0, $sformatf("lock and lol never high together (%0d times)", both_high));

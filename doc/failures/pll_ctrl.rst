@@ -132,3 +132,58 @@ side, and lock, ``mon_en`` and lol now move 5 or 6 reference cycles after the la
 edge (cases ``div_dead_62m5`` and ``div_dead_31m25``). Over 200 µs of lock with 15 ps rms of
 reference jitter, the synchronised bit read at most three equal samples in a row and lock never
 fell (cases ``quiet_62m5`` and ``quiet_31m25``).
+
+A short stop of the reference unseen in lock
+--------------------------------------------
+
+With the reference stopped for 0.5 or 2 µs in lock, lock and ``mon_en`` stayed high through the
+stop, and lol did not rise. The pump sees only divided edges while the reference is away, so it
+pulls vctrl down and the ring slows. At 31.25 MHz only 14 divided cycles passed in 0.5 µs and 53
+in 2 µs, under the watchdog's count of 64. After the reference returned, lock stayed high for
+another 3.28 and 3.70 µs with vctrl below the window, until a long window failed. At 62.5 MHz a
+0.5 µs stop let 29 divided cycles pass, and lock fell 3.72 µs after the return. Stops of 2 and 5 µs
+at 62.5 MHz and of 5 µs at 31.25 MHz were seen, but only 68 divided cycles after the last
+reference edge (1.24 and 2.60 µs). These are bench logic's cases ``ref_stop_*`` on the logic before
+the fix (``benches/logic.py`` with ``--case``, tt parameter file), which missed 23 checks over the
+six cases, five of them the model's assertion that vctrl had left the window in lock.
+
+The watchdog now counts 4 divided cycles instead of 64 once the pump is enabled. ``cp_en`` reaches
+it through a two-flop synchroniser on ``div_clk``. The search keeps 64, since the ring can run
+several times faster than the reference there. In every one of the six cases lock and ``mon_en``
+now fall and lol rises 8 divided cycles after the last reference edge (0.12 µs at 62.5 MHz,
+0.25 µs at 31.25 MHz), and the model's window assertion no longer fires in them, so they were
+taken off the bench's list of expected assertions. The limit in the cases is 12 divided cycles.
+
+lol hidden by the reruns of auto restart
+----------------------------------------
+
+With auto restart on, a fault that never locks showed lol for only about three cycles per rerun,
+because the start-up of each rerun cleared it. Over 300 µs lol was low at 9354 of 9375 reference
+edges with a held +1 % error and the monitor gated at 31.25 MHz, at 18711 of 18750 at 62.5 MHz,
+and at 12410 of 12437 with the pump held from reset and the reference 2 % off the band's vmid
+frequency (bench logic's cases ``never_lock_*`` on the logic before the fix). Lock and
+``cal_fail`` stayed low as well, and STATUS read TRACK without lol (0x50) between the reruns.
+
+The lock detector now keeps two flags. The one that holds lock low is still cleared by every
+start-up, so a rerun can earn lock. The ``lol`` output is cleared only when lock rises, a start-up
+is written to CTRL, or STATUS is written. In the same cases lol stays high at every reference edge
+of the 300 µs while RETRIES counts 7, 13 and 9 reruns, a write to STATUS clears it, and once the
+fault is taken away it falls on the edge where lock rises.
+
+A toggle fault that bench logic could not see
+---------------------------------------------
+
+With ``div_toggle`` put back on every ``div_clk`` edge, bench logic passed all 108 cases, although
+lock fell 72 and 76 reference cycles after it rose in the quiet cases at 62.5 and 31.25 MHz. The
+quiet cases began counting lock's falls only after the 6 µs settling wait, when lock was already
+low and lol already high. Their toggle check read the toggle's own counter, which saturates at
+the value that stops it, so it could never exceed its limit. In the reference step cases a "lock
+holds" check sat inside ``if (lock)`` and could not fail either.
+
+Every case that holds lock now counts the reference edges at which lock is low or lol is high,
+from the rise of lock to the end of its wait. The quiet cases measure the run of equal toggle
+samples in the bench, and the step cases check that lock has not fallen since its first rise after
+the step. The fault ``ctrl_toggle_every_edge`` plants the old toggle in a copy, and bench logic
+now fails on it with 6 missed checks, all in the two quiet cases. On the fixed logic bench logic
+passes all 115 cases (``signoff sim`` of bench logic, run ``build/signoff/logic_helper``,
+2026-12-22).
