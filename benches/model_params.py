@@ -12,6 +12,7 @@ import measure
 import pump
 from common import (CLOCK_DRIVER, N, ROOT, SAMPLER_LOAD, VMID, WINDOW, BenchError, first_regular_edge, logic,
                     run_control, simulate, supplies)
+from oscillator import paced_sweep
 from pump import FEEDBACK_DRIVER, OSCILLATOR_INPUT
 
 sys.path.insert(0, str(ROOT))
@@ -568,6 +569,37 @@ def lock_points(found):
     return points
 
 
+# Gain at lock
+
+# The parabola through the three tuning points reads the slope at lock about 15 % low at tt, so the
+# gain is read from the ring itself, over +-50 mV around the model's lock voltage
+GAIN_SPREAD = 0.05
+GAIN_COUNT_NS = 16.0
+
+
+def local_gains(setup, locks):
+    """The oscillator's gain at each lock point in Hz/V, from the ring's frequency GAIN_SPREAD either
+    side of vctrl, in one run on the tuning curves' deck and bias."""
+    keys, points = [], []
+    for index, (fref, (band, _, vctrl)) in enumerate(locks.items()):
+        # vctrl turns at each end rather than jumping back
+        sides = (-1, 1) if index % 2 == 0 else (1, -1)
+        keys += [(fref, side) for side in sides]
+        points += [(band, vctrl + side * GAIN_SPREAD) for side in sides]
+    sweep = paced_sweep(setup, "local_gain", points, [GAIN_COUNT_NS] * len(points))
+    cpu = sum(seconds for name, seconds in setup.cpu_s.items() if name.startswith("local_gain"))
+    print(f"info: the local gains took {cpu:.0f} s of CPU", file=sys.stderr)
+
+    frequencies = {key: frequency for key, (_, _, frequency, *_) in zip(keys, sweep)}
+    gains = {}
+    for fref, (band, _, vctrl) in locks.items():
+        try:
+            gains[fref] = loop_model.local_gain(frequencies[fref, -1], frequencies[fref, 1], GAIN_SPREAD)
+        except loop_model.LoopError as error:
+            raise BenchError(f"band {band} at {vctrl:.3f} V: {error}") from None
+    return gains
+
+
 def run_model_params(setup, figures, curves, floor, top, receiver):
     """Write the parameter file, run the model on it, and return the model's figures."""
     values = measure_parameters(setup, figures, curves, floor, top, receiver)
@@ -586,7 +618,8 @@ def run_model_params(setup, figures, curves, floor, top, receiver):
         results[name] = float(found[name])
     if "mon_quiet_lock_drops" in found:
         results["mon_quiet_lock_drops"] = float(found["mon_quiet_lock_drops"])
-    dynamics = loop_model.evaluate(params, lock_points(found))
+    locks = lock_points(found)
+    dynamics = loop_model.evaluate(params, locks, local_gains(setup, locks))
     results.update({name: dynamics[name] for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg")})
     for fref, end in dynamics["ends"].items():
         label = MONITOR_LABELS[fref]
@@ -597,6 +630,7 @@ def run_model_params(setup, figures, curves, floor, top, receiver):
         results[f"pm_deg_{label}"] = end["pm_deg"]
         results[f"crossover_mhz_{label}"] = end["crossover_mhz"]
         results[f"kvco_mhz_per_v_{label}"] = end["kvco_hz_per_v"] / 1e6
+        results[f"kvco_parabola_mhz_per_v_{label}"] = end["kvco_parabola_hz_per_v"] / 1e6
         results[f"icp_ua_{label}"] = end["icp_a"] * 1e6
     results["preset_settle_ns"] = params["preset_settle_s"] * 1e9
     results.update(parameter_figures(params))

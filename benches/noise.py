@@ -8,6 +8,7 @@ import time
 
 import numpy as np
 
+import edges
 import isf as impulse
 import measure
 import model_params
@@ -20,6 +21,23 @@ from pump import OSCILLATOR_INPUT
 
 sys.path.insert(0, str(ROOT))
 from model import noise_budget  # noqa: E402
+
+# The oscillator's floor devices by schematic name, in the new cell and the old one. Every other
+# device of its bias path is the tuning path.
+FLOOR_DEVICES = ("mpb", "mpm", "mnmd", "mnm", "mnms", "rf", "mcf", "mby", "mpms", "mnmo")
+
+# The plan's jitter budget by group (ps), and the sources in each group
+BUDGET_PS = {"ring": 6.0, "tuning": 5.0, "floor": 3.0, "pump": 1.5, "r1": 2.5, "edges": 1.5}
+GROUPS = {
+    "ring": ("ring",),
+    "tuning": ("tuning",),
+    "floor": ("floor", "bias"),
+    "pump": ("pump",),
+    "r1": ("r1",),
+    "edges": ("receiver", "detector", "divider", "retimer", "buffer"),
+}
+GROUP_NAMES = {"ring": "ring devices", "tuning": "tuning path", "floor": "floor and bias block", "pump": "pump",
+               "r1": "R1", "edges": "detector with divider, retimer and buffer"}
 
 FREF = 62.5e6
 TARGET = N * FREF
@@ -258,9 +276,16 @@ def lock_point(points, found):
 
 # Bias path into the ring's current
 
+def floor_device(device):
+    """Whether a device of the probe oscillator (xb.xmpb) is one of its floor devices."""
+    name = device.split(".")[-1]
+    return (name[1:] if name.startswith("x") else name) in FLOOR_DEVICES
+
+
 def bias_noise(setup, code, vctrl, gains):
-    """The bias block and the oscillator's own V-to-I and mirrors as a frequency noise (Hz^2/Hz) each,
-    through the ring's gains from its starving gates, and the bias current into the oscillator."""
+    """The oscillator's tuning path, its floor devices and the bias block as a frequency noise
+    (Hz^2/Hz) each, through the ring's gains from its starving gates, and the bias current into the
+    oscillator."""
     vdd = setup.vdd
     pgate, ngate = setup.starving_gates
     body = fixed_controls(setup, code, vctrl) + [
@@ -285,14 +310,14 @@ def bias_noise(setup, code, vctrl, gains):
     nside = {f"xb.{name.lower()}" for name, drain, _, source, _ in setup.probe_devices if ngate in (drain, source)}
     plots = {gate: noise_plot(setup, f"bias_{gate}.raw") for gate in ("pgate", "ngate")}
     frequencies = plots["pgate"]["frequency"]
-    densities = {"bias": 0.0, "vco_bias": 0.0}
+    densities = {"tuning": 0.0, "floor": 0.0, "bias": 0.0}
     for gate, plot in plots.items():
         parts = noise_parts(plot)
         impedance = (plot["onoise_spectrum"] / plot["inoise_spectrum"]) ** 2
         gain = gains[gate]
         for device, entry in parts.items():
             if device.startswith("xb.") and (device in nside) == (gate == "ngate"):
-                group = "vco_bias"
+                group = "floor" if floor_device(device) else "tuning"
             elif device.startswith("xbias_b.") and gate == "pgate":
                 group = "bias"
             else:
@@ -300,6 +325,10 @@ def bias_noise(setup, code, vctrl, gains):
             densities[group] = densities[group] + gain ** 2 * (entry["white"] + entry["flicker"]) / impedance
     if not nside:
         raise BenchError(f"no device drives the NMOS starving gate {ngate}")
+    # Magic's extraction numbers the devices, so its netlist carries none of the schematic's names
+    if not any(floor_device(f"xb.{name.lower()}") for name, *_ in setup.probe_devices):
+        raise BenchError(f"pll_vco has none of the floor devices {', '.join(FLOOR_DEVICES).upper()} by name, "
+                         "so its bias path can't be split into the tuning path and the floor")
     return frequencies, densities, current
 
 
@@ -502,7 +531,8 @@ def run_noise(setup):
     white, flicker, capacitance, slope = frozen_noise(setup, code, vctrl, held)
     pump_frequencies, pump_density = pump_noise(setup, step, vctrl, overlap * FREF)
     filter_frequencies, filter_density = filter_noise(setup, vctrl)
-    for other in (pump_frequencies, filter_frequencies):
+    edge_frequencies, edge_entries, stages = edges.edge_sources(setup)
+    for other in (pump_frequencies, filter_frequencies, edge_frequencies):
         if other.shape != frequencies.shape or np.max(np.abs(other / frequencies - 1)) > 1e-9:
             raise BenchError("the block noise runs did not sweep the same frequencies")
     resistor = resistor_check(frequencies, filter_density, filter_["lf_r1_ohm"], filter_["lf_c1_f"],
@@ -530,8 +560,9 @@ def run_noise(setup):
                  "c2_f": filter_["lf_c2_f"]},
         "ring": ring_inputs,
         "frequency_hz": frequencies.tolist(),
-        "frequency_noise_hz2_per_hz": {"vco_bias": fm["vco_bias"].tolist(), "bias": fm["bias"].tolist()},
+        "frequency_noise_hz2_per_hz": {name: fm[name].tolist() for name in ("tuning", "floor", "bias")},
         "current_noise_a2_per_hz": {"pump": pump_density.tolist(), "r1": filter_density.tolist()},
+        "edge_jitter": edge_entries,
     }
     path = setup.folder / "noise_inputs.json"
     path.write_text(json.dumps(inputs, indent=1) + "\n")
@@ -541,15 +572,13 @@ def run_noise(setup):
         raise BenchError(f"the noise budget: {error}") from None
     write_table(setup, result)
 
-    figures = {
-        "jitter_ps": result["total_jitter_s"] * 1e12,
-        "jitter_vco_ps": math.hypot(result["jitter_s"]["ring"], result["jitter_s"]["vco_bias"]) * 1e12,
-        "jitter_ring_ps": result["jitter_s"]["ring"] * 1e12,
-        "jitter_vco_bias_ps": result["jitter_s"]["vco_bias"] * 1e12,
-        "jitter_bias_ps": result["jitter_s"]["bias"] * 1e12,
-        "jitter_pump_ps": result["jitter_s"]["pump"] * 1e12,
-        "jitter_r1_ps": result["jitter_s"]["r1"] * 1e12,
-    }
+    seconds = result["jitter_s"]
+    groups = group_jitter(seconds)
+    figures = {"jitter_ps": result["total_jitter_s"] * 1e12}
+    figures.update({f"jitter_{group}_ps": value * 1e12 for group, value in groups.items()})
+    figures.update({f"jitter_{source}_ps": seconds[source] * 1e12 for source in ("bias", *GROUPS["edges"])})
+    figures["jitter_vco_ps"] = math.hypot(seconds["ring"], seconds["tuning"], seconds["floor"]) * 1e12
+    figures["jitter_vco_bias_ps"] = math.hypot(seconds["tuning"], seconds["floor"]) * 1e12
     one_mhz = int(np.argmin(np.abs(result["frequency"] - 1e6)))
     figures["ring_l_1mhz_dbc"] = 10 * math.log10(result["free"]["ring"][one_mhz])
     figures["osc_l_1mhz_dbc"] = 10 * math.log10(sum(values[one_mhz] for values in result["free"].values()))
@@ -576,25 +605,47 @@ def run_noise(setup):
         "gain_pgate_mhz_per_ua": gain_p / 1e12,
         "gain_ngate_mhz_per_ua": gain_n / 1e12,
     })
+    for group, value in groups.items():
+        if value * 1e12 > BUDGET_PS[group]:
+            print(f"note: {GROUP_NAMES[group]} (jitter_{group}_ps) gives {value * 1e12:.2f} ps, over the plan's "
+                  f"budget line of {BUDGET_PS[group]:g} ps")
+    for stage in stages:
+        print(f"info: edge {stage['instance']}.{stage['net']} ({stage['source']}): slew {stage['slew'] / 1e9:.1f} V/ns, "
+              f"{stage['current'] * 1e6:.1f} uA, {math.sqrt(stage['white_s2']) * 1e15:.1f} fs rms per edge",
+              file=sys.stderr)
     print("note: jitter_ps is an ESTIMATE from simulated sensitivities and device noise: the ring's impulse "
           "sensitivity from charge kicks, its devices' .noise at frozen points of its cycle, and .noise of the "
           "bias, pump and filter, each shaped by the loop. It is not a transient-noise run.")
     print("note: the monitor runs on VDDD behind the divider, and the ring on VDDA, so they share only VSS. The "
           "monitor's switching is periodic and shows as the reference spur (bench loop, monitor running), not as "
           "random jitter. Its devices' own noise reaches the ring only through the divider's load on ck, which "
-          "this bench's rings carry as ck's gate load. The detector and divider's own noise is not in the estimate.")
+          "this bench's rings carry as ck's gate load.")
+    print("note: the receiver, detector, divider's clock path and retimer, and output buffer enter as edge jitter: "
+          "each stage's noise current at its switching point, with its output held at mid-supply, over a ramp at "
+          "the edge's own slew. The in-loop edges are "
+          "referred to the detector's input and low-passed by the loop, the buffer's go straight to clk_out. "
+          "The counter's own stages are not counted, since the retimer takes fb's edge from ck again.")
     return figures
 
 
+def group_jitter(seconds):
+    """Each group's jitter (s) from its sources' jitter, added in power."""
+    missing = sorted({source for sources in GROUPS.values() for source in sources} - set(seconds))
+    if missing:
+        raise BenchError(f"the budget gave no jitter for {', '.join(missing)}")
+    return {group: math.sqrt(sum(seconds[source] ** 2 for source in sources)) for group, sources in GROUPS.items()}
+
+
 def write_table(setup, result):
-    """The phase-noise curves as a text table in the run folder, for doc/plots/phase_noise.py."""
-    names = list(result["locked"])
+    """The phase-noise curves as a text table in the run folder, for doc/plots/phase_noise.py: the
+    free-running ring and oscillator, each group in lock and the total."""
+    locked = {group: sum(result["locked"][source] for source in sources) for group, sources in GROUPS.items()}
     lines = [f"# generated by bench noise in {setup.folder}, {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}",
-             "# L(f) in dBc/Hz: free-running ring and oscillator, then each source in lock and the total",
-             "frequency_hz free_ring free_oscillator " + " ".join(names) + " total"]
+             "# L(f) in dBc/Hz: free-running ring and oscillator, then each group in lock and the total",
+             "frequency_hz free_ring free_oscillator " + " ".join(locked) + " total"]
     free_oscillator = sum(result["free"].values())
     for index, frequency in enumerate(result["frequency"]):
         values = [result["free"]["ring"][index], free_oscillator[index],
-                  *(result["locked"][name][index] for name in names), result["total"][index]]
+                  *(curve[index] for curve in locked.values()), result["total"][index]]
         lines.append(f"{frequency:.6g} " + " ".join(f"{10 * math.log10(value):.3f}" for value in values))
     (setup.folder / "phase_noise.txt").write_text("\n".join(lines) + "\n")

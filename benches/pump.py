@@ -1,6 +1,8 @@
 """Charge pump: the replica amplifier's dump node, its currents, the preset hold, and the static phase error and offset charge of detector and pump."""
 
 import math
+import re
+from collections import namedtuple
 
 import numpy as np
 
@@ -45,9 +47,105 @@ xpb y mid vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
 xnb y mid vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 .ends"""
 
-# the oscillator's V-to-I device with its source resistor, as pll_vco loads vctrl
+# a fixed copy of the oscillator's V-to-I on vctrl, still used by the filter and noise decks
 OSCILLATOR_INPUT = """xvin VDDA vctrl vin_s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=12
 xrvin VSS vin_s VSS sky130_fd_pr__res_high_po W=1 L=19"""
+
+
+# Oscillator input
+
+# Copied as it runs, because with vco_en low MNVS opens and vctrl sees the bare channel (231 fF against 76 fF at 0.85 V, tt)
+Element = namedtuple("Element", "name kind nodes model rest")
+FET_MODEL = re.compile(r"(?i)sky130_fd_pr__([np])fet_\w+")
+RAILS = {"vdda": "VDDA", "vss": "VSS"}
+
+
+def cell_elements(netlist, cell):
+    """Ports and elements of a subcircuit in netlist text, each element with its nodes, model and the
+    rest of its line."""
+    text = netlist.replace("\n+", " ")
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*", text)
+    if not body:
+        raise BenchError(f"no {cell} in the netlist")
+    lines = body[0].split("\n")
+    ports = lines[0].split()[2:]
+    elements = []
+    for line in lines[1:-1]:
+        # Magic ends some lines with a comment after $
+        line = re.sub(r"\s\$.*", "", line).strip()
+        if not line or line[0] in "*.":
+            continue
+        fields = line.split()
+        kind = fields[0][0].lower()
+        if kind == "x":
+            head = 1
+            while head < len(fields) and "=" not in fields[head]:
+                head += 1
+            if head < 3:
+                raise BenchError(f"no nodes and model on {line!r} in {cell}")
+            nodes, model, rest = fields[1:head - 1], fields[head - 1], fields[head:]
+        elif kind in "cr":
+            nodes, model, rest = fields[1:3], "", fields[3:]
+        elif kind == "m":
+            nodes, model, rest = fields[1:5], fields[5], fields[6:]
+        else:
+            raise BenchError(f"{cell} holds {fields[0]}, an element the bench does not read")
+        elements.append(Element(fields[0], kind, [node.lower() for node in nodes], model, " ".join(rest)))
+    return ports, elements
+
+
+def oscillator_input_text(netlist):
+    """Subcircuit oscillator_input (vctrl VDDA VSS) that loads vctrl as pll_vco does with its ring running.
+
+    Every device with its gate on vctrl is copied with its drain on the far rail and its bulk as in
+    the cell, and so is everything that hangs on its source, provided it reaches only the rails.
+    Capacitors from vctrl or a source to another net go to VSS."""
+    ports, elements = cell_elements(netlist, "pll_vco")
+    if "vctrl" not in (port.lower() for port in ports):
+        raise BenchError(f"pll_vco has no vctrl among its ports {ports}")
+    gates = [element for element in elements if FET_MODEL.fullmatch(element.model) and element.nodes[1] == "vctrl"]
+    if not gates:
+        raise BenchError("no device of pll_vco has its gate on vctrl")
+
+    names = {"vctrl": "vctrl", **RAILS}
+    sources = set()
+    for device in gates:
+        drain, _, source, bulk = device.nodes
+        rail = "VDDA" if FET_MODEL.fullmatch(device.model)[1].lower() == "n" else "VSS"
+        if "vctrl" in (drain, source) or names.get(drain, rail) != rail or drain in sources:
+            raise BenchError(f"{device.name} of pll_vco has its drain on {drain}, which the bench can't hold at {rail}")
+        names[drain] = rail
+        if source not in names:
+            sources.add(source)
+            names[source] = source
+        if bulk not in RAILS and bulk not in sources:
+            raise BenchError(f"{device.name} of pll_vco has its bulk on {bulk}, not on a rail or its source")
+
+    lines = [".subckt oscillator_input vctrl VDDA VSS"]
+    kept = sources | {"vctrl"}
+    for element in elements:
+        if element not in gates and not kept & set(element.nodes):
+            continue
+        if element in gates or all(node in names for node in element.nodes):
+            nodes = [names[node] for node in element.nodes]
+        elif element.kind == "c":
+            nodes = [names.get(node, "VSS") for node in element.nodes]
+        else:
+            raise BenchError(f"{element.name} of pll_vco joins vctrl or the V-to-I's source to "
+                             f"{', '.join(node for node in element.nodes if node not in names)}, so its load can't be copied")
+        lines.append(" ".join([element.name, *nodes, *([element.model] if element.model else []), element.rest]).rstrip())
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def oscillator_input(setup):
+    """Deck lines that load vctrl with pll_vco's input, read from the bench's own netlist once a run."""
+    if not hasattr(setup, "oscillator_input"):
+        text = setup.netlist.read_text()
+        if not re.search(r"(?im)^\.subckt\s+pll_vco\b", text):
+            raise BenchError(f"no pll_vco in {setup.netlist}, whose input loads vctrl: the bench must list pll_vco among its cells")
+        setup.oscillator_input = oscillator_input_text(text)
+    return setup.oscillator_input + "\nxoscin vctrl VDDA VSS oscillator_input"
 
 
 # Dump node
@@ -180,7 +278,7 @@ def preset_figures(setup):
         "xcp up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias_cp vctrl VDDA VSS pll_cp",
         "xlf vctrl VSS pll_lf",
         "cw_vctrl vctrl VSS 10f",
-        OSCILLATOR_INPUT,
+        oscillator_input(setup),
         f"itest VSS vctrl pwl(0 0 {start:.9g} 0 {start + 100e-12:.9g} {TEST_CURRENT} {end:.9g} {TEST_CURRENT} {end + 100e-12:.9g} 0)",
     ]
     waves = simulate(setup, "preset", "\n".join(body), ["v(vctrl)", "v(xlf.vc1)"], stop=stop, step=1e-9)
@@ -301,7 +399,7 @@ def pump_cycle(setup, hold, source_skew, name):
         "vam cp_out vctrl 0",
         "xlf vctrl VSS pll_lf",
         "cw_vctrl vctrl VSS 10f",
-        OSCILLATOR_INPUT,
+        oscillator_input(setup),
         f".ic v(vctrl)={hold} v(xlf.vc1)={hold}",
         # Without a guess for the amplifier's nodes the operating point failed at 0.45 V in one
         # mismatch sample, and ngspice's fallback let vctrl fall to ground.

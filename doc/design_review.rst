@@ -525,8 +525,12 @@ Review of the jitter estimate
      - Model's bandwidth and margin read from a gain 15 % low
      - More tuning points near the lock voltage in bench blocks, or the gain read locally at the
        lock point that the search reaches.
-     - Both figures are inside the bandwidth row's 0.6 to 3.0 MHz. Not fixed. Open
-       (``model-gain``).
+     - Bench blocks reads the gain from the ring at ±50 mV around each lock point and prints the
+       parabola's beside it (``kvco_mhz_per_v_*`` and ``kvco_parabola_mhz_per_v_*``). At tt it
+       reads 495 against 419 MHz/V at 62.5 MHz and 315 against 266 MHz/V at 31.25 MHz, for
+       1.64 and 1.45 MHz (bench blocks --schematic, 2026-12-22, resized oscillator).
+       ``tests/test_loop_model.py`` and ``tests/test_model_params.py`` check the slope and its use
+       in the loop. Exists. Closed.
    * - AF
      - The reference stops for 2 µs in lock at 31.25 MHz. vctrl falls to 0 V and the ring slows, so
        only 53 divided cycles pass, under the watchdog's 64. Lock and mon_en stay high through the

@@ -22,8 +22,45 @@ Where the loop is evaluated
 Bench blocks measures the parameters at its corner and writes them to the model's parameter
 file. The model then runs the real logic's search at every reference, and ``model/loop.py`` takes
 the band, pump step and control voltage that the search reached at each reference end (31.25 and
-62.5 MHz). Kvco is the slope there of the parabola through the band's three tuning points (0.45,
-0.85 and 1.25 V), and Icp is the mean of the step's up and down currents.
+62.5 MHz). Icp is the mean of the step's up and down currents.
+
+Kvco is read from the ring itself at that point. After the model's runs, bench blocks runs the
+band once more with vctrl 50 mV below and 50 mV above the lock voltage, on the same deck and bias
+as the tuning curves, and takes Kvco = (f+ − f−)/(0.1 V). Both ends share one transient, which
+took 6 CPU seconds at tt. The parabola through the band's three tuning points (0.45, 0.85 and
+1.25 V) is not used for the gain, because the curve has a knee where the V-to-I turns on, a little
+above 0.45 V, and the parabola spreads that knee over the whole window. It reads about 15 % low at
+the lock points. Bench blocks still prints the parabola's slope beside the measured
+one (``kvco_parabola_mhz_per_v_31`` and ``_62`` against ``kvco_mhz_per_v_31`` and ``_62``), so
+the two can be compared at every corner.
+
+.. list-table:: Kvco at lock, tt (signoff sim signoff/pll.toml blocks --corner tt_027C_1v80 --schematic, 2026-12-22, schematic netlist of the resized oscillator with cp_en)
+   :header-rows: 1
+
+   * - Reference
+     - Band, step, vctrl
+     - Kvco, ring
+     - Kvco, parabola
+     - Bandwidth
+     - Margin
+   * - 31.25 MHz
+     - 10, 1, 0.815 V
+     - 315 MHz/V
+     - 266 MHz/V
+     - 1.45 MHz
+     - 60.1°
+   * - 62.5 MHz
+     - 4, 0, 0.676 V
+     - 495 MHz/V
+     - 419 MHz/V
+     - 1.64 MHz
+     - 61.7°
+
+The ring's slope does not depend much on the spread. In the ring sweep run by hand on the same
+netlist, band 4 at 0.676 V gives 499, 498 and 487 MHz/V over ±25, ±50 and ±100 mV, and band 10 at
+0.815 V gives 315, 315 and 313 MHz/V. Note that the lock voltage is the model's, whose curve is
+linear between the tuning points. In that sweep band 4 runs at 978 MHz at 0.676 V, not 1 GHz, so
+the transistors lock it about 40 mV higher, where the slope is about 5 % steeper.
 
 The filter's values are fitted to the impedance that vctrl sees in an .ac run, which holds the
 filter, the oscillator's input device and the wire. C2 therefore reads about 0.1 pF above the drawn
@@ -67,6 +104,8 @@ Results
 The table gives the rows' figures with the first pump table of the logic (codes 0 to 3
 take step 0, 4 to 7 step 1, 8 to 11 step 2 and 12 to 15 step 3). The limits are 0.6 to 3.0 MHz
 and at least 50°, and every point meets them with margin.
+
+In the following table Kvco is still the parabola's slope, as those runs read it.
 
 .. list-table:: Model, from signoff sim signoff/pll.toml blocks at each corner, 2026-12-21 (schematic parameters)
    :header-rows: 1
@@ -193,7 +232,9 @@ The tables above were made on the schematic with the floorplan's wire estimate. 
 oscillator is slower at the top of its range, so each frequency is reached by a band about two
 codes lighter, whose gain in Hz/V is 2 to 19 % lower. ``model/pump_table.py`` judges the logic's
 table at the 65 references on the parameter files of bench blocks, and on the extracted
-oscillator the table still holds everywhere it can lock.
+oscillator the table still holds everywhere it can lock. Note that it takes both the lock voltage
+and Kvco from the parabola, because the parameter file holds only the three tuning points, so its
+gains read about 15 % low like the parabola's at bench blocks' two lock points.
 
 .. list-table:: The logic's pump table over 31.25 to 62.5 MHz, model (python3 -m model.pump_table on the parameter files of make tuning and make crossings, 2026-12-21, extracted oscillator)
    :header-rows: 1

@@ -156,6 +156,10 @@ Inside the control window a band's frequency is linear in vctrl between its thre
 it follows band 0 up to ``osc_top_hz`` at the supply. A band therefore never runs below its
 0.45 V point scaled by the floor's step, nor above its 1.25 V point scaled by the top's step.
 
+The loop's bandwidth and margin do not take the oscillator's gain from this curve. Bench blocks
+measures the ring's slope at each lock point that the model reaches (Loop dynamics, section
+"Where the loop is evaluated").
+
 Monitor
 -------
 
@@ -218,7 +222,8 @@ into the bench's folder and runs three scenarios. The reference has ideal logic 
      - Scenario
    * - ``lock_time_us``
      - Reset release to ``lock`` rising, search included, the worst of 31.25, 40, 50 and 62.5 MHz.
-       The band, pump step and vctrl at lock go to ``model/loop.py``
+       The band, pump step and vctrl at lock go to ``model/loop.py``, with the ring's gain that
+       bench blocks measures at each of them
    * - ``mon_detect_us``
      - From lock with the monitor running, ``pump_hold`` and an ``osc_error`` of +0.03 are applied
        at the same instant and the time to ``mon_flag`` is taken. The loop is then reset and

@@ -97,6 +97,18 @@ class Loop:
 
 # From the parameter file
 
+def local_gain(below, above, spread):
+    """Oscillator gain in Hz/V from the frequencies a spread below and above the lock voltage."""
+    for name, value in (("below", below), ("above", above), ("spread", spread)):
+        if not (math.isfinite(value) and value > 0):
+            raise LoopError(f"{name} must be positive, got {value!r}")
+    slope = (above - below) / (2 * spread)
+    if not slope > 0:
+        raise LoopError(f"the ring runs {below / 1e6:.2f} MHz below the lock and {above / 1e6:.2f} MHz above it, "
+                        "so its frequency does not rise with vctrl")
+    return slope
+
+
 def oscillator_gain(params, band, vctrl):
     """Slope of a band's tuning curve at vctrl in Hz/V, from the parabola through its three points."""
     if band not in range(parameter_file.BANDS):
@@ -122,9 +134,11 @@ def pump_current(params, step):
     return 0.5 * (params[f"cp_up_a_{step}"] + params[f"cp_dn_a_{step}"])
 
 
-def loop_for(params, band, step, vctrl, fref):
-    return Loop(pump_current(params, step), oscillator_gain(params, band, vctrl), params["lf_r1_ohm"], params["lf_c1_f"],
-                params["lf_c2_f"], fref)
+def loop_for(params, band, step, vctrl, fref, kvco=None):
+    """The loop at a lock point, with the oscillator's gain from the parabola unless kvco gives it."""
+    if kvco is None:
+        kvco = oscillator_gain(params, band, vctrl)
+    return Loop(pump_current(params, step), kvco, params["lf_r1_ohm"], params["lf_c1_f"], params["lf_c2_f"], fref)
 
 
 def transfer_functions(params, band, step, vctrl, fref, frequencies):
@@ -133,18 +147,25 @@ def transfer_functions(params, band, step, vctrl, fref, frequencies):
     return loop.open_loop(frequencies), loop.closed_loop(frequencies)
 
 
-def evaluate(params, locks):
-    """Bandwidth and phase margin at each reference, locks being fref -> (band, pump step, vctrl at lock)."""
+def evaluate(params, locks, gains=None):
+    """Bandwidth and phase margin at each reference, locks being fref -> (band, pump step, vctrl at lock).
+
+    gains, fref -> Hz/V, gives the oscillator's gain measured at each lock point. Without it the
+    gain is the parabola's slope, which is kept as kvco_parabola_hz_per_v either way."""
     if not locks:
         raise LoopError("no lock point to evaluate")
+    if gains is not None and set(gains) != set(locks):
+        raise LoopError(f"gains are given at {sorted(gains)} Hz and the locks at {sorted(locks)} Hz")
     ends = {}
     for fref, (band, step, vctrl) in locks.items():
-        loop = loop_for(params, band, step, vctrl, fref)
+        parabola = oscillator_gain(params, band, vctrl)
+        loop = loop_for(params, band, step, vctrl, fref, parabola if gains is None else gains[fref])
         ends[fref] = {
             "band": band,
             "step": step,
             "vctrl": vctrl,
             "kvco_hz_per_v": loop.kvco,
+            "kvco_parabola_hz_per_v": parabola,
             "icp_a": loop.icp,
             "crossover_mhz": loop.crossover() / 1e6,
             "bw_mhz": loop.bandwidth() / 1e6,

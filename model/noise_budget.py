@@ -19,6 +19,7 @@ POINTS_PER_DECADE = 200
 CYCLE_POINTS = 720
 LOOP_KEYS = ("icp_a", "kvco_hz_per_v", "r1_ohm", "c1_f", "c2_f")
 NODE_KEYS = ("isf_phase", "isf", "noise_phase", "white_a2_per_hz", "flicker_a2_per_hz", "flicker_hz", "qmax_c")
+EDGE_KEYS = ("edge_hz", "in_loop", "white_s2")
 
 
 class BudgetError(ValueError):
@@ -158,6 +159,44 @@ def closed_current(loop, frequencies, current_psd):
     return 0.5 * np.abs(transfer) ** 2 * _array("current noise", current_psd)
 
 
+def closed_reference(loop, frequencies, phase_noise):
+    """A reference-side source in lock, as a phase at the detector's input: low-passed by N H."""
+    f = _array("frequencies", frequencies)
+    return np.abs(loop.n * loop.closed_loop(f)) ** 2 * phase_noise
+
+
+# Edges
+
+def edge_phase_noise(frequencies, edge_hz, white_s2, flicker_s2=None):
+    """Phase noise of a clock whose edges carry a time jitter: white_s2 is each edge's own variance
+    (s^2), independent from edge to edge, and flicker_s2 a slow time density (s^2/Hz) on frequencies.
+    Sampled once an edge, the white part spreads evenly from 0 to edge_hz / 2."""
+    f = _array("frequencies", frequencies)
+    density = np.full(f.size, 2 * white_s2 / edge_hz)
+    if flicker_s2 is not None:
+        density = density + flicker_s2
+    return 0.5 * (2 * math.pi * edge_hz) ** 2 * density
+
+
+def edge_source(name, entry, frequencies, measured):
+    """One entry of edge_jitter as its phase noise on frequencies, before the loop, and whether it is in the loop."""
+    if not isinstance(entry, dict):
+        raise BudgetError(f"edge source {name} is not a table")
+    missing = [key for key in EDGE_KEYS if key not in entry]
+    if missing:
+        raise BudgetError(f"edge source {name} lacks {', '.join(missing)}")
+    if not isinstance(entry["in_loop"], bool):
+        raise BudgetError(f"edge source {name} has in_loop {entry['in_loop']!r}, not true or false")
+    white = float(entry["white_s2"]) if isinstance(entry["white_s2"], (int, float)) else math.nan
+    if not (math.isfinite(white) and white >= 0):
+        raise BudgetError(f"edge source {name} has white_s2 {entry['white_s2']!r}, not a variance")
+    flicker = entry.get("flicker_s2_per_hz")
+    if flicker is not None:
+        flicker = resample(f"flicker of edge source {name}", measured, flicker, frequencies)
+    edge_hz = _positive(f"edge_hz of {name}", entry["edge_hz"])
+    return edge_phase_noise(frequencies, edge_hz, white, flicker), entry["in_loop"]
+
+
 # Integration
 
 def grid(span=PLOT_SPAN):
@@ -244,6 +283,11 @@ def budget(inputs):
         if name in locked:
             raise BudgetError(f"two sources are named {name}")
         locked[name] = closed_current(loop, f, resample(f"current noise {name}", measured, psd, f))
+    for name, entry in _table(inputs, "edge_jitter").items():
+        if name in locked:
+            raise BudgetError(f"two sources are named {name}")
+        phase_noise, in_loop = edge_source(name, entry, f, measured)
+        locked[name] = closed_reference(loop, f, phase_noise) if in_loop else phase_noise
     total = sum(locked.values())
     return {
         "frequency": f,

@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.loop import Loop, LoopError, evaluate, oscillator_gain, pump_current, transfer_functions  # noqa: E402
+from model.loop import (Loop, LoopError, evaluate, local_gain, oscillator_gain, pump_current,  # noqa: E402
+                        transfer_functions)
 
 ICP = 20e-6
 N = 16
@@ -156,6 +157,48 @@ def test_evaluate_uses_the_chosen_step_and_band():
     found = evaluate(parameters(), {62.5e6: (0, 3, 0.85)})["ends"][62.5e6]
     assert found["icp_a"] == pytest.approx(41e-6)
     assert found["kvco_hz_per_v"] == pytest.approx(0.6e9)
+
+
+def test_local_gain_is_the_slope_between_the_two_points():
+    assert local_gain(943.6e6, 1000e6, 0.05) == pytest.approx(564e6, rel=1e-9)
+
+    # on the fixture's parabola the central difference is exact
+    def curve(v):
+        return 1.2e9 * (1 + 0.5 * (v - 0.85) + 0.25 * (v - 0.85) ** 2)
+
+    assert local_gain(curve(1.0), curve(1.1), 0.05) == pytest.approx(oscillator_gain(parameters(), 0, 1.05), rel=1e-9)
+
+
+@pytest.mark.parametrize("below, above, spread", [
+    (1e9, 0.99e9, 0.05),
+    (1e9, 1e9, 0.05),
+    (1e9, 1.05e9, 0.0),
+    (math.nan, 1.05e9, 0.05),
+    (-1e9, 1.05e9, 0.05),
+])
+def test_local_gain_needs_a_rising_pair_and_a_spread(below, above, spread):
+    with pytest.raises(LoopError):
+        local_gain(below, above, spread)
+
+
+def test_evaluate_takes_the_local_gain_and_keeps_the_parabola_apart():
+    points = {31.25e6: (12, 0, 0.6), 62.5e6: (0, 3, 0.85)}
+    parabola = evaluate(parameters(), points)
+    local = evaluate(parameters(), points, {31.25e6: 0.5e9, 62.5e6: 1.2 * 0.6e9})
+    for fref, end in local["ends"].items():
+        assert end["kvco_parabola_hz_per_v"] == pytest.approx(parabola["ends"][fref]["kvco_hz_per_v"])
+    assert local["ends"][31.25e6]["kvco_hz_per_v"] == 0.5e9
+    assert local["ends"][62.5e6]["kvco_hz_per_v"] == pytest.approx(0.72e9)
+    # more gain at the same pump current raises the crossover and bandwidth
+    assert local["ends"][62.5e6]["bw_mhz"] > 1.1 * parabola["ends"][62.5e6]["bw_mhz"]
+    loop = Loop(41e-6, 0.72e9, 11e3, 80e-12, 4e-12, 62.5e6)
+    assert local["ends"][62.5e6]["bw_mhz"] == pytest.approx(loop.bandwidth() / 1e6, rel=1e-9)
+    assert local["ends"][62.5e6]["pm_deg"] == pytest.approx(loop.phase_margin(), rel=1e-9)
+
+
+def test_evaluate_needs_a_gain_at_every_lock():
+    with pytest.raises(LoopError):
+        evaluate(parameters(), {31.25e6: (12, 0, 0.6), 62.5e6: (0, 3, 0.85)}, {62.5e6: 0.6e9})
 
 
 def test_evaluate_without_locks_fails():

@@ -390,6 +390,36 @@ def test_lock_points_need_both_ends():
         model_params.lock_points({"locks": {31.25e6: {"band": 2}, 62.5e6: {"band": 2, "step": 0, "vctrl": 0.9}}})
 
 
+class GainSetup:
+    cpu_s = {}
+
+
+def ring(points, slopes):
+    """Frequencies of a ring whose bands run 1 GHz at 0.85 V with the given slope in Hz/V."""
+    return [(code, volts, 1e9 + slopes[code] * (volts - 0.85), None, 0, 0) for code, volts in points]
+
+
+def test_local_gains_read_each_lock_from_its_own_pair(monkeypatch):
+    swept = []
+
+    def sweep(setup, name, points, counts):
+        swept.append(points)
+        return ring(points, {2: 564e6, 12: 300e6})
+
+    monkeypatch.setattr(model_params, "paced_sweep", sweep)
+    gains = model_params.local_gains(GainSetup(), {31.25e6: (12, 3, 0.71), 62.5e6: (2, 0, 0.93)})
+    assert gains == {31.25e6: pytest.approx(300e6, rel=1e-9), 62.5e6: pytest.approx(564e6, rel=1e-9)}
+    # one run, each end's two points side by side, with vctrl turning at the second end
+    assert [code for code, _ in swept[0]] == [12, 12, 2, 2]
+    assert [volts for _, volts in swept[0]] == pytest.approx([0.66, 0.76, 0.98, 0.88])
+
+
+def test_local_gains_fail_on_a_falling_pair(monkeypatch):
+    monkeypatch.setattr(model_params, "paced_sweep", lambda setup, name, points, counts: ring(points, {2: -1e8}))
+    with pytest.raises(BenchError, match="band 2"):
+        model_params.local_gains(GainSetup(), {31.25e6: (2, 3, 0.71), 62.5e6: (2, 0, 0.93)})
+
+
 def test_check_ready_fails_without_the_model_runs(monkeypatch):
     monkeypatch.setattr(pump, "pump_currents", lambda setup: {}, raising=False)
     monkeypatch.setattr(pump, "preset_figures", lambda setup: {}, raising=False)

@@ -109,3 +109,26 @@ def test_resistor_noise_of_4ktr_through_c1_reads_zero():
     density = 4 * noise.BOLTZMANN * 300.15 * r1 * (omega * c1) ** 2 / (1 + (omega * r1 * c1) ** 2)
     assert noise.resistor_check(f, density, r1, c1, 27.0) == pytest.approx(0, abs=1e-12)
     assert noise.resistor_check(f, 2 * density, r1, c1, 27.0) == pytest.approx(1, rel=1e-9)
+
+
+def test_the_floor_devices_are_told_from_the_tuning_path_by_name():
+    for device in ("xb.xmpb", "xb.xmnm", "xb.xmnms", "xb.xrf", "xb.xmcf", "xb.xmby", "xb.xmpms", "xb.xmnmo"):
+        assert noise.floor_device(device), device
+    for device in ("xb.xmnd", "xb.xmpd", "xb.xmnv", "xb.xrv", "xb.xmpn", "xb.xmnvs", "xb.xmnmx"):
+        assert not noise.floor_device(device), device
+
+
+def test_groups_add_their_sources_in_power():
+    seconds = {source: 0.0 for sources in noise.GROUPS.values() for source in sources}
+    seconds.update(floor=3e-12, bias=4e-12, detector=1e-12, buffer=1e-12)
+    groups = noise.group_jitter(seconds)
+    assert set(groups) == set(noise.BUDGET_PS)
+    assert groups["floor"] == pytest.approx(5e-12) and groups["edges"] == pytest.approx(math.sqrt(2) * 1e-12)
+    assert groups["ring"] == 0
+    seconds.pop("retimer")
+    with pytest.raises(BenchError, match="no jitter for retimer"):
+        noise.group_jitter(seconds)
+
+
+def test_the_budget_lines_add_to_the_plan_total():
+    assert math.sqrt(sum(value ** 2 for value in noise.BUDGET_PS.values())) == pytest.approx(9.0, abs=0.05)

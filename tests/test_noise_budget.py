@@ -75,6 +75,31 @@ def test_the_real_loop_passes_the_pump_at_low_offsets_and_rejects_the_oscillator
         0.5 * (2 * math.pi * 16 / 20e-6) ** 2 * 1e-24, rel=2e-3)
 
 
+# Edges
+
+def test_white_edge_jitter_at_the_carrier_keeps_its_in_band_share():
+    # a white sequence of 1 ps a edge at 1 GHz spreads over 500 MHz, of which the band holds 15 MHz
+    f = nb.grid()
+    phase_noise = nb.edge_phase_noise(f, 1e9, 1e-24)
+    expected = 1e-12 * math.sqrt((BAND[1] - BAND[0]) / 500e6)
+    assert nb.jitter(nb.phase_variance(f, phase_noise), 1e9) == pytest.approx(expected, rel=1e-6)
+
+
+def test_in_loop_edge_jitter_is_low_passed_and_multiplied_by_n():
+    loop, pole, fref = LowPass(2e6), 2e6, 62.5e6
+    f = nb.grid()
+    phase_noise = nb.closed_reference(loop, f, nb.edge_phase_noise(f, fref, 1e-24))
+    # N fref is the carrier, so the edge's time jitter reaches the output as time, through |H|^2
+    variance = 1e-24 * 2 / fref * pole * arctan_span(pole)
+    assert nb.jitter(nb.phase_variance(f, phase_noise), loop.n * fref) == pytest.approx(math.sqrt(variance), rel=1e-4)
+
+
+def test_flicker_edge_jitter_adds_its_own_density():
+    f = np.array([1e4, 1e6])
+    found = nb.edge_phase_noise(f, 1e9, 0.0, np.array([1e-30, 1e-32]))
+    assert found == pytest.approx(0.5 * (2 * math.pi * 1e9) ** 2 * np.array([1e-30, 1e-32]), rel=1e-12)
+
+
 # The ring
 
 def node(isf, white, flicker, qmax=100e-15, points=64):
@@ -164,12 +189,17 @@ def inputs():
         "frequency_hz": f.tolist(),
         "frequency_noise_hz2_per_hz": {"bias": np.full(f.size, 100.0).tolist()},
         "current_noise_a2_per_hz": {"pump": np.full(f.size, 1e-24).tolist()},
+        "edge_jitter": {
+            "detector": {"edge_hz": 62.5e6, "in_loop": True, "white_s2": 1e-26,
+                         "flicker_s2_per_hz": (1e-30 / f).tolist()},
+            "buffer": {"edge_hz": 1e9, "in_loop": False, "white_s2": 1e-26},
+        },
     }
 
 
 def test_the_sources_add_in_power():
     found = nb.budget(inputs())
-    assert set(found["jitter_s"]) == {"ring", "bias", "pump"}
+    assert set(found["jitter_s"]) == {"ring", "bias", "pump", "detector", "buffer"}
     summed = math.sqrt(sum(value ** 2 for value in found["jitter_s"].values()))
     assert found["total_jitter_s"] == pytest.approx(summed, rel=1e-9)
 
@@ -209,6 +239,12 @@ def test_a_missing_or_garbled_file_fails(tmp_path):
     (lambda d: d.update(frequency_hz=np.geomspace(2e4, 1e9, 61).tolist()), "covers"),
     (lambda d: d.update(ring={}), "no ring nodes"),
     (lambda d: d["current_noise_a2_per_hz"].update(bias=d["current_noise_a2_per_hz"]["pump"]), "named bias"),
+    (lambda d: d.pop("edge_jitter"), "no edge_jitter"),
+    (lambda d: d["edge_jitter"]["buffer"].pop("in_loop"), "lacks in_loop"),
+    (lambda d: d["edge_jitter"]["buffer"].update(in_loop="yes"), "not true or false"),
+    (lambda d: d["edge_jitter"]["buffer"].update(white_s2=-1.0), "not a variance"),
+    (lambda d: d["edge_jitter"]["detector"]["flicker_s2_per_hz"].pop(), "points for"),
+    (lambda d: d["edge_jitter"].update(pump={"edge_hz": 1e9, "in_loop": False, "white_s2": 0.0}), "named pump"),
 ])
 def test_garbled_inputs_fail(change, message):
     data = inputs()

@@ -8,8 +8,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from pump import (pulse_train, read_points, rising_edge, settle_time, step_resistance, window_charge, zero_skew,  # noqa: E402
-                  zero_skew_charge)
+import pump  # noqa: E402
+from common import BenchError  # noqa: E402
+from pump import (oscillator_input, oscillator_input_text, pulse_train, read_points, rising_edge, settle_time,  # noqa: E402
+                  step_resistance, window_charge, zero_skew, zero_skew_charge)
 
 
 # rising_edge
@@ -256,3 +258,111 @@ def test_read_points_rejects_missing_or_garbled_output(text, count):
     with pytest.raises(MeasureError):
         read_points(text, count, ["i(vhold)"])
 
+
+
+# oscillator_input
+
+SCHEMATIC_CELL = """* pll_vco
+.subckt pll_vco vctrl band0 band1 band2 band3 vco_en cp_en ibias ck VDDA VSS
+XMPD pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=0.35 W=11 nf=5 ad='int((nf+1)/2) * W/nf * 0.29'
++ as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1
+XMNVS vd vco_en pbias VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 mult=1 m=1
+XMNV vd vctrl vs VSS sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
+XRV VSS vs VSS sky130_fd_pr__res_high_po W=1 L=19 mult=1 m=1
+XMPI1 r1 r3 p1 VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=32 nf=16 mult=1 m=1
+.ends
+.subckt other vctrl VSS
+XMX VSS vctrl VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1
+.ends
+"""
+
+EXTRACTED_CELL = """.subckt pll_vco vctrl band0 band1 band2 band3 vco_en ibias ck VDDA VSS
+X20 a_41_36# vctrl a_47_27# VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5 M=12
+X64 a_41_36# vco_en a_24_53# VSS sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=2.9 ps=20.58 w=10 l=0.15
+X73 a_47_27# VSS VSS sky130_fd_pr__res_high_po w=1 l=19
+C85 VSS a_47_27# 3.09f $ **FLOATING
+C112 VSS vctrl 5.48f
+C301 a_41_36# a_47_27# 6.52f
+C461 vco_en vctrl 0.81f
+C500 vco_en a_24_53# 1f
+.ends
+"""
+
+
+def copied(text):
+    lines = text.split("\n")
+    assert lines[0] == ".subckt oscillator_input vctrl VDDA VSS" and lines[-1] == ".ends"
+    return {line.split()[0]: line.split()[1:] for line in lines[1:-1]}
+
+
+def test_oscillator_input_copies_the_v_to_i_with_its_drain_on_the_supply():
+    found = copied(oscillator_input_text(SCHEMATIC_CELL))
+    assert sorted(found) == ["XMNV", "XRV"]
+    assert found["XMNV"][:5] == ["VDDA", "vctrl", "vs", "VSS", "sky130_fd_pr__nfet_01v8"]
+    assert "ad='int((nf+1)/2) * W/nf * 0.29'" in " ".join(found["XMNV"])
+    assert found["XRV"][:4] == ["VSS", "vs", "VSS", "sky130_fd_pr__res_high_po"]
+
+
+def test_oscillator_input_takes_the_extracted_capacitors_to_the_rails():
+    found = copied(oscillator_input_text(EXTRACTED_CELL))
+    assert sorted(found) == ["C112", "C301", "C461", "C85", "X20", "X73"]
+    assert found["X20"][:4] == ["VDDA", "vctrl", "a_47_27#", "VSS"]
+    assert found["C85"] == ["VSS", "a_47_27#", "3.09f"]
+    assert found["C301"] == ["VDDA", "a_47_27#", "6.52f"]
+    assert found["C461"] == ["VSS", "vctrl", "0.81f"]
+
+
+def test_oscillator_input_holds_a_pmos_drain_at_ground():
+    cell = SCHEMATIC_CELL.replace("XMNV vd vctrl vs VSS sky130_fd_pr__nfet_01v8", "XMPV vd vctrl vs VDDA sky130_fd_pr__pfet_01v8")
+    cell = cell.replace("XRV VSS vs VSS", "XRV VDDA vs VSS")
+    found = copied(oscillator_input_text(cell))
+    assert found["XMPV"][:4] == ["VSS", "vctrl", "vs", "VDDA"]
+
+
+@pytest.mark.parametrize("old, new", [
+    # an input pair's tail reaches the other input
+    ("XRV VSS vs VSS sky130_fd_pr__res_high_po W=1 L=19", "XMP2 out fb vs VSS sky130_fd_pr__nfet_01v8 L=1 W=4"),
+    # a switch with its channel on vctrl
+    ("XMPI1 r1 r3 p1 VDDA", "XMPI1 vctrl r3 VSS VSS"),
+    # no device with its gate on vctrl
+    ("XMNV vd vctrl vs", "XMNV vd vbias vs"),
+    # no oscillator at all
+    (".subckt pll_vco", ".subckt pll_osc"),
+])
+def test_oscillator_input_fails_where_the_load_cannot_be_copied(old, new):
+    with pytest.raises(BenchError):
+        oscillator_input_text(SCHEMATIC_CELL.replace(old, new))
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("deck", ["preset", "pump_cycle"])
+def test_pump_decks_load_vctrl_with_the_cell_input(tmp_path, monkeypatch, deck):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC_CELL)
+    setup = type("Setup", (), {"netlist": netlist, "vdd": 1.8})()
+    bodies = []
+
+    def simulate(setup, name, body, *args, **kwargs):
+        bodies.append(body)
+        raise Stop
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    with pytest.raises(Stop):
+        if deck == "preset":
+            pump.preset_figures(setup)
+        else:
+            pump.pump_cycle(setup, 0.85, 0.0, "cycle")
+    assert oscillator_input_text(SCHEMATIC_CELL) in bodies[0]
+    assert "xoscin vctrl VDDA VSS oscillator_input" in bodies[0]
+    assert "xvin " not in bodies[0]
+
+
+def test_oscillator_input_needs_the_cell_in_the_bench_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pll_cp a b\n.ends\n")
+    setup = type("Setup", (), {"netlist": netlist, "vdd": 1.8})()
+    with pytest.raises(BenchError, match="pll_vco"):
+        oscillator_input(setup)

@@ -118,3 +118,68 @@ new bias, which is planned anyway, before the band plan is checked. What remains
 MND and MNM's white noise, and with the ring at 6.3 ps the margin to 12 ps is small. The next steps
 would be longer MPD, MPN and MPS together, since their Vth moves with length and they must match,
 and a floor that carries less of the ring's current.
+
+Detector, divider and buffer left out of the estimate
+-----------------------------------------------------
+
+This is fixed. The estimate used to leave out the receiver, detector, divider, retimer and output
+buffer, and it gave the oscillator's whole bias path as one figure, so neither could be held
+against the plan's jitter budget. Bench noise now estimates the edges and splits the bias path by
+device name into the tuning path and the floor.
+
+Every stage whose output edge sets the timing of up, dn or clk_out is taken from a short transient
+of the receiver, detector, divider and buffer, clocked at 1 GHz with the reference at 62.5 MHz. At
+the instant each output crosses mid-supply, the output is held there and the cell's gates at their
+values, and ``.noise`` gives the noise current into the output. We treat the edge as a ramp from
+the rail at its own slew, driven by the current that flows at mid-supply. White noise then moves
+the edge by the charge it adds over the ramp, and flicker by the change it makes in the drive
+current. The counter's own stages are not counted, because the retimer takes fb's edge from ck
+again. The receiver, detector, divider and retimer are referred to the detector's input and
+low-passed by the loop, and the buffer goes straight to clk_out. Each stage gives 12 to 100 fs rms
+per edge, and the edge runs take about 9 CPU seconds.
+
+.. list-table:: Jitter at tt and 1 GHz by group (bench noise on the schematic, trial oscillator netlist with cp_en high, 2026-12-22)
+   :header-rows: 1
+
+   * - Group
+     - Plan's budget
+     - Before
+     - After
+   * - Ring devices
+     - 6 ps
+     - 6.62 ps
+     - 6.62 ps
+   * - Tuning path
+     - 5 ps
+     - 10.13 ps with the floor
+     - 9.20 ps
+   * - Floor and bias block
+     - 3 ps
+     - bias block 0.81 ps
+     - 4.32 ps (bias block 0.81 ps)
+   * - Pump
+     - 1.5 ps
+     - 0.76 ps
+     - 0.76 ps
+   * - R1
+     - 2.5 ps
+     - 1.36 ps
+     - 1.36 ps
+   * - Detector with divider, retimer and buffer
+     - 1.5 ps
+     - not estimated
+     - 0.09 ps
+   * - Total (limit 15 ps, stretch 12 ps)
+     - 9.0 ps
+     - 12.23 ps
+     - 12.23 ps
+
+Of the edges, the detector gives 0.070 ps, the divider 0.046 ps, the buffer 0.026 ps, the
+receiver 0.021 ps and the retimer 0.016 ps. The total does not move, and the tuning path, the
+floor and the ring are over their budget lines, which the bench prints as notes.
+
+The split has two hazards. It needs the schematic's device names (MPB, MPM, MNMD, MNM, MNMS, RF,
+MCF and MBY, or MPMS and MNMO in the old cell), and Magic's extraction numbers the devices, so on
+the extracted oscillator the bench stops with an error rather than give a split it can't make.
+The divider and the buffer are not among bench noise's cells, so the bench reads them from the
+library's xschem netlists until they are added to its cell list.

@@ -15,10 +15,11 @@ PNG = HERE.parent / "phase_noise.png"
 SPAN = (10e3, 100e6)
 LABELS = {
     "ring": "ring devices",
-    "vco_bias": "oscillator's V-to-I and mirrors",
-    "bias": "bias block",
+    "tuning": "tuning path",
+    "floor": "floor and bias block",
     "pump": "pump",
     "r1": "R1",
+    "edges": "detector, divider, retimer and buffer",
 }
 
 
@@ -35,7 +36,7 @@ def read_table(path):
     if len(lines) < 3:
         raise PlotError(f"{path} holds no phase-noise table")
     names = lines[0].split()
-    required = {"frequency_hz", "free_ring", "free_oscillator", "total"}
+    required = {"frequency_hz", "free_ring", "free_oscillator", "total", *LABELS}
     if not required <= set(names):
         raise PlotError(f"{path} lacks the columns {sorted(required - set(names))}")
     try:
@@ -60,8 +61,7 @@ def plot(table, png):
     axes.semilogx(f, table["free_oscillator"], color="0.55", linestyle="--", label="oscillator free-running")
     axes.semilogx(f, table["free_ring"], color="0.55", linestyle=":", label="ring devices free-running")
     for name, label in LABELS.items():
-        if name in table:
-            axes.semilogx(f, table[name], label=f"{label}, in lock")
+        axes.semilogx(f, table[name], label=f"{label}, in lock")
     axes.semilogx(f, table["total"], color="black", linewidth=2, label="total in lock")
     axes.set_xlim(*SPAN)
     axes.set_ylim(-170, -40)
