@@ -13,7 +13,7 @@ import pump
 from common import (CLOCK_DRIVER, N, ROOT, SAMPLER_LOAD, VMID, WINDOW, BenchError, first_regular_edge, logic,
                     run_control, simulate, supplies)
 from oscillator import paced_sweep
-from pump import FEEDBACK_DRIVER, OSCILLATOR_INPUT
+from pump import FEEDBACK_DRIVER, oscillator_input
 
 sys.path.insert(0, str(ROOT))
 from model import loop as loop_model  # noqa: E402
@@ -179,7 +179,7 @@ def filter_values(setup):
         supplies(setup.vdd),
         "xlf vctrl VSS pll_lf",
         "cw_vctrl vctrl VSS 10f",
-        OSCILLATOR_INPUT,
+        oscillator_input(setup),
         # holds vctrl at vmid for the operating point, far above the filter's impedance from AC_SPAN up
         f"vhold hold 0 {VMID}",
         "rhold hold vctrl 1e12",

@@ -17,14 +17,13 @@ from common import (N, ROOT, RING_START, VMID, WINDOW, BenchError, _environment,
                     supplies)
 from loop import band_scan, pump_code
 from oscillator import CK_INPUT, VCTRL_EDGE, plain_oscillator, pwl
-from pump import OSCILLATOR_INPUT
 
 sys.path.insert(0, str(ROOT))
 from model import noise_budget  # noqa: E402
 
-# The oscillator's floor devices by schematic name, in the new cell and the old one. Every other
-# device of its bias path is the tuning path.
-FLOOR_DEVICES = ("mpb", "mpm", "mnmd", "mnm", "mnms", "rf", "mcf", "mby", "mpms", "mnmo")
+# The oscillator's floor nets. A device of its bias path on any of them is the floor's, every other
+# one the tuning path's. They are found by net, since the extracted netlist numbers its devices.
+FLOOR_NETS = ("ibias", "nmin", "nmf", "fd")
 
 # The plan's jitter budget by group (ps), and the sources in each group
 BUDGET_PS = {"ring": 6.0, "tuning": 5.0, "floor": 3.0, "pump": 1.5, "r1": 2.5, "edges": 1.5}
@@ -177,10 +176,15 @@ def noise_parts(waves):
     parts = {}
     for name, values in waves.items():
         match = re.fullmatch(r"onoise[._]([a-z])\.(.+?)[._]([a-z0-9]+)", name)
-        if not match or match[3] not in WHITE_PARTS + FLICKER_PARTS:
+        own = re.fullmatch(r"onoise_([a-z][a-z0-9_]*?)_(thermal|1overf)", name)
+        if match and match[3] in WHITE_PARTS + FLICKER_PARTS:
+            path = match[2].split(".")
+            device = ".".join(path[:2]) if len(path) > 1 else path[0]
+        elif own:
+            # the deck's own resistors (supply and bias stand-ins) belong to no group
+            device, match = own[1], (None, None, None, "1overf" if own[2] == "1overf" else "thermal")
+        else:
             continue
-        path = match[2].split(".")
-        device = ".".join(path[:2]) if len(path) > 1 else path[0]
         kind = "flicker" if match[3] in FLICKER_PARTS else "white"
         entry = parts.setdefault(device, {"white": 0.0, "flicker": 0.0})
         entry[kind] = entry[kind] + values ** 2
@@ -276,10 +280,30 @@ def lock_point(points, found):
 
 # Bias path into the ring's current
 
-def floor_device(device):
-    """Whether a device of the probe oscillator (xb.xmpb) is one of its floor devices."""
-    name = device.split(".")[-1]
-    return (name[1:] if name.startswith("x") else name) in FLOOR_DEVICES
+def element_nets(body):
+    """Nets of every element of a subcircuit body, by lower-case instance name."""
+    nets = {}
+    for line in body.split("\n"):
+        fields = line.split()
+        if not fields or not fields[0][0].lower() in "xmrc":
+            continue
+        ends = next((index for index, field in enumerate(fields) if "=" in field), len(fields))
+        if ends > 1 and fields[ends - 1].lower().startswith("sky130_fd_pr__"):
+            ends -= 1
+        nets[fields[0].lower()] = {field.lower() for field in fields[1:ends]}
+    return nets
+
+
+def floor_devices(setup):
+    """Instance names of the probe oscillator's floor devices (xb.xmpb)."""
+    text = probe_oscillator(setup).replace("\n+", " ")
+    body = re.search(rf"(?ims)^\.subckt\s+{PROBE}\b[^\n]*\n(.*?)^\.ends\b", text)[1]
+    nets = element_nets(body)
+    missing = [net for net in FLOOR_NETS if not any(net in found for found in nets.values())]
+    if missing:
+        raise BenchError(f"pll_vco has no net {', '.join(missing)}, so its bias path can't be split into "
+                         "the tuning path and the floor")
+    return {f"xb.{name}" for name, found in nets.items() if found & set(FLOOR_NETS)}
 
 
 def bias_noise(setup, code, vctrl, gains):
@@ -311,13 +335,14 @@ def bias_noise(setup, code, vctrl, gains):
     plots = {gate: noise_plot(setup, f"bias_{gate}.raw") for gate in ("pgate", "ngate")}
     frequencies = plots["pgate"]["frequency"]
     densities = {"tuning": 0.0, "floor": 0.0, "bias": 0.0}
+    floor = floor_devices(setup)
     for gate, plot in plots.items():
         parts = noise_parts(plot)
         impedance = (plot["onoise_spectrum"] / plot["inoise_spectrum"]) ** 2
         gain = gains[gate]
         for device, entry in parts.items():
             if device.startswith("xb.") and (device in nside) == (gate == "ngate"):
-                group = "floor" if floor_device(device) else "tuning"
+                group = "floor" if device in floor else "tuning"
             elif device.startswith("xbias_b.") and gate == "pgate":
                 group = "bias"
             else:
@@ -325,10 +350,6 @@ def bias_noise(setup, code, vctrl, gains):
             densities[group] = densities[group] + gain ** 2 * (entry["white"] + entry["flicker"]) / impedance
     if not nside:
         raise BenchError(f"no device drives the NMOS starving gate {ngate}")
-    # Magic's extraction numbers the devices, so its netlist carries none of the schematic's names
-    if not any(floor_device(f"xb.{name.lower()}") for name, *_ in setup.probe_devices):
-        raise BenchError(f"pll_vco has none of the floor devices {', '.join(FLOOR_DEVICES).upper()} by name, "
-                         "so its bias path can't be split into the tuning path and the floor")
     return frequencies, densities, current
 
 
@@ -474,7 +495,7 @@ def filter_noise(setup, vctrl):
     """R1's noise as a current into vctrl (A^2/Hz), from the filter's own noise over its impedance, and
     the same from 4kT R1 for a check."""
     body = [supplies(setup.vdd), "xlf vctrl VSS pll_lf", "cw_vctrl vctrl VSS 10f",
-            OSCILLATOR_INPUT,
+            pump.oscillator_input(setup),
             # holds vctrl for the operating point, far above the filter's impedance over the sweep
             f"vhold hold 0 {vctrl:.6g}", "rhold hold vctrl 1e12",
             "iac VSS vctrl dc 0 ac 1"]

@@ -47,11 +47,6 @@ xpb y mid vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
 xnb y mid vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 .ends"""
 
-# a fixed copy of the oscillator's V-to-I on vctrl, still used by the filter and noise decks
-OSCILLATOR_INPUT = """xvin VDDA vctrl vin_s VSS sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=12
-xrvin VSS vin_s VSS sky130_fd_pr__res_high_po W=1 L=19"""
-
-
 # Oscillator input
 
 # Copied as it runs, because with vco_en low MNVS opens and vctrl sees the bare channel (231 fF against 76 fF at 0.85 V, tt)

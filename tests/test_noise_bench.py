@@ -1,6 +1,7 @@
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -111,11 +112,37 @@ def test_resistor_noise_of_4ktr_through_c1_reads_zero():
     assert noise.resistor_check(f, 2 * density, r1, c1, 27.0) == pytest.approx(1, rel=1e-9)
 
 
-def test_the_floor_devices_are_told_from_the_tuning_path_by_name():
-    for device in ("xb.xmpb", "xb.xmnm", "xb.xmnms", "xb.xrf", "xb.xmcf", "xb.xmby", "xb.xmpms", "xb.xmnmo"):
-        assert noise.floor_device(device), device
-    for device in ("xb.xmnd", "xb.xmpd", "xb.xmnv", "xb.xrv", "xb.xmpn", "xb.xmnvs", "xb.xmnmx"):
-        assert not noise.floor_device(device), device
+FLOOR_CELL = """.subckt pll_vco_probe vctrl vco_en cp_en ibias VDDA VSS r1 r2 r3 pbias nbias
+XMPB ibias ibias VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=2
+X7 nmin ibias VDDA VDDA sky130_fd_pr__pfet_01v8_lvt ad=1 w=24 l=1
+XRF nmin nmf VSS sky130_fd_pr__res_xhigh_po W=0.35 L=1300 mult=1 m=1
+XMNM fd nmf VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=23.6 nf=4
+XMNMS pbias vco_en fd VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2
+XMPD pbias pbias VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=1.2 W=69.6 nf=12
+X12 vd vctrl vs VSS sky130_fd_pr__nfet_01v8 ad=2 w=222 l=0.5
+R3 VSS vs VSS sky130_fd_pr__res_high_po w=2.85 l=14.6
+.ends
+"""
+
+
+def test_the_floor_devices_are_told_from_the_tuning_path_by_their_nets():
+    setup = SimpleNamespace(probe_oscillator=FLOOR_CELL)
+    assert noise.floor_devices(setup) == {"xb.xmpb", "xb.x7", "xb.xrf", "xb.xmnm", "xb.xmnms"}
+
+
+def test_a_cell_without_the_floor_nets_stops_the_split():
+    setup = SimpleNamespace(probe_oscillator=FLOOR_CELL.replace("nmf", "other"))
+    with pytest.raises(BenchError, match="no net nmf"):
+        noise.floor_devices(setup)
+
+
+def test_the_decks_own_resistors_count_towards_the_total():
+    f = np.array([1e3, 1e9])
+    waves = {"frequency": f, "onoise_spectrum": np.sqrt([2.0, 3.0]),
+             "onoise.m.xb.xmpd.msky130_fd_pr__pfet_01v8_lvt_id": np.sqrt([1.0, 1.0]),
+             "onoise_rsup_b_thermal": np.sqrt([1.0, 2.0]), "onoise_rsup_b": np.sqrt([1.0, 2.0])}
+    parts = noise.noise_parts(waves)
+    assert parts["rsup_b"]["white"] == pytest.approx([1.0, 2.0])
 
 
 def test_groups_add_their_sources_in_power():
