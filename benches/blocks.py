@@ -2,6 +2,7 @@
 
 import measure
 from common import reference_delay
+from floor import floor_figures
 from model_params import MID_CODES, check_ready, run_model_params, tap_errors, window_taps
 from monitor import monitor_figures
 from oscillator import divider_fmax, top_with_divider, tuning_curves
@@ -25,6 +26,7 @@ def run_blocks(setup):
     figures["div_fmax_mhz"] = divider_fmax(setup, top) / 1e6
     figures["div_headroom_pct"] = 100 * (figures["div_fmax_mhz"] / figures["vco_top_mhz"] - 1)
     figures["cp_dump_mv"] = dump_offset(setup) * 1e3
+    figures.update(floor_figures(setup))
     for name, error in tap_errors(window_taps(setup)).items():
         figures[f"tap_{name}_error_mv"] = error * 1e3
     figures["tap_error_max_mv"] = max(figures["tap_low_error_mv"], figures["tap_high_error_mv"])
