@@ -7,27 +7,33 @@ The estimate comes from the sketch below, which is also the plan for the drawn o
 Floorplan
 ---------
 
-Each stage is a column about 35 um wide, with its starving and inverter devices on top and its
-band bank right below. The bank holds four MIM strips 3.2 um wide (1, 2, 4 and 8 units, so 3.2,
-6.4, 12.8 and 25.6 um long) with their NMOS switches in a row underneath. The top plates take the
-ring node on metal4, and the bottom plates (metal3) go to the switches.
+Each stage is a column 35 um wide, with its starving and inverter devices on top and its band
+bank right below. The bank holds four MIM strips 3.2 um wide (1, 2, 4 and 8 units, so 3.2, 6.4,
+12.8 and 25.6 um long) with their NMOS switches in a row underneath. The top plates take the ring
+node on metal4, and the bottom plates (metal3) go to the switches.
+
+The inverters (MPI, MNI) sit on either side of the channel that carries pbias, nbias and the ring
+links. The starving devices are taller than the inverters (5 um fingers for MPS, 8 um for MNS), so
+they grow away from the channel: MPS up to the VDDA rail at y = 44.96 um and MNS down to the VSS
+rail at y = 26.7 um. The inverters' guard rings are strapped on metal1 to those rails. MNS sits
+under the left part of the MSB strip, which only uses metal3 and up there, so the bank and the ring
+node's spine keep their old places.
 
 ::
 
-     bias and V-to-I      stage 1            stage 2            stage 3          restorer
-    +-------------+  +--------------+   +--------------+   +--------------+   +---------+
-    | MPB MPM     |  | MPS1   MPI1  |   | MPS2   MPI2  |   | MPS3   MPI3  |   | NAND    |
-    | MPD MPN     |  |   (nwell)    |   |   (nwell)    |   |   (nwell)    |   | 2 inv   |
-    | MNV RV MND  |  | MNI1   MNS1  |   | MNI2   MNS2  |   | MNI3   MNS3  |   |         |
-    +-------------+  +------+-------+   +------+-------+   +------+-------+   +----+----+
-                            | r1 --------------> r2 --------------> r3 ----------->+
-                     +------v-------+   +------v-------+   +------v-------+
-                     | C10 C11 C12  |   | C20 C21 C22  |   | C30 C31 C32  |
-                     |  1   2   4   |   |  1   2   4   |   |  1   2   4   |
-                     | C13 (8 units)|   | C23          |   | C33          |
-                     +--------------+   +--------------+   +--------------+
-                     | MB10 .. MB13 |   | MB20 .. MB23 |   | MB30 .. MB33 |
-                     +--------------+   +--------------+   +--------------+
+     bias, V-to-I, hold follower      stage 1            stage 2            stage 3        restorer
+    +---------------------------+  +--------------+   +--------------+   +--------------+   +-------+
+    | MPB MPM MEP MPDO MCP      |  | MPS1   MPI1  |   | MPS2   MPI2  |   | MPS3   MPI3  |   | NAND  |
+    |   MPD     MPN       MHE   |  |   (nwell)    |   |   (nwell)    |   |   (nwell)    |   | 2 inv |
+    | ~~~~ channel tracks ~~~~  |  | MNI1         |   | MNI2         |   | MNI3         |   |       |
+    | MEN MCN MNMS MNVS MNV MND |  | MNS1 over    |   | MNS2 over    |   | MNS3 over    |   +---+---+
+    | MNDO MHC MHR MHF          |  | the MSB strip|   | the MSB strip|   | the MSB strip|       |
+    +=========== VSS ===========+  +------+-------+   +------+-------+   +------+-------+       |
+    | RV  MBY  MNMD   MNM   RHB |         | r1 ------------> r2 ------------> r3 ------------>+
+    |     RF (61 legs)          |  +------v-------+   +------v-------+   +------v-------+
+    | MCF (two rows of 14)      |  | C10 .. C13   |   | C20 .. C23   |   | C30 .. C33   |
+    +---------------------------+  | MB10 .. MB13 |   | MB20 .. MB23 |   | MB30 .. MB33 |
+                                   +--------------+   +--------------+   +--------------+
           r3 <==================== return to the stage 1 gates, metal2, 70 um ==========
 
 Per-node estimate
@@ -86,35 +92,57 @@ None of this adds to Cw1 to Cw3.
 Extracted rings in this process usually run at 0.45 to 0.8 of the bare schematic. The loads above
 were meant to bring the schematic close to the drawn oscillator.
 
+Bias block and floor mirror
+---------------------------
+
+The bias, V-to-I and hold-follower devices fill the 97 um left of the stages. Their PMOS hang from
+the VDDA rail, their NMOS stand on a ground rail at y = 16.5 um, and the nets between the two rows
+run on metal3 tracks in the channel, one track per net at a 0.8 um pitch. The pbias and nbias
+tracks are the same lines that run over the stages.
+
+The floor mirror hangs below that ground rail. MNMD (the nmin diode), MBY and MNM form a row under
+the rail, and RF lies below them as one serpentine res_xhigh_po from the kit's generator, 61 legs
+of 21.075 um. Magic extracts it as one device of 1299.96 um against the schematic's 1300 um. The
+generator leaves the serpentine's end contacts on li, and an mcon stacked on them is lost in
+extraction, so the li is carried 0.65 um back along the end legs and the mcon is placed there.
+nmin comes down from its track on metal4 to MNMD, MBY and RF's lower end. RF's upper end, MBY's
+source and the gates of MNM and MCF share a metal3 line (nmf). MCF is drawn as two devices of
+14 fingers each, which LVS merges into the schematic's 28. RV stands beside RF, fed from MNV's
+source strap.
+
 The drawn oscillator against the estimate
 -----------------------------------------
 
 ``layout/pll_vco.tcl`` follows this floorplan (``doc/pll_vco_layout.png``), and the schematic lost
 Cw1 to Cw3 when it was drawn, since LVS compares devices only. Magic's extraction (capacitance
-only, ``make layout``) puts 44.4, 44.7 and 51.3 fF on r1, r2 and r3, about twice the 24, 24 and
+only, ``make layout``) puts 43.8, 44.1 and 51.4 fF on r1, r2 and r3, about twice the 24, 24 and
 30 fF of the estimate. The extracted netlist gives the split below for r1 (r2 is the same).
 
 ==========================================  =======  ======================================
 Part of node r1                             fF       Against the estimate
 ==========================================  =======  ======================================
-Its own plates b10 to b13 (edges of the     16.9     Not estimated. It sits in parallel
+Its own plates b10 to b13 (edges of the     16.8     Not estimated. It sits in parallel
 MIM top plate and the plate lanes)                   with the MIMs and costs almost nothing
 Its own stage's starved node p1             6.1      Not estimated (interleaved strips)
-VSS and VDDA                                9.9      Close to the strap and route estimate
-pbias, nbias and the other ring nodes       7.7      Not estimated (coupling)
-Rest                                        3.8
+VSS and VDDA                                9.5      Close to the strap and route estimate
+pbias, nbias and the other ring nodes       7.5      Not estimated (coupling)
+Rest                                        3.9
 ==========================================  =======  ======================================
 
-The bottom plates were the larger miss. Each bank's plates carry 16.8 fF to the substrate,
-against 7.3 fF in the estimate, because the metal3 lanes from the plates down to their switches
-add to the plates' own area. With every switch off that load reaches the ring node through the
-MIMs in series. Scratch decks on the extracted netlist at ss, −40 °C and 1.71 V put the plates'
-substrate capacitance at 15 % of band 0's speed, the ring node's coupling to the supplies at
-12 %, to its own starved nodes at 8 % and to the other ring nodes at 6 %.
+The bottom plates were the larger miss. Each bank's plates carry about 20 fF to VSS, against
+7.3 fF in the estimate, because the metal3 lanes from the plates down to their switches add to the
+X With every switch off that load reaches
+the ring node through the MIMs in series.
 
-The estimate was right where the bank dominates. Against the schematic with the estimate
-(CI's clean-clone run before the drawing), the extracted oscillator's lowest band at 0.45 V keeps
-0.96 to 1.00 of its speed at the three corners, while the highest band at 1.25 V keeps 0.83 to
-0.86. Against the bare schematic that LVS reads, the ratio is about 0.60 at the top and 0.91 at
-the bottom. The datasheet tabulates both ends of every band (bench blocks at each corner, extracted
-and schematic, 2026-12-21).
+Bench osc on the extracted oscillator (``signoff run signoff/vco.toml``) gives the following top of
+the highest band.
+
+==============  ==================
+Corner          range_high_drawn
+==============  ==================
+tt_027C_1v80    1801.8 MHz
+ss_125C_1v71    1445.7 MHz
+ff_n40C_1v89    2264.9 MHz
+==============  ==================
+
+The same run reports a cell area of 18788 um2.

@@ -174,17 +174,47 @@ proc mim {name w l left cy} {
     return $cx
 }
 
+# A res_xhigh_po folded into nx legs of length l by the kit's generator, one device. Its first
+# contact is under leg 0 (left, bottom) and its last over the top of leg nx - 1, for an odd nx.
+# The generator leaves those contacts on li alone, and an mcon stacked on them is lost, so the li
+# is run 0.65 um back along the leg and the mcon goes there. Returns the two mcons.
+proc serpentine {name l nx left cy} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 $name \
+        {*}[dict merge [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults] [list l $l nx $nx snake 1]]
+    set cx [expr {$left + ($nx - 1) * 0.83 / 2.}]
+    place $name $cx $cy
+    set right [expr {$left + ($nx - 1) * 0.83}]
+    set bottom [expr {$cy - $l / 2. - 0.52}]
+    set top [expr {$cy + $l / 2. + 0.52}]
+    rect li [expr {$left - 0.175}] [expr {$bottom - 0.1}] [expr {$left + 0.175}] [expr {$bottom + 0.65}]
+    rect li [expr {$right - 0.175}] [expr {$top - 0.65}] [expr {$right + 0.175}] [expr {$top + 0.1}]
+    via 0 $left [expr {$bottom + 0.45}]
+    via 0 $right [expr {$top - 0.45}]
+    list $left [expr {$bottom + 0.45}] $right [expr {$top - 0.45}]
+}
+
+# Guard ring taps: the PMOS ring's top row and the NMOS ring's bottom row
+proc ptap {name} {
+    global D
+    expr {$D($name,cy) + $D($name,w) / 2. + 0.83}
+}
+proc ntap {name} {
+    global D
+    expr {$D($name,cy) - $D($name,w) / 2. - 0.785}
+}
+
 # Rows and rails
 set PY 40.0
 set NY 34.5
-set VDDY 41.96
-set VSSY 32.66
+set VDDY 44.96
+set VSSY 26.7
 set PBIAS 38.68
 set NBIAS 35.775
 set LINK 37.2
 set RETURN 37.55
-set OVER 44.0
-set ENABLE 42.8
+set OVER 47.0
+set ENABLE 45.8
 set SWITCHY 20.15
 set SWVSS 14.0
 set BUS {10.6 11.4 12.2 13.0}
@@ -193,7 +223,8 @@ set HOLDY -28.0
 set VHOLD -25.0
 set HOLDVDD -31.2
 set PITCH 35.0
-set XG {86.0 121.0 156.0}
+set DX 38.0
+set XG [list [expr {86.0 + $DX}] [expr {121.0 + $DX}] [expr {156.0 + $DX}]]
 
 # One ring stage with its band bank, switches and plate holds. xg is the line
 # where the inverter's gates meet, between the starving and inverter devices.
@@ -201,34 +232,43 @@ proc stage {k xg} {
     global D PY NY PBIAS NBIAS SWITCHY SWVSS BUS LOWBUS HOLDY VHOLD HOLDVDD VDDY VSSY
 
     # starving and inverter devices
-    mos MPS$k pfet_01v8_lvt 2 0.35 35 [expr {$xg - 11.77}] $PY
+    # The starving devices grow away from the channel, MPS up to the VDDA rail and MNS down to the
+    # VSS rail, so that the inverters, the bias lines and the ring links keep their places.
+    mos MPS$k pfet_01v8_lvt 5 0.6 14 [expr {$xg - 7.8}] [expr {$PY + 1.5}]
     mos MPI$k pfet_01v8 2 0.15 16 [expr {$xg + 4.41}] $PY
-    mos MNS$k nfet_01v8 2 0.3 28 [expr {$xg - 8.83}] $NY
+    mos MNS$k nfet_01v8 8 0.6 14 [expr {$xg - 7.8}] [expr {$NY - 3.0}]
     mos MNI$k nfet_01v8 2 0.15 5 [expr {$xg + 1.77}] $NY
 
     # supply side of the starving PMOS, and p$k
-    foreach x [strap MPS$k 0 40.45] i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {
-        if {$i % 3 == 0} { vwire metal2 $x 40.45 $VDDY; via 1 $x $VDDY }
+    set i 0
+    foreach x [strap MPS$k 0 43.55] {
+        if {$i % 3 == 0} { vwire metal2 $x 43.55 $VDDY; via 1 $x $VDDY }
+        incr i
     }
     strap MPS$k 1 39.55 "" [strip MPI$k 16]
     strap MPI$k 0 39.55
     strap MPI$k 1 40.45
+    # MPS stands 1 um clear of MPI, because rings of unequal height can't share a side. One
+    # well covers both, to avoid the notches between their own wells.
+    rect nwell [expr {$xg - 14.865}] 37.905 [expr {$xg + 9.085}] 45.095
 
     # n$k and the ground side of the starving NMOS
     strap MNS$k 1 34.95 "" [strip MNI$k 4]
     strap MNI$k 0 34.95
-    foreach x [strap MNS$k 0 34.05] i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
-        if {$i % 3 == 1} { vwire metal2 $x $VSSY 34.05; via 1 $x $VSSY }
+    set i 0
+    foreach x [strap MNS$k 0 31.3] {
+        if {$i % 3 == 1} { vwire metal2 $x $VSSY 31.3; via 1 $x $VSSY }
+        incr i
     }
     strap MNI$k 1 34.05
 
     # bias gates
     gatebar MPS$k bottom
     gatebar MPS$k top
-    foreach i {2 12 22 32} { stack [lindex $D(MPS$k,bottom) $i] $PBIAS 1 3 }
+    foreach i {1 6 11} { stack [lindex $D(MPS$k,bottom) $i] $PBIAS 1 3 }
     gatebar MNS$k top
     gatebar MNS$k bottom
-    foreach i {2 10 18 26} { stack [lindex $D(MNS$k,top) $i] $NBIAS 1 3 }
+    foreach i {1 6 11} { stack [lindex $D(MNS$k,top) $i] $NBIAS 1 3 }
 
     # inverter gates, all joined on the line xg
     gateboth MPI$k $xg
@@ -379,119 +419,135 @@ stack $xs3 $RETURN 2 4
 
 # rails and lines across the stages
 set LEFT 0.5
-set BANKLEFT 61.7
-set BANKRIGHT 168.6
-set RIGHT 184.2
+set BANKLEFT [expr {61.7 + $DX}]
+set BANKRIGHT [expr {168.6 + $DX}]
+set RIGHT [expr {184.2 + $DX}]
 hwire metal1 $LEFT $RIGHT $VDDY 0.49
-hwire metal1 59.5 170.3 $VSSY 0.48
+hwire metal1 [expr {59.5 + $DX}] [expr {170.3 + $DX}] $VSSY 0.48
 hwire metal1 [expr {[lindex $XG 0] - 23.0}] $BANKRIGHT $HOLDVDD 0.5
 hwire metal3 $LEFT $BANKRIGHT $PBIAS 0.5
 hwire metal3 $LEFT $BANKRIGHT $NBIAS 0.5
-hwire metal3 52.4 $BANKRIGHT $VHOLD 0.5
+hwire metal3 87.1 $BANKRIGHT $VHOLD 0.5
 foreach y $BUS { hwire metal3 $BANKLEFT $BANKRIGHT $y 0.5 }
 foreach y $LOWBUS { hwire metal3 $BANKLEFT $BANKRIGHT $y 0.5 }
 
 # the band bus runs twice, once by the switches and once by the holds
 foreach y $BUS low $LOWBUS x {62.2 63.0 63.8 64.6} {
+    set x [expr {$x + $DX}]
     vwire metal2 $x $low $y
     via 2 $x $y
     via 2 $x $low
 }
 
-# Bias, V-to-I and hold follower, left of the stages. PMOS hang from the VDDA
-# rail, NMOS stand on their own ground rail, and the nets between them run on
-# metal3 tracks in the channel.
+# The inverter taps sit below the starving devices' rails, so each one gets a strap to its rail
+foreach k {1 2 3} {
+    foreach name [list MPS$k MPI$k] {
+        set r $D($name,ring)
+        set y [ptap $name]
+        for {set x [expr {$D($name,cx) - $r + 0.5}]} {$x < $D($name,cx) + $r - 0.3} {set x [expr {$x + 2.0}]} {
+            via 0 $x $y
+            if {$y < $VDDY} { vwire metal1 $x $y $VDDY 0.29 }
+        }
+    }
+    foreach name [list MNS$k MNI$k] {
+        set r $D($name,ring)
+        set y [ntap $name]
+        for {set x [expr {$D($name,cx) - $r + 0.5}]} {$x < $D($name,cx) + $r - 0.3} {set x [expr {$x + 2.0}]} {
+            via 0 $x $y
+            if {$y > $VSSY} { vwire metal1 $x $VSSY $y 0.29 }
+        }
+    }
+}
+
+# Bias, V-to-I, floor mirror and hold follower, left of the stages. PMOS hang from the
+# VDDA rail, NMOS stand on their own ground rail, and the nets between them run on metal3
+# tracks in the channel. The floor mirror's filter hangs below that ground rail.
 set T(ibias) 37.4
-set T(pm) 36.6
+set T(nmin) 36.6
 set T(nbias) $NBIAS
 set T(pbias) $PBIAS
-set T(nmin) 34.95
-set T(en_b) 34.15
-set T(vco_en) 33.35
-set T(vd) 32.55
-set T(ht) 31.75
-set T(hg) 30.95
-set T(vctrl) 30.15
+set T(en_b) 34.95
+set T(vco_en) 34.15
+set T(cp_en) 33.35
+set T(cp_b) 32.55
+set T(vd) 31.75
+set T(ht) 30.95
+set T(hg) 30.15
+set T(vctrl) 29.35
 set BIASVSS 16.5
+set HX 34.7
 
-proc ptop {w} { expr {41.0 - $w / 2.} }
+proc ptop {w {top 44.0}} { expr {$top - $w / 2.} }
 proc ntop {w} { expr {28.215 - $w / 2.} }
+proc ltop {w} { expr {14.9 - $w / 2.} }
 
 mos MPB pfet_01v8_lvt 2 1 2 3.0 [ptop 2]
 mos MPM pfet_01v8_lvt 2 1 12 14.9 [ptop 2]
-mos MPMS pfet_01v8 2 0.15 1 25.73 [ptop 2]
-mos MEP pfet_01v8 0.84 0.15 1 29.04 [ptop 0.84]
-mos MPDO pfet_01v8 0.84 0.15 1 32.35 [ptop 0.84]
-mos MPD pfet_01v8_lvt 2.2 0.35 5 37.04 [ptop 2.2]
-mos MPN pfet_01v8_lvt 2.2 0.35 5 43.11 [ptop 2.2]
-mos MHE pfet_01v8 0.42 0.15 1 47.8 [ptop 0.42]
-rect nwell 0.6 37.5 49.1 42.1
+mos MEP pfet_01v8 0.84 0.15 1 25.73 [ptop 0.84]
+mos MPDO pfet_01v8 0.84 0.15 1 29.04 [ptop 0.84]
+mos MCP pfet_01v8 0.84 0.15 1 32.35 [ptop 0.84]
+mos MPD pfet_01v8_lvt 5.8 1.2 12 44.4 [ptop 5.8]
+mos MPN pfet_01v8_lvt 5.8 1.2 24 74.1 [ptop 5.8]
+mos MHE pfet_01v8 0.42 0.15 1 95.1 [ptop 0.42]
+rect nwell 0.6 36.9 96.4 45.1
 
 mos MEN nfet_01v8 0.42 0.15 1 2.0 [ntop 0.42]
-mos MNMD nfet_01v8 2 2 1 6.125 [ntop 2]
-mos MNM nfet_01v8 1.6 2 2 12.32 [ntop 1.6]
-mos MNMO nfet_01v8 0.42 0.15 1 17.59 [ntop 0.42]
-mos MNVS nfet_01v8 10 0.15 1 20.79 [ntop 10]
-mos MNV nfet_01v8 5 0.5 12 28.51 [ntop 5]
-mos MND nfet_01v8 2.2 0.3 4 37.19 [ntop 2.2]
-mos MNDO nfet_01v8 0.42 0.15 1 41.35 [ntop 0.42]
-mos MHC nfet_01v8 0.42 0.15 1 44.55 [ntop 0.42]
-mos MHR nfet_01v8 4 0.5 1 47.925 [ntop 4]
-mos MHF nfet_01v8 4 0.5 8 54.24 [ntop 4]
+mos MCN nfet_01v8 0.42 0.15 1 5.3 [ntop 0.42]
+mos MNMS nfet_01v8 4 0.15 2 9.0 [ntop 4]
+mos MNVS nfet_01v8 9.25 0.15 4 13.3 [ntop 9.25]
+mos MNV nfet_01v8 6 0.5 37 31.7 [ntop 6]
+mos MND nfet_01v8 7 1.2 16 61.1 [ntop 7]
+mos MNDO nfet_01v8 0.42 0.15 1 [expr {41.35 + $HX}] [ntop 0.42]
+mos MHC nfet_01v8 0.42 0.15 1 [expr {44.55 + $HX}] [ntop 0.42]
+mos MHR nfet_01v8 4 0.5 1 [expr {47.925 + $HX}] [ntop 4]
+mos MHF nfet_01v8 4 0.5 8 [expr {54.24 + $HX}] [ntop 4]
+
+mos MBY nfet_01v8 1 0.15 1 23.5 [ltop 1]
+mos MNMD nfet_01v8 4 8 2 34.9 [ltop 4]
+mos MNM nfet_01v8 5.9 8 4 62.7 [ltop 5.9]
+mos MCFA nfet_01v8 5 4 14 31.5 -26.2
+mos MCFB nfet_01v8 5 4 14 31.5 -34.0
 
 # supply sides
 foreach name {MPB MPM MPD MPN} {
     set y [expr {$D($name,cy) + $D($name,w) / 4.}]
     foreach x [strap $name 0 $y] { vwire metal2 $x $y $VDDY; via 1 $x $VDDY }
 }
-foreach name {MEP MPDO MHE} {
+foreach name {MEP MPDO MCP MHE} {
     lassign [single $name] xs xd cx cy
     via1y $xs $cy
     vwire metal2 $xs $cy $VDDY 0.26
     via 1 $xs $VDDY
 }
-foreach name {MNM MND} {
-    set y [expr {$D($name,cy) - $D($name,w) / 4.}]
-    set xs [strap $name 0 $y]
-    vwire metal2 [lindex $xs 0] $BIASVSS $y
-    via 1 [lindex $xs 0] $BIASVSS
-}
-foreach name {MEN MNMD MNMO MNDO MHC} {
+set y [expr {$D(MND,cy) - $D(MND,w) / 4.}]
+set xs [strap MND 0 $y]
+vwire metal2 [lindex $xs 0] $BIASVSS $y
+via 1 [lindex $xs 0] $BIASVSS
+foreach name {MEN MCN MNDO MHC} {
     lassign [single $name] xs xd cx cy
-    set y [expr {$name eq "MNMD" ? $cy - 0.3 : $cy}]
-    via1y $xs $y
-    vwire metal2 $xs $BIASVSS $y 0.26
+    via1y $xs $cy
+    vwire metal2 $xs $BIASVSS $cy 0.26
     via 1 $xs $BIASVSS
 }
 
-# ibias diode and mirror
-via 1 [strip MPB 1] 39.55
-m2run [strip MPB 1] 39.55 $T(ibias)
+# ibias diode and mirror, the mirror straight onto nmin
+via 1 [strip MPB 1] [expr {$D(MPB,cy) - 0.45}]
+m2run [strip MPB 1] [expr {$D(MPB,cy) - 0.45}] $T(ibias)
 gatebar MPB bottom "" [lindex $D(MPM,bottom) end]
 gatebar MPB top
 gatebar MPM top
 m1run [lindex $D(MPB,bottom) 0] $D(MPB,ybottom) $T(ibias)
-strap MPM 1 39.55
-m2run [strip MPM 11] 39.55 $T(pm)
+strap MPM 1 [expr {$D(MPM,cy) - 0.45}]
+m2run [strip MPM 11] [expr {$D(MPM,cy) - 0.45}] $T(nmin)
 
-# enable switch of the floor mirror
-lassign [single MPMS] xs xd cx cy
-via 1 $xs 40.45
-m4run $xs 40.45 $T(pm)
-via 1 $xd 39.55
-m2run $xd 39.55 $T(nmin)
-gatebar MPMS bottom [expr {$cx - 0.9}]
-gatepad MPMS top
-m1run [expr {$cx - 0.9}] $D(MPMS,ybottom) $T(en_b)
-
-# enable inverter and pbias pull-up
-foreach name {MEP MPDO} net {en_b pbias} {
+# enable inverter, pbias pull-up and the pump-enable inverter's PMOS
+foreach name {MEP MPDO MCP} net {en_b pbias cp_b} gate {vco_en vco_en cp_en} {
     lassign [single $name] xs xd cx cy
     via1y $xd $cy
     m2run $xd $cy $T($net) 0.26
     gatebar $name bottom [expr {$cx - 0.9}]
     gatepad $name top
-    m1run [expr {$cx - 0.9}] $D($name,ybottom) $T(vco_en)
+    m1run [expr {$cx - 0.9}] $D($name,ybottom) $T($gate)
 }
 
 # pbias diode and the nbias source
@@ -514,74 +570,55 @@ gatepad MHE top
 m1run [expr {$cx - 0.9}] $D(MHE,ybottom) $T(en_b)
 
 # NMOS: gates and drains up into the channel
-lassign [single MEN] xs xd cx cy
-via1y $xd $cy
-m2run $xd $cy $T(en_b) 0.26
-gatebar MEN top [expr {$cx - 0.9}]
-gatepad MEN bottom
-m1run [expr {$cx - 0.9}] $D(MEN,ytop) $T(vco_en)
-
-lassign [single MNMD] xs xd cx cy
-via 1 $xd [expr {$cy + 0.3}]
-m2run $xd [expr {$cy + 0.3}] $T(nmin)
-gatebar MNMD top
-gatebar MNMD bottom
-m1run $cx $D(MNMD,ytop) $T(nmin)
-
-via 1 [strip MNM 1] [expr {$D(MNM,cy) + 0.4}]
-m2run [strip MNM 1] [expr {$D(MNM,cy) + 0.4}] $PBIAS
-gatebar MNM top
-gatebar MNM bottom
-m1run [lindex $D(MNM,top) 0] $D(MNM,ytop) $T(nmin)
-
-foreach name {MNMO MNDO MHC} net {nmin nbias hg} {
+foreach name {MEN MCN MNDO MHC} net {en_b cp_b nbias hg} gate {vco_en cp_en en_b en_b} {
     lassign [single $name] xs xd cx cy
     via1y $xd $cy
     m2run $xd $cy $T($net) 0.26
     gatebar $name top [expr {$cx - 0.9}]
     gatepad $name bottom
-    m1run [expr {$cx - 0.9}] $D($name,ytop) $T(en_b)
+    m1run [expr {$cx - 0.9}] $D($name,ytop) $T($gate)
 }
 
+# MNMS: pbias on its middle strip, fd on the outer two and down to MNM on metal3
+set xg [expr {$D(MNMS,cx) - $D(MNMS,ring)}]
+gateboth MNMS $xg
+m1run $xg $D(MNMS,ytop) $T(vco_en)
+set y [expr {$D(MNMS,cy) + 1.4}]
+via 1 [strip MNMS 1] $y
+m2run [strip MNMS 1] $y $PBIAS
+set yfd [expr {$D(MNMS,cy) - 1.4}]
+strap MNMS 0 $yfd
+via 2 [strip MNMS 2] $yfd
+
 # V-to-I: MNV degenerated by RV, MNVS between its drain and pbias
-lassign [single MNVS] xs xd cx cy
-via 1 $xd 27.5
-m2run $xd 27.5 $T(vd)
-via 1 $xs $cy
-m4run $xs $cy $PBIAS
-gatebar MNVS top [expr {$cx - 0.9}]
-gatepad MNVS bottom
-m1run [expr {$cx - 0.9}] $D(MNVS,ytop) $T(vco_en)
+set xg [expr {$D(MNVS,cx) - $D(MNVS,ring)}]
+gateboth MNVS $xg
+m1run $xg $D(MNVS,ytop) $T(vco_en)
+set y [expr {$D(MNVS,cy) + 3.4}]
+strap MNVS 1 $y
+m2run [strip MNVS 1] $y $T(vd)
+set y [expr {$D(MNVS,cy) - 3.4}]
+strap MNVS 0 $y
+m2run [strip MNVS 4] $y $PBIAS
 
 set y [expr {$D(MNV,cy) + 1.25}]
 strap MNV 1 $y
 m2run [strip MNV 1] $y $T(vd)
-set y [expr {$D(MNV,cy) - 1.25}]
-strap MNV 0 $y
+set yvs [expr {$D(MNV,cy) - 1.25}]
+strap MNV 0 $yvs
 gatebar MNV top
 gatebar MNV bottom
 m1run [lindex $D(MNV,top) end] $D(MNV,ytop) $T(vctrl)
 
-# RV, a 1 um res_high_po drawn here since the kit's generator has no such width. Its top contact
-# stays under MNV's source strap, and its body reaches down by its length less 0.16 um.
-set xr 24.0
-set rvbody 18.84
-set yr [expr {13.84 - $rvbody}]
-rect ppolyres [expr {$xr - 0.5}] $yr [expr {$xr + 0.5}] [expr {$yr + $rvbody}]
-foreach {y1 y2} [list [expr {$yr - 2.16}] $yr [expr {$yr + $rvbody}] [expr {$yr + $rvbody + 2.16}]] {
-    rect xpolycontact [expr {$xr - 0.5}] $y1 [expr {$xr + 0.5}] $y2
-    rect metal1 [expr {$xr - 0.45}] [expr {$y1 + 0.025}] [expr {$xr + 0.45}] [expr {$y2 - 0.025}]
-    rect viali [expr {$xr - 0.42}] [expr {$y1 + 0.085}] [expr {$xr + 0.42}] [expr {$y2 - 0.085}]
-}
+set xr 18.5
+lassign [res XRV res_high_po_2p85 14.6 $xr 5.29] rvtop rvbottom
 set xv [strip MNV 0]
-via 1 $xv 15.0
-vwire metal2 $xv 15.0 $y
-via 1 [expr {$xr + 0.25}] [expr {$yr - 1.08}]
-vwire metal2 [expr {$xr + 0.25}] [expr {$yr - 1.08}] $BIASVSS
-via 1 [expr {$xr + 0.25}] $BIASVSS
+vwire metal2 $xv $rvtop $yvs
+hwire metal2 $xv $xr $rvtop
+via 1 $xr $rvtop
 
 # nbias diode
-set y [expr {$D(MND,cy) + 0.55}]
+set y [expr {$D(MND,cy) + 1.75}]
 strap MND 1 $y
 m2run [strip MND 3] $y $T(nbias)
 gatebar MND top
@@ -605,14 +642,15 @@ via 1 [expr {$xs + 0.97}] $bottom
 vwire metal2 [expr {$xs + 0.97}] $bottom $BIASVSS
 via 1 [expr {$xs + 0.97}] $BIASVSS
 
-lassign [res XRHT res_xhigh_po_0p35 2.88 50.0 [expr {16.0 - 4.295}]] top bottom
-stack 50.0 $top 1 4
-vwire metal4 50.0 $top $T(ht) 0.5
-via 3 50.0 $T(ht)
-hwire metal1 50.0 50.9 $bottom 0.25
-stack 50.9 $bottom 1 4
-vwire metal4 50.9 $bottom $T(hg) 0.5
-via 3 50.9 $T(hg)
+set xt [expr {50.0 + $HX}]
+lassign [res XRHT res_xhigh_po_0p35 2.88 $xt [expr {16.0 - 4.295}]] top bottom
+stack $xt $top 1 4
+vwire metal4 $xt $top $T(ht) 0.5
+via 3 $xt $T(ht)
+hwire metal1 $xt [expr {$xt + 0.9}] $bottom 0.25
+stack [expr {$xt + 0.9}] $bottom 1 4
+vwire metal4 [expr {$xt + 0.9}] $bottom $T(hg) 0.5
+via 3 [expr {$xt + 0.9}] $T(hg)
 
 set y [expr {$D(MHF,cy) + 1.0}]
 strap MHF 1 $y
@@ -635,40 +673,119 @@ via 1 [expr {$xf + 0.94}] $bottom
 vwire metal2 [expr {$xf + 0.94}] $bottom $BIASVSS
 via 1 [expr {$xf + 0.94}] $BIASVSS
 
-# guard rings to the rails
-foreach name {MPB MPM MPMS MEP MPDO MPD MPN MHE} {
-    via 0 [expr {$D($name,cx) - $D($name,ring) + 0.4}] 41.83
+# Floor mirror under the ground rail: MNMD and MBY on nmin, MNM on nmf, RF between them
+# with MCF on its far end. nmin comes down from its track on metal4.
+set xn 22.5
+via 3 $xn $T(nmin)
+set ynmin [expr {$D(MBY,cy) + 0.25}]
+lassign [single MBY] xs xd cx cy
+via1y $xd $ynmin
+stack $xn $ynmin 2 4
+hwire metal2 $xn [strip MNMD 1] $ynmin
+via 1 [strip MNMD 1] $ynmin
+rect metal1 [expr {[strip MNMD 1] - 0.115}] [expr {$D(MNMD,cy) + 1.8}] \
+    [expr {[strip MNMD 1] + 0.115}] $D(MNMD,ytop)
+gatebar MNMD top
+gatebar MNMD bottom
+set y [expr {$D(MNMD,cy) - 1.4}]
+strap MNMD 0 $y
+vwire metal2 [strip MNMD 2] $y $BIASVSS
+via 1 [strip MNMD 2] $BIASVSS
+
+# MBY: gate from cp_b on metal4, source onto the nmf line
+set NMF 9.3
+set FD 13.5
+set xc [expr {$cx + 0.9}]
+gatebar MBY top "" $xc
+gatepad MBY bottom
+stack $xc $D(MBY,ytop) 1 4
+vwire metal4 $xc $D(MBY,ytop) $T(cp_b) 0.5
+via 3 $xc $T(cp_b)
+set y [expr {$cy - 0.25}]
+via1y $xs $y
+vwire metal2 $xs $NMF $y 0.26
+via 2 $xs $NMF
+
+# MNM: drains to fd, sources to the rail, gates on nmf
+gatebar MNM top
+gatebar MNM bottom
+set y [expr {$D(MNM,cy) + 1.55}]
+strap MNM 1 $y
+via 2 [strip MNM 1] $y
+set y [expr {$D(MNM,cy) - 1.45}]
+strap MNM 0 $y
+vwire metal2 [strip MNM 0] $y $BIASVSS
+via 1 [strip MNM 0] $BIASVSS
+hwire metal3 [strip MNMS 2] [strip MNM 1] $FD 0.5
+vwire metal3 [strip MNMS 2] $FD $yfd 0.5
+
+# RF, 61 legs of 21.075 um, the last one to nmf
+lassign [serpentine XRF 21.075 61 $xn -6.91] rfx0 rfy0 rfx1 rfy1
+stack $xn $rfy0 1 4
+vwire metal4 $xn $rfy0 $T(nmin) 0.5
+stack $rfx1 $rfy1 1 3
+vwire metal3 $rfx1 $rfy1 $NMF 0.5
+stack $rfx1 $D(MNM,ybottom) 1 3
+hwire metal3 $xs $rfx1 $NMF 0.5
+
+# MCF, split in two rows of 14 fingers, gates joined on the right
+set xcf [expr {$D(MCFA,cx) + $D(MCFA,ring)}]
+foreach name {MCFA MCFB} {
+    gateboth $name $xcf
+    strap $name 0 $D($name,cy)
+    strap $name 1 $D($name,cy)
 }
-foreach name {MEN MNMD MNM MNMO MNVS MNV MND MNDO MHC MHR MHF} {
+vwire metal1 $xcf [expr {$D(MCFB,ytop) - 0.115}] [expr {$D(MCFA,ybottom) + 0.115}] 0.23
+stack $xcf $D(MCFA,ytop) 1 3
+vwire metal3 $xcf $D(MCFA,ytop) $NMF 0.5
+set xcv [strip MCFA 2]
+vwire metal2 $xcv $D(MCFB,cy) $BIASVSS
+via 1 $xcv $BIASVSS
+via 1 $xr $rvbottom
+hwire metal2 $xcv $xr $rvbottom
+
+# guard rings to the rails
+foreach name {MPB MPM MEP MPDO MCP MPD MPN MHE} {
+    via 0 [expr {$D($name,cx) - $D($name,ring) + 0.4}] [ptap $name]
+}
+foreach name {MEN MCN MNMS MNVS MNV MND MNDO MHC MHR MHF} {
     set x [expr {$D($name,cx) + $D($name,ring) - 0.35}]
-    set y [expr {$D($name,cy) - $D($name,w) / 2. - 0.785}]
+    set y [ntap $name]
     via 0 $x $y
     vwire metal1 $x $BIASVSS $y 0.29
 }
-hwire metal1 $LEFT 60.7 $BIASVSS 0.5
+foreach name {MBY MNMD MNM} {
+    set x [expr {$name eq "MBY" ? $D($name,cx) - $D($name,ring) + 0.4 : $D($name,cx) + $D($name,ring) - 0.35}]
+    set y [expr {$D($name,cy) + $D($name,w) / 2. + 0.785}]
+    via 0 $x $y
+    vwire metal1 $x $y $BIASVSS 0.29
+}
+hwire metal1 $LEFT [expr {60.7 + $DX}] $BIASVSS 0.5
 
 # tracks
 foreach {net x1 x2} {
-    ibias 0.5 3.2  pm 21.0 25.8  nmin 6.0 26.2  en_b 1.8 47.2  vco_en 0.5 31.6
-    vd 20.8 24.8  ht 47.8 50.2  hg 44.6 51.7  vctrl 0.5 33.8
+    ibias 0.5 3.2  nmin 21.1 22.8  en_b 1.8 95.3  vco_en 0.5 97.3  cp_en 0.5 31.7
+    cp_b 5.3 32.8  vd 12.6 18.1  ht 84.45 95.6  hg 79.2 86.4  vctrl 0.5 46.2
 } {
     hwire metal3 $x1 $x2 $T($net) 0.5
 }
 
 # bias ground onto the stages' rails
-vwire metal2 60.5 $SWVSS $VSSY
-foreach y [list $SWVSS $BIASVSS $VSSY] { via 1 60.5 $y }
-hwire metal1 60.3 [expr {[lindex $XG 0] - 23.0}] $SWVSS 0.5
+set xb [expr {60.5 + $DX}]
+vwire metal2 $xb $SWVSS $VSSY
+foreach y [list $SWVSS $BIASVSS $VSSY] { via 1 $xb $y }
+hwire metal1 [expr {$xb - 0.2}] [expr {[lindex $XG 0] - 23.0}] $SWVSS 0.5
 
 # vco_en over the stages to the restorer
-hwire metal3 31.0 59.2 $T(vco_en) 0.5
-via 3 59.0 $T(vco_en)
-vwire metal4 59.0 $T(vco_en) $ENABLE 0.5
-via 3 59.0 $ENABLE
-hwire metal3 58.8 170.7 $ENABLE 0.5
-via 3 170.5 $ENABLE
+set xe [expr {59.0 + $DX}]
+via 3 $xe $T(vco_en)
+vwire metal4 $xe $T(vco_en) $ENABLE 0.5
+via 3 $xe $ENABLE
+hwire metal3 [expr {$xe - 0.2}] [expr {170.7 + $DX}] $ENABLE 0.5
+via 3 [expr {170.5 + $DX}] $ENABLE
 
-# Level restorer right of the stages, with a channel of its own
+# Level restorer right of the stages, with a channel of its own. Its PMOS keep their old
+# height, under the raised rail, to leave r3's taps as they were.
 set R(x1) 36.6
 set R(x2) 35.8
 set R(xm) 35.0
@@ -677,15 +794,15 @@ set R(ck) 33.4
 set RESTVSS 25.8
 proc rtop {w} { expr {30.215 - $w / 2.} }
 
-mos MRA pfet_01v8 1 0.15 1 173.0 [ptop 1]
-mos MRB pfet_01v8 1 0.15 1 176.0 [ptop 1]
-mos MRE pfet_01v8 2 0.15 1 179.0 [ptop 2]
-mos MRG pfet_01v8 3 0.15 2 182.3 [ptop 3]
-rect nwell 171.7 37.3 183.9 42.1
-mos MRC nfet_01v8 1 0.15 1 173.0 [rtop 1]
-mos MRD nfet_01v8 1 0.15 1 176.0 [rtop 1]
-mos MRF nfet_01v8 1 0.15 1 179.0 [rtop 1]
-mos MRH nfet_01v8 3 0.15 1 182.3 [rtop 3]
+mos MRA pfet_01v8 1 0.15 1 [expr {173.0 + $DX}] [ptop 1 41.0]
+mos MRB pfet_01v8 1 0.15 1 [expr {176.0 + $DX}] [ptop 1 41.0]
+mos MRE pfet_01v8 2 0.15 1 [expr {179.0 + $DX}] [ptop 2 41.0]
+mos MRG pfet_01v8 3 0.15 2 [expr {182.3 + $DX}] [ptop 3 41.0]
+rect nwell [expr {171.7 + $DX}] 37.3 [expr {183.9 + $DX}] 45.1
+mos MRC nfet_01v8 1 0.15 1 [expr {173.0 + $DX}] [rtop 1]
+mos MRD nfet_01v8 1 0.15 1 [expr {176.0 + $DX}] [rtop 1]
+mos MRF nfet_01v8 1 0.15 1 [expr {179.0 + $DX}] [rtop 1]
+mos MRH nfet_01v8 3 0.15 1 [expr {182.3 + $DX}] [rtop 3]
 
 foreach name {MRA MRB MRE} net {x1 x1 x2} gate {r3 vco_en x1} {
     lassign [single $name] xs xd cx cy
@@ -737,35 +854,23 @@ foreach name {MRC MRD MRF MRH} net {x1 xm x2 ck} gate {r3 vco_en x1 x2} {
     via 0 $cx $yr
     vwire metal1 $cx $RESTVSS $yr 0.29
 }
-foreach name {MRA MRB MRE MRG} { via 0 [expr {$D($name,cx) - $D($name,ring) + 0.4}] 41.83 }
+foreach name {MRA MRB MRE MRG} {
+    set x [expr {$D($name,cx) - $D($name,ring) + 0.4}]
+    via 0 $x 41.83
+    vwire metal1 $x 41.83 $VDDY 0.29
+}
 
 set xs3 [strip MNI3 3]
-hwire metal2 $xs3 172.3 $RETURN
-vwire metal4 170.5 $R(vco_en) $ENABLE 0.5
-via 3 170.5 $R(vco_en)
+hwire metal2 $xs3 [expr {172.3 + $DX}] $RETURN
+vwire metal4 [expr {170.5 + $DX}] $R(vco_en) $ENABLE 0.5
+via 3 [expr {170.5 + $DX}] $R(vco_en)
 foreach {net x1 x2} {x1 172.9 178.3  x2 179.0 181.5  xm 172.5 176.4  vco_en 170.2 176.0  ck 181.8 183.6} {
-    hwire metal3 $x1 $x2 $R($net) 0.5
+    hwire metal3 [expr {$x1 + $DX}] [expr {$x2 + $DX}] $R($net) 0.5
 }
-hwire metal1 169.7 184.0 $RESTVSS 0.5
-vwire metal2 170.0 $RESTVSS $VSSY
-via 1 170.0 $RESTVSS
-via 1 170.0 $VSSY
-
-# guard rings of the stage devices onto the rails
-foreach k {1 2 3} {
-    foreach name [list MPS$k MPI$k] {
-        set r $D($name,ring)
-        for {set x [expr {$D($name,cx) - $r + 0.5}]} {$x < $D($name,cx) + $r - 0.3} {set x [expr {$x + 2.0}]} {
-            via 0 $x [expr {$PY + 1.83}]
-        }
-    }
-    foreach name [list MNS$k MNI$k] {
-        set r $D($name,ring)
-        for {set x [expr {$D($name,cx) - $r + 0.5}]} {$x < $D($name,cx) + $r - 0.3} {set x [expr {$x + 2.0}]} {
-            via 0 $x [expr {$NY - 1.785}]
-        }
-    }
-}
+hwire metal1 [expr {169.7 + $DX}] [expr {184.0 + $DX}] $RESTVSS 0.5
+vwire metal2 [expr {170.0 + $DX}] $RESTVSS $VSSY
+via 1 [expr {170.0 + $DX}] $RESTVSS
+via 1 [expr {170.0 + $DX}] $VSSY
 
 # ports, in the schematic's order, then the inner nets the benches probe
 proc mark {name layer x y {port 0}} {
@@ -775,13 +880,14 @@ proc mark {name layer x y {port 0}} {
 }
 foreach {name layer x y} [list \
     vctrl metal3 1.0 $T(vctrl) \
-    band0 metal3 61.9 [lindex $BUS 0] \
-    band1 metal3 61.9 [lindex $BUS 1] \
-    band2 metal3 61.9 [lindex $BUS 2] \
-    band3 metal3 61.9 [lindex $BUS 3] \
+    band0 metal3 [expr {61.9 + $DX}] [lindex $BUS 0] \
+    band1 metal3 [expr {61.9 + $DX}] [lindex $BUS 1] \
+    band2 metal3 [expr {61.9 + $DX}] [lindex $BUS 2] \
+    band3 metal3 [expr {61.9 + $DX}] [lindex $BUS 3] \
     vco_en metal3 5.0 $T(vco_en) \
+    cp_en metal3 1.0 $T(cp_en) \
     ibias metal3 1.0 $T(ibias) \
-    ck metal3 183.3 $R(ck) \
+    ck metal3 [expr {183.3 + $DX}] $R(ck) \
     VDDA metal1 1.0 $VDDY \
     VSS metal1 1.0 $BIASVSS] {
     mark $name $layer $x $y 1
@@ -793,7 +899,13 @@ foreach k {1 2 3} xg $XG {
     }
     mark b${k}3 metal3 [expr {$xg + 8.3}] 24.0
 }
-mark vhold metal3 100.0 $VHOLD
+mark vhold metal3 [expr {100.0 + $DX}] $VHOLD
+mark pbias metal3 1.0 $PBIAS
+mark nbias metal3 1.0 $NBIAS
+mark nmin metal3 21.6 $T(nmin)
+mark nmf metal3 40.0 $NMF
+mark fd metal3 30.0 $FD
+mark cp_b metal3 10.0 $T(cp_b)
 
 select top cell
 gds write pll_vco.gds

@@ -16,7 +16,7 @@ select top cell
 
 # GDS keeps the labels but not the port order
 set index 1
-foreach name {vctrl band0 band1 band2 band3 vco_en ibias ck VDDA VSS} {
+foreach name {vctrl band0 band1 band2 band3 vco_en cp_en ibias ck VDDA VSS} {
     findlabel $name
     port make $index
     incr index

@@ -178,8 +178,57 @@ Of the edges, the detector gives 0.070 ps, the divider 0.046 ps, the buffer 0.02
 receiver 0.021 ps and the retimer 0.016 ps. The total does not move, and the tuning path, the
 floor and the ring are over their budget lines, which the bench prints as notes.
 
-The split has two hazards. It needs the schematic's device names (MPB, MPM, MNMD, MNM, MNMS, RF,
-MCF and MBY, or MPMS and MNMO in the old cell), and Magic's extraction numbers the devices, so on
-the extracted oscillator the bench stops with an error rather than give a split it can't make.
-The divider and the buffer are not among bench noise's cells, so the bench reads them from the
-library's xschem netlists until they are added to its cell list.
+The split first went by the schematic's device names, which Magic's extraction replaces by
+numbers, so on the extracted oscillator the bench stopped. It now goes by net: a device of the
+bias path on ibias, nmin, nmf or fd is the floor's, and the drawn oscillator labels those nets.
+The divider and the buffer were then added to bench noise's cells.
+
+Parts that did not add up
+-------------------------
+
+The first noise runs of the new bias path stopped with "the devices' noise parts do not add up to
+ngspice's total". The parts were 2.7 % short at 1 GHz only, the top of the sweep, where the deck's
+own supply and bias stand-in resistors (rsup_b, rcp_b) carry a visible share of the noise on the
+low-impedance pbias node. Their vectors have no instance path, so the bench did not read them. The
+bench now counts the deck's own resistors among the parts, in no group (bench noise at tt on the
+schematic, 2026-12-22).
+
+The quiet bias path, on the schematic
+-------------------------------------
+
+The oscillator's bias path was sized again with the floor filtered at MNM's gate, the diodes MPD
+and MND at L = 1.2 um, the starving devices at L = 0.6 um, and the ratio from each diode to its
+starving devices at 1:2. Each step was run through bench noise at tt on a scratch copy of the
+schematic's netlist (``signoff sim signoff/pll.toml noise --corner tt_027C_1v80 --schematic``,
+2026-12-22), with short ring runs of codes 0 and 15 at the window's ends beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schematic
+     - Jitter
+     - Code 0, f(1.25 V)/f(0.45 V) - 1
+     - What moved
+   * - The third attempt above, filter on the new cp_en bypass
+     - 12.2 ps
+     - 18.9 %
+     - MND's flicker 5.4 ps, MPD's flicker 4.9 ps, MNM's white noise 3.5 ps
+   * - MPD and MPN at 1.2 um, MPS at 0.6 um, twice the V-to-I current
+     - 7.0 ps
+     - 29.0 %
+     - code 0 first ran 27 % faster with MPS at W 120, so MPS stays at W 70
+   * - Both ratios 1:2 (MPD 69.6/1.2, MPN twice MPD, MND 112/1.2), floor and V-to-I 1.85 times
+     - 6.2 ps
+     - 25.8 %
+     - tuning path 3.5 ps with the floor, ring 4.7 ps
+   * - Floor source saturated (MNMD 32/8, MNM 56.6/8), floor 0.6 times, RV 11.2 um
+     - 6.0 ps
+     - 34 %
+     - ring 4.5, tuning 2.4, floor 1.9, pump 1.1, R1 2.1 ps
+
+Shrinking the starving devices for a harder starve did not work at first: with MPS and MNS at W/L
+near 100 the ring fell into a small-swing mode at code 0 (r1 swinging 0.75 to 1.12 V, ck stuck)
+and code 15 stopped at 0.45 V, so the starving devices keep the first cut's W/L near 117 and 187.
+The last step costs the loop its bandwidth on the schematic (1159 MHz/V and 3.66 MHz at tt, band
+4), but the schematic runs the bands about 1.6 times faster than the drawn ring, so the drawn
+oscillator's lock band and gain are what the loop is judged on.

@@ -406,3 +406,36 @@ in a scratch comparison on the same drawing, 2026-12-21), and the merged one run
 capacitance and coupling back on, and its wire capacitances came out several hundred times too
 large (155 pF in all against 921 fF). We did not find which step it lacked. The script now keeps
 Magic's default steps and drops only resistance, and its total matches signoff's extraction.
+
+Light bands' overlap lost with the quiet bias path
+--------------------------------------------------
+
+With the bias path sized for noise (diodes at 1.2 um, starving devices at 0.6 um, both ratios 1:2)
+and the first cut's split of floor and V-to-I current, bench blocks on the schematic gave a least
+band overlap of 4.4 % at tt and 3.9 % at ss, between codes 0 and 1 (``signoff sim ... blocks
+--schematic``, 2026-12-22). Code 0 ran 2.59 to 3.30 GHz over the window, 27.7 % against the first
+cut's 35.5 %, because the larger starving devices' drains hold their rails better and the light
+bands follow the current less. The floor was cut to 0.6 of its value and RV to 11.2 um, which
+brought code 0 to 34 % and the overlap of codes 0 and 1 to 10.7 % on the schematic (ring runs by
+hand at tt). The same change doubled the schematic's gain at 1 GHz (1159 MHz/V in bench noise).
+
+Floor source out of saturation at the window's top
+--------------------------------------------------
+
+MNM first had W 23.6 at L 8 for 177 uA. At ss, 125 C, 1.71 V and vctrl 1.25 V its drain sat at
+0.68 V against a saturation voltage of 0.78 V (operating point by hand on the schematic's netlist,
+2026-12-22), so the floor current fell as pbias fell and no longer came from the filtered gate
+alone. MNMD and MNM now run at W/L 4 and 7 (32/8 and 56.6/8) and MNMS is twice as wide, which halves
+the saturation voltage. MNM's larger gate then holds much of the filter's capacitance, and MCF
+shrank from 28 to 16 fingers.
+
+Bypass too weak at ss
+---------------------
+
+The first bypass was one nfet_01v8 (W 1) between nmin and nmf. nmin sits near 1 V, so at ss and
+125 C its gate drive was small, and nmf still lagged nmin by 0.54 mV at the search's first count,
+a floor error of 0.16 % against the 0.1 % allowed (the floor bench by hand on the schematic's
+netlist, 2026-12-22; 0.04 % at tt and ff). A pfet_01v8 of the same size (MBYP, gate cp_en) now
+sits beside it as a transmission gate. The error is 0.04 to 0.05 % at tt, ss and ff, the ring's
+step when the bypass opens 0.004 to 0.023 %, and the leakage error at 125 C fell from 0.05 to
+0.008 %, since the two switches' junctions leak in opposite directions.
