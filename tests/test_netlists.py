@@ -12,7 +12,7 @@ PORTS = {
     "pll_pfd": "ref fb up upb dn dnb VDDD VSS",
     "pll_cp": "up upb dn dnb icp0 icp1 cp_en preset preset_lo preset_hi vmid vlo vhi ibias vctrl VDDA VSS",
     "pll_lf": "vctrl VSS",
-    "pll_vco": "vctrl band0 band1 band2 band3 vco_en ibias ck VDDA VSS",
+    "pll_vco": "vctrl band0 band1 band2 band3 vco_en cp_en ibias ck VDDA VSS",
     "pll_div": "ck q0 q1 q2 q3 fb div_clk VDDD VSS",
     "pll_mon": "q0 q1 q2 q3 ref_clk mon_en mon_hit mon_word0 mon_word1 mon_word2 mon_word3 VDDD VSS",
     "pll_bias": "bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS",
