@@ -38,6 +38,12 @@ DRIFT_TIMES_NS = [0, 2, 5, 10, 15, 20, 30, 40, 60, 80, 100, 130, 160, 200, 250, 
 CURVE_OFFSETS = [-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
 # a run whose operating point moved C1 from its .ic by more than this is refused
 START_TOLERANCE = 2e-3
+# Floor filter inside pll_vco: the gate of the floor mirror MNM (nmf) sits behind 7.4 Mohm from its
+# diode (nmin) and holds its charge for about 45 us, so every run after the fit starts it where the
+# fit left it. MNM (L 8 um) runs at a gm/Id of 5 to 8 per V, so 50 uV moves the floor current by at
+# most 0.04 %, under the 0.05 % allowed for the bypass's step on the ring.
+FLOOR_NODES = ("nmf", "nmin")
+FLOOR_TOLERANCE = 50e-6
 # code before the band change: the bits that change were on before, or off before
 PLATE_STATES = {"bits_on_before": 15, "bits_off_before": 0}
 
@@ -137,8 +143,10 @@ def plates(setup):
     return found
 
 
-def ring_deck(setup, schedule):
-    """Bias and oscillator on the core's supplies, ck loaded by its gates, vctrl and the band set by (time, code, vctrl)."""
+def ring_deck(setup, schedule, pump_on=None):
+    """Bias and oscillator on the core's supplies, ck loaded by its gates, vctrl and the band set by (time, code, vctrl).
+    cp_en stays low with pump_on None, as through the band search, is high from the start with 0, and rises at pump_on
+    otherwise."""
     vdd, edge = setup.vdd, 50e-12
     vctrl = [f"0 {schedule[0][2]:.6g}"]
     bits = {bit: [f"0 {vdd * (schedule[0][1] >> bit & 1):.4g}"] for bit in range(4)}
@@ -156,7 +164,7 @@ def ring_deck(setup, schedule):
           for bit in range(4)),
         logic("bias_en", 1, vdd),
         ring_enable(vdd),
-        logic("cp_en", 0, vdd),
+        pump_enable(pump_on, vdd),
         "xbias bias_en ibias_cp ibias_vco vmid vlo vhi VDDA VSS pll_bias",
         "rcp ibias_cp VDDA 60k",
         "xvco vctrl band0 band1 band2 band3 vco_en cp_en ibias_vco ck VDDA VSS pll_vco",
@@ -167,6 +175,50 @@ def ring_deck(setup, schedule):
         "cw_ck ck VSS 6f",
         CK_INPUT,
     ])
+
+
+def pump_enable(pump_on, vdd):
+    if pump_on is None or pump_on <= 0:
+        return logic("cp_en", pump_on is not None, vdd)
+    return (f"vcp_en cp_en_src 0 pwl(0 0 {pump_on:.9g} 0 {pump_on + 100e-12:.9g} {vdd})\n"
+            "rcp_en cp_en_src cp_en 100")
+
+
+def floor_nodes(setup):
+    """The floor filter's nodes (FLOOR_NODES) as pll_vco names them in the netlist that the bench runs on."""
+    text = setup.netlist.read_text().replace("\n+", " ")
+    body = re.search(r"(?ims)^\.subckt\s+pll_vco\b.*?^\.ends\b", text)
+    if not body:
+        raise BenchError(f"no pll_vco in {setup.netlist}")
+    nodes = {word.lower() for line in body[0].split("\n")[1:] if not line.startswith("*")
+             for word in line.split()[1:] if "=" not in word}
+    missing = [node for node in FLOOR_NODES if node not in nodes]
+    if missing:
+        raise BenchError(f"pll_vco in {setup.netlist} has no net {' or '.join(missing)}, so the floor filter "
+                         "cannot be started where the fit left it")
+    return FLOOR_NODES
+
+
+def floor_start(prefix, gate, diode):
+    """.ic of the floor gate and .nodeset of its diode, on the instance path prefix."""
+    filtered, source = (f"v({prefix}.{node})" for node in FLOOR_NODES)
+    return f"{filtered}={gate:.7g}", f"{source}={diode:.7g}"
+
+
+def after_enable(waves, node):
+    """Mean of node over the last 20 ns of the ring's warm-up, where the curve run reads the plates."""
+    stop = RING_START + WARMUP_NS * 1e-9
+    _, values = measure.resample(waves["time"], waves[node], stop - 20e-9, stop, 2001)
+    return float(np.mean(values))
+
+
+def check_floor(waves, name, node, expected):
+    """Fail a run whose floor gate, once the ring's enable kick is on it, is not where the fit left it."""
+    found = after_enable(waves, node)
+    if abs(found - expected) > FLOOR_TOLERANCE:
+        raise BenchError(f"the {name} run held {node} at {found:.6f} V after the ring's enable, "
+                         f"not at the fit's {expected:.6f} V")
+    return found
 
 
 def scan_points(setup, name, points, target):
@@ -242,8 +294,11 @@ def drift_run(setup, target, code, before, vctrl, pairs, label, ahead=""):
     # Fixed coarse steps, since only the drift's shape is read here. They read the ring up to about
     # 1 % off, which the advance, taken against the run's own final frequency, does not see, and
     # the curve comes from a fine run of its own.
-    body = ring_deck(setup, schedule) + "\n.option trtol=1000"
-    nodes = sorted({node for pair in pairs for node in pair} | {"r1"})
+    # cp_en rises with the band change. The sequencer sets both from the same state change when the
+    # search ends without a recount, and the settling run's pump runs from the change, so the
+    # advance that it replays holds the bypass's opening.
+    body = ring_deck(setup, schedule, pump_on=change) + "\n.option trtol=1000"
+    nodes = sorted({node for pair in pairs for node in pair} | {"r1"} | set(floor_nodes(setup)))
     # a few cycles past the tail, so that the tail's last edges are in the run
     waves = simulate(setup, f"drift_{label}", body, [f"v(xvco.{node})" for node in nodes], stop=stop + 4 / target,
                      step=drift_step(target), ahead=ahead)
@@ -255,11 +310,17 @@ def drift_run(setup, target, code, before, vctrl, pairs, label, ahead=""):
     tail = (stop - 0.2e-6, stop)
     final, advance = measure.time_advance(edges, change, tail, np.array(DRIFT_TIMES_NS) * 1e-9)
     before_tail = measure.frequency(t, ring, vdd / 2, tail[0] - 0.2e-6, tail[0])
+    gate, diode = (f"v(xvco.{node})" for node in FLOOR_NODES)
+    _, held = measure.resample(t, waves[gate], stop - 20e-9, stop, 2001)
+    _, source = measure.resample(t, waves[diode], stop - 20e-9, stop, 2001)
     return {
         "coarse": final,
         "advance": advance,
         "rate_ppm_per_us": (final / before_tail - 1) * 1e6 / 0.2,
         "coarse_plates": held_plates(waves, pairs, stop - 20e-9, stop),
+        "floor_end": float(np.mean(held)),
+        "floor_input_end": float(np.mean(source)),
+        "floor_kick": after_enable(waves, gate) - float(waves[gate][0]),
     }
 
 
@@ -273,10 +334,18 @@ def curve_run(setup, target, code, vctrl, pairs, state, label):
         windows.append((vctrl + offset, start + SCAN_SETTLE_NS * 1e-9, start + (SCAN_SETTLE_NS + SCAN_COUNT_NS) * 1e-9))
         start = windows[-1][2]
     plates = " ".join(f"v(xvco.{plate})={volts:.6g}" for plate, volts in state["coarse_plates"].items())
-    body = ring_deck(setup, schedule) + f"\n.ic {plates}"
-    nodes = sorted({node for pair in pairs for node in pair})
-    waves = simulate(setup, f"curve_{label}", body, ["v(ck)"] + [f"v(xvco.{node})" for node in nodes],
+
+    # The ring's enable lifts nmf by tens of millivolts through MNM's gate, so the .ic is the drift
+    # run's end less the kick that the drift run saw. cp_en is high from the start.
+    gate = state["floor_end"] - state["floor_kick"]
+    floor_ic, floor_guess = floor_start("xvco", gate, state["floor_input_end"])
+    body = ring_deck(setup, schedule, pump_on=0) + f"\n.ic {plates} {floor_ic}\n.nodeset {floor_guess}"
+    nodes = sorted({node for pair in pairs for node in pair} | set(floor_nodes(setup)))
+    name = f"curve_{label}"
+    waves = simulate(setup, name, body, ["v(ck)"] + [f"v(xvco.{node})" for node in nodes],
                      stop=start + 1e-9, step=STEP_PER_CYCLE / target, ahead=plain_oscillator(setup))
+    filtered, source = (f"v(xvco.{node})" for node in FLOOR_NODES)
+    check_start(waves, name, filtered, gate, FLOOR_TOLERANCE)
     t, vdd = waves["time"], setup.vdd
     state["curve"] = [(volts, measure.frequency(t, waves["v(ck)"], vdd / 2, start_, stop_))
                       for volts, start_, stop_ in windows]
@@ -285,6 +354,9 @@ def curve_run(setup, target, code, vctrl, pairs, state, label):
     state["plates"] = held_plates(waves, pairs, held_from, held_from + 20e-9)
     state["plate_move_mv"] = max(abs(state["plates"][plate] - volts)
                                  for plate, volts in state["coarse_plates"].items()) * 1e3
+    state["floor"] = after_enable(waves, filtered)
+    state["floor_input"] = after_enable(waves, source)
+    state["curve_kick"] = state["floor"] - gate
     state["coarse_error_ppm"] = (state["coarse"] / dict(state["curve"])[vctrl] - 1) * 1e6
 
 
@@ -346,7 +418,7 @@ def reference_train(vdd, edges, receiver, pulses=()):
     return f"vref ref_src 0 pwl({' '.join(points)})"
 
 
-def core_deck(setup, code, icp, reference, vctrl, vc1, pump_on, monitor, ring=True, extra_ic=""):
+def core_deck(setup, code, icp, reference, vctrl, vc1, pump_on, monitor, ring=True, extra_ic="", extra_nodeset=""):
     """The analog top. cp_en rises at pump_on, 0 for always on, and mon_en is high from monitor[0] to monitor[1]."""
     vdd = setup.vdd
     pump = (f"vcp_en cp_en_src 0 pwl(0 0 {pump_on:.9g} 0 {pump_on + 100e-12:.9g} {vdd})\nrcp_en cp_en_src cp_en 100"
@@ -381,15 +453,15 @@ def core_deck(setup, code, icp, reference, vctrl, vc1, pump_on, monitor, ring=Tr
         # The bias cell's bandgap also balances at zero current. At ss and 40 MHz the operating point
         # failed its gmin and source stepping without a first guess for the taps, and ngspice's
         # transient start then left vctrl at 0.56 V against its .ic.
-        f".nodeset v(xcore.vlo)={WINDOW[0]} v(xcore.vmid)={VMID} v(xcore.vhi)={WINDOW[1]}",
+        f".nodeset v(xcore.vlo)={WINDOW[0]} v(xcore.vmid)={VMID} v(xcore.vhi)={WINDOW[1]} {extra_nodeset}".rstrip(),
     ])
 
 
-def check_start(waves, name, node, expected):
+def check_start(waves, name, node, expected, tolerance=START_TOLERANCE):
     """Fail a run whose operating point did not hold a node at its .ic value."""
     start = float(waves[node][0])
-    if abs(start - expected) > START_TOLERANCE:
-        raise BenchError(f"the {name} run started with {node} at {start:.4f} V, not at its initial {expected:.4f} V")
+    if abs(start - expected) > tolerance:
+        raise BenchError(f"the {name} run started with {node} at {start:.6f} V, not at its initial {expected:.6f} V")
 
 
 def settling_run(setup, fref, fit, label, receiver):
@@ -500,17 +572,25 @@ def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
     state = fit["states"][label]
     plate_ic = " ".join(f"v(xcore.xvco.{plate})={volts:.6g}" for plate, volts in state["plates"].items())
     ready = RING_START + WARMUP_NS * 1e-9
+    gate, diode = (f"v(xcore.xvco.{node})" for node in FLOOR_NODES)
+    # The .ic takes out the enable kick of the curve run, whose cp_en is high as in the loop run.
+    # The dry run, with its bypass closed, read a kick 21 uV (tt) and 93 uV (ss) smaller.
+    floor_gate = state["floor"] - state["curve_kick"]
+    floor_ic, floor_guess = floor_start("xcore.xvco", floor_gate, state["floor_input"])
 
     # Dry run with the pump off. The ring's enable edge kicks vctrl through the V-to-I device's
     # gate and leaves part of it on C1, and the fit's ring has no divider on ck. The dry run reads
     # the frequency that both leave, and the loop run starts with vctrl and C1 moved by that over
     # the band's gain. Its feedback edges are those of the dry run, rescaled to the new frequency.
+    # cp_en also holds the pump off here, so the dry run's bypass is closed.
     body = core_deck(setup, code, icp, "vref ref_src 0 0", settled["vctrl"], settled["vc1"], 1e-3, (0, 1e-3),
-                     extra_ic=plate_ic)
-    waves = simulate(setup, "transistor_dry", body, ["v(xcore.fb)", "v(xcore.ck)", "v(xcore.xlf.vc1)"],
+                     extra_ic=f"{plate_ic} {floor_ic}", extra_nodeset=floor_guess)
+    waves = simulate(setup, "transistor_dry", body, ["v(xcore.fb)", "v(xcore.ck)", "v(xcore.xlf.vc1)", gate, diode],
                      stop=ready + 3.1 * whole + 2e-9, step=step, core=True,
                      ahead=MONITOR_LOADS + "\n" + plain_oscillator(setup))
     check_start(waves, "transistor_dry", "v(xcore.xlf.vc1)", settled["vc1"])
+    check_start(waves, "transistor_dry", gate, floor_gate, FLOOR_TOLERANCE)
+    dry_floor = after_enable(waves, gate)
     t = waves["time"]
     fb = measure.crossings(t, waves["v(xcore.fb)"], vdd / 2, "rise")
     first = first_regular_edge(fb, whole, ready)
@@ -529,7 +609,7 @@ def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
     static = settled["static_ps"] * 1e-12
     expected = fb[:first + 1].copy()
     signals = ["v(ref_clk)", "v(xcore.fb)", "v(xcore.ck)", "v(clk_out)", "v(mon_hit)", "v(xcore.vctrl)",
-               "v(xcore.xlf.vc1)", "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
+               "v(xcore.xlf.vc1)", gate, diode, "v(VDDA)", "v(VDDD)", "i(vsupa)", "i(vsupd)"]
     for name in ("transistor", "transistor_again"):
         nominal = expected[first] - static + period * np.arange(GATED[1] + 2)
         planned = nominal.copy()
@@ -545,9 +625,11 @@ def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
         # the monitor starts a cycle before the train, which saves its share of the warm-up
         monitor = (expected[first - 1] - 1e-9, planned[MONITORED]) if running else (0, 0)
         body = core_deck(setup, code, icp, reference, settled["vctrl"] + shift, settled["vc1"] + shift, 0, monitor,
-                         extra_ic=plate_ic)
+                         extra_ic=f"{plate_ic} {floor_ic}", extra_nodeset=floor_guess)
         waves = simulate(setup, name, body, signals, stop=stop, step=step, core=True, ahead=plain_oscillator(setup))
         check_start(waves, name, "v(xcore.xlf.vc1)", settled["vc1"] + shift)
+        check_start(waves, name, gate, floor_gate, FLOOR_TOLERANCE)
+        loop_floor = check_floor(waves, name, gate, state["floor"])
         t = waves["time"]
 
         # The divider may count the ring's first short pulse in one run and not in the other (ff,
@@ -592,6 +674,10 @@ def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
         "power_mw": power_on * 1e3,
         "extras": {
             "dry_error_ppm": (found / target - 1) * 1e6,
+            "floor_dry_uv": (dry_floor - state["floor"]) * 1e6,
+            "floor_transistor_uv": (loop_floor - state["floor"]) * 1e6,
+            "floor_run_drift_uv": (float(np.interp(train[MONITORED], t, waves[gate])) - loop_floor) * 1e6,
+            "floor_input_move_mv": (after_enable(waves, diode) - state["floor_input"]) * 1e3,
             "enable_kick_mv": kick * 1e3,
             "start_shift_mv": shift * 1e3,
             "transistor_start_error_ps": float(errors[0]) * 1e12,
@@ -786,6 +872,8 @@ def run_loop(setup, fref):
         extras[f"drift_total_{label}_ps"] = state["advance"][-1] * 1e12
         extras[f"drift_coarse_error_{label}_ppm"] = state["coarse_error_ppm"]
         extras[f"plate_move_{label}_mv"] = state["plate_move_mv"]
+        extras[f"floor_kick_{label}_mv"] = state["curve_kick"] * 1e3
+        extras[f"floor_move_{label}_uv"] = (state["floor"] - state["floor_end"]) * 1e6
 
     receiver = reference_delay(setup)
     runs = {label: settling_run(setup, fref, fit, label, receiver) for label in fit["states"]}

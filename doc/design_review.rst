@@ -563,3 +563,17 @@ Review of the jitter estimate
      - The fault ``ctrl_toggle_every_edge`` of ``signoff/pll.toml``, caught by row
        ``logic_bench`` with 6 missed checks in the quiet cases (``signoff run`` of the faults,
        2026-12-22). Exists.
+   * - AC
+     - Bench loop's transistor run starts in lock with the pump on, but the fit followed its band
+       change with cp_en low, so the floor filter's bypass would open at the transistor run's first
+       instant. A 0.3 % step moves the feedback edge by up to 466 ps over eleven cycles at 62.5 MHz.
+     - Model agreement and lock read on a stepping ring
+     - The drift run raises cp_en with the band change, the curve and transistor runs keep it high,
+       and every run after the drift run starts nmf at the fit's value less the ring's enable kick.
+       A run fails when its operating point leaves nmf more than 50 µV from its .ic, and the
+       transistor run also when nmf after the warm-up is more than 50 µV from the fit's.
+     - ``tests/test_loop_monitor.py``, and bench loop at tt (``signoff sim`` --schematic,
+       2026-12-22, oscillator with the floor filter): the transistor run held nmf within 8.5 µV
+       of the fit at 62.5 MHz. Exists. The bypass hardly conducts on that netlist and the row's
+       figures fail at tt for another cause, the dry run's frequency read on the enable kick (loop
+       failure notes). Open.

@@ -266,3 +266,51 @@ At ss, −40 °C and 1.71 V no band reaches the top of the range, so the table i
 ff_high_rc, is the one that sits close to the row's 0.6 MHz. RV cut to 9 squares, tried for the
 cold crossing, raised the gain enough to take ff at 125 °C to 3.17 and 3.33 MHz, which no table
 could take back, since the lightest bands already use the lowest step.
+
+Floor filter in bench loop
+--------------------------
+
+The oscillator's floor current is set by MNM, whose gate (nmf) sits behind XRF (7.4 MΩ) and about
+6 pF, so nmf keeps its charge for about 45 µs. The bypass MBY shorts XRF while cp_en is low, and
+the sequencer raises cp_en when TRACK begins. Bench loop's transistor run lasts about 250 ns and
+starts in lock with the pump on, so it must find nmf where the fit left it, as it finds the band
+plates.
+
+The drift run raises cp_en with the band change. The sequencer sets both from the same state change
+when the search ends without a recount, and the settling run's pump runs from the change, so the
+advance that the integrator replays holds the bypass's opening. The curve run and the transistor
+run keep cp_en high from the start. The dry run needs the pump off, and because the pump and the
+bypass share cp_en, its bypass stays closed.
+
+Every run turns the ring on 1 ns after an operating point with the ring off, and that enable lifts
+nmf by about 51 mV at tt through MNM's gate. The .ic for nmf therefore takes the kick out. The
+curve run starts from the drift run's end less the drift run's kick, and the fit's value is the
+curve run's nmf over the last 20 ns of its warm-up, the window where the plates are read. The dry
+and transistor runs start from that value less the curve run's kick, which matches the loop run's
+better than the dry run's own, because both have cp_en high. nmin gets a .nodeset from the fit. A
+run fails when:
+
+* its operating point leaves nmf more than 50 µV from the .ic (curve, dry and transistor runs);
+* nmf over that window is more than 50 µV from the fit's value (transistor run).
+
+MNM (L 8 µm) runs at a gm/Id of 5 to 8 per V, so 50 µV is at most 0.04 % of the floor current,
+which is under the 0.05 % allowed for the bypass's step on the ring.
+
+.. list-table:: nmf in bench loop, tt, 62.5 MHz (signoff sim signoff/pll.toml loop --corner tt_027C_1v80 --schematic, 2026-12-22, schematic netlist of the oscillator with the floor filter)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Enable kick on nmf, curve run (``floor_kick_*_mv``)
+     - 51.46 mV
+   * - Curve run against the drift run's end (``floor_move_*_uv``)
+     - −96 µV
+   * - Dry run against the fit (``floor_dry_uv``)
+     - −21 µV
+   * - Transistor run against the fit (``floor_transistor_uv``)
+     - −8.5 µV
+   * - Decay from the warm-up to the tenth reference cycle (``floor_run_drift_uv``)
+     - −166 µV
+
+The decay is the kick leaking back to nmin through XRF. It is not much faster with cp_en low,
+because the bypass hardly conducts on this netlist (Closed-loop bench failures, "Floor filter's bypass").

@@ -481,3 +481,70 @@ stepping completed and vctrl started at 0.8437 V. The core deck now carries that
 the settling, dry and transistor runs fail when their start moves C1 from its .ic by more than
 2 mV. The same point then met every row of bench loop, with 7.7 % of model agreement, and tt at
 62.5 MHz moved by under 0.01 ps in its lock window (``signoff sim``, 2026-12-22).
+
+Floor filter's bypass
+---------------------
+
+Bench loop was run on the oscillator's first netlist with the floor filter, whose bypass is one
+nfet_01v8 (W 1) and whose MNM is 23.6/8. A ring deck of bench loop run by hand at tt on it (band 4
+at 0.7 V, 4 µs, cp_en rising at 2 µs) showed the ring's enable lifting nmf by 47 mV with cp_en
+low. nmf then fell back towards nmin at 1.3 µV/ns, and at 0.8 µV/ns once cp_en had risen, so the
+closed bypass carried only about half the current of XRF and the floor would take tens of
+microseconds to settle either way. MBY's source sits at nmin (1.18 V at tt to 1.38 V at ss in these
+runs) with its body at VSS and its gate at 1.8 V, which leaves it near threshold. Opening it
+stepped nmf by −80 µV. The ring fell from 909.4 to 903.8 MHz over the 4 µs, and the drift runs of
+bench loop end at about −850 ppm/µs at tt for the same reason. The kick in bench loop's curve runs
+is 51 mV at tt and 60 mV at ss.
+
+The bench now carries nmf through its runs (Loop dynamics, "Floor filter in bench loop"). Its first
+version took the loop run's .ic from the dry run's kick, and at ss and 62.5 MHz the check stopped
+the point with nmf 71 µV from the fit after the warm-up. The dry run's closed bypass makes its kick
+93 µV smaller there, so the .ic now takes the curve run's kick. The oscillator's schematic has
+since put a pfet beside MBY as a transmission gate (the oscillator's failure notes, "Bypass too
+weak at ss"). Bench loop has not been run on it, and the enable kick should be checked there, since
+the notes judge the floor at the search's first count.
+
+Dry run read on the enable kick's tail
+--------------------------------------
+
+On the same netlist bench loop fails at tt, with and without the floor's start in its runs
+(``signoff sim signoff/pll.toml loop --corner tt_027C_1v80 --schematic``, 2026-12-22, and
+the bench before the change run into a folder of its own):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt
+     - Floor carried
+     - Bench before
+   * - 31.25 MHz
+     - ck_edges do not cover the feedback edges
+     - same
+   * - 62.5 MHz, ``step_err_pct``
+     - 25.6 %
+     - 25.9 %
+   * - 62.5 MHz, ``mon_hits``
+     - 2
+     - 0
+   * - 62.5 MHz, ``transistor_worst_error_ps``
+     - 431 ps
+     - 419 ps
+   * - 62.5 MHz, ``dry_error_ppm``
+     - 12205
+     - 11872
+
+In both 31.25 MHz runs the transistor run's feedback edges fell later by about 60 ps a cycle, so
+the last one came after the run's last oscillator edge and the count check stopped. The cause is
+the dry run's frequency. It is read over the first feedback period after the warm-up (53 to
+69 ns), while the enable kick on vctrl still decays through R1 and C2 (about 45 ns). In the
+62.5 MHz dry run the ring fell from 1016.3 MHz (55 to 70 ns) to 1011.1 MHz (85 to 100 ns) while
+C1 moved by 0.4 mV. The start shift then came out too large, and the transistor run's ring started
+0.26 % below the curve (``model_start_offset_ppm`` 2607). The new oscillator's V-to-I device is
+222 µm wide against 60 µm, and the kick left on C1 is 2.28 mV against 0.44 to 0.67 mV in the
+gated runs on the extracted oscillator of the same day. Reading the dry run's frequency after the
+kick has spread over the filter, as the whole loop's dry run does 150 ns after the enable, is the
+likely fix. It is not made yet.
+
+At ss the same runs (``--corner ss_125C_1v71``) stop at 31.25 MHz in the same way, and at 62.5 MHz
+read a ``step_err_pct`` of 26.6 %, 3 monitor hits and 1 correction error, with a dry error of
+13434 ppm and a transistor worst error of 469 ps.
