@@ -15,7 +15,7 @@ import measure
 import model_params
 import model_runs
 import pump
-from common import (LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
+from common import (CORE, LEVELS, N, RING_START, ROOT, SAMPLER_LOAD, STEP_PER_CYCLE, VMID, WARMUP_NS, WINDOW,
                     ERRORS, BenchError, Setup, first_regular_edge, logic, reference_delay, ring_enable, simulate,
                     supplies)
 from oscillator import CK_INPUT, PLATE_SETTLE_NS, VCTRL_EDGE, bits_off, oscillator_sweep, plain_oscillator
@@ -44,6 +44,9 @@ START_TOLERANCE = 2e-3
 # most 0.04 %, under the 0.05 % allowed for the bypass's step on the ring.
 FLOOR_NODES = ("nmf", "nmin")
 FLOOR_TOLERANCE = 50e-6
+# The ring's enable kicks vctrl through the V-to-I's gate, and the kick spreads over R1 and C2 for
+# about 100 ns, so the dry run reads the frequency after this (as the whole loop's dry run does)
+DRY_SPREAD = 150e-9
 # code before the band change: the bits that change were on before, or off before
 PLATE_STATES = {"bits_on_before": 15, "bits_off_before": 0}
 
@@ -565,6 +568,16 @@ def local_gain(curve, vctrl):
     return float(slopes[index])
 
 
+def core_filter_in():
+    """pll_core with the oscillator's cp_en tied high, for decks ahead of the netlist (ngspice keeps
+    a subcircuit's first definition), so that the floor filter is in while the pump is off."""
+    text = CORE.read_text()
+    line = "xvco vctrl band0 band1 band2 band3 vco_en cp_en ibias_vco ck VDDA VSS pll_vco"
+    if text.count(line) != 1:
+        raise BenchError(f"{CORE.name} does not hold the oscillator's line {line!r} once")
+    return text.replace(line, line.replace(" cp_en ", " VDDA "))
+
+
 def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
     target, period, vdd = N * fref, 1 / fref, setup.vdd
     whole, step = N / target, TRANSISTOR_STEP_PER_CYCLE / target
@@ -582,12 +595,15 @@ def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
     # gate and leaves part of it on C1, and the fit's ring has no divider on ck. The dry run reads
     # the frequency that both leave, and the loop run starts with vctrl and C1 moved by that over
     # the band's gain. Its feedback edges are those of the dry run, rescaled to the new frequency.
-    # cp_en also holds the pump off here, so the dry run's bypass is closed.
+    # cp_en holds the pump off here, so the oscillator's own cp_en is tied high in a copy of the
+    # core: with its bypass closed, the ring's enable kick on the floor filter decayed through the
+    # dry run (75 mV at tt, over about 70 ns) and the frequency was still moving when it was read.
     body = core_deck(setup, code, icp, "vref ref_src 0 0", settled["vctrl"], settled["vc1"], 1e-3, (0, 1e-3),
                      extra_ic=f"{plate_ic} {floor_ic}", extra_nodeset=floor_guess)
+    spread = RING_START + DRY_SPREAD
     waves = simulate(setup, "transistor_dry", body, ["v(xcore.fb)", "v(xcore.ck)", "v(xcore.xlf.vc1)", gate, diode],
-                     stop=ready + 3.1 * whole + 2e-9, step=step, core=True,
-                     ahead=MONITOR_LOADS + "\n" + plain_oscillator(setup))
+                     stop=max(ready + 3.1 * whole, spread + 2.1 * whole) + 2e-9, step=step, core=True,
+                     ahead=MONITOR_LOADS + "\n" + plain_oscillator(setup) + "\n" + core_filter_in())
     check_start(waves, "transistor_dry", "v(xcore.xlf.vc1)", settled["vc1"])
     check_start(waves, "transistor_dry", gate, floor_gate, FLOOR_TOLERANCE)
     dry_floor = after_enable(waves, gate)
@@ -596,8 +612,12 @@ def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
     first = first_regular_edge(fb, whole, ready)
     if first + 1 >= len(fb):
         raise BenchError(f"the dry run gave {len(fb)} feedback edges, too few after the ring settled")
-    found = measure.frequency(t, waves["v(xcore.ck)"], vdd / 2, fb[first], fb[first + 1])
-    kick = float(np.interp(fb[first], t, waves["v(xcore.xlf.vc1)"])) - settled["vc1"]
+    # the frequency is read once the kick on vctrl has spread over C1 and C2
+    later = first_regular_edge(fb, whole, spread)
+    if later + 1 >= len(fb):
+        raise BenchError(f"the dry run gave {len(fb)} feedback edges, too few after the enable kick spread")
+    found = measure.frequency(t, waves["v(xcore.ck)"], vdd / 2, fb[later], fb[later + 1])
+    kick = float(np.interp(fb[later], t, waves["v(xcore.xlf.vc1)"])) - settled["vc1"]
     shift = (target - found) / local_gain(state["curve"], settled["vctrl"])
     fb = RING_START + (fb - RING_START) * found / target
 

@@ -29,11 +29,12 @@ node's spine keep their old places.
     | MEN MCN MNMS MNVS MNV MND |  | MNS1 over    |   | MNS2 over    |   | MNS3 over    |   +---+---+
     | MNDO MHC MHR MHF          |  | the MSB strip|   | the MSB strip|   | the MSB strip|       |
     +=========== VSS ===========+  +------+-------+   +------+-------+   +------+-------+       |
-    | RV  MBY  MNMD   MNM   RHB |         | r1 ------------> r2 ------------> r3 ------------>+
-    |     RF (61 legs)          |  +------v-------+   +------v-------+   +------v-------+
-    | MCF (two rows of 14)      |  | C10 .. C13   |   | C20 .. C23   |   | C30 .. C33   |
-    +---------------------------+  | MB10 .. MB13 |   | MB20 .. MB23 |   | MB30 .. MB33 |
-                                   +--------------+   +--------------+   +--------------+
+    | RV   MNM (8 fingers)  RHB |         | r1 ------------> r2 ------------> r3 ------------>+
+    | MNMD  RF (61 legs)        |  +------v-------+   +------v-------+   +------v-------+
+    | MNMD                      |  | C10 .. C13   |   | C20 .. C23   |   | C30 .. C33   |
+    | MBYP MBY                  |  | MB10 .. MB13 |   | MB20 .. MB23 |   | MB30 .. MB33 |
+    | MCF (8)    MCF (8)        |  +--------------+   +--------------+   +--------------+
+    +---------------------------+
           r3 <==================== return to the stage 1 gates, metal2, 70 um ==========
 
 Per-node estimate
@@ -100,15 +101,26 @@ the VDDA rail, their NMOS stand on a ground rail at y = 16.5 um, and the nets be
 run on metal3 tracks in the channel, one track per net at a 0.8 um pitch. The pbias and nbias
 tracks are the same lines that run over the stages.
 
-The floor mirror hangs below that ground rail. MNMD (the nmin diode), MBY and MNM form a row under
-the rail, and RF lies below them as one serpentine res_xhigh_po from the kit's generator, 61 legs
-of 21.075 um. Magic extracts it as one device of 1299.96 um against the schematic's 1300 um. The
-generator leaves the serpentine's end contacts on li, and an mcon stacked on them is lost in
-extraction, so the li is carried 0.65 um back along the end legs and the mcon is placed there.
-nmin comes down from its track on metal4 to MNMD, MBY and RF's lower end. RF's upper end, MBY's
-source and the gates of MNM and MCF share a metal3 line (nmf). MCF is drawn as two devices of
-14 fingers each, which LVS merges into the schematic's 28. RV stands beside RF, fed from MNV's
-source strap.
+The floor mirror hangs below that ground rail. MNM (8 fingers of 7.075 um at L = 8 um) fills the
+row right under the rail, with its sources strapped up to the rail and its drains on a metal3 line
+(fd) that runs to MNMS. RF lies below MNM as one serpentine res_xhigh_po from the kit's generator,
+61 legs of 21.075 um. Magic extracts it as one device of 1299.96 um against the schematic's
+1300 um. The generator leaves the serpentine's end contacts on li, and an mcon stacked on them is
+lost in extraction, so the li is carried 0.65 um back along the end legs and the mcon is placed
+there. RV (L = 11.2 um) and MNMD stand left of RF. MNMD, the nmin diode of 4 fingers of 8 um, is
+drawn as two devices of 2 fingers, one above the other, and LVS merges them. MBYP and MBY sit side
+by side under MNMD, and MCF (16 fingers of 5 um) is drawn as two devices of 8 fingers side by side
+along the bottom. The whole block stays above the bottom of the stages' hold rows, so the cell is
+no taller than the stages.
+
+nmin comes down from its track on metal4 to both halves of MNMD and ends on a metal2 line that
+joins the drains of MBYP and MBY to RF's lower end. RF's upper end, the sources of MBYP and MBY and
+the gates of MNM and MCF share metal3 (nmf). The gates of MBY and MBYP come down on metal4 from the
+cp_b and cp_en tracks, and a third metal4 line ties MBYP's n-well to the VDDA rail. A metal2 spine
+along the left edge carries VSS from the rail down to MNMD, RV and MCF.
+
+Note that RF's end vias must land on the 5 nm grid. With the serpentine's centre on an odd 2.5 nm
+step, a via1 pad rounds to 0.255 um, Magic writes no cut for it, and RF is left open at nmf.
 
 The drawn oscillator against the estimate
 -----------------------------------------
@@ -131,8 +143,7 @@ Rest                                        3.9
 
 The bottom plates were the larger miss. Each bank's plates carry about 20 fF to VSS, against
 7.3 fF in the estimate, because the metal3 lanes from the plates down to their switches add to the
-X With every switch off that load reaches
-the ring node through the MIMs in series.
+plates' own area. With every switch off that load reaches the ring node through the MIMs in series.
 
 Bench osc on the extracted oscillator (``signoff run signoff/vco.toml``) gives the following top of
 the highest band.
@@ -140,9 +151,9 @@ the highest band.
 ==============  ==================
 Corner          range_high_drawn
 ==============  ==================
-tt_027C_1v80    1801.8 MHz
-ss_125C_1v71    1445.7 MHz
-ff_n40C_1v89    2264.9 MHz
+tt_027C_1v80    1791.0 MHz
+ss_125C_1v71    1464.4 MHz
+ff_n40C_1v89    2231.5 MHz
 ==============  ==================
 
-The same run reports a cell area of 18788 um2.
+The same run reports a cell area of 18157 um2.

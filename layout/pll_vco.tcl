@@ -493,7 +493,7 @@ rect nwell 0.6 36.9 96.4 45.1
 
 mos MEN nfet_01v8 0.42 0.15 1 2.0 [ntop 0.42]
 mos MCN nfet_01v8 0.42 0.15 1 5.3 [ntop 0.42]
-mos MNMS nfet_01v8 4 0.15 2 9.0 [ntop 4]
+mos MNMS nfet_01v8 4 0.15 4 9.0 [ntop 4]
 mos MNVS nfet_01v8 9.25 0.15 4 13.3 [ntop 9.25]
 mos MNV nfet_01v8 6 0.5 37 31.7 [ntop 6]
 mos MND nfet_01v8 7 1.2 16 61.1 [ntop 7]
@@ -502,11 +502,13 @@ mos MHC nfet_01v8 0.42 0.15 1 [expr {44.55 + $HX}] [ntop 0.42]
 mos MHR nfet_01v8 4 0.5 1 [expr {47.925 + $HX}] [ntop 4]
 mos MHF nfet_01v8 4 0.5 8 [expr {54.24 + $HX}] [ntop 4]
 
-mos MBY nfet_01v8 1 0.15 1 23.5 [ltop 1]
-mos MNMD nfet_01v8 4 8 2 34.9 [ltop 4]
-mos MNM nfet_01v8 5.9 8 4 62.7 [ltop 5.9]
-mos MCFA nfet_01v8 5 4 14 31.5 -26.2
-mos MCFB nfet_01v8 5 4 14 31.5 -34.0
+mos MNM nfet_01v8 7.075 8 8 46.3 [ltop 7.075]
+mos MNMDA nfet_01v8 8 8 2 17.5 1.0
+mos MNMDB nfet_01v8 8 8 2 17.5 -9.8
+mos MBYP pfet_01v8 1 0.15 1 19.5 -18.965
+mos MBY nfet_01v8 1 0.15 1 24.5 -18.965
+mos MCFA nfet_01v8 5 4 8 19.0 -26.5
+mos MCFB nfet_01v8 5 4 8 55.68 -26.5
 
 # supply sides
 foreach name {MPB MPM MPD MPN} {
@@ -579,12 +581,12 @@ foreach name {MEN MCN MNDO MHC} net {en_b cp_b nbias hg} gate {vco_en cp_en en_b
     m1run [expr {$cx - 0.9}] $D($name,ytop) $T($gate)
 }
 
-# MNMS: pbias on its middle strip, fd on the outer two and down to MNM on metal3
+# MNMS: pbias on strips 1 and 3, fd on the other three and down to MNM on metal3
 set xg [expr {$D(MNMS,cx) - $D(MNMS,ring)}]
 gateboth MNMS $xg
 m1run $xg $D(MNMS,ytop) $T(vco_en)
 set y [expr {$D(MNMS,cy) + 1.4}]
-via 1 [strip MNMS 1] $y
+strap MNMS 1 $y
 m2run [strip MNMS 1] $y $PBIAS
 set yfd [expr {$D(MNMS,cy) - 1.4}]
 strap MNMS 0 $yfd
@@ -610,12 +612,15 @@ gatebar MNV top
 gatebar MNV bottom
 m1run [lindex $D(MNV,top) end] $D(MNV,ytop) $T(vctrl)
 
-set xr 18.5
-lassign [res XRV res_high_po_2p85 14.6 $xr 5.29] rvtop rvbottom
+# RV stands left of MNM, and vs passes above MNM's source strap
+set xr 3.7
+lassign [res XRV res_high_po_2p85 11.2 $xr 6.99] rvtop rvbottom
 set xv [strip MNV 0]
-vwire metal2 $xv $rvtop $yvs
-hwire metal2 $xv $xr $rvtop
+set yv 14.55
 via 1 $xr $rvtop
+vwire metal2 $xr $rvtop $yv
+hwire metal2 $xr $xv $yv
+vwire metal2 $xv $yv $yvs
 
 # nbias diode
 set y [expr {$D(MND,cy) + 1.75}]
@@ -673,76 +678,99 @@ via 1 [expr {$xf + 0.94}] $bottom
 vwire metal2 [expr {$xf + 0.94}] $bottom $BIASVSS
 via 1 [expr {$xf + 0.94}] $BIASVSS
 
-# Floor mirror under the ground rail: MNMD and MBY on nmin, MNM on nmf, RF between them
-# with MCF on its far end. nmin comes down from its track on metal4.
+# Floor mirror under the ground rail. MNM fills the row below the rail, MNMD (two devices of
+# two fingers) and RV stand left of RF, and MBYP, MBY and MCF take the bottom. nmin comes down
+# from its track on metal4, nmf runs on metal3, and a metal2 spine on the left edge carries VSS.
 set xn 22.5
-via 3 $xn $T(nmin)
-set ynmin [expr {$D(MBY,cy) + 0.25}]
-lassign [single MBY] xs xd cx cy
-via1y $xd $ynmin
-stack $xn $ynmin 2 4
-hwire metal2 $xn [strip MNMD 1] $ynmin
-via 1 [strip MNMD 1] $ynmin
-rect metal1 [expr {[strip MNMD 1] - 0.115}] [expr {$D(MNMD,cy) + 1.8}] \
-    [expr {[strip MNMD 1] + 0.115}] $D(MNMD,ytop)
-gatebar MNMD top
-gatebar MNMD bottom
-set y [expr {$D(MNMD,cy) - 1.4}]
-strap MNMD 0 $y
-vwire metal2 [strip MNMD 2] $y $BIASVSS
-via 1 [strip MNMD 2] $BIASVSS
+set xnmf 27.5
+set xvss 1.0
 
-# MBY: gate from cp_b on metal4, source onto the nmf line
-set NMF 9.3
-set FD 13.5
-set xc [expr {$cx + 0.9}]
-gatebar MBY top "" $xc
-gatepad MBY bottom
-stack $xc $D(MBY,ytop) 1 4
-vwire metal4 $xc $D(MBY,ytop) $T(cp_b) 0.5
-via 3 $xc $T(cp_b)
-set y [expr {$cy - 0.25}]
-via1y $xs $y
-vwire metal2 $xs $NMF $y 0.26
-via 2 $xs $NMF
-
-# MNM: drains to fd, sources to the rail, gates on nmf
+# MNM: sources strapped above and up to the rail, drains to fd below, gates on nmf
 gatebar MNM top
 gatebar MNM bottom
-set y [expr {$D(MNM,cy) + 1.55}]
-strap MNM 1 $y
-via 2 [strip MNM 1] $y
-set y [expr {$D(MNM,cy) - 1.45}]
+# Strips 0 and 8 stay off the rail: vs crosses above strip 0, and MHC's source via sits over strip 8
+set y 13.36
 strap MNM 0 $y
-vwire metal2 [strip MNM 0] $y $BIASVSS
-via 1 [strip MNM 0] $BIASVSS
+foreach i {2 4 6} {
+    vwire metal2 [strip MNM $i] $y $BIASVSS
+    via 1 [strip MNM $i] $BIASVSS
+}
+set FD 9.36
+strap MNM 1 $FD
+via 2 [strip MNM 1] $FD
 hwire metal3 [strip MNMS 2] [strip MNM 1] $FD 0.5
 vwire metal3 [strip MNMS 2] $FD $yfd 0.5
+set NMF $D(MNM,ybottom)
+stack [lindex $D(MNM,bottom) end] $NMF 1 3
 
-# RF, 61 legs of 21.075 um, the last one to nmf
-lassign [serpentine XRF 21.075 61 $xn -6.91] rfx0 rfy0 rfx1 rfy1
-stack $xn $rfy0 1 4
-vwire metal4 $xn $rfy0 $T(nmin) 0.5
+# MNMD: drains and gates onto the nmin spine, sources onto the VSS spine
+foreach name {MNMDA MNMDB} {
+    set xd [strip $name 1]
+    set y [expr {$D($name,cy) + 1.4}]
+    via 1 $xd $y
+    hwire metal2 $xd $xn $y
+    stack $xn $y 2 4
+    rect metal1 [expr {$xd - 0.115}] [expr {$D($name,cy) + $D($name,w) / 2. - 0.2}] \
+        [expr {$xd + 0.115}] $D($name,ytop)
+    gatebar $name top
+    gatebar $name bottom
+    strap $name 0 [expr {$D($name,cy) - 1.4}] $xvss
+}
+
+# RF, 61 legs of 21.075 um, from nmin at its lower left to nmf at its upper right. Its centre
+# puts both end vias on the 5 nm grid: a via1 pad that rounds to 0.255 um loses its cut.
+lassign [serpentine XRF 21.075 61 29.5 -8.1075] rfx0 rfy0 rfx1 rfy1
 stack $rfx1 $rfy1 1 3
 vwire metal3 $rfx1 $rfy1 $NMF 0.5
-stack $rfx1 $D(MNM,ybottom) 1 3
-hwire metal3 $xs $rfx1 $NMF 0.5
+hwire metal3 $xnmf $rfx1 $NMF 0.5
+via 1 $rfx0 $rfy0
 
-# MCF, split in two rows of 14 fingers, gates joined on the right
-set xcf [expr {$D(MCFA,cx) + $D(MCFA,ring)}]
+# MBYP and MBY: drains on an nmin line that ends on RF, sources onto nmf, gates from the
+# channel on metal4. MBY sits 0.25 um below rfy0, so that the line is straight.
+set ynmin [expr {$D(MBY,cy) + 0.25}]
+set ynmf [expr {$D(MBY,cy) - 1.6}]
+foreach name {MBYP MBY} net {cp_en cp_b} {
+    lassign [single $name] xs xd cx cy
+    via1y $xd $ynmin
+    via1y $xs [expr {$cy - 0.25}]
+    vwire metal2 $xs $ynmf [expr {$cy - 0.25}] 0.26
+    via 2 $xs $ynmf
+    set xc [expr {$cx + 0.9}]
+    gatebar $name top "" $xc
+    gatepad $name bottom
+    stack $xc $D($name,ytop) 1 4
+    vwire metal4 $xc $D($name,ytop) $T($net) 0.5
+    via 3 $xc $T($net)
+}
+hwire metal2 [strip MBYP 1] $rfx0 $ynmin
+stack $xn $ynmin 2 4
+vwire metal4 $xn $ynmin $T(nmin) 0.5
+via 3 $xn $T(nmin)
+hwire metal3 [strip MBYP 0] $xnmf $ynmf 0.5
+
+# MBYP's well, from the VDDA rail on metal4
+set x [expr {$D(MBYP,cx) - $D(MBYP,ring) + 0.4}]
+set y [ptap MBYP]
+via 0 $x $y
+stack $x $y 1 4
+vwire metal4 $x $y $VDDY 0.5
+stack $x $VDDY 1 4
+
+# MCF, two devices of 8 fingers side by side, gates joined on top
+gatebar MCFA top "" [expr {[lindex $D(MCFB,top) end] + 0.145}]
 foreach name {MCFA MCFB} {
-    gateboth $name $xcf
     strap $name 0 $D($name,cy)
     strap $name 1 $D($name,cy)
 }
-vwire metal1 $xcf [expr {$D(MCFB,ytop) - 0.115}] [expr {$D(MCFA,ybottom) + 0.115}] 0.23
-stack $xcf $D(MCFA,ytop) 1 3
-vwire metal3 $xcf $D(MCFA,ytop) $NMF 0.5
-set xcv [strip MCFA 2]
-vwire metal2 $xcv $D(MCFB,cy) $BIASVSS
-via 1 $xcv $BIASVSS
+stack $xnmf $D(MCFA,ytop) 1 3
+vwire metal3 $xnmf $D(MCFA,ytop) $NMF 0.5
+
+# VSS spine: MCF, MNMD and RV to the rail
+hwire metal2 $xvss [strip MCFB 0] $D(MCFA,cy)
+vwire metal2 $xvss $D(MCFA,cy) $BIASVSS
+via 1 $xvss $BIASVSS
 via 1 $xr $rvbottom
-hwire metal2 $xcv $xr $rvbottom
+hwire metal2 $xvss $xr $rvbottom
 
 # guard rings to the rails
 foreach name {MPB MPM MEP MPDO MCP MPD MPN MHE} {
@@ -754,12 +782,10 @@ foreach name {MEN MCN MNMS MNVS MNV MND MNDO MHC MHR MHF} {
     via 0 $x $y
     vwire metal1 $x $BIASVSS $y 0.29
 }
-foreach name {MBY MNMD MNM} {
-    set x [expr {$name eq "MBY" ? $D($name,cx) - $D($name,ring) + 0.4 : $D($name,cx) + $D($name,ring) - 0.35}]
-    set y [expr {$D($name,cy) + $D($name,w) / 2. + 0.785}]
-    via 0 $x $y
-    vwire metal1 $x $y $BIASVSS 0.29
-}
+set x [expr {$D(MNM,cx) + $D(MNM,ring) - 0.35}]
+set y [expr {$D(MNM,cy) + $D(MNM,w) / 2. + 0.785}]
+via 0 $x $y
+vwire metal1 $x $y $BIASVSS 0.29
 hwire metal1 $LEFT [expr {60.7 + $DX}] $BIASVSS 0.5
 
 # tracks
@@ -904,7 +930,7 @@ mark pbias metal3 1.0 $PBIAS
 mark nbias metal3 1.0 $NBIAS
 mark nmin metal3 21.6 $T(nmin)
 mark nmf metal3 40.0 $NMF
-mark fd metal3 30.0 $FD
+mark fd metal3 15.0 $FD
 mark cp_b metal3 10.0 $T(cp_b)
 
 select top cell

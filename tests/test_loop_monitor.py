@@ -178,3 +178,9 @@ def test_a_loop_run_whose_floor_sits_at_the_fit_passes():
 def test_a_loop_run_whose_floor_left_the_fit_fails(kick):
     with pytest.raises(BenchError, match="after the ring's enable"):
         loop.check_floor(floor_waves(kick), "transistor", "v(xcore.xvco.nmf)", 1.217)
+
+
+def test_the_dry_runs_core_ties_only_the_oscillators_cp_en_high():
+    text = loop.core_filter_in()
+    assert "xvco vctrl band0 band1 band2 band3 vco_en VDDA ibias_vco ck VDDA VSS pll_vco" in text
+    assert "xcp up upb dn dnb icp0 icp1 cp_en " in text
