@@ -412,6 +412,18 @@ def cut_steps(times, start, stop, step):
     return int(np.count_nonzero(np.diff(inside) < 0.5 * step))
 
 
+# Magic writes long sizes with a SPICE scale suffix (l=1.29996k)
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix; ValueError for anything else."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match[1]) * SPICE_SCALES.get(match[2], 1.0)
+
+
 def linear_oscillator(netlist):
     """pll_vco from netlist text with its xhigh_po resistors plain, for the deck ahead of the netlist,
     and the (w, l) of those resistors; no text and no sizes when it has none."""
@@ -433,7 +445,7 @@ def linear_oscillator(netlist):
                 values["w"] = width.replace("p", ".")
                 line += f" w={values['w']}"
             try:
-                sizes.add((float(values["w"]), float(values["l"])))
+                sizes.add((spice_number(values["w"]), spice_number(values["l"])))
             except (KeyError, ValueError):
                 raise BenchError(f"no numeric w and l on {line.strip()!r}") from None
             line = line.replace(models[0], "res_xhigh_po_linear")

@@ -51,6 +51,12 @@ def test_extracted_wrappers_take_their_width_from_the_name():
     assert "X4 a b VSS res_xhigh_po_linear l=3 w=0.69" in ahead
 
 
+def test_extracted_lengths_may_carry_a_scale_suffix():
+    netlist = ".subckt pll_vco a b\nX77 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=1.29996k\n.ends\n"
+    _, sizes = linear_oscillator(netlist)
+    assert sizes == [(0.35, pytest.approx(1299.96))]
+
+
 def test_oscillator_without_xhigh_resistors_needs_no_copy():
     netlist = ".subckt pll_vco a b\nXR1 a b VSS sky130_fd_pr__res_high_po w=1 l=2\n.ends\n"
     assert linear_oscillator(netlist) == ("", [])

@@ -541,10 +541,24 @@ the dry run's frequency. It is read over the first feedback period after the war
 C1 moved by 0.4 mV. The start shift then came out too large, and the transistor run's ring started
 0.26 % below the curve (``model_start_offset_ppm`` 2607). The new oscillator's V-to-I device is
 222 µm wide against 60 µm, and the kick left on C1 is 2.28 mV against 0.44 to 0.67 mV in the
-gated runs on the extracted oscillator of the same day. Reading the dry run's frequency after the
-kick has spread over the filter, as the whole loop's dry run does 150 ns after the enable, is the
-likely fix. It is not made yet.
+gated runs on the extracted oscillator of the same day. The dry run now reads its frequency
+over the first whole feedback period that starts 150 ns after the enable, as the whole loop's dry
+run does.
 
 At ss the same runs (``--corner ss_125C_1v71``) stop at 31.25 MHz in the same way, and at 62.5 MHz
 read a ``step_err_pct`` of 26.6 %, 3 monitor hits and 1 correction error, with a dry error of
 13434 ppm and a transistor worst error of 469 ps.
+
+Floor filter kicked by the ring's enable in the dry run
+-------------------------------------------------------
+
+With the transmission-gate bypass drawn, the dry run at tt and 62.5 MHz on the schematic stopped
+with "12 feedback edges, none a whole count after the one before once settled" (``signoff sim
+signoff/pll.toml loop --corner tt_027C_1v80 --schematic``, 2026-12-22). Its feedback period grew
+from 15.0 to 17.7 ns over the run. The ring's enable closes MNMS, MNM's drain leaves the rail and
+its channel charge moves onto nmf, which rose by 75 mV. With cp_en low the bypass was closed, so
+the kick decayed toward nmin over about 70 ns and the floor current with it. In the chip the same
+kick decays through the bypass long before the search counts (bench blocks' floor_count_error_pct).
+The transistor runs hold the bypass open and start nmf below its fit value by the kick, so the dry
+run now takes a copy of the core with the oscillator's cp_en tied high while the pump's stays low,
+and its floor behaves as the transistor run's does.
