@@ -38,11 +38,12 @@ def floor_sources(netlist):
     _, elements = cell_elements(netlist, "pll_vco")
     if not any(FILTER_NODE in element.nodes for element in elements):
         raise BenchError(f"pll_vco has no net {FILTER_NODE}, the floor filter's node")
+    # an extracted netlist may name the channel's ends either way round
     found = [element for element in elements if FET_MODEL.fullmatch(element.model)
-             and element.nodes[1] == FILTER_NODE and element.nodes[0] not in ("vdda", "vss")]
+             and element.nodes[1] == FILTER_NODE and {element.nodes[0], element.nodes[2]} - {"vdda", "vss"}]
     if not found:
         raise BenchError(f"no device of pll_vco has its gate on {FILTER_NODE} and its drain off the rails")
-    if any(element.nodes[2:] != ["vss", "vss"] for element in found):
+    if any("vss" not in (element.nodes[0], element.nodes[2]) or element.nodes[3] != "vss" for element in found):
         raise BenchError("a floor source of pll_vco has its source or bulk off VSS")
     return found
 

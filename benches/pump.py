@@ -89,6 +89,12 @@ def cell_elements(netlist, cell):
     return ports, elements
 
 
+def hangs_on_rails(elements, device, node):
+    """Whether every other element on node, capacitors aside, reaches only node and the rails."""
+    others = [element for element in elements if element is not device and element.kind != "c" and node in element.nodes]
+    return bool(others) and all(set(element.nodes) <= {node, *RAILS} for element in others)
+
+
 def oscillator_input_text(netlist):
     """Subcircuit oscillator_input (vctrl VDDA VSS) that loads vctrl as pll_vco does with its ring running.
 
@@ -106,6 +112,9 @@ def oscillator_input_text(netlist):
     sources = set()
     for device in gates:
         drain, _, source, bulk = device.nodes
+        # an extracted netlist may name the channel's ends either way round
+        if not hangs_on_rails(elements, device, source) and hangs_on_rails(elements, device, drain):
+            drain, source = source, drain
         rail = "VDDA" if FET_MODEL.fullmatch(device.model)[1].lower() == "n" else "VSS"
         if "vctrl" in (drain, source) or names.get(drain, rail) != rail or drain in sources:
             raise BenchError(f"{device.name} of pll_vco has its drain on {drain}, which the bench can't hold at {rail}")

@@ -28,7 +28,8 @@ def test_extracted_fingers_each_get_a_replica():
                         "X3 fd nmf VSS VSS sky130_fd_pr__nfet_01v8 ad=1 w=28.3 l=8\n"
                         "X9 VSS nmf fd VSS sky130_fd_pr__nfet_01v8 ad=1 w=28.3 l=8")
     found = floor.floor_sources(cell)
-    assert [element.name for element in found] == ["X3"]
+    assert [element.name for element in found] == ["X3", "X9"]
+    assert floor.replica(found, "rep", "g", "d")[1] == "xrep1 d g VSS VSS sky130_fd_pr__nfet_01v8 ad=1 w=28.3 l=8"
 
 
 def test_a_cell_without_the_filter_node_stops_the_bench():

@@ -312,6 +312,13 @@ def test_oscillator_input_takes_the_extracted_capacitors_to_the_rails():
     assert found["C461"] == ["VSS", "vctrl", "0.81f"]
 
 
+def test_oscillator_input_finds_the_source_when_the_extraction_swaps_the_channel():
+    cell = SCHEMATIC_CELL.replace("XMNV vd vctrl vs VSS", "XMNV vs vctrl vd VSS")
+    found = copied(oscillator_input_text(cell))
+    assert found["XMNV"][:4] == ["vs", "vctrl", "VDDA", "VSS"]
+    assert found["XRV"][:3] == ["VSS", "vs", "VSS"]
+
+
 def test_oscillator_input_holds_a_pmos_drain_at_ground():
     cell = SCHEMATIC_CELL.replace("XMNV vd vctrl vs VSS sky130_fd_pr__nfet_01v8", "XMPV vd vctrl vs VDDA sky130_fd_pr__pfet_01v8")
     cell = cell.replace("XRV VSS vs VSS", "XRV VDDA vs VSS")
