@@ -30,8 +30,9 @@ MID_CODES = (0, 7, 8, 15)
 SOURCE_EDGE = 200e-12
 DELAY_CLOCK = 1e9
 MONITOR_LABELS = {62.5e6: "62", 31.25e6: "31"}
-# the filter's impedance is fitted where the loop's zero, crossover and C2's pole lie
-AC_SPAN = (10e3, 100e6)
+# The filter's impedance is fitted where the loop's zero, crossover and C2's pole lie. Above about
+# 50 MHz the V-to-I's gate charges through RV and no longer looks like a capacitor on vctrl.
+AC_SPAN = (10e3, 30e6)
 AC_POINTS_PER_DECADE = 20
 FIT_TOLERANCE = 0.02
 BIAS_STOP = 2e-6

@@ -503,8 +503,8 @@ mos MHR nfet_01v8 4 0.5 1 [expr {47.925 + $HX}] [ntop 4]
 mos MHF nfet_01v8 4 0.5 8 [expr {54.24 + $HX}] [ntop 4]
 
 mos MNM nfet_01v8 7.075 8 8 46.3 [ltop 7.075]
-mos MNMDA nfet_01v8 8 8 2 17.5 1.0
-mos MNMDB nfet_01v8 8 8 2 17.5 -9.8
+mos MNMDA nfet_01v8 6 8 2 17.5 1.0
+mos MNMDB nfet_01v8 6 8 2 17.5 -9.8
 mos MBYP pfet_01v8 1 0.15 1 19.5 -18.965
 mos MBY nfet_01v8 1 0.15 1 24.5 -18.965
 mos MCFA nfet_01v8 5 4 8 19.0 -26.5
@@ -614,7 +614,7 @@ m1run [lindex $D(MNV,top) end] $D(MNV,ytop) $T(vctrl)
 
 # RV stands left of MNM, and vs passes above MNM's source strap
 set xr 3.7
-lassign [res XRV res_high_po_2p85 11.2 $xr 6.99] rvtop rvbottom
+lassign [res XRV res_high_po_2p85 19 $xr 3.09] rvtop rvbottom
 set xv [strip MNV 0]
 set yv 14.55
 via 1 $xr $rvtop

@@ -31,9 +31,9 @@ T {diodes L 1.2 um for flicker,
 T {off pull-up, minimum} 1810 -505 0 0 0.2 0.2 {}
 T {enable switch,
 wide for low drop} 1810 -255 0 0 0.2 0.2 {}
-T {V-to-I, about 5 times
+T {V-to-I, about 3 times
 the first cut current} 1810 -105 0 0 0.2 0.2 {}
-T {V-to-I, about 5 times
+T {V-to-I, about 3 times
 the first cut current} 1810 45 0 0 0.2 0.2 {}
 T {twice MPD, the nbias branch
 carries twice the current} 2040 -580 0 0 0.2 0.2 {}
@@ -523,7 +523,7 @@ spiceprefix=X
 C {lab_pin.sym} 220 -500 0 1 {name=l5 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MNMD
 L=8
-W=32
+W=24
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -704,7 +704,7 @@ spiceprefix=X
 C {lab_pin.sym} 1720 -100 0 1 {name=l26 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1720 50 0 1 {name=RV
 W=2.85
-L=11.2
+L=19
 model=res_high_po
 spiceprefix=X
 mult=1}
