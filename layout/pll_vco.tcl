@@ -503,8 +503,8 @@ mos MHR nfet_01v8 4 0.5 1 [expr {47.925 + $HX}] [ntop 4]
 mos MHF nfet_01v8 4 0.5 8 [expr {54.24 + $HX}] [ntop 4]
 
 mos MNM nfet_01v8 7.075 8 8 46.3 [ltop 7.075]
-mos MNMDA nfet_01v8 6 8 2 17.5 1.0
-mos MNMDB nfet_01v8 6 8 2 17.5 -9.8
+mos MNMDA nfet_01v8 4.8 8 2 17.5 1.0
+mos MNMDB nfet_01v8 4.8 8 2 17.5 -9.8
 mos MBYP pfet_01v8 1 0.15 1 19.5 -18.965
 mos MBY nfet_01v8 1 0.15 1 24.5 -18.965
 mos MCFA nfet_01v8 5 4 8 19.0 -26.5

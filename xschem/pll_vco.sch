@@ -523,7 +523,7 @@ spiceprefix=X
 C {lab_pin.sym} 220 -500 0 1 {name=l5 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MNMD
 L=8
-W=24
+W=19.2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
