@@ -40,10 +40,10 @@ CURVE_OFFSETS = [-0.2, -0.1, -0.05, 0.0, 0.05, 0.1, 0.2]
 START_TOLERANCE = 2e-3
 # Floor filter inside pll_vco: the gate of the floor mirror MNM (nmf) sits behind 7.4 Mohm from its
 # diode (nmin) and holds its charge for about 45 us, so every run after the fit starts it where the
-# fit left it. MNM (L 8 um) runs at a gm/Id of 5 to 8 per V, so 50 uV moves the floor current by at
-# most 0.04 %, under the 0.05 % allowed for the bypass's step on the ring.
+# fit left it. MNM (L 8 um) runs at a gm/Id near 4 per V, so 100 uV moves the floor current by
+# about 0.04 %, under the 0.05 % allowed for the bypass's step on the ring.
 FLOOR_NODES = ("nmf", "nmin")
-FLOOR_TOLERANCE = 50e-6
+FLOOR_TOLERANCE = 100e-6
 # The ring's enable kicks vctrl through the V-to-I's gate, and the kick spreads over R1 and C2 for
 # about 100 ns, so the dry run reads the frequency after this (as the whole loop's dry run does)
 DRY_SPREAD = 150e-9
@@ -602,7 +602,7 @@ def transistor_run(setup, fref, fit, label, settled, receiver, running=True):
                      extra_ic=f"{plate_ic} {floor_ic}", extra_nodeset=floor_guess)
     spread = RING_START + DRY_SPREAD
     waves = simulate(setup, "transistor_dry", body, ["v(xcore.fb)", "v(xcore.ck)", "v(xcore.xlf.vc1)", gate, diode],
-                     stop=max(ready + 3.1 * whole, spread + 2.1 * whole) + 2e-9, step=step, core=True,
+                     stop=max(ready + 3.1 * whole, spread + 3.1 * whole) + 2e-9, step=step, core=True,
                      ahead=MONITOR_LOADS + "\n" + plain_oscillator(setup) + "\n" + core_filter_in())
     check_start(waves, "transistor_dry", "v(xcore.xlf.vc1)", settled["vc1"])
     check_start(waves, "transistor_dry", gate, floor_gate, FLOOR_TOLERANCE)

@@ -526,6 +526,13 @@ def run_noise(setup):
         raise BenchError(f"no band for {TARGET / 1e6:g} MHz: {error}") from None
     guess = float(np.clip(VMID + (TARGET / at_mid[code] - 1) / share, *WINDOW))
     points, found = tuning_run(setup, code, guess)
+    # a guess from the band scan's straight line can miss the band's curve; one more run moves it
+    if not min(found[:3]) <= TARGET <= max(found[:3]):
+        slope = (found[2] - found[0]) / (points[2][0] - points[0][0])
+        if not slope > 0:
+            raise BenchError(f"band {code} does not rise with vctrl around {guess:.3f} V")
+        guess = float(np.clip(points[1][0] + (TARGET - found[1]) / slope, *WINDOW))
+        points, found = tuning_run(setup, code, guess)
     vctrl, kvco, gain_p, gain_n = lock_point(points, found)
     step = pump_code(code)
     print(f"info: band {code}, vctrl {vctrl:.4f} V at {TARGET / 1e6:g} MHz, {kvco / 1e6:.1f} MHz/V, pump step {step}",

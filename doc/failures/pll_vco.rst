@@ -425,8 +425,9 @@ Floor source out of saturation at the window's top
 MNM first had W 23.6 at L 8 for 177 uA. At ss, 125 C, 1.71 V and vctrl 1.25 V its drain sat at
 0.68 V against a saturation voltage of 0.78 V (operating point by hand on the schematic's netlist,
 2026-12-22), so the floor current fell as pbias fell and no longer came from the filtered gate
-alone. MNMD and MNM now run at W/L 4 and 7 (32/8 and 56.6/8) and MNMS is twice as wide, which halves
-the saturation voltage. MNM's larger gate then holds much of the filter's capacitance, and MCF
+alone. MNM now runs at W/L 7 (56.6/8) and MNMS is twice as wide, which halves the saturation voltage.
+MNMD went to W/L 4 first and ended at 2.4 (19.2/8), as the note on the small-swing mode below
+tells. MNM's larger gate then holds much of the filter's capacitance, and MCF
 shrank from 28 to 16 fingers.
 
 Bypass too weak at ss
@@ -439,3 +440,40 @@ netlist, 2026-12-22; 0.04 % at tt and ff). A pfet_01v8 of the same size (MBYP, g
 sits beside it as a transmission gate. The error is 0.04 to 0.05 % at tt, ss and ff, the ring's
 step when the bypass opens 0.004 to 0.023 %, and the leakage error at 125 C fell from 0.05 to
 0.008 %, since the two switches' junctions leak in opposite directions.
+
+Small-swing mode at ff against the light bands' overlap at ss
+-------------------------------------------------------------
+
+On the drawn oscillator (bench blocks at each corner, extracted, 2026-12-22) the floor of 106 uA
+that had widened the light bands on the schematic gave overlaps of 12.6 % at tt, but at ff the
+light bands fell into a small-swing mode: r1 swung only 0.36 to 1.28 V at code 0 and 0.45 V, and
+the frequency fell as vctrl rose (band 0 read 1826, 1671 and 2229 MHz at 0.45, 0.85 and 1.25 V),
+so the model refused the band. The cause is a starving current too small for the fast, cold
+inverters, whose rails then collapse toward mid-supply. A larger floor brings the swing back.
+Three floors were run, set by MNMD's width with MNM unchanged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MNMD
+     - Floor
+     - ff, light bands
+     - Least overlap
+   * - W 32
+     - 106 uA
+     - codes 0 to 2 fall with vctrl
+     - 12.6 % at tt
+   * - W 24
+     - 141 uA
+     - band 2 falls with vctrl near 0.59 V (1018 against 978 MHz over ±50 mV)
+     - 8.0 % at ss, 13.4 % at tt
+   * - W 19.2 (drawn)
+     - 177 uA
+     - monotonic, r1 down to 0.11 V at band 2 and 0.54 V
+     - 4.2 % at ss, 10.1 % at tt, 10.9 % at ff
+
+The drawn oscillator keeps the last, which meets every other row at the three corners, and
+band_overlap at ss stays open. The band is to be widened by a larger share of the ring's current in
+the V-to-I, which the temperature work of the plan's section on the oscillator current needs too.
+RV was also lengthened from 11.2 to 19 um in this step, which brought the loop's bandwidth at tt and
+62.5 MHz from 3.46 to 2.16 MHz and its margin from 49.7 to 58.4 degrees.
