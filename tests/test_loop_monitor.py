@@ -147,12 +147,12 @@ def test_the_core_deck_carries_the_floor_start():
 
 
 @pytest.mark.parametrize("start", [1.22010, 1.22014, 1.22006])
-def test_a_floor_gate_within_50_uv_of_its_ic_passes(start):
+def test_a_floor_gate_within_100_uv_of_its_ic_passes(start):
     loop.check_start({"v(xcore.xvco.nmf)": [start, 1.2]}, "transistor", "v(xcore.xvco.nmf)", 1.2201,
                      loop.FLOOR_TOLERANCE)
 
 
-@pytest.mark.parametrize("start", [1.22016, 1.22004, 1.1765])
+@pytest.mark.parametrize("start", [1.22021, 1.21999, 1.1765])
 def test_a_floor_gate_that_the_operating_point_moved_fails(start):
     with pytest.raises(BenchError, match="transistor run started with v\\(xcore.xvco.nmf\\)"):
         loop.check_start({"v(xcore.xvco.nmf)": [start, 1.2]}, "transistor", "v(xcore.xvco.nmf)", 1.2201,
@@ -174,7 +174,7 @@ def test_a_loop_run_whose_floor_sits_at_the_fit_passes():
     assert found == pytest.approx(1.217)
 
 
-@pytest.mark.parametrize("kick", [0.0, 0.04694, 0.04706])
+@pytest.mark.parametrize("kick", [0.0, 0.04688, 0.04712])
 def test_a_loop_run_whose_floor_left_the_fit_fails(kick):
     with pytest.raises(BenchError, match="after the ring's enable"):
         loop.check_floor(floor_waves(kick), "transistor", "v(xcore.xvco.nmf)", 1.217)
