@@ -911,65 +911,85 @@ Jitter
 
 The jitter row is an estimate from simulated sensitivities and device noise, since ngspice has no
 periodic noise analysis and its devices are silent in a transient. Bench noise finds the band and
-control voltage for 1 GHz at tt in its own run (band 1, 0.832 V), with the oscillator's gain
-there (564 MHz/V over ±0.1 V), the pump current (20.0 µA), the filter and the detector's reset
-overlap (146 ps), which give a closed-loop bandwidth of 1.88 MHz. One transient holds an unkicked
-ring, a ring kicked at each node and one kicked at r1 with half the charge, each with 32 kicks of
-2 fC, and each kick's phase shift is read on later edges against the unkicked ring. The half kicks
-move r1 within 1.4 % of half as far, so the kicks stay linear. The ring is then frozen at 48
-points of its cycle, and ``.noise`` gives each node's white and flicker current noise there. The
-bias path enters as a frequency noise through the ring's measured gain from each starving gate,
-the pump as its noise with both sources on scaled by the overlap's duty, and R1 as its noise
-current into vctrl. ``model/noise_budget.py`` shapes each source by the loop of ``model/loop.py``
-and integrates from 10 kHz to 15 MHz.
+control voltage for 1 GHz at tt in its own run, with the oscillator's gain there, the pump current,
+the filter and the detector's reset overlap. One transient holds an unkicked ring, a ring kicked at
+each node and one kicked at r1 with half the charge, and each kick's phase shift is read on later
+edges. The ring is then frozen at 48 points of its cycle, and ``.noise`` gives each node's white
+and flicker current noise there. The oscillator's bias path and the bias block enter as a frequency
+noise through the ring's measured gain from each starving gate, split into the tuning path and the
+floor by the nets that each device touches. The pump enters as its noise scaled by the overlap's
+duty, R1 as its noise current into vctrl, and the receiver, detector, divider, retimer and buffer
+as the time jitter of their edges (``benches/edges.py``): the output noise at each stage's
+switching point over its slew. ``model/noise_budget.py`` shapes each source by the loop and
+integrates from 10 kHz to 15 MHz.
 
-.. list-table:: Jitter at tt and 1 GHz, 10 kHz to 15 MHz (estimate, bench noise on the drawn oscillator extracted, ``make noise``, 2026-12-22)
+.. list-table:: Jitter at tt and 1 GHz, 10 kHz to 15 MHz (estimate, bench noise on the extracted oscillator, CI's clean-clone run at 40a4a27, 2026-12-22)
    :header-rows: 1
 
    * - Source
      - Plan's budget
      - Estimate
-   * - Ring devices
-     - 6 ps, oscillator
-     - 8.8 ps
-   * - Oscillator's V-to-I and mirrors
-     - (in the oscillator's 6 ps)
-     - 30.6 ps
-   * - Bias block, through the ring's floor current
-     - 3 ps, pump and bias
-     - 52.7 ps
+   * - Ring devices, starving devices included
+     - 6 ps
+     - 6.72 ps, over its line
+   * - Tuning path (V-to-I, RV, pbias and nbias mirrors)
+     - 5 ps
+     - 3.59 ps
+   * - Floor and bias block
+     - 3 ps
+     - 2.88 ps
    * - Pump
-     - (in the 3 ps above)
-     - 0.8 ps
+     - 1.5 ps
+     - 0.72 ps
    * - R1
+     - 2.5 ps
+     - 1.29 ps
+   * - Receiver, detector, divider, retimer and buffer
      - 1.5 ps
-     - 1.4 ps
-   * - Detector and divider
-     - 1.5 ps
-     - not estimated
+     - 0.09 ps
    * - Total (limit 15 ps, stretch 12 ps)
-     - 7.1 ps
-     - 61.5 ps
+     - 9.0 ps
+     - 8.28 ps
 
 .. image:: phase_noise.png
 
-The ring's devices alone put the free-running oscillator at −91.5 dBc/Hz at 1 MHz with a 1/f³
-corner at 4.3 MHz, and the whole oscillator with its bias path at −73.8 dBc/Hz. The impulse
-sensitivity of the three ring nodes has an rms of 1.80 to 1.88 and, weighted by the noise's
-modulation over the cycle, 1.11 to 1.16, with q_max of 276 to 288 fC. The same figure comes back
-from a second run to the last digit. The monitor runs on VDDD behind the divider and shares only
-VSS with the ring, so its switching shows as the reference spur of bench loop and not as random
-jitter, and the estimate is the same with the monitor gated. The row is missed fourfold, by the
-noise of the current that starves the ring.
+The oscillator's bias path was the whole of the first estimate's miss (61.5 ps, of which 52.7 ps
+from the bias block through the unfiltered floor and 30.6 ps from the short mirror diodes). The
+floor is now filtered at its last mirror gate, MNM's, behind RF (7.4 MΩ) with MCF and MNM's own
+gate, so the beta multiplier and every floor mirror sit behind a corner of 2.4 to 3.2 kHz. A
+transmission gate (MBY and MBYP) shorts RF while cp_en is low, so the floor settles before the
+search's first count and the ring counts a steady frequency. The pbias and nbias diodes are 1.2 µm
+long and drive 0.6 µm starving devices at 1:2. Bench blocks measures the filter at every corner:
 
-Three attempts at the bias path were made on scratch copies of the schematic (bench noise at tt on
-the schematic, 2026-12-22, the noise failure notes). Unchanged, the schematic gives 64.7 ps. A
-filter on the floor mirror's first gate takes the bias block's share to 1.7 ps and gives 31.3 ps.
-Longer NMOS starving and floor mirrors bring that to 15.6 ps, and the floor filtered at the
-mirror's last gate with longer diodes gives 11.9 ps, which would meet the row and the stretch
-row. That last design needs a bypass for its filter held closed through the band search, and its
-longer starving devices cut the lightest band's span over the window to 21 %, so it is to be drawn
-together with the oscillator's new bias, once the starving is sized again.
+.. list-table:: Floor filter (bench blocks on the extracted oscillator, CI's run of 2026-12-22 at 3dc4e90)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Corner (row floor_corner, ≤ 5 kHz)
+     - 2.77 kHz
+     - 2.42 kHz
+     - 3.23 kHz
+   * - Floor error over the first count (row floor_settle, ≤ 0.1 %)
+     - 0.084 %
+     - 0.042 %
+     - 0.039 %
+   * - Ring's step when the bypass opens (row bypass_step, ≤ 0.05 %)
+     - 0.034 %
+     - 0.018 %
+     - 0.050 %
+   * - Floor error from leakage into the filter node at 125 °C
+     - −0.005 %
+     - −0.007 %
+     - −0.004 %
+
+The ring's step at ff sits at its limit, and the floor error at tt uses most of its 0.1 %. Both
+come from the ring's enable, which lifts nmf by tens of millivolts before the bypass pulls it back
+(the loop's failure notes). The whole-loop, tuning, crossing and monitor-sweep runs were not
+repeated on this oscillator, and the tables of those runs in this datasheet describe the
+oscillator before its quiet bias path.
 
 Crossings of the corners
 ------------------------

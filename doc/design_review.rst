@@ -508,14 +508,16 @@ Review of the jitter estimate
        white noise (52.7 ps) and the flicker of the oscillator's short mirror diodes (30.6 ps, MND
        alone 26 ps), and the loop leaves both in from about 200 kHz to 3 MHz.
      - jitter missed fourfold
-     - Filter the floor current at the last gate of its mirror (MNM), behind an 8 MΩ resistor and
-       an 8 pF gate capacitor with a bypass held closed through the band search, and lengthen MND
-       and MNM. On the schematic this gives 11.9 ps (three recorded attempts in the noise failure
-       notes: 31.3, 15.6 and 11.9 ps against 64.7 ps). The longer NMOS starving devices cut the
-       light bands' span, so the drawing waits for the starving to be sized again with the
-       oscillator's new bias.
-     - Row ``jitter`` (bench noise at tt, CI), with the split by source printed. The drawn
-       oscillator still gives 61.5 ps. Open.
+     - The floor is filtered at MNM's gate (RF 7.4 MΩ with MCF and MNM's gate, corner 2.4 to
+       3.2 kHz) behind a transmission-gate bypass closed while cp_en is low, and the pbias and
+       nbias diodes (1.2 µm) drive the 0.6 µm starving devices at 1:2. The drawn oscillator's
+       estimate is 8.3 ps (CI's clean-clone run at 40a4a27), with the ring's devices at 6.7 ps
+       against their 6 ps line and every other source inside its line (the noise failure notes
+       hold each step).
+     - Row ``jitter`` (bench noise at tt on the extracted oscillator, with the share of each source
+       printed, and the stretch row) and the floor rows ``floor_corner``, ``floor_settle`` and
+       ``bypass_step`` of bench blocks. The jitter is met, but bench loop and bench drift do not
+       yet handle the filter's slow node (``signoff/pending``), so the finding stays open.
    * - Z
      - Bench blocks reads the oscillator's gain from a parabola through 0.45, 0.85 and 1.25 V. At
        tt, band 1 and 0.83 V it gives 479 MHz/V (``make tuning``'s run, 2026-12-22), where bench

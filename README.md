@@ -71,11 +71,15 @@ with the extracted capacitors in either order (the loop's failure notes). Rows n
 `signoff/pending`, which CI prints. Among them, a seeded mismatch run of the bias cell's schematic by hand
 spreads vhi by 49 mV rms, beyond the taps' 20 mV, and stays open with its recorded attempts.
 
-The jitter estimate misses by the noise of the current that starves the ring: the beta
-multiplier's white noise and the flicker of the oscillator's short mirror diodes. A schematic with
-that current filtered at its last mirror gate and longer diodes gives 11.9 ps (bench noise on a
-scratch copy of the schematic at tt, 2026-12-22, the noise failure notes), and is to be drawn with
-the oscillator's new bias.
+The table above is of the oscillator before its quiet bias path. The oscillator has since been
+redrawn with its floor filtered at the last mirror gate behind a bypass on cp_en, 1.2 µm diodes and
+0.6 µm starving devices at 1:2 (area 18157 µm², `signoff/vco.toml` SIGNOFF PASS). CI's clean-clone
+run at 40a4a27 (2026-12-22) gives a jitter estimate of 8.3 ps at tt, and every row of bench blocks
+is met at tt, ss and ff but band_overlap at ss (4.2 %). Bench loop and bench drift do not yet
+handle the floor filter's slow node: model_agreement reads 26.6 to 48.5 %, band_drift reads up to
+76704 ppm, and bench loop stops at ss and 31.25 MHz. `signoff/pll.toml` ended SIGNOFF FAIL in that
+run; those rows are now listed in `signoff/pending` with their figures, and the README's table is
+to be redone once they are met. The datasheet's jitter section gives the share of each source.
 
 ## Running it
 
