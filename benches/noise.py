@@ -179,13 +179,13 @@ def noise_parts(waves):
         own = re.fullmatch(r"onoise_([a-z][a-z0-9_]*?)_(thermal|1overf)", name)
         if match and match[3] in WHITE_PARTS + FLICKER_PARTS:
             path = match[2].split(".")
-            device = ".".join(path[:2]) if len(path) > 1 else path[0]
+            device, part = ".".join(path[:2]) if len(path) > 1 else path[0], match[3]
         elif own:
             # the deck's own resistors (supply and bias stand-ins) belong to no group
-            device, match = own[1], (None, None, None, "1overf" if own[2] == "1overf" else "thermal")
+            device, part = own[1], own[2]
         else:
             continue
-        kind = "flicker" if match[3] in FLICKER_PARTS else "white"
+        kind = "flicker" if part in FLICKER_PARTS else "white"
         entry = parts.setdefault(device, {"white": 0.0, "flicker": 0.0})
         entry[kind] = entry[kind] + values ** 2
     total = waves["onoise_spectrum"] ** 2

@@ -562,3 +562,19 @@ kick decays through the bypass long before the search counts (bench blocks' floo
 The transistor runs hold the bypass open and start nmf below its fit value by the kick, so the dry
 run now takes a copy of the core with the oscillator's cp_en tied high while the pump's stays low,
 and its floor behaves as the transistor run's does.
+
+Extracted netlist read by the new decks
+---------------------------------------
+
+The first runs of bench blocks and bench noise on the redrawn oscillator stopped three ways
+(``signoff sim`` at tt, ss and ff, 2026-12-22), each a reading of Magic's netlist that the
+schematic had not shown. The floor filter's resistor came out as ``l=1.29996k``, which the plain
+xhigh_po copy could not read as a number, so sizes now take a SPICE scale suffix. MNM and the V-to-I
+device came out with drain and source the other way round (``X17 VSS nmf fd VSS``), so the floor
+bench found no floor source and the pump's copy of the V-to-I took its drain for its source; both
+decks now tell the ends apart by what hangs on them. At ss the filter's fit of R1, C1 and C2 left
+2.7 % against the 2 % allowed, because above about 50 MHz the V-to-I's larger gate charges
+through RV and no longer looks like a capacitor on vctrl; the fit now stops at 30 MHz, a decade
+above C2's pole. Bench noise's first guess of the lock voltage, from the band scan's straight line,
+also missed the band's curve by 0.1 V at tt (1043 to 1155 MHz over 0.71 to 0.91 V), so the bench
+now moves its guess once by the measured slope.
