@@ -61,8 +61,9 @@ crossings. The mismatch samples of ``pfdcp`` are left to CI (``--samples 0``).
 Results
 -------
 
-Every figure below is from the drawn oscillator's extracted netlist with the other blocks'
-schematics (make crossings, 2026-12-21). Rows are the specification's, the other bounds are the
+Every figure below is from the drawn oscillator's extracted netlist before its quiet bias path,
+with the other blocks' schematics (make crossings, 2026-12-21), except where a paragraph names the
+current oscillator. Rows are the specification's, the other bounds are the
 plan's aims. The column ff_high_rc is from bench blocks run there again after the lock detector
 began to hold mon_en for 128 cycles after lock (``signoff sim crossings/pll_crossings.toml blocks
 --corner ff_n40C_1v89_high_rc``, the same day); make crossings' own run there, before that
@@ -153,8 +154,11 @@ change, raised one monitor flag in the model's quiet run at 62.5 MHz (see below)
 Bench blocks took 333 to 414 CPU s a run, bench drift 294 to 552 s an end of the window and
 bench pfdcp 39 to 54 s. The summary table that make crossings printed for this run could not read
 the drift runs, which then held both ends of the window in one run, so the figures above were
-read from the runs' own logs. make crossings now runs each end of the window on its own. At ff_hot, ss_low_rc and ff_high_rc every block works and meets every
-row and aim.
+read from the runs' own logs. make crossings now runs each end of the window on its own. At
+ff_hot and ss_low_rc every block worked and met every row and aim on that oscillator, and they
+were not run again on the current one. At ff_high_rc every block worked on that oscillator, but
+the current oscillator fails there, as the last paragraph of these results tells, and the
+crossing is listed as open.
 
 At ss_cold the drawn oscillator is too slow. Its highest band reaches 879.2 MHz at 1.25 V in bench
 blocks with the bias block, and 984.1 MHz in bench osc of ``signoff/vco.toml`` with its ibias at
@@ -176,6 +180,39 @@ value, and with this crossing's high R and C the loop's slowest pole has a time 
 started on the same cycle, and the reference edge then crept back through the edge of the
 monitor's window, where the jitter flipped the sample twice. The lock detector now raises mon_en
 128 reference cycles after lock, and the run after that change gives no flag and no hit.
+
+On the current oscillator, with its quiet bias path, ff_high_rc fails. Bench blocks there stops
+before its model runs, with "model parameters: band 0 does not rise with vctrl"
+(``signoff sim crossings/pll_crossings.toml blocks --corner ff_n40C_1v89_high_rc``, 2026-12-23,
+extracted). Its band table reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0.45 V
+     - 0.85 V
+     - 1.25 V
+   * - 0
+     - 1581 MHz
+     - 1535 MHz
+     - 1787 MHz
+   * - 1
+     - 1489 MHz
+     - 1503 MHz
+     - 1389 MHz
+   * - 2
+     - 717 MHz
+     - 697 MHz
+     - 1148 MHz
+
+Codes 0 to 2 fall with vctrl over part of the control window, codes 1 and 2 no longer overlap
+(row band_overlap), and 1 GHz lies in code 2 alone. The loop does not lock at 1 GHz there in any
+valid run: bench blocks gives no lock figure, and a scratch copy of the model with the band check
+lifted fires its own assertion on code 2 at the preset's mid tap at every reference. The starving
+current is too small for the fast, cold inverters once the passives are high, the small-swing
+mode of the oscillator's failure notes. CI's ff corner has low passives, where the drawn floor
+keeps the light bands at full swing.
 
 Temperature case
 ----------------

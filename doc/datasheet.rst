@@ -103,7 +103,7 @@ and the table says so rather than repeat it as a second measurement. The monitor
 behind the divider and loads only the divider's outputs, so it can't reach the oscillator's,
 pump's or filter's own benches.
 
-.. list-table:: Rows both ways (tt / ss / ff unless a corner is named)
+.. list-table:: Rows both ways (tt / ss / ff unless a corner is named), of the oscillator before its quiet bias path. On the current oscillator band_overlap at ss is missed, 4.2 % against 8 % (bench blocks in CI's clean-clone run at 40a4a27, extracted), and is listed in ``signoff/pending``; the jitter section gives the current oscillator's jitter and floor filter figures
    :header-rows: 1
    :widths: 22 18 18 20 22
 
@@ -995,16 +995,21 @@ Crossings of the corners
 ------------------------
 
 The block benches also run at the crossings of the corners (``make crossings``, outside CI; the
-design notes on the crossings give every figure and the method). On the drawn oscillator, at ff
-with 125 °C and 1.71 V and with the passives against the transistors (ss with low resistance and
-capacitance, ff with high), every block works and every row and aim holds: the lowest band
-reaches 171 to 350 MHz, the highest 1339 to 1776 MHz, the bands overlap by at least 20 %, the
-model's loop keeps 0.80 to 2.36 MHz and at least 58.3° over the reference range, the dump node
-stays within 7.6 mV and the static phase error within 27.6 ps (make crossings, 2026-12-21,
-extracted). At ff_high_rc this needed the lock detector's hold of mon_en, without which the
-model raised one false flag at 62.5 MHz. At ss with −40 °C and 1.71 V the highest band reaches
-only 879 MHz, so the range row is missed there, and the drift after a band change reads 3284 ppm
-(code 0 at 0.45 V) against the 300 ppm aim. Both are open.
+design notes on the crossings give every figure and the method). On the oscillator before its
+quiet bias path, at ff with 125 °C and 1.71 V and with ss against low resistance and capacitance,
+every block worked and every row and aim held: the lowest band reached 263 to 350 MHz, the
+highest 1339 to 1776 MHz, the bands overlapped by at least 20 %, the model's loop kept 1.60 to
+2.36 MHz and at least 58.3° over the reference range, the dump node stayed within 7.6 mV and the
+static phase error within 27.6 ps (make crossings, 2026-12-21, extracted); those two crossings
+were not run again on the current oscillator. With ff against high resistance and capacitance
+(ff_high_rc) the current oscillator fails: codes 0 to 2 fall with vctrl over part of the control
+window (code 2 reads 717, 697 and 1148 MHz at 0.45, 0.85 and 1.25 V), codes 1 and 2 no longer
+overlap, bench blocks stops before its model runs, and the loop does not lock at 1 GHz there in
+any valid run (``signoff sim crossings/pll_crossings.toml blocks --corner ff_n40C_1v89_high_rc``, 2026-12-23,
+extracted). Its starving current is too small for the fast, cold inverters once the passives are
+high. At ss with −40 °C and 1.71 V the highest band of the earlier oscillator reached only
+879 MHz, so the range row was missed there, and the drift after a band change read 3284 ppm
+(code 0 at 0.45 V) against the 300 ppm aim. All three are open in ``signoff/pending``.
 
 The band that the search picks at one temperature extreme misses its target inside the control
 window at the other in three or four of the four cases at every corner, because the oscillator
@@ -1098,10 +1103,14 @@ too.
        monitor gated. Passed (the sweep fails only on a run that stops or a model assertion).
      - 2026-12-22, bench blocks' parameters at each corner
    * - ``make crossings``
-     - Every block works at ff_hot, ss_low_rc and ff_high_rc. At ss_cold the highest band reaches
-       879.2 MHz, the drift after a band change 3284 ppm, and bench blocks stops with no lock for
-       1 GHz. The temperature case misses in 3 or 4 of 4 cases at every corner. Failed at ss_cold.
-     - 2026-12-21, extracted oscillator (the crossings' design notes)
+     - On the oscillator before its quiet bias path every block worked at ff_hot, ss_low_rc and
+       ff_high_rc. At ss_cold the highest band reached 879.2 MHz, the drift after a band change
+       3284 ppm, and bench blocks stopped with no lock for 1 GHz. The temperature case missed in 3
+       or 4 of 4 cases at every corner. Failed at ss_cold. On the current oscillator ff_high_rc
+       fails: codes 0 to 2 fall with vctrl, codes 1 and 2 do not overlap, and bench blocks stops
+       before its model runs (``signoff sim`` at that crossing, 2026-12-23). Listed as open.
+     - 2026-12-21, extracted oscillator before its quiet bias path (the crossings' design notes);
+       ff_high_rc again on 2026-12-23, extracted current oscillator
    * - ``make tuning``
      - Bench blocks at tt, ss and ff and bench drift at tt and ss, each on the extracted oscillator
        and on its schematic. Every run passed but the schematic's drift run at ss and 1.25 V, which

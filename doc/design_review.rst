@@ -579,3 +579,8 @@ Review of the jitter estimate
        of the fit at 62.5 MHz. Exists. The bypass hardly conducts on that netlist and the row's
        figures fail at tt for another cause, the dry run's frequency read on the enable kick (loop
        failure notes). Open.
+   * - AM
+     - At ff_high_rc codes 0 to 2 fall with vctrl; codes 1 and 2 do not overlap.
+     - No lock at 1 GHz
+     - Floor and V-to-I shares, set with the temperature work.
+     - Bench blocks at that crossing (2026-12-23, extracted). Open.

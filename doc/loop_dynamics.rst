@@ -236,7 +236,7 @@ oscillator the table still holds everywhere it can lock. Note that it takes both
 and Kvco from the parabola, because the parameter file holds only the three tuning points, so its
 gains read about 15 % low like the parabola's at bench blocks' two lock points.
 
-.. list-table:: The logic's pump table over 31.25 to 62.5 MHz, model (python3 -m model.pump_table on the parameter files of make tuning and make crossings, 2026-12-21, extracted oscillator)
+.. list-table:: The logic's pump table over 31.25 to 62.5 MHz, model (python3 -m model.pump_table on the parameter files of make tuning and make crossings, 2026-12-21, extracted oscillator before its quiet bias path; on the current oscillator ff_n40C_1v89_high_rc fails, as the crossings' notes tell)
    :header-rows: 1
 
    * - Parameter file

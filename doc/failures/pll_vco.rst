@@ -477,3 +477,18 @@ band_overlap at ss stays open. The band is to be widened by a larger share of th
 the V-to-I, which the temperature work of the plan's section on the oscillator current needs too.
 RV was also lengthened from 11.2 to 19 um in this step, which brought the loop's bandwidth at tt and
 62.5 MHz from 3.46 to 2.16 MHz and its margin from 49.7 to 58.4 degrees.
+
+Small-swing mode at ff with high-resistance passives (open)
+-----------------------------------------------------------
+
+Symptom: at the crossing ff_n40C_1v89_high_rc the drawn oscillator's codes 0 to 2 fall with vctrl
+over part of the control window, codes 1 and 2 no longer overlap, and bench blocks stops before its
+model runs with "model parameters: band 0 does not rise with vctrl" (``signoff sim
+crossings/pll_crossings.toml blocks --corner ff_n40C_1v89_high_rc``, 2026-12-23, extracted; the
+crossings' notes give the band table). A scratch copy of the model with that check lifted fires
+its assertion on code 2 at the preset's mid tap at every reference, so no valid run locks there.
+Cause: the small-swing mode of the note above. High-resistance passives give the ring less
+current, and the drawn floor (MNMD W 19.2, 177 uA) keeps the light bands at full swing at ff only
+with low passives, which is CI's ff corner; make crossings had last run on the oscillator before
+its quiet bias path. Fix: none yet. The floor's share and the V-to-I's share of the ring's current
+are to be set together with the temperature work, and the crossing is listed as open.
