@@ -208,11 +208,8 @@ extracted). Its band table reads:
 
 Codes 0 to 2 fall with vctrl over part of the control window, codes 1 and 2 no longer overlap
 (row band_overlap), and 1 GHz lies in code 2 alone. The loop does not lock at 1 GHz there in any
-valid run: bench blocks gives no lock figure, and a scratch copy of the model with the band check
-lifted fires its own assertion on code 2 at the preset's mid tap at every reference. The starving
-current is too small for the fast, cold inverters once the passives are high, the small-swing
-mode of the oscillator's failure notes. CI's ff corner has low passives, where the drawn floor
-keeps the light bands at full swing.
+valid run. The cause is the ring's small-swing mode at ff, and the oscillator's failure notes give
+it with the runs that showed it.
 
 Temperature case
 ----------------

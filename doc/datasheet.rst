@@ -1003,11 +1003,10 @@ highest 1339 to 1776 MHz, the bands overlapped by at least 20 %, the model's loo
 static phase error within 27.6 ps (make crossings, 2026-12-21, extracted); those two crossings
 were not run again on the current oscillator. With ff against high resistance and capacitance
 (ff_high_rc) the current oscillator fails: codes 0 to 2 fall with vctrl over part of the control
-window (code 2 reads 717, 697 and 1148 MHz at 0.45, 0.85 and 1.25 V), codes 1 and 2 no longer
-overlap, bench blocks stops before its model runs, and the loop does not lock at 1 GHz there in
-any valid run (``signoff sim crossings/pll_crossings.toml blocks --corner ff_n40C_1v89_high_rc``, 2026-12-23,
-extracted). Its starving current is too small for the fast, cold inverters once the passives are
-high. At ss with −40 °C and 1.71 V the highest band of the earlier oscillator reached only
+window, codes 1 and 2 no longer overlap, bench blocks stops before its model runs, and the loop
+does not lock at 1 GHz there in any valid run (``signoff sim crossings/pll_crossings.toml blocks
+--corner ff_n40C_1v89_high_rc``, 2026-12-23, extracted). Its starving current is too small for the
+fast, cold inverters once the passives are high. At ss with −40 °C and 1.71 V the highest band of the earlier oscillator reached only
 879 MHz, so the range row was missed there, and the drift after a band change read 3284 ppm
 (code 0 at 0.45 V) against the 300 ppm aim. All three are open in ``signoff/pending``.
 

@@ -79,7 +79,10 @@ is met at tt, ss and ff but band_overlap at ss (4.2 %). Bench loop and bench dri
 handle the floor filter's slow node: model_agreement reads 26.6 to 48.5 %, band_drift reads up to
 76704 ppm, and bench loop stops at ss and 31.25 MHz. `signoff/pll.toml` ended SIGNOFF FAIL in that
 run; those rows are now listed in `signoff/pending` with their figures, and the README's table is
-to be redone once they are met. The datasheet's jitter section gives the share of each source.
+to be redone once they are met. CI's clean-clone run at ec1a79e (2026-12-23) gave the same figures
+and ended `signoff/pll.toml` SIGNOFF OPEN and `signoff/vco.toml` SIGNOFF PASS. At ff, −40 °C and
+1.89 V with high-resistance passives the current oscillator fails (light bands fall with vctrl,
+bench blocks stops), which is listed under the crossings in `signoff/pending`. The datasheet's jitter section gives the share of each source.
 
 ## Running it
 
